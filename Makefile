@@ -1,0 +1,65 @@
+# fumarole-clock: the project's commands. Run from the project's root.
+# signoff (the project's sign-off command) runs every bench; only SIGNOFF PASS is signed off.
+
+CONFIG  := signoff/fumarole.toml
+CORNER  ?= tt
+BLOCK   ?=
+MISMATCH ?= 0
+PYTHON  ?= python3
+BUILD   := build
+
+.PHONY: help check test signoff pending loop bench corners model noise layout datasheet \
+        loop-behavioural lock-plot vco-plot
+
+help:
+	@echo "make loop CORNER=tt          the whole transistor loop: lock, power and spur"
+	@echo "make bench BLOCK=vco CORNER=tt [MISMATCH=1]   one bench"
+	@echo "make corners                 every bench at every corner (signoff run)"
+	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
+	@echo "make loop-behavioural        the behavioural loop (design aid)"
+
+# The test command that .ci/run calls.
+check: test pending signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+loop:
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) loop --corner $(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
+
+bench:
+	@test -n "$(BLOCK)" || { echo "make bench: name the bench, e.g. BLOCK=vco"; exit 2; }
+	@grep -q '^name = "$(BLOCK)"' $(CONFIG) || { echo "make bench: no bench named '$(BLOCK)' in $(CONFIG); not built yet benches are listed in signoff/pending"; exit 2; }
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(filter 1,$(MISMATCH)),--samples 20,)
+
+corners:
+	signoff run $(CONFIG)
+
+model:
+	@echo "make model: the fitted loop model is not built yet (pending: fumarole:spec:bandwidth, phase_margin, relock, coldstart, model_agreement)"; exit 2
+
+noise:
+	@echo "make noise: the jitter budget is not built yet (pending: fumarole:spec:jitter)"; exit 2
+
+layout:
+	@echo "make layout: the drawn divide-by-3 is not built yet (pending: fumarole:spec:duty3, layout)"; exit 2
+
+datasheet:
+	@echo "make datasheet: the datasheet is not built yet (pending: datasheet)"; exit 2
+
+loop-behavioural:
+	@mkdir -p $(BUILD)/loop_behavioural
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/loop_behavioural/ 2>/dev/null || true
+	cd $(BUILD)/loop_behavioural && ngspice -b ../../benches/loop_behavioural.sp > run.log 2>&1
+	SIGNOFF_DIR=$(BUILD)/loop_behavioural SIGNOFF_VDD=1.2 $(PYTHON) benches/loop_post.py
+
+lock-plot:
+	$(PYTHON) doc/plots/plot_lock.py $(RUN) doc/plots/lock_tt.png

@@ -1,0 +1,155 @@
+* fumarole-clock: the whole transistor loop at 8.0 GHz, divide-by-3 output selected
+* Every block is its transistor cell (top/fumarole.sp). The run starts locked (architecture,
+* "Run time"): C1 and C2 start at the lock voltage, the dividers start from their reset state,
+* and the loop closes at tclose with the reference's edges in step with fb's. Three runs:
+*   1. loop open (pump on hold), vctrl at vlock0 (the vco bench's figure): the oscillator's
+*      frequency there gives the lock voltage through the measured gain kvco;
+*   2. loop open at that lock voltage: the time of fb's edge before tclose;
+*   3. the same start, the reference moved once (before tclose, while the PFD and pump are off,
+*      so the move reaches nothing) so that its edges meet fb's; the loop closes at tclose and
+*      runs tloop. The post script measures lock from what run 3 writes.
+* The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
+
+.include ../top/coil.sp
+.include ../top/fbdiv.sp
+.include ../top/fumarole.sp
+
+* Band and lock point for 8.0 GHz (vco bench at tt: band8g, vlock8g_v, kvco_mhz_per_v).
+.param band=7 vlock0=0.6 kvco=230e6
+.param fref=250e6 tper={1/fref} tedge=20p
+.param vlock={vlock0} tshift=0 tsw=30n tclose=40n trel=3n tloop=1u
+* The values that the control script reads.
+.csparam vlock0={vlock0} kvco={kvco} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+
+* The reference, 1.2 V CMOS with 20 ps edges; from tsw on, the same wave delayed by tshift.
+vra ra 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+vrb rb 0 pulse(0 {vdd} {tper/2+tshift} {tedge} {tedge} {tper/2-tedge} {tper})
+bref ref 0 v = time < {tsw} ? v(ra) : v(rb)
+
+* Fixed control word: band code, /3 selected, nominal pump trim, everything on, no preset.
+vb0 b0 0 {vdd*(band-2*floor(band/2))}
+vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 b3 0 {vdd*floor(band/8)}
+vsel2 sel2 0 0
+vsel3 sel3 0 {vdd}
+vsel6 sel6 0 0
+vtr0 trim0 0 0
+vtr1 trim1 0 0
+vtr2 trim2 0 {vdd}
+von on 0 {vdd}
+vpre preset 0 0
+* The pump and PFD: held (en low) until tclose.
+vencp encp 0 pwl(0 0 {tclose} 0 {tclose+20p} {vdd})
+* The dividers: held in reset until trel; retime releases them on the next reference edge.
+vrst divrst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+
+xip vcc vdd 0 ref outp outn b0 b1 b2 b3 sel2 sel3 sel6 trim0 trim1 trim2
++ on on on on on encp on preset divrst lo hi fb fbh fbq clkq vctrl fumarole
+
+* The ADC's load, 150 fF per side.
+cadcp outp 0 150f
+cadcn outn 0 150f
+
+* Start: C1 and C2 at the lock voltage; the oscillator kicked by a small differential step.
+.ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.tankp)={vcc+0.05} v(xip.tankn)={vcc-0.05}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
++ v.xip.vbias_dd#branch v.xip.vbias_cc#branch v.xip.vpfd_dd#branch v.xip.vcp_dd#branch
++ v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
++ v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
++ v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
+
+* Run 1: open loop at vlock0; the oscillator's frequency from 128 cycles before tclose.
+alterparam tclose=1
+reset
+tran 2.5p 40n 0 2.5p
+let vd = v(xip.vcop) - v(xip.vcon)
+meas tran ta when vd=0 rise=1 td=20n
+meas tran tb when vd=0 rise=129 td=20n
+let f1 = 128/(tb-ta)
+let vnext = $&vlock0 + (32*$&fref - f1)/$&kvco
+echo "open-loop frequency at vlock0: $&f1 Hz; lock voltage $&vnext V"
+set vnext = "$&vnext"
+destroy all
+
+* Run 2: open loop at the lock voltage; fb's last rising edge before tsw.
+alterparam vlock=$vnext
+reset
+tran 2.5p 40n 0 2.5p
+let vd = v(xip.vcop) - v(xip.vcon)
+meas tran ta when vd=0 rise=1 td=20n
+meas tran tb when vd=0 rise=129 td=20n
+meas tran tfb when v(fb)=$&vddv/2 rise=1 td=21n
+let f2 = 128/(tb-ta)
+let shift = tfb - $&tper*(floor(tfb/$&tper)+0.5) - $&tedge/2
+let shift_ps = 1e12*shift
+echo "open-loop frequency at the lock voltage: $&f2 Hz; fb edge at $&tfb s; reference moved by $&shift s"
+set shift = "$&shift"
+set shift_ps = "$&shift_ps"
+destroy all
+
+* Run 3: the loop closes at tclose with the reference in step.
+alterparam tshift=$shift
+alterparam tclose=40n
+reset
+let tstop3 = 40n + $&tloop
+tran 2.5p $&tstop3 0 2.5p
+let tend = 40n + $&tloop
+let t0 = tend - 0.5u
+meas tran ivcc avg vcc#branch from=$&t0 to=$&tend
+meas tran ivdd avg vdd#branch from=$&t0 to=$&tend
+let power_mw = -1000*(ivcc*$&vccv + ivdd*$&vddv)
+echo "power_mw = $&power_mw"
+meas tran i_vbias_dd avg v.xip.vbias_dd#branch from=$&t0 to=$&tend
+meas tran i_vbias_cc avg v.xip.vbias_cc#branch from=$&t0 to=$&tend
+let p_bias_mw = 1000*(i_vbias_dd*$&vddv + i_vbias_cc*$&vccv)
+echo "p_bias_mw = $&p_bias_mw"
+meas tran i_vpfd_dd avg v.xip.vpfd_dd#branch from=$&t0 to=$&tend
+let p_pfd_mw = 1000*(i_vpfd_dd*$&vddv)
+echo "p_pfd_mw = $&p_pfd_mw"
+meas tran i_vcp_dd avg v.xip.vcp_dd#branch from=$&t0 to=$&tend
+let p_cp_mw = 1000*(i_vcp_dd*$&vddv)
+echo "p_cp_mw = $&p_cp_mw"
+meas tran i_vvwin_dd avg v.xip.vvwin_dd#branch from=$&t0 to=$&tend
+let p_vwin_mw = 1000*(i_vvwin_dd*$&vddv)
+echo "p_vwin_mw = $&p_vwin_mw"
+meas tran i_vvco_cc avg v.xip.vvco_cc#branch from=$&t0 to=$&tend
+meas tran i_vvco_dd avg v.xip.vvco_dd#branch from=$&t0 to=$&tend
+let p_vco_mw = 1000*(i_vvco_cc*$&vccv + i_vvco_dd*$&vddv)
+echo "p_vco_mw = $&p_vco_mw"
+meas tran i_vdiv_cc avg v.xip.vdiv_cc#branch from=$&t0 to=$&tend
+meas tran i_vdiv_dd avg v.xip.vdiv_dd#branch from=$&t0 to=$&tend
+let p_fbdiv_mw = 1000*(i_vdiv_cc*$&vccv + i_vdiv_dd*$&vddv)
+echo "p_fbdiv_mw = $&p_fbdiv_mw"
+meas tran i_vdiv3_cc avg v.xip.vdiv3_cc#branch from=$&t0 to=$&tend
+let p_div3_mw = 1000*(i_vdiv3_cc*$&vccv)
+echo "p_div3_mw = $&p_div3_mw"
+meas tran i_vdiv6_cc avg v.xip.vdiv6_cc#branch from=$&t0 to=$&tend
+let p_div6_mw = 1000*(i_vdiv6_cc*$&vccv)
+echo "p_div6_mw = $&p_div6_mw"
+meas tran i_vout_cc avg v.xip.vout_cc#branch from=$&t0 to=$&tend
+let p_outbuf_mw = 1000*(i_vout_cc*$&vccv)
+echo "p_outbuf_mw = $&p_outbuf_mw"
+meas tran i_vret_dd avg v.xip.vret_dd#branch from=$&t0 to=$&tend
+let p_retime_mw = 1000*(i_vret_dd*$&vddv)
+echo "p_retime_mw = $&p_retime_mw"
+meas tran i_vrefq_dd avg v.xip.vrefq_dd#branch from=$&t0 to=$&tend
+let p_refdiv_mw = 1000*(i_vrefq_dd*$&vddv)
+echo "p_refdiv_mw = $&p_refdiv_mw"
+let vcop = v(xip.vcop)
+let vcon = v(xip.vcon)
+wrdata loop_wave.txt ref fb vctrl vcop vcon
+echo "t_close = 40e-9" > loop_times.txt
+echo "t_stop = $&tend" >> loop_times.txt
+echo "kvco_hz_per_v = $&kvco" >> loop_times.txt
+echo "vlock_v = $vnext"
+echo "ref_shift_ps = $shift_ps"
+.endc
+.end

@@ -1,0 +1,111 @@
+"""Post script of the loop bench: lock figures from the deck's waveforms.
+
+signoff runs it after benches/loop.sp, from the project's root, with SIGNOFF_DIR the run's folder
+and SIGNOFF_VDD the CMOS supply. It reads
+
+    $SIGNOFF_DIR/loop_wave.txt    wrdata columns time ref fb vctrl vcop vcon (or v(ref) and so on)
+    $SIGNOFF_DIR/loop_times.txt   lines `t_close = <s>` and `t_stop = <s>`
+
+and prints
+
+    freq_err_ppm     |f_osc / (32 f_ref) - 1| 1e6 over the run's last 0.5 us (f_osc from vcop - vcon,
+                     f_ref from ref's own edges): the magnitude, as the lock_freq row reads it
+    phase_pp_ps      peak-to-peak phase error at the PFD (t_fb - t_ref) over the last 100 ns
+    phase_offset_ps  mean phase error over the last 100 ns (signed: positive when fb lags ref)
+    lock_time_ns     from t_close to the last ref edge with |phase error| above 10 ps (0 when none)
+
+ref and fb are read at SIGNOFF_VDD / 2. It exits non-zero, saying why, when any figure cannot be
+measured. The windows can be shortened for a short record (the tests' synthetic case):
+    python3 benches/loop_post.py [--freq-window S] [--phase-window S] [--bound S]
+"""
+import argparse
+import os
+import sys
+
+sys.dont_write_bytecode = True          # no __pycache__ in the project tree
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+COLUMNS = ("time", "ref", "fb", "vctrl", "vcop", "vcon")
+
+
+def read_times(path):
+    """t_close and t_stop from loop_times.txt."""
+    times = {}
+    with open(path) as stream:
+        for line in stream:
+            if "=" in line:
+                key, value = line.split("=", 1)
+                try:
+                    times[key.strip()] = float(value)
+                except ValueError:
+                    raise measure.MeasureError(f"{path}: unreadable line {line.strip()!r}") from None
+    missing = [key for key in ("t_close", "t_stop") if key not in times]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {' or '.join(missing)}")
+    return times["t_close"], times["t_stop"]
+
+
+def read_wave(path):
+    """The columns of loop_wave.txt, by the names time ref fb vctrl vcop vcon."""
+    wave = measure.read_wrdata(path)
+    # wrdata names a node's voltage v(name) unless the deck names the vector: accept either.
+    wave = {name[2:-1] if name.startswith("v(") and name.endswith(")") else name: values
+            for name, values in wave.items()}
+    missing = [name for name in COLUMNS if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"{path} has no column {', '.join(missing)}")
+    return wave
+
+
+def figures(run_dir, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12):
+    """The four figures (ppm, ps, ps, ns) of the run in run_dir."""
+    wave = read_wave(os.path.join(run_dir, "loop_wave.txt"))
+    t_close, t_stop = read_times(os.path.join(run_dir, "loop_times.txt"))
+    t = wave["time"]
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise measure.MeasureError(f"the waveform ends at {t[-1]:g} s, before t_stop = {t_stop:g} s")
+    for name, span in (("frequency", freq_window), ("phase", phase_window)):
+        if t_stop - span < t[0]:
+            raise measure.MeasureError(f"the {name} window of {span:g} s starts before the record "
+                                       f"({t[0]:g} to {t[-1]:g} s)")
+    if t_close > t_stop - max(freq_window, phase_window):
+        print(f"note: the loop closed at {t_close:g} s, inside the measuring windows", file=sys.stderr)
+    level = vdd / 2
+    ppm = measure.freq_err_ppm(t, wave["vcop"], wave["vcon"], wave["ref"], level, t_stop - freq_window, t_stop)
+    t_ref, error = measure.phase_error(t, wave["ref"], wave["fb"], level)
+    pp = measure.phase_pp(t_ref, error, t_stop - phase_window, t_stop)
+    offset = measure.phase_offset(t_ref, error, t_stop - phase_window, t_stop)
+    lock = measure.lock_time(t_ref, error, bound, t_close) - t_close
+    return abs(ppm), pp * 1e12, offset * 1e12, lock * 1e9
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--freq-window", type=float, default=0.5e-6, help="seconds (default 0.5 us)")
+    parser.add_argument("--phase-window", type=float, default=100e-9, help="seconds (default 100 ns)")
+    parser.add_argument("--bound", type=float, default=10e-12, help="lock-time bound, seconds (default 10 ps)")
+    args = parser.parse_args(argv)
+    try:
+        run_dir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as key:
+        print(f"loop_post: {key} is not set", file=sys.stderr)
+        return 2
+    except ValueError:
+        print(f"loop_post: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        return 2
+    try:
+        ppm, pp, offset, lock = figures(run_dir, vdd, args.freq_window, args.phase_window, args.bound)
+    except (measure.MeasureError, OSError) as error:
+        print(f"loop_post: cannot measure: {error}", file=sys.stderr)
+        return 1
+    print(f"freq_err_ppm = {ppm:.4f}")
+    print(f"phase_pp_ps = {pp:.4f}")
+    print(f"phase_offset_ps = {offset:.4f}")
+    print(f"lock_time_ns = {lock:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

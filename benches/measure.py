@@ -1,0 +1,312 @@
+"""Measurements on simulated waveforms: crossings, frequency, phase error at the PFD, lock figures,
+duty cycle and the spur from a ripple spectrum.
+
+Every function works on plain NumPy arrays (time in seconds, values in volts) and raises
+MeasureError when the waveform cannot give the figure (too few edges, no crossing, a window with
+nothing in it, NaN in the input, arrays of different lengths), so that a bench never prints a
+figure it did not measure.
+
+Definitions (each function's docstring repeats its own):
+
+- crossing: the time at which a waveform passes a level, linearly interpolated between the two
+  samples around it (a sample exactly at the level counts as above it);
+- frequency: (N - 1) / (t_N - t_1) over the N rising crossings in a window;
+- phase error at the PFD: for each rising ref edge, t_fb - t_ref with the nearest rising fb edge
+  within half a reference period (the mean period of the record's ref edges);
+- freq_err_ppm: (f_osc / (ratio * f_ref) - 1) * 1e6, both frequencies measured over one window,
+  f_osc from the rising crossings of p - n through 0, f_ref from the ref's own crossings;
+- phase_pp: max - min of the phase error over the ref edges in a window; phase_offset: their mean;
+- lock_time: the time of the last ref edge whose |phase error| is above a bound;
+- duty_pct: 100 * the share of each whole period (rising to rising crossing of p - n) during which
+  p - n > 0, averaged over the whole periods in a window;
+- ripple_amplitude: the peak amplitude of a waveform's component at f, by a DFT over a window that
+  holds a whole number of periods of f (the samples joined by straight lines, integrated exactly);
+- spur_dbc: 20 log10(Kvco * A / (2 * fref)), the narrow-band FM sideband of a ripple A at fref.
+"""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform does not hold what the measure needs."""
+
+
+def read_wrdata(path):
+    """Columns of an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
+
+    Returns a dict from vector name to array; the first column is 'time' (or the sweep's name).
+    """
+    with open(path) as stream:
+        names = stream.readline().split()
+        rows = [line.split() for line in stream if line.strip()]
+    if not names or not rows:
+        raise MeasureError(f"{path}: no header or no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns under {len(names)} names")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def _finite(name, x):
+    """x as a 1-D float array with no NaN or infinity."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1:
+        raise MeasureError(f"{name} must be a 1-D array")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError(f"{name} holds {np.count_nonzero(~np.isfinite(x))} NaN or infinite values")
+    return x
+
+
+def _waveform(t, *values):
+    """Checked time and value arrays: 1-D, one length, finite, at least two samples, time rising."""
+    t = _finite("time", t)
+    values = [_finite("value", v) for v in values]
+    if any(v.shape != t.shape for v in values):
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if len(t) < 2:
+        raise MeasureError(f"{len(t)} samples; at least 2 are needed")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time goes backwards")
+    return (t, *values)
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated between the two samples around each.
+
+    edge is 'rise', 'fall' or 'both'. A sample exactly at the level counts as being above it.
+    """
+    t, v = _waveform(t, v)
+    v = v - level
+    above = v >= 0
+    i = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[i + 1]
+    if edge == "rise":
+        i = i[rising]
+    elif edge == "fall":
+        i = i[~rising]
+    elif edge != "both":
+        raise MeasureError(f"edge is rise, fall or both, not {edge!r}")
+    t0, t1, v0, v1 = t[i], t[i + 1], v[i], v[i + 1]
+    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+def window(times, t0=None, t1=None):
+    """The times within [t0, t1]."""
+    times = np.asarray(times, dtype=float)
+    if t0 is not None and t1 is not None and t1 < t0:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] ends before it starts")
+    keep = np.ones(times.shape, bool)
+    if t0 is not None:
+        keep &= times >= t0
+    if t1 is not None:
+        keep &= times <= t1
+    return times[keep]
+
+
+def frequency(t, v, level, t0=None, t1=None, least=3):
+    """Mean frequency from the first to the last rising crossing within [t0, t1]."""
+    edges = window(crossings(t, v, level, "rise"), t0, t1)
+    if len(edges) < least:
+        raise MeasureError(f"{len(edges)} rising edges in the window; at least {least} are needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# ---- Phase error at the PFD ----
+
+def pair_edges(ref_edges, fb_edges, span=None):
+    """Phase error t_fb - t_ref (seconds) for each rising ref edge, with the ref edge times.
+
+    Each ref edge is paired with the nearest fb edge if that lies within half a reference period
+    (the mean period of all ref edges given). A ref edge with no such fb edge gets NaN, so that a
+    window holding it cannot be measured, except where the half-period around it reaches outside
+    span = (first, last) time of the record: there the fb edge may lie beyond the record, and the
+    ref edge is left out. Raises MeasureError with fewer than two ref edges, no fb edge, or no
+    pair at all.
+    """
+    ref = _finite("ref edges", ref_edges)
+    fb = _finite("fb edges", fb_edges)
+    if len(ref) < 2:
+        raise MeasureError(f"{len(ref)} ref edges; at least 2 are needed for the reference period")
+    if len(fb) == 0:
+        raise MeasureError("no fb edge to pair with the ref edges")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
+        raise MeasureError("edge times must rise")
+    half = 0.5 * (ref[-1] - ref[0]) / (len(ref) - 1)
+    padded = np.concatenate(([-np.inf], fb, [np.inf]))
+    j = np.searchsorted(fb, ref)
+    before, after = padded[j], padded[j + 1]
+    nearest = np.where(ref - before <= after - ref, before, after)
+    error = nearest - ref
+    paired = np.abs(error) < half
+    if not np.any(paired):
+        raise MeasureError("no ref edge has an fb edge within half a reference period")
+    error = np.where(paired, error, np.nan)
+    keep = np.ones(len(ref), bool)
+    if span is not None:
+        at_ends = (ref - half < span[0]) | (ref + half > span[1])
+        keep = paired | ~at_ends
+    return ref[keep], error[keep]
+
+
+def phase_error(t, ref, fb, level):
+    """Phase error at the PFD from the ref and fb waveforms: (ref edge times, t_fb - t_ref).
+
+    Rising crossings of level (vdd/2 for CMOS) on both; pairing as in pair_edges.
+    """
+    t, ref, fb = _waveform(t, ref, fb)
+    return pair_edges(crossings(t, ref, level), crossings(t, fb, level), span=(t[0], t[-1]))
+
+
+def _errors_in(t_ref, error, t0, t1, least):
+    t_ref = _finite("ref edge times", t_ref)
+    error = np.asarray(error, dtype=float)
+    if error.shape != t_ref.shape:
+        raise MeasureError("ref edge times and phase errors differ in length")
+    if t0 is not None and t1 is not None and t1 < t0:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] ends before it starts")
+    keep = np.ones(t_ref.shape, bool)
+    if t0 is not None:
+        keep &= t_ref >= t0
+    if t1 is not None:
+        keep &= t_ref <= t1
+    error = error[keep]
+    if len(error) < least:
+        raise MeasureError(f"{len(error)} ref edges in the window; at least {least} are needed")
+    if np.any(np.isnan(error)):
+        raise MeasureError(f"{np.count_nonzero(np.isnan(error))} ref edges in the window have no fb edge"
+                           " within half a reference period")
+    return error
+
+
+def phase_pp(t_ref, error, t0=None, t1=None, least=2):
+    """Peak-to-peak phase error (seconds) over the ref edges within [t0, t1]."""
+    error = _errors_in(t_ref, error, t0, t1, least)
+    return float(error.max() - error.min())
+
+
+def phase_offset(t_ref, error, t0=None, t1=None, least=2):
+    """Static phase offset: the mean phase error (seconds) over the ref edges within [t0, t1]."""
+    return float(_errors_in(t_ref, error, t0, t1, least).mean())
+
+
+def lock_time(t_ref, error, bound, t0=None):
+    """The time of the last ref edge at or after t0 whose |phase error| is above bound (seconds).
+
+    A ref edge without an fb edge (NaN) counts as above the bound. If no edge is above the bound,
+    the loop was within it from the start: the result is t0 (the first edge if t0 is None).
+    Raises MeasureError when no edge lies after t0, or when the record's last edge is still above
+    the bound (the loop has not locked within the record).
+    """
+    t_ref = _finite("ref edge times", t_ref)
+    error = np.asarray(error, dtype=float)
+    if error.shape != t_ref.shape:
+        raise MeasureError("ref edge times and phase errors differ in length")
+    if not bound > 0:
+        raise MeasureError(f"the bound must be positive, not {bound}")
+    keep = t_ref >= t0 if t0 is not None else np.ones(t_ref.shape, bool)
+    t_ref, error = t_ref[keep], error[keep]
+    if len(t_ref) == 0:
+        raise MeasureError("no ref edge after the start of the lock-time window")
+    above = np.isnan(error) | (np.abs(np.nan_to_num(error)) > bound)
+    if not np.any(above):
+        return float(t0) if t0 is not None else float(t_ref[0])
+    last = np.nonzero(above)[0][-1]
+    if last == len(t_ref) - 1:
+        raise MeasureError(f"|phase error| is still above {bound:g} s at the record's last ref edge")
+    return float(t_ref[last])
+
+
+# ---- Lock, duty and spur figures ----
+
+def freq_err_ppm(t, p, n, ref, ref_level, t0=None, t1=None, ratio=32):
+    """Frequency error of the oscillator against ratio times the reference, in ppm.
+
+    f_osc: frequency of p - n (rising crossings of 0) within [t0, t1]; f_ref: frequency of ref
+    (rising crossings of ref_level) within the same window. Returns (f_osc / (ratio f_ref) - 1) 1e6,
+    signed (positive when the oscillator runs fast).
+    """
+    t, p, n, ref = _waveform(t, p, n, ref)
+    f_osc = frequency(t, p - n, 0.0, t0, t1)
+    f_ref = frequency(t, ref, ref_level, t0, t1)
+    return float((f_osc / (ratio * f_ref) - 1.0) * 1e6)
+
+
+def duty_pct(t, p, n, t0=None, t1=None):
+    """Duty cycle of the differential signal p - n, in percent.
+
+    For each whole period within [t0, t1] (from one rising crossing of p - n through 0 to the
+    next), the share of it before the falling crossing between them; the mean over those periods.
+    """
+    t, p, n = _waveform(t, p, n)
+    v = p - n
+    rise = window(crossings(t, v, 0.0, "rise"), t0, t1)
+    fall = window(crossings(t, v, 0.0, "fall"), t0, t1)
+    if len(rise) < 2:
+        raise MeasureError(f"{len(rise)} rising crossings in the window; a whole period needs 2")
+    shares = []
+    for start, stop in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < stop)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling crossings in the period from {start:g} s")
+        shares.append((inside[0] - start) / (stop - start))
+    return float(100.0 * np.mean(shares))
+
+
+def _g(x):
+    """(sin x - x cos x) / x**3, with its series where x is small."""
+    x = np.asarray(x, dtype=float)
+    small = np.abs(x) < 1e-2
+    safe = np.where(small, 1.0, x)
+    exact = (np.sin(safe) - safe * np.cos(safe)) / safe**3
+    x2 = x * x
+    return np.where(small, 1.0 / 3.0 - x2 / 30.0 + x2 * x2 / 840.0, exact)
+
+
+def ripple_amplitude(t, v, f, t0=None, t1=None, tol=1e-6):
+    """Peak amplitude (volts) of the component of v at frequency f, over [t0, t1].
+
+    The window must hold a whole number of periods of f (within tol periods) and lie within the
+    record; None means the record's first or last time. v between samples is the straight line
+    through them (as the simulator's output is read), the window's ends are interpolated, and
+    the Fourier integral 2/T * |integral of v(t) exp(-j 2 pi f t) dt| is taken exactly over each
+    straight piece, so uneven time steps need no resampling.
+    """
+    t, v = _waveform(t, v)
+    if not f > 0:
+        raise MeasureError(f"the frequency must be positive, not {f}")
+    t0 = t[0] if t0 is None else t0
+    t1 = t[-1] if t1 is None else t1
+    if t0 < t[0] or t1 > t[-1] or not t1 > t0:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s is empty or outside the record [{t[0]:g}, {t[-1]:g}] s")
+    periods = (t1 - t0) * f
+    if round(periods) < 1 or abs(periods - round(periods)) > tol:
+        raise MeasureError(f"the window holds {periods:.6f} periods of {f:g} Hz, not a whole number")
+    inner = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inner], [t1]))
+    vw = np.concatenate(([np.interp(t0, t, v)], v[inner], [np.interp(t1, t, v)]))
+    a, b = tw[:-1], tw[1:]
+    h = b - a
+    keep = h > 0
+    a, h = a[keep], h[keep]
+    v0, v1 = vw[:-1][keep], vw[1:][keep]
+    w = 2.0 * np.pi * f
+    mid = a + 0.5 * h
+    c = 0.5 * h
+    # Over [mid - c, mid + c]: v = vm + s (t - mid); the integral of (vm + s u) exp(-j w u) over
+    # u in [-c, c] is vm 2c sin(w c)/(w c) - 2j s w c**3 g(w c), g(x) = (sin x - x cos x) / x**3.
+    vm, s = 0.5 * (v0 + v1), (v1 - v0) / h
+    piece = vm * 2.0 * c * np.sinc(w * c / np.pi) - 2j * s * w * c**3 * _g(w * c)
+    integral = np.sum(np.exp(-1j * w * mid) * piece)
+    return float(2.0 / (t1 - t0) * abs(integral))
+
+
+def spur_dbc(amplitude, kvco, fref):
+    """Reference spur (dBc) from a control ripple of peak amplitude (V) at fref (Hz), gain kvco (Hz/V).
+
+    Narrow-band FM: the modulation index is kvco * amplitude / fref, each sideband half of it.
+    """
+    if not (amplitude > 0 and kvco > 0 and fref > 0):
+        raise MeasureError(f"amplitude, kvco and fref must be positive ({amplitude}, {kvco}, {fref})")
+    return float(20.0 * np.log10(kvco * amplitude / (2.0 * fref)))

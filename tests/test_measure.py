@@ -1,0 +1,335 @@
+"""Tests of benches/measure.py, benches/loop_post.py and doc/plots/plot_lock.py on the synthetic
+cases of tests/cases/ (written by tests/cases/make_cases.py), each against its closed-form answer.
+
+    python3 -m pytest -q tests        (from the project's root)
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import make_cases as C
+import measure as M
+from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return M.read_wrdata(os.path.join(CASES, name))
+
+
+def data_files(folder):
+    found = set()
+    for base, _, names in os.walk(folder):
+        found |= {os.path.relpath(os.path.join(base, n), folder) for n in names if n.endswith(".txt")}
+    return found
+
+
+# ---- The committed cases are what the generator writes now ----
+
+def test_cases_are_current(tmp_path):
+    C.make(str(tmp_path))
+    assert data_files(CASES) == data_files(str(tmp_path))
+    for name in sorted(data_files(CASES)):
+        with open(os.path.join(CASES, name)) as a, open(tmp_path / name) as b:
+            committed, fresh = a.read().splitlines(), b.read().splitlines()
+        assert committed[0] == fresh[0], name
+        assert len(committed) == len(fresh), name
+        if committed != fresh:
+            # A last-digit difference from another NumPy's sin or exp is not a change of the case:
+            # compare the numbers to 1e-9 (they are printed to 10 or 13 significant digits).
+            x = np.array([line.split() if "=" not in line else [line.split("=")[1]] for line in committed[1:]], float)
+            y = np.array([line.split() if "=" not in line else [line.split("=")[1]] for line in fresh[1:]], float)
+            np.testing.assert_allclose(x, y, rtol=1e-9, atol=0, equal_nan=True, err_msg=name)
+
+
+def test_cases_are_small():
+    total = sum(os.path.getsize(os.path.join(CASES, name)) for name in data_files(CASES))
+    assert total < 400e3
+
+
+# ---- Crossings and frequency: a sine ----
+# Linear interpolation between samples h = 2 pi f dt apart puts a sine's crossing off by at most
+# a b (b - a) / 6 rad, a + b = h: about h**3 / 62 = 10 fs here. Tolerances: 20 fs and 1 ppm.
+
+def test_sine_crossings():
+    d = case("sine.txt")
+    w = 2 * np.pi * C.SINE_F
+    rise = M.crossings(d["time"], d["v"], C.SINE_MID, "rise")
+    k = np.arange(1, len(rise) + 1)
+    np.testing.assert_allclose(rise, (2 * np.pi * k - C.SINE_PHASE) / w, rtol=0, atol=20e-15)
+    fall = M.crossings(d["time"], d["v"], C.SINE_MID, "fall")
+    k = np.arange(len(fall))
+    np.testing.assert_allclose(fall, (np.pi * (2 * k + 1) - C.SINE_PHASE) / w, rtol=0, atol=20e-15)
+    both = M.crossings(d["time"], d["v"], C.SINE_MID, "both")
+    assert len(both) == len(rise) + len(fall) and np.all(np.diff(both) > 0)
+
+
+def test_sine_frequency():
+    d = case("sine.txt")
+    f = M.frequency(d["time"], d["v"], C.SINE_MID)
+    assert abs(f / C.SINE_F - 1) < 1e-6
+    f = M.frequency(d["time"], d["v"], C.SINE_MID, 20e-9, 60e-9)
+    assert abs(f / C.SINE_F - 1) < 1e-6
+
+
+# ---- Duty cycle: straight edges, so exact but for rounding (tolerance 1e-6 %) ----
+
+def test_square_duty():
+    d = case("square.txt")
+    assert M.duty_pct(d["time"], d["p"], d["n"]) == pytest.approx(100 * C.SQUARE_DUTY, abs=1e-6)
+    assert M.duty_pct(d["time"], d["p"], d["n"], 1e-9, 5e-9) == pytest.approx(100 * C.SQUARE_DUTY, abs=1e-6)
+    assert M.duty_pct(d["time"], d["n"], d["p"]) == pytest.approx(100 * (1 - C.SQUARE_DUTY), abs=1e-6)
+    assert M.frequency(d["time"], d["p"] - d["n"], 0.0) == pytest.approx(C.SQUARE_F, rel=1e-9)
+
+
+# ---- Phase error at the PFD: constant offset plus a sinusoidal wobble ----
+# The wobble is sampled at its peaks (8 edges a cycle) and 40 edges hold 5 cycles, so
+# peak-to-peak = 2 WOB_AMP and the mean = WOB_OFFSET. Tolerance 1e-3 ps.
+
+def test_wobble_phase_error():
+    d = case("wobble.txt")
+    t_ref, err = M.phase_error(d["time"], d["ref"], d["fb"], C.VDD / 2)
+    assert len(t_ref) == C.WOB_PERIODS
+    np.testing.assert_allclose(t_ref, M.crossings(d["time"], d["ref"], C.VDD / 2), rtol=0, atol=0)
+    np.testing.assert_allclose(err, C.wobble_error(np.arange(C.WOB_PERIODS)), rtol=0, atol=1e-16)
+    assert M.phase_pp(t_ref, err) == pytest.approx(2 * C.WOB_AMP, abs=1e-15)
+    assert M.phase_offset(t_ref, err) == pytest.approx(C.WOB_OFFSET, abs=1e-15)
+
+
+def test_pairing_at_record_ends_and_missing_fb():
+    ref = np.array([0.0, 4.0, 8.0, 12.0]) * 1e-9
+    fb = np.array([0.01, 4.01, 8.01]) * 1e-9
+    t_ref, err = M.pair_edges(ref, fb, span=(-1e-9, 12.5e-9))
+    assert len(t_ref) == 3 and np.allclose(err, 10e-12)        # last edge's fb may lie beyond the record
+    t_ref, err = M.pair_edges(ref, fb, span=(-1e-9, 20e-9))
+    assert len(t_ref) == 4 and np.isnan(err[-1])                # the record holds its half period: missing
+    with pytest.raises(MeasureError):
+        M.phase_pp(t_ref, err)
+    assert M.phase_pp(t_ref, err, t1=9e-9) == pytest.approx(0, abs=1e-18)
+    t_ref, err = M.pair_edges(ref, np.array([0.01, 8.01, 12.01]) * 1e-9)
+    assert np.isnan(err[1])                                     # an inner fb edge missing
+    with pytest.raises(MeasureError):
+        M.phase_offset(t_ref, err)
+    assert M.lock_time(t_ref, err, 20e-12) == pytest.approx(4e-9)  # counts as above the bound
+    t_ref, err = M.pair_edges(ref, ref + 2.5e-9)                 # beyond half a period: nearest is -1.5 ns
+    assert np.isnan(err[0]) and np.allclose(err[1:], -1.5e-9)   # the first has none before it
+
+
+# ---- Lock figures ----
+
+def test_freq_err_5ppm():
+    d = case("osc_5ppm.txt")
+    ppm = M.freq_err_ppm(d["time"], d["vcop"], d["vcon"], d["ref"], C.VDD / 2)
+    assert ppm == pytest.approx(C.OSC_PPM, abs=1e-3)
+    ppm = M.freq_err_ppm(d["time"], d["vcon"], d["vcop"], d["ref"], C.VDD / 2, 5e-9, 35e-9)
+    assert ppm == pytest.approx(C.OSC_PPM, abs=1e-3)           # either polarity, a window
+
+
+def test_lock_time():
+    d = case("lock.txt")
+    t_ref, err = M.phase_error(d["time"], d["ref"], d["fb"], C.VDD / 2)
+    # Closed form: |error| > bound until LOCK_T0 + tau ln(E0 / bound); the last edge before that.
+    cross = C.LOCK_T0 + C.LOCK_TAU * np.log(C.LOCK_E0 / C.LOCK_BOUND)
+    edges = C.ref_edges(C.LOCK_PERIODS)
+    expected = edges[edges < cross][-1]
+    assert abs(edges[edges >= cross][0] - cross) > 1e-9 and abs(expected - cross) > 1e-9   # not a near tie
+    assert M.lock_time(t_ref, err, C.LOCK_BOUND) == pytest.approx(expected, abs=1e-15)
+    assert M.lock_time(t_ref, err, C.LOCK_BOUND, t0=150e-9) == 150e-9          # within the bound throughout
+    with pytest.raises(MeasureError):
+        M.lock_time(t_ref, err, 1e-12)                        # still above at the last edge
+    with pytest.raises(MeasureError):
+        M.lock_time(t_ref, err, C.LOCK_BOUND, t0=1e-6)        # no edge after t0
+    with pytest.raises(MeasureError):
+        M.lock_time(t_ref, err, 0.0)
+
+
+# ---- Spur from the vctrl ripple ----
+# Linear interpolation between uneven 5-35 ps steps lowers a 250 MHz sine's amplitude by about
+# (w h)**2 / 12 ~ 1.3e-4 here: tolerance 5e-4 relative, 0.005 dB.
+
+def test_ripple_spur():
+    d = case("ripple.txt")
+    a = M.ripple_amplitude(d["time"], d["vctrl"], C.FREF, 3e-9, 3e-9 + 8 / C.FREF)
+    assert a == pytest.approx(C.RIP_AMP, rel=5e-4)
+    a2 = M.ripple_amplitude(d["time"], d["vctrl"], 2 * C.FREF, 3e-9, 3e-9 + 8 / C.FREF)
+    assert a2 == pytest.approx(C.RIP_AMP2, rel=2e-3)
+    expected = 20 * np.log10(C.RIP_KVCO * C.RIP_AMP / (2 * C.FREF))
+    assert M.spur_dbc(a, C.RIP_KVCO, C.FREF) == pytest.approx(expected, abs=0.005)
+    assert M.ripple_amplitude(d["time"], d["vctrl"], C.FREF) == pytest.approx(C.RIP_AMP, rel=5e-4)  # 10 periods
+
+
+def test_ripple_exact_on_straight_pieces():
+    # Few straight pieces: against a dense trapezoid sum of the same straight-line waveform.
+    t = np.array([0.0, 1.0, 1.3, 2.9, 4.0]) * 1e-9
+    v = np.array([0.0, 1.0, -0.5, 0.2, 0.0])
+    dense = np.linspace(0, 4e-9, 400001)
+    z = np.exp(-2j * np.pi * 250e6 * dense) * np.interp(dense, t, v)
+    reference = 2 / 4e-9 * abs(np.sum((z[1:] + z[:-1]) / 2 * np.diff(dense)))
+    assert M.ripple_amplitude(t, v, 250e6) == pytest.approx(reference, rel=1e-9)
+
+
+def test_spur_formula():
+    # The architecture's budget: 4 mV at 250 MHz with 230 MHz/V is -54.7 dBc.
+    assert M.spur_dbc(4e-3, 230e6, 250e6) == pytest.approx(-54.70, abs=0.01)
+
+
+# ---- Cases that must be rejected ----
+
+def test_reject_two_edges():
+    d = case("two_edges.txt")
+    assert len(M.crossings(d["time"], d["v"], 0.6)) == 2
+    with pytest.raises(MeasureError):
+        M.frequency(d["time"], d["v"], 0.6)
+
+
+def test_reject_fb_missing():
+    d = case("fb_missing.txt")
+    with pytest.raises(MeasureError):
+        M.phase_error(d["time"], d["ref"], d["fb"], C.VDD / 2)
+
+
+def test_reject_flat():
+    d = case("flat.txt")
+    assert len(M.crossings(d["time"], d["v"], 0.3)) == 0
+    with pytest.raises(MeasureError):
+        M.frequency(d["time"], d["v"], 0.3)
+    with pytest.raises(MeasureError):
+        M.duty_pct(d["time"], d["v"], np.zeros_like(d["v"]))
+    with pytest.raises(MeasureError):
+        M.phase_error(d["time"], d["v"], d["v"], 0.3)
+    with pytest.raises(MeasureError):
+        M.freq_err_ppm(d["time"], d["v"], d["v"], d["v"], 0.3)
+
+
+def test_reject_window_without_edges():
+    d = case("sine.txt")
+    edges = M.crossings(d["time"], d["v"], C.SINE_MID)
+    gap = (edges[3] + 1e-12, edges[4] - 1e-12)
+    with pytest.raises(MeasureError):
+        M.frequency(d["time"], d["v"], C.SINE_MID, *gap)
+    with pytest.raises(MeasureError):
+        M.frequency(d["time"], d["v"], C.SINE_MID, 60e-9, 20e-9)   # ends before it starts
+    w = case("wobble.txt")
+    t_ref, err = M.phase_error(w["time"], w["ref"], w["fb"], C.VDD / 2)
+    with pytest.raises(MeasureError):
+        M.phase_pp(t_ref, err, 200e-9, 300e-9)
+    with pytest.raises(MeasureError):
+        M.phase_offset(t_ref, err, 2e-9, 4.5e-9)                  # one edge only
+    s = case("square.txt")
+    with pytest.raises(MeasureError):
+        M.duty_pct(s["time"], s["p"], s["n"], 1e-9, 1.2e-9)
+
+
+def test_reject_nan():
+    d = case("nan.txt")
+    assert np.isnan(d["v"]).sum() == 1
+    for call in (lambda: M.crossings(d["time"], d["v"], 0.6),
+                 lambda: M.frequency(d["time"], d["v"], 0.6),
+                 lambda: M.duty_pct(d["time"], d["v"], np.full_like(d["v"], 0.6)),
+                 lambda: M.ripple_amplitude(d["time"], d["v"], 1e9, 0, 4e-9)):
+        with pytest.raises(MeasureError):
+            call()
+
+
+def test_reject_mismatched_and_bad_windows():
+    d = case("ripple.txt")
+    t, v = d["time"], d["vctrl"]
+    with pytest.raises(MeasureError):
+        M.crossings(t[:-1], v, 0.6)
+    with pytest.raises(MeasureError):
+        M.freq_err_ppm(t, v, v[:-1], v, 0.6)
+    with pytest.raises(MeasureError):
+        M.ripple_amplitude(t, v, C.FREF, 3e-9, 3e-9 + 7.5 / C.FREF)   # not whole periods
+    with pytest.raises(MeasureError):
+        M.ripple_amplitude(t, v, C.FREF, -4e-9, 4e-9)                 # outside the record
+    with pytest.raises(MeasureError):
+        M.phase_pp(np.arange(3.0), np.zeros(2))
+    with pytest.raises(MeasureError):
+        M.spur_dbc(0.0, C.RIP_KVCO, C.FREF)
+
+
+def test_reject_bad_wrdata(tmp_path):
+    (tmp_path / "bad.txt").write_text("time v\n0 1\n1e-9 x\n")
+    (tmp_path / "short.txt").write_text("time v w\n0 1\n")
+    (tmp_path / "empty.txt").write_text("time v\n")
+    for name in ("bad.txt", "short.txt", "empty.txt"):
+        with pytest.raises(MeasureError):
+            M.read_wrdata(str(tmp_path / name))
+
+
+# ---- The loop bench's post script on the synthetic loop run ----
+
+def run_post(run_dir, *args, vdd="1.2"):
+    env = dict(os.environ, SIGNOFF_DIR=str(run_dir))
+    env.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, "benches/loop_post.py", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def printed(stdout):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in stdout.splitlines() if "=" in line)}
+
+
+def test_loop_post_figures():
+    run = run_post(os.path.join(CASES, "loop"), "--freq-window", str(C.LOOP_FREQ_WINDOW),
+                   "--phase-window", str(C.LOOP_PHASE_WINDOW))
+    assert run.returncode == 0, run.stderr
+    got = printed(run.stdout)
+    assert set(got) == {"freq_err_ppm", "phase_pp_ps", "phase_offset_ps", "lock_time_ns"}
+    edges = C.loop_ref_edges()
+    err = C.loop_error(edges, np.arange(len(edges)))
+    last = edges >= C.LOOP_STOP - C.LOOP_PHASE_WINDOW
+    assert got["freq_err_ppm"] == pytest.approx(abs(C.LOOP_PPM), abs=1e-3)   # the magnitude
+    assert got["phase_pp_ps"] == pytest.approx(np.ptp(err[last]) * 1e12, abs=1e-3)
+    assert got["phase_offset_ps"] == pytest.approx(err[last].mean() * 1e12, abs=1e-3)
+    above = (edges >= C.LOOP_CLOSE) & (np.abs(err) > 10e-12)
+    assert got["lock_time_ns"] == pytest.approx((edges[above][-1] - C.LOOP_CLOSE) * 1e9, abs=1e-3)
+
+
+def test_loop_post_reads_node_names(tmp_path):
+    # wrdata writes v(ref) for a node's voltage unless the deck names the vector.
+    lines = open(os.path.join(CASES, "loop", "loop_wave.txt")).read().splitlines(True)
+    (tmp_path / "loop_wave.txt").write_text(" time  v(ref)  v(fb)  v(vctrl)  v(vcop)  v(vcon)\n" + "".join(lines[1:]))
+    (tmp_path / "loop_times.txt").write_text(open(os.path.join(CASES, "loop", "loop_times.txt")).read())
+    args = ("--freq-window", str(C.LOOP_FREQ_WINDOW), "--phase-window", str(C.LOOP_PHASE_WINDOW))
+    named = run_post(tmp_path, *args)
+    assert named.returncode == 0, named.stderr
+    assert printed(named.stdout) == printed(run_post(os.path.join(CASES, "loop"), *args).stdout)
+    (tmp_path / "loop_wave.txt").write_text(" time  v(ref)  v(fb)  v(vcop)  v(vcon)\n 0 0 0 1.35 1.65\n 1e-9 0 0 1.65 1.35\n")
+    run = run_post(tmp_path, *args)
+    assert run.returncode != 0 and "vctrl" in run.stderr
+
+
+def test_loop_post_refuses(tmp_path):
+    run = run_post(os.path.join(CASES, "loop"))           # a 100 ns record cannot give the 0.5 us figure
+    assert run.returncode != 0 and "cannot measure" in run.stderr and "=" not in run.stdout
+    assert run_post(os.path.join(CASES, "loop"), vdd=None).returncode != 0
+    (tmp_path / "loop_wave.txt").write_text(open(os.path.join(CASES, "loop", "loop_wave.txt")).read())
+    run = run_post(tmp_path, "--freq-window", "60e-9", "--phase-window", "40e-9")
+    assert run.returncode != 0 and "loop_times.txt" in run.stderr      # no times file
+    (tmp_path / "loop_times.txt").write_text("t_close = 1e-8\nt_stop = 2e-7\n")
+    run = run_post(tmp_path, "--freq-window", "60e-9", "--phase-window", "40e-9")
+    assert run.returncode != 0 and "before t_stop" in run.stderr       # the run ended early
+    (tmp_path / "loop_times.txt").write_text("t_close = 1e-8\nt_stop = 1e-7\n")
+    run = run_post(tmp_path, "--freq-window", "60e-9", "--phase-window", "40e-9", "--bound", "0.5e-12")
+    assert run.returncode != 0 and "still above" in run.stderr         # not within 0.5 ps at the end
+
+
+# ---- The lock plot draws from the same files ----
+
+def test_plot_lock(tmp_path):
+    # matplotlib is installed by .ci/run; without it this test fails, it is not skipped.
+    out = tmp_path / "lock.png"
+    run = subprocess.run([sys.executable, "doc/plots/plot_lock.py", os.path.join(CASES, "loop"), str(out),
+                          "--vdd", "1.2", "--title", "synthetic case"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(out.read_bytes()[16:20], "big"), int.from_bytes(out.read_bytes()[20:24], "big")
+    assert (width, height) == (800, 500)

@@ -1,0 +1,59 @@
+* fumarole-clock: the IP's analog core, as the benches include it.
+* Level file: instances and wiring only. The logic (next issue) wraps this level and drives the
+* control inputs; until then a deck ties them. Each block takes its supplies through a 0 V
+* source (a wire) so that the loop bench can split the power by block.
+*
+* Ports: supplies; ref (1.2 V CMOS, 245-255 MHz); outp outn (CML to the ADC, 150 fF per side);
+* band code b3..b0; one-hot output select sel2 sel3 sel6; pump trim trim2..trim0; enables
+* (CMOS, active high): en_bias, en_vco (oscillator), en_div (feedback chain and /2 tap),
+* en_div3, en_out (output buffer), en_cp (PFD and pump: low = hold), en_vwin; preset (vctrl to
+* vset); divrst (high: dividers held in reset; released by retime on a reference edge);
+* outputs to the logic: lo hi (vwin), fb (250 MHz), fbh fbq (fb/2, fb/4: the count's state
+* bits), clk_q (ref/4); vctrl (the control voltage, for benches and the later test point).
+.subckt fumarole vcc vdd gnd ref outp outn b0 b1 b2 b3 sel2 sel3 sel6 trim0 trim1 trim2
++ en_bias en_vco en_div en_div3 en_out en_cp en_vwin preset divrst lo hi fb fbh fbq clk_q vctrl
+
+* Supply ammeters, one a block and supply (wires).
+vbias_dd   vdd dd_bias   0
+vbias_cc   vcc cc_bias   0
+vpfd_dd    vdd dd_pfd    0
+vcp_dd     vdd dd_cp     0
+vvwin_dd   vdd dd_vwin   0
+vvco_cc    vcc cc_vco    0
+vvco_dd    vdd dd_vco    0
+vdiv_cc    vcc cc_div    0
+vdiv_dd    vdd dd_div    0
+vdiv3_cc   vcc cc_div3   0
+vdiv6_cc   vcc cc_div6   0
+vout_cc    vcc cc_out    0
+vret_dd    vdd dd_ret    0
+vrefq_dd   vdd dd_refq   0
+
+* Bias: vbn_cml for every CML tail, the pump's reference current, vset and the window.
+* iamp_ref has no user among the architecture's ports yet (the pump mirrors its amplifier's
+* bias from icp_ref): it is tied to vdd here, and listed in signoff/pending.
+xbias dd_bias cc_bias gnd en_bias vbn_cml icp_ref dd_bias vset vlo vhi bias
+
+* Phase detector, pump, filter, window comparators.
+xpfd dd_pfd gnd ref fb en_cp up upb dn dnb pfd
+xcp dd_cp gnd up upb dn dnb en_cp preset vset icp_ref trim0 trim1 trim2 vctrl cp
+xlpf vctrl gnd lpf
+xvwin dd_vwin gnd en_vwin vctrl vlo vhi lo hi vwin
+
+* Oscillator and its coil (pi model, centre tap at vcc).
+xvco cc_vco dd_vco gnd vctrl b0 b1 b2 b3 en_vco tankp tankn vcop vcon vbn_cml vco
+xcoil tankp tankn cc_vco coil
+
+* Feedback chain: /2 (tap d2) /2 /2 /2, CML to CMOS, TSPC /2 to fb; fb/2 and fb/4 for the count.
+xfb cc_div dd_div gnd vcop vcon divrst_q en_div vbn_cml d2p d2n fb fbh fbq fbdiv
+
+* Output path: the 50% divide-by-3, the /6 (cml_div2 #5) after it, the select and driver.
+xdiv3 cc_div3 gnd vcop vcon en_div3 d3p d3n vbn_cml div3
+xdiv6 cc_div6 gnd d3p d3n divrst_q d6p d6n vbn_cml cml_div2 k=1
+xout cc_out gnd d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en_out outp outn vbn_cml outbuf
+
+* Divider release in step with the reference, and the logic clock ref/4.
+xret dd_ret gnd ref divrst divrst_q retime
+xrq1 dd_refq gnd ref gnd refh refhb tspc_div2
+xrq2 dd_refq gnd refh gnd clk_q clk_qb tspc_div2
+.ends fumarole

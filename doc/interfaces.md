@@ -1,0 +1,70 @@
+# fumarole-clock: interfaces between the cells
+
+The electrical contract that every cell of `cells/` keeps, so that blocks designed apart work
+together in `top/`. Ports and their order are those of the architecture's table of leaf blocks
+(Architecture, "Leaf blocks"); this page adds levels, bias units and loads.
+
+## Supplies
+
+| net | value | who |
+|---|---|---|
+| vcc | 2.5 V ±5% (2.375 at ss, 2.625 at ff) | HBT and CML: vco, cml_div2, div3, outbuf, cml2cmos input stage, bias reference |
+| vdd | 1.2 V ±5% (1.14 at ss, 1.26 at ff) | CMOS: pfd, cp, vwin, tspc_div2, retime, bias core, logic |
+| gnd | 0 V | all; every HBT's `bn` (substrate) and every MOS bulk of an nmos |
+
+Benches take vdd as `{vdd}` and vcc as `{vcc}`; no bench fixes either.
+
+## The CML unit (R4: swing held by a replica)
+
+Every CML stage is built of *units*:
+
+- **unit load**: `rppd w=1u l=2u` (about 584 Ω at tt, 27 °C);
+- **unit tail**: `npn13G2 Nx=1`, base at `vbn_cml`, emitter to gnd through `rppd w=1u l=0.5u`;
+- a stage of k units: tail `npn13G2 Nx=k` with emitter `rppd w=1u l=0.5u m=k` (k ≤ 8; more as
+  parallel devices), loads `rppd w=1u l=2u` with `m=k`, so its swing is that of the unit.
+
+The bias cell sets `vbn_cml` so that the unit tail's current across a unit load drops 300 mV
+(about 0.51 mA; `vbn_cml` ≈ 0.94 V at tt, 27 °C). So every CML swing is 300 mV per side
+(600 mVppd) at every corner and temperature, whatever the resistors' spread. `vbn_cml` at 0 V
+turns every tail off (standby). A cell that wants a different current changes k, never the level.
+
+## CML signals between cells
+
+Differential, at emitter-follower level: common mode about vcc − 1.0 V (vcc − Vbe − half the
+swing), 300 mV per side nominal. Every CML input must work from 300 mVppd differential (the
+divider_range row's input) to 800 mVppd. The oscillator's buffer gives ≥ 400 mVppd (vco_swing row).
+
+Emitter followers take their current from unit tails (0.5 mA) or a fraction of one.
+
+## CMOS signals
+
+Full swing 0 to vdd. Logic inputs fixed by a deck are tied to vdd or gnd.
+
+| signal | level | meaning |
+|---|---|---|
+| rst (cml_div2, tspc_div2) | CMOS, active high | held high: the divider sits in a known state; released on a reference edge by `retime` |
+| en (pfd, cp, vwin, vco, div3, cml2cmos, outbuf, bias) | CMOS (vdd), active high | low: the block is off, or in cp's case every path to vctrl is open (hold) |
+| b0..b3 (vco) | CMOS, b3 the most significant | band code; a higher code adds bank capacitance (lower frequency) |
+| sel2 sel3 sel6 (outbuf) | CMOS, one hot | output select |
+| up upb dn dnb (pfd to cp) | CMOS, complementary pairs | pump commands |
+| preset (cp) | CMOS, active high | drives vctrl to vset through the replica amplifier |
+| trim0..trim2 (cp) | CMOS | Icp trim: Icp = I0·(0.6 + 0.2·trim0 + 0.2·trim1 + 0.4·trim2), 0.6–1.4× in steps of 0.2; trim2 alone (code 4) is nominal, I0 = 200 µA |
+
+CMOS cells driven by CML levels (cml2cmos input) shift the level inside the cell.
+
+## Bias currents and voltages (outputs of bias)
+
+| port | what | nominal |
+|---|---|---|
+| vbn_cml | tail base voltage (above) | ≈ 0.94 V at tt, 27 °C |
+| icp_ref | current that bias **sinks** from the cp's diode-connected pmos at this node: Icp/10 = Vref/(10 R) with R of the filter's rppd | 20 µA |
+| iamp_ref | current that bias **sinks** from the cp's amplifier bias pmos | 10 µA |
+| vset | preset voltage of vctrl | 0.6 V |
+| vlo, vhi | vwin thresholds (design review case 3: the window must exceed the largest band step) | 0.29 V, 0.91 V |
+
+## Loads
+
+- The oscillator buffer drives cml_div2 #1 and div3 (their input pairs) in parallel.
+- outbuf drives the ADC: 150 fF per side, to gnd.
+- Estimated wire capacitance, until a block is drawn: 2 fF per 10 µm of estimated route, lumped
+  at each net as an ideal capacitor written `Cw_<net> ... ; estimated wire load, N um` in the cell.
