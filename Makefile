@@ -55,11 +55,22 @@ layout:
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet (pending: datasheet)"; exit 2
 
+SWAP ?= 0
 loop-behavioural:
-	@mkdir -p $(BUILD)/loop_behavioural
-	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/loop_behavioural/ 2>/dev/null || true
-	cd $(BUILD)/loop_behavioural && ngspice -b ../../benches/loop_behavioural.sp > run.log 2>&1
-	SIGNOFF_DIR=$(BUILD)/loop_behavioural SIGNOFF_VDD=1.2 $(PYTHON) benches/loop_post.py
+	@mkdir -p $(BUILD)/loop_behavioural_$(SWAP)
+	@for f in $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done > $(BUILD)/loop_behavioural_$(SWAP)/.spiceinit
+	@echo "set num_threads=1" >> $(BUILD)/loop_behavioural_$(SWAP)/.spiceinit
+	@M=$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models; { \
+	  echo "* tt models, written by make loop-behavioural"; \
+	  echo ".lib $$M/cornerMOSlv.lib mos_tt"; echo ".lib $$M/cornerMOShv.lib mos_tt"; \
+	  echo ".lib $$M/cornerRES.lib res_typ"; echo ".lib $$M/cornerCAP.lib cap_typ"; \
+	  echo ".lib $$M/cornerHBT.lib hbt_typ"; echo ".lib $$M/cornerDIO.lib dio_tt"; \
+	  echo ".option method=trap"; echo ".temp 27"; \
+	  for c in bias pfd cp lpf; do echo ".include $(CURDIR)/cells/$$c.sp"; done; \
+	  } > $(BUILD)/loop_behavioural_$(SWAP)/header.sp
+	sed 's/^.param swap=0/.param swap=$(SWAP)/' benches/loop_behavioural.sp > $(BUILD)/loop_behavioural_$(SWAP)/deck.sp
+	cd $(BUILD)/loop_behavioural_$(SWAP) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1
+	SIGNOFF_DIR=$(BUILD)/loop_behavioural_$(SWAP) SIGNOFF_VDD=1.2 $(PYTHON) benches/loop_post.py --ratio 1
 
 lock-plot:
 	$(PYTHON) doc/plots/plot_lock.py $(RUN) doc/plots/lock_tt.png

@@ -9,15 +9,18 @@
 *      so the move reaches nothing) so that its edges meet fb's; the loop closes at tclose and
 *      runs tloop. The post script measures lock from what run 3 writes.
 * The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
+* tloop: the rows read the last 0.5 us (lock_freq) and 100 ns (lock_phase); the run's cost
+* (about 12 ms a time point, 400,000 points a microsecond) sets it short (README, run time).
 
 .include ../top/coil.sp
 .include ../top/fbdiv.sp
 .include ../top/fumarole.sp
 
 * Band and lock point for 8.0 GHz (vco bench at tt: band8g, vlock8g_v, kvco_mhz_per_v).
-.param band=7 vlock0=0.6 kvco=230e6
+* Only a start: run 1 measures the frequency at vlock0 with this deck's own time step.
+.param band=6 vlock0=0.426 kvco=205e6
 .param fref=250e6 tper={1/fref} tedge=20p
-.param vlock={vlock0} tshift=0 tsw=30n tclose=40n trel=3n tloop=1u
+.param vlock={vlock0} tshift=0 tsw=30n tclose=40n trel=3n tloop=0.6u
 * The values that the control script reads.
 .csparam vlock0={vlock0} kvco={kvco} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
 
@@ -44,8 +47,11 @@ von on 0 {vdd}
 vpre preset 0 0
 * The pump and PFD: held (en low) until tclose.
 vencp encp 0 pwl(0 0 {tclose} 0 {tclose+20p} {vdd})
-* The dividers: held in reset until trel; retime releases them on the next reference edge.
-vrst divrst 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+* The dividers: reset asked at 0.5 ns (taken by retime at the first reference edge, 2 ns),
+* released at trel (taken at the next edge, 6 ns). They start out of reset: an operating point
+* with the chain held in reset stops the first time step (doc/notes/loop-start.md), so retime's
+* slave node starts at 1 (q = 0).
+vrst divrst 0 pwl(0 0 0.5n 0 {0.5n+20p} {vdd} {trel} {vdd} {trel+20p} 0)
 
 xip vcc vdd 0 ref outp outn b0 b1 b2 b3 sel2 sel3 sel6 trim0 trim1 trim2
 + on on on on on encp on preset divrst lo hi fb fbh fbq clkq vctrl fumarole
@@ -54,21 +60,27 @@ xip vcc vdd 0 ref outp outn b0 b1 b2 b3 sel2 sel3 sel6 trim0 trim1 trim2
 cadcp outp 0 150f
 cadcn outn 0 150f
 
-* Start: C1 and C2 at the lock voltage; the oscillator kicked by a small differential step.
-.ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.tankp)={vcc+0.05} v(xip.tankn)={vcc-0.05}
+* Start: C1 and C2 at the lock voltage; the oscillator kicked by 2 mA for 40 ps across its tank
+* (an .ic on the tank stops the first step: doc/notes/vco-kick.md).
+.ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.xret.sa)={vdd}
+
+* KLU: a third of the time of the default solver on this deck (doc/notes/loop-runtime.md); no
+* .noise runs here.
+.options klu
+ikick xip.tankn xip.tankp pulse(0 2m 0 10p 10p 40p 1)
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Run 1: open loop at vlock0; the oscillator's frequency from 128 cycles before tclose.
+alterparam tclose=1
+reset
 save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
 + v.xip.vbias_dd#branch v.xip.vbias_cc#branch v.xip.vpfd_dd#branch v.xip.vcp_dd#branch
 + v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
 + v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
 + v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-
-* Run 1: open loop at vlock0; the oscillator's frequency from 128 cycles before tclose.
-alterparam tclose=1
-reset
 tran 2.5p 40n 0 2.5p
 let vd = v(xip.vcop) - v(xip.vcon)
 meas tran ta when vd=0 rise=1 td=20n
@@ -82,6 +94,11 @@ destroy all
 * Run 2: open loop at the lock voltage; fb's last rising edge before tsw.
 alterparam vlock=$vnext
 reset
+save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
++ v.xip.vbias_dd#branch v.xip.vbias_cc#branch v.xip.vpfd_dd#branch v.xip.vcp_dd#branch
++ v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
++ v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
++ v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
 tran 2.5p 40n 0 2.5p
 let vd = v(xip.vcop) - v(xip.vcon)
 meas tran ta when vd=0 rise=1 td=20n
@@ -99,6 +116,11 @@ destroy all
 alterparam tshift=$shift
 alterparam tclose=40n
 reset
+save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
++ v.xip.vbias_dd#branch v.xip.vbias_cc#branch v.xip.vpfd_dd#branch v.xip.vcp_dd#branch
++ v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
++ v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
++ v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
 let tstop3 = 40n + $&tloop
 tran 2.5p $&tstop3 0 2.5p
 let tend = 40n + $&tloop

@@ -4,7 +4,7 @@ signoff runs it after benches/loop.sp, from the project's root, with SIGNOFF_DIR
 and SIGNOFF_VDD the CMOS supply. It reads
 
     $SIGNOFF_DIR/loop_wave.txt    wrdata columns time ref fb vctrl vcop vcon (or v(ref) and so on)
-    $SIGNOFF_DIR/loop_times.txt   lines `t_close = <s>` and `t_stop = <s>`
+    $SIGNOFF_DIR/loop_times.txt   lines `t_close = <s>`, `t_stop = <s>` and `kvco_hz_per_v = <Hz/V>`
 
 and prints
 
@@ -13,10 +13,14 @@ and prints
     phase_pp_ps      peak-to-peak phase error at the PFD (t_fb - t_ref) over the last 100 ns
     phase_offset_ps  mean phase error over the last 100 ns (signed: positive when fb lags ref)
     lock_time_ns     from t_close to the last ref edge with |phase error| above 10 ps (0 when none)
+    ripple_mv        vctrl's component at fref (peak), by a DFT over the last 100 ns (whole periods)
+    spur_dbc         the reference spur that ripple gives: 20 log10(Kvco A / (2 fref)) (an estimate
+                     from the locked loop; the ref_spur row's own bench is the spur bench)
 
 ref and fb are read at SIGNOFF_VDD / 2. It exits non-zero, saying why, when any figure cannot be
 measured. The windows can be shortened for a short record (the tests' synthetic case):
-    python3 benches/loop_post.py [--freq-window S] [--phase-window S] [--bound S]
+    python3 benches/loop_post.py [--freq-window S] [--phase-window S] [--bound S] [--spur-window S]
+--ratio 1 reads the oscillator's record as fb itself (the behavioural deck, which has no 8 GHz node).
 """
 import argparse
 import os
@@ -29,8 +33,8 @@ import measure  # noqa: E402
 COLUMNS = ("time", "ref", "fb", "vctrl", "vcop", "vcon")
 
 
-def read_times(path):
-    """t_close and t_stop from loop_times.txt."""
+def read_times(path, extra=False):
+    """t_close and t_stop from loop_times.txt (and, with extra, the whole table of its lines)."""
     times = {}
     with open(path) as stream:
         for line in stream:
@@ -43,6 +47,8 @@ def read_times(path):
     missing = [key for key in ("t_close", "t_stop") if key not in times]
     if missing:
         raise measure.MeasureError(f"{path}: no {' or '.join(missing)}")
+    if extra:
+        return times
     return times["t_close"], times["t_stop"]
 
 
@@ -58,8 +64,9 @@ def read_wave(path):
     return wave
 
 
-def figures(run_dir, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12):
-    """The four figures (ppm, ps, ps, ns) of the run in run_dir."""
+def figures(run_dir, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12, ratio=32):
+    """The four figures (ppm, ps, ps, ns) of the run in run_dir. ratio: the oscillator record's
+    frequency over the reference's at lock (32; 1 where the record is fb itself)."""
     wave = read_wave(os.path.join(run_dir, "loop_wave.txt"))
     t_close, t_stop = read_times(os.path.join(run_dir, "loop_times.txt"))
     t = wave["time"]
@@ -72,7 +79,8 @@ def figures(run_dir, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12)
     if t_close > t_stop - max(freq_window, phase_window):
         print(f"note: the loop closed at {t_close:g} s, inside the measuring windows", file=sys.stderr)
     level = vdd / 2
-    ppm = measure.freq_err_ppm(t, wave["vcop"], wave["vcon"], wave["ref"], level, t_stop - freq_window, t_stop)
+    ppm = measure.freq_err_ppm(t, wave["vcop"], wave["vcon"], wave["ref"], level, t_stop - freq_window, t_stop,
+                               ratio=ratio)
     t_ref, error = measure.phase_error(t, wave["ref"], wave["fb"], level)
     pp = measure.phase_pp(t_ref, error, t_stop - phase_window, t_stop)
     offset = measure.phase_offset(t_ref, error, t_stop - phase_window, t_stop)
@@ -80,11 +88,28 @@ def figures(run_dir, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12)
     return abs(ppm), pp * 1e12, offset * 1e12, lock * 1e9
 
 
+def spur(run_dir, vdd, window=100e-9):
+    """The reference spur (dBc) from vctrl's ripple at fref over the last whole reference periods
+    of the run, with the oscillator gain the deck states (kvco_hz_per_v in loop_times.txt)."""
+    times = read_times(os.path.join(run_dir, "loop_times.txt"), extra=True)
+    if "kvco_hz_per_v" not in times:
+        raise measure.MeasureError("loop_times.txt states no kvco_hz_per_v")
+    wave = read_wave(os.path.join(run_dir, "loop_wave.txt"))
+    t, t_stop = wave["time"], times["t_stop"]
+    fref = measure.frequency(t, wave["ref"], vdd / 2, t_stop - window, t_stop)
+    periods = round(window * fref)
+    amplitude = measure.ripple_amplitude(t, wave["vctrl"], fref, t_stop - periods / fref, t_stop)
+    return measure.spur_dbc(amplitude, times["kvco_hz_per_v"], fref), amplitude
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--freq-window", type=float, default=0.5e-6, help="seconds (default 0.5 us)")
     parser.add_argument("--phase-window", type=float, default=100e-9, help="seconds (default 100 ns)")
     parser.add_argument("--bound", type=float, default=10e-12, help="lock-time bound, seconds (default 10 ps)")
+    parser.add_argument("--spur-window", type=float, default=100e-9, help="seconds of vctrl for the spur (default 100 ns)")
+    parser.add_argument("--ratio", type=float, default=32,
+                        help="oscillator record over reference frequency at lock (default 32; 1 for the behavioural deck)")
     args = parser.parse_args(argv)
     try:
         run_dir = os.environ["SIGNOFF_DIR"]
@@ -96,7 +121,8 @@ def main(argv=None):
         print(f"loop_post: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
         return 2
     try:
-        ppm, pp, offset, lock = figures(run_dir, vdd, args.freq_window, args.phase_window, args.bound)
+        ppm, pp, offset, lock = figures(run_dir, vdd, args.freq_window, args.phase_window, args.bound, args.ratio)
+        spur_dbc, ripple = spur(run_dir, vdd, args.spur_window)
     except (measure.MeasureError, OSError) as error:
         print(f"loop_post: cannot measure: {error}", file=sys.stderr)
         return 1
@@ -104,6 +130,8 @@ def main(argv=None):
     print(f"phase_pp_ps = {pp:.4f}")
     print(f"phase_offset_ps = {offset:.4f}")
     print(f"lock_time_ns = {lock:.3f}")
+    print(f"ripple_mv = {ripple * 1e3:.4f}")
+    print(f"spur_dbc = {spur_dbc:.2f}")
     return 0
 
 

@@ -279,10 +279,10 @@ def printed(stdout):
 
 def test_loop_post_figures():
     run = run_post(os.path.join(CASES, "loop"), "--freq-window", str(C.LOOP_FREQ_WINDOW),
-                   "--phase-window", str(C.LOOP_PHASE_WINDOW))
+                   "--phase-window", str(C.LOOP_PHASE_WINDOW), "--spur-window", "40e-9")
     assert run.returncode == 0, run.stderr
     got = printed(run.stdout)
-    assert set(got) == {"freq_err_ppm", "phase_pp_ps", "phase_offset_ps", "lock_time_ns"}
+    assert set(got) == {"freq_err_ppm", "phase_pp_ps", "phase_offset_ps", "lock_time_ns", "ripple_mv", "spur_dbc"}
     edges = C.loop_ref_edges()
     err = C.loop_error(edges, np.arange(len(edges)))
     last = edges >= C.LOOP_STOP - C.LOOP_PHASE_WINDOW
@@ -291,6 +291,10 @@ def test_loop_post_figures():
     assert got["phase_offset_ps"] == pytest.approx(err[last].mean() * 1e12, abs=1e-3)
     above = (edges >= C.LOOP_CLOSE) & (np.abs(err) > 10e-12)
     assert got["lock_time_ns"] == pytest.approx((edges[above][-1] - C.LOOP_CLOSE) * 1e9, abs=1e-3)
+    # The ripple over the last 10 reference periods: the fref term, plus what the settling tail
+    # (0.02 exp(-5) at the window's start) leaks into the DFT, well under 1%.
+    assert got["ripple_mv"] == pytest.approx(C.LOOP_RIPPLE * 1e3, rel=0.01)
+    assert got["spur_dbc"] == pytest.approx(20 * np.log10(C.LOOP_KVCO * C.LOOP_RIPPLE / (2 * C.FREF)), abs=0.1)
 
 
 def test_loop_post_reads_node_names(tmp_path):
@@ -298,7 +302,7 @@ def test_loop_post_reads_node_names(tmp_path):
     lines = open(os.path.join(CASES, "loop", "loop_wave.txt")).read().splitlines(True)
     (tmp_path / "loop_wave.txt").write_text(" time  v(ref)  v(fb)  v(vctrl)  v(vcop)  v(vcon)\n" + "".join(lines[1:]))
     (tmp_path / "loop_times.txt").write_text(open(os.path.join(CASES, "loop", "loop_times.txt")).read())
-    args = ("--freq-window", str(C.LOOP_FREQ_WINDOW), "--phase-window", str(C.LOOP_PHASE_WINDOW))
+    args = ("--freq-window", str(C.LOOP_FREQ_WINDOW), "--phase-window", str(C.LOOP_PHASE_WINDOW), "--spur-window", "40e-9")
     named = run_post(tmp_path, *args)
     assert named.returncode == 0, named.stderr
     assert printed(named.stdout) == printed(run_post(os.path.join(CASES, "loop"), *args).stdout)

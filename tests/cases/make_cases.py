@@ -42,6 +42,7 @@ RIP_DC, RIP_AMP, RIP_PHASE, RIP_AMP2, RIP_STOP, RIP_SEED, RIP_KVCO = 0.6, 4e-3, 
 # before), plus LOOP_WOB sin(2 pi k / 8); oscillator at RATIO FREF (1 + LOOP_PPM 1e-6), a triangle.
 LOOP_CLOSE, LOOP_STOP, LOOP_OFFSET, LOOP_E0, LOOP_TAU, LOOP_WOB, LOOP_PPM = 10e-9, 100e-9, 2e-12, 30e-12, 10e-9, 1.5e-12, -3.0
 LOOP_FREQ_WINDOW, LOOP_PHASE_WINDOW = 60e-9, 40e-9     # the test's windows (the bench's: 0.5 us, 100 ns)
+LOOP_KVCO, LOOP_RIPPLE = 230e6, 0.003                   # the oscillator gain stated, vctrl's ripple at fref (V)
 
 
 def write_wrdata(path, columns):
@@ -174,11 +175,11 @@ def make(out):
     p, n = triangle(osc, 1 / fosc)
     grid = grid_of(LOOP_STOP, r, f, p)
     settle = np.exp(-np.clip(grid - LOOP_CLOSE, 0, None) / LOOP_TAU)
-    vctrl = 0.6 + 0.02 * settle + 0.003 * np.sin(2 * np.pi * FREF * grid)
+    vctrl = 0.6 + 0.02 * settle + LOOP_RIPPLE * np.sin(2 * np.pi * FREF * grid)
     write_wrdata(path("loop/loop_wave.txt"), [("time", grid), ("ref", on_grid(grid, r)), ("fb", on_grid(grid, f)),
                                               ("vctrl", vctrl), ("vcop", on_grid(grid, p)), ("vcon", on_grid(grid, n))])
     with open(path("loop/loop_times.txt"), "w") as stream:
-        stream.write(f"t_close = {LOOP_CLOSE:.6e}\nt_stop = {LOOP_STOP:.6e}\n")
+        stream.write(f"t_close = {LOOP_CLOSE:.6e}\nt_stop = {LOOP_STOP:.6e}\nkvco_hz_per_v = {LOOP_KVCO:.6e}\n")
 
 
 if __name__ == "__main__":
