@@ -12,7 +12,8 @@ and prints
                      f_ref from ref's own edges): the magnitude, as the lock_freq row reads it
     phase_pp_ps      peak-to-peak phase error at the PFD (t_fb - t_ref) over the last 100 ns
     phase_offset_ps  mean phase error over the last 100 ns (signed: positive when fb lags ref)
-    lock_time_ns     from t_close to the last ref edge with |phase error| above 10 ps (0 when none)
+    lock_time_ns     from t_close to the last ref edge whose phase error lies more than 10 ps from
+                     phase_offset_ps, the final static offset (0 when none)
     ripple_mv        vctrl's component at fref (peak), by a DFT over the last 100 ns (whole periods)
     spur_dbc         the reference spur that ripple gives: 20 log10(Kvco A / (2 fref)) (an estimate
                      from the locked loop; the ref_spur row's own bench is the spur bench)
@@ -84,7 +85,8 @@ def figures(run_dir, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12,
     t_ref, error = measure.phase_error(t, wave["ref"], wave["fb"], level)
     pp = measure.phase_pp(t_ref, error, t_stop - phase_window, t_stop)
     offset = measure.phase_offset(t_ref, error, t_stop - phase_window, t_stop)
-    lock = measure.lock_time(t_ref, error, bound, t_close) - t_close
+    # Settling to the loop's own static offset: the PFD's offset is not a lock failure.
+    lock = measure.lock_time(t_ref, error - offset, bound, t_close) - t_close
     return abs(ppm), pp * 1e12, offset * 1e12, lock * 1e9
 
 

@@ -289,7 +289,7 @@ def test_loop_post_figures():
     assert got["freq_err_ppm"] == pytest.approx(abs(C.LOOP_PPM), abs=1e-3)   # the magnitude
     assert got["phase_pp_ps"] == pytest.approx(np.ptp(err[last]) * 1e12, abs=1e-3)
     assert got["phase_offset_ps"] == pytest.approx(err[last].mean() * 1e12, abs=1e-3)
-    above = (edges >= C.LOOP_CLOSE) & (np.abs(err) > 10e-12)
+    above = (edges >= C.LOOP_CLOSE) & (np.abs(err - err[last].mean()) > 10e-12)
     assert got["lock_time_ns"] == pytest.approx((edges[above][-1] - C.LOOP_CLOSE) * 1e9, abs=1e-3)
     # The ripple over the last 10 reference periods: the fref term, plus what the settling tail
     # (0.02 exp(-5) at the window's start) leaks into the DFT, well under 1%.
