@@ -12,6 +12,9 @@
 * time and static phase offset can be compared.
 
 .include header.sp
+* The operating point of the bias cell and pump alone (swap 3) fails with the first Newton
+* iteration from zero; noopiter goes straight to gmin stepping, which converges.
+.options noopiter
 
 .param swap=0
 .param fref=250e6 n=32

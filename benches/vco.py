@@ -42,27 +42,13 @@ VDD = os.environ.get("SIGNOFF_VDD", "")
 VCC = os.environ.get("SIGNOFF_VCC", "")
 CORNER = os.environ.get("SIGNOFF_CORNER") or os.path.basename(HEADER)
 
-# ---------------------------------------------------------------------------------------------
-# SWITCH-OVER of the buffer's load (LOADS) and of the source of vbn_cml (VBN).
-# LOADS "cells":     the real cml_div2 (#1, k=1 lef=0.5 as in top/fbdiv.sp) and div3 input pairs
-#                    in parallel on outp/outn, their outputs loaded by 5 fF a side, rst to gnd,
-#                    div3 en to vdd; both come from SIGNOFF_NETLIST (the bench's cells).
-#       "estimated": the stand-in used while those cells did not exist: 25 fF a side per divider
-#                    input, 50 fF a side on outp/outn.
-# VBN   "bias":      vbn_cml from the real bias cell (en = vdd): for each temperature, one operating
-#                    point of the bias cell with the oscillator on its vbn_cml (the tails' base
-#                    current), whose vbn_cml then feeds the transients as a fixed source. The
-#                    cell settles in 200 ns and its vbn_cml moved by 0.5 mV during a 20 ns
-#                    oscillator run (hand deck, tt); in the transient it costs 3.5x the run time.
-#                    bias comes from SIGNOFF_NETLIST if it holds it, else cells/bias.sp of the
-#                    root (the configuration lists vco, cml_div2 and div3 for this bench).
-#       "replica":   the stand-in used before cells/bias.sp existed: an ideal replica of what the
-#                    bias cell does (interfaces.md), one unit tail (npn13G2 Nx=1, emitter rppd
-#                    w=1u l=0.5u) into one unit load (rppd w=1u l=2u) from vcc, its base driven
-#                    by an ideal amplifier so that the load drops 300 mV.
-LOADS = "cells"
-VBN = "bias"
-# ---------------------------------------------------------------------------------------------
+# The buffer's load: the real cml_div2 (#1, k=1 lef=0.5 as in top/fbdiv.sp) and div3 input pairs in
+# parallel on outp/outn, their outputs loaded by 5 fF a side, rst to gnd, div3 en to vdd. vbn_cml:
+# the real bias cell (en = vdd), one operating point at each temperature with the oscillator on
+# its vbn_cml (the tails' base current), held as a fixed source through the transients (the cell
+# settles in 200 ns and its vbn_cml moved 0.5 mV during a 20 ns oscillator run, hand deck, tt;
+# in the transient it costs 3.5 times the run time). All four cells come from SIGNOFF_NETLIST.
+LOADS, VBN = "cml_div2+div3", "bias"
 
 CODES = range(16)
 VCTRL = (0.25, 0.60, 0.95)
@@ -86,10 +72,7 @@ def vbn_from_bias(temp):
         f".include {NETLIST}",
     ]
     if not has_subckt(netlist, "bias"):
-        bias = os.path.join(ROOT, "cells", "bias.sp")
-        if not os.path.exists(bias):
-            raise RuntimeError(f"no bias cell in {NETLIST} nor at {bias}")
-        lines.append(f".include {bias}")
+        raise RuntimeError(f"{NETLIST} holds no .subckt bias")
     lines += [
         f".include {os.path.join(ROOT, 'top', 'coil.sp')}",
         "Vcc vcc 0 {vcc}",
@@ -155,43 +138,20 @@ def load_lines(temp):
     """The buffer's load and the source of vbn_cml, as deck lines."""
     netlist = netlist_text(NETLIST)
     lines = []
-    if LOADS == "estimated":
-        lines += [
-            "* stand-in load: 2 divider inputs x 25 fF a side",
-            "Cload_p outp 0 50f",
-            "Cload_n outn 0 50f",
-        ]
-    elif LOADS == "cells":
-        for cell in ("cml_div2", "div3"):
-            if not has_subckt(netlist, cell):
-                raise RuntimeError(f"{NETLIST} holds no .subckt {cell}")
-        lines += [
-            "* load: cml_div2 #1 and div3 inputs in parallel on the buffer; outputs 5 fF a side",
-            "Xdiv2 vcc 0 outp outn 0 d2p d2n vbn_cml cml_div2 k=1 lef=0.5",
-            "Cd2p d2p 0 5f",
-            "Cd2n d2n 0 5f",
-            "Xdiv3 vcc 0 outp outn vdd d3p d3n vbn_cml div3",
-            "Cd3p d3p 0 5f",
-            "Cd3n d3n 0 5f",
-        ]
-    else:
-        raise RuntimeError(f"LOADS is 'cells' or 'estimated', not {LOADS!r}")
-    if VBN == "replica":
-        lines += [
-            "* vbn_cml: stand-in for the bias cell, an ideal replica loop (unit tail into unit load, 300 mV)",
-            "Xrep_q rep_c vbn_cml rep_e 0 npn13G2 Nx=1",
-            "Xrep_re rep_e 0 0 rppd w=1u l=0.5u",
-            "Xrep_rl vcc rep_c 0 rppd w=1u l=2u",
-            "Brep rep_o 0 v=max(0, min(1.5, 1000*(v(rep_c) - v(vcc) + 0.3) + 0.9))",
-            "* 1 us filter: the loop settles at the operating point and holds vbn_cml through the run",
-            "Rrep rep_o vbn_cml 1k",
-            "Crep vbn_cml 0 1n",
-        ]
-    elif VBN == "bias":
-        lines += [f"* vbn_cml: the bias cell's operating point at {temp:g} C (run bias_*.sp)",
-                  f"Vbn vbn_cml 0 {vbn_from_bias(temp):.6f}"]
-    else:
-        raise RuntimeError(f"VBN is 'bias' or 'replica', not {VBN!r}")
+    for cell in ("cml_div2", "div3"):
+        if not has_subckt(netlist, cell):
+            raise RuntimeError(f"{NETLIST} holds no .subckt {cell}")
+    lines += [
+        "* load: cml_div2 #1 and div3 inputs in parallel on the buffer; outputs 5 fF a side",
+        "Xdiv2 vcc 0 outp outn 0 d2p d2n vbn_cml cml_div2 k=1 lef=0.5",
+        "Cd2p d2p 0 5f",
+        "Cd2n d2n 0 5f",
+        "Xdiv3 vcc 0 outp outn vdd d3p d3n vbn_cml div3",
+        "Cd3p d3p 0 5f",
+        "Cd3n d3n 0 5f",
+    ]
+    lines += [f"* vbn_cml: the bias cell's operating point at {temp:g} C (run bias_*.sp)",
+              f"Vbn vbn_cml 0 {vbn_from_bias(temp):.6f}"]
     return lines
 
 
