@@ -9,8 +9,12 @@
 *      so the move reaches nothing) so that its edges meet fb's; the loop closes at tclose and
 *      runs tloop. The post script measures lock from what run 3 writes.
 * The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
-* tloop: the rows read the last 0.5 us (lock_freq) and 100 ns (lock_phase); the run's cost
-* (about 12 ms a time point, 400,000 points a microsecond) sets it short (README, run time).
+* tloop: the rows read the last 0.5 us (lock_freq) and 100 ns (lock_phase); the run's cost sets
+* it short. Time step: at most 5 ps, 25 a cycle at 8 GHz, not the plan's 50: at 2.5 ps the
+* deck cost about 20 ms a point and did not finish 0.6 us in 90 minutes (doc/notes/loop-runtime.md).
+* Trapezoidal integration slows a simulated oscillator by (w h)^2/12, 0.53% at 5 ps, against
+* 0.13% in the vco bench: run 1 measures the frequency with this deck's own step, so the lock
+* voltage it sets (above the vco bench's) already holds that shift.
 
 .include ../top/coil.sp
 .include ../top/fbdiv.sp
@@ -20,7 +24,7 @@
 * Only a start: run 1 measures the frequency at vlock0 with this deck's own time step.
 .param band=6 vlock0=0.426 kvco=205e6
 .param fref=250e6 tper={1/fref} tedge=20p
-.param vlock={vlock0} tshift=0 tsw=30n tclose=40n trel=3n tloop=0.6u
+.param vlock={vlock0} tshift=0 tsw=21n tclose=30n trel=3n tloop=0.52u
 * The values that the control script reads.
 .csparam vlock0={vlock0} kvco={kvco} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
 
@@ -73,7 +77,7 @@ ikick xip.tankn xip.tankp pulse(0 2m 0 10p 10p 40p 1)
 set wr_singlescale
 set wr_vecnames
 
-* Run 1: open loop at vlock0; the oscillator's frequency from 128 cycles before tclose.
+* Run 1: open loop at vlock0; the oscillator's frequency from 96 cycles before tclose.
 alterparam tclose=1
 reset
 save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
@@ -81,11 +85,11 @@ save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
 + v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
 + v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
 + v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-tran 2.5p 40n 0 2.5p
+tran 5p 28n 0 5p
 let vd = v(xip.vcop) - v(xip.vcon)
-meas tran ta when vd=0 rise=1 td=20n
-meas tran tb when vd=0 rise=129 td=20n
-let f1 = 128/(tb-ta)
+meas tran ta when vd=0 rise=1 td=14n
+meas tran tb when vd=0 rise=97 td=14n
+let f1 = 96/(tb-ta)
 let vnext = $&vlock0 + (32*$&fref - f1)/$&kvco
 echo "open-loop frequency at vlock0: $&f1 Hz; lock voltage $&vnext V"
 set vnext = "$&vnext"
@@ -99,12 +103,12 @@ save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
 + v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
 + v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
 + v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-tran 2.5p 40n 0 2.5p
+tran 5p 28n 0 5p
 let vd = v(xip.vcop) - v(xip.vcon)
-meas tran ta when vd=0 rise=1 td=20n
-meas tran tb when vd=0 rise=129 td=20n
-meas tran tfb when v(fb)=$&vddv/2 rise=1 td=21n
-let f2 = 128/(tb-ta)
+meas tran ta when vd=0 rise=1 td=14n
+meas tran tb when vd=0 rise=97 td=14n
+meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
+let f2 = 96/(tb-ta)
 let shift = tfb - $&tper*(floor(tfb/$&tper)+0.5) - $&tedge/2
 let shift_ps = 1e12*shift
 echo "open-loop frequency at the lock voltage: $&f2 Hz; fb edge at $&tfb s; reference moved by $&shift s"
@@ -114,16 +118,16 @@ destroy all
 
 * Run 3: the loop closes at tclose with the reference in step.
 alterparam tshift=$shift
-alterparam tclose=40n
+alterparam tclose=30n
 reset
 save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
 + v.xip.vbias_dd#branch v.xip.vbias_cc#branch v.xip.vpfd_dd#branch v.xip.vcp_dd#branch
 + v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
 + v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
 + v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-let tstop3 = 40n + $&tloop
-tran 2.5p $&tstop3 0 2.5p
-let tend = 40n + $&tloop
+let tstop3 = 30n + $&tloop
+tran 5p $&tstop3 0 5p
+let tend = 30n + $&tloop
 let t0 = tend - 0.5u
 meas tran ivcc avg vcc#branch from=$&t0 to=$&tend
 meas tran ivdd avg vdd#branch from=$&t0 to=$&tend
@@ -168,7 +172,7 @@ echo "p_refdiv_mw = $&p_refdiv_mw"
 let vcop = v(xip.vcop)
 let vcon = v(xip.vcon)
 wrdata loop_wave.txt ref fb vctrl vcop vcon
-echo "t_close = 40e-9" > loop_times.txt
+echo "t_close = 30e-9" > loop_times.txt
 echo "t_stop = $&tend" >> loop_times.txt
 echo "kvco_hz_per_v = $&kvco" >> loop_times.txt
 echo "vlock_v = $vnext"

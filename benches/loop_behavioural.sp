@@ -8,8 +8,9 @@
 * swap = 3: and the pump is the cp cell with the bias cell's icp_ref.
 * The oscillator and the feedback chain go in last, in the transistor loop (benches/loop.sp).
 * Run: make loop-behavioural SWAP=N (writes build/loop_behavioural_N/; doc/notes/loop-swaps.md).
-* The deck starts with fb 300 ps late on ref and vctrl at the lock voltage, so each swap's lock
-* time and static phase offset can be compared.
+* The deck starts with vctrl at the lock voltage and the oscillator's phase set by tlate (the
+* first phase errors read about +1.3 ns, doc/notes/loop-swaps.md), the same in every swap, so each
+* swap's lock time and static phase offset can be compared.
 
 .include header.sp
 * The operating point of the bias cell and pump alone (swap 3) fails with the first Newton
@@ -33,7 +34,7 @@ voff off 0 0
 vref ref 0 pulse(0 {vdd} 1n 20p 20p {0.5/fref-20p} {1/fref})
 
 * The oscillator and the ideal /32: a quadrature pair at f(vctrl)/32, amplitude held at 1, and
-* fb its sign as 1.2 V CMOS with about 20 ps edges. It starts so that fb rises tlate after ref.
+* fb its sign as 1.2 V CMOS with about 20 ps edges. Its start phase is set by tlate.
 bx 0 x i = -2*pi*({f0}+{kvco}*(v(vctrl)-{v0}))/{n}*v(y) + 1e8*(1-v(x)*v(x)-v(y)*v(y))*v(x)
 by 0 y i =  2*pi*({f0}+{kvco}*(v(vctrl)-{v0}))/{n}*v(x) + 1e8*(1-v(x)*v(x)-v(y)*v(y))*v(y)
 cx x 0 1

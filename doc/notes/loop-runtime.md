@@ -1,0 +1,24 @@
+# loop: the transistor loop's run time (design review R7)
+
+**Seen.** The whole-loop deck at tt with a 2.5 ps maximum step (the plan's 50 a cycle) costs about
+20 ms a time point on one core: 4699 circuit equations; 3.8 Newton iterations a point. Measured
+on 4 and 12 ns hand runs of the deck (lead's run folder; `rusage all`): 4 ns, 1647 points, 66 s of
+transient with the default solver (load 44.5 s, factor 14.7 s); the same with KLU, 53 s (factor
+4.4 s). A profile of the KLU run (perf, 4 ns) put 46% of the time in the PSP model's evaluation
+(psp103.osdi) and 9% more in its calls to pow/exp/log: the ~375 MOS transistors of the CMOS cells
+(pump, bias, window comparators, TSPC dividers, PFD, retime) cost more than the ~170 HBTs, though
+most of them hardly move at 8 GHz. The first `signoff sim ... loop --corner tt` with 0.6 us of
+closed loop at 2.5 ps was stopped by its 90-minute limit before the end (runs 1 and 2, 40 ns each,
+took 5 and 11 minutes).
+
+**Cause.** The plan (architecture, "Run time") assumed 3–10 ms a point; the PSP model on every
+CMOS device makes each Newton iteration about 7 ms here.
+
+**Fix.** The loop deck now runs at a 5 ps maximum step (25 a cycle at 8 GHz), its open-loop runs
+1 and 2 are 28 ns each, and it closes the loop for 0.52 us (the rows read the last 0.5 us and
+100 ns). Trapezoidal integration slows a simulated oscillator by (w h)^2/12, 0.53% at 5 ps against
+0.13% at 2.5 ps; run 1 measures the oscillator at the deck's own step, so the lock voltage it sets
+holds that shift, and the locked loop's frequency error does not depend on it. The README's
+run-time section gives what that run cost. Still open: fewer MOS in the slow cells, and a
+shorter closed-loop window, are the next levers; the plan's 1 us loop and 2.3 us phase-step runs
+do not fit CI at this cost (the phase_step bench must be budgeted again in the next issue).
