@@ -10,11 +10,13 @@
 *      runs tloop. The post script measures lock from what run 3 writes.
 * The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
 * tloop: the rows read the last 0.5 us (lock_freq) and 100 ns (lock_phase); the run's cost sets
-* it short. Time step: at most 5 ps, 25 a cycle at 8 GHz, not the plan's 50: at 2.5 ps the
+* it short. Time step: at most 4 ps, 31 a cycle at 8 GHz, not the plan's 50: at 2.5 ps the
 * deck cost about 20 ms a point and did not finish 0.6 us in 90 minutes (doc/notes/loop-runtime.md).
-* Trapezoidal integration slows a simulated oscillator by (w h)^2/12, 0.53% at 5 ps, against
+* Trapezoidal integration slows a simulated oscillator by (w h)^2/12, 0.34% at 4 ps, against
 * 0.13% in the vco bench: run 1 measures the frequency with this deck's own step, so the lock
-* voltage it sets (above the vco bench's) already holds that shift.
+* voltage it sets (above the vco bench's) already holds that shift. The first step stays 2.5 ps
+* wide (tran's first argument): with a first step of 4 or 5 ps the deck stopped at it, and it
+* stops there too in some starts at 2.5 ps (doc/notes/loop-start.md).
 
 .include ../top/coil.sp
 .include ../top/fbdiv.sp
@@ -85,7 +87,7 @@ save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
 + v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
 + v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
 + v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-tran 5p 28n 0 5p
+tran 2.5p 28n 0 4p
 let vd = v(xip.vcop) - v(xip.vcon)
 meas tran ta when vd=0 rise=1 td=14n
 meas tran tb when vd=0 rise=97 td=14n
@@ -103,7 +105,7 @@ save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
 + v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
 + v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
 + v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-tran 5p 28n 0 5p
+tran 2.5p 28n 0 4p
 let vd = v(xip.vcop) - v(xip.vcon)
 meas tran ta when vd=0 rise=1 td=14n
 meas tran tb when vd=0 rise=97 td=14n
@@ -126,7 +128,7 @@ save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
 + v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
 + v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
 let tstop3 = 30n + $&tloop
-tran 5p $&tstop3 0 5p
+tran 2.5p $&tstop3 0 4p
 let tend = 30n + $&tloop
 let t0 = tend - 0.5u
 meas tran ivcc avg vcc#branch from=$&t0 to=$&tend

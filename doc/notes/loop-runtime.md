@@ -14,9 +14,9 @@ took 5 and 11 minutes).
 **Cause.** The plan (architecture, "Run time") assumed 3–10 ms a point; the PSP model on every
 CMOS device makes each Newton iteration about 7 ms here.
 
-**Fix.** The loop deck now runs at a 5 ps maximum step (25 a cycle at 8 GHz), its open-loop runs
+**Fix.** The loop deck now runs at a 4 ps maximum step (31 a cycle at 8 GHz), its open-loop runs
 1 and 2 are 28 ns each, and it closes the loop for 0.52 us (the rows read the last 0.5 us and
-100 ns). Trapezoidal integration slows a simulated oscillator by (w h)^2/12, 0.53% at 5 ps against
+100 ns). Trapezoidal integration slows a simulated oscillator by (w h)^2/12, 0.34% at 4 ps against
 0.13% at 2.5 ps; run 1 measures the oscillator at the deck's own step, so the lock voltage it sets
 holds that shift, and the locked loop's frequency error does not depend on it. The README's
 run-time section gives what that run cost. Still open: fewer MOS in the slow cells, and a

@@ -20,3 +20,16 @@ slave node (q = 0) and divrst low; divrst rises at 0.5 ns, so retime resets the 
 first reference edge (2 ns), and releases it at the next edge after trel (6 ns). The deck then
 runs (tt). A cell-level fix, so that any deck may start in reset, is still open: it belongs to
 cml_div2's reset branch (pending row `loop-start-reset` until it is made).
+
+**Seen again, after the fix.** With the loop deck's time step changed (doc/notes/loop-runtime.md)
+the first step failed again in three of five starts, each somewhere else: with a first step of
+5 ps (xip.xbias.xq1) and 4 ps (node xip.icp_ref) in run 1; with a first step of 2.5 ps and a
+5 ps maximum, in run 2 (node xip.icp_ref), whose only change from run 1 is the lock voltage on
+vctrl. Hand copies of that run 2 start (lead's run folder, tt, 1 ns) stopped as well with
+`itl4=100`, without the .ic on retime, with vctrl held by a source that lets go at 10-30 ps in
+place of its .ic, and with self-heating off in every npn13G2 (which ends the model's NaN message
+but not the failure). The run at a first step of 2.5 ps and a 4 ps maximum started in all three
+of its runs, and it is the committed deck. The cause is open (pending row `loop-start-reset`):
+the operating point is reached only by gmin stepping, with singular-matrix warnings at
+xip.xbias.vcn and inside div3, so the first places to look are the bias cell's cascode nodes and
+div3's NOR when their operating point is ill-defined.
