@@ -14,7 +14,7 @@ last 100 ns.
 | 1 | lpf (rppd, cap_cmim) | 1333 ns | −1.35 ps | 0.08 ps | 0.00 mV |
 | 2 | lpf, pfd (ideal pump on its up/dn) | 1341 ns | −12.92 ps | 0.003 ps | 0.004 mV |
 | 3 | lpf, pfd, cp, bias | 1361 ns | −1.39 ps | 0.0005 ps | 0.076 mV |
-| 4 | every block (benches/loop.sp, started in step) | LOOP_LOCK | LOOP_OFFSET | LOOP_PP | LOOP_RIPPLE |
+| 4 | every block (benches/loop.sp, started in step, 4 ps step) | 247 ns | −37.6 ps | 3.15 ps | 0.115 mV |
 
 What each swap changed:
 - **lpf**: nothing that matters (the cells' R and C are within 0.1% of the ideal values at tt).
@@ -29,4 +29,9 @@ What each swap changed:
 - **oscillator and feedback chain** (the last step, both together: an 8 GHz run costs about an
   hour, so the two did not go in one at a time): see the transistor loop's row, which starts in
   step (benches/loop.sp) rather than 1.3 ns out, so its lock time is not comparable with the rows
-  above.
+  above. It settles from the in-step start to a static offset of −37.6 ps (fb early), much larger
+  than step 3's −1.4 ps: the real feedback edge (cml2cmos and TSPC, 20–30 ps edges) and the
+  pump at 0.49 V rather than at the behavioural deck's own point are the first suspects, not yet
+  separated. vctrl also swings by about +45 / −30 mV between 70 and 120 ns after the loop closes
+  (doc/plots/lock_tt.png), not yet traced. That drift of 40 ps over 0.4 us is what fails the lock_freq row (79.8 ppm over the
+  last 0.5 us; −7 ppm over the last 100 ns).
