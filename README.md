@@ -37,10 +37,11 @@ currents): `doc/interfaces.md`.
 
 ## Results
 
-Figures from the runs named; "CI run" is `signoff run signoff/fumarole.toml` in .ci/run on a
-clean clone of the commit that committed this table's loop deck (the loop bench took 62 minutes of
-one core; the same deck by `signoff sim signoff/fumarole.toml loop --corner tt` gave the same
-figures). The vco bench runs at tt, ss and ff, each at −40 and 125 °C (the rows' `at`).
+Figures from the runs named. "CI run" is `.ci/run` (`make check`, whose last step is `signoff run
+signoff/fumarole.toml`) on a clean clone of commit 3d24f94 with an empty HOME, 2026-12-20: every
+figure below marked so comes from its report (build/signoff/fumarole/report.json there). The same
+loop deck run by `signoff sim signoff/fumarole.toml loop --corner tt` gave the same loop figures
+to the last digit. The vco bench runs at tt, ss and ff, each at −40 and 125 °C (the rows' `at`).
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
@@ -48,9 +49,9 @@ figures). The vco bench runs at tt, ss and ff, each at −40 and 125 °C (the ro
 | 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.307–8.974 GHz; worst 8.307 at ss 125 °C | met (vco bench, CI run) |
 | 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.566–0.775; worst 0.566 at ss −40 °C | met (vco bench, CI run) |
 | margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 456–925; worst 456 at ss 125 °C | met (vco bench, CI run) |
-| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 3.15 ps over the last 100 ns | met (loop bench, tt) |
-| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 79.8 ppm over the last 0.5 µs (−7 ppm over the last 100 ns) | **not met**: the loop settles from its in-step start to its own static offset (−37.6 ps) during the window (signoff/pending) |
-| 7 power | power (loop.power_mw) | ≤ 90 mW | 60.4 mW: vco 18.4, feedback chain (cml_div2 #1–#4, cml2cmos, 3 tspc) 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.07, cp 0.51, pfd 0.12, ref/4 0.013, vwin 0.011, retime 0.005 | met (loop bench, tt; /6 divider not gated yet) |
+| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 3.15 ps over the last 100 ns | met (loop bench, tt, CI run) |
+| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 79.8 ppm over the last 0.5 µs (−7 ppm over the last 100 ns) | **not met**: the loop settles from its in-step start to its own static offset (−37.6 ps) during the window (loop bench, tt, CI run; signoff/pending) |
+| 7 power | power (loop.power_mw) | ≤ 90 mW | 60.4 mW: vco 18.4, feedback chain (cml_div2 #1–#4, cml2cmos, 3 tspc) 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.07, cp 0.51, pfd 0.12, ref/4 0.013, vwin 0.011, retime 0.005 | met (loop bench, tt, CI run; /6 divider not gated yet) |
 | 2 | bandwidth, phase_margin | 1.5–3 MHz, ≥ 50° | not built (model). Design: 1.89 MHz, 61.8° from the start values with the measured Kvco 205 MHz/V (model/loop_design.py); the PFD's gain near zero error is about 1.6× nominal (pump hand bench), which moves it up | pending |
 | 3 | jitter | ≤ 1.2 ps at ss | not built (noise budget) | pending |
 | 4 | ref_spur | ≤ −42 dBc | spur bench not built; the loop bench's own estimate from vctrl's ripple (0.115 mV at fref) and 205 MHz/V: −86.5 dBc | pending |
@@ -99,9 +100,13 @@ Measured on this machine (8 cores), runs named:
 - **Re-budget.** The loop deck now takes at most 4 ps (31 points a cycle), two 28 ns open-loop
   runs and 0.52 µs of closed loop: 62 minutes of one core for the whole bench at tt (150,497 time
   points in the closed-loop run, about 22 ms a point; `signoff sim signoff/fumarole.toml loop --corner tt`).
-- **A whole `signoff run`** (`make check` in .ci/run, clean clone, 8 cores): CI_TIME. The vco
-  bench runs its six corner-temperature points side by side, about 21.5 minutes each (`signoff
-  run --only spec --items 'band_*'`, 1293 s); the loop bench is the long pole.
+- **A whole `signoff run`**: the CI run above took 61 min 53 s of wall time (184 min of CPU) for
+  all of .ci/run on 8 cores; signoff's spec check 3706 s. The vco bench runs its six
+  corner-temperature points side by side, about 21.5 minutes each; the loop bench (62 minutes)
+  is the long pole. That CI run's verdict was SIGNOFF FAIL on one item, lock_freq, which was not
+  on the pending list of that commit; the next commit lists it with its figure, and nothing else
+  changed in the benches or cells, so the same run's verdict is SIGNOFF OPEN there (not re-run
+  in full: a run takes an hour).
 - **Does the plan hold?** No, not as written: its 1 µs loop and its phase_step run of 0.3 + 2 µs
   at 50 points a cycle do not fit 100 minutes at this cost. The loop fits as re-budgeted above;
   the phase_step bench (next issue) must be budgeted again: fewer MOS in the slow cells, the
