@@ -35,7 +35,7 @@ COLUMNS = ("time", "ref", "fb", "vctrl", "vcop", "vcon")
 
 
 def read_times(path, extra=False):
-    """t_close and t_stop from loop_times.txt (and, with extra, the whole table of its lines)."""
+    """t_close and t_stop from loop_times.txt (with extra, every line of it as a dict)."""
     times = {}
     with open(path) as stream:
         for line in stream:
@@ -65,11 +65,11 @@ def read_wave(path):
     return wave
 
 
-def figures(run_dir, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12, ratio=32):
-    """The four figures (ppm, ps, ps, ns) of the run in run_dir. ratio: the oscillator record's
-    frequency over the reference's at lock (32; 1 where the record is fb itself)."""
-    wave = read_wave(os.path.join(run_dir, "loop_wave.txt"))
-    t_close, t_stop = read_times(os.path.join(run_dir, "loop_times.txt"))
+def figures(wave, times, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12, ratio=32):
+    """The four figures (ppm, ps, ps, ns) of a run: wave from read_wave, times from read_times(extra=True).
+    ratio: the oscillator record's frequency over the reference's at lock (32; 1 where the record
+    is fb itself)."""
+    t_close, t_stop = times["t_close"], times["t_stop"]
     t = wave["time"]
     if t[-1] < t_stop * (1 - 1e-9):
         raise measure.MeasureError(f"the waveform ends at {t[-1]:g} s, before t_stop = {t_stop:g} s")
@@ -90,13 +90,11 @@ def figures(run_dir, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e-12,
     return abs(ppm), pp * 1e12, offset * 1e12, lock * 1e9
 
 
-def spur(run_dir, vdd, window=100e-9):
+def spur(wave, times, vdd, window=100e-9):
     """The reference spur (dBc) from vctrl's ripple at fref over the last whole reference periods
     of the run, with the oscillator gain the deck states (kvco_hz_per_v in loop_times.txt)."""
-    times = read_times(os.path.join(run_dir, "loop_times.txt"), extra=True)
     if "kvco_hz_per_v" not in times:
         raise measure.MeasureError("loop_times.txt states no kvco_hz_per_v")
-    wave = read_wave(os.path.join(run_dir, "loop_wave.txt"))
     t, t_stop = wave["time"], times["t_stop"]
     fref = measure.frequency(t, wave["ref"], vdd / 2, t_stop - window, t_stop)
     periods = round(window * fref)
@@ -123,8 +121,11 @@ def main(argv=None):
         print(f"loop_post: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
         return 2
     try:
-        ppm, pp, offset, lock = figures(run_dir, vdd, args.freq_window, args.phase_window, args.bound, args.ratio)
-        spur_dbc, ripple = spur(run_dir, vdd, args.spur_window)
+        # Each file is read once: the wave of a 0.5 us loop run is some 16 MB of text.
+        wave = read_wave(os.path.join(run_dir, "loop_wave.txt"))
+        times = read_times(os.path.join(run_dir, "loop_times.txt"), extra=True)
+        ppm, pp, offset, lock = figures(wave, times, vdd, args.freq_window, args.phase_window, args.bound, args.ratio)
+        spur_dbc, ripple = spur(wave, times, vdd, args.spur_window)
     except (measure.MeasureError, OSError) as error:
         print(f"loop_post: cannot measure: {error}", file=sys.stderr)
         return 1
