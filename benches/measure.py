@@ -310,3 +310,70 @@ def spur_dbc(amplitude, kvco, fref):
     if not (amplitude > 0 and kvco > 0 and fref > 0):
         raise MeasureError(f"amplitude, kvco and fref must be positive ({amplitude}, {kvco}, {fref})")
     return float(20.0 * np.log10(kvco * amplitude / (2.0 * fref)))
+
+
+# ---- PFD and pump: net charge against skew ----
+
+def cycle_charges(t, i, centres, half):
+    """Net charge (coulombs) of the current i over [c - half, c + half] for each centre c.
+
+    i between samples is the straight line through them (as the simulator's output is read), and
+    each window's ends are interpolated, so the integral is exact for that reading. Every window
+    must lie within the record.
+    """
+    t, i = _waveform(t, i)
+    centres = _finite("centres", centres)
+    if not half > 0:
+        raise MeasureError(f"the half window must be positive, not {half}")
+    if len(centres) == 0:
+        raise MeasureError("no window to integrate over")
+    if centres.min() - half < t[0] or centres.max() + half > t[-1]:
+        raise MeasureError(f"a window of +-{half:g} s about the centres {centres.min():g} to "
+                           f"{centres.max():g} s reaches outside the record [{t[0]:g}, {t[-1]:g}] s")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+
+    def integral_to(x):
+        k = np.clip(np.searchsorted(t, x, side="right") - 1, 0, len(t) - 2)
+        h = t[k + 1] - t[k]
+        s = np.where(h > 0, (x - t[k]) / np.where(h > 0, h, 1.0), 0.0)
+        ix = i[k] + s * (i[k + 1] - i[k])
+        return area[k] + 0.5 * (i[k] + ix) * (x - t[k])
+
+    return integral_to(centres + half) - integral_to(centres - half)
+
+
+def charge_zero(skew, charge, span):
+    """The skew at which the net charge crosses zero, and the slope there (coulombs per second).
+
+    skew and charge: one value a reference cycle (t_fb - t_ref, and the charge the pump put on
+    the filter in that cycle). A straight line is fitted by least squares to the cycles whose skew
+    lies within span of the crossing, found first between neighbouring skews and then refined
+    once from the fitted line. The slope must be positive (a late fb edge charges the filter,
+    which speeds the oscillator); at least three cycles must fall within span on the two sides of
+    the crossing together, with one on each side.
+    """
+    skew = _finite("skews", skew)
+    charge = _finite("charges", charge)
+    if skew.shape != charge.shape:
+        raise MeasureError("skews and charges differ in length")
+    if not span > 0:
+        raise MeasureError(f"the span must be positive, not {span}")
+    order = np.argsort(skew)
+    skew, charge = skew[order], charge[order]
+    if not (np.any(charge < 0) and np.any(charge > 0)):
+        raise MeasureError("the charge does not change sign over the skews given")
+    change = np.nonzero((charge[:-1] < 0) & (charge[1:] >= 0))[0]
+    if len(change) == 0:
+        raise MeasureError("the charge falls as the skew grows: the pump's sign is reversed")
+    k = change[len(change) // 2]
+    guess = skew[k] - charge[k] * (skew[k + 1] - skew[k]) / (charge[k + 1] - charge[k])
+    for _ in range(2):
+        near = np.abs(skew - guess) <= span
+        if np.count_nonzero(near) < 3 or not (np.any(skew[near] < guess) and np.any(skew[near] > guess)):
+            raise MeasureError(f"{np.count_nonzero(near)} cycles within {span:g} s of the crossing at "
+                               f"{guess:g} s; at least 3, on both sides, are needed")
+        slope, intercept = np.polyfit(skew[near], charge[near], 1)
+        if not slope > 0:
+            raise MeasureError(f"the charge falls as the skew grows near {guess:g} s: the pump's sign is reversed")
+        guess = -intercept / slope
+    return float(guess), float(slope)

@@ -178,6 +178,51 @@ def test_spur_formula():
     assert M.spur_dbc(4e-3, 230e6, 250e6) == pytest.approx(-54.70, abs=0.01)
 
 
+# ---- PFD and pump: charge against skew ----
+
+def pump_case():
+    d = case("pump.txt")
+    ref = C.ref_edges(len(C.PUMP_SKEWS), t0=C.PUMP_T0)
+    return d, ref, np.array(C.PUMP_SKEWS)
+
+
+def test_cycle_charges():
+    d, ref, skews = pump_case()
+    q = M.cycle_charges(d["time"], d["i"], ref, 0.5 / C.FREF)
+    np.testing.assert_allclose(q, C.pump_charge(skews), rtol=0, atol=1e-21)
+    # A window that holds only the reset pair's first half is no longer neutral.
+    part = M.cycle_charges(d["time"], d["i"], ref[:1] + C.PUMP_WIDTH + C.PUMP_RESET / 2, C.PUMP_RESET / 2 + 5e-12)
+    assert part[0] > 0
+
+
+def test_charge_zero_near_slope():
+    _, _, skews = pump_case()
+    q = C.pump_charge(skews)
+    zero, slope = M.charge_zero(skews, q, 25e-12)
+    assert zero == pytest.approx(C.PUMP_ZERO, abs=1e-15)
+    assert slope == pytest.approx(C.PUMP_GAIN_NEAR, rel=1e-9)
+    # The order of the cycles does not matter; a slope of Icp alone would be 1.5 times off.
+    zero2, slope2 = M.charge_zero(skews[::-1], q[::-1], 25e-12)
+    assert (zero2, slope2) == pytest.approx((zero, slope), rel=1e-12)
+    assert abs(slope / C.PUMP_ICP - 1.5) < 1e-9
+
+
+def test_charge_zero_rejects():
+    _, _, skews = pump_case()
+    q = C.pump_charge(skews)
+    with pytest.raises(MeasureError):        # the pump's sign reversed
+        M.charge_zero(skews, -q, 25e-12)
+    with pytest.raises(MeasureError):        # no crossing among the skews
+        M.charge_zero(skews, q - q.min() + 1e-15, 25e-12)
+    with pytest.raises(MeasureError):        # too few cycles near the crossing
+        M.charge_zero(skews, q, 2e-12)
+    with pytest.raises(MeasureError):
+        M.charge_zero(skews[:-1], q, 25e-12)
+    d, ref, _ = pump_case()
+    with pytest.raises(MeasureError):        # a window past the record's end
+        M.cycle_charges(d["time"], d["i"], ref + 1e-9, 0.5 / C.FREF)
+
+
 # ---- Cases that must be rejected ----
 
 def test_reject_two_edges():

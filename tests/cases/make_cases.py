@@ -44,6 +44,14 @@ LOOP_CLOSE, LOOP_STOP, LOOP_OFFSET, LOOP_E0, LOOP_TAU, LOOP_WOB, LOOP_PPM = 10e-
 LOOP_FREQ_WINDOW, LOOP_PHASE_WINDOW = 60e-9, 40e-9     # the test's windows (the bench's: 0.5 us, 100 ns)
 LOOP_KVCO, LOOP_RIPPLE = 230e6, 0.003                   # the oscillator gain stated, vctrl's ripple at fref (V)
 
+# pump.txt: one pump current pulse a reference cycle, centred on ref edge k, net charge
+# pump_charge(skew k): PUMP_GAIN_NEAR (s - PUMP_ZERO) within PUMP_KNEE of PUMP_ZERO, PUMP_ICP beyond
+# (continuous at the knees); each cycle also holds a reset pair (+ then -) of no net charge.
+# The skews run in groups as the pump bench's do.
+PUMP_ZERO, PUMP_ICP, PUMP_GAIN_NEAR, PUMP_KNEE = -33e-12, 200e-6, 300e-6, 30e-12
+PUMP_SKEWS = [s * 1e-12 for s in (-300, 300, -75, -55, -40, -25, -10, 5) for _ in range(4)]
+PUMP_WIDTH, PUMP_RAMP, PUMP_RESET, PUMP_T0 = 60e-12, 10e-12, 150e-12, 3e-9
+
 
 def write_wrdata(path, columns):
     """columns: list of (name, array); time first, as `wrdata` with wr_singlescale and wr_vecnames."""
@@ -111,6 +119,32 @@ def loop_error(t, k):
     return LOOP_OFFSET + LOOP_E0 * settle + LOOP_WOB * np.sin(2 * np.pi * k / 8)
 
 
+def pump_charge(skew):
+    """Net charge a cycle at skew (s): the near slope within the knees, Icp beyond."""
+    s = np.asarray(skew, dtype=float) - PUMP_ZERO
+    knee = PUMP_GAIN_NEAR * PUMP_KNEE
+    return np.where(np.abs(s) <= PUMP_KNEE, PUMP_GAIN_NEAR * s,
+                    np.sign(s) * (knee + PUMP_ICP * (np.abs(s) - PUMP_KNEE)))
+
+
+def pump_pulses(centres, charges):
+    """Corners of the pump current: for each cycle a trapezoid of area charge (PUMP_WIDTH between
+    the ramps' midpoints) and a reset pair of +-100 uA, PUMP_RESET each, after it."""
+    times, values = [0.0], [0.0]
+    for c, q in zip(centres, charges):
+        a = q / PUMP_WIDTH
+        start = c - PUMP_WIDTH / 2 - PUMP_RAMP / 2
+        for dt, v in ((0, 0), (PUMP_RAMP, a), (PUMP_WIDTH, a), (PUMP_WIDTH + PUMP_RAMP, 0)):
+            times.append(start + dt)
+            values.append(v)
+        r0 = c + PUMP_WIDTH
+        for dt, v in ((0, 0), (PUMP_RAMP, 100e-6), (PUMP_RESET, 100e-6), (PUMP_RESET + 2 * PUMP_RAMP, -100e-6),
+                      (2 * PUMP_RESET + PUMP_RAMP, -100e-6), (2 * PUMP_RESET + 2 * PUMP_RAMP, 0)):
+            times.append(r0 + dt)
+            values.append(v)
+    return np.array(times), np.array(values)
+
+
 def loop_ref_edges():
     return ref_edges(int((LOOP_STOP - REF_T0) * FREF))   # every edge's half period inside the run
 
@@ -152,6 +186,11 @@ def make(out):
     t = np.append(t[t < RIP_STOP], RIP_STOP)
     vctrl = RIP_DC + RIP_AMP * np.sin(2 * np.pi * FREF * t + RIP_PHASE) + RIP_AMP2 * np.sin(4 * np.pi * FREF * t)
     write_wrdata(path("ripple.txt"), [("time", t), ("vctrl", vctrl)])
+
+    ref = ref_edges(len(PUMP_SKEWS), t0=PUMP_T0)
+    t, i = pump_pulses(ref, pump_charge(PUMP_SKEWS))
+    t, i = np.append(t, ref[-1] + 0.6 / FREF), np.append(i, 0.0)
+    write_wrdata(path("pump.txt"), [("time", t), ("i", i)])
 
     # Cases that must be rejected.
     t = np.arange(0, 10e-9 + 1e-15, 62.5e-12)

@@ -18,6 +18,7 @@ constants at the top of `make_cases.py` give each case's closed-form answer, and
 | osc_5ppm.txt | ref 250 MHz, vcop/vcon at 32 x 250 MHz x (1 + 5 ppm) | freq_err_ppm 5 |
 | lock.txt | phase error 60 ps, decaying with 50 ns from 10 ns | lock time for a 10 ps bound: 97 ns |
 | ripple.txt | vctrl 0.6 V + 4 mV at fref + 2.5 mV at 2 fref, uneven steps (seed 1) | amplitude, spur -54.70 dBc at 230 MHz/V |
+| pump.txt | a pump current, one pulse a reference cycle: net charge 300 uA x (skew + 33 ps) within 30 ps of -33 ps, 200 uA beyond, plus a neutral reset pair | cycle_charges to 1e-21 C; charge_zero -33 ps and 300 uA |
 | two_edges.txt, fb_missing.txt, flat.txt, nan.txt | cases to reject | MeasureError |
 | loop/loop_wave.txt, loop/loop_times.txt | a 100 ns loop run: offset 2 ps, 30 ps settling (10 ns), 1.5 ps wobble, oscillator -3 ppm | benches/loop_post.py with 60 ns and 40 ns windows |
 
