@@ -7,6 +7,9 @@ BLOCK   ?=
 MISMATCH ?= 0
 PYTHON  ?= python3
 BUILD   := build
+# A recipe's pipe fails when signoff does (make loop pipes it through tee).
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 .PHONY: help check test signoff pending loop bench corners model noise layout datasheet \
         loop-behavioural lock-plot vco-plot

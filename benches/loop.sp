@@ -1,26 +1,16 @@
-* fumarole-clock: the whole transistor loop at 8.0 GHz, divide-by-3 output selected
-* Every block is its transistor cell (top/fumarole.sp). The run starts locked (architecture,
-* "Run time"): C1 and C2 start at the lock voltage, the dividers start from their reset state,
-* and the loop closes at tclose with the reference's edges in step with fb's. Three runs:
-*   1. loop open (pump on hold), vctrl at vlock0 (the vco bench's figure): the oscillator's
-*      frequency there gives the lock voltage through the measured gain kvco;
-*   2. loop open at that lock voltage: the time of fb's edge before tclose;
-*   3. the same start, the reference moved once (before tclose, while the PFD and pump are off,
-*      so the move reaches nothing) so that its edges meet fb's; the loop closes at tclose and
-*      runs tloop. The post script measures lock from what run 3 writes.
+* fumarole-clock: the whole transistor loop at 8.0 GHz, divide-by-3 output selected.
+* Every block is its transistor cell (top/fumarole.sp). benches/loop.py includes this circuit,
+* after the corner's header and the cells, in its two decks: runs 1 and 2 with the loop open (the
+* lock voltage, and fb's edge against the reference), and run 3, which closes the loop at tclose
+* with C1 and C2 at the lock voltage and the reference moved so that fb leads it by the static
+* offset that the PFD and pump give (benches/pfdcp.py): the loop starts at its own steady state.
 * The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
-* tloop: the rows read the last 0.5 us (lock_freq) and 100 ns (lock_phase); the run's cost sets
-* it short. Time step: at most 4 ps, 31 a cycle at 8 GHz, not the plan's 50: at 2.5 ps the
-* deck cost about 20 ms a point and did not finish 0.6 us in 90 minutes (doc/notes/loop-runtime.md).
-* Trapezoidal integration slows a simulated oscillator by (w h)^2/12, 0.34% at 4 ps, against
-* 0.13% in the vco bench: run 1 measures the frequency with this deck's own step, so the lock
-* voltage it sets (above the vco bench's) already holds that shift. The first step stays 2.5 ps
-* wide (tran's first argument): with a first step of 4 or 5 ps the deck stopped at it, and it
-* stops there too in some starts at 2.5 ps (doc/notes/loop-start.md).
-
-.include ../top/coil.sp
-.include ../top/fbdiv.sp
-.include ../top/fumarole.sp
+* Time step at most 5 ps, 25 a cycle at 8 GHz, not the plan's 50: the run's cost sets it
+* (doc/notes/loop-runtime.md). Trapezoidal integration slows a simulated oscillator by
+* (w h)^2/12, up to 0.5% at 5 ps against 0.13% in the vco bench: run 1 measures the frequency with
+* this deck's own step and options, so the lock voltage it sets already holds that shift. The
+* first step stays 2.5 ps wide: with a first step of 4 or 5 ps the deck stopped at it
+* (doc/notes/loop-start.md).
 
 * Band and lock point for 8.0 GHz (vco bench at tt: band8g, vlock8g_v, kvco_mhz_per_v).
 * Only a start: run 1 measures the frequency at vlock0 with this deck's own time step.
@@ -71,113 +61,7 @@ cadcn outn 0 150f
 .ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.xret.sa)={vdd}
 
 * KLU: a third of the time of the default solver on this deck (doc/notes/loop-runtime.md); no
-* .noise runs here.
-.options klu
+* .noise runs here. trtol 20 ends the oscillator's rejected points and reltol 2e-3 saves Newton
+* iterations: with the 5 ps maximum step the deck costs 29% less than at 4 ps without them.
+.options klu trtol=20 reltol=2e-3
 ikick xip.tankn xip.tankp pulse(0 2m 0 10p 10p 40p 1)
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* Run 1: open loop at vlock0; the oscillator's frequency from 96 cycles before tclose.
-alterparam tclose=1
-reset
-save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
-+ v.xip.vbias_dd#branch v.xip.vbias_cc#branch v.xip.vpfd_dd#branch v.xip.vcp_dd#branch
-+ v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
-+ v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
-+ v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-tran 2.5p 28n 0 4p
-let vd = v(xip.vcop) - v(xip.vcon)
-meas tran ta when vd=0 rise=1 td=14n
-meas tran tb when vd=0 rise=97 td=14n
-let f1 = 96/(tb-ta)
-let vnext = $&vlock0 + (32*$&fref - f1)/$&kvco
-echo "open-loop frequency at vlock0: $&f1 Hz; lock voltage $&vnext V"
-set vnext = "$&vnext"
-destroy all
-
-* Run 2: open loop at the lock voltage; fb's last rising edge before tsw.
-alterparam vlock=$vnext
-reset
-save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
-+ v.xip.vbias_dd#branch v.xip.vbias_cc#branch v.xip.vpfd_dd#branch v.xip.vcp_dd#branch
-+ v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
-+ v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
-+ v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-tran 2.5p 28n 0 4p
-let vd = v(xip.vcop) - v(xip.vcon)
-meas tran ta when vd=0 rise=1 td=14n
-meas tran tb when vd=0 rise=97 td=14n
-meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
-let f2 = 96/(tb-ta)
-let shift = tfb - $&tper*(floor(tfb/$&tper)+0.5) - $&tedge/2
-let shift_ps = 1e12*shift
-echo "open-loop frequency at the lock voltage: $&f2 Hz; fb edge at $&tfb s; reference moved by $&shift s"
-set shift = "$&shift"
-set shift_ps = "$&shift_ps"
-destroy all
-
-* Run 3: the loop closes at tclose with the reference in step.
-alterparam tshift=$shift
-alterparam tclose=30n
-reset
-save ref fb vctrl v(xip.vcop) v(xip.vcon) outp outn
-+ v.xip.vbias_dd#branch v.xip.vbias_cc#branch v.xip.vpfd_dd#branch v.xip.vcp_dd#branch
-+ v.xip.vvwin_dd#branch v.xip.vvco_cc#branch v.xip.vvco_dd#branch v.xip.vdiv_cc#branch
-+ v.xip.vdiv_dd#branch v.xip.vdiv3_cc#branch v.xip.vdiv6_cc#branch v.xip.vout_cc#branch
-+ v.xip.vret_dd#branch v.xip.vrefq_dd#branch vcc#branch vdd#branch
-let tstop3 = 30n + $&tloop
-tran 2.5p $&tstop3 0 4p
-let tend = 30n + $&tloop
-let t0 = tend - 0.5u
-meas tran ivcc avg vcc#branch from=$&t0 to=$&tend
-meas tran ivdd avg vdd#branch from=$&t0 to=$&tend
-let power_mw = -1000*(ivcc*$&vccv + ivdd*$&vddv)
-echo "power_mw = $&power_mw"
-meas tran i_vbias_dd avg v.xip.vbias_dd#branch from=$&t0 to=$&tend
-meas tran i_vbias_cc avg v.xip.vbias_cc#branch from=$&t0 to=$&tend
-let p_bias_mw = 1000*(i_vbias_dd*$&vddv + i_vbias_cc*$&vccv)
-echo "p_bias_mw = $&p_bias_mw"
-meas tran i_vpfd_dd avg v.xip.vpfd_dd#branch from=$&t0 to=$&tend
-let p_pfd_mw = 1000*(i_vpfd_dd*$&vddv)
-echo "p_pfd_mw = $&p_pfd_mw"
-meas tran i_vcp_dd avg v.xip.vcp_dd#branch from=$&t0 to=$&tend
-let p_cp_mw = 1000*(i_vcp_dd*$&vddv)
-echo "p_cp_mw = $&p_cp_mw"
-meas tran i_vvwin_dd avg v.xip.vvwin_dd#branch from=$&t0 to=$&tend
-let p_vwin_mw = 1000*(i_vvwin_dd*$&vddv)
-echo "p_vwin_mw = $&p_vwin_mw"
-meas tran i_vvco_cc avg v.xip.vvco_cc#branch from=$&t0 to=$&tend
-meas tran i_vvco_dd avg v.xip.vvco_dd#branch from=$&t0 to=$&tend
-let p_vco_mw = 1000*(i_vvco_cc*$&vccv + i_vvco_dd*$&vddv)
-echo "p_vco_mw = $&p_vco_mw"
-meas tran i_vdiv_cc avg v.xip.vdiv_cc#branch from=$&t0 to=$&tend
-meas tran i_vdiv_dd avg v.xip.vdiv_dd#branch from=$&t0 to=$&tend
-let p_fbdiv_mw = 1000*(i_vdiv_cc*$&vccv + i_vdiv_dd*$&vddv)
-echo "p_fbdiv_mw = $&p_fbdiv_mw"
-meas tran i_vdiv3_cc avg v.xip.vdiv3_cc#branch from=$&t0 to=$&tend
-let p_div3_mw = 1000*(i_vdiv3_cc*$&vccv)
-echo "p_div3_mw = $&p_div3_mw"
-meas tran i_vdiv6_cc avg v.xip.vdiv6_cc#branch from=$&t0 to=$&tend
-let p_div6_mw = 1000*(i_vdiv6_cc*$&vccv)
-echo "p_div6_mw = $&p_div6_mw"
-meas tran i_vout_cc avg v.xip.vout_cc#branch from=$&t0 to=$&tend
-let p_outbuf_mw = 1000*(i_vout_cc*$&vccv)
-echo "p_outbuf_mw = $&p_outbuf_mw"
-meas tran i_vret_dd avg v.xip.vret_dd#branch from=$&t0 to=$&tend
-let p_retime_mw = 1000*(i_vret_dd*$&vddv)
-echo "p_retime_mw = $&p_retime_mw"
-meas tran i_vrefq_dd avg v.xip.vrefq_dd#branch from=$&t0 to=$&tend
-let p_refdiv_mw = 1000*(i_vrefq_dd*$&vddv)
-echo "p_refdiv_mw = $&p_refdiv_mw"
-let vcop = v(xip.vcop)
-let vcon = v(xip.vcon)
-wrdata loop_wave.txt ref fb vctrl vcop vcon
-echo "t_close = 30e-9" > loop_times.txt
-echo "t_stop = $&tend" >> loop_times.txt
-echo "kvco_hz_per_v = $&kvco" >> loop_times.txt
-echo "vlock_v = $vnext"
-echo "ref_shift_ps = $shift_ps"
-.endc
-.end

@@ -1,7 +1,7 @@
-"""Post script of the loop bench: lock figures from the deck's waveforms.
+"""Lock figures from the loop bench's waveforms (benches/loop.py calls its functions; run alone,
+it measures a folder that a loop run left).
 
-signoff runs it after benches/loop.sp, from the project's root, with SIGNOFF_DIR the run's folder
-and SIGNOFF_VDD the CMOS supply. It reads
+From the project's root, with SIGNOFF_DIR the run's folder and SIGNOFF_VDD the CMOS supply, it reads
 
     $SIGNOFF_DIR/loop_wave.txt    wrdata columns time ref fb vctrl vcop vcon (or v(ref) and so on)
     $SIGNOFF_DIR/loop_times.txt   lines `t_close = <s>`, `t_stop = <s>` and `kvco_hz_per_v = <Hz/V>`

@@ -1,0 +1,180 @@
+"""The whole transistor loop at 8.0 GHz (a signoff command bench, tt): lock, power by block, spur.
+
+Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR, one after another but for run 2:
+  loop_run1    loop open, vctrl at the vco bench's voltage: the lock voltage from the frequency;
+  loop_run2    loop open at the lock voltage: fb's edge against the reference;
+  pfdcp_*      (benches/pfdcp.py, beside run 2 on a second core) the static offset of the PFD and
+               pump at the lock voltage, with fb from the chain's own last stages;
+  loop_closed  run 3: the loop closes at tclose with the reference moved so that fb leads it by
+               that offset, C1 and C2 at the lock voltage, and runs tloop.
+Then benches/loop_post.py's figures from run 3's waveform. Prints "name = number"; exits non-zero,
+saying why, when a run fails or a figure cannot be measured.
+"""
+import os
+import re
+import sys
+import threading
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_post  # noqa: E402
+import measure  # noqa: E402
+import pfdcp  # noqa: E402
+
+ROOT = os.getcwd()
+BLOCKS = {
+    "bias": ("vbias_dd", "vbias_cc"), "pfd": ("vpfd_dd",), "cp": ("vcp_dd",), "vwin": ("vvwin_dd",),
+    "vco": ("vvco_cc", "vvco_dd"), "fbdiv": ("vdiv_cc", "vdiv_dd"), "div3": ("vdiv3_cc",),
+    "div6": ("vdiv6_cc",), "outbuf": ("vout_cc",), "retime": ("vret_dd",), "refdiv": ("vrefq_dd",),
+}
+SAVE = "save ref fb vctrl v(xip.vcop) v(xip.vcon)"
+
+
+def includes(header, netlist):
+    files = [header, netlist] + [os.path.join(ROOT, "top", f) for f in ("coil.sp", "fbdiv.sp", "fumarole.sp")]
+    files.append(os.path.join(ROOT, "benches", "loop.sp"))
+    return "".join(f".include {f}\n" for f in files)
+
+
+def frequency_lines(name):
+    """Control lines: the oscillator's frequency over 96 cycles from 14 ns, as vector name."""
+    return f"""let vd = v(xip.vcop) - v(xip.vcon)
+meas tran ta when vd=0 rise=1 td=14n
+meas tran tb when vd=0 rise=97 td=14n
+let {name} = 96/(tb-ta)
+"""
+
+
+def run1_deck(header, netlist):
+    return f"""* fumarole-clock loop bench: run 1, loop open, vctrl at vlock0
+{includes(header, netlist)}.control
+alterparam tclose=1
+reset
+{SAVE}
+tran 2.5p 28n 0 5p
+{frequency_lines("f1")}let vnext = $&vlock0 + (32*$&fref - f1)/$&kvco
+echo "f1_hz = $&f1"
+echo "vlock_v = $&vnext"
+.endc
+.end
+"""
+
+
+def run2_deck(header, netlist, vlock):
+    return f"""* fumarole-clock loop bench: run 2, loop open at the lock voltage; fb's edge before tsw
+{includes(header, netlist)}.control
+alterparam tclose=1
+alterparam vlock={vlock:.6f}
+reset
+{SAVE}
+tran 2.5p 28n 0 5p
+{frequency_lines("f2")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
+let instep = tfb - $&tper*(floor(tfb/$&tper)+0.5) - $&tedge/2
+echo "f2_hz = $&f2"
+echo "instep_s = $&instep"
+.endc
+.end
+"""
+
+
+def closed_deck(header, netlist, vlock, shift):
+    power = []
+    for block, sources in BLOCKS.items():
+        terms = []
+        for source in sources:
+            supply = "vccv" if source.endswith("_cc") else "vddv"
+            power.append(f"meas tran i_{source} avg v.xip.{source}#branch from=$&t0 to=$&tend")
+            terms.append(f"i_{source}*$&{supply}")
+        power.append(f"let p_{block}_mw = 1000*({' + '.join(terms)})")
+        power.append(f'echo "p_{block}_mw = $&p_{block}_mw"')
+    saves = " ".join(f"v.xip.{s}#branch" for sources in BLOCKS.values() for s in sources)
+    power_lines = "\n".join(power)
+    return f"""* fumarole-clock loop bench: run 3, the loop closed at its own steady state
+{includes(header, netlist)}.control
+alterparam vlock={vlock:.6f}
+alterparam tshift={shift:.6e}
+reset
+{SAVE} outp outn vcc#branch vdd#branch
+save {saves}
+let tstop3 = 30n + $&tloop
+tran 2.5p $&tstop3 0 5p
+let tend = 30n + $&tloop
+let t0 = tend - 0.5u
+meas tran ivcc avg vcc#branch from=$&t0 to=$&tend
+meas tran ivdd avg vdd#branch from=$&t0 to=$&tend
+let power_mw = -1000*(ivcc*$&vccv + ivdd*$&vddv)
+echo "power_mw = $&power_mw"
+{power_lines}
+set wr_singlescale
+set wr_vecnames
+let vcop = v(xip.vcop)
+let vcon = v(xip.vcon)
+wrdata loop_wave.txt ref fb vctrl vcop vcon
+echo "t_close = 30e-9" > loop_times.txt
+echo "t_stop = $&tend" >> loop_times.txt
+echo "kvco_hz_per_v = $&kvco" >> loop_times.txt
+.endc
+.end
+"""
+
+
+def main():
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        rundir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"loop.py: the environment lacks {error}", file=sys.stderr)
+        return 2
+    os.makedirs(rundir, exist_ok=True)
+    figures = {}
+    try:
+        run1 = pfdcp.ngspice(rundir, "loop_run1", run1_deck(header, netlist))
+        vlock = pfdcp.value(run1, "vlock_v", "loop_run1")
+
+        # Run 2 on one core, the PFD and pump's offset at the same vctrl on another.
+        result = {}
+
+        def run2():
+            try:
+                result["run2"] = pfdcp.ngspice(rundir, "loop_run2", run2_deck(header, netlist, vlock))
+            except pfdcp.BenchError as error:
+                result["error"] = error
+
+        worker = threading.Thread(target=run2)
+        worker.start()
+        try:
+            offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, vlock, vdd)
+        finally:
+            worker.join()
+        if "error" in result:
+            raise result["error"]
+        instep = pfdcp.value(result["run2"], "instep_s", "loop_run2")
+        shift = instep - offset_ps * 1e-12
+        figures.update(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
+                       ref_shift_ps=shift * 1e12,
+                       f_open_ghz=pfdcp.value(result["run2"], "f2_hz", "loop_run2") / 1e9)
+
+        closed = pfdcp.ngspice(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift))
+        figures["power_mw"] = pfdcp.value(closed, "power_mw", "loop_closed")
+        for block in BLOCKS:
+            figures[f"p_{block}_mw"] = pfdcp.value(closed, f"p_{block}_mw", "loop_closed")
+
+        wave = loop_post.read_wave(os.path.join(rundir, "loop_wave.txt"))
+        times = loop_post.read_times(os.path.join(rundir, "loop_times.txt"), extra=True)
+        ppm, pp, offset, lock = loop_post.figures(wave, times, vdd)
+        spur, ripple = loop_post.spur(wave, times, vdd)
+        figures.update(freq_err_ppm=ppm, phase_pp_ps=pp, phase_offset_ps=offset, lock_time_ns=lock,
+                       ripple_mv=ripple * 1e3, spur_dbc=spur)
+    except (pfdcp.BenchError, measure.MeasureError, OSError) as error:
+        for name, number in figures.items():
+            print(f"# {name} {number:.6g}", file=sys.stderr)
+        print(f"loop.py: {error}", file=sys.stderr)
+        return 1
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

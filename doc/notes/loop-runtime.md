@@ -2,7 +2,7 @@
 
 **Seen.** The whole-loop deck at tt with a 2.5 ps maximum step (the plan's 50 a cycle) costs about
 20 ms a time point on one core: 4699 circuit equations; 3.8 Newton iterations a point. Measured
-on 4 and 12 ns hand runs of the deck (lead's run folder; `rusage all`): 4 ns, 1647 points, 66 s of
+on 4 and 12 ns hand runs of the deck (`rusage all`): 4 ns, 1647 points, 66 s of
 transient with the default solver (load 44.5 s, factor 14.7 s); the same with KLU, 53 s (factor
 4.4 s). A profile of the KLU run (perf, 4 ns) put 46% of the time in the PSP model's evaluation
 (psp103.osdi) and 9% more in its calls to pow/exp/log: the ~375 MOS transistors of the CMOS cells
@@ -21,4 +21,24 @@ CMOS device makes each Newton iteration about 7 ms here.
 holds that shift, and the locked loop's frequency error does not depend on it. The README's
 run-time section gives what that run cost. Still open: fewer MOS in the slow cells, and a
 shorter closed-loop window, are the next levers; the plan's 1 us loop and 2.3 us phase-step runs
-do not fit CI at this cost (the phase_step bench must be budgeted again in the next issue).
+do not fit CI at this cost (the phase_step bench must be budgeted again with the model).
+
+**Seen again, on a slower machine.** On the machine of the second loop run (Intel Xeon at
+2.0 GHz, 8 cores, up to six other ngspice runs beside it) the same deck cost about twice as
+much: a 4 ns start at 4 ps took 45.7 s of transient for 1237 points and 5261 Newton
+iterations (37 ms a point, 8.7 ms an iteration), and the closed-loop run of 550 ns took
+110 minutes (hand run of the loop bench's decks, tt). The loop bench would have overrun its
+100-minute limit. Hand runs of the closed-loop deck to 40 ns (30 ns open, 10 ns closed), tt:
+
+| options | points | iterations | transient (s) |
+|---|---|---|---|
+| 4 ps maximum step | 12,276 | 52,636 | 466 |
+| 4 ps, trtol 20 | 10,274 | 45,625 | 407 |
+| 4 ps, trtol 20, reltol 2e-3 | 10,271 | 44,551 | 393 |
+| 5 ps, trtol 20 | 9,676 | 44,586 | 395 |
+| 5 ps, trtol 20, reltol 2e-3 | 8,272 | 38,763 | 333 |
+
+**Fix.** The loop decks take the last row (29% less). Run 1 measures the oscillator with the
+same step and options, so the lock voltage holds the integration's larger frequency shift. That
+is still about 80 minutes for the bench on this machine: the plan's 50 minutes needs fewer MOS
+in the CMOS cells (the pump's 143 first), which comes with the repairs of the next stage.
