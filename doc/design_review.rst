@@ -3,7 +3,7 @@ fumarole-clock: cases from the second review of the plan
 
 Four cases were raised by reading the plan and the specification (nothing was simulated for
 them). Each is entered here as it held for the plan, in the project's words, with what the project
-does about it and where the rule now stands. The logic is not built in the first issue, so the
+does about it and where the rule now stands. The logic is not built in the first stage, so the
 rules for it stand in its description below and the cases stand on the pending list
 (``signoff/pending``) until the logic bench carries them.
 
@@ -20,7 +20,7 @@ Rule for the logic: when ``stby`` rises with ``recal`` set, the standby controll
 the band once towards the window and relocks, then holds vctrl and powers down; a wake never
 searches. The relock bench gets a case that sets ``recal`` before standby.
 
-Status: not built yet (the logic and the relock bench come in the next issue); pending key
+Status: not built yet (the logic and the relock bench come in the next stage); pending key
 ``case-1-wake-recal``.
 
 Case 2: loss of lock must not hop the band mid-burst against ``hop_ok``
@@ -35,7 +35,7 @@ vwin excursions are mode 6's alone, under ``hop_ok``. The logic bench gets a cas
 drifting out of the window during a burst with ``hop_ok`` clear: ``lock`` stays high, the band
 holds, ``recal`` rises.
 
-Status: not built yet (next issue); pending key ``case-2-hop-mid-burst``.
+Status: not built yet (next stage); pending key ``case-2-hop-mid-burst``.
 
 Case 3: the vwin window narrower than the largest band step
 -----------------------------------------------------------
@@ -45,7 +45,7 @@ The band rows accept a band span of 4/3 steps over 0.25-0.95 V, one step then be
 offset. A frequency that one code reaches at 0.862 V and its neighbour at 0.337 V is legal for the
 band rows but outside the window for both codes, so lock never asserts.
 
-Fix in this issue: the bias cell sets vlo = 0.29 V and vhi = 0.91 V (a 0.62 V window), and the
+Fix in this stage: the bias cell sets vlo = 0.29 V and vhi = 0.91 V (a 0.62 V window), and the
 vco bench prints ``band_step_v_max``, the largest step between adjacent codes in volts of vctrl,
 so that the window's margin over it (less 10 mV of hysteresis and the comparators' offset) is
 read at every corner where the vco bench runs.
@@ -63,8 +63,8 @@ permanently. Zero-delay RTL would not show it.
 
 Rule for the logic: fb is gated ahead of the fb/4 divider by a window synchronised to fb; the
 divider bits and the counter are read only after they have stopped, and both are reset for the
-next window. In this issue the fb/4 stages follow fb directly in the feedback level
+next window. In this stage the fb/4 stages follow fb directly in the feedback level
 (top/fbdiv.sp); the gate goes between them with the logic.
 
-Status: not built yet (the gate and the logic come in the next issue); pending key
+Status: not built yet (the gate and the logic come in the next stage); pending key
 ``case-4-count-freeze``.

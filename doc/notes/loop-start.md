@@ -5,7 +5,7 @@ transient's first point: "Timestep too small; time = 2.5e-14 ... trouble with
 xip.xfb.xd1.xqdm1" (cml_div2 #1), after "The temperature limiting function received NaN". It
 did so with and without the oscillator's kick, with `.options noopiter`, `gmin=1e-10` or
 `rshunt=1e12`, and with self-heating off in every npn13G2 (`selft=0`, then in xd1.xqhm1). Hand
-decks in the lead's run folder, tt.
+decks at tt.
 
 **Cause, as far as it was traced.** The operating point held the dividers in reset: the
 retiming flip-flop has no reset, and the operating point put its q (the dividers' rst) high. A
@@ -25,7 +25,7 @@ cml_div2's reset branch (pending row `loop-start-reset` until it is made).
 the first step failed again in three of five starts, each somewhere else: with a first step of
 5 ps (xip.xbias.xq1) and 4 ps (node xip.icp_ref) in run 1; with a first step of 2.5 ps and a
 5 ps maximum, in run 2 (node xip.icp_ref), whose only change from run 1 is the lock voltage on
-vctrl. Hand copies of that run 2 start (lead's run folder, tt, 1 ns) stopped as well with
+vctrl. Hand copies of that run 2 start (hand decks, tt, 1 ns) stopped as well with
 `itl4=100`, without the .ic on retime, with vctrl held by a source that lets go at 10-30 ps in
 place of its .ic, and with self-heating off in every npn13G2 (which ends the model's NaN message
 but not the failure). The run at a first step of 2.5 ps and a 4 ps maximum started in all three
