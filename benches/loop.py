@@ -2,7 +2,8 @@
 
 Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR, one after another but for run 2:
   loop_run1    loop open, vctrl at the vco bench's voltage: the lock voltage from the frequency;
-  loop_run2    loop open at the lock voltage: fb's edge against the reference;
+  loop_run2    loop open at that voltage: the frequency there, which with run 1's gives the gain
+               and the lock voltage again, and fb's edge against the reference;
   pfdcp_*      (benches/pfdcp.py, beside run 2 on a second core) the static offset of the PFD and
                pump at the lock voltage, with fb from the chain's own last stages;
   loop_closed  run 3: the loop closes at tclose with the reference moved so that fb leads it by
@@ -10,8 +11,8 @@ Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR, one after another but f
 Then benches/loop_post.py's figures from run 3's waveform. Prints "name = number"; exits non-zero,
 saying why, when a run fails or a figure cannot be measured.
 """
+import math
 import os
-import re
 import sys
 import threading
 
@@ -55,6 +56,10 @@ tran 2.5p 28n 0 5p
 {frequency_lines("f1")}let vnext = $&vlock0 + (32*$&fref - f1)/$&kvco
 echo "f1_hz = $&f1"
 echo "vlock_v = $&vnext"
+echo "vlock0_v = $&vlock0"
+echo "kvco_stated = $&kvco"
+echo "fref_hz = $&fref"
+echo "tedge_s = $&tedge"
 .endc
 .end
 """
@@ -69,15 +74,14 @@ reset
 {SAVE}
 tran 2.5p 28n 0 5p
 {frequency_lines("f2")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
-let instep = tfb - $&tper*(floor(tfb/$&tper)+0.5) - $&tedge/2
 echo "f2_hz = $&f2"
-echo "instep_s = $&instep"
+echo "tfb_s = $&tfb"
 .endc
 .end
 """
 
 
-def closed_deck(header, netlist, vlock, shift):
+def closed_deck(header, netlist, vlock, shift, kvco):
     power = []
     for block, sources in BLOCKS.items():
         terms = []
@@ -112,7 +116,7 @@ let vcon = v(xip.vcon)
 wrdata loop_wave.txt ref fb vctrl vcop vcon
 echo "t_close = 30e-9" > loop_times.txt
 echo "t_stop = $&tend" >> loop_times.txt
-echo "kvco_hz_per_v = $&kvco" >> loop_times.txt
+echo "kvco_hz_per_v = {kvco:.6e}" >> loop_times.txt
 .endc
 .end
 """
@@ -130,32 +134,47 @@ def main():
     figures = {}
     try:
         run1 = pfdcp.ngspice(rundir, "loop_run1", run1_deck(header, netlist))
-        vlock = pfdcp.value(run1, "vlock_v", "loop_run1")
+        one = {name: pfdcp.value(run1, name, "loop_run1")
+               for name in ("f1_hz", "vlock_v", "vlock0_v", "kvco_stated", "fref_hz", "tedge_s")}
+        vnext = one["vlock_v"]
 
         # Run 2 on one core, the PFD and pump's offset at the same vctrl on another.
         result = {}
 
         def run2():
             try:
-                result["run2"] = pfdcp.ngspice(rundir, "loop_run2", run2_deck(header, netlist, vlock))
+                result["run2"] = pfdcp.ngspice(rundir, "loop_run2", run2_deck(header, netlist, vnext))
             except pfdcp.BenchError as error:
                 result["error"] = error
 
         worker = threading.Thread(target=run2)
         worker.start()
         try:
-            offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, vlock, vdd)
+            offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, vnext, vdd)
         finally:
             worker.join()
         if "error" in result:
             raise result["error"]
-        instep = pfdcp.value(result["run2"], "instep_s", "loop_run2")
+        f2 = pfdcp.value(result["run2"], "f2_hz", "loop_run2")
+        tfb2 = pfdcp.value(result["run2"], "tfb_s", "loop_run2")
+
+        # The lock voltage again, from the gain that runs 1 and 2 measure (the stated gain missed
+        # by 200 ppm over 0.15 V at a 5 ps step). fb's edge at that voltage: every time up to it
+        # scales with the oscillator's period, its fixed delays move by under 0.1 ps.
+        f_lock = 32 * one["fref_hz"]
+        step = vnext - one["vlock0_v"]
+        kvco = (f2 - one["f1_hz"]) / step if abs(step) > 0.02 else one["kvco_stated"]
+        if not kvco > 0:
+            raise pfdcp.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
+        vlock = vnext + (f_lock - f2) / kvco
+        tfb = tfb2 * f2 / f_lock
+        period = 1 / one["fref_hz"]
+        instep = tfb - period * (math.floor(tfb / period) + 0.5) - one["tedge_s"] / 2
         shift = instep - offset_ps * 1e-12
         figures.update(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
-                       ref_shift_ps=shift * 1e12,
-                       f_open_ghz=pfdcp.value(result["run2"], "f2_hz", "loop_run2") / 1e9)
+                       kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f2 / 1e9)
 
-        closed = pfdcp.ngspice(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift))
+        closed = pfdcp.ngspice(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift, kvco))
         figures["power_mw"] = pfdcp.value(closed, "power_mw", "loop_closed")
         for block in BLOCKS:
             figures[f"p_{block}_mw"] = pfdcp.value(closed, f"p_{block}_mw", "loop_closed")
