@@ -1,5 +1,5 @@
 * fumarole-clock: the IP's analog core, as the benches include it.
-* Level file: instances and wiring only. The logic (next issue) wraps this level and drives the
+* Level file: instances and wiring only. The logic (not built yet) wraps this level and drives the
 * control inputs; until then a deck ties them. Each block takes its supplies through a 0 V
 * source (a wire) so that the loop bench can split the power by block.
 *

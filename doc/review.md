@@ -13,7 +13,7 @@ signoff/pending under `review-Rn`. The second review's cases are in doc/design_r
 | R4 CML swing follows the beta multiplier | replica swing control; vco_swing and out_swing at −40 and 125 °C; divider_range; duty3 | **the loop stage:** replica swing control in cells/bias.sp (unit swing 0.291–0.310 V over every corner and temperature, hand DC sweeps); vco_swing is judged by the vco bench at −40 and 125 °C at every corner in `signoff run` (README results). out_swing, divider_range and duty3 benches come later | part |
 | R5 standby keeps the logic clocked | standby bench with the logic's netlist at ff/ss, −40/125 °C | the logic and the standby bench (next stage) | not built yet |
 | R6 a missing reference freezes the logic | logic case with ref stopped; model case with ref removed | the logic and the model (next stage) | not built yet |
-| R7 transistor loop runs do not fit CI | record the cost a point and the CI time of a whole signoff run | **the loop stage:** the loop deck's cost per time point and the wall time of `signoff run` on 8 cores are in the README ("Run time"), with the runs that made them | covered |
+| R7 transistor loop runs do not fit CI | record the cost a point and the CI time of a whole signoff run | **the loop stage:** the loop deck's cost per time point, the loop bench's time and the vco bench's time on this machine are in the README ("Run time"), with the runs that made them; the whole `signoff run` was last timed on the earlier machine (61 min 53 s). On this machine the loop bench alone misses the plan's 50 minutes; fewer MOS in the CMOS cells comes next | part |
 | R8 model time step and gains vs 20% agreement | model_agreement at every corner | the model and the phase_step bench (next stage) | not built yet |
 | R9 headroom and drift after calibration | model case calibrated cold, run hot | the logic and the model (next stage); the vco bench prints drift_ppm_per_k now | not built yet |
 | R10 band-plan numbers | band_low, band_high, band_overlap at every corner and temperature | **the loop stage:** the vco bench at tt, ss, ff, each at −40 and 125 °C, in `signoff run` (README results) | covered |
