@@ -17,6 +17,8 @@ Definitions (each function's docstring repeats its own):
   f_osc from the rising crossings of p - n through 0, f_ref from the ref's own crossings;
 - phase_pp: max - min of the phase error over the ref edges in a window; phase_offset: their mean;
 - lock_time: the time of the last ref edge whose |phase error| is above a bound;
+- edge_grid_pp: max - min of the edge times' deviations from an ideal periodic grid, its offset
+  (and, when the period is not given, its period) fitted by least squares;
 - duty_pct: 100 * the share of each whole period (rising to rising crossing of p - n) during which
   p - n > 0, averaged over the whole periods in a window;
 - ripple_amplitude: the peak amplitude of a waveform's component at f, by a DFT over a window that
@@ -231,6 +233,35 @@ def freq_err_ppm(t, p, n, ref, ref_level, t0=None, t1=None, ratio=32):
     f_osc = frequency(t, p - n, 0.0, t0, t1)
     f_ref = frequency(t, ref, ref_level, t0, t1)
     return float((f_osc / (ratio * f_ref) - 1.0) * 1e6)
+
+
+def edge_grid_pp(edges, period=None, least=4, slip=0.25):
+    """Peak-to-peak deviation (seconds) of edge times from an ideal periodic grid.
+
+    The grid is t = a + period k over the edges' index k, with a fitted by least squares (the mean
+    offset). With no period given, the period is fitted too (a straight line through the edge
+    times); a pattern that correlates with the index then tilts the line, so a bench that knows
+    its clock should give the period. Every interval between neighbouring edges must lie within
+    slip periods of the grid's period, so that a lost or extra edge is refused, not read as error.
+    """
+    edges = _finite("edge times", edges)
+    if len(edges) < least:
+        raise MeasureError(f"{len(edges)} edges; at least {least} are needed")
+    k = np.arange(len(edges), dtype=float)
+    if period is None:
+        slope, intercept = np.polyfit(k, edges - edges[0], 1)
+        deviation = edges - edges[0] - (intercept + slope * k)
+        period = slope
+    else:
+        if not period > 0:
+            raise MeasureError(f"the period must be positive, not {period}")
+        deviation = edges - period * k
+        deviation = deviation - deviation.mean()
+    intervals = np.diff(edges)
+    if not period > 0 or np.any(np.abs(intervals - period) > slip * period):
+        raise MeasureError(f"edge intervals of {intervals.min():g} to {intervals.max():g} s "
+                           f"about a period of {period:g} s: an edge is lost or extra")
+    return float(deviation.max() - deviation.min())
 
 
 def duty_pct(t, p, n, t0=None, t1=None):

@@ -223,6 +223,61 @@ def test_charge_zero_rejects():
         M.cycle_charges(d["time"], d["i"], ref + 1e-9, 0.5 / C.FREF)
 
 
+# ---- Edge error against a periodic grid ----
+
+def grid_pattern(a, cycles):
+    """Edge offsets +a -a -a +a repeated: sum 0 and orthogonal to the index over whole repeats,
+    so the fitted line is the ideal grid and the peak-to-peak is exactly 2a."""
+    return a * np.tile([1.0, -1.0, -1.0, 1.0], cycles)
+
+
+def test_edge_grid_known_pattern():
+    period = 1 / 2.72e9
+    k = np.arange(16)
+    edges = 3.1e-9 + period * 1.0004 * k + grid_pattern(0.35e-12, 4)
+    assert M.edge_grid_pp(edges) == pytest.approx(0.70e-12, rel=1e-6)
+    assert M.edge_grid_pp(edges, period * 1.0004) == pytest.approx(0.70e-12, rel=1e-6)
+    assert M.edge_grid_pp(3.1e-9 + period * k) < 1e-20
+
+
+def test_edge_grid_alternating_with_known_period():
+    # Edges alternating by +-a over an even count: the fitted line tilts towards the pattern,
+    # the known period does not.
+    period, a = 1 / 2.72e9, 1.85e-12
+    k = np.arange(16)
+    edges = 4e-9 + period * k + a * (-1.0) ** k
+    assert M.edge_grid_pp(edges, period) == pytest.approx(2 * a, rel=1e-6)
+    assert M.edge_grid_pp(edges) > 2.2 * a
+
+
+def test_edge_grid_from_a_waveform():
+    # A 2.72 GHz sine whose rising edges are moved by the pattern, sampled at 0.5 ps.
+    period, a = 1 / 2.72e9, 0.4e-12
+    shifts = np.concatenate(([0.0], grid_pattern(a, 6), [0.0]))       # the ends left out below
+    t = np.arange(0.0, len(shifts) * period, 0.5e-12)
+    k = np.clip(np.floor(t / period + 0.25).astype(int), 0, len(shifts) - 1)
+    v = np.sin(2 * np.pi * (t - shifts[k]) / period)
+    edges = M.window(M.crossings(t, v, 0.0, "rise"), period / 2, (len(shifts) - 1.5) * period)
+    assert len(edges) == 24
+    assert M.edge_grid_pp(edges, period) == pytest.approx(2 * a, abs=0.01e-12)
+
+
+def test_edge_grid_rejects():
+    period = 1 / 4.08e9
+    with pytest.raises(MeasureError):
+        M.edge_grid_pp(period * np.arange(3))                         # too short
+    with pytest.raises(MeasureError):
+        M.edge_grid_pp(np.delete(period * np.arange(12), 6))          # a lost edge
+    with pytest.raises(MeasureError):
+        M.edge_grid_pp(np.sort(np.append(period * np.arange(12), 2.5 * period)))  # an extra edge
+    with pytest.raises(MeasureError):
+        M.edge_grid_pp(np.append(period * np.arange(8), np.nan))
+    with pytest.raises(MeasureError):
+        M.edge_grid_pp(period * np.arange(12), 1.5 * period)         # not the clock's period
+    with pytest.raises(MeasureError):
+        M.edge_grid_pp(period * np.arange(12), -period)
+
+
 # ---- Cases that must be rejected ----
 
 def test_reject_two_edges():

@@ -48,8 +48,12 @@ xcoil tankp tankn cc_vco coil
 xfb cc_div dd_div gnd vcop vcon divrst_q en_div vbn_cml d2p d2n fb fbh fbq fbdiv
 
 * Output path: the 50% divide-by-3, the /6 (cml_div2 #5) after it, the select and driver.
-xdiv3 cc_div3 gnd vcop vcon en_div3 d3p d3n vbn_cml div3
-xdiv6 cc_div6 gnd d3p d3n divrst_q d6p d6n vbn_cml cml_div2 k=1
+* div3 is off in /2 mode and the /6 divider's tails are off unless /6 is selected, so no
+* unselected divider runs beside the output that it would disturb (the /2 tap runs for the loop).
+xg3 cc_div3 gnd en_div3 en_div3 sel2 vbn_cml vbn3 outbuf_sw m=4   ; m=4: base current of div3's ten tails
+xdiv3 cc_div3 gnd vcop vcon en_div3 d3p d3n vbn3 div3
+xg6 cc_div6 gnd en_div3 sel6 gnd vbn_cml vbn6 outbuf_sw
+xdiv6 cc_div6 gnd d3p d3n divrst_q d6p d6n vbn6 cml_div2 k=1
 xout cc_out gnd d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en_out outp outn vbn_cml outbuf
 
 * Divider release in step with the reference, and the logic clock ref/4.
