@@ -60,7 +60,9 @@ machine with `signoff sim ... vco --corner ss` and agree with the CI run's to th
 | 4 | ref_spur | ≤ −42 dBc | spur bench not built; the loop run's own estimate from vctrl's ripple (0.068 mV at fref) and the gain that runs 1 and 2 measure (216 MHz/V): −90.6 dBc | pending |
 | 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: 49.98–50.06 % at tt/ss/ff without mismatch, σ 0.47/0.73/0.27 % with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
 | 6, 8, 9 | relock, standby_power, model_agreement | | not built (model, standby bench, phase_step bench) | pending |
-| margins | divider_range, out_swing | ≥ 9 GHz, ≥ 400 mVppd | benches not built; hand benches: the chain divides by 32 up to 16 GHz at tt and 13 GHz at ss (the highest run); outbuf 514–584 mVppd into 150 fF at tt/ss/ff | pending |
+| margin | divider_range | ≥ 9 GHz | bench not built; hand benches: the chain divides by 32 up to 16 GHz at tt and 13 GHz at ss (the highest run) | pending |
+| margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–629 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss 125 °C, /2 (doc/outbuf.md) | met (outbuf bench, tt, ss, ff, `signoff sim`) |
+| design | out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.006–0.087 ps at the pins for each output, with every path running as in the IP | met (outbuf bench, tt, ss, ff, `signoff sim`) |
 | logic | logic_bench, flow_* | | not built | pending |
 
 The loop run also prints the PFD and pump's static offset, which the bench measures before it
@@ -136,8 +138,8 @@ has both.
   4 ps (doc/notes/loop-static-offset.md), the cost probes of doc/notes/loop-runtime.md, and the
   transient failures of doc/notes/pfdcp-start.md.
 - Not run: `.ci/run` as a whole on this machine; the transistor loop at ss and ff (the settle and
-  cycles benches are not built); mismatch of any cell but div3; phase noise; the output buffer's
-  swing and the divider's fmax through signoff (out_swing and divider_range are pending); the
+  cycles benches are not built); mismatch of any cell but div3; phase noise; the
+  divider's fmax through signoff (divider_range is pending); the
   standby bench. No cell is drawn; every schematic carries estimated wire capacitance, written as
   such.
 - Design failures met on the way, each with its cause and fix: doc/notes/. Open ones stand in

@@ -1,0 +1,102 @@
+# Output buffer
+
+The output buffer (cells/outbuf.sp) selects one of the three divided clocks and drives the ADC's
+150 fF per side. It is built of CML units (doc/interfaces.md): a select stage of one unit pair for
+each output on one pair of unit loads, and a driver of two units whose bases sit directly on the
+select loads. Only the selected pair has its tail on. Its tail base is switched to vbn_cml by a
+small level-shifting switch (outbuf_sw) while `en` and its select are high, and pulled to gnd
+otherwise.
+
+## Ports
+
+| port | level | function |
+|---|---|---|
+| vcc, gnd | 2.5 V | supply |
+| i2p i2n, i3p i3n, i6p i6n | CML, emitter-follower level | the /2, /3 and /6 clocks |
+| sel2 sel3 sel6 | CMOS 1.2 V, one hot | output select |
+| en | CMOS 1.2 V, active high | low turns every tail off |
+| outp outn | CML, collector level | to the ADC, 150 fF per side |
+| vbn_cml | bias | tail base voltage from the bias cell |
+
+## Edge error from the other paths
+
+Every divider that runs while another output is selected leaves a pattern on the pins. With /3
+selected, the /2 tap (which always runs, because the loop needs it) repeats every two /3 periods,
+so the ADC clock's rising edges alternate. Three measures keep this under the 0.5 ps that the
+design allows:
+
+- cml_div2 #5 (/6) has its tails off unless /6 is selected. Its vbn_cml comes through an outbuf_sw
+  instance in top/fumarole.sp, driven by en_div3 and sel6.
+- div3 is off in /2 mode. Its vbn_cml comes through a wider outbuf_sw (m=4, for its ten tails)
+  that opens only while en_div3 is high and sel2 is low. This holds whatever the logic does with
+  en_div3.
+- The select pairs of /2 and /3, the two outputs that can run unselected, each have a twin pair
+  whose tail is always off and whose collectors are crossed. An off pair feeds its input to the
+  loads through Cbc and through the small emitter current that recharges its floating tail node.
+  The twin feeds the same charge into the other load, so the differential feed-through cancels.
+  The /6 pair needs no twin, because its divider is off whenever it is not selected.
+
+In /6 mode the /2 and /3 clocks repeat within each /6 period, so they move every rising edge by
+the same amount and leave no edge error.
+
+The steps were measured on hand decks made from the outbuf bench's sel3 deck at ss (8.16 GHz,
+/3 selected), changing one thing at a time:
+
+| output path | edge error at the pins |
+|---|---|
+| as first built: /6 running, no twins, driver of three units | 3.75 ps p-p (edges alternate) |
+| /6 gated | 1.57 ps |
+| /6 gated, /2 inputs of outbuf held at a DC level (the /2 divider still running) | 0.018 ps |
+| /6 gated, twins on /2 and /3 | 0.016 ps |
+
+The third row shows that the /2 divider's load on the shared clock source adds nothing
+measurable. The whole remainder came through the select pair.
+
+## Driver
+
+The driver has two units (1.0 mA) on loads of 292 Ω. With the 150 fF pin and the estimated wire
+load, its time constant is about 50 ps, which keeps about 0.84 of the 600 mVppd at 4.08 GHz.
+
+## Results
+
+From the outbuf bench (`signoff sim signoff/fumarole.toml outbuf --corner CORNER`, schematic with
+estimated wire loads). The sources are the real cml_div2 #1 (with #2 behind it), div3 and cml_div2
+#5, clocked from an 8.16 GHz sine of 450 mVppd at the oscillator buffer's level through 50 Ω a
+side, with vbn_cml from the bias cell in the transient. Each output runs at its highest frequency,
+and the figures are taken over the last 6 ns of a 10 ns run.
+
+| corner | output | swing (mVppd) | edge error (ps) | buffer current (mA) |
+|---|---|---|---|---|
+| tt, 27 °C | /2, 4.08 GHz | 506.9 | 0.008 | 1.569 |
+| tt, 27 °C | /3, 2.72 GHz | 580.1 | 0.058 | 1.567 |
+| tt, 27 °C | /6, 1.36 GHz | 615.1 | 0.047 | 1.569 |
+| ss, 125 °C | /2 | 468.3 | 0.007 | 1.414 |
+| ss, 125 °C | /3 | 552.1 | 0.018 | 1.410 |
+| ss, 125 °C | /6 | 602.4 | 0.031 | 1.411 |
+| ff, −40 °C | /2 | 541.6 | 0.006 | 1.752 |
+| ff, −40 °C | /3 | 604.7 | 0.087 | 1.751 |
+| ff, −40 °C | /6 | 628.9 | 0.046 | 1.753 |
+
+The limit is 400 mVppd (out_swing) and the design's own bound on the edge error is 0.5 ps
+(out_edge_err). The edge error left is a slow drift of the edges across the window (at most
+0.09 ps, ff, /3), with no pattern from edge to edge. The bench took 6.1, 6.3 and 7.1 minutes of
+one core for its three runs at tt, ss and ff. The current follows the unit tail, which the bias
+cell sets for 300 mV across a unit load, so it rises as the resistors fall at ff.
+
+Not run: the crossings (ss at −40 °C, ff at 125 °C), mismatch, and the current with `en` low of
+this version.
+
+## Earlier figures
+
+The first version (a driver of three units, no twins, /6 never gated) was measured by a hand bench
+with ideal 600 mVppd sines at vcc − 1.0 V on all three inputs, 150 fF per side and an ideal
+vbn_cml:
+
+| corner | /2, 4.08 GHz | /3, 2.72 GHz | /6, 1.36 GHz | current |
+|---|---|---|---|---|
+| tt | 538 mVppd | 571 mVppd | 582 mVppd | 1.98 mA |
+| ss | 514 mVppd | 560 mVppd | 577 mVppd | 1.80 mA |
+| ff | 553 mVppd | 578 mVppd | 584 mVppd | 2.18 mA |
+
+On that hand bench the unselected inputs reached the differential output at −40 to −55 dBc
+(doc/notes/outbuf-feedthrough.md). With `en` low it drew 0.05 nA at tt and 1.9 nA at ss (125 °C).
