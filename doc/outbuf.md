@@ -81,10 +81,21 @@ The limit is 400 mVppd (out_swing) and the design's own bound on the edge error 
 (out_edge_err). The edge error left is a slow drift of the edges across the window (at most
 0.09 ps, ff, /3), with no pattern from edge to edge. The bench took 6.1, 6.3 and 7.1 minutes of
 one core for its three runs at tt, ss and ff. The current follows the unit tail, which the bias
-cell sets for 300 mV across a unit load, so it rises as the resistors fall at ff.
+cell sets for 300 mV across a unit load, so it rises as the resistors fall at ff. Three units
+(one select pair and a driver of two) are the least that the unit allows, so the buffer takes
+1.41–1.75 mA over the corners.
 
-Not run: the crossings (ss at −40 °C, ff at 125 °C), mismatch, and the current with `en` low of
-this version.
+The same bench at the other temperatures (`--at temp=...`), for the swing's spread over
+temperature and the crossings of the corners:
+
+| corner | /2 swing | /3 swing | /6 swing | edge error, worst | current |
+|---|---|---|---|---|---|
+| tt, −40 °C | 504.4 | 576.4 | 610.1 | 0.062 ps (/3) | 1.557 mA |
+| tt, 125 °C | 512.0 | 589.3 | 628.4 | 0.069 ps (/3) | 1.591 mA |
+| ss, −40 °C | 468.5 | 547.7 | 591.8 | 0.037 ps (/6) | 1.393 mA |
+| ff, 125 °C | 560.4 | 633.9 | 663.8 | 0.101 ps (/3) | 1.838 mA |
+
+Not run: mismatch, and the current with `en` low of this version.
 
 ## Earlier figures
 
