@@ -7,7 +7,8 @@ BLOCK   ?=
 MISMATCH ?= 0
 PYTHON  ?= python3
 BUILD   := build
-# A recipe's pipe fails when signoff does (make loop pipes it through tee).
+# A recipe's pipe fails when signoff does (make loop pipes it through tee). Each bench and corner
+# runs in a folder of its own, so two makes of one clone do not collide.
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
@@ -36,12 +37,12 @@ pending:
 
 loop:
 	@mkdir -p $(BUILD)
-	signoff sim $(CONFIG) loop --corner $(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop_$(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
 
 bench:
 	@test -n "$(BLOCK)" || { echo "make bench: name the bench, e.g. BLOCK=vco"; exit 2; }
 	@grep -q '^name = "$(BLOCK)"' $(CONFIG) || { echo "make bench: no bench named '$(BLOCK)' in $(CONFIG); not built yet benches are listed in signoff/pending"; exit 2; }
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(filter 1,$(MISMATCH)),--samples 20,)
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) --out $(BUILD)/signoff/$(BLOCK)_$(CORNER) $(if $(filter 1,$(MISMATCH)),--samples 20,)
 
 corners:
 	signoff run $(CONFIG)

@@ -52,6 +52,7 @@ def run1_deck(header, netlist):
 alterparam tclose=1
 reset
 {SAVE}
+option klu
 tran 2.5p 28n 0 5p
 {frequency_lines("f1")}let vnext = $&vlock0 + (32*$&fref - f1)/$&kvco
 echo "f1_hz = $&f1"
@@ -72,6 +73,7 @@ alterparam tclose=1
 alterparam vlock={vlock:.6f}
 reset
 {SAVE}
+option klu
 tran 2.5p 28n 0 5p
 {frequency_lines("f2")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
 echo "f2_hz = $&f2"
@@ -101,6 +103,7 @@ reset
 {SAVE} outp outn vcc#branch vdd#branch
 save {saves}
 let tstop3 = 30n + $&tloop
+option klu
 tran 2.5p $&tstop3 0 5p
 let tend = 30n + $&tloop
 let t0 = tend - 0.5u
@@ -133,7 +136,7 @@ def main():
     os.makedirs(rundir, exist_ok=True)
     figures = {}
     try:
-        run1 = pfdcp.ngspice(rundir, "loop_run1", run1_deck(header, netlist))
+        run1 = pfdcp.ngspice_start(rundir, "loop_run1", run1_deck(header, netlist))
         one = {name: pfdcp.value(run1, name, "loop_run1")
                for name in ("f1_hz", "vlock_v", "vlock0_v", "kvco_stated", "fref_hz", "tedge_s")}
         vnext = one["vlock_v"]
@@ -143,7 +146,7 @@ def main():
 
         def run2():
             try:
-                result["run2"] = pfdcp.ngspice(rundir, "loop_run2", run2_deck(header, netlist, vnext))
+                result["run2"] = pfdcp.ngspice_start(rundir, "loop_run2", run2_deck(header, netlist, vnext))
             except pfdcp.BenchError as error:
                 result["error"] = error
 
@@ -174,7 +177,7 @@ def main():
         figures.update(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
                        kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f2 / 1e9)
 
-        closed = pfdcp.ngspice(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift, kvco))
+        closed = pfdcp.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift, kvco))
         figures["power_mw"] = pfdcp.value(closed, "power_mw", "loop_closed")
         for block in BLOCKS:
             figures[f"p_{block}_mw"] = pfdcp.value(closed, f"p_{block}_mw", "loop_closed")

@@ -60,8 +60,8 @@ cadcn outn 0 150f
 * (an .ic on the tank stops the first step: doc/notes/vco-kick.md).
 .ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.xret.sa)={vdd}
 
-* KLU: a third of the time of the default solver on this deck (doc/notes/loop-runtime.md); no
-* .noise runs here. trtol 20 ends the oscillator's rejected points and reltol 2e-3 saves Newton
-* iterations: with the 5 ps maximum step the deck costs 29% less than at 4 ps without them.
-.options klu trtol=20 reltol=2e-3
+* trtol 20 ends the oscillator's rejected points and reltol 2e-3 saves Newton iterations: with the
+* 5 ps maximum step the deck costs 29% less than at 4 ps without them. KLU (20% less again) is
+* set in each run's control, since its operating point fails on some starts of this deck.
+.options trtol=20 reltol=2e-3
 ikick xip.tankn xip.tankp pulse(0 2m 0 10p 10p 40p 1)

@@ -18,6 +18,7 @@ error over Icp).
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -54,6 +55,25 @@ def ngspice(rundir, name, text):
     return log_text
 
 
+START_FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
+
+
+def ngspice_start(rundir, name, text):
+    """ngspice() for a deck whose control sets KLU before its transient. KLU's operating point
+    fails on some starts of the whole IP where the default solver's does not (gmin stepping), so
+    a run that stops at its start is run again without KLU, and the log says so."""
+    try:
+        return ngspice(rundir, name, text)
+    except BenchError:
+        log_text = open(os.path.join(rundir, name + ".log")).read()
+        if "option klu" not in text or not START_FAILED.search(log_text):
+            raise
+    os.replace(os.path.join(rundir, name + ".log"), os.path.join(rundir, name + "_klu.log"))
+    print(f"{name}: KLU's operating point failed ({name}_klu.log); run again with the default solver",
+          file=sys.stderr)
+    return ngspice(rundir, name, text.replace("option klu\n", ""))
+
+
 def value(log_text, name, where):
     found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.M)
     if not found:
@@ -61,48 +81,54 @@ def value(log_text, name, where):
     return float(found[-1])
 
 
-def circuit(icp, vhold):
+def circuit(currents, vhold):
+    icp, iamp = currents
     return f"""vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 iref icp_ref 0 {icp:.6e}
+iamp iamp_ref 0 {iamp:.6e}
 vclkp sp 0 pulse({{vcc-1.15}} {{vcc-0.85}} 0.2n 40p 40p 0.96n 2n)
 vclkn sn 0 pulse({{vcc-0.85}} {{vcc-1.15}} 0.2n 40p 40p 0.96n 2n)
 rsp sp q4p 100
 rsn sn q4n 100
 xc vcc vdd 0 q4p q4n vdd c500 cml2cmos
-xt1 vdd 0 c500 0 fb fbb tspc_div2
+xt1 vdd 0 c500 0 fbn fb tspc_div2 kq=2 kb=4
 xt2 vdd 0 fb 0 fbh fbhb tspc_div2
 xt3 vdd 0 fbh 0 fbq fbqb tspc_div2
 xpfd vdd 0 ref fb vdd up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb vdd 0 vset icp_ref 0 0 vdd vctrl cp
+xcp vdd 0 up upb dn dnb vdd 0 vset icp_ref iamp_ref 0 0 vdd vctrl cp
 vset vset 0 0.6
 vhold vctrl 0 {vhold:.5f}
 """
 
 
 def bias_point(rundir, header, netlist):
-    """The current that icp_ref sinks, from the bias cell's operating point with the pump on it."""
+    """The currents that icp_ref and iamp_ref sink, from the bias cell's operating point with the
+    pump on it."""
     text = f"""* pfd and pump: the bias cell's operating point
 .include {header}
 .include {netlist}
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
-xbias vdd vcc 0 vdd vbn_cml icpb vdd vsetb vlo vhi bias
+xbias vdd vcc 0 vdd vbn_cml icpb iampb vsetb vlo vhi bias
 vmeas icp_ref icpb 0
-xcp vdd 0 0 vdd 0 vdd vdd 0 vset icp_ref 0 0 vdd vctrl cp
+vmeasa iamp_ref iampb 0
+xcp vdd 0 0 vdd 0 vdd vdd 0 vset icp_ref iamp_ref 0 0 vdd vctrl cp
 vset vset 0 0.6
 vhold vctrl 0 0.6
 .control
 op
 echo "icp_op = $&i(vmeas)"
+echo "iamp_op = $&i(vmeasa)"
 .endc
 .end
 """
     log_text = ngspice(rundir, "pfdcp_bias", text)
-    icp = value(log_text, "icp_op", "pfdcp_bias")
-    if not 5e-6 < icp < 50e-6:
-        raise BenchError(f"pfdcp_bias: icp_ref sinks {icp * 1e6:.2f} uA: not a working bias")
-    return icp
+    currents = value(log_text, "icp_op", "pfdcp_bias"), value(log_text, "iamp_op", "pfdcp_bias")
+    for name, current in zip(("icp_ref", "iamp_ref"), currents):
+        if not 3e-6 < current < 50e-6:
+            raise BenchError(f"pfdcp_bias: {name} sinks {current * 1e6:.2f} uA: not a working bias")
+    return currents
 
 
 def deck(title, header, netlist, body, ref_line, stop, data):

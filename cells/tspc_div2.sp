@@ -16,7 +16,7 @@
 *       gated by n3 and clk (on only while clk is high, so no fight with the precharge);
 *   a:  low held by an nmos pair gated by b and clk (a floats low while clk is high and b high).
 * Without them the cell failed at ff with 125 C at 62.5 MHz (doc/notes/fbdiv-tspc-leakage.md).
-.subckt tspc_div2 vdd gnd clk rst q qb
+.subckt tspc_div2 vdd gnd clk rst q qb kq=1 kb=1
 * stage 1
 XM1 n1 n3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u    ; d input (d = n3)
 XM2 a clk n1 vdd sg13_lv_pmos w=1.0u l=0.13u     ; clocked pull-up: a follows not(d) while clk is low
@@ -40,10 +40,10 @@ XMkbc nkb clk gnd gnd sg13_lv_nmos w=0.15u l=0.5u ; ... only while clk is high
 XMkan a b nka gnd sg13_lv_nmos w=0.15u l=0.5u    ; a low keeper (b high) ...
 XMkac nka clk gnd gnd sg13_lv_nmos w=0.15u l=0.5u ; ... only while clk is high
 * outputs
-XMqp q n3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u    ; q = not(n3)
-XMqn q n3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMbp qb q vdd vdd sg13_lv_pmos w=1.0u l=0.13u    ; qb = not(q)
-XMbn qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMqp q n3 vdd vdd sg13_lv_pmos w={kq*1u} l=0.13u    ; q = not(n3); kq and kb size the outputs for their loads
+XMqn q n3 gnd gnd sg13_lv_nmos w={kq*0.5u} l=0.13u
+XMbp qb q vdd vdd sg13_lv_pmos w={kb*1u} l=0.13u    ; qb = not(q)
+XMbn qb q gnd gnd sg13_lv_nmos w={kb*0.5u} l=0.13u
 * estimated wire loads
 Cw_n3 n3 gnd 1f  ; estimated wire load, 5 um at 2 fF/10 um
 Cw_q q gnd 2f    ; estimated wire load, 10 um at 2 fF/10 um

@@ -29,14 +29,12 @@ vout_cc    vcc cc_out    0
 vret_dd    vdd dd_ret    0
 vrefq_dd   vdd dd_refq   0
 
-* Bias: vbn_cml for every CML tail, the pump's reference current, vset and the window.
-* iamp_ref has no user among the architecture's ports yet (the pump mirrors its amplifier's
-* bias from icp_ref): it is tied to vdd here, and listed in signoff/pending.
-xbias dd_bias cc_bias gnd en_bias vbn_cml icp_ref dd_bias vset vlo vhi bias
+* BIAS
+xbias dd_bias cc_bias gnd en_bias vbn_cml icp_ref iamp_ref vset vlo vhi bias
 
-* Phase detector, pump, filter, window comparators.
+* LOOP
 xpfd dd_pfd gnd ref fb en_cp up upb dn dnb pfd
-xcp dd_cp gnd up upb dn dnb en_cp preset vset icp_ref trim0 trim1 trim2 vctrl cp
+xcp dd_cp gnd up upb dn dnb en_cp preset vset icp_ref iamp_ref trim0 trim1 trim2 vctrl cp
 xlpf vctrl gnd lpf
 xvwin dd_vwin gnd en_vwin vctrl vlo vhi lo hi vwin
 

@@ -1,0 +1,137 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import pfdcp  # noqa: E402
+
+FREF = 250e6
+T_EN = 20e-9              # en rises here
+T_WATCH = 200e-9          # vctrl watched this long after en
+VHOLD = 0.6
+LEVELS = (0.25, 0.6, 0.95)
+STEP = 10e-3              # the replica loop's test step on vctrl
+T_LEVEL = 400e-9          # each level: settle, then the step at its middle
+
+
+def enable_deck(header, netlist, currents):
+    icp, iamp = currents
+    edge = 20e-12
+    period = 1 / FREF
+    return f"""* pump: vctrl after the pump is enabled
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+iref icp_ref 0 {icp:.6e}
+iamp iamp_ref 0 {iamp:.6e}
+vref sref 0 pulse(0 {{vdd}} 1n {edge:g} {edge:g} {period / 2 - edge:g} {period:g})
+rref sref ref 100
+vfb sfb 0 pulse(0 {{vdd}} 1n {edge:g} {edge:g} {period / 2 - edge:g} {period:g})
+rfb sfb fb 100
+ven en 0 pwl(0 0 {T_EN:g} 0 {T_EN + edge:g} {{vdd}})
+xpfd vdd 0 ref fb en up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb en 0 vset icp_ref iamp_ref 0 0 vdd vcp cp
+vsense vcp vctrl 0
+xlpf vctrl 0 lpf
+vset vset 0 0.6
+.ic v(vctrl)={VHOLD} v(xlpf.nz)={VHOLD}
+.control
+tran 5p {T_EN + T_WATCH:g} 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata cp_enable.txt vctrl i(vsense)
+.endc
+.end
+"""
+
+
+def step_deck(header, netlist, currents):
+    icp, iamp = currents
+    points = ["0 {:.4f}".format(LEVELS[0])]
+    for k, level in enumerate(LEVELS):
+        start = k * T_LEVEL
+        if k:
+            points.append(f"{start:.6e} {LEVELS[k - 1] + STEP:.4f}")
+            points.append(f"{start + 20e-9:.6e} {level:.4f}")
+        mid = start + T_LEVEL / 2
+        points.append(f"{mid:.6e} {level:.4f}")
+        points.append(f"{mid + 10e-12:.6e} {level + STEP:.4f}")
+    return f"""* pump: replica loop's step response
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+iref icp_ref 0 {icp:.6e}
+iamp iamp_ref 0 {iamp:.6e}
+vctrl vctrl 0 pwl({" ".join(points)})
+xcp vdd 0 0 vdd 0 vdd vdd 0 vset icp_ref iamp_ref 0 0 vdd vctrl cp
+vset vset 0 0.6
+.control
+tran 20p {len(LEVELS) * T_LEVEL:g} 0 200p
+set wr_singlescale
+set wr_vecnames
+wrdata cp_step.txt vctrl xcp.nr
+.endc
+.end
+"""
+
+
+def overshoots(wave):
+    """Overshoot of the replica node nr after each step of vctrl, as a share of its move."""
+    t, nr = wave["time"], wave["xcp.nr"]
+    result = []
+    for k in range(len(LEVELS)):
+        mid = k * T_LEVEL + T_LEVEL / 2
+        before = (t > mid - 40e-9) & (t < mid)
+        after = (t > mid) & (t < mid + T_LEVEL / 2 - 1e-9)
+        final = (t > mid + T_LEVEL / 2 - 40e-9) & (t < mid + T_LEVEL / 2 - 1e-9)
+        if before.sum() < 5 or final.sum() < 5:
+            raise pfdcp.BenchError(f"cp_step: too few points around the step at {LEVELS[k]} V")
+        start, end = nr[before].mean(), nr[final].mean()
+        move = end - start
+        if not abs(move) > 0.5 * STEP:
+            raise pfdcp.BenchError(f"cp_step: nr moved {move * 1e3:.2f} mV for a "
+                                   f"{STEP * 1e3:.0f} mV step at {LEVELS[k]} V")
+        peak = nr[after].max() if move > 0 else nr[after].min()
+        result.append(max(0.0, (peak - end) / move) * 100)
+    return result
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    rundir = os.environ["SIGNOFF_DIR"]
+    try:
+        currents = pfdcp.bias_point(rundir, header, netlist)
+        pfdcp.ngspice(rundir, "cp_enable", enable_deck(header, netlist, currents))
+        wave = measure.read_wrdata(os.path.join(rundir, "cp_enable.txt"))
+        t, vctrl = wave["time"], wave["vctrl"]
+        at_en = t <= T_EN
+        watch = (t > T_EN) & (t <= T_EN + T_WATCH)
+        if at_en.sum() < 2 or watch.sum() < 100:
+            raise pfdcp.BenchError("cp_enable: the run is short of the watched window")
+        move = np.max(np.abs(vctrl[watch] - vctrl[at_en][-1]))
+        # Charge a cycle, centred on the reference's rising edges after en.
+        edges = np.arange(1e-9, T_EN + T_WATCH - 0.5 / FREF, 1 / FREF)
+        charge = measure.cycle_charges(t, wave["i(vsense)"], edges[edges > T_EN], 0.5 / FREF)
+        steady = charge[-10:].mean()
+        kick = np.max(np.abs(charge - steady))
+
+        pfdcp.ngspice(rundir, "cp_step", step_deck(header, netlist, currents))
+        overshoot = overshoots(measure.read_wrdata(os.path.join(rundir, "cp_step.txt")))
+    except (pfdcp.BenchError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"cp.py: {error}", file=sys.stderr)
+        return 1
+    print(f"icp_ref_ua = {currents[0] * 1e6:.4g}")
+    print(f"iamp_ref_ua = {currents[1] * 1e6:.4g}")
+    print(f"vctrl_move_mv = {move * 1e3:.4g}")
+    print(f"en_charge_fc = {steady * 1e15:.4g}")
+    print(f"en_kick_fc = {kick * 1e15:.4g}")
+    for level, value in zip(LEVELS, overshoot):
+        print(f"# replica step at {level} V")
+        print(f"replica_overshoot_pct = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

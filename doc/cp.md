@@ -1,0 +1,57 @@
+# Charge pump
+
+The pump steers two matched current sources (up: pmos units of 20 uA, down: nmos units) either
+to vctrl or to a dummy node that a unity follower holds at vctrl. A replica branch, one unit of
+each source with unit switches, sits at vctrl through a second amplifier that sets the down
+sources' gate (vbn), so the down current equals the up current at the present vctrl.
+
+| port | function |
+|---|---|
+| up upb dn dnb | the PFD's outputs, both polarities switching together |
+| en | low: hold. Every path to vctrl opens and the sources keep running into the dummy node |
+| preset | with en: the follower's input is vset and its output drives vctrl |
+| icp_ref | the sources' bias, 20 uA sunk by the bias cell into one pmos unit (Icp = 10 units) |
+| iamp_ref | both amplifiers' bias, 10 uA sunk by the bias cell; no switch touches this line |
+| trim2..trim0 | Icp = 200 uA x (0.6 + 0.2 trim0 + 0.2 trim1 + 0.4 trim2) |
+
+## Hold and standby
+
+We keep the sources on in hold and steer them to the dummy node, so enabling the pump moves no bias
+line (the first revision switched ten source gates to vdd in hold and kicked icp_ref on every
+enable). The off switches on vctrl then see about 0 V across them. When the bias cell is off
+(standby) the sources stop and their drains would float. A small sense on iamp_ref (a pmos mirror
+against a long weak nmos) then pulls the up drains to gnd and the down drains to vdd, so both
+off switches see a reverse gate-source voltage.
+
+## Replica loop
+
+The replica amplifier drives vbn (high impedance) and the replica's down unit is the second
+stage. The amplifier's mirror poles sit near 100 MHz, so the Miller capacitor is 2 pF with 10 kOhm
+in series. With 1 pF and 5 kOhm a 10 mV step of vctrl overshot by 26-43% at tt.
+
+## Results
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| charge a cycle at zero skew, ref and fb equal (en_charge_fc) | -3.83 fC | -4.58 fC | -5.13 fC | cp bench |
+| largest change of a cycle's charge after en (en_kick_fc) | 0.67 fC | 1.25 fC | 0.67 fC | cp bench |
+| vctrl's largest move in 200 ns after en (vctrl_move_mv) | 8.9 mV | 11.2 mV | 11.6 mV | cp bench |
+| replica overshoot, 10 mV step at 0.25 / 0.6 / 0.95 V | 0.03% at most | 0.11% at most | 8.3% at most | cp bench |
+
+The cp bench is `signoff sim signoff/fumarole.toml cp --corner C`, run at each corner on the
+commit that added this page. vctrl's move is the filter's answer to the steady charge at zero
+skew (the pump and PFD's own offset, -3.8 fC a cycle at tt), not a kick: the charge of the first
+cycle after en differs from the steady one by 0.7 fC at tt. The first revision put -31 fC on the
+first edge, decaying with about 40 ns.
+
+Hold leakage into vctrl at 125 C, vctrl 0.25-0.95 V, pump and window comparators on vctrl, the
+bias cell on (hold) or off (standby), by a hand DC sweep at the ss and ff models:
+
+| corner at 125 C | bias on | bias off |
+|---|---|---|
+| ss | 0.52 nA at most | 0.51 nA at most |
+| ff | 0.83 nA at most | 0.91 nA at most |
+
+The p+/nwell junction of the up switch's drain on vctrl is most of it (doc/notes/cp-hold-leakage.md).
+Before the standby sense, the ff corner with the bias off leaked 9.7-19 nA through the off down
+switch.
