@@ -12,7 +12,7 @@ SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: help check test signoff pending loop bench corners model noise layout datasheet \
-        loop-behavioural lock-plot vco-plot
+        loop-behavioural lock-plot vco-plot logic
 
 help:
 	@echo "make loop CORNER=tt          the whole transistor loop: lock, power and spur"
@@ -20,6 +20,7 @@ help:
 	@echo "make corners                 every bench at every corner (signoff run)"
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
+	@echo "make logic                   the logic's bench and reset test (Icarus)"
 
 # The test command that .ci/run calls.
 check: test pending signoff
@@ -37,6 +38,10 @@ pending:
 loop:
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
+
+logic:
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) logic --corner tt | tee $(BUILD)/logic.txt
 
 bench:
 	@test -n "$(BLOCK)" || { echo "make bench: name the bench, e.g. BLOCK=vco"; exit 2; }

@@ -1,0 +1,471 @@
+// Self-checking bench of the logic with its loops closed around a behavioural analog core.
+module fumarole_tb;
+  import core_params::*;
+
+  logic rst_n, stby = 1'b0, sclk = 1'b0, sdi = 1'b0, sload = 1'b0;
+  logic lock, recal, cal_fail, word_error;
+  logic clk_q, fb, fbh, fbq, lo, hi;
+  logic b0, b1, b2, b3, sel2, sel3, sel6, trim0, trim1, trim2;
+  logic en_bias, en_vco, en_div, en_div3, en_div6, en_out, en_cp, en_vwin, en_mon;
+  logic preset, divrst, fbgate;
+  logic [3:0] band;
+
+  assign band = {b3, b2, b1, b0};
+
+  fumarole_logic dut (.*);
+
+  core_model core (
+    .band, .en_bias, .en_vco, .en_div, .en_cp, .en_vwin, .preset, .divrst, .fbgate,
+    .clk_q, .fb, .fbh, .fbq, .lo, .hi
+  );
+
+  // CHECKS
+  int failures = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) $display("  pass  %s", what);
+    else begin
+      failures++;
+      $display("  FAIL  %s", what);
+    end
+  endtask
+
+  // MONITORS
+  int   band_changes = 0, lock_drops = 0, preset_rises = 0, gclk_edges = 0;
+  realtime t_cp_fall, t_cp_rise, t_divrst_rise, t_divrst_fall, t_vco_fall, t_vco_rise;
+  realtime t_bias_fall, t_bias_rise, t_out_fall, t_vwin_fall, t_div3_fall, t_clkq_rise;
+  realtime t_hi_rise, t_preset_fall;
+
+  always @(band)            band_changes++;
+  always @(negedge lock)    lock_drops++;
+  always @(posedge preset)  preset_rises++;
+  always @(posedge dut.gclk) gclk_edges++;
+  always @(negedge en_cp)   t_cp_fall = $realtime;
+  always @(posedge en_cp)   t_cp_rise = $realtime;
+  always @(posedge divrst)  t_divrst_rise = $realtime;
+  always @(negedge divrst)  t_divrst_fall = $realtime;
+  always @(negedge en_vco)  t_vco_fall = $realtime;
+  always @(posedge en_vco)  t_vco_rise = $realtime;
+  always @(negedge en_bias) t_bias_fall = $realtime;
+  always @(posedge en_bias) t_bias_rise = $realtime;
+  always @(negedge en_out)  t_out_fall = $realtime;
+  always @(negedge en_vwin) t_vwin_fall = $realtime;
+  always @(negedge en_div3) t_div3_fall = $realtime;
+  always @(posedge clk_q)   t_clkq_rise = $realtime;
+  always @(posedge hi)      t_hi_rise = $realtime;
+  always @(negedge preset)  t_preset_fall = $realtime;
+
+  // BAND EXPECTED FROM THE MODEL
+  // The search decides on counts at vset, so a band whose error there is within one count of
+  // the 512-count window of the best band's is right too.
+  function automatic bit band_right(input int code, input real fref_mhz);
+    real target, best, error, v;
+    target = 32.0e6 * fref_mhz;
+    best = 1.0e12;
+    for (int c = 0; c < 16; c++) begin
+      error = f_vco_hz(c, VSET, 0.0) - target;
+      if (error < 0) error = -error;
+      if (error < best) best = error;
+    end
+    error = f_vco_hz(code, VSET, 0.0) - target;
+    if (error < 0) error = -error;
+    v = v_lock(code, target, 0.0);
+    return error <= best + target / 512.0 && v > VLO && v < VHI;
+  endfunction
+
+  // SHIFT CHAIN
+  typedef struct packed {
+    logic [3:0] band;
+    logic       override_on;
+    logic [2:0] trim;
+    logic [2:0] select;      // sel6 sel3 sel2
+    logic       out_on;
+    logic       monitor_on;
+    logic       hop_ok;
+    logic [1:0] scale;
+    logic [1:0] lock_tolerance;
+    logic [2:0] loss_tolerance;
+  } word_t;
+
+  function automatic word_t default_word();
+    word_t word;
+    word.band           = 4'd0;
+    word.override_on    = 1'b0;
+    word.trim           = 3'b100;
+    word.select         = 3'b010;
+    word.out_on         = 1'b1;
+    word.monitor_on     = 1'b0;
+    word.hop_ok         = 1'b0;
+    word.scale          = 2'd0;
+    word.lock_tolerance = 2'd1;
+    word.loss_tolerance = 3'd2;
+    return word;
+  endfunction
+
+  task automatic shift_in(input logic [31:0] bits, input int count);
+    for (int i = count - 1; i >= 0; i--) begin
+      sdi = bits[i];
+      #20 sclk = 1'b1;
+      #20 sclk = 1'b0;
+    end
+    #40 sload = 1'b1;
+    #100 sload = 1'b0;
+    #400;
+  endtask
+
+  task automatic load(input word_t word);
+    shift_in(32'(word), $bits(word_t));
+  endtask
+
+  // SEQUENCES
+  task automatic power_up(input real fref_mhz);
+    rst_n = 1'b0;
+    stby  = 1'b0;
+    core.fref_mhz = fref_mhz;
+    core.ref_on   = 1'b1;
+    core.drift_hz = 0.0;
+    core.vctrl    = 0.0;
+    #200 rst_n = 1'b1;
+  endtask
+
+  task automatic wait_lock(input real timeout_us, output bit locked, output real at_us);
+    realtime start;
+    start  = $realtime;
+    locked = 1'b0;
+    fork
+      begin wait (lock); locked = 1'b1; end
+      #(timeout_us * 1000.0);
+    join_any
+    disable fork;
+    at_us = ($realtime - start) / 1000.0;
+  endtask
+
+  task automatic cold_start(input real fref_mhz);
+    bit locked;
+    real at_us;
+    int drops;
+    $display("case cold start at %0.3f MHz", fref_mhz);
+    power_up(fref_mhz);
+    wait_lock(60.0, locked, at_us);
+    check(locked, $sformatf("lock rises (%0.2f us after rst_n, loop closed at %0.2f us)", at_us,
+                            at_us - ($realtime - t_preset_fall) / 1000.0));
+    check(band_right(band, fref_mhz), $sformatf("band %0d is right for %0.1f MHz", band, fref_mhz));
+    check(core.vctrl > VLO && core.vctrl < VHI, $sformatf("vctrl %0.3f V inside the window", core.vctrl));
+    check(!recal && !cal_fail, "recal and cal_fail low");
+    check(sel3 && en_div3 && !en_div6 && en_out && !sel2 && !sel6, "/3 path on alone");
+    drops = lock_drops;
+    #20us;
+    check(lock && lock_drops == drops, "lock holds for 20 us");
+  endtask
+
+  task automatic no_band(input real fref_mhz);
+    int drops;
+    $display("case no band reaches %0.1f MHz", fref_mhz);
+    power_up(fref_mhz);
+    drops = lock_drops;
+    fork
+      wait (cal_fail);
+      #80us;
+    join_any
+    disable fork;
+    check(cal_fail, "cal_fail rises");
+    check(!lock && lock_drops == drops, "lock never rises");
+    check(recal, "recal high");
+    #20us;
+    check(cal_fail && !lock, "still failed and unlocked 20 us later");
+  endtask
+
+  task automatic recover_by_word();
+    bit locked;
+    real at_us;
+    $display("case failed calibration left by a new word at 250 MHz");
+    core.fref_mhz = 250.0;
+    load(default_word());
+    wait_lock(60.0, locked, at_us);
+    check(locked, $sformatf("lock rises after the word (%0.2f us)", at_us));
+    check(!cal_fail && !recal, "cal_fail and recal cleared");
+    check(band_right(band, 250.0), $sformatf("band %0d is right", band));
+  endtask
+
+  task automatic words();
+    word_t word;
+    int drops;
+    $display("case shift-in words while locked");
+    drops = lock_drops;
+
+    word = default_word();
+    word.select = 3'b001;
+    shift_in(32'(word) >> 1, 20);
+    check(word_error && sel3 && !sel2, "20-bit word rejected, /3 kept");
+
+    load(word);
+    check(!word_error && sel2 && !sel3 && !sel6, "/2 word applied");
+    check(!en_div3 && !en_div6 && en_out, "/2: div3 and /6 off, outbuf on");
+
+    word.select = 3'b100;
+    shift_in({32'(word), 1'b0}, 22);
+    check(word_error && sel2 && !sel6, "22-bit word rejected, /2 kept");
+
+    word.select = 3'b011;
+    load(word);
+    check(word_error && sel2 && !sel3, "two outputs selected: rejected");
+
+    word.select = 3'b000;
+    load(word);
+    check(word_error && sel2, "no output selected: rejected");
+
+    word = default_word();
+    word.scale = 2'd3;
+    load(word);
+    check(word_error && sel2, "reserved window scale: rejected");
+
+    word = default_word();
+    word.loss_tolerance = 3'd1;
+    load(word);
+    check(word_error && sel2, "loss tolerance not above lock tolerance: rejected");
+
+    word = default_word();
+    word.select = 3'b100;
+    word.trim = 3'b011;
+    load(word);
+    check(!word_error && sel6 && en_div3 && en_div6, "/6 word applied: div3 and /6 on");
+    check({trim2, trim1, trim0} == 3'b011, "trim applied");
+
+    load(default_word());
+    check(!word_error && sel3 && en_div3 && !en_div6, "/3 word applied: /6 off");
+    check({trim2, trim1, trim0} == 3'b100, "trim back to nominal");
+
+    check(lock && lock_drops == drops, "lock held through every word");
+  endtask
+
+  task automatic reference_outage();
+    bit locked;
+    real at_us, v_hold;
+    realtime t_stop;
+    int code, searches;
+    $display("case reference stopped for 1 us and restarted");
+    code = band;
+    searches = preset_rises;
+    core.ref_on = 1'b0;
+    t_stop = $realtime;
+    fork
+      wait (!en_cp);
+      #1us;
+    join_any
+    disable fork;
+    check(!en_cp && !lock, "pump held and lock dropped");
+    check($realtime - t_stop <= 200.0,
+          $sformatf("within %0.0f ns (8 fb_q cycles are 128 ns)", $realtime - t_stop));
+    v_hold = core.vctrl;
+    #(1000.0 - ($realtime - t_stop));
+    check(core.vctrl == v_hold && !en_cp && !lock, "vctrl held while the reference is missing");
+    core.ref_on = 1'b1;
+    wait_lock(40.0, locked, at_us);
+    check(locked, $sformatf("relocks after the reference returns (%0.2f us)", at_us));
+    check(band == code && preset_rises == searches, "same band, no search");
+
+    $display("case stby while the reference is missing");
+    core.ref_on = 1'b0;
+    #300;
+    stby = 1'b1;
+    #2;
+    check(!en_bias && !en_vco && !en_div && !en_vwin && !en_out && !en_div3 && !en_cp && divrst,
+          "every enable off at once, dividers in reset");
+    #1us;
+    core.ref_on = 1'b1;
+    #2us;
+    stby = 1'b0;
+    wait_lock(40.0, locked, at_us);
+    check(locked, $sformatf("wakes and relocks (%0.2f us)", at_us));
+    check(band == code && preset_rises == searches, "same band, no search");
+  endtask
+
+  task automatic forced_band();
+    word_t word;
+    bit locked;
+    real at_us;
+    int searches;
+    $display("case wrong band forced, then released");
+    word = default_word();
+    word.band = 4'd2;
+    word.override_on = 1'b1;
+    load(word);
+    fork
+      wait (!lock);
+      #12us;
+    join_any
+    disable fork;
+    check(!lock, "lock drops on the forced band (fine count)");
+    #20us;
+    check(band == 4'd2 && !lock, "forced band held, no lock");
+    searches = preset_rises;
+    load(default_word());
+    wait_lock(60.0, locked, at_us);
+    check(locked, $sformatf("relocks after release (%0.2f us)", at_us));
+    check(band_right(band, 250.0), $sformatf("band %0d is right", band));
+    check(preset_rises > searches, "a search ran");
+  endtask
+
+  task automatic ramp_drift(input real to_hz, input real over_us);
+    real from_hz;
+    int steps;
+    from_hz = core.drift_hz;
+    steps = int'(over_us * 10.0);
+    for (int i = 1; i <= steps; i++) begin
+      #100;
+      core.drift_hz = from_hz + (to_hz - from_hz) * i / steps;
+    end
+  endtask
+
+  task automatic drift_and_standby();
+    bit locked;
+    real at_us;
+    int code, drops, changes, searches;
+    $display("case drift out of the window, hop_ok clear");
+    code = band;
+    drops = lock_drops;
+    changes = band_changes;
+    ramp_drift(-110.0e6, 30.0);
+    #5us;
+    check(hi && recal, "vctrl above the window: recal rises");
+    check(lock && lock_drops == drops, "lock held through the drift");
+    check(band == code && band_changes == changes, "band held (no hop mid-burst)");
+
+    $display("case standby with recal set: step and relock first, wake without a search");
+    stby = 1'b1;
+    fork
+      wait (en_bias == 1'b0);
+      #40us;
+    join_any
+    disable fork;
+    #1;
+    check(band == code - 1, $sformatf("band stepped once before standby (%0d to %0d)", code, band));
+    check(!recal, "recal cleared by the relock");
+    check(t_cp_fall < t_divrst_rise && t_divrst_rise < t_vco_fall && t_vco_fall < t_bias_fall,
+          "pump held, dividers reset, core and bias off, in that order");
+    #5us;
+    searches = preset_rises;
+    changes = band_changes;
+    stby = 1'b0;
+    wait_lock(40.0, locked, at_us);
+    check(locked, $sformatf("relocks after the wake (%0.2f us)", at_us));
+    check(preset_rises == searches && band_changes == changes, "no search on the wake");
+  endtask
+
+  task automatic drift_with_hop();
+    word_t word;
+    bit locked;
+    real at_us;
+    int code;
+    realtime t_band;
+    $display("case drift out of the window, hop_ok set");
+    word = default_word();
+    word.hop_ok = 1'b1;
+    load(word);
+    code = band;
+    fork
+      ramp_drift(-215.0e6, 30.0);
+      begin
+        @(band);
+        t_band = $realtime;
+      end
+    join_any
+    check(band == code - 1, $sformatf("band hopped once (%0d to %0d)", code, band));
+    check(t_band - t_hi_rise < 1000.0,
+          $sformatf("hop %0.0f ns after hi rose", t_band - t_hi_rise));
+    wait fork;
+    wait_lock(40.0, locked, at_us);
+    check(locked && band == code - 1, $sformatf("relocked on the next band (%0.2f us)", at_us));
+    check(!recal, "recal cleared after the hop");
+    load(default_word());
+  endtask
+
+  task automatic standby_plain();
+    bit locked;
+    real at_us, v_hold;
+    int code, searches, changes, edges;
+    realtime t_stby;
+    $display("case standby and wake, recal clear");
+    code = band;
+    stby = 1'b1;
+    t_stby = $realtime;
+    #1;
+    check(!en_cp, "pump held at once");
+    wait (en_bias == 1'b0);
+    #1;
+    check(t_cp_fall < t_divrst_rise && t_divrst_rise < t_vco_fall && t_vco_fall < t_bias_fall,
+          "pump held, dividers reset, core and bias off, in that order");
+    check(!en_div3 && !en_out && !en_vwin && !en_div, "div3, outbuf, vwin and feedback off");
+    check(!lock, "lock low in standby");
+    #200;
+    v_hold = core.vctrl;
+    edges = gclk_edges;
+    #3us;
+    check(gclk_edges == edges, "gated clock stopped");
+    check(band == code && core.vctrl == v_hold, "band and vctrl held");
+    searches = preset_rises;
+    changes = band_changes;
+    stby = 1'b0;
+    wait (en_cp);
+    #1;
+    check(t_bias_rise < t_divrst_fall && t_vco_rise < t_divrst_fall, "bias and vco on before the release");
+    check(t_divrst_fall - t_vco_rise >= 300.0,
+          $sformatf("release %0.0f ns after the vco (>= 300)", t_divrst_fall - t_vco_rise));
+    check(t_divrst_fall - t_clkq_rise < 2.0 || t_divrst_fall == t_clkq_rise,
+          "release in step with clk_q");
+    check(t_cp_rise > t_divrst_fall, "pump after the release");
+    wait_lock(40.0, locked, at_us);
+    check(locked, $sformatf("relocks (%0.2f us after the pump)", at_us));
+    check(preset_rises == searches && band_changes == changes && band == code, "no search, band kept");
+  endtask
+
+  task automatic standby_mid_search();
+    bit locked;
+    real at_us;
+    int searches;
+    $display("case standby during the search: the wake searches");
+    power_up(250.0);
+    #6us;
+    stby = 1'b1;
+    #3us;
+    check(!en_bias && recal, "asleep with recal set");
+    searches = preset_rises;
+    stby = 1'b0;
+    wait_lock(60.0, locked, at_us);
+    check(locked, $sformatf("locks after the wake (%0.2f us)", at_us));
+    check(preset_rises > searches && band_right(band, 250.0), $sformatf("searched, band %0d right", band));
+  endtask
+
+  // RUN
+  initial begin
+    cold_start(250.0);
+    cold_start(245.0);
+    cold_start(255.0);
+    // the target at the first trial code's frequency, and halfway between codes 6 and 7
+    cold_start(f_vco_hz(8, VSET, 0.0) / 32.0e6);
+    cold_start((f_vco_hz(6, VSET, 0.0) + f_vco_hz(7, VSET, 0.0)) / 64.0e6);
+    no_band(290.0);
+    no_band(215.0);
+    recover_by_word();
+    words();
+    reference_outage();
+    forced_band();
+    cold_start(250.0);
+    drift_and_standby();
+    drift_with_hop();
+    core.drift_hz = 0.0;
+    cold_start(250.0);
+    standby_plain();
+    standby_mid_search();
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #5ms;
+    $display("  FAIL  bench time-out");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule
