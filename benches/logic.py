@@ -38,7 +38,7 @@ def run(command, rundir, log, timeout):
 
 def simulate(top, bench, rundir):
     image = os.path.join(rundir, f"{top}.vvp")
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", image]
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", "tb", "-s", top, "-o", image]
         + SOURCES + [bench], rundir, f"{top}_compile.log", 300)
     output = run(["vvp", "-n", image], rundir, f"{top}.log", 1800)
     counts = [int(m.group(1)) for m in map(FAILURES.match, output.splitlines()) if m]

@@ -133,9 +133,43 @@ module logic_sequencer #(
   assign best_magnitude   = take_neighbour ? magnitude : chosen_magnitude;
 
   assign lock_window    = within_lock && !outside_in_window;
+
+  // One band step: towards the window after a vwin excursion, against the count's sign after a
+  // fine-count failure.
+  logic       window_step_ok, count_step_ok, recal_step_ok;
+  logic [3:0] window_step, count_step, recal_step;
+
+  assign window_step_ok = out_high ? step_down_possible : step_up_possible;
+  assign window_step    = out_high ? band - 4'd1 : band + 4'd1;
+  assign count_step_ok  = difference > 0 ? step_up_possible : step_down_possible;
+  assign count_step     = difference > 0 ? band + 4'd1 : band - 4'd1;
+  assign recal_step_ok  = recal_high ? step_down_possible : step_up_possible;
+  assign recal_step     = recal_high ? band - 4'd1 : band + 4'd1;
   assign acquire_failed = !(lock_window && good_windows == 3'(LOCK_WINDOWS - 1))
                        && ((outside_in_window && outside_windows == 2'd1)
                            || windows == 4'(ACQUIRE_WINDOWS - 1));
+
+  task automatic step_to(input logic [3:0] code);
+    band    <= code;
+    stepped <= 1'b1;
+    preset  <= 1'b1;
+    timer   <= 8'(BAND_SETTLE - 1);
+    state   <= STEP;
+  endtask
+
+  task automatic next_window();
+    count_cycles      <= 10'(FINE_WINDOW);
+    count_start       <= 1'b1;
+    outside_in_window <= outside;
+  endtask
+
+  task automatic acquire();
+    good_windows    <= '0;
+    windows         <= '0;
+    outside_windows <= '0;
+    next_window();
+    state <= ACQUIRE;
+  endtask
 
   // SEQUENCE
   always_ff @(posedge gclk or negedge rst_sync_n)
@@ -184,27 +218,19 @@ module logic_sequencer #(
       // come before it, so that a wake never needs a search.
       if (stby_req && !sleep_ready && !before_sleep &&
           !in_standby) begin
-        if (state == LOCKED && recal && !override_on &&
-            (recal_high ? step_down_possible : step_up_possible)) begin
+        if (state == LOCKED && recal && !override_on && recal_step_ok) begin
           before_sleep <= 1'b1;
           lock         <= 1'b0;
-          band         <= recal_high ? band - 4'd1 : band + 4'd1;
-          stepped      <= 1'b1;
-          preset       <= 1'b1;
-          timer        <= 8'(BAND_SETTLE - 1);
-          state        <= STEP;
+          step_to(recal_step);
         end else begin
           if (in_search) recal <= 1'b1;
           state <= DOWN_PUMP;
         end
       end else if (lost_seen == 1'b0 && reference_lost && in_loop) begin
         // The watchdog has held the pump: relock on the held band.
-        lock            <= 1'b0;
-        good_windows    <= '0;
-        windows         <= '0;
-        outside_windows <= '0;
-        timer           <= 8'(CLOSE_WAIT - 1);
-        state           <= CLOSE_WAIT_STATE;
+        lock  <= 1'b0;
+        timer <= 8'(CLOSE_WAIT - 1);
+        state <= CLOSE_WAIT_STATE;
       end else if (lost_seen == 1'b0 && reference_lost && in_search) begin
         state <= SEARCH;
       end else if (override_before && !override_on && !lock && !in_standby &&
@@ -312,36 +338,20 @@ module logic_sequencer #(
           // CLOSE AND LOCK
           CLOSE:
             if (timer == 0) begin
-              preset          <= 1'b0;
-              en_cp           <= 1'b1;
-              good_windows    <= '0;
-              windows         <= '0;
-              outside_windows <= '0;
-              timer           <= 8'(CLOSE_WAIT - 1);
-              state           <= CLOSE_WAIT_STATE;
+              preset <= 1'b0;
+              en_cp  <= 1'b1;
+              timer  <= 8'(CLOSE_WAIT - 1);
+              state  <= CLOSE_WAIT_STATE;
             end
           CLOSE_WAIT_STATE:
             if (timer == 0) begin
-              if (outside && !stepped && !override_on &&
-                  (out_high ? step_down_possible : step_up_possible)) begin
-                band    <= out_high ? band - 4'd1 : band + 4'd1;
-                stepped <= 1'b1;
-                preset  <= 1'b1;
-                timer   <= 8'(BAND_SETTLE - 1);
-                state   <= STEP;
-              end else begin
-                count_cycles      <= 10'(FINE_WINDOW);
-                count_start       <= 1'b1;
-                outside_in_window <= outside;
-                state             <= ACQUIRE;
-              end
+              if (outside && !stepped && !override_on && window_step_ok) step_to(window_step);
+              else                                                      acquire();
             end
           ACQUIRE:
             if (count_done) begin
-              count_cycles      <= 10'(FINE_WINDOW);
-              count_start       <= 1'b1;
-              outside_in_window <= outside;
-              windows           <= windows + 4'd1;
+              next_window();
+              windows <= windows + 4'd1;
               if (lock_window) begin
                 good_windows <= good_windows + 3'd1;
                 if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
@@ -364,15 +374,8 @@ module logic_sequencer #(
                 end else if (override_on) begin
                   windows         <= '0;
                   outside_windows <= '0;
-                end else if (!stepped && (outside
-                             ? (out_high ? step_down_possible : step_up_possible)
-                             : (difference > 0 ? step_up_possible : step_down_possible))) begin
-                  band    <= outside ? (out_high ? band - 4'd1 : band + 4'd1)
-                                     : (difference > 0 ? band + 4'd1 : band - 4'd1);
-                  stepped <= 1'b1;
-                  preset  <= 1'b1;
-                  timer   <= 8'(BAND_SETTLE - 1);
-                  state   <= STEP;
+                end else if (!stepped && (outside ? window_step_ok : count_step_ok)) begin
+                  step_to(outside ? window_step : count_step);
                 end else if (searches < 2'd2) begin
                   state <= SEARCH;
                 end else begin
@@ -392,35 +395,17 @@ module logic_sequencer #(
               recal      <= 1'b1;
               recal_high <= out_high;
             end
-            if (!before_sleep && outside && hop_ok && !override_on &&
-                (out_high ? step_down_possible : step_up_possible)) begin
-              lock    <= 1'b0;
-              recal   <= 1'b1;
-              band    <= out_high ? band - 4'd1 : band + 4'd1;
-              stepped <= 1'b1;
-              preset  <= 1'b1;
-              timer   <= 8'(BAND_SETTLE - 1);
-              state   <= STEP;
+            if (!before_sleep && outside && hop_ok && !override_on && window_step_ok) begin
+              lock  <= 1'b0;
+              recal <= 1'b1;
+              step_to(window_step);
             end else if (!before_sleep && count_done) begin
-              count_cycles <= 10'(FINE_WINDOW);
-              count_start  <= 1'b1;
+              next_window();
               if (beyond_loss) begin
                 lock <= 1'b0;
-                if (!override_on && (difference > 0 ? step_up_possible : step_down_possible)) begin
-                  band    <= difference > 0 ? band + 4'd1 : band - 4'd1;
-                  stepped <= 1'b1;
-                  preset  <= 1'b1;
-                  timer   <= 8'(BAND_SETTLE - 1);
-                  state   <= STEP;
-                end else if (!override_on) begin
-                  state <= SEARCH;
-                end else begin
-                  good_windows    <= '0;
-                  windows         <= '0;
-                  outside_windows <= '0;
-                  outside_in_window <= outside;
-                  state           <= ACQUIRE;
-                end
+                if (override_on)        acquire();
+                else if (count_step_ok) step_to(count_step);
+                else                    state <= SEARCH;
               end
             end
           end
@@ -493,14 +478,8 @@ module logic_sequencer #(
               searches <= '0;
               state    <= SEARCH;
             end else begin
-              good_windows      <= '0;
-              windows           <= '0;
-              outside_windows   <= '0;
-              stepped           <= 1'b0;
-              count_cycles      <= 10'(FINE_WINDOW);
-              count_start       <= 1'b1;
-              outside_in_window <= outside;
-              state             <= ACQUIRE;
+              stepped <= 1'b0;
+              acquire();
             end
 
           default: state <= BIAS;

@@ -2,12 +2,7 @@
 module fumarole_tb;
   import core_params::*;
 
-  logic rst_n, stby = 1'b0, sclk = 1'b0, sdi = 1'b0, sload = 1'b0;
-  logic lock, recal, cal_fail, word_error;
-  logic clk_q, fb, fbh, fbq, lo, hi;
-  logic b0, b1, b2, b3, sel2, sel3, sel6, trim0, trim1, trim2;
-  logic en_bias, en_vco, en_div, en_div3, en_div6, en_out, en_cp, en_vwin, en_mon;
-  logic preset, divrst, fbgate;
+  `include "logic_nets.svh"
   logic [3:0] band;
 
   assign band = {b3, b2, b1, b0};
@@ -118,6 +113,18 @@ module fumarole_tb;
   endtask
 
   // SEQUENCES
+  task automatic wake_without_search(input string what);
+    bit locked;
+    real at_us;
+    int searches, changes;
+    searches = preset_rises;
+    changes  = band_changes;
+    stby = 1'b0;
+    wait_lock(40.0, locked, at_us);
+    check(locked, $sformatf("%s (%0.2f us)", what, at_us));
+    check(preset_rises == searches && band_changes == changes, "no search, band kept");
+  endtask
+
   task automatic power_up(input real fref_mhz);
     rst_n = 1'b0;
     stby  = 1'b0;
@@ -274,10 +281,7 @@ module fumarole_tb;
     #1us;
     core.ref_on = 1'b1;
     #2us;
-    stby = 1'b0;
-    wait_lock(40.0, locked, at_us);
-    check(locked, $sformatf("wakes and relocks (%0.2f us)", at_us));
-    check(band == code && preset_rises == searches, "same band, no search");
+    wake_without_search("wakes and relocks");
   endtask
 
   task automatic forced_band();
@@ -344,12 +348,7 @@ module fumarole_tb;
     check(t_cp_fall < t_divrst_rise && t_divrst_rise < t_vco_fall && t_vco_fall < t_bias_fall,
           "pump held, dividers reset, core and bias off, in that order");
     #5us;
-    searches = preset_rises;
-    changes = band_changes;
-    stby = 1'b0;
-    wait_lock(40.0, locked, at_us);
-    check(locked, $sformatf("relocks after the wake (%0.2f us)", at_us));
-    check(preset_rises == searches && band_changes == changes, "no search on the wake");
+    wake_without_search("relocks after the wake");
   endtask
 
   task automatic drift_with_hop();
