@@ -107,6 +107,8 @@ module fumarole_logic (
   assign en_cp   = seq_cp && !hold_now;
   assign preset  = seq_preset && !off_now;
   assign divrst  = seq_divrst || off_now;
-  assign lock    = seq_lock && !watchdog_fired && rst_n;
+  // The sequencer drops lock on the gclk edge after reference_lost rises, and the watchdog's flag
+  // falls only after that rise, so the two masks overlap and lock does not glitch on a restart.
+  assign lock    = seq_lock && !watchdog_fired && !reference_lost && rst_n;
 
 endmodule

@@ -33,6 +33,18 @@ module fumarole_tb;
 
   always @(band)            band_changes++;
   always @(negedge lock)    lock_drops++;
+
+  // No lock pulse shorter than a microsecond, anywhere in the run, but for the drops that the
+  // bench forces at once by rst_n or by stopping the reference.
+  realtime t_lock_rise;
+  int      short_locks = 0;
+
+  always @(posedge lock) t_lock_rise = $realtime;
+  always @(negedge lock)
+    if ($realtime - t_lock_rise < 1000.0 && rst_n && core.ref_on) begin
+      short_locks++;
+      $display("  lock pulse of %0.1f ns at %0.3f us", $realtime - t_lock_rise, $realtime / 1000.0);
+    end
   always @(posedge preset)  preset_rises++;
   always @(posedge dut.gclk) gclk_edges++;
   always @(negedge en_cp)   t_cp_fall = $realtime;
@@ -49,6 +61,19 @@ module fumarole_tb;
   always @(posedge clk_q)   t_clkq_rise = $realtime;
   always @(posedge hi)      t_hi_rise = $realtime;
   always @(negedge preset)  t_preset_fall = $realtime;
+
+  // Count windows: their lengths, and the settling since the last band change of the search.
+  realtime t_band, t_gate_rise, t_ref_period;
+  real     gate_cycles[$];
+  int      short_settles = 0;
+
+  always @(band) t_band = $realtime;
+  always @(posedge fbgate) begin
+    t_gate_rise = $realtime;
+    if (preset && $realtime - t_band < 250.0) short_settles++;
+  end
+  always @(negedge fbgate)
+    gate_cycles.push_back(($realtime - t_gate_rise) * core.fref_mhz / 4000.0);
 
   // BAND EXPECTED FROM THE MODEL
   // The search decides on counts at vset, so a band whose error there is within one count of
@@ -153,16 +178,57 @@ module fumarole_tb;
     int drops;
     $display("case cold start at %0.3f MHz", fref_mhz);
     power_up(fref_mhz);
+    gate_cycles.delete();
     wait_lock(60.0, locked, at_us);
     check(locked, $sformatf("lock rises (%0.2f us after rst_n, loop closed at %0.2f us)", at_us,
                             at_us - ($realtime - t_preset_fall) / 1000.0));
     check(band_right(band, fref_mhz), $sformatf("band %0d is right for %0.1f MHz", band, fref_mhz));
     check(core.vctrl > VLO && core.vctrl < VHI, $sformatf("vctrl %0.3f V inside the window", core.vctrl));
     check(!recal && !cal_fail, "recal and cal_fail low");
+    check(t_vco_rise - t_bias_rise >= 1000.0,
+          $sformatf("vco on %0.0f ns after the bias (>= 1000)", t_vco_rise - t_bias_rise));
+    check_windows();
     check(sel3 && en_div3 && !en_div6 && en_out && !sel2 && !sel6, "/3 path on alone");
     drops = lock_drops;
     #20us;
     check(lock && lock_drops == drops, "lock holds for 20 us");
+  endtask
+
+  // 32, 64, 128 and 128 clk_q cycles, one or two of 128 for the redundant decision, then the
+  // fine count's 256; each within one fb period of the gate's step.
+  task automatic check_windows();
+    real expected[$];
+    bit ok;
+    int redundant;
+    expected = '{32.0, 64.0, 128.0, 128.0};
+    ok = gate_cycles.size() > 7;
+    for (int i = 0; ok && i < 4; i++)
+      ok = gate_cycles[i] > expected[i] - 0.3 && gate_cycles[i] < expected[i] + 0.3;
+    redundant = 0;
+    for (int i = 4; ok && i < gate_cycles.size(); i++) begin
+      if (gate_cycles[i] > 127.7 && gate_cycles[i] < 128.3 && i < 6) redundant++;
+      else ok = gate_cycles[i] > 255.7 && gate_cycles[i] < 256.3;
+    end
+    check(ok && redundant >= 1, $sformatf("search windows 32, 64, 128, 128 and %0d of 128, then 256 (clk_q cycles)",
+                                          redundant));
+    check(short_settles == 0, "every search window at least 0.25 us after its band change");
+  endtask
+
+  task automatic outside_after_close();
+    bit locked;
+    real at_us;
+    int searches;
+    $display("case vctrl outside the window after the close: one step");
+    power_up(250.0);
+    wait (preset);
+    wait (!preset);
+    searches = preset_rises;
+    core.drift_hz = -100.0e6;
+    wait_lock(40.0, locked, at_us);
+    check(locked, $sformatf("lock rises (%0.2f us after the close)", at_us));
+    check(band == 5 && preset_rises == searches + 1, $sformatf("one step from band 6 to %0d, no search", band));
+    check(core.vctrl > VLO && core.vctrl < VHI, $sformatf("vctrl %0.3f V inside the window", core.vctrl));
+    core.drift_hz = 0.0;
   endtask
 
   task automatic no_band(input real fref_mhz);
@@ -269,6 +335,7 @@ module fumarole_tb;
     core.ref_on = 1'b1;
     wait_lock(40.0, locked, at_us);
     check(locked, $sformatf("relocks after the reference returns (%0.2f us)", at_us));
+    check(at_us > 16.0, "lock rises only after four fine windows (16.4 us)");
     check(band == code && preset_rises == searches, "same band, no search");
 
     $display("case stby while the reference is missing");
@@ -449,6 +516,7 @@ module fumarole_tb;
     words();
     reference_outage();
     forced_band();
+    outside_after_close();
     cold_start(250.0);
     drift_and_standby();
     drift_with_hop();
@@ -456,6 +524,8 @@ module fumarole_tb;
     cold_start(250.0);
     standby_plain();
     standby_mid_search();
+    $display("case whole run");
+    check(short_locks == 0, $sformatf("no lock pulse shorter than 1 us (%0d seen)", short_locks));
     $display("failures = %0d", failures);
     $finish;
   end
