@@ -20,8 +20,9 @@ Rule for the logic: when ``stby`` rises with ``recal`` set, the standby controll
 the band once towards the window and relocks, then holds vctrl and powers down; a wake never
 searches. The relock bench gets a case that sets ``recal`` before standby.
 
-Status: not built yet (the logic and the relock bench come in the next stage); pending key
-``case-1-wake-recal``.
+Status: the logic follows the rule (doc/logic.md, Standby), and the logic bench's case "standby
+with recal set" shows the step and relock before power-down and a wake without a search. The
+relock bench's case comes with the model; pending key ``case-1-wake-recal``.
 
 Case 2: loss of lock must not hop the band mid-burst against ``hop_ok``
 -----------------------------------------------------------------------
@@ -35,7 +36,9 @@ vwin excursions are mode 6's alone, under ``hop_ok``. The logic bench gets a cas
 drifting out of the window during a burst with ``hop_ok`` clear: ``lock`` stays high, the band
 holds, ``recal`` rises.
 
-Status: not built yet (next stage); pending key ``case-2-hop-mid-burst``.
+Status: the logic follows the rule, and the logic bench's drift cases show it with ``hop_ok``
+clear and set (doc/logic.md). The same case on the model comes with it; pending key
+``case-2-hop-mid-burst``.
 
 Case 3: the vwin window narrower than the largest band step
 -----------------------------------------------------------
@@ -66,5 +69,7 @@ divider bits and the counter are read only after they have stopped, and both are
 next window. In this stage the fb/4 stages follow fb directly in the feedback level
 (top/fbdiv.sp); the gate goes between them with the logic.
 
-Status: not built yet (the gate and the logic come in the next stage); pending key
-``case-4-count-freeze``.
+Status: the logic drives the gate's control, ``fbgate``, moved on fb's falling edge, and reads
+the counter and bits only while they are stopped, taking differences so that neither needs a
+reset (doc/logic.md, Count); its bench gates fb in the behavioural core. The gate itself is not
+in top/fbdiv.sp yet; pending key ``case-4-count-freeze``.

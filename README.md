@@ -6,14 +6,14 @@ oscillator (4-bit cap_cmim bank, MOS varactor), a tri-state PFD, a current-steer
 with a replica amplifier and a passive second-order filter, and gives the ADC one half, one third
 (a 50% HBT CML divide-by-3) or one sixth of that rate through one CML output buffer. HBT and CML
 circuits run from 2.5 V, CMOS from 1.2 V. Every analog block is a first-cut transistor cell
-and the whole transistor loop locks at the typical corner. The logic, the fitted model, lock
-at the other corners, the drawn divide-by-3 and the flow are not built yet; signoff/pending
-lists each.
+and the whole transistor loop locks at the typical corner. The logic (rtl/, doc/logic.md) is
+built and checked on a behavioural core; the fitted model, lock at the other corners, the drawn
+divide-by-3 and the flow are not built yet; signoff/pending lists each.
 
 ## Block diagram
 
 ```
-ref ─┬─► tspc_div2 ► tspc_div2 ─► clk_q (ref/4) ──────────────► logic (not built yet)
+ref ─┬─► tspc_div2 ► tspc_div2 ─► clk_q (ref/4) ──────────────► logic (rtl/)
      ├─► retime (releases the dividers' reset on a reference edge)
      ▼
     pfd ─up/dn─► cp (+ replica amp) ─► lpf (R, C1, C2) ─vctrl─┬─► vco ◄─► coil (pi model, Q 10)
@@ -61,7 +61,8 @@ machine with `signoff sim ... vco --corner ss` and agree with the CI run's to th
 | 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: 49.98–50.06 % at tt/ss/ff without mismatch, σ 0.47/0.73/0.27 % with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
 | 6, 8, 9 | relock, standby_power, model_agreement | | not built (model, standby bench, phase_step bench) | pending |
 | margins | divider_range, out_swing | ≥ 9 GHz, ≥ 400 mVppd | benches not built; hand benches: the chain divides by 32 up to 16 GHz at tt and 13 GHz at ss (the highest run); outbuf 514–584 mVppd into 150 fF at tt/ss/ff | pending |
-| logic | logic_bench, flow_* | | not built | pending |
+| logic | logic_bench (logic.failures) | 0 | 0 failures: 132 checks of the logic bench and 7 of the reset test (doc/logic.md) | met (logic bench, `signoff sim ... logic`) |
+| logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
 
 The loop run also prints the PFD and pump's static offset, which the bench measures before it
 closes the loop (benches/pfdcp.py: fb from cml2cmos and the TSPC stages with their loads, vctrl
@@ -96,6 +97,7 @@ verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that faile
 pending list, signoff/pending, which CI prints. The other make targets: `make bench BLOCK=vco
 CORNER=ss [MISMATCH=1]` runs one bench; `make corners` runs every bench at every corner;
 `make loop-behavioural SWAP=0..3` runs the behavioural loop and its swaps (a design aid);
+`make logic` runs the logic's bench and reset test in Icarus;
 `make model`, `make noise`, `make layout` and `make datasheet` stop with a message naming the
 pending rows, since those parts are not built yet.
 
