@@ -1,4 +1,5 @@
 // Analog core as the logic sees it: reference and ref/4, oscillator, loop, window and dividers.
+`timescale 1ns/1fs
 module core_model
   import core_params::*;
 (
