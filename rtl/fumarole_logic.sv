@@ -1,4 +1,5 @@
 // The logic of fumarole-clock: it drives the analog core's controls from clk_q.
+`timescale 1ns/1ps
 module fumarole_logic (
   // IP pins
   input  logic rst_n,

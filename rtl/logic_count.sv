@@ -1,4 +1,5 @@
 // Feedback count at full resolution: fb_q counter and the fb/4 divider's state bits, read frozen.
+`timescale 1ns/1ps
 module logic_count (
   input  logic               gclk,
   input  logic               rst_n,       // asynchronous, for the fb and fb_q registers

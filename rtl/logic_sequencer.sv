@@ -1,4 +1,5 @@
 // Start-up, band search, lock, loss of lock, recal and standby sequence of the analog core.
+`timescale 1ns/1ps
 module logic_sequencer #(
   parameter int BIAS_WAIT   = 64,   // clk_q cycles: 1.0 us at 255 MHz
   parameter int VCO_WAIT    = 20,   // 0.3 us

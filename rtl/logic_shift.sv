@@ -1,4 +1,5 @@
 // Serial shift-in chain, its load strobe and the checked working registers.
+`timescale 1ns/1ps
 module logic_shift #(
   parameter int WIDTH = 21
 ) (

@@ -1,4 +1,5 @@
 // Standby controller: reset and stby synchronisers and the clock gate of the rest of the logic.
+`timescale 1ns/1ps
 module logic_standby (
   input  logic clk_q,
   input  logic rst_n,

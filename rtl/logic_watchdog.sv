@@ -1,4 +1,5 @@
 // Reference watchdog: fb counts while clk_q is missing and drops the pump at once.
+`timescale 1ns/1ps
 module logic_watchdog (
   input  logic gclk,
   input  logic rst_n,        // asynchronous, for the fb registers
