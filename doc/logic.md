@@ -133,7 +133,8 @@ recal set, or before the first calibration, it searches.
 | sclk, sload | chain, bit count, shadow word | idle unless the user shifts |
 
 Yosys (`read_slang rtl/*.sv; synth -top fumarole_logic`, with the kit's typical Liberty read as
-a library of cells) accepts the RTL without warnings: 260 flops and one sg13g2_lgcp_1. The
+a library of cells) accepts the RTL without warnings: 260 flops and one sg13g2_lgcp_1.
+Verilator's lint (`--lint-only -Wall`) finds nothing. The
 standby bench with this netlist, the flow and its timing come later. The count's reads of the
 frozen counter and bits, and the 250 MHz fb domains, are constraints the flow must carry.
 
