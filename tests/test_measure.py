@@ -130,6 +130,22 @@ def test_freq_err_5ppm():
     assert ppm == pytest.approx(C.OSC_PPM, abs=1e-3)           # either polarity, a window
 
 
+def test_freq_err_window_and_sign():
+    # The oscillator runs 40 ppm fast until T_STEP, 6 ppm slow after: a window on the last part
+    # must read -6 (signed), the whole record about +17, so a window or sign slip shows.
+    fref, ratio, t_step, t_stop = 250e6, 32, 60e-9, 120e-9
+    t = np.arange(0.0, t_stop, 0.5e-12)
+    f_fast, f_slow = ratio * fref * (1 + 40e-6), ratio * fref * (1 - 6e-6)
+    phase = np.where(t < t_step, f_fast * t, f_fast * t_step + f_slow * (t - t_step))
+    p = 0.2 * np.sin(2 * np.pi * phase)
+    ref = 0.6 + 0.6 * np.sin(2 * np.pi * fref * t)
+    late = M.freq_err_ppm(t, p, -p, ref, 0.6, t_step + 2e-9, t_stop)
+    whole = M.freq_err_ppm(t, p, -p, ref, 0.6)
+    assert late == pytest.approx(-6.0, abs=0.05)
+    assert whole == pytest.approx((40 * t_step - 6 * (t_stop - t_step)) / t_stop, abs=1.0)
+    assert M.freq_err_ppm(t, -p, p, ref, 0.6, t_step + 2e-9, t_stop) == pytest.approx(late, abs=0.05)
+
+
 def test_lock_time():
     d = case("lock.txt")
     t_ref, err = M.phase_error(d["time"], d["ref"], d["fb"], C.VDD / 2)
