@@ -7,12 +7,13 @@ BLOCK   ?=
 MISMATCH ?= 0
 PYTHON  ?= python3
 BUILD   := build
-# A recipe's pipe fails when signoff does (make loop pipes it through tee).
+# A recipe's pipe fails when signoff does (make loop pipes it through tee). Each bench and corner
+# runs in a folder of its own, so two makes of one clone do not collide.
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: help check test signoff pending loop bench corners model noise layout datasheet \
-        loop-behavioural lock-plot vco-plot
+        loop-behavioural lock-plot vco-plot logic
 
 help:
 	@echo "make loop CORNER=tt          the whole transistor loop: lock, power and spur"
@@ -20,6 +21,7 @@ help:
 	@echo "make corners                 every bench at every corner (signoff run)"
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
+	@echo "make logic                   the logic's bench and reset test (Icarus)"
 
 # The test command that .ci/run calls.
 check: test pending signoff
@@ -36,12 +38,16 @@ pending:
 
 loop:
 	@mkdir -p $(BUILD)
-	signoff sim $(CONFIG) loop --corner $(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop_$(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
+
+logic:
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) logic --corner tt | tee $(BUILD)/logic.txt
 
 bench:
 	@test -n "$(BLOCK)" || { echo "make bench: name the bench, e.g. BLOCK=vco"; exit 2; }
 	@grep -q '^name = "$(BLOCK)"' $(CONFIG) || { echo "make bench: no bench named '$(BLOCK)' in $(CONFIG); not built yet benches are listed in signoff/pending"; exit 2; }
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(filter 1,$(MISMATCH)),--samples 20,)
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) --out $(BUILD)/signoff/$(BLOCK)_$(CORNER) $(if $(filter 1,$(MISMATCH)),--samples 20,)
 
 corners:
 	signoff run $(CONFIG)

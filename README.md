@@ -6,14 +6,14 @@ oscillator (4-bit cap_cmim bank, MOS varactor), a tri-state PFD, a current-steer
 with a replica amplifier and a passive second-order filter, and gives the ADC one half, one third
 (a 50% HBT CML divide-by-3) or one sixth of that rate through one CML output buffer. HBT and CML
 circuits run from 2.5 V, CMOS from 1.2 V. Every analog block is a first-cut transistor cell
-and the whole transistor loop locks at the typical corner. The logic, the fitted model, lock
-at the other corners, the drawn divide-by-3 and the flow are not built yet; signoff/pending
-lists each.
+and the whole transistor loop locks at the typical corner. The logic (rtl/, doc/logic.md) is
+built and checked on a behavioural core; the fitted model, lock at the other corners, the drawn
+divide-by-3 and the flow are not built yet; signoff/pending lists each.
 
 ## Block diagram
 
 ```
-ref ─┬─► tspc_div2 ► tspc_div2 ─► clk_q (ref/4) ──────────────► logic (not built yet)
+ref ─┬─► tspc_div2 ► tspc_div2 ─► clk_q (ref/4) ──────────────► logic (rtl/)
      ├─► retime (releases the dividers' reset on a reference edge)
      ▼
     pfd ─up/dn─► cp (+ replica amp) ─► lpf (R, C1, C2) ─vctrl─┬─► vco ◄─► coil (pi model, Q 10)
@@ -63,7 +63,8 @@ machine with `signoff sim ... vco --corner ss` and agree with the CI run's to th
 | margin | divider_range | ≥ 9 GHz | bench not built; hand benches: the chain divides by 32 up to 16 GHz at tt and 13 GHz at ss (the highest run) | pending |
 | margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–629 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss 125 °C, /2 (doc/outbuf.md) | met (outbuf bench, tt, ss, ff, `signoff sim`) |
 | design | out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.006–0.087 ps at the pins for each output, with every path running as in the IP | met (outbuf bench, tt, ss, ff, `signoff sim`) |
-| logic | logic_bench, flow_* | | not built | pending |
+| logic | logic_bench (logic.failures) | 0 | 0 failures: 132 checks of the logic bench and 7 of the reset test (doc/logic.md) | met (logic bench, `signoff sim ... logic`) |
+| logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
 
 The loop run also prints the PFD and pump's static offset, which the bench measures before it
 closes the loop (benches/pfdcp.py: fb from cml2cmos and the TSPC stages with their loads, vctrl
@@ -98,6 +99,7 @@ verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that faile
 pending list, signoff/pending, which CI prints. The other make targets: `make bench BLOCK=vco
 CORNER=ss [MISMATCH=1]` runs one bench; `make corners` runs every bench at every corner;
 `make loop-behavioural SWAP=0..3` runs the behavioural loop and its swaps (a design aid);
+`make logic` runs the logic's bench and reset test in Icarus;
 `make model`, `make noise`, `make layout` and `make datasheet` stop with a message naming the
 pending rows, since those parts are not built yet.
 
