@@ -79,7 +79,7 @@ and the figures are taken over the last 6 ns of a 10 ns run.
 
 The limit is 400 mVppd (out_swing) and the design's own bound on the edge error is 0.5 ps
 (out_edge_err). The edge error left is a slow drift of the edges across the window (at most
-0.09 ps, ff, /3), with no pattern from edge to edge. The bench took 6.1, 6.3 and 7.1 minutes of
+0.09 ps, ff, /3), with no pattern from edge to edge. The bench took 6.2, 6.5 and 5.6 minutes of
 one core for its three runs at tt, ss and ff. The current follows the unit tail, which the bias
 cell sets for 300 mV across a unit load, so it rises as the resistors fall at ff. Three units
 (one select pair and a driver of two) are the least that the unit allows, so the buffer takes
