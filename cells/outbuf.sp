@@ -36,9 +36,9 @@ XR6e e6 gnd gnd rppd w=1u l=0.5u
 * DRIVER
 XQdp outn sp td gnd npn13G2 Nx=2              ; bases straight on the select loads
 XQdn outp sn td gnd npn13G2 Nx=2
-XQdt td vbd ed gnd npn13G2 Nx=2               ; two units: 1.0 mA, 468 mVppd at 4.08 GHz at ss
+XQdt td vbd ed gnd npn13G2 Nx=2               ; two units, 1.0 mA
 XRde ed gnd gnd rppd w=1u l=0.5u m=2
-XRdp vcc outp gnd rppd w=1u l=2u m=2          ; 292 ohm: RC 50 ps with the 150 fF pin
+XRdp vcc outp gnd rppd w=1u l=2u m=2          ; 292 ohm: 50 ps with the pin, 0.84 of the swing at 4.08 GHz
 XRdn vcc outn gnd rppd w=1u l=2u m=2
 
 * WIRE LOADS
