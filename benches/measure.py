@@ -17,6 +17,8 @@ Definitions (each function's docstring repeats its own):
   f_osc from the rising crossings of p - n through 0, f_ref from the ref's own crossings;
 - phase_pp: max - min of the phase error over the ref edges in a window; phase_offset: their mean;
 - lock_time: the time of the last ref edge whose |phase error| is above a bound;
+- edge counts: the input cycles in each period of the output, from one rising output crossing to
+  the next, each placed on the input's cycle scale between the rising input crossings around it;
 - duty_pct: 100 * the share of each whole period (rising to rising crossing of p - n) during which
   p - n > 0, averaged over the whole periods in a window;
 - ripple_amplitude: the peak amplitude of a waveform's component at f, by a DFT over a window that
@@ -111,6 +113,31 @@ def frequency(t, v, level, t0=None, t1=None, least=3):
     if len(edges) < least:
         raise MeasureError(f"{len(edges)} rising edges in the window; at least {least} are needed")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def edge_counts(in_edges, out_edges):
+    """Input cycles in each whole output period, and how far the periods stray from whole cycles.
+
+    Each output edge is placed on the input's cycle scale: the index of the last input edge before
+    it plus the fraction of that input period it lies into. The count of a period is the
+    difference between its two ends on that scale, rounded to the nearest whole number, so an
+    output edge that falls within a few ps of an input edge is not counted against the wrong
+    cycle. Returns (counts as an integer array, the largest |difference - count|). Raises
+    MeasureError with fewer than two output edges, or with input edges that do not span them.
+    """
+    inputs = _finite("input edges", in_edges)
+    outputs = _finite("output edges", out_edges)
+    if len(outputs) < 2:
+        raise MeasureError(f"{len(outputs)} output edges; a whole output period needs 2")
+    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise MeasureError("edge times must rise")
+    if len(inputs) < 2 or inputs[0] > outputs[0] or inputs[-1] <= outputs[-1]:
+        raise MeasureError("the input edges do not span the output periods")
+    j = np.searchsorted(inputs, outputs, side="right") - 1
+    position = j + (outputs - inputs[j]) / (inputs[j + 1] - inputs[j])
+    cycles = np.diff(position)
+    counts = np.rint(cycles).astype(int)
+    return counts, float(np.max(np.abs(cycles - counts)))
 
 
 # ---- Phase error at the PFD ----

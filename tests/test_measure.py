@@ -77,6 +77,56 @@ def test_sine_frequency():
     assert abs(f / C.SINE_F - 1) < 1e-6
 
 
+# ---- Edge counts of a divider: a 10 GHz sine against a square of its own rising crossings ----
+# The sine's rising crossings fall at (k + 0.5 / 2 pi) input periods. The square rises LAG input
+# periods after every 32nd of them (one period holds 33 in the slip case); with LAG near a whole
+# period, alternately a little early and late, the square's edges straddle the input's.
+
+SINE_AT = 0.5 / (2 * np.pi)
+
+
+def divided(n_in, periods, lags):
+    f = 10e9
+    t = np.linspace(0, n_in / f, n_in * 50 + 1)
+    v = np.sin(2 * np.pi * f * t - 0.5)
+    starts = np.cumsum(periods) - periods[0] + 2
+    out = np.zeros_like(t)
+    for k, start in enumerate(starts):
+        rise = start + SINE_AT + lags[k % len(lags)]
+        out[(t >= rise / f) & (t < (rise + periods[k] / 2) / f)] = 1.2
+    return t, v, out
+
+
+def counted(t, v, out):
+    return M.edge_counts(M.crossings(t, v, 0.0), M.crossings(t, out, 0.6))
+
+
+def test_edge_counts_divide_by_32():
+    counts, stray = counted(*divided(140, [32, 32, 32, 32], [0.3]))
+    assert counts.tolist() == [32, 32, 32] and stray < 1e-3
+
+
+def test_edge_counts_straddling_edges():
+    counts, stray = counted(*divided(140, [32, 32, 32, 32], [0.98, 1.02]))
+    assert counts.tolist() == [32, 32, 32] and abs(stray - 0.04) < 1e-3
+
+
+def test_edge_counts_see_a_slip():
+    counts, stray = counted(*divided(140, [32, 33, 32, 32], [0.3]))
+    assert counts.tolist() == [33, 32, 32] and stray < 1e-3
+
+
+def test_edge_counts_reject():
+    with pytest.raises(MeasureError):
+        counted(*divided(40, [32], [0.3]))
+    t, v, out = divided(140, [32, 32, 32, 32], [0.3])
+    inputs, outputs = M.crossings(t, v, 0.0), M.crossings(t, out, 0.6)
+    with pytest.raises(MeasureError):
+        M.edge_counts(inputs[inputs > outputs[0]], outputs)
+    with pytest.raises(MeasureError):
+        M.edge_counts(inputs[::-1], outputs)
+
+
 # ---- Duty cycle: straight edges, so exact but for rounding (tolerance 1e-6 %) ----
 
 def test_square_duty():
