@@ -16,16 +16,16 @@ ROOT = os.getcwd()
 FREQS_GHZ = (8, 9, 10, 11, 12, 13, 14)
 RATIO = 32
 PERIODS = 2                     # whole fb periods a point needs
-# The first fb period after the release runs long by up to 30 ps at 13 GHz (tt) while the chain
-# settles from its reset state, so it is left out.
-SETTLE = 1
+# Counting starts at the first fb edge SETTLE input cycles or more after the release. The first
+# fb period after the release runs long by up to 30 ps at 13 GHz (tt) while the chain settles
+# from its reset state, and at ss from 12 GHz cml2cmos misses q4's first short pulse after the
+# long static reset, which puts fb's first edge 16 cycles late (49 cycles after the release).
+SETTLE = 40
 STEPS = 50                      # time steps an input cycle
-T_RESET = 1.03e-9               # rst falls here, at a phase of the input that differs by frequency
+T_RESET = 0.63e-9               # rst falls here, at a phase of the input that differs by frequency
 T_EDGE = 30e-12
-SAT_FROM = 0.5e-9               # the saturation check's window: [SAT_FROM, T_RESET]
-# Latency from the release to fb's first edge is 22-26 input cycles (top/fbdiv.sp, hand runs);
-# 40 covers it with margin, then SETTLE periods left out and PERIODS counted.
-CYCLES_AFTER = 40 + (SETTLE + PERIODS) * RATIO + 8
+SAT_FROM = 0.3e-9               # the saturation check's window: [SAT_FROM, T_RESET]
+CYCLES_AFTER = SETTLE + (1 + PERIODS) * RATIO + 4
 # fb's edge must keep its phase against the input within a quarter cycle (it moves by about
 # 0.03 cycles from period to period with the count stages' state).
 STRAY = 0.25
@@ -49,7 +49,9 @@ cd2n d2n 0 5f
 
 
 # vbn_cml comes from one operating point of the bias cell with the chain in reset on it, held by
-# a source through the transients as the vco bench holds it.
+# a source through the transients as the vco bench holds it. The chain's node voltages there are
+# the transients' .nodeset: on the fixed source alone the operating point failed at ff (NaN in
+# the npn13G2 self-heating nodes), while this deck converged at every corner.
 def bias_point(rundir, header, netlist):
     """vbn_cml of the bias cell (en = vdd) with the chain in reset on it, the input at rest."""
     text = f"""* divider bench: the bias cell's operating point, the chain in reset as its load
@@ -62,6 +64,7 @@ vrst rst 0 {{vdd}}
 .control
 set num_threads=1
 op
+print all
 echo "vbn_op = $&v(vbn_cml)"
 echo "rb_v = $&v(xfb.xd1.rb)"
 echo "mn_v = $&v(xfb.xd1.mn)"
@@ -82,7 +85,10 @@ echo "follower_lef2 = $&@q.xfb.xd2.xqtfp.qnpn13g2[ic]"
           f"{value(log, 'follower_lef2', 'divider_bias') * 1e3:.3f} mA (lef 2)", file=sys.stderr)
     if not 0.6 < vbn < 1.2:
         raise BenchError(f"divider_bias: vbn_cml = {vbn:.4f} V, not a CML tail bias")
-    return vbn
+    nodes = re.findall(r"^((?:xfb\.|inp|inn|d2[pn]|fb)[^\s#=]*) = (\S+)$", log, re.M)
+    if len(nodes) < 100:
+        raise BenchError(f"divider_bias: {len(nodes)} node voltages of the chain in the log")
+    return vbn, "".join(f".nodeset v({node})={float(volts):.6g}\n" for node, volts in nodes)
 
 
 def cell_hbts(netlist):
@@ -140,7 +146,7 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def point_deck(header, netlist, vbn, f, stop, sat_nodes):
+def point_deck(header, netlist, vbn, nodeset, f, stop, sat_nodes):
     step = 1 / (f * STEPS)
     nodes = {"inp", "inn", "fb"}
     for _, collector, base in sat_nodes or ():
@@ -152,7 +158,7 @@ def point_deck(header, netlist, vbn, f, stop, sat_nodes):
                      f"meas tran vbc{k}_max max vbc{k} from={SAT_FROM:g} to={T_RESET - T_EDGE:g}\n")
     return f"""* divider bench: {f / 1e9:g} GHz in
 {includes(header, netlist)}{CHAIN}vbn vbn_cml 0 {vbn:.6f}
-vsp sp 0 sin({{vcc-1.0}} {AMPLITUDE} {f:g} 0 0 0)
+{nodeset}vsp sp 0 sin({{vcc-1.0}} {AMPLITUDE} {f:g} 0 0 0)
 vsn sn 0 sin({{vcc-1.0}} {AMPLITUDE} {f:g} 0 0 180)
 vrst rst 0 pwl(0 {{vdd}} {T_RESET - T_EDGE / 2:.6e} {{vdd}} {T_RESET + T_EDGE / 2:.6e} 0)
 .options trtol=20
@@ -169,15 +175,15 @@ wrdata divider_{f / 1e9:g}g.txt v(inp) v(inn) v(fb)
 
 
 # Each point starts in reset from the operating point and is released by a real edge. A point
-# passes when fb stays low while rst is high, and every whole fb period after the first SETTLE
-# ones that follow the release holds exactly 32 input cycles, PERIODS of them at least.
-def run_point(rundir, header, netlist, vbn, fghz, vdd, sat_nodes):
+# passes when fb stays low while rst is high, and every whole fb period counted holds exactly
+# 32 input cycles, PERIODS of them at least.
+def run_point(rundir, header, netlist, bias, fghz, vdd, sat_nodes):
     """(input cycles in each whole fb period, their largest departure from whole cycles, and
     the largest Vbc in reset or None)."""
     f = fghz * 1e9
     name = f"divider_{fghz:g}g"
     stop = T_RESET + CYCLES_AFTER / f
-    log = ngspice(rundir, name, point_deck(header, netlist, vbn, f, stop, sat_nodes))
+    log = ngspice(rundir, name, point_deck(header, netlist, *bias, f, stop, sat_nodes))
     vbc = None
     if sat_nodes:
         values = [value(log, f"vbc{k}_max", name) for k in range(len(sat_nodes))]
@@ -202,7 +208,7 @@ def run_point(rundir, header, netlist, vbn, fghz, vdd, sat_nodes):
     if len(outputs):
         print(f"# {fghz:g} GHz: first fb edge {(outputs[0] - T_RESET) * f:.1f} input cycles after "
               "rst falls", file=sys.stderr)
-    outputs = outputs[SETTLE:]
+    outputs = measure.window(outputs, T_RESET + SETTLE / f, inputs[-2])
     if len(outputs) < 2:
         return np.array([], int), 1.0, vbc
     return (*measure.edge_counts(inputs, outputs), vbc)
@@ -216,12 +222,12 @@ def main():
     try:
         with open(header) as stream:
             vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", stream.read(), re.M | re.I).group(1))
-        vbn = bias_point(rundir, header, netlist)
-        print(f"# vbn_cml from the bias cell: {vbn:.4f} V", file=sys.stderr)
+        bias = bias_point(rundir, header, netlist)
+        print(f"# vbn_cml from the bias cell: {bias[0]:.4f} V", file=sys.stderr)
         sat_nodes = stage_nodes(netlist)
         fmax, ratios, vbc_max = 0, {}, None
         for fghz in FREQS_GHZ:
-            counts, stray, vbc = run_point(rundir, header, netlist, vbn, fghz, vdd,
+            counts, stray, vbc = run_point(rundir, header, netlist, bias, fghz, vdd,
                                     sat_nodes if vbc_max is None else None)
             if vbc is not None:
                 vbc_max = vbc

@@ -20,6 +20,11 @@ is that of the slave's track pair, whose base is the master's high collector (vc
 collector is one swing lower. That is the latch's ordinary swing, the same as in normal
 operation.
 
+**Failure at ss.** With the level shift's hv nmos at 2/0.45 µm, rst at 1.14 V and 125 °C left
+node a at 1.12 V, so the hv pmos was half on and rb reached only 1.43 V. xqr then took 68 % of the
+tail (divider bench, ss, divider_bias run), and the master was not forced. At 8/0.45 µm the same
+operating point gives rb 1.92 V and 99.6 %.
+
 **Seen while sizing.** With the first level shift (hv pmos 2/0.4 µm, divider 0.80 of vcc) the
 operating point of the bias cell together with the chain in reset failed at tt (gmin and source
 stepping, then the transient start, all failed with NaN at every node). The same chain on a fixed
