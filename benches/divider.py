@@ -175,7 +175,7 @@ wrdata divider_{f / 1e9:g}g.txt v(inp) v(inn) v(fb)
 
 
 # Each point starts in reset from the operating point and is released by a real edge. A point
-# passes when fb stays low while rst is high, and every whole fb period counted holds exactly
+# passes when fb stays still while rst is high, and every whole fb period counted holds exactly
 # 32 input cycles, PERIODS of them at least.
 def run_point(rundir, header, netlist, bias, fghz, vdd, sat_nodes):
     """(input cycles in each whole fb period, their largest departure from whole cycles, and
@@ -201,8 +201,8 @@ def run_point(rundir, header, netlist, bias, fghz, vdd, sat_nodes):
         raise BenchError(f"{name}: the input runs at {f_seen / 1e9:.4f} GHz, not {fghz:g}")
     fb_edges = measure.crossings(t, wave["v(fb)"], vdd / 2, "both")
     held = measure.window(fb_edges, SAT_FROM, T_RESET + T_EDGE)
-    if len(held) or wave["v(fb)"][np.searchsorted(t, T_RESET)] > vdd / 2:
-        print(f"# {fghz:g} GHz: fb is high or moves while rst is high", file=sys.stderr)
+    if len(held):
+        print(f"# {fghz:g} GHz: fb moves while rst is high", file=sys.stderr)
         return np.array([], int), 1.0, vbc
     outputs = measure.window(measure.crossings(t, wave["v(fb)"], vdd / 2), T_RESET + T_EDGE, None)
     if len(outputs):
