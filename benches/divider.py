@@ -16,10 +16,10 @@ ROOT = os.getcwd()
 FREQS_GHZ = (8, 9, 10, 11, 12, 13, 14)
 RATIO = 32
 PERIODS = 2                     # whole fb periods a point needs
-# Counting starts at the first fb edge SETTLE input cycles or more after the release. The first
-# fb period after the release runs long by up to 30 ps at 13 GHz (tt) while the chain settles
-# from its reset state, and at ss from 12 GHz cml2cmos misses q4's first short pulse after the
-# long static reset, which puts fb's first edge 16 cycles late (49 cycles after the release).
+# Counting starts at the first fb edge SETTLE input cycles or more after the release, so the
+# chain's start from its reset state is not counted. fb's first edge comes 42 to 50 input cycles
+# after the release, and 67 to 70 at ss from 12 GHz, where cml2cmos misses q4's first short pulse
+# after the long static reset (doc/notes/fbdiv-cml2cmos-first-pulse.md).
 SETTLE = 40
 STEPS = 50                      # time steps an input cycle
 T_RESET = 0.63e-9               # rst falls here, at a phase of the input that differs by frequency
@@ -228,7 +228,7 @@ def main():
         fmax, ratios, vbc_max = 0, {}, None
         for fghz in FREQS_GHZ:
             counts, stray, vbc = run_point(rundir, header, netlist, bias, fghz, vdd,
-                                    sat_nodes if vbc_max is None else None)
+                                           sat_nodes if vbc_max is None else None)
             if vbc is not None:
                 vbc_max = vbc
             passed = len(counts) >= PERIODS and np.all(counts == RATIO) and stray < STRAY

@@ -60,7 +60,8 @@ machine with `signoff sim ... vco --corner ss` and agree with the CI run's to th
 | 4 | ref_spur | ≤ −42 dBc | spur bench not built; the loop run's own estimate from vctrl's ripple (0.068 mV at fref) and the gain that runs 1 and 2 measure (216 MHz/V): −90.6 dBc | pending |
 | 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: 49.98–50.06 % at tt/ss/ff without mismatch, σ 0.47/0.73/0.27 % with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
 | 6, 8, 9 | relock, standby_power, model_agreement | | not built (model, standby bench, phase_step bench) | pending |
-| margins | divider_range, out_swing | ≥ 9 GHz, ≥ 400 mVppd | benches not built; hand benches: the chain divides by 32 up to 16 GHz at tt and 13 GHz at ss (the highest run); outbuf 514–584 mVppd into 150 fF at tt/ss/ff | pending |
+| margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the highest point of the bench's 8–14 GHz list; the chain starts from reset at every point (doc/dividers.md) | met (divider bench, `signoff sim ... divider` at each corner) |
+| margin | out_swing | ≥ 400 mVppd | bench not built; hand benches: outbuf 514–584 mVppd into 150 fF at tt/ss/ff | pending |
 | logic | logic_bench (logic.failures) | 0 | 0 failures: 132 checks of the logic bench and 7 of the reset test (doc/logic.md) | met (logic bench, `signoff sim ... logic`) |
 | logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
 
@@ -117,6 +118,9 @@ has both.
   beside run 2 about 8, the closed loop about 73.
 - **The vco bench** at ss (its two temperatures side by side, beside two loop runs) took 38 min
   17 s (`signoff sim signoff/fumarole.toml vco --corner ss`); its time-out is now 60 minutes.
+- **The divider bench** took 7.1 min at tt and 7.6 min at ss, 6.2 min at ff, one thread each
+  (`signoff sim signoff/fumarole.toml divider --corner C`, seven points of 145 to 149 input
+  cycles at 50 steps a cycle).
 - **A whole `signoff run`** on this machine was not timed in this session: its long pole is the
   loop bench (81.5 minutes above), beside the vco bench's six corner-temperature points
   (about 40 minutes each when run together). The last whole run timed was the CI run of commit

@@ -1,0 +1,125 @@
+# fumarole-clock: the feedback chain
+
+The feedback chain divides the oscillator by 32 for the PFD. Four CML divide-by-2 stages
+(`cml_div2`) run on vcc from the oscillator buffer's emitter-follower level down to 500 MHz, a
+converter (`cml2cmos`) takes that to 1.2 V CMOS, and a TSPC divide-by-2 (`tspc_div2`) gives fb at
+250 MHz from its strong qb output. Two more TSPC stages make fbh and fbq, the state bits that the
+logic reads. The level `top/fbdiv.sp` holds the instances. One rst, active high, resets every
+stage; en switches the converter and so the CMOS part. While rst is high every cml_div2 output
+is high, fb is high and fbh and fbq are low.
+
+## cml_div2
+
+Each latch is a clock pair stacked under a track pair and a hold pair. The master tracks while
+inn is high and follows the slave inverted; the slave tracks while inp is high and follows the
+master. The latch pairs take their bases straight from the collectors, with no follower in the
+loop, so the clock pair's collectors sit one Vbe below vcc and the clock can sit at
+emitter-follower level without saturating it. The outputs leave through emitter followers at that
+same level, so stages chain directly.
+
+| port | level | function |
+|---|---|---|
+| vcc, gnd | 2.5 V, 0 V | supply |
+| inp, inn | CML at emitter-follower level (common mode about vcc − 1.0 V), 300 to 800 mVppd | clock |
+| rst | CMOS (0 / vdd), active high | holds outp high and outn low |
+| outp, outn | CML at emitter-follower level | clock / 2 |
+| vbn_cml | tail bias from the bias cell (0 V in standby) | every tail, and the reset's switch |
+
+| parameter | default | meaning |
+|---|---|---|
+| k | 1 | latch tail in CML units (doc/interfaces.md): tail Nx = k, emitter rppd m = k, loads m = k |
+| lef | 0.5 | emitter resistor length of each output follower's tail, in µm; 0.5 is one unit, longer is a fraction of one for the slower stages |
+
+### Reset
+
+The reset steers the master's own tail. A third npn (xqr) shares the tail node with the master's
+clock pair and has its collector on mn. While rst is high its base rb sits at about 0.85 of vcc,
+well above both clock levels, so xqr takes the whole tail: mp rests at vcc and mn one swing
+below. No current is added, and rb stays below mn, so xqr does not saturate. rb comes from the
+CMOS rst through a level shift in the vcc domain (an hv nmos into 25 kΩ, an hv inverter, and an
+rppd divider). The nmos's source switch is gated by vbn_cml, so the shift draws nothing in
+standby whatever rst is, and draws about 0.15 mA a stage only while rst is high. A dummy npn on
+mp matches xqr's collector capacitance.
+
+With the master held at mp high, the slave passes it through while inp is high, so outp goes
+high. In a chain the next stage's clock is then frozen with inp high, its slave is transparent,
+and every stage sits at outp high. After rst falls, each master takes the slave's inverted state
+at its first tracking phase.
+
+## cml2cmos
+
+An npn pair switches a small tail. Its collector currents leave the vcc domain through hv pmos
+mirrors, which hold the collectors one hv |Vgs| below vcc, so the pair never saturates at
+emitter-follower inputs. In the vdd domain, branch p is mirrored up by an lv pmos mirror and
+branch n pulls down, so node x compares the two currents and swings rail to rail. Two inverters
+square it. The pmos that pulls x up is 1.25 times its diode, because branch p reaches x through
+one mirror more and would otherwise rise late. The tail bias comes from en through a resistor,
+so en low turns every current off, and an nmos on x holds the output low.
+
+| port | level | function |
+|---|---|---|
+| vcc, vdd, gnd | 2.5 V, 1.2 V, 0 V | supplies |
+| inp, inn | CML at emitter-follower level, 500 MHz | input |
+| en | CMOS, active high | low: no current, out low |
+| out | CMOS | high while inp > inn |
+
+## tspc_div2
+
+A true single-phase-clock divider. A pmos-precharge latch makes a = not(d) while clk is low, a
+precharged stage makes b = not(a) while clk is high, and a clocked inverter makes n3 = not(b)
+while clk is high. d is n3 itself, so n3 inverts on each rising clk edge, and q = not(n3). For
+reset, one nmos pulls b low and one pmos opens b's precharge path, so there is no static current
+while rst is high; b low drives n3 high and q low. The first rising clk edge after rst falls
+sets q high.
+
+The dynamic nodes float for half a clock period. Weak long keepers (W/L = 0.15/0.5 µm) hold each
+one's floating state, so the cell still divides when the clock is slow and the leakage is high.
+n3 has a weak inverter from q. b has a pmos gated by n3 for its high state, and an nmos pair gated
+by n3 and clk for its low state, which is on only while clk is high so it never fights the
+precharge. a has an nmos pair gated by b and clk for its low state.
+
+| port | level | function |
+|---|---|---|
+| vdd, gnd | 1.2 V, 0 V | supply |
+| clk | CMOS | q toggles on each rising edge |
+| rst | CMOS, active high | q low and qb high while held |
+| q, qb | CMOS, static inverters | complementary outputs |
+
+## Measured figures
+
+The divider bench (`benches/divider.py`, run by `signoff sim signoff/fumarole.toml divider
+--corner C` on commit c6210b1, once at each corner) drives the chain of
+`top/fbdiv.sp` from a 300 mVppd differential sine at emitter-follower level through 50 Ω a side.
+The chain starts in reset from the operating point and is released by a 30 ps edge. A point
+passes when fb stays still while rst is high and every fb period counted holds exactly 32 input
+cycles, over two whole periods from the first fb edge 40 input cycles or more after the release.
+vbn_cml comes from the bias cell's operating point with the chain in reset on it, and the rows
+on xqr, vbn_cml and the tails are read at that operating point. The frequency list ends at
+14 GHz, so 14 GHz is a lower bound.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fmax_ghz (highest point of 8 to 14 GHz that divides by 32) | 14 | 14 | 14 |
+| first fb edge after rst falls, input cycles, at 8 / 14 GHz | 42.3 / 49.3 | 44.5 / 69.6 | 40.8 / 46.9 |
+| largest fb period's departure from 32 input cycles, over the points run | 0.011 | 0.013 | 0.008 |
+| largest Vbc of any cml_div2 HBT with rst high, 8 GHz point (V) | 0.3185 | 0.3181 | 0.3199 |
+| xqr's Vbc with rst high, xd1 (V) | −0.144 | −0.158 | −0.143 |
+| share of the master's tail that xqr takes with rst high, xd1 | 99.86 % | 99.59 % | 99.96 % |
+| vbn_cml (V) | 0.948 | 0.867 | 1.002 |
+| master tail, xd1 (mA) | 0.519 | 0.470 | 0.579 |
+| follower tail, lef 0.5 / lef 2 (mA) | 0.528 / 0.229 | 0.477 / 0.213 | 0.589 / 0.252 |
+| bench time, one thread (min) | 7.1 | 7.6 | 6.2 |
+
+The largest Vbc with rst high belongs to the slave's track pair (xd1.xqds1), whose base is the
+master's high collector while its collector is one swing lower. That is the latch's ordinary
+swing, as in normal operation. At ss from 12 GHz it is 16 input cycles longer because cml2cmos misses
+q4's first pulse after the reset (doc/notes/fbdiv-cml2cmos-first-pulse.md).
+
+Figures carried over from the first cut's hand decks (not rerun with the divider bench):
+
+| figure | value | run |
+|---|---|---|
+| cml2cmos collectors of the npn pair | 1.37 V ss, 1.47 V tt, 1.61 V ff | DC deck, doc/notes/fbdiv-cml2cmos-fold.md |
+| cml2cmos duty at out, 500 MHz square CML in | 51.4 % tt, 52.1 % ss, 51.2 % ff | same deck |
+| cml2cmos duty in the whole chain at 8 and 9 GHz | 51.4 to 52.9 % | chain deck, same note |
+| tspc_div2, two cells in cascade | divide at 62.5 MHz at ss 125 °C and ff 125 °C, and at 1.5 GHz at tt and ss | decks ts_*.sp, doc/notes/fbdiv-tspc-leakage.md |
