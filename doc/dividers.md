@@ -34,12 +34,12 @@ same level, so stages chain directly.
 
 The reset steers the master's own tail. A third npn (xqr) shares the tail node with the master's
 clock pair and has its collector on mn. While rst is high its base rb sits at about 0.85 of vcc,
-well above both clock levels, so xqr takes the whole tail: mp rests at vcc and mn one swing
+well above both clock levels, so xqr takes the whole tail. mp then rests at vcc and mn one swing
 below. No current is added, and rb stays below mn, so xqr does not saturate. rb comes from the
 CMOS rst through a level shift in the vcc domain (an hv nmos into 25 kΩ, an hv inverter, and an
 rppd divider). The nmos's source switch is gated by vbn_cml, so the shift draws nothing in
-standby whatever rst is, and draws about 0.15 mA a stage only while rst is high. A dummy npn on
-mp matches xqr's collector capacitance.
+standby whatever rst is. While rst is high it draws about 0.15 mA a stage (vcc across 25 kΩ and
+across the 50 kΩ divider). A dummy npn on mp matches xqr's collector capacitance.
 
 With the master held at mp high, the slave passes it through while inp is high, so outp goes
 high. In a chain the next stage's clock is then frozen with inp high, its slave is transparent,

@@ -12,21 +12,25 @@ vcc, some 0.35 V above the highest clock level, so it takes the whole tail and l
 and mn one swing below it. No current is added, and xqr's Vbc stays negative because rb is
 below mn. A small level shift in the vcc domain makes rb from the CMOS rst (hv nmos into 25 kΩ,
 then an hv inverter and an rppd divider). Its nmos switch is gated by vbn_cml, so it draws
-nothing in standby whatever rst is, and about 0.15 mA a stage only while rst is high.
+nothing in standby whatever rst is. While rst is high it draws about 0.15 mA a stage (vcc
+across 25 kΩ and across the 50 kΩ divider).
 
 **Result.** The figures are in the feedback chain's page (doc/dividers.md). The divider bench
 starts every point from the chain in reset. With rst high, the largest Vbc of any cml_div2 HBT
 is that of the slave's track pair, whose base is the master's high collector (vcc) while its
 collector is one swing lower. That is the latch's ordinary swing, the same as in normal
-operation.
+operation. The divider bench starts with rst high from its operating point at every corner,
+without the start recipe of doc/notes/fbdiv-reset-convergence.md (rst raised after t = 0 and
+`.options noopiter`).
 
 **Failure at ss.** With the level shift's hv nmos at 2/0.45 µm, rst at 1.14 V and 125 °C left
-node a at 1.12 V, so the hv pmos was half on and rb reached only 1.43 V. xqr then took 68 % of the
+node a at 1.12 V (hand deck of the level shift alone), so the hv pmos was half on and rb reached
+only 1.43 V. xqr then took 68 % of the
 tail (divider bench, ss, divider_bias run), and the master was not forced. At 8/0.45 µm the same
 operating point gives rb 1.92 V and 99.6 %.
 
 **Seen while sizing.** With the first level shift (hv pmos 2/0.4 µm, divider 0.80 of vcc) the
 operating point of the bias cell together with the chain in reset failed at tt (gmin and source
 stepping, then the transient start, all failed with NaN at every node). The same chain on a fixed
-vbn_cml converged. With the pmos at 4 µm and the divider at 0.85 of vcc both converged. The
+vbn_cml converged (hand deck). With the pmos at 4 µm and the divider at 0.85 of vcc both converged. The
 cause was not traced.
