@@ -71,10 +71,12 @@ XPa ng pg vcc vcc sg13_hv_pmos w=40u l=2u              ; hv pmos mirror, Vsg abo
 XPb pg pg vcc vcc sg13_hv_pmos w=40u l=2u              ; diode side; Vds of Pa and Pb within 0.1 V
 XNa ng ng na gnd sg13_hv_nmos w=20u l=1u               ; holds na = nb2 with Nb (Vgs about 0.9 V)
 XNb pg ng nb2 gnd sg13_hv_nmos w=28u l=1u              ; 1.4x Na: loop gain > 1 at low current
-XQ1 na na gnd gnd npn13G2 Nx=1                         ; Vbe at about 8 uA
+* Self-heating is off in the four low-current HBTs: they warm by under 0.5 K, and the kit's
+* self-heating term stopped whole-loop transients at the dividers' release (doc/notes/bias-selfheat.md).
+XQ1 na na gnd gnd npn13G2 Nx=1 selft=0                 ; Vbe at about 8 uA
 XRa na gnd gnd rppd w=2u l=410.9u                      ; Vbe/Ra part; Ra sets I = Veff/Ra (about 53 kOhm)
 XR1 nb2 q2 gnd rppd w=2u l=96.1u                       ; dVbe/R1 part; length fitted for flat 10*Icp*R over -40..125 C at tt
-XQ2 q2 q2 gnd gnd npn13G2 Nx=8                         ; 8x emitter: dVbe = VT ln 8 (plus Nb's share)
+XQ2 q2 q2 gnd gnd npn13G2 Nx=8 selft=0                 ; 8x emitter: dVbe = VT ln 8 (plus Nb's share)
 XRb nb2 gnd gnd rppd w=2u l=410.9u                     ; equal to Ra
 XMoff ng enb gnd gnd sg13_hv_nmos w=1u l=0.5u          ; standby: core off (enb is 1.2 V, enough for hv nmos)
 
@@ -116,8 +118,8 @@ XM2 oo ls2 tail gnd sg13_hv_nmos w=20u l=1u            ; (-: reference side)
 XM3 o1 o1 vcc vcc sg13_hv_pmos w=20u l=2u              ; mirror load
 XM4 oo o1 vcc vcc sg13_hv_pmos w=20u l=2u
 XCc oo gnd cap_cmim w=26u l=26u                        ; 1 pF: dominant pole of the swing loop (0.5 pF rang 50%)
-XQfd vcc vcc qfc gnd npn13G2 Nx=1                      ; diode: follower's Vce about 0.8 V, not 1.6 V
-XQf qfc oo vbn_cml gnd npn13G2 Nx=1                    ; emitter follower: sources the tails' base current
+XQfd vcc vcc qfc gnd npn13G2 Nx=1 selft=0              ; diode: follower's Vce about 0.8 V, not 1.6 V
+XQf qfc oo vbn_cml gnd npn13G2 Nx=1 selft=0            ; emitter follower: sources the tails' base current
 XNf vbn_cml ni sf gnd sg13_lv_nmos w=4u l=2u           ; follower pull-down, 20 uA
 XRsf sf gnd gnd rppd w=1u l=20u
 XCd vbn_cml gnd cap_cmim w=26u l=26u                   ; 1 pF decoupling of vbn_cml
