@@ -1,75 +1,223 @@
-fumarole-clock: cases from the second review of the plan
-=========================================================
+fumarole-clock: design review table
+===================================
 
-Four cases were raised by reading the plan and the specification (nothing was simulated for
-them). Each is entered here as it held for the plan, in the project's words, with what the project
-does about it and where the rule now stands. The logic is not built in the first stage, so the
-rules for it stand in its description below and the cases stand on the pending list
-(``signoff/pending``) until the logic bench carries them.
+Each row is a failing case found by a review of the plan (R1-R12, and cases 1-4 of its second
+reading) or of the first transistor loop (L1-L14). The fix is what the design now does, or the
+reason there is none yet; the test or run is where the case is checked, with its figure. Rows
+that are not closed stand in ``signoff/pending`` under the key given. Severity: *high* breaks a
+binding row or lock, *medium* a margin, goal or the CI budget, *low* a report or a test.
 
-Case 1: a wake with ``recal`` set must not run a full search
--------------------------------------------------------------
+"cp", "pfdcp", "divider", "outbuf", "logic", "settle", "cycles", "model", "spur", "vco" and
+"loop" are the benches of ``signoff/fumarole.toml``, run by ``signoff sim ... BENCH --corner C``
+on the commit that added the figure (doc/ pages name the runs). Hand decks are named as such.
 
-At the worst corner a search can leave vctrl about 0.12 V inside the range; a small drift then
-takes it outside the vwin window while the loop is still locked. Mode 6 sets ``recal``; with
-``hop_ok`` clear the plan runs a full search (about 10 us) at the next wake, so the loop is not
-even closed 3 us after a wake, against requirement 6. The relock row wakes a freshly calibrated
-model with ``recal`` clear, so it would not see this.
+The plan
+--------
 
-Rule for the logic: when ``stby`` rises with ``recal`` set, the standby controller first steps
-the band once towards the window and relocks, then holds vctrl and powers down; a wake never
-searches. The relock bench gets a case that sets ``recal`` before standby.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
 
-Status: the logic follows the rule (doc/logic.md, Standby), and the logic bench's case "standby
-with recal set" shows the step and relock before power-down and a wake without a search. The
-relock bench's case comes with the model; pending key ``case-1-wake-recal``.
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - The band search decides on count quantisation: at 7.92 GHz the first window's +-1 count
+       is +-3.1%, and a wrong first decision ends beyond a band's reach.
+     - high
+     - Full-resolution count (fb_q counter and the fb/4 divider's two state bits, frozen),
+       four decisions and a redundant neighbour decision, one band step after lock if vwin
+       says so.
+     - logic bench: cold starts at 245, 250 and 255 MHz, at a trial code's frequency and between
+       two codes, 0 failures. The model's cold start with the logic is not built
+       (``review-R1``).
+   * - R2
+     - Lock and loss of lock are blind to a loop one band short (1% error reads neither
+       locked nor lost).
+     - high
+     - Lock on the fine count (1 in 1024, 4 windows) with vwin inside; loss on the fine count;
+       one band step, then a search.
+     - logic bench: forced wrong band and drift cases, 0 failures. The model's cases are not
+       built (``review-R2``).
+   * - R3
+     - The loop gain's spread overfills 1.5-3 MHz (a beta-multiplier Icp moves Icp R by
+       x0.69 to x1.5 over temperature).
+     - high
+     - Icp = Vref/R from an HBT reference with the filter's rppd; varactor in staggered slices.
+     - Bias hand sweeps: 10 Icp R = 1.259-1.304 V over every corner and -40 to 125 C. The
+       bandwidth and phase_margin rows: model bench (``fumarole:spec:bandwidth`` where not met).
+   * - R4
+     - CML swing follows the beta multiplier over temperature (outbuf 320 mVppd at ff -40 C).
+     - high
+     - Replica swing control in the bias cell.
+     - vco_swing at -40 and 125 C at every corner (vco bench); out_swing 468-629 mVppd at every
+       corner (outbuf); divider_range 14 GHz at every corner (divider). duty3 waits for the
+       drawn divide-by-3 (``review-R4``).
+   * - R5
+     - Standby keeps the logic clocked: 0.2-0.3 mW of idle flops against 0.3 mW.
+     - high
+     - The kit's clock gate stops every register but the standby controller (5 flops).
+     - logic bench checks that the gated clock stops. The standby bench with the synthesised
+       netlist comes with the flow (``review-R5``).
+   * - R6
+     - A missing reference freezes the logic with lock high and dn on.
+     - high
+     - Watchdog on fb; stby and rst_n act on the enables at once.
+     - logic bench: ref stopped 1 us, pump held 133 ns after the last edge. The model's case is
+       not built (``review-R6``).
+   * - R7
+     - Transistor loop runs do not fit CI.
+     - medium
+     - Every transistor loop deck starts locked; lock at every corner by the settle and cycles
+       benches; the cost recorded.
+     - README, Run time: cost a point, bench times and the whole CI run (``run-time`` while the
+       budget is missed).
+   * - R8
+     - The model's time step and gains cannot meet 20% agreement.
+     - high
+     - 100 ps step, interpolated crossings in both decks, tables per band and vctrl.
+     - model_agreement by the phase_step bench: not built (``review-R8``,
+       ``fumarole:spec:model_agreement``).
+   * - R9
+     - A loop calibrated cold rails hot: 0.12 V of headroom at the worst corner.
+     - high
+     - vwin sets recal while locked; a band step under hop_ok, else a search at the next wake.
+     - logic bench drift cases with hop_ok clear and set. The model's cold-hot case is not built
+       (``review-R9``).
+   * - R10
+     - The band plan's coverage and overlap numbers contradict.
+     - medium
+     - 1.0% steps, 7.40-8.78 GHz at tt.
+     - vco bench: band_low, band_high, band_overlap at every corner and temperature, met.
+   * - R11
+     - The pump's noise is taken in the wrong state (on-state .noise overstates it 5.2x).
+     - medium
+     - Weight the on-state spectrum by the measured on-time.
+     - The noise budget is not built (``review-R11``, ``fumarole:spec:jitter``).
+   * - R12
+     - The plan's start values misstated unity gain, margin and bandwidth.
+     - low
+     - The plan states 1.40 MHz, 62.4 deg, 2.11 MHz.
+     - tests/test_loop_design.py against model/loop_design.py, passing.
+   * - Case 1
+     - A wake with recal set would run a full search and miss the 3 us relock.
+     - high
+     - With recal set, stby first steps the band once and relocks; a wake never searches.
+     - logic bench case "standby with recal set". The relock bench's case is not built
+       (``case-1-wake-recal``).
+   * - Case 2
+     - Loss of lock would hop the band mid-burst against hop_ok.
+     - high
+     - Once locked only the fine count steps the band; vwin raises recal and hops only under
+       hop_ok.
+     - logic bench drift cases. The same case on the model is not built
+       (``case-2-hop-mid-burst``).
+   * - Case 3
+     - The vwin window (0.50 V) is narrower than the largest band step (0.525 V).
+     - high
+     - vlo 0.29 V, vhi 0.91 V (0.62 V); the vco bench prints band_step_v_max.
+     - vco bench: largest step 0.375-0.544 V over every corner and temperature, closed.
+   * - Case 4
+     - The fine count cannot be frozen coherently: the fb/4 bits keep running.
+     - high
+     - fb gated ahead of the fb/4 stages; counter and bits read stopped.
+     - The logic drives fbgate and reads frozen values (logic bench). The gate is not in
+       top/fbdiv.sp yet (``case-4-count-freeze``).
 
-Case 2: loss of lock must not hop the band mid-burst against ``hop_ok``
------------------------------------------------------------------------
+The first loop
+--------------
 
-Mode 2 drops lock and steps the band when vwin is outside for two windows; mode 6 says that with
-``hop_ok`` clear a vwin excursion only sets ``recal``. Built to mode 2, the logic would move the
-ADC clock by about 1 % during a burst.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
 
-Rule for the logic: once locked, only the fine count declares loss of lock and steps the band;
-vwin excursions are mode 6's alone, under ``hop_ok``. The logic bench gets a case with vctrl
-drifting out of the window during a burst with ``hop_ok`` clear: ``lock`` stays high, the band
-holds, ``recal`` rises.
-
-Status: the logic follows the rule, and the logic bench's drift cases show it with ``hop_ok``
-clear and set (doc/logic.md). The same case on the model comes with it; pending key
-``case-2-hop-mid-burst``.
-
-Case 3: the vwin window narrower than the largest band step
------------------------------------------------------------
-
-The band rows accept a band span of 4/3 steps over 0.25-0.95 V, one step then being worth up to
-0.525 V of vctrl, while the planned window 0.35-0.85 V is 0.50 V wide before hysteresis and
-offset. A frequency that one code reaches at 0.862 V and its neighbour at 0.337 V is legal for the
-band rows but outside the window for both codes, so lock never asserts.
-
-Fix in this stage: the bias cell sets vlo = 0.29 V and vhi = 0.91 V (a 0.62 V window), and the
-vco bench prints ``band_step_v_max``, the largest step between adjacent codes in volts of vctrl,
-so that the window's margin over it (less 10 mV of hysteresis and the comparators' offset) is
-read at every corner where the vco bench runs.
-
-Status: fixed in the bias cell; the vco bench's figure is in the README's results.
-
-Case 4: the fine count cannot be frozen coherently
---------------------------------------------------
-
-The count joins a counter on fb_q to the fb/4 divider's two state bits, but tspc_div2 has no hold
-input, so the bits keep running after the window's end. Captured in the fb_q domain the counter
-moves in steps of 4; captured by clk_q the bits can wrap before the counter increments, an error
-of 4 that exceeds the loss-of-lock bound of 2, and in lock the capture can sit on that edge
-permanently. Zero-delay RTL would not show it.
-
-Rule for the logic: fb is gated ahead of the fb/4 divider by a window synchronised to fb; the
-divider bits and the counter are read only after they have stopped, and both are reset for the
-next window. In this stage the fb/4 stages follow fb directly in the feedback level
-(top/fbdiv.sp); the gate goes between them with the logic.
-
-Status: the logic drives the gate's control, ``fbgate``, moved on fb's falling edge, and reads
-the counter and bits only while they are stopped, taking differences so that neither needs a
-reset (doc/logic.md, Count); its bench gates fb in the behavioural core. The gate itself is not
-in top/fbdiv.sp yet; pending key ``case-4-count-freeze``.
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - L1
+     - fb's 156 ps edge set a -35 ps static offset, which failed lock_freq; 70 ps of spread
+       over corners.
+     - high
+     - Equal two-inverter buffers on ref and fb inside the pfd; fb from the first TSPC's qb at
+       4x (46 ps edge); the loop bench starts at its own offset.
+     - pfdcp at tt: -1.3 ps, against a goal of +-5 ps (doc/notes/pfd-static-offset.md); every
+       corner: the pfdcp bench.
+   * - L2
+     - Enabling the pump kicked its own bias: -31 fC on the first edge, vctrl +45/-30 mV.
+     - high
+     - Amplifiers on iamp_ref; sources kept on and steered to the dummy node in hold; a
+       standby sense for the hold pulls.
+     - cp bench: first-cycle change 0.67 / 1.25 / 0.67 fC at tt / ss / ff (goal 2 fC). Hold
+       leakage at 125 C, hand DC sweeps: 0.91 nA at most (doc/cp.md).
+   * - L3
+     - The PFD and pump's gain near zero error is 1.5x Icp, so the bandwidth sits at the top of
+       its row.
+     - high
+     - Not mended in the circuit: a reset acting on the outputs broke the pump's switch-pair
+       alignment (doc/notes/pfd-static-offset.md). The model takes the measured slope.
+     - pfdcp: gain_ratio 1.39 at tt (goal 1.0-1.2, not met); bandwidth by the model bench.
+   * - L4
+     - The replica loop was under-damped: 31.5 deg at ss, 36% overshoot.
+     - medium
+     - Miller capacitor 2 pF with 10 kOhm in series.
+     - cp bench: overshoot 0.03% / 0.11% / 8.3% at most at tt / ss / ff (goal 13%).
+   * - L5
+     - The off bank switches see 0.80-1.94 V against 1.32 V of rating.
+     - medium
+     - Not mended yet (hv switches or a lower off bias).
+     - Not built (``review-L5``).
+   * - L6
+     - The oscillator's amplitude is unregulated: loop gain 1.57 at ss, hard saturation at ff.
+     - medium
+     - Not mended yet (amplitude control or a tail stepped with the band).
+     - Not built (``review-L6``).
+   * - L7
+     - Unselected outputs fed through the select: 3.7 ps p-p at the pins.
+     - medium
+     - /6 gated unless selected, div3 off in /2 mode, twin pairs neutralise the select.
+     - outbuf: edge_err 0.006-0.087 ps at tt, ss and ff (goal 0.5 ps).
+   * - L8
+     - fb's edges alternated by +-2.3-2.85 ps with the next TSPC's state.
+     - medium
+     - fb from a 4x inverter; the fb/4 stage's load moves it by +-0.6 ps (pfdcp pass 1, tt).
+     - spur bench: the fref/2 sideband at every corner.
+   * - L9
+     - cml_div2's reset saturated the master (Vbc +0.89 V).
+     - medium
+     - A steering reset: a third device on the master's tail.
+     - divider: largest Vbc with rst high 0.32 V at tt, ss, ff; the chain starts from reset at
+       every point (doc/dividers.md).
+   * - L10
+     - Deck starts were fragile (KLU's operating point failed 3 of 5 starts).
+     - high
+     - A start that fails under KLU runs again with the default solver; self-heating off in the
+       bias cell's four low-current HBTs (doc/notes/bias-selfheat.md).
+     - loop, cycles and settle benches at their corners (``loop-start-reset`` while the cause is
+       not found).
+   * - L11
+     - div3's duty is mismatch-sensitive (sigma 0.73% at ss).
+     - high
+     - Comes with the drawn divide-by-3.
+     - duty3 (``fumarole:spec:duty3``).
+   * - L12
+     - The transistor loop's cost: 20-40 ms a point; a settling run would take 5 h a corner.
+     - medium
+     - Lock at every corner by the settle and cycles benches; trtol 20; the pump from 143 to 126
+       MOS.
+     - README, Run time (``run-time``).
+   * - L13
+     - Tests that could not see the faults they guard.
+     - low
+     - Window and sign cases for lock_freq; Kvco measured in the decks; pipefail.
+     - pytest (tests/test_measure.py). The vco bench's band logic as a tested function is not
+       built (``review-L13``).
+   * - L14
+     - The loop deck served tt alone; two runs of one clone collided.
+     - medium
+     - The cycles bench takes band, lock voltage and Kvco from its own vco runs at its corner;
+       make targets run in folders of their own (``--out``).
+     - cycles bench at tt, ss and ff.
