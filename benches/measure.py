@@ -15,6 +15,8 @@ Definitions (each function's docstring repeats its own):
   within half a reference period (the mean period of the record's ref edges);
 - freq_err_ppm: (f_osc / (ratio * f_ref) - 1) * 1e6, both frequencies measured over one window,
   f_osc from the rising crossings of p - n through 0, f_ref from the ref's own crossings;
+- phase_freq_err_ppm: the same for a phase integrator that counts feedback cycles, read at the
+  window's first and last ref edge;
 - phase_pp: max - min of the phase error over the ref edges in a window; phase_offset: their mean;
 - lock_time: the time of the last ref edge whose |phase error| is above a bound;
 - duty_pct: 100 * the share of each whole period (rising to rising crossing of p - n) during which
@@ -231,6 +233,22 @@ def freq_err_ppm(t, p, n, ref, ref_level, t0=None, t1=None, ratio=32):
     f_osc = frequency(t, p - n, 0.0, t0, t1)
     f_ref = frequency(t, ref, ref_level, t0, t1)
     return float((f_osc / (ratio * f_ref) - 1.0) * 1e6)
+
+
+def phase_freq_err_ppm(t, phase, ref, ref_level, t0=None, t1=None):
+    """Frequency error of a phase integrator against the reference, in ppm.
+
+    phase counts the divided oscillator's cycles (one unit a feedback cycle, so ratio times the
+    reference is the target). Between the first and the last rising ref edge within [t0, t1]
+    (N edges), phase is read at both edges (interpolated) and the mean error is
+    ((phase_last - phase_first) / (N - 1) - 1) 1e6, signed (positive when the oscillator runs fast).
+    """
+    t, phase, ref = _waveform(t, phase, ref)
+    edges = window(crossings(t, ref, ref_level, "rise"), t0, t1)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising ref edges in the window; at least 3 are needed")
+    cycles = np.interp(edges[-1], t, phase) - np.interp(edges[0], t, phase)
+    return float((cycles / (len(edges) - 1) - 1.0) * 1e6)
 
 
 def duty_pct(t, p, n, t0=None, t1=None):

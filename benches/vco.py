@@ -229,6 +229,14 @@ def vctrl_at(coef, f, lo=-0.5, hi=1.7):
     return min(slope_ok, key=lambda r: abs(r - 0.6)) if slope_ok else None
 
 
+def lock_point(fs, f=F_TARGET):
+    """The vctrl within 0.25-0.95 V at which a code's three points (at VCTRL) reach f, or None."""
+    fs = np.asarray(fs, dtype=float)
+    if not fs.min() <= f <= fs.max():
+        return None
+    return vctrl_at(curve(fs), f, VCTRL[0], VCTRL[-1])
+
+
 def main():
     os.makedirs(RUNDIR, exist_ok=True)
     print(f"# vco bench: loads {LOADS}, vbn_cml {VBN}, temp {TEMP:g} C, header {HEADER}", file=sys.stderr)
@@ -263,10 +271,9 @@ def main():
 
         candidates = []
         for code in CODES:
-            if freq[code].min() <= F_TARGET <= freq[code].max():
-                v = vctrl_at(curve(freq[code]), F_TARGET, VCTRL[0], VCTRL[-1])
-                if v is not None:
-                    candidates.append((abs(v - 0.6), code, v))
+            v = lock_point(freq[code])
+            if v is not None:
+                candidates.append((abs(v - 0.6), code, v))
         if not candidates:
             raise RuntimeError("no code reaches 8.0 GHz within 0.25-0.95 V")
         _, band8g, v8 = min(candidates)

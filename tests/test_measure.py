@@ -130,6 +130,45 @@ def test_freq_err_5ppm():
     assert ppm == pytest.approx(C.OSC_PPM, abs=1e-3)           # either polarity, a window
 
 
+def integrator_record(ppm_early, ppm_late, t_change, t_stop=2e-6):
+    """A 250 MHz reference square wave with 20 ps edges, sampled unevenly (and at the edges'
+    corners, so its crossings are exact), and a phase integrator
+    that counts feedback cycles at (1 + ppm_early 1e-6) fref before t_change and (1 + ppm_late
+    1e-6) fref after it."""
+    fref = 250e6
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(5e-12, 25e-12, int(t_stop / 15e-12)))
+    corners = (np.arange(int(t_stop * fref))[:, None] + [0.0, 0.005, 0.5, 0.505]).ravel() / fref
+    t = np.unique(np.concatenate((t[t < t_stop], corners[corners < t_stop])))   # edges drawn exactly
+    frac = (t * fref) % 1.0
+    ref = np.interp(frac, [0, 0.005, 0.5, 0.505, 1.0], [0, 1.2, 1.2, 0, 0])
+    phase = 0.3 + np.minimum(t, t_change) * (1 + ppm_early * 1e-6) * fref
+    phase += np.maximum(t - t_change, 0.0) * (1 + ppm_late * 1e-6) * fref
+    return t, phase, ref
+
+
+def test_phase_freq_err_window_and_sign():
+    t, phase, ref = integrator_record(40.0, -7.0, 1.0e-6)
+    late = M.phase_freq_err_ppm(t, phase, ref, 0.6, 1.5e-6, 2.0e-6)
+    assert late == pytest.approx(-7.0, abs=0.01)
+    early = M.phase_freq_err_ppm(t, phase, ref, 0.6, 0.1e-6, 0.9e-6)
+    assert early == pytest.approx(40.0, abs=0.01)
+    whole = M.phase_freq_err_ppm(t, phase, ref, 0.6)
+    assert 10.0 < whole < 25.0                                  # the whole record mixes both
+
+
+def test_phase_freq_err_rejects():
+    t, phase, ref = integrator_record(0.0, 0.0, 1.0e-6, t_stop=0.1e-6)
+    with pytest.raises(MeasureError):
+        M.phase_freq_err_ppm(t, phase, ref, 0.6, 0.050e-6, 0.0055e-6 + 0.050e-6)
+    with pytest.raises(MeasureError):
+        M.phase_freq_err_ppm(t, phase, np.zeros_like(t), 0.6)
+    bad = phase.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        M.phase_freq_err_ppm(t, bad, ref, 0.6)
+
+
 def test_lock_time():
     d = case("lock.txt")
     t_ref, err = M.phase_error(d["time"], d["ref"], d["fb"], C.VDD / 2)
