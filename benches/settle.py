@@ -171,7 +171,10 @@ bfb fbi 0 v = {{vdd}}*0.5*(1 + tanh(8*sin(6.283185307*v(ph))))
 xfb1 fbm fbi vdd 0 sg13g2_inv_2
 xfb2 fb fbm vdd 0 sg13g2_inv_8
 
+* START
+* The operating point uses the default solver: KLU pivots onto singular nodes of the bias cell.
 .ic v(vctrl)={{vstart}} v(xlpf.nz)={{vstart}} v(ph)={{ph0}}
+* bypass, trtol 20 and reltol 2e-3 cut the run by about a fifth and moved no fb edge by 0.1 ps.
 .options trtol=20 reltol=2e-3 bypass=1
 
 .control
@@ -243,7 +246,9 @@ def main():
     names = ("PROCESS", "VDD", "VCC", "TEMP", "RES", "CAP", "HBT")
     print("# corner " + corner + ": " + ", ".join(f"{n.lower()} {os.environ.get('SIGNOFF_' + n, '-')}"
                                                   for n in names), file=sys.stderr)
-    figures, failed = {}, []
+    figures, failed = {"temp_c": temp, "vdd_v": vdd}, []
+    if os.environ.get("SIGNOFF_VCC"):
+        figures["vcc_v"] = float(os.environ["SIGNOFF_VCC"])
     try:
         band, v8, cache = choose_band(corner)
         coef, vlock, kvco, residual = fit_oscillator(band, v8, cache)
