@@ -437,3 +437,17 @@ def test_plot_lock(tmp_path):
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     width, height = int.from_bytes(out.read_bytes()[16:20], "big"), int.from_bytes(out.read_bytes()[20:24], "big")
     assert (width, height) == (800, 500)
+
+
+def test_plot_settle(tmp_path):
+    t, phase, ref = integrator_record(0.0, 0.0, 1.0e-6, t_stop=1.0e-6)
+    fb = np.interp((phase - 0.01) % 1.0, [0, 0.005, 0.5, 0.505, 1.0], [0, 1.2, 1.2, 0, 0])
+    with open(tmp_path / "settle_wave.txt", "w") as stream:
+        stream.write("time ref fb vctrl\n")
+        for row in zip(t, ref, fb, 0.6 + 0 * t):
+            stream.write(" ".join(f"{x:.15e}" for x in row) + "\n")
+    out = tmp_path / "settle.png"
+    run = subprocess.run([sys.executable, "doc/plots/plot_lock.py", str(tmp_path), str(out),
+                          "--vdd", "1.2", "--title", "synthetic case"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -3,9 +3,10 @@
     python3 doc/plots/plot_lock.py RUNDIR OUT.png [--vdd V] [--title TEXT]
 
 RUNDIR holds the loop bench's loop_wave.txt and loop_times.txt (benches/loop_post.py describes
-them). ref and fb are read at vdd / 2 (--vdd, else $SIGNOFF_VDD, else the nominal 1.2 V). The
-phase error is t_fb - t_ref at each rising ref edge (benches/measure.py, phase_error). The title
-should name the run (deck and corner), e.g. --title "benches/loop.sp, tt".
+them), or the settle bench's settle_wave.txt. ref and fb are read at vdd / 2 (--vdd, else
+$SIGNOFF_VDD, else the nominal 1.2 V). The phase error is t_fb - t_ref at each rising ref edge
+(benches/measure.py, phase_error). The title should name the run (deck and corner), e.g.
+--title "benches/loop.sp, tt".
 """
 import argparse
 import os
@@ -32,8 +33,14 @@ def main(argv=None):
     parser.add_argument("--bound", type=float, default=10e-12, help="the lock bound drawn, seconds")
     args = parser.parse_args(argv)
 
-    wave = loop_post.read_wave(os.path.join(args.rundir, "loop_wave.txt"))
-    t_close, t_stop = loop_post.read_times(os.path.join(args.rundir, "loop_times.txt"))
+    settle = os.path.join(args.rundir, "settle_wave.txt")
+    if os.path.exists(settle) and not os.path.exists(os.path.join(args.rundir, "loop_wave.txt")):
+        # The settle bench's run: the loop closes at t = 0 and runs to the record's end.
+        wave = measure.read_wrdata(settle)
+        t_close, t_stop = 0.0, wave["time"][-1]
+    else:
+        wave = loop_post.read_wave(os.path.join(args.rundir, "loop_wave.txt"))
+        t_close, t_stop = loop_post.read_times(os.path.join(args.rundir, "loop_times.txt"))
     t = wave["time"]
     t_ref, error = measure.phase_error(t, wave["ref"], wave["fb"], args.vdd / 2)
 
