@@ -67,22 +67,22 @@ the ff and tt runs used the merged tree with the repaired pump and PFD (commit e
 |---|---|---|---|
 | corner | ss, 125 °C, vdd 1.14 V, vcc 2.375 V, wcs | tt, 27 °C, vdd 1.2 V, vcc 2.5 V, typ | ff, −40 °C, vdd 1.26 V, vcc 2.625 V, bcs |
 | tree | before the repair | merged | merged |
-| band | 3 | TT_BAND | 11 |
-| vlock_fit_v | 0.7412 | TT_VLOCK | 0.5659 |
-| kvco_mhz_per_v | 196.4 | TT_KVCO | 200.5 |
-| f_start_ghz (at vset) | 7.9701 | TT_FSTART | 8.0069 |
-| start_error_ps | 423.5 | TT_START | 378.3 |
-| lock_time_ns | 1034 | TT_LOCK | 926 |
-| freq_err_signed_ppm (limit ±10) | −0.104 | TT_PPM | −0.505 |
-| phase_pp_ps (limit 10) | 0.080 | TT_PP | 0.242 |
-| phase_offset_ps | 6.94 | TT_OFFSET | 12.84 |
-| vctrl_final (V) | 0.7412 | TT_VFINAL | 0.5658 |
-| icp_ref_ua at the start | 17.70 | TT_ICP | 22.68 |
-| vwin_inside | 1 | TT_VWIN | 1 |
-| wall time, one core (min) | 29 | TT_MIN | 24.5 |
+| band | 3 | 6 | 11 |
+| vlock_fit_v | 0.7412 | 0.4276 | 0.5659 |
+| kvco_mhz_per_v | 196.4 | 207.6 | 200.5 |
+| f_start_ghz (at vset) | 7.9701 | 8.0377 | 8.0069 |
+| start_error_ps | 423.5 | 396.7 | 378.3 |
+| lock_time_ns | 1034 | 1222 | 926 |
+| freq_err_signed_ppm (limit ±10) | −0.104 | −0.230 | −0.505 |
+| phase_pp_ps (limit 10) | 0.080 | 0.259 | 0.242 |
+| phase_offset_ps | 6.94 | 7.13 | 12.84 |
+| vctrl_final (V) | 0.7412 | 0.4275 | 0.5658 |
+| icp_ref_ua at the start | 17.70 | 19.95 | 22.68 |
+| vwin_inside | 1 | 1 | 1 |
+| wall time, one core (min) | 29 | 25.7 | 24.5 |
 
 Both rows are met at every corner. The loop's own lock voltage agrees with the fit's 8.0 GHz point
-to 0.1 mV at ss and ff, so the integrator and the fit are consistent. Before the merge, tt also ran
+to 0.1 mV at every corner, so the integrator and the fit are consistent. Before the merge, tt also ran
 on the unrepaired pump (band 6, fit 8.0 GHz at 0.427 V): −0.169 ppm, 0.22 ps, offset 3.4 ps, lock at
 1250 ns, read from its waveform after the bench stopped in its own post-processing (a NumPy call
 that this NumPy no longer has, since mended).
@@ -91,8 +91,10 @@ Two things stand out in the waveforms:
 
 - With the unrepaired pump, vctrl fell for the first 30 ns although fb was late
   (doc/notes/settle-enable-kick.md). With the repaired one it rises from the first edge.
-- In lock, the phase wanders by about 2 ps over some 200 ns from about 1.9 µs, then settles back
-  within 0.7 ps of its earlier value (ff, merged, and tt before the repair). At the same time the
+- In lock, the phase moves by 1–2 ps at about 1.9–2.0 µs in every run that was looked at: at ff
+  it wanders by 2 ps over some 200 ns and settles back within 0.7 ps, at tt (merged) it steps from
+  6.3 to 7.6 ps and settles at 7.1 ps, and tt before the repair showed the same. That every run shows it
+  near the same time suggests the deck rather than the pump. At the same time the
   pulses that the pump's edges leave on icp_ref change pattern (22.5–22.8 µA before, 21.8–24.6 µA
   after, ff). The cause is not found. It lies outside the rows' windows but inside the span a
   phase step would use, so the phase_step bench should place its step after it or find it first.
@@ -106,5 +108,6 @@ The ff run, drawn by `doc/plots/plot_lock.py` from its run folder with `--bound 
 The deck costs about 10 ms a time point on this machine, three Newton iterations a point of 3 ms
 each, nearly all of it in the PSP evaluation of the CMOS cells (hand run, tt, 40 ns: 1743 points,
 5268 iterations, 18 s). At the 25 ps step that is about 25 minutes for 3 µs, against the plan's
-ten. KLU would save little, because the factorisation takes 7% of the time. bypass saved about
+ten; the three runs above took 24.5–29 minutes of one core each, vco runs included, so the
+bench's budget is 45 minutes. KLU would save little, because the factorisation takes 7% of the time. bypass saved about
 15% with the fb edges unchanged to 0.1 ps.
