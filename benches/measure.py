@@ -21,7 +21,9 @@ Definitions (each function's docstring repeats its own):
   p - n > 0, averaged over the whole periods in a window;
 - ripple_amplitude: the peak amplitude of a waveform's component at f, by a DFT over a window that
   holds a whole number of periods of f (the samples joined by straight lines, integrated exactly);
-- spur_dbc: 20 log10(Kvco * A / (2 * fref)), the narrow-band FM sideband of a ripple A at fref.
+- spur_dbc: 20 log10(Kvco * A / (2 * fm)), the narrow-band FM sideband of a ripple A at fm;
+- reference_spurs: the larger of the sidebands at fref and fref/2, over whole periods of fref/2
+  with a steady drift removed.
 """
 import numpy as np
 
@@ -303,13 +305,53 @@ def ripple_amplitude(t, v, f, t0=None, t1=None, tol=1e-6):
 
 
 def spur_dbc(amplitude, kvco, fref):
-    """Reference spur (dBc) from a control ripple of peak amplitude (V) at fref (Hz), gain kvco (Hz/V).
+    """Sideband (dBc) from a control ripple of peak amplitude (V) at fref (Hz), gain kvco (Hz/V).
 
     Narrow-band FM: the modulation index is kvco * amplitude / fref, each sideband half of it.
+    fref is the ripple's own frequency (the reference's, or half of it for fb's alternation).
     """
     if not (amplitude > 0 and kvco > 0 and fref > 0):
         raise MeasureError(f"amplitude, kvco and fref must be positive ({amplitude}, {kvco}, {fref})")
     return float(20.0 * np.log10(kvco * amplitude / (2.0 * fref)))
+
+
+def reference_spurs(t, v, fref, kvco, t1=None, periods=None, least=8):
+    """Sidebands at fref and fref/2 (dBc) from the control ripple v, and the figures behind them.
+
+    The window ends at t1 (None: the record's end) and holds periods reference periods (None:
+    as many as the record holds), rounded down to an even number so that it holds whole periods
+    of fref/2 too; it must hold at least least of them. A steady drift of v (a pump whose net
+    charge is not quite zero) is removed first: its slope comes from the means over the first
+    and last two reference periods, which a ripple of period 2/fref leaves unchanged. Then the
+    amplitudes at fref and fref/2 (ripple_amplitude), and each sideband as narrow-band FM at its
+    own offset, 20 log10(kvco * A / (2 fm)).
+
+    Returns a dict: spur_dbc (the larger), spur_fref_dbc, spur_half_dbc, ripple_fref, ripple_half
+    (volts, peak), drift (volts per second) and window (t0, t1).
+    """
+    t, v = _waveform(t, v)
+    if not (fref > 0 and kvco > 0):
+        raise MeasureError(f"fref and kvco must be positive ({fref}, {kvco})")
+    t1 = t[-1] if t1 is None else t1
+    if t1 > t[-1]:
+        raise MeasureError(f"the window ends at {t1:g} s, after the record ({t[-1]:g} s)")
+    whole = int(np.floor((t1 - t[0]) * fref * (1 + 1e-12)))
+    count = whole if periods is None else min(int(periods), whole)
+    count -= count % 2
+    if count < max(least, 4):
+        raise MeasureError(f"{count} whole reference periods (an even count) fit before {t1:g} s; "
+                           f"at least {max(least, 4)} are needed")
+    period = 1.0 / fref
+    t0 = max(t1 - count * period, t[0])
+    ends = cycle_charges(t, v, [t0 + period, t1 - period], period) / (2.0 * period)
+    drift = (ends[1] - ends[0]) / (t1 - t0 - 2.0 * period)
+    flat = v - drift * (t - t0)
+    ripple = ripple_amplitude(t, flat, fref, t0, t1)
+    half = ripple_amplitude(t, flat, 0.5 * fref, t0, t1)
+    at_fref = spur_dbc(ripple, kvco, fref)
+    at_half = spur_dbc(half, kvco, 0.5 * fref)
+    return {"spur_dbc": max(at_fref, at_half), "spur_fref_dbc": at_fref, "spur_half_dbc": at_half,
+            "ripple_fref": ripple, "ripple_half": half, "drift": float(drift), "window": (t0, t1)}
 
 
 # ---- PFD and pump: net charge against skew ----

@@ -178,6 +178,54 @@ def test_spur_formula():
     assert M.spur_dbc(4e-3, 230e6, 250e6) == pytest.approx(-54.70, abs=0.01)
 
 
+# ---- Sidebands at fref and fref/2 ----
+# A sine of known amplitude at fref beside one at fref/2, with a drift and a DC level, on uneven
+# 2-12 ps steps (interpolation loss under 2e-5): the larger sideband must be picked whichever of
+# the two leads. Tolerances 1e-3 relative and 0.01 dB.
+
+def two_tones(a_fref, a_half, fref=250e6, stop=120e-9, drift=2e3):
+    rng = np.random.default_rng(7)
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(2e-12, 12e-12, int(stop / 7e-12)))))
+    t = t[t < stop]
+    t = np.append(t, stop)
+    v = (0.6 + drift * t + a_fref * np.sin(2 * np.pi * fref * t + 0.4)
+         + a_half * np.cos(np.pi * fref * t - 1.1))
+    return t, v
+
+
+@pytest.mark.parametrize("a_fref, a_half, larger", [(4e-3, 0.5e-3, "fref"), (0.5e-3, 1.5e-3, "half")])
+def test_reference_spurs_picks_the_larger(a_fref, a_half, larger):
+    kvco, fref = 230e6, 250e6
+    t, v = two_tones(a_fref, a_half)
+    got = M.reference_spurs(t, v, fref, kvco)
+    assert got["ripple_fref"] == pytest.approx(a_fref, rel=1e-3)
+    assert got["ripple_half"] == pytest.approx(a_half, rel=1e-3)
+    assert got["drift"] == pytest.approx(2e3, rel=1e-3)
+    at_fref = 20 * np.log10(kvco * a_fref / (2 * fref))
+    at_half = 20 * np.log10(kvco * a_half / fref)
+    assert got["spur_fref_dbc"] == pytest.approx(at_fref, abs=0.01)
+    assert got["spur_half_dbc"] == pytest.approx(at_half, abs=0.01)
+    assert got["spur_dbc"] == pytest.approx(at_fref if larger == "fref" else at_half, abs=0.01)
+    assert got["spur_dbc"] == max(got["spur_fref_dbc"], got["spur_half_dbc"])
+
+
+def test_reference_spurs_window():
+    t, v = two_tones(1e-3, 1e-3)
+    got = M.reference_spurs(t, v, 250e6, 230e6, t1=100e-9, periods=13)
+    assert got["window"] == pytest.approx((52e-9, 100e-9), abs=1e-18)      # 12 periods, even
+    assert got["ripple_half"] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_reference_spurs_rejects_a_short_record():
+    t, v = two_tones(1e-3, 1e-3, stop=30e-9)                 # 7.5 periods: 6 usable
+    with pytest.raises(MeasureError):
+        M.reference_spurs(t, v, 250e6, 230e6)
+    with pytest.raises(MeasureError):
+        M.reference_spurs(*two_tones(1e-3, 1e-3), 250e6, 230e6, periods=6)
+    with pytest.raises(MeasureError):
+        M.reference_spurs(*two_tones(1e-3, 1e-3), 250e6, 230e6, t1=130e-9)
+
+
 # ---- PFD and pump: charge against skew ----
 
 def pump_case():
