@@ -229,6 +229,51 @@ def vctrl_at(coef, f, lo=-0.5, hi=1.7):
     return min(slope_ok, key=lambda r: abs(r - 0.6)) if slope_ok else None
 
 
+# Band and lock voltage at 8.0 GHz by this bench's runs at each process: where lock_point starts.
+FIRST_POINT = {"ss": (3, 0.74), "tt": (6, 0.43), "ff": (11, 0.60)}
+
+
+def lock_pair(code, v_lo, v_hi, tag):
+    """Runs code at v_lo and v_hi: (kvco, the vctrl at F_TARGET on their line, f_lo, f_hi)."""
+    f_lo = run(f"lock_c{code:02d}_lo{tag}", code, v_lo)[0]
+    f_hi = run(f"lock_c{code:02d}_hi{tag}", code, v_hi)[0]
+    kvco = (f_hi - f_lo) / (v_hi - v_lo)
+    if not kvco > 0:
+        raise RuntimeError(f"code {code}: no gain between {v_lo:.3f} and {v_hi:.3f} V")
+    vlock = v_lo + (F_TARGET - f_lo) / kvco
+    print(f"# code {code}: {f_lo / 1e9:.4f} and {f_hi / 1e9:.4f} GHz at {v_lo:.3f} and "
+          f"{v_hi:.3f} V, 8.0 GHz at {vlock:.4f} V", file=sys.stderr)
+    return kvco, vlock, f_lo, f_hi
+
+
+def lock_point(process, half=0.05, v_range=(0.30, 0.90), tries=4):
+    """Band, gain and lock voltage at F_TARGET from short runs (the spur and pfdcp benches).
+
+    Starting at the process's FIRST_POINT (tt's for another), each band is run at v_mid +- half;
+    a band whose lock voltage lies outside v_range gives way to its neighbour (a higher code is
+    lower in frequency), run at 0.60 V +- half. The gain is then measured at the lock voltage
+    +- half, unless the pair run already lies within 0.02 V of being centred on it. Returns
+    (code, vlock, kvco in Hz/V, f_low, f_high)."""
+    code, v_mid = FIRST_POINT.get(process, FIRST_POINT["tt"])
+    seen = set()
+    while len(seen) < tries and code in CODES and code not in seen:
+        seen.add(code)
+        kvco, vlock, f_lo, f_hi = lock_pair(code, v_mid - half, v_mid + half, "")
+        if not v_range[0] <= vlock <= v_range[1]:
+            code += 1 if vlock < v_range[0] else -1
+            v_mid = 0.60
+        else:
+            if abs(vlock - v_mid) > 0.02:
+                centre = vlock
+                kvco, vlock, f_lo, f_hi = lock_pair(code, centre - half, centre + half, "2")
+                if not abs(vlock - centre) < half:
+                    raise RuntimeError(f"code {code}: 8.0 GHz at {vlock:.3f} V, outside the runs "
+                                       f"around {centre:.3f} V")
+            return code, vlock, kvco, f_lo, f_hi
+    raise RuntimeError(f"no band reaches 8.0 GHz within {v_range[0]:.2f}-{v_range[1]:.2f} V "
+                       f"(codes tried {sorted(seen)})")
+
+
 def main():
     os.makedirs(RUNDIR, exist_ok=True)
     print(f"# vco bench: loads {LOADS}, vbn_cml {VBN}, temp {TEMP:g} C, header {HEADER}", file=sys.stderr)

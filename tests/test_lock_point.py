@@ -1,0 +1,42 @@
+"""benches/vco.py's lock_point on a synthetic tuning law: the band it settles on, the lock voltage
+and the gain around it, against their closed forms."""
+import importlib
+
+import pytest
+
+
+@pytest.fixture
+def vco(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return importlib.import_module("vco")
+
+
+def law(code, vctrl):
+    """8.32 GHz at code 0 and 0 V, 60 MHz lower a code, 200 MHz/V rising by 100 MHz/V a volt."""
+    return 8.32e9 - 60e6 * code + 200e6 * vctrl + 50e6 * vctrl**2
+
+
+def test_lock_point_moves_to_the_band_that_holds_8ghz(vco, monkeypatch):
+    runs = []
+
+    def run(name, code, vctrl, temp=None):
+        runs.append((code, round(vctrl, 6)))
+        return law(code, vctrl), 0.5, 1.2, 6e-3
+
+    monkeypatch.setattr(vco, "run", run)
+    code, vlock, kvco, _, _ = vco.lock_point("tt")
+    # Code 6 reaches 8.0 GHz near 0.19 V (below the range): code 7, at 0.4599 V.
+    assert code == 7
+    exact = (-200e6 + (200e6**2 + 4 * 50e6 * (8.0e9 - 8.32e9 + 420e6)) ** 0.5) / (2 * 50e6)
+    # The secant through vlock +- 0.05 V: the quadratic's error 50e6 * 0.05**2 / 250e6 of a volt.
+    assert vlock == pytest.approx(exact, abs=1e-3)
+    assert kvco == pytest.approx(200e6 + 100e6 * exact, rel=2e-3)
+    assert [c for c, _ in runs] == [6, 6, 7, 7, 7, 7]
+
+
+def test_lock_point_without_a_band(vco, monkeypatch):
+    monkeypatch.setattr(vco, "run", lambda name, code, vctrl, temp=None: (7.0e9 + 1e8 * vctrl, 0, 0, 0))
+    with pytest.raises(RuntimeError):
+        vco.lock_point("ss")
