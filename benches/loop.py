@@ -186,13 +186,8 @@ def main():
         figures.update(freq_err_ppm=ppm, phase_pp_ps=pp, phase_offset_ps=offset, lock_time_ns=lock,
                        ripple_mv=ripple * 1e3, spur_dbc=spur)
     except (pfdcp.BenchError, measure.MeasureError, OSError) as error:
-        for name, number in figures.items():
-            print(f"# {name} {number:.6g}", file=sys.stderr)
-        print(f"loop.py: {error}", file=sys.stderr)
-        return 1
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
-    return 0
+        return pfdcp.report("loop.py", figures, error)
+    return pfdcp.report("loop.py", figures)
 
 
 if __name__ == "__main__":

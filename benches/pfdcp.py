@@ -18,6 +18,7 @@ error over Icp).
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -182,3 +183,51 @@ def measure_offset(rundir, header, netlist, vhold, vdd):
     if not icp_far > 0:
         raise BenchError(f"pfdcp_skew: the far slope is {icp_far:g} A; the pump's sign is reversed")
     return zero * 1e12, slope / icp_far, icp_far
+
+
+def environment():
+    """(header, netlist, rundir, vdd) of a command bench from signoff's environment; rundir made."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        rundir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"the environment lacks {error}") from None
+    os.makedirs(rundir, exist_ok=True)
+    return header, netlist, rundir, vdd
+
+
+def report(tool, figures, error=None):
+    """Prints the figures as "name = number" and returns 0, or, after an error or with a figure
+    that is not finite, prints them as comments with the reason and returns 1."""
+    bad = [name for name, number in figures.items() if not np.isfinite(number)]
+    if error is None and bad:
+        error = f"{', '.join(bad)} not finite"
+    if error is not None:
+        for name, number in figures.items():
+            print(f"# {name} {number:.6g}", file=sys.stderr)
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+def main():
+    """The pfdcp bench: the lock voltage from two or four short oscillator runs of the corner's
+    8.0 GHz band (benches/vco.py), then offset_ps and gain_ratio there."""
+    figures = {}
+    try:
+        header, netlist, rundir, vdd = environment()
+        import vco
+        band, vlock, kvco, _, _ = vco.lock_point(os.environ.get("SIGNOFF_PROCESS", "tt"))
+        figures.update(band=band, vlock=vlock, kvco_mhz_per_v=kvco / 1e6)
+        offset_ps, gain_ratio, icp_far = measure_offset(rundir, header, netlist, vlock, vdd)
+        figures.update(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_far_ua=icp_far * 1e6)
+    except (BenchError, measure.MeasureError, RuntimeError, OSError) as error:
+        return report("pfdcp.py", figures, error)
+    return report("pfdcp.py", figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
