@@ -127,13 +127,10 @@ echo "kvco_hz_per_v = {kvco:.6e}" >> loop_times.txt
 
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        rundir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"loop.py: the environment lacks {error}", file=sys.stderr)
+        header, netlist, rundir, vdd = pfdcp.environment()
+    except pfdcp.BenchError as error:
+        print(f"loop.py: {error}", file=sys.stderr)
         return 2
-    os.makedirs(rundir, exist_ok=True)
     figures = {}
     try:
         run1 = pfdcp.ngspice_start(rundir, "loop_run1", run1_deck(header, netlist))

@@ -45,15 +45,14 @@ class Placement:
         self.first, self.fb0, self.fb1, self.delay = first, fb0, fb1, delay
 
     def start(self, skew):
-        """The source's first ramp: fb's alternating pair lags ref by skew on average, and ref's
-        first edge comes with fb's first (an edge of either alone before the other starts would
-        hold one pump current on for nanoseconds)."""
-        cross = 0.5 * (self.fb0 + self.fb1 - 1 / FREF) - skew
-        start = cross - self.delay
-        start -= np.floor(start * FREF) / FREF
-        while start + self.delay < self.first - 0.5 / FREF:
-            start += 1 / FREF
-        return start
+        """The source's first ramp: fb's alternating pair lags ref by skew on average."""
+        start = 0.5 * (self.fb0 + self.fb1 - 1 / FREF) - skew - self.delay
+        return start - np.floor(start * FREF) / FREF
+
+    def enable(self):
+        """The PFD's enable: half a period after fb's first edge, which can lie off the later
+        edges' grid, so that the first edges the PFD sees are a pair."""
+        return self.first + 0.5 / FREF
 
 
 def reference(start):
@@ -66,7 +65,8 @@ def reference(start):
 
 def enabled_late(body, t_on):
     """The PFD's en held low until t_on: the operating point leaves its flops in any state, and
-    a pump current left on from it would shift vctrl before the first edge."""
+    a lone edge of ref or fb before the other starts would hold one pump current on for a whole
+    period."""
     body, count = re.subn(r"^(xpfd\s+\S+\s+\S+\s+ref\s+fb\s+)\S+", r"\g<1>pfden", body, flags=re.M)
     if count != 1:
         raise pfdcp.BenchError("pfdcp.circuit holds no PFD instance on ref and fb to enable late")
@@ -114,8 +114,6 @@ def fb_edges(rundir, header, netlist, body, vdd):
     delays = ref - T_REF0 - np.arange(len(ref)) / FREF
     if np.ptp(delays) > 0.5e-12:
         raise pfdcp.BenchError(f"spur_fb: the reference's delay moves by {np.ptp(delays) * 1e12:.2f} ps")
-    if every[0] < 1e-9:
-        raise pfdcp.BenchError(f"spur_fb: fb's first edge at {every[0]:g} s, before the PFD can be enabled")
     return Placement(every[0], fb[0], fb[1], float(delays.mean()))
 
 
@@ -152,17 +150,18 @@ def main():
         # THIS REFERENCE'S ZERO
         body = pfdcp.circuit(pfdcp.bias_point(rundir, header, netlist), vlock)
         place = fb_edges(rundir, header, netlist, body, vdd)
-        body = enabled_late(body, place.first - 0.5e-9)
+        t_on = place.enable()
+        body = enabled_late(body, t_on)
         figures["ref_delay_ps"] = place.delay * 1e12
         skew = offset_ps * 1e-12
         start = place.start(skew)
-        stop = start + place.delay + (LEAD + CYCLES + 0.6) / FREF
+        stop = t_on + (LEAD + CYCLES + 0.2) / FREF
         pfdcp.ngspice(rundir, "spur_skew", deck("spur: net charge at the offset, vctrl held", header,
                                                 netlist, body + reference(start), stop, "spur_skew.txt",
                                                 "ref fb i(vhold)"))
         wave = measure.read_wrdata(os.path.join(rundir, "spur_skew.txt"))
         charge, _, _ = cycle_charge(wave["time"], wave["ref"], wave["fb"], wave["i(vhold)"], vdd, skew,
-                                    start + place.delay + (LEAD - 0.5) / FREF)
+                                    t_on + LEAD / FREF)
         correction = -charge / slope
         if abs(correction) > MOST_CORRECTION:
             raise pfdcp.BenchError(f"spur_skew: {charge * 1e15:.2f} fC a cycle at the offset, "
