@@ -57,7 +57,7 @@ machine with `signoff sim ... vco --corner ss` and agree with the CI run's to th
 | lock at every corner | settle_freq, settle_phase, cycles_ratio, cycles_correction | ≤ 10 ppm, ≤ 10 ps, 32, ≥ 0.5 | settle and cycles benches not built | pending |
 | 2 | bandwidth, phase_margin | 1.5–3 MHz, ≥ 50° | not built (model). Design: 1.89 MHz, 61.8° from the start values with Kvco 205 MHz/V (model/loop_design.py); the PFD and pump's gain near zero error is 1.36× their gain at ±300 ps (pfd+cp part of the loop run), which moves it up | pending |
 | 3 | jitter | ≤ 1.2 ps at ss | not built (noise budget) | pending |
-| 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | SPUR_RESULT; the larger of the sidebands at fref and fref/2, from vctrl's ripple with the PFD, pump and filter at their charge zero and Kvco from the corner's own oscillator runs (doc/spur.md) | met (spur bench, tt/ss/ff, `signoff sim ... spur`) |
+| 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −90.7 dBc at tt, −88.2 at ss, −90.7 at ff; the larger of the sidebands at fref and fref/2, from vctrl's ripple with the PFD, pump and filter at their charge zero and Kvco from the corner's own oscillator runs (doc/spur.md) | met (spur bench, tt/ss/ff, `signoff sim ... spur`) |
 | 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: 49.98–50.06 % at tt/ss/ff without mismatch, σ 0.47/0.73/0.27 % with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
 | 6, 8, 9 | relock, standby_power, model_agreement | | not built (model, standby bench, phase_step bench) | pending |
 | margins | divider_range, out_swing | ≥ 9 GHz, ≥ 400 mVppd | benches not built; hand benches: the chain divides by 32 up to 16 GHz at tt and 13 GHz at ss (the highest run); outbuf 514–584 mVppd into 150 fF at tt/ss/ff | pending |
@@ -117,7 +117,7 @@ has both.
   beside run 2 about 8, the closed loop about 73.
 - **The vco bench** at ss (its two temperatures side by side, beside two loop runs) took 38 min
   17 s (`signoff sim signoff/fumarole.toml vco --corner ss`); its time-out is now 60 minutes.
-- **The spur bench** takes SPUR_MINUTES minutes a corner and the pfdcp bench 6.7 minutes at tt, one
+- **The spur bench** takes 11.0–12.5 minutes a corner and the pfdcp bench 6.7 minutes at tt, one
   ngspice run at a time (`signoff sim signoff/fumarole.toml spur --corner CORNER`, doc/spur.md);
   their time-outs are 25 and 15 minutes.
 - **A whole `signoff run`** on this machine was not timed in this session: its long pole is the

@@ -78,7 +78,7 @@ bench. That is one core's time, because every run is a single ngspice process.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 6 | 0.4265 | 207.3 | -1.52 | +15.93 | 0.0706 | 0.0348 | -90.7 | -90.8 | -90.7 | +0.022 | 11.2 |
 | ss | 3 | 0.7431 | 196.9 | -2.88 | +16.06 | 0.0992 | 0.0401 | -88.2 | -90.0 | -88.2 | -0.039 | 11.0 |
-ROWS_FF
+| ff | 11 | 0.5649 | 200.5 | +2.87 | +16.36 | 0.0730 | 0.0315 | -90.7 | -92.0 | -90.7 | +0.442 | 12.5 |
 The row's limit is -42 dBc, so it is met at every corner with more than 30 dB to spare.
 
 With the buffered fb, successive fb edges differ by 0.56 ps at tt (`skew_step_ps`), against
@@ -119,8 +119,9 @@ before the merge only.
 | before the repairs | ff | 0.5649 | -20.34 | 1.362 | spur bench, ff |
 | merged | tt | 0.4265 | -1.52 | 1.342 | spur bench, tt |
 | merged | ss | 0.7431 | -2.88 | 1.349 | spur bench, ss |
-PFDCP_FF
-On the merged tree the offset goal is met, and gain_ratio stays above 1.2 (design review L3).
+| merged | ff | 0.5649 | +2.87 | 1.268 | spur bench, ff |
+On the merged tree the offset goal is met at every corner, and gain_ratio stays above 1.2 at
+every corner (design review L3).
 
 ## Not covered
 

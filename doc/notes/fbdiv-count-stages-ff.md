@@ -16,6 +16,7 @@ are where to look first.
 them stuck. For the spur, the missing alternation only removes the fref/2 sideband, which is why ff
 reads its figure at fref.
 
-**Status.** Open. The fb buffer of the repairs changes the count stages' clock, so the check must
-be repeated on the merged tree (the spur bench's `skew_step_ps` at ff, and fbh in a spur_fb
-deck). The divider bench, which starts the chain at every corner, is the place to catch it.
+**Status.** Open. On the merged tree (fb from a strong TSPC output) the spur bench at ff reads
+successive fb edges 0.46 ps apart, which suggests that the count stages now toggle and load fb
+by state. fbh itself was not written out in that run, so the point is not closed. The divider
+bench, which starts the chain at every corner, is the place to check it.
