@@ -19,6 +19,7 @@ help:
 	@echo "make bench BLOCK=vco CORNER=tt [MISMATCH=1]   one bench"
 	@echo "make corners                 every bench at every corner (signoff run)"
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
+	@echo "make model CORNER=tt         the fitted loop model: bandwidth, phase margin, relock"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
 
 # The test command that .ci/run calls.
@@ -47,7 +48,8 @@ corners:
 	signoff run $(CONFIG)
 
 model:
-	@echo "make model: the fitted loop model is not built yet (pending: fumarole:spec:bandwidth, phase_margin, relock, coldstart, model_agreement)"; exit 2
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) model --corner $(CORNER) | tee $(BUILD)/model_$(CORNER).txt
 
 noise:
 	@echo "make noise: the jitter budget is not built yet (pending: fumarole:spec:jitter)"; exit 2

@@ -377,3 +377,53 @@ def charge_zero(skew, charge, span):
             raise MeasureError(f"the charge falls as the skew grows near {guess:g} s: the pump's sign is reversed")
         guess = -intercept / slope
     return float(guess), float(slope)
+
+
+# ---- Fitting the loop model ----
+
+def trap_corrected(f_sim, steps):
+    """The oscillator frequency (Hz) that trapezoidal integration read as f_sim over the time steps.
+
+    Trap turns a harmonic oscillator of angular frequency w by 2 atan(w h / 2) in a step h, less
+    than w h, so a simulated oscillator runs slow by about (w h)^2 / 12. The w whose turns over the
+    steps add up to 2 pi f_sim times their sum is found by Newton's method.
+    """
+    steps = _finite("steps", steps)
+    if len(steps) == 0 or np.any(steps <= 0):
+        raise MeasureError("the time steps must be positive, and at least one")
+    if not f_sim > 0:
+        raise MeasureError(f"the frequency must be positive, not {f_sim}")
+    target = 2 * np.pi * f_sim * steps.sum()
+    w = 2 * np.pi * f_sim
+    for _ in range(50):
+        turn = np.sum(2 * np.arctan(w * steps / 2))
+        slope = np.sum(steps / (1 + (w * steps / 2) ** 2))
+        change = (turn - target) / slope
+        w -= change
+        if abs(change) < 1e-15 * w:
+            break
+    if not np.isfinite(w) or np.max(w * steps) >= np.pi:
+        raise MeasureError(f"steps up to {steps.max():g} s are too long for {f_sim:g} Hz")
+    return float(w / (2 * np.pi))
+
+
+def filter_from_impedance(f_mid, z_mid, f_high, z_high):
+    """R, C1 and C2 of the loop filter (R in series with C1, C2 across both) from its impedance.
+
+    z_high at a frequency where C1 is a short against R gives C2 first (less the R-C1 branch's
+    small share, by two passes); z_mid, near the zero, then gives R and C1 from what is left
+    once C2 is taken away: 1 / (Y - j w C2) = R + 1 / (j w C1).
+    """
+    w_mid, w_high = 2 * np.pi * f_mid, 2 * np.pi * f_high
+    y_mid, y_high = 1 / complex(z_mid), 1 / complex(z_high)
+    c2, branch = y_high.imag / w_high, 0.0
+    for _ in range(3):
+        c2 = (y_high.imag - branch) / w_high
+        rest = 1 / (y_mid - 1j * w_mid * c2)
+        if not rest.imag < 0:
+            raise MeasureError(f"no series capacitance left at {f_mid:g} Hz once C2 ({c2:g} F) is taken away")
+        r, c1 = rest.real, -1 / (w_mid * rest.imag)
+        branch = (1 / (r + 1 / (1j * w_high * c1))).imag
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError(f"the impedance gives R {r:g}, C1 {c1:g}, C2 {c2:g}: not the filter's shape")
+    return float(r), float(c1), float(c2)

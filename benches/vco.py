@@ -54,6 +54,11 @@ CODES = range(16)
 VCTRL = (0.25, 0.60, 0.95)
 F_TARGET = 8.0e9
 T_STOP, T_MEAS, T_STEP = 16e-9, 10e-9, 2.5e-12
+T_SETTLE = 3e-9                          # a shortened run measures from here on
+
+
+def measured_from(stop):
+    return stop - min(T_MEAS, stop - T_SETTLE)
 
 
 VBN_AT_TEMP = {}
@@ -155,7 +160,8 @@ def load_lines(temp):
     return lines
 
 
-def deck(name, code, vctrl, temp):
+def deck(name, code, vctrl, temp, stop=None):
+    stop = T_STOP if stop is None else stop
     bits = [("{vdd}" if (code >> i) & 1 else "0") for i in range(4)]
     lines = [
         f"* vco bench run {name}: code {code}, vctrl {vctrl:.4f} V, {temp:g} C",
@@ -178,25 +184,27 @@ def deck(name, code, vctrl, temp):
         "* kick: 2 mA for 40 ps across the tank, so that the oscillation starts at once",
         "Ikick tankn tankp pulse(0 2m 0 10p 10p 40p 1)",
         *load_lines(temp),
-        f".tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}",
+        f".tran {T_STEP:g} {stop:g} 0 {T_STEP:g}",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.dat v(tankp) v(tankn) v(outp) v(outn)",
-        f"meas tran icc avg i(Vccvco) from={T_STOP - T_MEAS:g} to={T_STOP:g}",
+        f"meas tran icc avg i(Vccvco) from={measured_from(stop):g} to={stop:g}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run(name, code, vctrl, temp=TEMP):
+def run(name, code, vctrl, temp=TEMP, stop=None, steps=None):
     """One ngspice run; returns (frequency in Hz, buffer swing in Vppd, tank swing in Vppd, and the
-    oscillator's own current from vcc)."""
+    oscillator's own current from vcc). stop shortens the run (measured from T_SETTLE then);
+    steps, a list, receives the time steps of the measured window."""
+    stop = T_STOP if stop is None else stop
     path = os.path.join(RUNDIR, name)
     with open(path + ".sp", "w") as stream:
-        stream.write(deck(name, code, vctrl, temp))
+        stream.write(deck(name, code, vctrl, temp, stop))
     with open(path + ".log", "w") as log:
         done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -211,8 +219,10 @@ def run(name, code, vctrl, temp=TEMP):
     t = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     out = data["v(outp)"] - data["v(outn)"]
-    late = t >= T_STOP - T_MEAS
-    f = measure.frequency(t, tank, 0.0, T_STOP - T_MEAS, T_STOP, least=20)
+    late = t >= measured_from(stop)
+    f = measure.frequency(t, tank, 0.0, measured_from(stop), stop, least=20)
+    if steps is not None:
+        steps.extend(np.diff(t[late]))
     return f, float(np.ptp(out[late])), float(np.ptp(tank[late])), -float(icc.group(1))
 
 

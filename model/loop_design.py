@@ -20,6 +20,27 @@ def open_loop(f, icp, r, c1, c2, kvco, n=32):
     return icp / (2 * np.pi) * z * 2 * np.pi * kvco / s / n
 
 
+def band_frequency(points, v):
+    """Frequency of a band at vctrl v: the quadratic through its three (vctrl, f) points."""
+    (v1, f1), (v2, f2), (v3, f3) = points
+    return (f1 * (v - v2) * (v - v3) / ((v1 - v2) * (v1 - v3))
+            + f2 * (v - v1) * (v - v3) / ((v2 - v1) * (v2 - v3))
+            + f3 * (v - v1) * (v - v2) / ((v3 - v1) * (v3 - v2)))
+
+
+def band_gain(points, v):
+    """Kvco (Hz/V) of a band at vctrl v: the slope of that quadratic."""
+    (v1, f1), (v2, f2), (v3, f3) = points
+    return (f1 * (2 * v - v2 - v3) / ((v1 - v2) * (v1 - v3))
+            + f2 * (2 * v - v1 - v3) / ((v2 - v1) * (v2 - v3))
+            + f3 * (2 * v - v1 - v2) / ((v3 - v1) * (v3 - v2)))
+
+
+def droop(leak, hold, c1, c2):
+    """Change of a held vctrl (V) from a leakage current (A, into vctrl) over hold seconds."""
+    return leak * hold / (c1 + c2)
+
+
 def figures(icp, r, c1, c2, kvco, n=32):
     """Unity-gain frequency (Hz), phase margin (deg), closed-loop -3 dB bandwidth (Hz), zero and pole (Hz)."""
     f = np.logspace(3, 9, 60001)
