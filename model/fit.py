@@ -257,8 +257,13 @@ def fit(rundir, header, netlist, vdd):
     leak, leak_on, leak_off = hold_leakage(rundir, header, netlist)
     r, c1, c2 = filter_values(rundir, header, netlist)
     width = reset_width(rundir, header, netlist, middle["vlock_v"])
+    # The offset decks run with gmin 1e-15: at the default the operating point of cml2cmos
+    # failed at ss, 125 C (doc/notes/model-pfdcp-gmin.md).
+    pfdcp_header = os.path.join(rundir, "pfdcp_header.spice")
+    with open(pfdcp_header, "w") as stream:
+        stream.write(f".include {header}\n.option gmin=1e-15\n")
     try:
-        offset_ps, gain_ratio, icp_far = pfdcp.measure_offset(rundir, header, netlist,
+        offset_ps, gain_ratio, icp_far = pfdcp.measure_offset(rundir, pfdcp_header, netlist,
                                                                middle["vlock_v"], vdd)
     except (pfdcp.BenchError, measure.MeasureError) as error:
         raise FitError(f"pfdcp: {error}") from None
