@@ -109,7 +109,9 @@ def band_for(cache, target):
         g = vco_point(cache, other, VSET)
         if (f - target) * (g - target) <= 0:
             return code if abs(f - target) <= abs(g - target) else other
-        code = other
+        # Jump by the codes that the step between these two says lie ahead.
+        ahead = int(round(abs(g - target) / abs(f - g)))
+        code = min(max(other + step * max(ahead, 1), 0), 15)
     raise FitError(f"no band brackets {target / 1e9:.3f} GHz at vset")
 
 
@@ -170,6 +172,8 @@ def dc_sweep(rundir, name, header, netlist, body, columns, temp=None):
         sweep = data[next(iter(data))]
         if len(sweep) != len(SWEEP) or np.max(np.abs(sweep - SWEEP)) > 1e-6:
             raise FitError(f"{name}: the sweep holds {len(sweep)} points, not {len(SWEEP)}")
+        if not np.all(np.isfinite(data["i(vhold)"])):
+            raise FitError(f"{name}: the sweep's current is not finite")
         out.append(data["i(vhold)"])
     return out
 
