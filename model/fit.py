@@ -221,13 +221,13 @@ def filter_values(rundir, header, netlist):
 
 def reset_width(rundir, header, netlist, vhold):
     """Width (s) of up's and dn's pulses with ref and fb together, the pump as load."""
-    icp = pfdcp.bias_point(rundir, header, netlist)
+    icp, iamp = pfdcp.bias_point(rundir, header, netlist)
     text = f"""* model fit: the PFD's reset pulse, ref and fb together
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
 iref icp_ref 0 {icp:.6e}
-{iamp_lines(netlist, 10e-6)}vref ref 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+{iamp_lines(netlist, iamp)}vref ref 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 vfb fb 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 xpfd vdd 0 ref fb vdd up upb dn dnb pfd
 {cp_line(netlist, en="vdd")}
