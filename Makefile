@@ -55,7 +55,7 @@ corners:
 
 model:
 	@mkdir -p $(BUILD)
-	signoff sim $(CONFIG) model --corner $(CORNER) | tee $(BUILD)/model_$(CORNER).txt
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_$(CORNER) | tee $(BUILD)/model_$(CORNER).txt
 
 noise:
 	@echo "make noise: the jitter budget is not built yet (pending: fumarole:spec:jitter)"; exit 2
