@@ -55,11 +55,11 @@ machine with `signoff sim ... vco --corner ss` and agree with the CI run's to th
 | lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 11.7 ppm over the last 0.5 µs; the phase swings by about 20 ps over 0.05–0.45 µs from the pump's enable kick (design review L2), and a start 7.6 mV higher read 2.7 ppm | **not met** (signoff/pending; doc/notes/loop-static-offset.md) (loop bench, tt, loop run) |
 | 7 power | power (loop.power_mw) | ≤ 90 mW | 60.5 mW: vco 18.4, feedback chain (cml_div2 #1–#4, cml2cmos, 3 tspc) 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.07, cp 0.51, pfd 0.12, ref/4 0.013, vwin 0.011, retime 0.005 | met (loop bench, tt, loop run; /6 divider not gated yet) |
 | lock at every corner | settle_freq, settle_phase, cycles_ratio, cycles_correction | ≤ 10 ppm, ≤ 10 ps, 32, ≥ 0.5 | settle and cycles benches not built | pending |
-| 2 | bandwidth, phase_margin | 1.5–3 MHz, ≥ 50° | bandwidth 2.45–3.0008 MHz, worst 3.0008 at ss 8.16 GHz; phase margin 61.2–62.6° (fitted model at 7.84, 8.0 and 8.16 GHz, doc/model.md) | bandwidth **not met** at ss by 0.8 kHz (signoff/pending); phase margin met (model bench, tt and ss; ff in doc/model.md) |
+| 2 | bandwidth, phase_margin | 1.5–3 MHz, ≥ 50° | bandwidth 2.28–3.0008 MHz, worst 3.0008 at ss 8.16 GHz; phase margin 61.2–62.6° (fitted model at 7.84, 8.0 and 8.16 GHz, doc/model.md) | bandwidth **not met** at ss by 0.8 kHz (signoff/pending); phase margin met (model bench, tt, ss and ff) |
 | 3 | jitter | ≤ 1.2 ps at ss | not built (noise budget) | pending |
 | 4 | ref_spur | ≤ −42 dBc | spur bench not built; the loop run's own estimate from vctrl's ripple (0.068 mV at fref) and the gain that runs 1 and 2 measure (216 MHz/V): −90.6 dBc | pending |
 | 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: 49.98–50.06 % at tt/ss/ff without mismatch, σ 0.47/0.73/0.27 % with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
-| 6 | relock | ≤ 10 ps | 0.25–0.26 ps after 1 ms of standby with a droop of 7.1–9.5 mV, fb's first edge ±50 ps (fitted model) | met (model bench, tt and ss; ff in doc/model.md) |
+| 6 | relock | ≤ 10 ps | 0.25–0.26 ps after 1 ms of standby with a droop of 7.1–15.3 mV, fb's first edge ±50 ps (fitted model) | met (model bench, tt, ss and ff) |
 | 8, 9 | standby_power, model_agreement | | not built (standby bench, phase_step bench) | pending |
 | margins | divider_range, out_swing | ≥ 9 GHz, ≥ 400 mVppd | benches not built; hand benches: the chain divides by 32 up to 16 GHz at tt and 13 GHz at ss (the highest run); outbuf 514–584 mVppd into 150 fF at tt/ss/ff | pending |
 | logic | logic_bench (logic.failures) | 0 | 0 failures: 132 checks of the logic bench and 7 of the reset test (doc/logic.md) | met (logic bench, `signoff sim ... logic`) |
@@ -119,6 +119,9 @@ has both.
   beside run 2 about 8, the closed loop about 73.
 - **The vco bench** at ss (its two temperatures side by side, beside two loop runs) took 38 min
   17 s (`signoff sim signoff/fumarole.toml vco --corner ss`); its time-out is now 60 minutes.
+- **The model bench** took 13 min 52 s at tt, 14 min 1 s at ss and 14 min 53 s at ff of wall time on one core
+  (`signoff sim signoff/fumarole.toml model --corner tt`, merged tree): the oscillator's short
+  runs 4-7 minutes, the PFD and pump's offset decks about 4, the two relock runs 3 each.
 - **A whole `signoff run`** on this machine was not timed in this session: its long pole is the
   loop bench (81.5 minutes above), beside the vco bench's six corner-temperature points
   (about 40 minutes each when run together). The last whole run timed was the CI run of commit
