@@ -118,9 +118,9 @@ window.
 tests/faults/cp_trim_weights.patch wires the pump's trim groups with binary weights (trim1 4 units,
 trim2 8), so the default trim gives 14 units in place of 10. On a scratch copy with the patch
 applied, the model bench at tt fitted Icp 278 µA and a gain ratio of 1.41, and the model's
-bandwidth came to 3.76 / 3.81 / 4.01 MHz at 7.84 / 8.0 / 8.16 GHz, so the bandwidth row fails
-(`signoff sim signoff/fumarole.toml model --corner tt` from the scratch copy, read from its
-model.json; the clean tree gives 2.73-2.93 MHz).
+bandwidth came to 3.76 / 3.81 / 4.01 MHz at 7.84 / 8.0 / 8.16 GHz, so the bandwidth row failed
+(`signoff sim signoff/fumarole.toml model --corner tt` from the scratch copy; the clean tree
+gives 2.73-2.93 MHz).
 
 ## Not modelled, not built
 
