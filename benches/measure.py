@@ -11,6 +11,7 @@ Definitions (each function's docstring repeats its own):
 - crossing: the time at which a waveform passes a level, linearly interpolated between the two
   samples around it (a sample exactly at the level counts as above it);
 - frequency: (N - 1) / (t_N - t_1) over the N rising crossings in a window;
+- cycles between two instants: the rising crossings within [t0, t1), a whole number;
 - phase error at the PFD: for each rising ref edge, t_fb - t_ref with the nearest rising fb edge
   within half a reference period (the mean period of the record's ref edges);
 - freq_err_ppm: (f_osc / (ratio * f_ref) - 1) * 1e6, both frequencies measured over one window,
@@ -111,6 +112,22 @@ def frequency(t, v, level, t0=None, t1=None, least=3):
     if len(edges) < least:
         raise MeasureError(f"{len(edges)} rising edges in the window; at least {least} are needed")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def cycles_between(t, v, level, t0, t1):
+    """Whole cycles of v between two instants: its rising crossings of level within [t0, t1).
+
+    The count is an integer, so a divider that drops or adds an input cycle between two of its
+    output edges shows as a wrong count. Both instants must lie within the record, t1 after t0.
+    """
+    t, v = _waveform(t, v)
+    if not t1 > t0:
+        raise MeasureError(f"the count's window [{t0:g}, {t1:g}] is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"the count's window [{t0:g}, {t1:g}] s reaches outside the record "
+                           f"[{t[0]:g}, {t[-1]:g}] s")
+    edges = crossings(t, v, level, "rise")
+    return int(np.count_nonzero((edges >= t0) & (edges < t1)))
 
 
 # ---- Phase error at the PFD ----

@@ -195,6 +195,53 @@ def test_cycle_charges():
     assert part[0] > 0
 
 
+def test_charge_over_whole_cycles():
+    # Ten windows end to end, as the cycles bench sums them, hold the ten cycles' known charges.
+    d, ref, skews = pump_case()
+    period = 1 / C.FREF
+    start = ref[0] - period / 2
+    q = M.cycle_charges(d["time"], d["i"], start + period / 2 + period * np.arange(10), period / 2)
+    assert q.sum() == pytest.approx(C.pump_charge(skews[:10]).sum(), rel=0, abs=1e-20)
+
+
+# ---- Oscillator cycles between two feedback edges ----
+
+def oscillator(f=8e9, stop=50e-9, points=40, dropped=None):
+    """A sine at f sampled points times a cycle; with dropped = k, cycle k stays low (one lost
+    edge)."""
+    t = np.arange(int(stop * f * points) + 1) / (f * points)
+    v = np.sin(2 * np.pi * f * t + 0.1)
+    if dropped is not None:
+        v[(t >= (dropped - 0.3) / f) & (t < (dropped + 0.6) / f)] = -1.0
+    return t, v
+
+
+def test_cycles_between_whole_count():
+    t, v = oscillator()
+    f = 8e9
+    assert M.cycles_between(t, v, 0.0, 3.3 / f, 35.3 / f) == 32
+    assert M.cycles_between(t, v, 0.0, 3.3 / f, 323.3 / f) == 320
+    # A lost input cycle shows as 319, so the ratio over ten reads 31.9.
+    t, v = oscillator(dropped=100)
+    assert M.cycles_between(t, v, 0.0, 3.3 / f, 323.3 / f) == 319
+
+
+def test_cycles_between_rejects():
+    t, v = oscillator()
+    with pytest.raises(MeasureError):        # an empty window
+        M.cycles_between(t, v, 0.0, 10e-9, 10e-9)
+    with pytest.raises(MeasureError):        # ends before it starts
+        M.cycles_between(t, v, 0.0, 20e-9, 10e-9)
+    with pytest.raises(MeasureError):        # past the record's end
+        M.cycles_between(t, v, 0.0, 10e-9, 60e-9)
+    with pytest.raises(MeasureError):        # before its start
+        M.cycles_between(t, v, 0.0, -1e-9, 10e-9)
+    bad = v.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        M.cycles_between(t, bad, 0.0, 1e-9, 10e-9)
+
+
 def test_charge_zero_near_slope():
     _, _, skews = pump_case()
     q = C.pump_charge(skews)
