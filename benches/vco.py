@@ -155,7 +155,7 @@ def load_lines(temp):
     return lines
 
 
-def deck(name, code, vctrl, temp):
+def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=T_MEAS, options=""):
     bits = [("{vdd}" if (code >> i) & 1 else "0") for i in range(4)]
     lines = [
         f"* vco bench run {name}: code {code}, vctrl {vctrl:.4f} V, {temp:g} C",
@@ -178,25 +178,26 @@ def deck(name, code, vctrl, temp):
         "* kick: 2 mA for 40 ps across the tank, so that the oscillation starts at once",
         "Ikick tankn tankp pulse(0 2m 0 10p 10p 40p 1)",
         *load_lines(temp),
-        f".tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}",
+        *([options] if options else []),
+        f".tran {step:g} {stop:g} 0 {max_step:g}",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.dat v(tankp) v(tankn) v(outp) v(outn)",
-        f"meas tran icc avg i(Vccvco) from={T_STOP - T_MEAS:g} to={T_STOP:g}",
+        f"meas tran icc avg i(Vccvco) from={stop - window:g} to={stop:g}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run(name, code, vctrl, temp=TEMP):
+def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=T_MEAS, options=""):
     """One ngspice run; returns (frequency in Hz, buffer swing in Vppd, tank swing in Vppd, and the
-    oscillator's own current from vcc)."""
+    oscillator's own current from vcc), measured over the run's last window seconds."""
     path = os.path.join(RUNDIR, name)
     with open(path + ".sp", "w") as stream:
-        stream.write(deck(name, code, vctrl, temp))
+        stream.write(deck(name, code, vctrl, temp, step, max_step, stop, window, options))
     with open(path + ".log", "w") as log:
         done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -211,8 +212,8 @@ def run(name, code, vctrl, temp=TEMP):
     t = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     out = data["v(outp)"] - data["v(outn)"]
-    late = t >= T_STOP - T_MEAS
-    f = measure.frequency(t, tank, 0.0, T_STOP - T_MEAS, T_STOP, least=20)
+    late = t >= stop - window
+    f = measure.frequency(t, tank, 0.0, stop - window, stop, least=20)
     return f, float(np.ptp(out[late])), float(np.ptp(tank[late])), -float(icc.group(1))
 
 
@@ -227,6 +228,38 @@ def vctrl_at(coef, f, lo=-0.5, hi=1.7):
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and lo <= r.real <= hi]
     slope_ok = [r for r in real if np.polyval(np.polyder(coef), r) > 0]
     return min(slope_ok, key=lambda r: abs(r - 0.6)) if slope_ok else None
+
+
+def band_for(freq):
+    """The code whose 8.0 GHz lies nearest 0.60 V within 0.25-0.95 V, and that voltage, from each
+    code's frequencies at VCTRL (freq: code to three frequencies)."""
+    candidates = []
+    for code, fs in freq.items():
+        if min(fs) <= F_TARGET <= max(fs):
+            v = vctrl_at(curve(fs), F_TARGET, VCTRL[0], VCTRL[-1])
+            if v is not None:
+                candidates.append((abs(v - 0.6), code, v))
+    if not candidates:
+        raise RuntimeError("no code reaches 8.0 GHz within 0.25-0.95 V")
+    _, code, v = min(candidates)
+    return code, v
+
+
+def gain_at(code, v_fit, frequency_at):
+    """Kvco from two runs at v_fit +-0.05 V, and the voltage of 8.0 GHz refined by them.
+
+    frequency_at(name, code, vctrl) runs the oscillator and returns its frequency.
+    """
+    f_m = frequency_at("kvco_lo", code, v_fit - 0.05)
+    f_p = frequency_at("kvco_hi", code, v_fit + 0.05)
+    kvco = (f_p - f_m) / 0.10
+    if kvco <= 0:
+        raise RuntimeError(f"code {code}: no gain around {v_fit:.3f} V")
+    v8 = v_fit - 0.05 + (F_TARGET - f_m) / kvco
+    if abs(v8 - v_fit) > 0.05:
+        raise RuntimeError(f"code {code}: 8.0 GHz at {v8:.3f} V by the Kvco runs, "
+                           f"{v_fit:.3f} V by the table")
+    return kvco, v8
 
 
 def main():
@@ -261,26 +294,8 @@ def main():
                 raise RuntimeError(f"code {code}: does not reach code {code + 1}'s 0.60 V frequency")
             steps_v.append(0.60 - v)
 
-        candidates = []
-        for code in CODES:
-            if freq[code].min() <= F_TARGET <= freq[code].max():
-                v = vctrl_at(curve(freq[code]), F_TARGET, VCTRL[0], VCTRL[-1])
-                if v is not None:
-                    candidates.append((abs(v - 0.6), code, v))
-        if not candidates:
-            raise RuntimeError("no code reaches 8.0 GHz within 0.25-0.95 V")
-        _, band8g, v8 = min(candidates)
-
-        f_m = run("kvco_lo", band8g, v8 - 0.05)[0]
-        f_p = run("kvco_hi", band8g, v8 + 0.05)[0]
-        kvco = (f_p - f_m) / 0.10
-        if kvco <= 0:
-            raise RuntimeError(f"code {band8g}: no gain around {v8:.3f} V")
-        v_fit = v8
-        v8 = v8 - 0.05 + (F_TARGET - f_m) / kvco            # refined by the two runs around it
-        if abs(v8 - v_fit) > 0.05:
-            raise RuntimeError(f"code {band8g}: 8.0 GHz at {v8:.3f} V by the Kvco runs, "
-                               f"{v_fit:.3f} V by the table")
+        band8g, v8 = band_for(freq)
+        kvco, v8 = gain_at(band8g, v8, lambda name, code, v: run(name, code, v)[0])
         f_cold = run("drift_cold", band8g, v8, TEMP - 10)[0]
         f_hot = run("drift_hot", band8g, v8, TEMP + 10)[0]
         drift = (f_hot - f_cold) / 20.0 / (0.5 * (f_hot + f_cold)) * 1e6
