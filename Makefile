@@ -16,7 +16,7 @@ SHELL   := /bin/bash
 
 help:
 	@echo "make loop CORNER=tt          the whole transistor loop: lock, power and spur"
-	@echo "make bench BLOCK=vco CORNER=tt [MISMATCH=1]   one bench"
+	@echo "make bench BLOCK=vco CORNER=tt [MISMATCH=1]   one bench, in build/signoff/BLOCK-CORNER"
 	@echo "make corners                 every bench at every corner (signoff run)"
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
@@ -36,12 +36,12 @@ pending:
 
 loop:
 	@mkdir -p $(BUILD)
-	signoff sim $(CONFIG) loop --corner $(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop-$(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
 
 bench:
 	@test -n "$(BLOCK)" || { echo "make bench: name the bench, e.g. BLOCK=vco"; exit 2; }
 	@grep -q '^name = "$(BLOCK)"' $(CONFIG) || { echo "make bench: no bench named '$(BLOCK)' in $(CONFIG); not built yet benches are listed in signoff/pending"; exit 2; }
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(if $(filter 1,$(MISMATCH)),--samples 20,)
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) --out $(BUILD)/signoff/$(BLOCK)-$(CORNER)$(if $(filter 1,$(MISMATCH)),-mismatch,) $(if $(filter 1,$(MISMATCH)),--samples 20,)
 
 corners:
 	signoff run $(CONFIG)
