@@ -1,7 +1,7 @@
 """Ten reference cycles on the whole transistor loop (a signoff command bench, every corner).
 
-The oscillator's band, lock voltage and gain come from short runs at this corner with the loop
-deck's own time step: the oscillator alone (benches/vco.py's deck), then the whole loop open.
+The oscillator's band, lock voltage and gain come from short runs at this corner, all with the
+time step of the closed run: the oscillator alone (benches/vco.py's deck), then the whole loop open.
 The closed run starts in lock with fb 50 ps behind the reference at the PFD's inputs, and prints
 ratio (oscillator cycles between the first and the eleventh fb edge after the pump's enable,
 over ten) and correction (the filter's net charge over those ten reference periods, over
@@ -20,8 +20,9 @@ import measure  # noqa: E402
 import pfdcp  # noqa: E402
 import vco  # noqa: E402
 
-# The loop deck's step, and its first step of 2 ps: at ff the deck stopped at 6.02 ns with 2.5 ps.
-STEP, MAX_STEP = 2e-12, 5e-12
+# A first step of 2 ps (at ff the loop deck stopped at 6.02 ns with 2.5 ps), and at most 4 ps, not
+# the loop deck's 5: at ff the oscillator alone stopped within 1.4 ns at 5 ps (doc/notes/cycles-step.md).
+STEP, MAX_STEP = 2e-12, 4e-12
 OPTIONS = ".options trtol=20 reltol=2e-3"
 SOLVER = "option sparse"                  # the operating point stops under KLU (design review L10)
 
