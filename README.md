@@ -54,7 +54,8 @@ machine with `signoff sim ... vco --corner ss` and agree with the CI run's to th
 | lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 3.74 ps over the last 100 ns | met (loop bench, tt, loop run) |
 | lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 11.7 ppm over the last 0.5 µs; the phase swings by about 20 ps over 0.05–0.45 µs from the pump's enable kick (design review L2), and a start 7.6 mV higher read 2.7 ppm | **not met** (signoff/pending; doc/notes/loop-static-offset.md) (loop bench, tt, loop run) |
 | 7 power | power (loop.power_mw) | ≤ 90 mW | 60.5 mW: vco 18.4, feedback chain (cml_div2 #1–#4, cml2cmos, 3 tspc) 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.07, cp 0.51, pfd 0.12, ref/4 0.013, vwin 0.011, retime 0.005 | met (loop bench, tt, loop run; /6 divider not gated yet) |
-| lock at every corner | settle_freq, settle_phase, cycles_ratio, cycles_correction | ≤ 10 ppm, ≤ 10 ps, 32, ≥ 0.5 | settle and cycles benches not built | pending |
+| lock at every corner | settle_freq, settle_phase | ≤ 10 ppm, ≤ 10 ps | settle bench not built | pending |
+| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.144 (tt), 1.266 (ss), 1.084 (ff), with fb 50 ps late at the first pair | met (cycles bench, each corner; doc/cycles.md) |
 | 2 | bandwidth, phase_margin | 1.5–3 MHz, ≥ 50° | not built (model). Design: 1.89 MHz, 61.8° from the start values with Kvco 205 MHz/V (model/loop_design.py); the PFD and pump's gain near zero error is 1.36× their gain at ±300 ps (pfd+cp part of the loop run), which moves it up | pending |
 | 3 | jitter | ≤ 1.2 ps at ss | not built (noise budget) | pending |
 | 4 | ref_spur | ≤ −42 dBc | spur bench not built; the loop run's own estimate from vctrl's ripple (0.068 mV at fref) and the gain that runs 1 and 2 measure (216 MHz/V): −90.6 dBc | pending |
@@ -117,6 +118,8 @@ has both.
   beside run 2 about 8, the closed loop about 73.
 - **The vco bench** at ss (its two temperatures side by side, beside two loop runs) took 38 min
   17 s (`signoff sim signoff/fumarole.toml vco --corner ss`); its time-out is now 60 minutes.
+- **The cycles bench** took 17.9 (tt), 17.4 (ss) and 22.8 (ff) minutes of one core at its 4 ps
+  step, with the sparse solver throughout (doc/cycles.md); its limit is 40 minutes.
 - **A whole `signoff run`** on this machine was not timed in this session: its long pole is the
   loop bench (81.5 minutes above), beside the vco bench's six corner-temperature points
   (about 40 minutes each when run together). The last whole run timed was the CI run of commit
@@ -137,8 +140,8 @@ has both.
   8 and 9 GHz, the behavioural loop and its swaps (doc/notes/loop-swaps.md), the loop decks at
   4 ps (doc/notes/loop-static-offset.md), the cost probes of doc/notes/loop-runtime.md, and the
   transient failures of doc/notes/pfdcp-start.md.
-- Not run: `.ci/run` as a whole on this machine; the transistor loop at ss and ff (the settle and
-  cycles benches are not built); mismatch of any cell but div3; phase noise; the output buffer's
+- Not run: `.ci/run` as a whole on this machine; the transistor loop at ss and ff beyond the
+  cycles bench's ten cycles (the settle bench is not built); mismatch of any cell but div3; phase noise; the output buffer's
   swing and the divider's fmax through signoff (out_swing and divider_range are pending); the
   standby bench. No cell is drawn; every schematic carries estimated wire capacitance, written as
   such.

@@ -39,8 +39,8 @@ since the release is scaled from f_open to 32 fref.
 **The lag.** fb's lag is taken at the PFD's inputs (the nodes ref and fb of the IP), from the
 reference's rising crossing of vdd/2 to fb's, for the first pair after the enable. It is a lag
 against the reference edge, not against the loop's resting point: the PFD and pump rest with fb
-about 33 ps ahead at tt (doc/notes/loop-static-offset.md), and that offset has not been
-measured at ss and ff. The bench prints the lag it got (lag_ps) and fails when it is more than
+1.3 ps ahead at tt since the repair of fb's edge (doc/notes/pfd-static-offset.md), and that
+offset has not been measured at ss and ff. The bench prints the lag it got (lag_ps) and fails when it is more than
 5 ps away from 50 ps.
 
 **The ratio.** The rising zero crossings of the oscillator buffer's differential output (vcop -
@@ -66,15 +66,35 @@ exits non-zero when a run fails, a record ends early or a figure cannot be measu
 
 ## Results
 
-| corner | band | vlock (V) | Kvco (MHz/V) | f_open (GHz) | lag (ps) | ratio | correction | CPU (min) | run |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 5 ps step | 6 | 0.5729 | 226.1 | 8.0008 | 52.8 | 32 | -0.30 | 16.8 | `signoff sim signoff/fumarole.toml cycles --corner tt` at commit 56ed2e0 |
+Runs of `signoff sim signoff/fumarole.toml cycles --corner CORNER --out build/signoff/cycles-CORNER`
+at commit ea9617f (the bench at a 4 ps step, with the repaired pump and PFD input path):
 
-The correction row is not met at tt: the pump's enable kick (design review L2) drains vctrl for
-the first seven cycles although fb is late (doc/notes/cycles-enable-kick.md). The ratio is
-exactly 32 in every run so far.
+| corner | band | vlock (V) | Kvco (MHz/V) | f_open (GHz) | lag (ps) | ratio | correction | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.5022 | 215.4 | 8.0008 | 50.8 | 32 | 1.144 | 17.9 |
+| ss | 2 | 0.4220 | 224.0 | 8.0005 | 50.1 | 32 | 1.266 | 17.4 |
+| ff | 11 | 0.6425 | 218.7 | 8.0008 | 50.8 | 32 | 1.084 | 22.8 |
+
+At tt the filter takes 10.7 to 12.1 fC in each of the ten periods, and the lag shrinks from
+50.8 ps at the first pair to 39.8 ps at the eleventh: the loop pulls fb back from the start. At
+ss (125 C, vdd 1.14 V) the periods take 10.8 to 14.0 fC and the lag goes from 50.1 to 39.8 ps.
+At ff (-40 C, vdd 1.26 V) they take 9.7 to 11.9 fC and the lag goes from 50.8 to 39.8 ps.
+Every corner started: the operating point with the sparse solver, and the dividers' release at
+6 ns with a 2 ps first step. The band search chose code 2 at ss, whose 8.0 GHz lies at 0.42 V,
+over code 3, whose 8.0 GHz lies above 0.85 V.
+
+Earlier runs, before the pump's repair (the enable kick of design review L2,
+doc/notes/cycles-enable-kick.md):
+
+| corner | step | band | vlock (V) | lag (ps) | ratio | correction | CPU (min) | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 ps | 6 | 0.5729 | 52.8 | 32 | -0.30 | 16.8 | the bench of commit 56ed2e0 |
+| ff | 4 ps | 11 | 0.6425 | 52.6 | 32 | -0.60 | 23.7 | the bench of commit df62362 |
+
+The ss run of that tree was stopped at its start, when the repaired pump arrived.
 
 ## Running it
 
-`make bench BLOCK=cycles CORNER=ss` writes to `build/signoff/cycles-ss`, so runs at two corners
-from one tree do not share a folder. A run costs one core for about 17 minutes at tt.
+`make bench BLOCK=cycles CORNER=ss` writes to `build/signoff/cycles_ss`, so runs at two corners
+from one tree do not share a folder. A run takes one core for 18 to 25 minutes (table above),
+most of it in the closed run; the bench's limit is 40 minutes.

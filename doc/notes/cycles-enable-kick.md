@@ -20,6 +20,9 @@ is late, and the recovery takes about 30 ns (cycles 8 and 9), most of the ten-cy
 run saved no node inside the pump, so which source runs off is not shown by it.
 
 **Fix.** In the pump, not the bench: the sources stay on in hold and steer to the dummy node, and
-both amplifiers take their bias from iamp_ref, a line that no switch touches (the repair of L2).
+both amplifiers take their bias from iamp_ref, a line that no switch touches
+(doc/notes/cp-enable-kick.md).
 The bench still starts the pump at the first pair, because that start is what the row asks
-about; the row stays pending until the repaired pump meets it.
+about. With the repaired pump (merge ea9617f) the bench at tt, at its 4 ps step, reads correction = 1.144:
+10.7 to 12.1 fC in every period from the first on, and the lag falls from 50.8 to 39.8 ps over
+the ten cycles (doc/cycles.md has every corner).
