@@ -195,7 +195,8 @@ The first loop
      - Deck starts were fragile (KLU's operating point failed 3 of 5 starts).
      - high
      - A start that fails under KLU runs again with the default solver; self-heating off in the
-       bias cell's four low-current HBTs (doc/notes/bias-selfheat.md).
+       bias cell's four low-current HBTs (doc/notes/bias-selfheat.md). The cycles bench runs
+       without KLU throughout, at a 2 ps first step and a 4 ps maximum (doc/notes/cycles-step.md).
      - loop, cycles and settle benches at their corners (``loop-start-reset`` while the cause is
        not found).
    * - L11
@@ -220,4 +221,5 @@ The first loop
      - medium
      - The cycles bench takes band, lock voltage and Kvco from its own vco runs at its corner;
        make targets run in folders of their own (``--out``).
-     - cycles bench at tt, ss and ff.
+     - cycles bench at tt, ss and ff: bands 6, 2 and 11 from its own runs, ratio 32 and
+       correction 1.144, 1.266 and 1.084 (doc/cycles.md).
