@@ -75,6 +75,10 @@ at commit ea9617f (the bench at a 4 ps step, with the repaired pump and PFD inpu
 | ss | 2 | 0.4220 | 224.0 | 8.0005 | 50.1 | 32 | 1.266 | 17.4 |
 | ff | 11 | 0.6425 | 218.7 | 8.0008 | 50.8 | 32 | 1.084 | 22.8 |
 
+After the merge of the bias cell's self-heating change (commit 2852b5f) tt was run again: band
+6, vlock 0.5022 V, lag 50.3 ps, ratio 32, correction 1.148, 18.8 minutes. ss and ff were not
+run again on that tree.
+
 At tt the filter takes 10.7 to 12.1 fC in each of the ten periods, and the lag shrinks from
 50.8 ps at the first pair to 39.8 ps at the eleventh: the loop pulls fb back from the start. At
 ss (125 C, vdd 1.14 V) the periods take 10.8 to 14.0 fC and the lag goes from 50.1 to 39.8 ps.
