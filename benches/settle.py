@@ -174,8 +174,9 @@ xfb2 fb fbm vdd 0 sg13g2_inv_8
 * START
 * The operating point uses the default solver: KLU pivots onto singular nodes of the bias cell.
 .ic v(vctrl)={{vstart}} v(xlpf.nz)={{vstart}} v(ph)={{ph0}}
-* bypass, trtol 20 and reltol 2e-3 cut the run by about a fifth and moved no fb edge by 0.1 ps.
-.options trtol=20 reltol=2e-3 bypass=1
+* trtol 20 and reltol 2e-3 cut the run's time and moved no fb edge by 0.1 ps. No bypass: with it
+* the operating point failed at ss once the bias cell's low-current HBTs ran without self-heating.
+.options trtol=20 reltol=2e-3
 
 .control
 save ref fb vctrl ph lo hi vset i(vicp)

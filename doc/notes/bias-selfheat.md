@@ -15,3 +15,8 @@ shows; the transient passes the release once the four low-current ones run witho
 tail XQr keeps selft=1: it runs at the CML unit current like the real tails, and heats as they do.
 A 9 ns hand cut of run 1 (default solver) then passed the release; without the change it stopped
 at 6.55 ns.
+
+**Side effect.** The settle deck's operating point at ss then failed (gmin and source stepping
+both), with "singular matrix" at the bias HBTs' internal nodes. It passed again without the
+deck's `bypass=1`; `gmin=1e-15`, `gminsteps=100` and KLU did not help (5 ns hand cuts of the
+settle deck at ss).
