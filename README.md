@@ -5,10 +5,12 @@ receiver. It multiplies a 245–255 MHz reference by 32 to 7.84–8.16 GHz with 
 oscillator (4-bit cap_cmim bank, MOS varactor), a tri-state PFD, a current-steering charge pump
 with a replica amplifier and a passive second-order filter, and gives the ADC one half, one third
 (a 50% HBT CML divide-by-3) or one sixth of that rate through one CML output buffer. HBT and CML
-circuits run from 2.5 V, CMOS from 1.2 V. Every analog block is a first-cut transistor cell
-and the whole transistor loop locks at the typical corner. The logic (rtl/, doc/logic.md) is
-built and checked on a behavioural core; the fitted model, lock at the other corners, the drawn
-divide-by-3 and the flow are not built yet; signoff/pending lists each.
+circuits run from 2.5 V, CMOS from 1.2 V. Every analog block is a transistor cell; the whole
+transistor loop locks at the typical corner, and lock at every corner is shown by a settling run
+with a fitted oscillator and by ten reference cycles on the whole transistor loop. The
+SystemVerilog logic (rtl/) and the fitted ngspice loop model (model/) are built. The drawn
+divide-by-3, the jitter budget, the standby bench, the logic's flow and the datasheet are not
+built yet; signoff/pending lists each.
 
 ## Block diagram
 
@@ -24,7 +26,7 @@ ref ─┬─► tspc_div2 ► tspc_div2 ─► clk_q (ref/4) ──────
      │                             ▼             │                          │        │
      │                      cml_div2 #2, #3, #4  └──────► outbuf: 3:1 CML select ◄───┘
      │                             ▼                       and driver ─► outp/outn (150 fF per side)
-     └── fb (250 MHz) ◄─ tspc_div2 ◄─ cml2cmos
+     └── fb (250 MHz, strong qb) ◄─ tspc_div2 ◄─ cml2cmos
                           fb ─► tspc_div2 ► tspc_div2 ─► fbh, fbq (fb/2, fb/4: the count's bits)
 bias: beta multiplier + HBT Vbe/ΔVbe reference ─► vbn_cml (replica swing), icp_ref = Vref/R,
       vset, vlo, vhi
@@ -32,61 +34,66 @@ bias: beta multiplier + HBT Vbe/ΔVbe reference ─► vbn_cml (replica swing), 
 
 Cells (one subcircuit a file, every size with its reason): `cells/`. Levels the benches include:
 `top/coil.sp` (the coil's pi model), `top/fbdiv.sp` (the feedback chain), `top/fumarole.sp` (the
-analog core; the logic will wrap it). The contract between cells (levels, the CML unit, bias
-currents): `doc/interfaces.md`.
+analog core; the IP level that joins it to the logic is not built yet). The contract between
+cells (levels, the CML unit, bias currents): `doc/interfaces.md`. A page for each block's design
+and measured figures: `doc/cp.md`, `doc/dividers.md`, `doc/outbuf.md`, `doc/logic.md`,
+`doc/model.md`, with the benches' own pages `doc/settle.md`, `doc/cycles.md`, `doc/spur.md`. The
+review table (R1–R12, the plan's four cases, L1–L14) is `doc/design_review.rst`.
 
 ## Results
 
-Figures from the runs named. "CI run" is `.ci/run` (`make check`, whose last step is `signoff run
-signoff/fumarole.toml`) on a clean clone of commit 3d24f94 with an empty HOME, 2026-12-20, on the
-machine of that time: every figure marked so comes from its report. "Loop run" is `signoff sim
-signoff/fumarole.toml loop --corner tt` of the loop bench as committed here (the whole transistor
-loop started at its own steady state), on this session's machine, 2026-12-20. The vco bench runs
-at tt, ss and ff, each at −40 and 125 °C (the rows' `at`); its ss figures were run again on this
-machine with `signoff sim ... vco --corner ss` and agree with the CI run's to the digits shown.
+Each figure names the run that made it. "Bench, C" is `signoff sim signoff/fumarole.toml BENCH
+--corner C` on this session's machine, 2026-12-20, on the cells of this commit unless the row says
+otherwise; "CI run" is `.ci/run` on a clean clone (README, Run time). The vco bench's figures are
+from the CI run of commit 3d24f94 and were not run again by hand on these cells.
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
-| 1 band coverage | band_low (vco.f_low_ghz) | ≤ 7.84 GHz | 7.062–7.691 GHz; worst 7.691 at ff −40 °C | met (vco bench, CI run) |
-| 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.307–8.974 GHz; worst 8.307 at ss 125 °C | met (vco bench, CI run) |
-| 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.566–0.775; worst 0.566 at ss −40 °C | met (vco bench, CI run) |
-| margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 456–925; worst 456 at ss 125 °C | met (vco bench, CI run) |
-| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 3.74 ps over the last 100 ns | met (loop bench, tt, loop run) |
-| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 11.7 ppm over the last 0.5 µs; the phase swings by about 20 ps over 0.05–0.45 µs from the pump's enable kick (design review L2), and a start 7.6 mV higher read 2.7 ppm | **not met** (signoff/pending; doc/notes/loop-static-offset.md) (loop bench, tt, loop run) |
-| 7 power | power (loop.power_mw) | ≤ 90 mW | 60.5 mW: vco 18.4, feedback chain (cml_div2 #1–#4, cml2cmos, 3 tspc) 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.07, cp 0.51, pfd 0.12, ref/4 0.013, vwin 0.011, retime 0.005 | met (loop bench, tt, loop run; /6 divider not gated yet) |
+| 1 band coverage | band_low (vco.f_low_ghz) | ≤ 7.84 GHz | 7.062–7.691 GHz; worst 7.691 at ff −40 °C | met (vco bench, CI run of 3d24f94) |
+| 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.307–8.974 GHz; worst 8.307 at ss 125 °C | met (vco bench, CI run of 3d24f94) |
+| 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.566–0.775; worst 0.566 at ss −40 °C | met (vco bench, CI run of 3d24f94) |
+| margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 456–925; worst 456 at ss 125 °C | met (vco bench, CI run of 3d24f94) |
+| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 1.77 ppm over the last 0.5 µs | met (loop bench, tt, on the repaired pump, pfd and fb before the steering reset and the output gating) |
+| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 1.51 ps over the last 100 ns | met (same run) |
+| 7 power | power (loop.power_mw) | ≤ 90 mW | 60.5 mW: vco 18.4, feedback chain 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.05, cp 0.54, pfd 0.14, ref/4 0.013, vwin 0.011, retime 0.005 | met (same run; /6 was not gated yet in it) |
 | lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.10–0.51 ppm, 0.08–0.26 ps at ss, tt and ff, started 378–424 ps off (doc/settle.md) | met (settle bench, each corner) |
-| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.144 (tt), 1.266 (ss), 1.084 (ff), with fb 50 ps late at the first pair | met (cycles bench, each corner; doc/cycles.md) |
-| 2 | bandwidth, phase_margin | 1.5–3 MHz, ≥ 50° | bandwidth 2.28–3.0008 MHz, worst 3.0008 at ss 8.16 GHz; phase margin 61.2–62.6° (fitted model at 7.84, 8.0 and 8.16 GHz, doc/model.md) | bandwidth **not met** at ss by 0.8 kHz (signoff/pending); phase margin met (model bench, tt, ss and ff) |
+| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.148 (tt), 1.266 (ss), 1.084 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench, each corner) |
+| 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 2.28–2.9986 MHz, worst 2.9986 at ss 8.16 GHz; phase margin 61.2–62.6° (fitted model at 7.84, 8.0 and 8.16 GHz, doc/model.md) | met (model bench, each corner; ss again on these cells). Bandwidth sits 1.4 kHz inside its limit at ss, because the PFD and pump's gain near zero error is 1.25–1.45× Icp (design review L3, pending) |
 | 3 | jitter | ≤ 1.2 ps at ss | not built (noise budget) | pending |
-| 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −90.7 dBc at tt, −88.2 at ss, −90.7 at ff; the larger of the sidebands at fref and fref/2, from vctrl's ripple with the PFD, pump and filter at their charge zero and Kvco from the corner's own oscillator runs (doc/spur.md) | met (spur bench, tt/ss/ff, `signoff sim ... spur`) |
-| 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: 49.98–50.06 % at tt/ss/ff without mismatch, σ 0.47/0.73/0.27 % with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
-| 6 | relock | ≤ 10 ps | 0.25–0.26 ps after 1 ms of standby with a droop of 7.1–15.3 mV, fb's first edge ±50 ps (fitted model) | met (model bench, tt, ss and ff) |
+| 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −90.7 dBc at tt, −88.2 at ss, −90.7 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench, each corner, before the bias change below) |
+| 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: σ 0.47/0.73/0.27 % at tt/ss/ff with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
+| 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.25–0.26 ps after 1 ms of standby with a droop of 7.1–15.3 mV, fb's first edge ±50 ps (fitted model) | met (model bench, each corner) |
 | 8, 9 | standby_power, model_agreement | | not built (standby bench, phase_step bench) | pending |
-| margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the highest point of the bench's 8–14 GHz list; the chain starts from reset at every point (doc/dividers.md) | met (divider bench, `signoff sim ... divider` at each corner) |
-| margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–629 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss 125 °C, /2 (doc/outbuf.md) | met (outbuf bench, tt, ss, ff, `signoff sim`) |
-| design | out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.006–0.087 ps at the pins for each output, with every path running as in the IP | met (outbuf bench, tt, ss, ff, `signoff sim`) |
-| logic | logic_bench (logic.failures) | 0 | 0 failures: 132 checks of the logic bench and 7 of the reset test (doc/logic.md) | met (logic bench, `signoff sim ... logic`) |
+| margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; the chain starts from reset at every point (doc/dividers.md) | met (divider bench, each corner) |
+| margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–629 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss 125 °C, /2 (doc/outbuf.md) | met (outbuf bench, each corner) |
+| logic | logic_bench (logic.failures) | 0 | 0 failures: 132 checks of the logic bench and 7 of the reset test (doc/logic.md) | met (logic bench) |
 | logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
 
-The loop run also prints the PFD and pump's static offset, which the bench measures before it
-closes the loop (benches/pfdcp.py: fb from cml2cmos and the TSPC stages with their loads, vctrl
-held at the lock voltage): fb rests 33.1 ps ahead of the reference, and the closed loop ended
-0.6 ps from it. The offset is a fault of the PFD's input path (doc/notes/loop-static-offset.md), which
-the next stage repairs; the bench starts the loop there so that lock_freq reads lock, not the
-walk to the offset.
+The project's own rows and goals, beside the specification's:
 
-The project's own figures: Kvco 192–217 MHz/V at 8.0 GHz over the corners and temperatures
-(205 MHz/V at tt 27 °C, hand run of the vco bench); the largest band step 0.375–0.544 V of vctrl
-(worst ff 125 °C) against the vwin window of 0.62 V (design review case 3); drift −11 to −26 ppm/K;
-10·Icp·R_filter 1.259–1.304 V over every corner and −40…125 °C (bias hand sweeps). The loop's
-lock voltage at 8.0 GHz, code 6, tt: 0.572 V at the loop deck's 5 ps step with trtol 20 and
-reltol 2e-3 (loop run), 0.487 V at 4 ps (hand run) and 0.426 V in the vco bench at 2.5 ps: the
-trapezoidal integration slows the simulated oscillator more at a longer step, and the loop
-deck's run 1 measures it with its own step (doc/notes/loop-runtime.md).
+| row (figure) | bound | result | status |
+|---|---|---|---|
+| pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −1.5 ps at tt, −2.9 at ss, +2.9 at ff; with the bench's 60 ps reference edges the zero moves to +13–19 ps (doc/notes/pfd-offset-edge-rate.md) | met (pfdcp bench, tt and ss; ff from the spur bench's same search) |
+| pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.342 at tt, 1.349 at ss, 1.268 at ff | **not met** (design review L3; pending) |
+| cp_enable_kick (cp.en_kick_fc) | ≤ 2 fC | 0.67 fC at tt, 1.25 at ss, 0.67 at ff (first revision: −31 fC) | met (cp bench, each corner) |
+| cp_replica_overshoot (cp.replica_overshoot_pct) | ≤ 13 % | 0.03 % at tt, 0.11 % at ss, 8.3 % at ff, worst of 0.25, 0.6 and 0.95 V | met (cp bench, each corner) |
+| out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.006–0.087 ps at the pins for each output | met (outbuf bench, each corner) |
 
-Plots: doc/plots/vco_tuning_tt.png (tuning curves, vco bench by hand at tt 27 °C, before the
-bench's final corner runs), doc/plots/lock_tt.png (vctrl and the phase error of the loop run's
-closed-loop deck at tt, drawn by doc/plots/plot_lock.py).
+The loop bench measures the PFD and pump's static offset before it closes the loop (benches/pfdcp.py,
+fb from the chain's own last stages): fb rests 1.2 ps ahead of the reference at tt, against 33.1 ps
+before the repairs of design review L1 (doc/notes/pfd-static-offset.md). The pump's enable no
+longer kicks its bias (L2, doc/notes/cp-enable-kick.md), and lock_freq went from 11.7 ppm to 1.77.
+
+Other figures: Kvco 196–224 MHz/V at 8.0 GHz over the corners (spur and cycles benches); hold
+leakage into vctrl at 125 °C at most 0.91 nA (ff, bias off) by hand DC sweeps (doc/cp.md); the
+largest band step 0.375–0.544 V of vctrl against the vwin window of 0.62 V (design review case 3,
+vco bench of 3d24f94); 10·Icp·R_filter 1.259–1.304 V over every corner and −40…125 °C (bias hand
+sweeps).
+
+Plots: doc/plots/lock_tt.png (vctrl and the phase error of the loop bench's closed deck at tt,
+the run of the lock rows above; doc/plots/plot_lock.py), doc/plots/settle_ff.png (the settle
+bench at ff), doc/plots/spur_tt.png (vctrl's ripple, spur bench at tt), doc/plots/vco_tuning_tt.png
+(tuning curves, vco bench by hand at tt 27 °C in the first stage).
 
 ## Commands on a fresh machine
 
