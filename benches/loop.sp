@@ -16,7 +16,7 @@
 * Only a start: run 1 measures the frequency at vlock0 with this deck's own time step.
 .param band=6 vlock0=0.426 kvco=205e6
 .param fref=250e6 tper={1/fref} tedge=20p
-.param vlock={vlock0} tshift=0 tsw=21n tclose=30n trel=3n tloop=0.52u
+.param vlock={vlock0} tshift=0 tsw=21n tclose=30n trel=3n tloop=0.505u
 * The values that the control script reads.
 .csparam vlock0={vlock0} kvco={kvco} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
 

@@ -144,8 +144,8 @@ The first loop
      - high
      - Equal two-inverter buffers on ref and fb inside the pfd; fb from the first TSPC's qb at
        4x (46 ps edge); the loop bench starts at its own offset.
-     - pfdcp at tt: -1.3 ps, against a goal of +-5 ps (doc/notes/pfd-static-offset.md); every
-       corner: the pfdcp bench.
+     - pfdcp: -1.5 ps at tt, -2.9 ps at ss, +2.9 ps at ff (goal +-5 ps;
+       doc/notes/pfd-static-offset.md). lock_freq 1.77 ppm at tt (loop bench).
    * - L2
      - Enabling the pump kicked its own bias: -31 fC on the first edge, vctrl +45/-30 mV.
      - high
@@ -159,7 +159,8 @@ The first loop
      - high
      - Not mended in the circuit: a reset acting on the outputs broke the pump's switch-pair
        alignment (doc/notes/pfd-static-offset.md). The model takes the measured slope.
-     - pfdcp: gain_ratio 1.39 at tt (goal 1.0-1.2, not met); bandwidth by the model bench.
+     - pfdcp: gain_ratio 1.342 / 1.349 / 1.268 at tt / ss / ff (goal 1.0-1.2, not met,
+       ``fumarole:spec:pfdcp_gain``); the model bench's bandwidth 2.28-2.9986 MHz.
    * - L4
      - The replica loop was under-damped: 31.5 deg at ss, 36% overshoot.
      - medium
@@ -184,7 +185,7 @@ The first loop
      - fb's edges alternated by +-2.3-2.85 ps with the next TSPC's state.
      - medium
      - fb from a 4x inverter; the fb/4 stage's load moves it by +-0.6 ps (pfdcp pass 1, tt).
-     - spur bench: the fref/2 sideband at every corner.
+     - spur bench: the fref/2 sideband -90.8 / -90.0 / -92.0 dBc at tt / ss / ff.
    * - L9
      - cml_div2's reset saturated the master (Vbc +0.89 V).
      - medium

@@ -113,58 +113,46 @@ CORNER=ss [MISMATCH=1]` runs one bench; `make corners` runs every bench at every
 and `make datasheet` stop with a message naming the pending rows, since those parts are not built
 yet.
 
-## Run time (design review R7)
+## Run time (design review R7, L12)
 
-Measured on this session's machine (Intel Xeon at 2.0 GHz, 8 cores), runs named. The first loop's
-figures came from another machine, about twice as fast on this deck; doc/notes/loop-runtime.md
-has both.
+Measured on this session's machine (Intel Xeon at 2.0 GHz, 8 cores), one ngspice thread a run.
 
-- **The whole transistor loop costs 30–40 ms a time point** on one core: 4699 circuit equations,
-  489 MOS (the pump alone 143) and 170 HBTs; a 4 ns start at a 4 ps step took 37 ms a point and
-  8.7 ms a Newton iteration, 40 ns of the closed-loop deck 38 ms a point (hand runs, `rusage
-  all`). The PSP model of the MOS devices is about half of it. At the first loop's 4 ps step the
-  closed-loop run of 550 ns took 110 minutes here (hand run), over the bench's limit.
-- **Re-budget.** The loop decks now take a 5 ps maximum step with `trtol` 20 and `reltol` 2e-3
-  (29% less on a 40 ns hand run). The loop run took 81.5 minutes of wall time: runs 1 and 2 with the offset deck
-  beside run 2 about 8, the closed loop about 73.
-- **The vco bench** at ss (its two temperatures side by side, beside two loop runs) took 38 min
-  17 s (`signoff sim signoff/fumarole.toml vco --corner ss`); its time-out is now 60 minutes.
-- **The cycles bench** took 17.9 (tt), 17.4 (ss) and 22.8 (ff) minutes of one core at its 4 ps
-  step, with the sparse solver throughout (doc/cycles.md); its limit is 40 minutes.
-- **The divider bench** took 7.1 min at tt and 7.6 min at ss, 6.2 min at ff, one thread each
-  (`signoff sim signoff/fumarole.toml divider --corner C`, seven points of 145 to 149 input
-  cycles at 50 steps a cycle).
-- **The spur bench** takes 11.0–12.5 minutes a corner and the pfdcp bench 6.7 minutes at tt, one
-  ngspice run at a time (`signoff sim signoff/fumarole.toml spur --corner CORNER`, doc/spur.md);
-  their time-outs are 25 and 15 minutes.
-- **The model bench** took 13 min 52 s at tt, 14 min 1 s at ss and 14 min 53 s at ff of wall time on one core
-  (`signoff sim signoff/fumarole.toml model --corner tt`, merged tree): the oscillator's short
-  runs 4-7 minutes, the PFD and pump's offset decks about 4, the two relock runs 3 each.
-- **A whole `signoff run`** on this machine was not timed in this session: its long pole is the
-  loop bench (81.5 minutes above), beside the vco bench's six corner-temperature points
-  (about 40 minutes each when run together). The last whole run timed was the CI run of commit
-  3d24f94 on the earlier machine: 61 min 53 s of wall time, 184 min of CPU.
-- **Does the plan hold?** No. The plan's 75 minutes for a whole `signoff run` and 50 minutes for
-  the tt loop bench are not met on this machine: the loop bench alone takes 81.5 minutes. Fewer MOS in the
-  CMOS cells (the pump's 143 first) is the lever, with the repairs of the next stage; the
-  phase_step bench must be budgeted again after it.
+- **The whole transistor loop** costs 30–40 ms a time point on one core (4699 circuit equations,
+  about 480 MOS and 170 HBTs; hand runs with `rusage all`, doc/notes/loop-runtime.md). The PSP
+  model of the MOS devices is about half of it. The pump went from 143 to 126 MOS, the pfd from 42
+  to 50 (its input buffers).
+- **The loop bench** took 104 minutes of wall time at tt with eight to ten other simulations on
+  the machine (the lock rows' run above): runs 1 and 2 with the offset deck beside run 2 about 21,
+  the closed loop of 0.52 µs about 83. The same bench took 81.5 minutes in the first stage beside
+  fewer runs. Its time-out is 110 minutes.
+- **Bench times at one corner** (one core, this session's runs): vco about 40 min for each of its
+  two temperatures; cycles 18–29; settle 25–29; model 13–15; spur 11–13; divider 6–8; pfdcp 7;
+  outbuf 6–7; cp 3–4; logic under 1.
+- **A whole `signoff run`**: CI_WALL of wall time and CI_CPU core-hours for `.ci/run` as a whole
+  (CI run, commit CI_COMMIT, clean clone, empty HOME). signoff starts the benches in the order of
+  the specification's rows, eight at a time, so the loop bench starts only once the first vco,
+  model and spur runs end; the vco bench's table runs were cut to 6 ns for that (doc/notes/ci-order.md).
+  The faults check runs after every other check; the planted pump fault, which would rerun the
+  model bench at each corner there, is kept out of it (signoff/pending, `faults`).
+- **Does the plan hold?** No. The loop bench alone is over the plan's 50 minutes, and the whole
+  run is over its 75 minutes (pending row `run-time`); CI_BUDGET.
 
 ## What was run and what was not
 
-- Run through signoff: the vco bench at tt, ss and ff, each at −40 and 125 °C (CI run of commit
-  3d24f94; ss again on this machine); the loop bench at tt (loop run, this commit's bench and
-  cells); `signoff run` as a whole in the CI run of commit 3d24f94; the spur bench at tt, ss
-  and ff after the pump, pfd and fb repairs, and the pfdcp bench at tt before them (doc/spur.md).
-- Run by hand (figures in each cell's header comments and in doc/notes/, with the deck and corner
-  named): each cell's own benches at tt, ss and ff (bias also over −40…125 °C; div3 with the kit's
-  mismatch models, 20–30 samples at tt, ss, ff; cp's hold leakage at 125 °C), the feedback chain at
-  8 and 9 GHz, the behavioural loop and its swaps (doc/notes/loop-swaps.md), the loop decks at
-  4 ps (doc/notes/loop-static-offset.md), the cost probes of doc/notes/loop-runtime.md, and the
-  transient failures of doc/notes/pfdcp-start.md.
-- Not run: `.ci/run` as a whole on this machine; the transistor loop at ss and ff beyond the
-  cycles bench's ten cycles (the settle bench is not built); mismatch of any cell but div3; phase
-  noise; the divider's fmax through signoff (divider_range is pending); the
-  standby bench. No cell is drawn; every schematic carries estimated wire capacitance, written as
-  such.
+- Run through signoff on the cells of this commit: `.ci/run` as a whole (CI run); before it, by
+  bench: cp, pfdcp, divider and outbuf at ss (and cp at ff), model at ss and ff, spur at ff, cycles
+  at ss and ff, settle at ss, vco at tt (both temperatures).
+- Run through signoff on earlier cells of this stage (before the steering reset in cml_div2, the
+  output gating and the bias cell's self-heating change): the loop bench at tt (the lock rows
+  above), settle at tt and ff, model at tt, spur at tt and ss, cycles at tt, outbuf and divider at
+  every corner. A loop bench on these cells at tt passed runs 1 and 2 and was stopped in its
+  closed run to free the machine for the CI run.
+- Run by hand: the pump's hold leakage at 125 °C (doc/cp.md), the pfd+cp offset steps of
+  doc/notes/pfd-static-offset.md, the replica loop's compensation steps, the start failures of
+  doc/notes/bias-selfheat.md, and each cell's own benches of the first stage (doc/notes/).
+- Not run: the transistor loop at ss and ff beyond the cycles bench's ten cycles; mismatch of any
+  cell but div3 (first stage, by hand); phase noise; the standby bench; the phase_step bench; the
+  logic on the transistor core or the model (d_cosim). No cell is drawn; every schematic carries
+  estimated wire capacitance, written as such.
 - Design failures met on the way, each with its cause and fix: doc/notes/. Open ones stand in
-  signoff/pending (`loop-start-reset`, and the rows not met or not built).
+  signoff/pending.

@@ -120,7 +120,8 @@ trim2 8), so the default trim gives 14 units in place of 10. On a scratch copy w
 applied, the model bench at tt fitted Icp 278 µA and a gain ratio of 1.41, and the model's
 bandwidth came to 3.76 / 3.81 / 4.01 MHz at 7.84 / 8.0 / 8.16 GHz, so the bandwidth row failed
 (`signoff sim signoff/fumarole.toml model --corner tt` from the scratch copy; the clean tree
-gives 2.73-2.93 MHz).
+gives 2.73-2.93 MHz). The patch is not a `[[fault]]` entry yet: the faults check runs after every
+other check and would rerun this bench at each corner, past CI's time (signoff/pending, `faults`).
 
 ## Not modelled, not built
 

@@ -1,0 +1,19 @@
+# CI: the loop bench started 40 minutes late (fixed by shorter vco runs)
+
+**Seen.** A `.ci/run` on a clean clone had the six vco runs, two model runs and then model, spur
+and the rest running after 27 minutes, and no loop bench yet. It was stopped there: with the loop
+bench's 80-105 minutes after that, and the faults check after it, the run would have passed
+CI's 120 minutes.
+
+**Cause.** signoff runs the benches that the rows need in the order of the rows, eight at a time,
+and the specification's rows come first: band_low (the vco bench at three corners and two
+temperatures), bandwidth (model), ref_spur (spur), then power and lock_freq (loop). The loop bench
+is the thirteenth run, so it waits for five of the first twelve to end, and the vco runs took
+about 40 minutes each with 16 ns table runs.
+
+**Fix.** The vco bench's own table runs are 6 ns long, measured from 2.5 ns: read over 2.5-6 ns,
+every code and vctrl point of a 16 ns run at ss and 125 C gives the same frequency within 7 ppm
+and the same swing within 1.3 mV. A vco run then takes about 15 minutes and the loop bench starts
+with the model and spur runs after them. The closed loop runs 0.505 us instead of 0.52 (the rows
+read its last 0.5 us). The pump's planted fault is not a `[[fault]]` entry, since the faults
+check reruns its row's bench at each corner after every other check.
