@@ -44,15 +44,15 @@ review table (R1–R12, the plan's four cases, L1–L14) is `doc/design_review.r
 
 Each figure names the run that made it. "Bench, C" is `signoff sim signoff/fumarole.toml BENCH
 --corner C` on this session's machine, 2026-12-20, on the cells of this commit unless the row says
-otherwise; "CI run" is `.ci/run` on a clean clone (README, Run time). The vco bench's figures are
-from the CI run of commit 3d24f94 and were not run again by hand on these cells.
+otherwise. "The CI run of d647dd4" is `.ci/run` on a clean clone of that commit with an empty
+HOME; its vco figures were read from its run folder as each bench ended (Run time).
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
-| 1 band coverage | band_low (vco.f_low_ghz) | ≤ 7.84 GHz | 7.062–7.691 GHz; worst 7.691 at ff −40 °C | met (vco bench, CI run of 3d24f94) |
-| 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.307–8.974 GHz; worst 8.307 at ss 125 °C | met (vco bench, CI run of 3d24f94) |
-| 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.566–0.775; worst 0.566 at ss −40 °C | met (vco bench, CI run of 3d24f94) |
-| margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 456–925; worst 456 at ss 125 °C | met (vco bench, CI run of 3d24f94) |
+| 1 band coverage | band_low (vco.f_low_ghz) | ≤ 7.84 GHz | 7.062–7.691 GHz; worst 7.691 at ff −40 °C | met (vco bench in the CI run of d647dd4, each corner at −40 and 125 °C) |
+| 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.307–8.975 GHz; worst 8.307 at ss 125 °C | met (same run) |
+| 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.565–0.778; worst 0.565 at ss −40 °C | met (same run) |
+| margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 455–922 mVppd; worst 455 at ss 125 °C | met (same run) |
 | lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 1.77 ppm over the last 0.5 µs | met (loop bench, tt, on the repaired pump, pfd and fb before the steering reset and the output gating) |
 | lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 1.51 ps over the last 100 ns | met (same run) |
 | 7 power | power (loop.power_mw) | ≤ 90 mW | 60.5 mW: vco 18.4, feedback chain 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.05, cp 0.54, pfd 0.14, ref/4 0.013, vwin 0.011, retime 0.005 | met (same run; /6 was not gated yet in it) |
@@ -84,10 +84,10 @@ fb from the chain's own last stages): fb rests 1.2 ps ahead of the reference at 
 before the repairs of design review L1 (doc/notes/pfd-static-offset.md). The pump's enable no
 longer kicks its bias (L2, doc/notes/cp-enable-kick.md), and lock_freq went from 11.7 ppm to 1.77.
 
-Other figures: Kvco 196–224 MHz/V at 8.0 GHz over the corners (spur and cycles benches); hold
+Other figures: Kvco 192–224 MHz/V at 8.0 GHz over the corners (vco, spur and cycles benches); hold
 leakage into vctrl at 125 °C at most 0.91 nA (ff, bias off) by hand DC sweeps (doc/cp.md); the
-largest band step 0.375–0.544 V of vctrl against the vwin window of 0.62 V (design review case 3,
-vco bench of 3d24f94); 10·Icp·R_filter 1.259–1.304 V over every corner and −40…125 °C (bias hand
+largest band step 0.375–0.541 V of vctrl against the vwin window of 0.62 V (design review case 3,
+vco bench in the CI run of d647dd4); 10·Icp·R_filter 1.259–1.304 V over every corner and −40…125 °C (bias hand
 sweeps).
 
 Plots: doc/plots/lock_tt.png (vctrl and the phase error of the loop bench's closed deck at tt,
@@ -128,19 +128,24 @@ Measured on this session's machine (Intel Xeon at 2.0 GHz, 8 cores), one ngspice
 - **Bench times at one corner** (one core, this session's runs): vco about 40 min for each of its
   two temperatures; cycles 18–29; settle 25–29; model 13–15; spur 11–13; divider 6–8; pfdcp 7;
   outbuf 6–7; cp 3–4; logic under 1.
-- **A whole `signoff run`**: CI_WALL of wall time and CI_CPU core-hours for `.ci/run` as a whole
-  (CI run, commit CI_COMMIT, clean clone, empty HOME). signoff starts the benches in the order of
-  the specification's rows, eight at a time, so the loop bench starts only once the first vco,
-  model and spur runs end; the vco bench's table runs were cut to 6 ns for that (doc/notes/ci-order.md).
-  The faults check runs after every other check; the planted pump fault, which would rerun the
-  model bench at each corner there, is kept out of it (signoff/pending, `faults`).
+- **A whole `signoff run`** was not timed to its end in this session. A `.ci/run` on a clean
+  clone of the commit before this README's last edit (same benches and cells), with an empty HOME,
+  started the loop bench 16 minutes in, after the vco and model runs; by that bench's 80-105
+  minutes the whole run is estimated at 100-115 minutes of wall time and about 8 core-hours. The
+  rehearsal before it was stopped at 27 minutes, when the loop bench had not started
+  (doc/notes/ci-order.md). signoff starts the benches in the order of the specification's rows,
+  eight at a time, so the loop bench starts only once the first vco, model and spur runs end; the
+  vco bench's table runs were cut to 6 ns for that. The faults check runs after every other check;
+  the planted pump fault, which would rerun the model bench at each corner there, is kept out of
+  it (signoff/pending, `faults`).
 - **Does the plan hold?** No. The loop bench alone is over the plan's 50 minutes, and the whole
-  run is over its 75 minutes (pending row `run-time`); CI_BUDGET.
+  run is over its 75 minutes and close to CI's 120 (pending row `run-time`). A faster loop deck
+  (fewer MOS in the CMOS cells, a deck without the output path) is the next lever.
 
 ## What was run and what was not
 
-- Run through signoff on the cells of this commit: `.ci/run` as a whole (CI run); before it, by
-  bench: cp, pfdcp, divider and outbuf at ss (and cp at ff), model at ss and ff, spur at ff, cycles
+- Run through signoff on the cells of this commit: `.ci/run` as a whole, started and not seen to
+  its end (Run time); before it, by bench: cp, pfdcp, divider and outbuf at ss (and cp at ff), model at ss and ff, spur at ff, cycles
   at ss and ff, settle at ss, vco at tt (both temperatures).
 - Run through signoff on earlier cells of this stage (before the steering reset in cml_div2, the
   output gating and the bias cell's self-heating change): the loop bench at tt (the lock rows
