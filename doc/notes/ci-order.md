@@ -13,7 +13,14 @@ about 40 minutes each with 16 ns table runs.
 
 **Fix.** The vco bench's own table runs are 6 ns long, measured from 2.5 ns: read over 2.5-6 ns,
 every code and vctrl point of a 16 ns run at ss and 125 C gives the same frequency within 7 ppm
-and the same swing within 1.3 mV. A vco run then takes about 15 minutes and the loop bench starts
-with the model and spur runs after them. The closed loop runs 0.505 us instead of 0.52 (the rows
-read its last 0.5 us). The pump's planted fault is not a `[[fault]]` entry, since the faults
-check reruns its row's bench at each corner after every other check.
+and the same swing within 1.3 mV. The closed loop runs 0.505 us instead of 0.52 (the rows read
+its last 0.5 us). The pump's planted fault is not a `[[fault]]` entry, since the faults check
+reruns its row's bench at each corner after every other check.
+
+**Still tight.** In the CI run of d647dd4 (clean clone, empty HOME, nothing else on the machine)
+the vco runs ended about 15 minutes in and the loop bench started 16 minutes in; its runs 1 and 2
+took 23 minutes and the closed loop started 39 minutes in. With the closed loop's 70-80 minutes
+the whole run comes to about 110-120 minutes, at CI's limit. Shorter vco table runs (4.5 ns read
+over 2 ns gives the same figures within 22 ppm and 3 mV at ss) would start the loop bench a few
+minutes sooner, but need the frequency measure's least count of crossings lowered; shorter
+open-loop runs 1 and 2 would save about 6 minutes. Neither has been run yet.
