@@ -129,15 +129,15 @@ Measured on this session's machine (Intel Xeon at 2.0 GHz, 8 cores), one ngspice
   two temperatures; cycles 18–29; settle 25–29; model 13–15; spur 11–13; divider 6–8; pfdcp 7;
   outbuf 6–7; cp 3–4; logic under 1.
 - **A whole `signoff run`** was not timed to its end in this session. A `.ci/run` on a clean
-  clone of the commit before this README's last edit (same benches and cells), with an empty HOME,
-  started the loop bench 16 minutes in, after the vco and model runs; by that bench's 80-105
-  minutes the whole run is estimated at 100-115 minutes of wall time and about 8 core-hours. The
-  rehearsal before it was stopped at 27 minutes, when the loop bench had not started
-  (doc/notes/ci-order.md). signoff starts the benches in the order of the specification's rows,
-  eight at a time, so the loop bench starts only once the first vco, model and spur runs end; the
-  vco bench's table runs were cut to 6 ns for that. The faults check runs after every other check;
-  the planted pump fault, which would rerun the model bench at each corner there, is kept out of
-  it (signoff/pending, `faults`).
+  clone of commit d647dd4 (the benches and cells of this commit), with an empty HOME and nothing
+  else on the machine, started the loop bench 16 minutes in, once the six vco runs had ended; its
+  runs 1 and 2 took 23 minutes and its closed loop started 39 minutes in. With the closed loop's
+  70-80 minutes the whole run comes to about 110-120 minutes of wall time, at CI's limit, and
+  about 8 core-hours (doc/notes/ci-order.md). signoff starts the benches in the order of the
+  specification's rows, eight at a time, so the loop bench waits for the vco runs; the vco
+  bench's table runs were cut from 16 to 6 ns for that. The faults check runs after every other
+  check; the planted pump fault, which would rerun the model bench at each corner there, is kept
+  out of it (signoff/pending, `faults`).
 - **Does the plan hold?** No. The loop bench alone is over the plan's 50 minutes, and the whole
   run is over its 75 minutes and close to CI's 120 (pending row `run-time`). A faster loop deck
   (fewer MOS in the CMOS cells, a deck without the output path) is the next lever.
