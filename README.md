@@ -56,28 +56,28 @@ HOME; its vco figures were read from its run folder as each bench ended (Run tim
 | lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 1.77 ppm over the last 0.5 µs | met (loop bench, tt, on the repaired pump, pfd and fb before the steering reset and the output gating) |
 | lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 1.51 ps over the last 100 ns | met (same run) |
 | 7 power | power (loop.power_mw) | ≤ 90 mW | 60.5 mW: vco 18.4, feedback chain 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.05, cp 0.54, pfd 0.14, ref/4 0.013, vwin 0.011, retime 0.005 | met (same run; /6 was not gated yet in it) |
-| lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.10–0.51 ppm, 0.08–0.26 ps at ss, tt and ff, started 378–424 ps off (doc/settle.md) | met (settle bench, each corner) |
-| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.148 (tt), 1.266 (ss), 1.084 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench, each corner) |
-| 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 2.28–2.9986 MHz, worst 2.9986 at ss 8.16 GHz; phase margin 61.2–62.6° (fitted model at 7.84, 8.0 and 8.16 GHz, doc/model.md) | met (model bench, each corner; ss again on these cells). Bandwidth sits 1.4 kHz inside its limit at ss, because the PFD and pump's gain near zero error is 1.25–1.45× Icp (design review L3, pending) |
+| lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.16 ppm and 0.15 ps at ss, 0.23 and 0.26 at tt, 0.51 and 0.24 at ff, started 378–424 ps off (doc/settle.md) | met (settle bench in the CI run of d647dd4) |
+| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.148 (tt), 1.258 (ss), 1.082 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench in the CI run of d647dd4) |
+| 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 2.28–2.9986 MHz, worst 2.9986 at ss 8.16 GHz; phase margin 61.2–62.6° (fitted model at 7.84, 8.0 and 8.16 GHz, doc/model.md) | met (model bench in the CI run of d647dd4). Bandwidth sits 1.4 kHz inside its limit at ss, because the PFD and pump's gain near zero error is 1.25–1.45× Icp (design review L3, pending) |
 | 3 | jitter | ≤ 1.2 ps at ss | not built (noise budget) | pending |
-| 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −90.7 dBc at tt, −88.2 at ss, −90.7 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench, each corner, before the bias change below) |
+| 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −90.7 dBc at tt, −88.2 at ss, −90.7 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench in the CI run of d647dd4) |
 | 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: σ 0.47/0.73/0.27 % at tt/ss/ff with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
-| 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.25–0.26 ps after 1 ms of standby with a droop of 7.1–15.3 mV, fb's first edge ±50 ps (fitted model) | met (model bench, each corner) |
+| 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.25–0.26 ps after 1 ms of standby with a droop of 7.1–15.3 mV, fb's first edge ±50 ps (fitted model) | met (model bench in the CI run of d647dd4) |
 | 8, 9 | standby_power, model_agreement | | not built (standby bench, phase_step bench) | pending |
-| margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; the chain starts from reset at every point (doc/dividers.md) | met (divider bench, each corner) |
-| margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–629 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss 125 °C, /2 (doc/outbuf.md) | met (outbuf bench, each corner) |
-| logic | logic_bench (logic.failures) | 0 | 0 failures: 132 checks of the logic bench and 7 of the reset test (doc/logic.md) | met (logic bench) |
+| margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; the chain starts from reset at every point (doc/dividers.md) | met (divider bench in the CI run of d647dd4) |
+| margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–628 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss 125 °C, /2 (doc/outbuf.md) | met (outbuf bench in the CI run of d647dd4) |
+| logic | logic_bench (logic.failures) | 0 | 0 failures: 132 checks of the logic bench and 7 of the reset test (doc/logic.md) | met (logic bench in the CI run of d647dd4) |
 | logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
 
 The project's own rows and goals, beside the specification's:
 
 | row (figure) | bound | result | status |
 |---|---|---|---|
-| pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −1.5 ps at tt, −2.9 at ss, +2.9 at ff; with the bench's 60 ps reference edges the zero moves to +13–19 ps (doc/notes/pfd-offset-edge-rate.md) | met (pfdcp bench, tt and ss; ff from the spur bench's same search) |
-| pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.342 at tt, 1.349 at ss, 1.268 at ff | **not met** (design review L3; pending) |
-| cp_enable_kick (cp.en_kick_fc) | ≤ 2 fC | 0.67 fC at tt, 1.25 at ss, 0.67 at ff (first revision: −31 fC) | met (cp bench, each corner) |
-| cp_replica_overshoot (cp.replica_overshoot_pct) | ≤ 13 % | 0.03 % at tt, 0.11 % at ss, 8.3 % at ff, worst of 0.25, 0.6 and 0.95 V | met (cp bench, each corner) |
-| out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.006–0.087 ps at the pins for each output | met (outbuf bench, each corner) |
+| pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −1.5 ps at tt, −2.9 at ss, +2.9 at ff; with the bench's 60 ps reference edges the zero moves to +13–19 ps (doc/notes/pfd-offset-edge-rate.md) | met (pfdcp bench in the CI run of d647dd4) |
+| pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.342 at tt, 1.348 at ss, 1.268 at ff | **not met** (design review L3; pending; pfdcp bench in the CI run of d647dd4) |
+| cp_enable_kick (cp.en_kick_fc) | ≤ 2 fC | 0.67 fC at tt, 1.25 at ss, 0.67 at ff (first revision: −31 fC) | met (cp bench in the CI run of d647dd4) |
+| cp_replica_overshoot (cp.replica_overshoot_pct) | ≤ 13 % | 0.03 % at tt, 0.11 % at ss, 8.3 % at ff, worst of 0.25, 0.6 and 0.95 V | met (cp bench in the CI run of d647dd4) |
+| out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.004–0.079 ps at the pins for each output | met (outbuf bench in the CI run of d647dd4) |
 
 The loop bench measures the PFD and pump's static offset before it closes the loop (benches/pfdcp.py,
 fb from the chain's own last stages): fb rests 1.2 ps ahead of the reference at tt, against 33.1 ps
@@ -144,8 +144,9 @@ Measured on this session's machine (Intel Xeon at 2.0 GHz, 8 cores), one ngspice
 
 ## What was run and what was not
 
-- Run through signoff on the cells of this commit: `.ci/run` as a whole, started and not seen to
-  its end (Run time); before it, by bench: cp, pfdcp, divider and outbuf at ss (and cp at ff), model at ss and ff, spur at ff, cycles
+- Run through signoff on the cells of this commit: `.ci/run` on a clean clone of d647dd4, whose
+  every bench but the loop bench had ended, with the figures above, when this README was last
+  written; the loop bench was in its closed run (Run time). Before it, by bench: cp, pfdcp, divider and outbuf at ss (and cp at ff), model at ss and ff, spur at ff, cycles
   at ss and ff, settle at ss, vco at tt (both temperatures).
 - Run through signoff on earlier cells of this stage (before the steering reset in cml_div2, the
   output gating and the bias cell's self-heating change): the loop bench at tt (the lock rows
