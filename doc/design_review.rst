@@ -215,8 +215,8 @@ The first loop
      - Tests that could not see the faults they guard.
      - low
      - Window and sign cases for lock_freq; Kvco measured in the decks; pipefail.
-     - pytest (tests/test_measure.py). The vco bench's band logic as a tested function is not
-       built (``review-L13``).
+     - pytest (tests/test_measure.py; tests/test_lock_point.py for the band choice). The vco
+       bench's overlap and step figures have no cases of their own yet (``review-L13``).
    * - L14
      - The loop deck served tt alone; two runs of one clone collided.
      - medium

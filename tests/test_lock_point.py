@@ -40,3 +40,27 @@ def test_find_lock_without_a_band(vco, monkeypatch):
     monkeypatch.setattr(vco, "run", lambda name, code, vctrl, temp=None: (7.0e9 + 1e8 * vctrl, 0, 0, 0))
     with pytest.raises(RuntimeError):
         vco.find_lock("ss")
+
+
+def table(codes=range(16)):
+    return {code: [law(code, v) for v in (0.25, 0.60, 0.95)] for code in codes}
+
+
+def test_band_for_takes_the_code_nearest_mid_range(vco):
+    # 8.0 GHz at code c needs 200 v + 50 v^2 = 60 c - 320 MHz: codes 6, 7 and 8 at 0.191 (below
+    # 0.25 V), 0.449 and 0.683 V; 0.683 is 0.083 from 0.6 and 0.449 is 0.151.
+    code, v = vco.band_for(table())
+    assert code == 8
+    assert v == pytest.approx((-200 + (200**2 + 4 * 50 * 160) ** 0.5) / 100, abs=1e-6)
+
+
+def test_band_for_skips_a_falling_code(vco):
+    freq = table()
+    freq[8] = freq[8][::-1]                  # falling with vctrl: refused, the next best is 7
+    assert vco.band_for(freq)[0] == 7
+
+
+def test_band_for_without_a_band(vco):
+    freq = {code: [f + 1e9 for f in fs] for code, fs in table(range(4)).items()}
+    with pytest.raises(RuntimeError):
+        vco.band_for(freq)
