@@ -301,12 +301,8 @@ def find_lock(process, half=0.05, v_range=(0.30, 0.90), tries=4):
 def band_for(freq):
     """The code whose 8.0 GHz lies nearest 0.60 V within 0.25-0.95 V, and that voltage, from each
     code's frequencies at VCTRL (freq: code to three frequencies)."""
-    candidates = []
-    for code, fs in freq.items():
-        if min(fs) <= F_TARGET <= max(fs):
-            v = vctrl_at(curve(fs), F_TARGET, VCTRL[0], VCTRL[-1])
-            if v is not None:
-                candidates.append((abs(v - 0.6), code, v))
+    found = ((code, lock_point(fs)) for code, fs in freq.items())
+    candidates = [(abs(v - 0.6), code, v) for code, v in found if v is not None]
     if not candidates:
         raise RuntimeError("no code reaches 8.0 GHz within 0.25-0.95 V")
     _, code, v = min(candidates)
