@@ -21,3 +21,15 @@ device entered triode. The pmos half was off (tail at vdd − 23 mV).
 
 Also: longer mirrors (2 µm) and wider input pairs lowered the systematic offset at mid-range
 from −12 mV to about −5 mV.
+
+## Under-damped replica loop (fixed)
+
+**Seen.** With 1 pF and 5 kOhm of Miller compensation the replica node overshot a 10 mV step of
+vctrl by 26% / 43% / 38% at 0.25 / 0.6 / 0.95 V (cp bench's step deck, tt; the review measured a
+31.5 degree margin at ss).
+
+**Cause.** The amplifier's mirror poles (long diode loads at 20 uA) sit near 100 MHz, close to the
+loop's unity gain with 1 pF.
+
+**Fix.** 2 pF with 10 kOhm in series: overshoot at most 0.03% at tt, 0.11% at ss and 8.3% at ff
+(cp bench at each corner). 3 pF and 4 pF damped it too but settled more slowly (t90 27-40 ns).
