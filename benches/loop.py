@@ -29,6 +29,7 @@ BLOCKS = {
     "div6": ("vdiv6_cc",), "outbuf": ("vout_cc",), "retime": ("vret_dd",), "refdiv": ("vrefq_dd",),
 }
 SAVE = "save ref fb vctrl v(xip.vcop) v(xip.vcon)"
+STEP = "5p"   # the largest time step, 25 a cycle at 8 GHz (benches/loop.sp)
 
 
 def includes(header, netlist):
@@ -38,10 +39,10 @@ def includes(header, netlist):
 
 
 def frequency_lines(name):
-    """Control lines: the oscillator's frequency over 96 cycles from 14 ns, as vector name."""
+    """Control lines: the oscillator's frequency over 96 cycles (three of fb's) from 8 ns, as vector name."""
     return f"""let vd = v(xip.vcop) - v(xip.vcon)
-meas tran ta when vd=0 rise=1 td=14n
-meas tran tb when vd=0 rise=97 td=14n
+meas tran ta when vd=0 rise=1 td=8n
+meas tran tb when vd=0 rise=97 td=8n
 let {name} = 96/(tb-ta)
 """
 
@@ -52,8 +53,7 @@ def run1_deck(header, netlist):
 alterparam tclose=1
 reset
 {SAVE}
-option klu
-tran 2.5p 28n 0 5p
+tran 2.5p 21n 0 {STEP}
 {frequency_lines("f1")}let vnext = $&vlock0 + (32*$&fref - f1)/$&kvco
 echo "f1_hz = $&f1"
 echo "vlock_v = $&vnext"
@@ -73,9 +73,8 @@ alterparam tclose=1
 alterparam vlock={vlock:.6f}
 reset
 {SAVE}
-option klu
-tran 2.5p 28n 0 5p
-{frequency_lines("f2")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
+tran 2.5p 21n 0 {STEP}
+{frequency_lines("f2")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
 echo "f2_hz = $&f2"
 echo "tfb_s = $&tfb"
 .endc
@@ -103,8 +102,7 @@ reset
 {SAVE} outp outn vcc#branch vdd#branch
 save {saves}
 let tstop3 = 30n + $&tloop
-option klu
-tran 2.5p $&tstop3 0 5p
+tran 2.5p $&tstop3 0 {STEP}
 let tend = 30n + $&tloop
 let t0 = tend - 0.5u
 meas tran ivcc avg vcc#branch from=$&t0 to=$&tend

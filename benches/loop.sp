@@ -61,7 +61,7 @@ cadcn outn 0 150f
 .ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.xret.sa)={vdd}
 
 * trtol 20 ends the oscillator's rejected points and reltol 2e-3 saves Newton iterations: with the
-* 5 ps maximum step the deck costs 29% less than at 4 ps without them. KLU (20% less again) is
-* set in each run's control, since its operating point fails on some starts of this deck.
+* 5 ps maximum step the deck costs 29% less than at 4 ps without them. The default solver: KLU
+* took two to four times the Newton iterations a point here (doc/notes/loop-klu.md).
 .options trtol=20 reltol=2e-3
 ikick xip.tankn xip.tankp pulse(0 2m 0 10p 10p 40p 1)

@@ -54,10 +54,11 @@ VCTRL = (0.25, 0.60, 0.95)
 F_TARGET = 8.0e9
 T_STOP, T_MEAS, T_STEP = 16e-9, 10e-9, 2.5e-12
 T_SETTLE = 3e-9                          # a shortened run measures from here on
-# The bench's own table runs: frequency and swing settle within 2 ns of the kick, so 6 ns runs
-# measured from 2.5 ns give what 16 ns runs give, within 7 ppm and 1.3 mV at ss and 125 C (every
-# code and vctrl point of a 16 ns run, read over 2.5-6 ns and 6-16 ns), at 3/8 of their time.
-TABLE_STOP, TABLE_WINDOW = 6e-9, 3.5e-9
+# The bench's own table runs: frequency and swing settle within 2 ns of the kick, so 4.5 ns runs
+# measured from 2.5 ns give what 16 ns runs give, within 22 ppm and 3 mV at ss and 125 C (every
+# code and vctrl point of a 16 ns run, read over 2.5-4.5 ns and 6-16 ns), at 2/7 of their time.
+# Two ns hold 14 to 18 rising crossings: TABLE_LEAST of them make a frequency.
+TABLE_STOP, TABLE_WINDOW, TABLE_LEAST = 4.5e-9, 2e-9, 12
 
 
 def measured_from(stop):
@@ -226,7 +227,7 @@ def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP,
     tank = data["v(tankp)"] - data["v(tankn)"]
     out = data["v(outp)"] - data["v(outn)"]
     late = t >= start
-    f = measure.frequency(t, tank, 0.0, start, stop, least=20)
+    f = measure.frequency(t, tank, 0.0, start, stop, least=20 if window is None else TABLE_LEAST)
     if steps is not None:
         steps.extend(np.diff(t[late]))
     return f, float(np.ptp(out[late])), float(np.ptp(tank[late])), -float(icc.group(1))

@@ -1,0 +1,30 @@
+# loop: KLU tripled the Newton iterations of the whole-loop decks (run time)
+
+**Seen.** The CI run of b6ef872 did not end within CI's 120 minutes. In the CI rehearsal of d647dd4
+the loop bench's open-loop runs 1 and 2 (28 ns each) took 12 and 11 minutes, and its closed run
+(535 ns) was still going 80 minutes after it started. Hand runs of the same decks on the same
+machine, tt, with `rusage all` (two or three other ngspice runs beside them):
+
+| deck | solver | points | iterations | iterations a point | transient (s) |
+|---|---|---|---|---|---|
+| run 1 to 12 ns | KLU | 3,159 | 58,673 | 18.6 | 506 |
+| run 1 to 12 ns | sparse | 2,467 | 11,192 | 4.5 | 120 |
+| run 1 to 12 ns, trtol 7, reltol 1e-3 | sparse | 3,415 | 14,776 | 4.3 | 124 |
+| closed deck to 50 ns (30 open, 20 closed) | KLU | 11,101 | 104,331 | 9.4 | 1039 |
+| closed deck to 50 ns | sparse | 10,324 | 47,821 | 4.6 | 426 |
+
+The operating point alone (sparse) takes 19 s and 2,437 iterations. A profile (perf, 200 s of
+the closed deck, sparse) puts 37.6% of the time in the PSP model (psp103.osdi) and 15% in libm's
+pow, exp and log, which both the PSP and the HBT models call.
+
+**Cause.** Under KLU each time point of this deck needs two to four times the Newton iterations
+that the default solver needs; each iteration costs about the same (8-11 ms, all but a tenth of
+it in the devices' evaluation), so the extra iterations are the extra time. On the first loop's
+circuit (doc/notes/loop-runtime.md) KLU was 20% faster on a 4 ns start; on the repaired circuit it
+is not. Why KLU's iterations converge more slowly here was not looked into.
+
+**Fix.** The loop bench runs every deck with the default solver, as the cycles, settle, spur and
+pfdcp benches already did, which is also what design review L10 asks of the operating point. Runs
+1 and 2 measure 96 cycles from 8 ns (three of fb's periods, after the dividers' release at 6 ns)
+and stop at 21 ns instead of 28. The README's run-time section gives the bench's and the whole
+run's time with this change.
