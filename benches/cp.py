@@ -14,6 +14,7 @@ VHOLD = 0.6
 LEVELS = (0.25, 0.6, 0.95)
 STEP = 10e-3              # the replica loop's test step on vctrl
 T_LEVEL = 400e-9          # each level: settle, then the step at its middle
+UNITS = 10                # source units on at the nominal trim (trim2 alone): 6 base and 4
 
 
 def enable_deck(header, netlist, currents):
@@ -77,6 +78,32 @@ wrdata cp_step.txt vctrl xcp.nr
 """
 
 
+def current_deck(header, netlist, currents):
+    icp, iamp = currents
+    pumps = []
+    for side, switches in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
+        pumps.append(f"""iref_{side} icp_{side} 0 {icp:.6e}
+iamp_{side} iamp_{side} 0 {iamp:.6e}
+x{side} vdd 0 {switches} vdd 0 vset icp_{side} iamp_{side} 0 0 vdd n{side} cp
+v{side} n{side} 0 {VHOLD}""")
+    body = "\n".join(pumps)
+    return f"""* pump: up and down currents into vctrl at the nominal trim
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vset vset 0 0.6
+{body}
+.control
+op
+let iup = i(vup)
+let idn = -i(vdn)
+echo "iup = $&iup"
+echo "idn = $&idn"
+.endc
+.end
+"""
+
+
 def overshoots(wave):
     """Overshoot of the replica node nr after each step of vctrl, as a share of its move."""
     t, nr = wave["time"], wave["xcp.nr"]
@@ -117,6 +144,9 @@ def main():
         steady = charge[-10:].mean()
         kick = np.max(np.abs(charge - steady))
 
+        log = pfdcp.ngspice(rundir, "cp_current", current_deck(header, netlist, currents))
+        iup, idn = (pfdcp.value(log, name, "cp_current") for name in ("iup", "idn"))
+
         pfdcp.ngspice(rundir, "cp_step", step_deck(header, netlist, currents))
         overshoot = overshoots(measure.read_wrdata(os.path.join(rundir, "cp_step.txt")))
     except (pfdcp.BenchError, measure.MeasureError, OSError, KeyError) as error:
@@ -124,6 +154,11 @@ def main():
         return 1
     print(f"icp_ref_ua = {currents[0] * 1e6:.4g}")
     print(f"iamp_ref_ua = {currents[1] * 1e6:.4g}")
+    print(f"icp_up_ua = {iup * 1e6:.4g}")
+    print(f"icp_dn_ua = {idn * 1e6:.4g}")
+    for side, current in (("up", iup), ("down", idn)):
+        print(f"# {side} current over icp_ref, {UNITS} units nominal")
+        print(f"icp_units = {current / currents[0]:.4g}")
     print(f"vctrl_move_mv = {move * 1e3:.4g}")
     print(f"en_charge_fc = {steady * 1e15:.4g}")
     print(f"en_kick_fc = {kick * 1e15:.4g}")

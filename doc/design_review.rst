@@ -48,6 +48,8 @@ The plan
      - Icp = Vref/R from an HBT reference with the filter's rppd; varactor in staggered slices.
      - Bias hand sweeps: 10 Icp R = 1.259-1.304 V over every corner and -40 to 125 C. The
        bandwidth and phase_margin rows: model bench (``fumarole:spec:bandwidth`` where not met).
+       The pump's current over icp_ref: cp bench, row cp_current (9.92-10.12 units of 10), which
+       also catches the planted trim-weight fault.
    * - R4
      - CML swing follows the beta multiplier over temperature (outbuf 320 mVppd at ff -40 C).
      - high

@@ -76,6 +76,7 @@ The project's own rows and goals, beside the specification's:
 | pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −1.5 ps at tt, −2.9 at ss, +2.9 at ff; with the bench's 60 ps reference edges the zero moves to +13–19 ps (doc/notes/pfd-offset-edge-rate.md) | met (pfdcp bench in the CI run of d647dd4) |
 | pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.342 at tt, 1.348 at ss, 1.268 at ff | **not met** (design review L3; pending; pfdcp bench in the CI run of d647dd4) |
 | cp_enable_kick (cp.en_kick_fc) | ≤ 2 fC | 0.67 fC at tt, 1.25 at ss, 0.67 at ff (first revision: −31 fC) | met (cp bench in the CI run of d647dd4) |
+| cp_current (cp.icp_units) | 9.5–10.5 units | 9.96 at tt, 9.92 at ss, 10.12 at ff (up and down current over icp_ref, nominal trim) | met (cp bench, `signoff sim` at each corner; doc/cp.md) |
 | cp_replica_overshoot (cp.replica_overshoot_pct) | ≤ 13 % | 0.03 % at tt, 0.11 % at ss, 8.3 % at ff, worst of 0.25, 0.6 and 0.95 V | met (cp bench in the CI run of d647dd4) |
 | out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.004–0.079 ps at the pins for each output | met (outbuf bench in the CI run of d647dd4) |
 

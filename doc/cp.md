@@ -37,12 +37,19 @@ in series. With 1 pF and 5 kOhm a 10 mV step of vctrl overshot by 26-43% at tt.
 | largest change of a cycle's charge after en (en_kick_fc) | 0.67 fC | 1.25 fC | 0.67 fC | cp bench |
 | vctrl's largest move in 200 ns after en (vctrl_move_mv) | 8.9 mV | 11.2 mV | 11.6 mV | cp bench |
 | replica overshoot, 10 mV step at 0.25 / 0.6 / 0.95 V | 0.03% at most | 0.11% at most | 8.3% at most | cp bench |
+| up / down current into vctrl at 0.6 V, nominal trim (icp_up_ua, icp_dn_ua) | 198.6 / 198.7 uA | 175.4 / 175.7 uA | 228.8 / 229.2 uA | cp bench (`signoff sim`, each corner) |
+| the same over icp_ref (icp_units, row cp_current: 9.5-10.5) | 9.96-9.97 | 9.92-9.93 | 10.10-10.12 | same |
 
 The cp bench is `signoff sim signoff/fumarole.toml cp --corner C`, run at each corner on the
 commit that added this page. vctrl's move is the filter's answer to the steady charge at zero
 skew (the pump and PFD's own offset, -3.8 fC a cycle at tt), not a kick: the charge of the first
 cycle after en differs from the steady one by 0.7 fC at tt. The first revision put -31 fC on the
 first edge, decaying with about 40 ns.
+
+The up and down currents are read from an operating point with vctrl held at 0.6 V and the
+sources switched fully onto it. With the trim groups wired 2-4-8 in place of 2-2-4 (the planted
+fault, tests/faults/cp_trim_weights.patch) the cp bench reads 13.75-13.84 units at tt and the
+cp_current row fails.
 
 Hold leakage into vctrl at 125 C, vctrl 0.25-0.95 V, pump and window comparators on vctrl, the
 bias cell on (hold) or off (standby), by a hand DC sweep at the ss and ff models:

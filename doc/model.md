@@ -120,8 +120,9 @@ trim2 8), so the default trim gives 14 units in place of 10. On a scratch copy w
 applied, the model bench at tt fitted Icp 278 µA and a gain ratio of 1.41, and the model's
 bandwidth came to 3.76 / 3.81 / 4.01 MHz at 7.84 / 8.0 / 8.16 GHz, so the bandwidth row failed
 (`signoff sim signoff/fumarole.toml model --corner tt` from the scratch copy; the clean tree
-gives 2.73-2.93 MHz). The patch is not a `[[fault]]` entry yet: the faults check runs after every
-other check and would rerun this bench at each corner, past CI's time (signoff/pending, `faults`).
+gives 2.73-2.93 MHz). The `[[fault]]` entry for this patch is caught by the cp bench's cp_current row, which
+sees 13.75-13.84 units at tt (doc/cp.md), since the faults check reruns the row's bench at each
+corner and the model bench costs some 15 minutes a corner.
 
 ## Not modelled, not built
 
