@@ -1,18 +1,20 @@
 """The whole transistor loop at 8.0 GHz (a signoff command bench, tt): lock, power by block, spur.
 
-Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR, one after another but for run 2:
-  loop_run1    loop open, vctrl at the vco bench's voltage: the lock voltage from the frequency;
-  loop_run2    loop open at that voltage: the frequency there, which with run 1's gives the gain
-               and the lock voltage again, and fb's edge against the reference;
-  pfdcp_*      (benches/pfdcp.py, beside run 2 on a second core) the static offset of the PFD and
-               pump at the lock voltage, with fb from the chain's own last stages;
-  loop_closed  run 3: the loop closes at tclose with the reference moved so that fb leads it by
-               that offset, C1 and C2 at the lock voltage, and runs tloop.
+Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR, one after another but for run 1:
+  loop_run1    loop open at the deck's vlock0: the frequency, the lock voltage from the stated
+               gain, and fb's edge against the reference;
+  pfdcp_*      (benches/pfdcp.py, beside run 1 on a second core) the static offset of the PFD and
+               pump at vlock0, with fb from the chain's own last stages;
+  loop_run2    only where run 1 missed 32 fref by more than 100 ppm: loop open at the lock
+               voltage, whose frequency with run 1's gives the gain and the lock voltage again;
+  loop_closed  the loop closes at tclose with the reference moved so that fb leads it by the
+               offset, C1 and C2 at the lock voltage, and runs tloop.
 Then benches/loop_post.py's figures from run 3's waveform. Prints "name = number"; exits non-zero,
 saying why, when a run fails or a figure cannot be measured.
 """
 import math
 import os
+import re
 import sys
 import threading
 
@@ -47,36 +49,23 @@ let {name} = 96/(tb-ta)
 """
 
 
-def run1_deck(header, netlist):
-    return f"""* fumarole-clock loop bench: run 1, loop open, vctrl at vlock0
+def open_deck(name, header, netlist, vlock=None):
+    """The loop held open with C1 and C2 at vlock (the deck's own vlock0 by default): the
+    oscillator's frequency, and fb's first rising edge after 11 ns."""
+    at = "" if vlock is None else f"alterparam vlock={vlock:.6f}\n"
+    return f"""* fumarole-clock loop bench: {name}, loop open
 {includes(header, netlist)}.control
 alterparam tclose=1
-reset
+{at}reset
 {SAVE}
 tran 2.5p 21n 0 {STEP}
-{frequency_lines("f1")}let vnext = $&vlock0 + (32*$&fref - f1)/$&kvco
-echo "f1_hz = $&f1"
-echo "vlock_v = $&vnext"
+{frequency_lines("f_open")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
+echo "f_open_hz = $&f_open"
+echo "tfb_s = $&tfb"
 echo "vlock0_v = $&vlock0"
 echo "kvco_stated = $&kvco"
 echo "fref_hz = $&fref"
 echo "tedge_s = $&tedge"
-.endc
-.end
-"""
-
-
-def run2_deck(header, netlist, vlock):
-    return f"""* fumarole-clock loop bench: run 2, loop open at the lock voltage; fb's edge before tsw
-{includes(header, netlist)}.control
-alterparam tclose=1
-alterparam vlock={vlock:.6f}
-reset
-{SAVE}
-tran 2.5p 21n 0 {STEP}
-{frequency_lines("f2")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
-echo "f2_hz = $&f2"
-echo "tfb_s = $&tfb"
 .endc
 .end
 """
@@ -123,6 +112,15 @@ echo "kvco_hz_per_v = {kvco:.6e}" >> loop_times.txt
 """
 
 
+def stated_vlock():
+    """The deck's own start value vlock0 (benches/loop.sp), where the PFD and pump are measured."""
+    with open(os.path.join(ROOT, "benches", "loop.sp")) as stream:
+        found = re.search(r"^\.param band=\d+ vlock0=([0-9.]+)", stream.read(), re.M)
+    if not found:
+        raise pfdcp.BenchError("benches/loop.sp: no .param band=.. vlock0=..")
+    return float(found.group(1))
+
+
 def main():
     try:
         header, netlist, rundir, vdd = pfdcp.environment()
@@ -131,46 +129,50 @@ def main():
         return 2
     figures = {}
     try:
-        run1 = pfdcp.ngspice_start(rundir, "loop_run1", run1_deck(header, netlist))
-        one = {name: pfdcp.value(run1, name, "loop_run1")
-               for name in ("f1_hz", "vlock_v", "vlock0_v", "kvco_stated", "fref_hz", "tedge_s")}
-        vnext = one["vlock_v"]
-
-        # Run 2 on one core, the PFD and pump's offset at the same vctrl on another.
+        # Run 1 on one core, the PFD and pump's offset at the deck's stated lock voltage on another.
         result = {}
 
-        def run2():
+        def run1():
             try:
-                result["run2"] = pfdcp.ngspice_start(rundir, "loop_run2", run2_deck(header, netlist, vnext))
+                result["run1"] = pfdcp.ngspice_start(rundir, "loop_run1", open_deck("run 1", header, netlist))
             except pfdcp.BenchError as error:
                 result["error"] = error
 
-        worker = threading.Thread(target=run2)
+        worker = threading.Thread(target=run1)
         worker.start()
         try:
-            offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, vnext, vdd)
+            offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, stated_vlock(), vdd)
         finally:
             worker.join()
         if "error" in result:
             raise result["error"]
-        f2 = pfdcp.value(result["run2"], "f2_hz", "loop_run2")
-        tfb2 = pfdcp.value(result["run2"], "tfb_s", "loop_run2")
-
-        # The lock voltage again, from the gain that runs 1 and 2 measure (the stated gain missed
-        # by 200 ppm over 0.15 V at a 5 ps step). fb's edge at that voltage: every time up to it
-        # scales with the oscillator's period, its fixed delays move by under 0.1 ps.
+        one = {name: pfdcp.value(result["run1"], name, "loop_run1")
+               for name in ("f_open_hz", "tfb_s", "vlock0_v", "kvco_stated", "fref_hz", "tedge_s")}
         f_lock = 32 * one["fref_hz"]
-        step = vnext - one["vlock0_v"]
-        kvco = (f2 - one["f1_hz"]) / step if abs(step) > 0.02 else one["kvco_stated"]
-        if not kvco > 0:
-            raise pfdcp.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
-        vlock = vnext + (f_lock - f2) / kvco
-        tfb = tfb2 * f2 / f_lock
+        f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_stated"]
+        vlock = one["vlock0_v"] + (f_lock - f_open) / kvco
+        runs = 1
+
+        # A second open run where the first missed by more than 100 ppm: the gain of the two,
+        # not the stated one, sets the lock voltage (a 10% error of gain leaves 10 ppm then).
+        if abs(f_open / f_lock - 1) > 1e-4:
+            two = pfdcp.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, vlock))
+            f_two = pfdcp.value(two, "f_open_hz", "loop_run2")
+            kvco = (f_two - f_open) / (vlock - one["vlock0_v"])
+            if not kvco > 0:
+                raise pfdcp.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
+            vlock += (f_lock - f_two) / kvco
+            f_open, tfb_open, runs = f_two, pfdcp.value(two, "tfb_s", "loop_run2"), 2
+
+        # fb's edge at the lock voltage: every time up to it scales with the oscillator's period,
+        # its fixed delays move by under 0.1 ps.
+        tfb = tfb_open * f_open / f_lock
         period = 1 / one["fref_hz"]
         instep = tfb - period * (math.floor(tfb / period) + 0.5) - one["tedge_s"] / 2
         shift = instep - offset_ps * 1e-12
         figures.update(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
-                       kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f2 / 1e9)
+                       kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f_open / 1e9,
+                       open_runs=runs)
 
         closed = pfdcp.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift, kvco))
         figures["power_mw"] = pfdcp.value(closed, "power_mw", "loop_closed")

@@ -1,7 +1,7 @@
 * fumarole-clock: the whole transistor loop at 8.0 GHz, divide-by-3 output selected.
 * Every block is its transistor cell (top/fumarole.sp). benches/loop.py includes this circuit,
-* after the corner's header and the cells, in its two decks: runs 1 and 2 with the loop open (the
-* lock voltage, and fb's edge against the reference), and run 3, which closes the loop at tclose
+* after the corner's header and the cells, in its decks: run 1 with the loop open (the lock
+* voltage, and fb's edge against the reference), and the closed run, which closes the loop at tclose
 * with C1 and C2 at the lock voltage and the reference moved so that fb leads it by the static
 * offset that the PFD and pump give (benches/pfdcp.py): the loop starts at its own steady state.
 * The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
@@ -12,9 +12,11 @@
 * first step stays 2.5 ps wide: with a first step of 4 or 5 ps the deck stopped at it
 * (doc/notes/loop-start.md).
 
-* Band and lock point for 8.0 GHz (vco bench at tt: band8g, vlock8g_v, kvco_mhz_per_v).
-* Only a start: run 1 measures the frequency at vlock0 with this deck's own time step.
-.param band=6 vlock0=0.426 kvco=205e6
+* Band 6 holds 8.0 GHz at tt (vco bench: band8g). vlock0 and kvco are this deck's own lock point
+* and gain at its 5 ps step, 0.157 V above the vco bench's because of the integration's slower
+* oscillator (loop bench at tt, runs 1 and 2 of 250f651: 7.96873 GHz at 0.426 V, 8.00153 GHz at
+* 0.5785 V). Only a start: run 1 measures the frequency at vlock0.
+.param band=6 vlock0=0.5714 kvco=215e6
 .param fref=250e6 tper={1/fref} tedge=20p
 .param vlock={vlock0} tshift=0 tsw=21n tclose=30n trel=3n tloop=0.505u
 * The values that the control script reads.

@@ -254,6 +254,30 @@ def lock_point(fs, f=F_TARGET):
     return vctrl_at(curve(fs), f, VCTRL[0], VCTRL[-1])
 
 
+def band_figures(freq):
+    """Lowest and highest frequency, and for each pair of neighbouring codes their overlap in
+    steps and the vctrl step (V) that brings the lower code to the higher code's 0.60 V frequency,
+    from {code: frequencies at VCTRL}; a higher code is lower in frequency."""
+    codes = sorted(freq)
+    for code in codes:
+        if not np.all(np.diff(freq[code]) > 0):
+            raise RuntimeError(f"code {code}: frequency not rising with vctrl: {freq[code]}")
+    f_low = min(f.min() for f in freq.values())
+    f_high = max(f.max() for f in freq.values())
+    overlaps, steps_v = [], []
+    for code, below in zip(codes, codes[1:]):
+        upper, lower = freq[code], freq[below]
+        step = upper[1] - lower[1]
+        if step <= 0:
+            raise RuntimeError(f"codes {code} and {below}: no step at 0.60 V")
+        overlaps.append((lower.max() - upper.min()) / step)
+        v = vctrl_at(curve(upper), lower[1])
+        if v is None:
+            raise RuntimeError(f"code {code}: does not reach code {below}'s 0.60 V frequency")
+        steps_v.append(0.60 - v)
+    return f_low, f_high, overlaps, steps_v
+
+
 # Band and lock voltage at 8.0 GHz by this bench's runs at each process: where find_lock starts.
 FIRST_POINT = {"ss": (3, 0.74), "tt": (6, 0.43), "ff": (11, 0.60)}
 
@@ -341,24 +365,8 @@ def main():
                       f"mVppd, tank {tk * 1e3:.0f} mVppd, Icc {icc * 1e3:.2f} mA", file=sys.stderr)
 
         freq = {code: np.array([table[code, v][0] for v in VCTRL]) for code in CODES}
-        for code in CODES:
-            if not np.all(np.diff(freq[code]) > 0):
-                raise RuntimeError(f"code {code}: frequency not rising with vctrl: {freq[code]}")
-        f_low = min(f.min() for f in freq.values())
-        f_high = max(f.max() for f in freq.values())
+        f_low, f_high, overlaps, steps_v = band_figures(freq)
         swing = min(table[k][1] for k in table)
-
-        overlaps, steps_v = [], []
-        for code in CODES[:-1]:
-            upper, lower = freq[code], freq[code + 1]       # a higher code is lower in frequency
-            step = upper[1] - lower[1]                      # between them, at vctrl 0.60 V
-            if step <= 0:
-                raise RuntimeError(f"codes {code} and {code + 1}: no step at 0.60 V")
-            overlaps.append((lower.max() - upper.min()) / step)
-            v = vctrl_at(curve(upper), lower[1])
-            if v is None:
-                raise RuntimeError(f"code {code}: does not reach code {code + 1}'s 0.60 V frequency")
-            steps_v.append(0.60 - v)
 
         band8g, v8 = band_for(freq)
         kvco, v8 = gain_at(band8g, v8, lambda name, code, v: run(name, code, v, stop=TABLE_STOP,

@@ -217,8 +217,9 @@ The first loop
      - Tests that could not see the faults they guard.
      - low
      - Window and sign cases for lock_freq; Kvco measured in the decks; pipefail.
-     - pytest (tests/test_measure.py; tests/test_lock_point.py for the band choice). The vco
-       bench's overlap and step figures have no cases of their own yet (``review-L13``).
+     - pytest (tests/test_measure.py; tests/test_lock_point.py for the band choice;
+       tests/test_band_figures.py for the vco bench's band edges, overlaps and steps on tables of
+       known answer, a falling point, a missing step and a stopping oscillator).
    * - L14
      - The loop deck served tt alone; two runs of one clone collided.
      - medium
