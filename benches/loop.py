@@ -1,12 +1,13 @@
 """The whole transistor loop at 8.0 GHz (a signoff command bench, tt): lock, power by block, spur.
 
 Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR, one after another but for run 1:
-  loop_run1    loop open at the deck's vlock0: the frequency, the lock voltage from the stated
-               gain, and fb's edge against the reference;
+  loop_run1    loop open at the deck's vlock0: the frequency, then again after a charge has
+               raised vctrl by about 25 mV (the gain), the lock voltage from both, and fb's edge
+               against the reference;
   pfdcp_*      (benches/pfdcp.py, beside run 1 on a second core) the static offset of the PFD and
                pump at vlock0, with fb from the chain's own last stages;
-  loop_run2    only where run 1 missed 32 fref by more than 100 ppm: loop open at the lock
-               voltage, whose frequency with run 1's gives the gain and the lock voltage again;
+  loop_run2    only where run 1 missed 32 fref by more than 200 ppm: loop open at the lock
+               voltage, whose frequency with run 1's gives the lock voltage again;
   loop_closed  the loop closes at tclose with the reference moved so that fb leads it by the
                offset, C1 and C2 at the lock voltage, and runs tloop.
 Then benches/loop_post.py's figures from run 3's waveform. Prints "name = number"; exits non-zero,
@@ -40,30 +41,39 @@ def includes(header, netlist):
     return "".join(f".include {f}\n" for f in files)
 
 
-def frequency_lines(name):
-    """Control lines: the oscillator's frequency over 96 cycles (three of fb's) from 8 ns, as vector name."""
-    return f"""let vd = v(xip.vcop) - v(xip.vcon)
-meas tran ta when vd=0 rise=1 td=8n
-meas tran tb when vd=0 rise=97 td=8n
-let {name} = 96/(tb-ta)
-"""
-
-
-def open_deck(name, header, netlist, vlock=None):
+def open_deck(name, header, netlist, vlock=None, kick=True):
     """The loop held open with C1 and C2 at vlock (the deck's own vlock0 by default): the
-    oscillator's frequency, and fb's first rising edge after 11 ns."""
+    oscillator's frequency over 64 cycles (two of fb's) from 8 ns, fb's first rising edge after
+    11 ns and, with kick, the frequency and vctrl again after qkick has raised vctrl at 16.5 ns."""
     at = "" if vlock is None else f"alterparam vlock={vlock:.6f}\n"
+    if kick:
+        at += "alterparam qkick=1.65p\n"
+        stop = "26.5n"
+        gain = """meas tran tc when vd=0 rise=1 td=18n
+meas tran te when vd=0 rise=65 td=18n
+meas tran va avg v(vctrl) from=$&ta to=$&tb
+meas tran vb avg v(vctrl) from=$&tc to=$&te
+let vkick = vb - va
+let kvco_run = (64/(te-tc) - f_open)/vkick
+echo "kvco_run = $&kvco_run"
+echo "vkick_v = $&vkick"
+"""
+    else:
+        stop, gain = "16.5n", ""
     return f"""* fumarole-clock loop bench: {name}, loop open
 {includes(header, netlist)}.control
 alterparam tclose=1
 {at}reset
 {SAVE}
-tran 2.5p 21n 0 {STEP}
-{frequency_lines("f_open")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
-echo "f_open_hz = $&f_open"
+tran 2.5p {stop} 0 {STEP}
+let vd = v(xip.vcop) - v(xip.vcon)
+meas tran ta when vd=0 rise=1 td=8n
+meas tran tb when vd=0 rise=65 td=8n
+let f_open = 64/(tb-ta)
+meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
+{gain}echo "f_open_hz = $&f_open"
 echo "tfb_s = $&tfb"
 echo "vlock0_v = $&vlock0"
-echo "kvco_stated = $&kvco"
 echo "fref_hz = $&fref"
 echo "tedge_s = $&tedge"
 .endc
@@ -147,16 +157,18 @@ def main():
         if "error" in result:
             raise result["error"]
         one = {name: pfdcp.value(result["run1"], name, "loop_run1")
-               for name in ("f_open_hz", "tfb_s", "vlock0_v", "kvco_stated", "fref_hz", "tedge_s")}
+               for name in ("f_open_hz", "tfb_s", "vlock0_v", "kvco_run", "fref_hz", "tedge_s")}
         f_lock = 32 * one["fref_hz"]
-        f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_stated"]
+        f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_run"]
+        if not kvco > 0:
+            raise pfdcp.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
         vlock = one["vlock0_v"] + (f_lock - f_open) / kvco
         runs = 1
 
-        # A second open run where the first missed by more than 100 ppm: the gain of the two,
-        # not the stated one, sets the lock voltage (a 10% error of gain leaves 10 ppm then).
-        if abs(f_open / f_lock - 1) > 1e-4:
-            two = pfdcp.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, vlock))
+        # A second open run where the first missed by more than 200 ppm: the secant of the two sets
+        # the lock voltage, since the gain may bend over that distance.
+        if abs(f_open / f_lock - 1) > 2e-4:
+            two = pfdcp.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, vlock, False))
             f_two = pfdcp.value(two, "f_open_hz", "loop_run2")
             kvco = (f_two - f_open) / (vlock - one["vlock0_v"])
             if not kvco > 0:

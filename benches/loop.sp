@@ -12,13 +12,13 @@
 * first step stays 2.5 ps wide: with a first step of 4 or 5 ps the deck stopped at it
 * (doc/notes/loop-start.md).
 
-* Band 6 holds 8.0 GHz at tt (vco bench: band8g). vlock0 and kvco are this deck's own lock point
-* and gain at its 5 ps step, 0.157 V above the vco bench's because of the integration's slower
-* oscillator (loop bench at tt, runs 1 and 2 of 250f651: 7.96873 GHz at 0.426 V, 8.00153 GHz at
-* 0.5785 V). Only a start: run 1 measures the frequency at vlock0.
+* Band 6 holds 8.0 GHz at tt (vco bench: band8g). vlock0 is this deck's own lock point at its
+* 5 ps step, 0.145 V above the vco bench's because of the integration's slower oscillator (loop
+* bench at tt, runs 1 and 2 of 250f651: 7.96873 GHz at 0.426 V, 8.00153 GHz at 0.5785 V). Only a
+* start: run 1 measures the frequency and the gain there.
 .param band=6 vlock0=0.5714 kvco=215e6
 .param fref=250e6 tper={1/fref} tedge=20p
-.param vlock={vlock0} tshift=0 tsw=21n tclose=30n trel=3n tloop=0.505u
+.param vlock={vlock0} tshift=0 tsw=21n tclose=30n trel=3n tloop=0.505u qkick=0
 * The values that the control script reads.
 .csparam vlock0={vlock0} kvco={kvco} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
 
@@ -67,3 +67,9 @@ cadcn outn 0 150f
 * took two to four times the Newton iterations a point here (doc/notes/loop-klu.md).
 .options trtol=20 reltol=2e-3
 ikick xip.tankn xip.tankp pulse(0 2m 0 10p 10p 40p 1)
+
+* Run 1's gain: qkick into C1 and C2 over 1 ns from 16.5 ns, shared as lpf's 62 and 3.9 pF, so
+* vctrl steps by qkick/65.9 pF and stays. The mean of vctrl over each window sets the gain, so a
+* share that misses by a little costs nothing. Zero in the closed run.
+iqc1 0 xip.xlpf.nz pulse(0 {qkick*62/65.9/1n} 16.5n 20p 20p 1n 1)
+iqc2 0 vctrl pulse(0 {qkick*3.9/65.9/1n} 16.5n 20p 20p 1n 1)

@@ -216,7 +216,8 @@ The first loop
    * - L13
      - Tests that could not see the faults they guard.
      - low
-     - Window and sign cases for lock_freq; Kvco measured in the decks; pipefail.
+     - Window and sign cases for lock_freq; Kvco measured in the decks (the loop bench's run 1
+       steps vctrl by about 25 mV with a charge into C1 and C2); pipefail.
      - pytest (tests/test_measure.py; tests/test_lock_point.py for the band choice;
        tests/test_band_figures.py for the vco bench's band edges, overlaps and steps on tables of
        known answer, a falling point, a missing step and a stopping oscillator).

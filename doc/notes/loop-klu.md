@@ -24,7 +24,12 @@ circuit (doc/notes/loop-runtime.md) KLU was 20% faster on a 4 ns start; on the r
 is not. Why KLU's iterations converge more slowly here was not looked into.
 
 **Fix.** The loop bench runs every deck with the default solver, as the cycles, settle, spur and
-pfdcp benches already did, which is also what design review L10 asks of the operating point. Runs
-1 and 2 measure 96 cycles from 8 ns (three of fb's periods, after the dividers' release at 6 ns)
-and stop at 21 ns instead of 28. The README's run-time section gives the bench's and the whole
-run's time with this change.
+pfdcp benches already did, which is also what design review L10 asks of the operating point.
+
+**Then the open runs.** Runs 1 and 2 (21 ns each after the fix) and the offset deck beside run 2
+still cost about 11 minutes before the closed run could start. The deck's vlock0 is now its own
+lock point at its own step (0.5714 V at tt, from runs 1 and 2 of 250f651), so one open run lands
+within a few ppm. That run also measures the gain: 1.65 pC into C1 and C2 in their ratio at
+16.5 ns raises vctrl by about 25 mV, and the frequency and the mean of vctrl over 64 cycles before
+and after give Kvco. The offset deck runs beside it at vlock0. A second open run comes only where
+the first misses 32 fref by more than 200 ppm.
