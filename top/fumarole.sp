@@ -1,19 +1,7 @@
-* fumarole-clock: the IP's analog core, as the benches include it.
-* Level file: instances and wiring only. The logic (not built yet) wraps this level and drives the
-* control inputs; until then a deck ties them. Each block takes its supplies through a 0 V
-* source (a wire) so that the loop bench can split the power by block.
-*
-* Ports: supplies; ref (1.2 V CMOS, 245-255 MHz); outp outn (CML to the ADC, 150 fF per side);
-* band code b3..b0; one-hot output select sel2 sel3 sel6; pump trim trim2..trim0; enables
-* (CMOS, active high): en_bias, en_vco (oscillator), en_div (feedback chain and /2 tap),
-* en_div3, en_out (output buffer), en_cp (PFD and pump: low = hold), en_vwin; preset (vctrl to
-* vset); divrst (high: dividers held in reset; released by retime on a reference edge);
-* outputs to the logic: lo hi (vwin), fb (250 MHz), fbh fbq (fb/2, fb/4: the count's state
-* bits), clk_q (ref/4); vctrl (the control voltage, for benches and the later test point).
 .subckt fumarole vcc vdd gnd ref outp outn b0 b1 b2 b3 sel2 sel3 sel6 trim0 trim1 trim2
 + en_bias en_vco en_div en_div3 en_out en_cp en_vwin preset divrst lo hi fb fbh fbq clk_q vctrl
 
-* Supply ammeters, one a block and supply (wires).
+* SUPPLY AMMETERS
 vbias_dd   vdd dd_bias   0
 vbias_cc   vcc cc_bias   0
 vpfd_dd    vdd dd_pfd    0
@@ -38,24 +26,24 @@ xcp dd_cp gnd up upb dn dnb en_cp preset vset icp_ref iamp_ref trim0 trim1 trim2
 xlpf vctrl gnd lpf
 xvwin dd_vwin gnd en_vwin vctrl vlo vhi lo hi vwin
 
-* Oscillator and its coil (pi model, centre tap at vcc).
+* OSCILLATOR AND COIL
 xvco cc_vco dd_vco gnd vctrl b0 b1 b2 b3 en_vco tankp tankn vcop vcon vbn_cml vco
-xcoil tankp tankn cc_vco coil
+xcoil tankp tankn cc_vco coil                                   ; centre tap at vcc
 
-* Feedback chain: /2 (tap d2) /2 /2 /2, CML to CMOS, TSPC /2 to fb; fb/2 and fb/4 for the count.
-xfb cc_div dd_div gnd vcop vcon divrst_q en_div vbn_cml d2p d2n fb fbh fbq fbdiv
+* FEEDBACK CHAIN
+xfb cc_div dd_div gnd vcop vcon divrst_q en_div vbn_cml d2p d2n fb fbh fbq fbdiv   ; /2 tap on d2
 
-* Output path: the 50% divide-by-3, the /6 (cml_div2 #5) after it, the select and driver.
-* div3 is off in /2 mode and the /6 divider's tails are off unless /6 is selected, so no
-* unselected divider runs beside the output that it would disturb (the /2 tap runs for the loop).
+* OUTPUT PATH
+* div3 is off in /2 mode, and the /6 divider is off unless /6 is selected, because a divider that
+* runs unselected moves the edges of the selected output.
 xg3 cc_div3 gnd en_div3 en_div3 sel2 vbn_cml vbn3 outbuf_sw m=4   ; m=4: base current of div3's ten tails
 xdiv3 cc_div3 gnd vcop vcon en_div3 d3p d3n vbn3 div3
-xg6 cc_div6 gnd en_div3 sel6 gnd vbn_cml vbn6 outbuf_sw
-xdiv6 cc_div6 gnd d3p d3n divrst_q d6p d6n vbn6 cml_div2 k=1
+xg6 cc_div6 gnd en_div3 sel6 gnd vbn_cml vbn6 outbuf_sw          ; /6 tails on only with sel6
+xdiv6 cc_div6 gnd d3p d3n divrst_q d6p d6n vbn6 cml_div2 k=1     ; cml_div2 #5
 xout cc_out gnd d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en_out outp outn vbn_cml outbuf
 
-* Divider release in step with the reference, and the logic clock ref/4.
-xret dd_ret gnd ref divrst divrst_q retime
+* RESET RELEASE AND REF/4
+xret dd_ret gnd ref divrst divrst_q retime                       ; releases the dividers on a ref edge
 xrq1 dd_refq gnd ref gnd refh refhb tspc_div2
 xrq2 dd_refq gnd refh gnd clk_q clk_qb tspc_div2
 .ends fumarole

@@ -68,3 +68,27 @@ CMOS cells driven by CML levels (cml2cmos input) shift the level inside the cell
 - outbuf drives the ADC: 150 fF per side, to gnd.
 - Estimated wire capacitance, until a block is drawn: 2 fF per 10 µm of estimated route, lumped
   at each net as an ideal capacitor written `Cw_<net> ... ; estimated wire load, N um` in the cell.
+
+## The analog core (top/fumarole.sp)
+
+The level top/fumarole.sp holds the instances of the analog core and their wiring, and nothing
+else. The logic wraps it at the IP level, which is not built yet, so until then each deck ties the
+control inputs. Every block takes its supplies through its own 0 V source, so the loop bench can
+split the power by block.
+
+| port | level | function |
+|---|---|---|
+| vcc, vdd, gnd | 2.5 V, 1.2 V, 0 V | supplies |
+| ref | CMOS, 245–255 MHz | the reference |
+| outp, outn | CML, 150 fF per side | the clock to the ADC |
+| b3..b0 | CMOS | band code |
+| sel2 sel3 sel6 | CMOS, one hot | output select |
+| trim2..trim0 | CMOS | pump trim |
+| en_bias, en_vco, en_div, en_div3, en_out, en_cp, en_vwin | CMOS, active high | enables of the bias, the oscillator, the feedback chain with the /2 tap, div3, the output buffer, the PFD and pump (low is hold), and vwin |
+| preset | CMOS, active high | drives vctrl to vset |
+| divrst | CMOS, active high | holds the dividers in reset. retime releases them on a reference edge |
+| lo, hi | CMOS | vwin's outputs, to the logic |
+| fb | CMOS, 250 MHz | the feedback clock, to the logic |
+| fbh, fbq | CMOS | fb/2 and fb/4, the count's state bits |
+| clk_q | CMOS | ref/4, the logic's clock |
+| vctrl | analog | the control voltage, for benches and the later test point |
