@@ -135,8 +135,8 @@ XPS3 mp pr vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * STANDBY
 * With the bias off the down sources' drains float towards gnd, and the off down switch on vctrl
-* would leak some 10-20 nA at ff and 125 C. The sense turns the hold pulls on then, and only then:
-* while the bias runs the sources keep steering into the dummy node.
+* would leak (doc/cp.md). The sense turns the hold pulls on then, and only then, because while the
+* bias runs the sources keep steering into the dummy node.
 XSB bon iamp_ref vdd vdd sg13_lv_pmos w=16u l=0.7u   ; about 4 uA while the bias runs
 XSBN bon vdd gnd gnd sg13_lv_nmos w=0.15u l=20u      ; under 1.5 uA: a weak pull-down otherwise
 XSI vdd gnd bon boff CELL_cp_inv
