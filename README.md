@@ -36,7 +36,8 @@ Cells (one subcircuit a file, every size with its reason): `cells/`. Levels the 
 `top/coil.sp` (the coil's pi model), `top/fbdiv.sp` (the feedback chain), `top/fumarole.sp` (the
 analog core; the IP level that joins it to the logic is not built yet). The contract between
 cells (levels, the CML unit, bias currents): `doc/interfaces.md`. A page for each block's design
-and measured figures: `doc/cp.md`, `doc/dividers.md`, `doc/outbuf.md`, `doc/logic.md`,
+and measured figures: `doc/bias.md`, `doc/vco.md` (with the coil), `doc/lpf.md`, `doc/vwin.md`,
+`doc/retime.md`, `doc/div3.md`, `doc/cp.md`, `doc/dividers.md`, `doc/outbuf.md`, `doc/logic.md`,
 `doc/model.md`, with the benches' own pages `doc/settle.md`, `doc/cycles.md`, `doc/spur.md`. The
 review table (R1–R12, the plan's four cases, L1–L14) is `doc/design_review.rst`.
 
