@@ -1,15 +1,18 @@
 """The whole transistor loop at 8.0 GHz (a signoff command bench, tt): lock, power by block, spur.
 
-Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR, one after another but for run 1:
-  loop_run1    loop open at the deck's vlock0: the frequency, then again after a charge has
-               raised vctrl by about 25 mV (the gain), the lock voltage from both, and fb's edge
-               against the reference;
-  pfdcp_*      (benches/pfdcp.py, beside run 1 on a second core) the static offset of the PFD and
-               pump at vlock0, with fb from the chain's own last stages;
+Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR:
+  loop_closed  from the start, beside the others: the loop closes at tclose with C1 and C2 at the
+               deck's stated lock voltage (vlock0) and the reference moved by its stated shift
+               (tshift0), and runs tloop;
+  loop_run1    loop open at vlock0: the frequency, then again after a charge has raised vctrl by
+               about 25 mV (the gain), the lock voltage from both, and fb's edge against the
+               reference;
+  pfdcp_*      (benches/pfdcp.py) the static offset of the PFD and pump at vlock0, with fb from
+               the chain's own last stages, which with fb's edge gives the reference's shift;
   loop_run2    only where run 1 missed 32 fref by more than 200 ppm: loop open at the lock
-               voltage, whose frequency with run 1's gives the lock voltage again;
-  loop_closed  the loop closes at tclose with the reference moved so that fb leads it by the
-               offset, C1 and C2 at the lock voltage, and runs tloop.
+               voltage, whose frequency with run 1's gives the lock voltage again.
+Where the stated start misses the measured one by more than 20 ppm or 2 ps, loop_closed runs again
+from the measured one, and the bench says which values of benches/loop.sp want updating.
 Then benches/loop_post.py's figures from run 3's waveform. Prints "name = number"; exits non-zero,
 saying why, when a run fails or a figure cannot be measured.
 """
@@ -81,7 +84,7 @@ echo "tedge_s = $&tedge"
 """
 
 
-def closed_deck(header, netlist, vlock, shift, kvco):
+def closed_deck(header, netlist, vlock, shift):
     power = []
     for block, sources in BLOCKS.items():
         terms = []
@@ -100,9 +103,9 @@ alterparam tshift={shift:.6e}
 reset
 {SAVE} outp outn vcc#branch vdd#branch
 save {saves}
-let tstop3 = 30n + $&tloop
+let tstop3 = $&tclose + $&tloop
 tran 2.5p $&tstop3 0 {STEP}
-let tend = 30n + $&tloop
+let tend = $&tclose + $&tloop
 let t0 = tend - 0.5u
 meas tran ivcc avg vcc#branch from=$&t0 to=$&tend
 meas tran ivdd avg vdd#branch from=$&t0 to=$&tend
@@ -114,21 +117,72 @@ set wr_vecnames
 let vcop = v(xip.vcop)
 let vcon = v(xip.vcon)
 wrdata loop_wave.txt ref fb vctrl vcop vcon
-echo "t_close = 30e-9" > loop_times.txt
+echo "t_close = $&tclose" > loop_times.txt
 echo "t_stop = $&tend" >> loop_times.txt
-echo "kvco_hz_per_v = {kvco:.6e}" >> loop_times.txt
 .endc
 .end
 """
 
 
-def stated_vlock():
-    """The deck's own start value vlock0 (benches/loop.sp), where the PFD and pump are measured."""
+def stated(name):
+    """One of the deck's own start values (benches/loop.sp's .param line with vlock0)."""
     with open(os.path.join(ROOT, "benches", "loop.sp")) as stream:
-        found = re.search(r"^\.param band=\d+ vlock0=([0-9.]+)", stream.read(), re.M)
+        line = re.search(r"^\.param band=.*$", stream.read(), re.M)
+    found = re.search(rf"\b{name}=([-+0-9.e]+)", line.group(0)) if line else None
     if not found:
-        raise pfdcp.BenchError("benches/loop.sp: no .param band=.. vlock0=..")
+        raise pfdcp.BenchError(f"benches/loop.sp: no {name} on the .param line of band and vlock0")
     return float(found.group(1))
+
+
+def measured_start(rundir, header, netlist, vdd, vlock0):
+    """Run 1 beside the offset deck at vlock0, and run 2 where run 1 missed: the lock voltage, the
+    reference's shift, the gain and the figures of the start."""
+    result = {}
+
+    def run1():
+        try:
+            result["run1"] = pfdcp.ngspice_start(rundir, "loop_run1", open_deck("run 1", header, netlist))
+        except pfdcp.BenchError as error:
+            result["error"] = error
+
+    worker = threading.Thread(target=run1)
+    worker.start()
+    try:
+        offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, vlock0, vdd)
+    finally:
+        worker.join()
+    if "error" in result:
+        raise result["error"]
+    one = {name: pfdcp.value(result["run1"], name, "loop_run1")
+           for name in ("f_open_hz", "tfb_s", "vlock0_v", "kvco_run", "fref_hz", "tedge_s")}
+    f_lock = 32 * one["fref_hz"]
+    f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_run"]
+    if not kvco > 0:
+        raise pfdcp.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
+    vlock = one["vlock0_v"] + (f_lock - f_open) / kvco
+    runs = 1
+
+    # A second open run where the first missed by more than 200 ppm: the secant of the two sets
+    # the lock voltage, since the gain may bend over that distance.
+    if abs(f_open / f_lock - 1) > 2e-4:
+        two = pfdcp.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, vlock, False))
+        f_two = pfdcp.value(two, "f_open_hz", "loop_run2")
+        kvco = (f_two - f_open) / (vlock - one["vlock0_v"])
+        if not kvco > 0:
+            raise pfdcp.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
+        vlock += (f_lock - f_two) / kvco
+        f_open, tfb_open, runs = f_two, pfdcp.value(two, "tfb_s", "loop_run2"), 2
+
+    # fb's edge at the lock voltage: every time up to it scales with the oscillator's period,
+    # its fixed delays move by under 0.1 ps.
+    tfb = tfb_open * f_open / f_lock
+    period = 1 / one["fref_hz"]
+    instep = tfb - period * (math.floor(tfb / period) + 0.5) - one["tedge_s"] / 2
+    shift = instep - offset_ps * 1e-12
+    figures = dict(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
+                   kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f_open / 1e9,
+                   open_runs=runs)
+    return vlock, shift, kvco, f_lock, figures
 
 
 def main():
@@ -139,54 +193,40 @@ def main():
         return 2
     figures = {}
     try:
-        # Run 1 on one core, the PFD and pump's offset at the deck's stated lock voltage on another.
+        # The closed run starts at once from the deck's stated lock voltage and reference shift;
+        # run 1 and the offset deck measure both beside it. Where the stated ones miss by more
+        # than 20 ppm of frequency or 2 ps of shift, the closed run is repeated from the measured.
+        vlock0, shift0 = stated("vlock0"), stated("tshift0")
         result = {}
 
-        def run1():
+        def closed_run():
             try:
-                result["run1"] = pfdcp.ngspice_start(rundir, "loop_run1", open_deck("run 1", header, netlist))
+                result["closed"] = pfdcp.ngspice_start(rundir, "loop_closed",
+                                                       closed_deck(header, netlist, vlock0, shift0))
             except pfdcp.BenchError as error:
                 result["error"] = error
 
-        worker = threading.Thread(target=run1)
+        worker = threading.Thread(target=closed_run)
         worker.start()
         try:
-            offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, stated_vlock(), vdd)
+            vlock, shift, kvco, f_lock, start = measured_start(rundir, header, netlist, vdd, vlock0)
         finally:
             worker.join()
         if "error" in result:
             raise result["error"]
-        one = {name: pfdcp.value(result["run1"], name, "loop_run1")
-               for name in ("f_open_hz", "tfb_s", "vlock0_v", "kvco_run", "fref_hz", "tedge_s")}
-        f_lock = 32 * one["fref_hz"]
-        f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_run"]
-        if not kvco > 0:
-            raise pfdcp.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
-        vlock = one["vlock0_v"] + (f_lock - f_open) / kvco
-        runs = 1
-
-        # A second open run where the first missed by more than 200 ppm: the secant of the two sets
-        # the lock voltage, since the gain may bend over that distance.
-        if abs(f_open / f_lock - 1) > 2e-4:
-            two = pfdcp.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, vlock, False))
-            f_two = pfdcp.value(two, "f_open_hz", "loop_run2")
-            kvco = (f_two - f_open) / (vlock - one["vlock0_v"])
-            if not kvco > 0:
-                raise pfdcp.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
-            vlock += (f_lock - f_two) / kvco
-            f_open, tfb_open, runs = f_two, pfdcp.value(two, "tfb_s", "loop_run2"), 2
-
-        # fb's edge at the lock voltage: every time up to it scales with the oscillator's period,
-        # its fixed delays move by under 0.1 ps.
-        tfb = tfb_open * f_open / f_lock
-        period = 1 / one["fref_hz"]
-        instep = tfb - period * (math.floor(tfb / period) + 0.5) - one["tedge_s"] / 2
-        shift = instep - offset_ps * 1e-12
-        figures.update(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
-                       kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f_open / 1e9,
-                       open_runs=runs)
-
-        closed = pfdcp.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift, kvco))
+        figures.update(start)
+        miss_ppm = abs(vlock - vlock0) * kvco / f_lock * 1e6
+        miss_ps = abs(shift - shift0) * 1e12
+        figures.update(start_miss_ppm=miss_ppm, start_miss_ps=miss_ps)
+        closed = result["closed"]
+        if miss_ppm > 20 or miss_ps > 2:
+            print(f"loop.py: the stated start (vlock0 {vlock0:.4f} V, tshift0 {shift0 * 1e12:.1f} ps) missed "
+                  f"the measured one ({vlock:.4f} V, {shift * 1e12:.1f} ps) by {miss_ppm:.1f} ppm and "
+                  f"{miss_ps:.1f} ps: closed run again from the measured one; benches/loop.sp's "
+                  f"start values want updating", file=sys.stderr)
+            closed = pfdcp.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift))
+        with open(os.path.join(rundir, "loop_times.txt"), "a") as stream:
+            stream.write(f"kvco_hz_per_v = {kvco:.6e}\n")
         figures["power_mw"] = pfdcp.value(closed, "power_mw", "loop_closed")
         for block in BLOCKS:
             figures[f"p_{block}_mw"] = pfdcp.value(closed, f"p_{block}_mw", "loop_closed")

@@ -14,13 +14,17 @@
 
 * Band 6 holds 8.0 GHz at tt (vco bench: band8g). vlock0 is this deck's own lock point at its
 * 5 ps step, 0.145 V above the vco bench's because of the integration's slower oscillator (loop
-* bench at tt, runs 1 and 2 of 250f651: 7.96873 GHz at 0.426 V, 8.00153 GHz at 0.5785 V). Only a
-* start: run 1 measures the frequency and the gain there.
-.param band=6 vlock0=0.5714 kvco=215e6
+* bench at tt, runs 1 and 2 of 250f651: 7.96873 GHz at 0.426 V, 8.00153 GHz at 0.5785 V), and
+* tshift0 the reference's shift that puts fb ahead of it by the PFD and pump's offset (run 1 and
+* the offset deck of 85316ba: 7.99998 GHz at vlock0, fb at 11.4270 ns, offset -1.27 ps). The
+* closed run starts from both at once; the bench measures them beside it and runs it again where
+* they miss.
+.param band=6 vlock0=0.5714 kvco=200e6 tshift0=1.418245e-9
 .param fref=250e6 tper={1/fref} tedge=20p
-.param vlock={vlock0} tshift=0 tsw=21n tclose=30n trel=3n tloop=0.505u qkick=0
+.param vlock={vlock0} tshift=0 tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0
 * The values that the control script reads.
 .csparam vlock0={vlock0} kvco={kvco} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
+.csparam tclose={tclose}
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
