@@ -44,6 +44,16 @@ def includes(header, netlist):
     return "".join(f".include {f}\n" for f in files)
 
 
+def frequency_lines(name, cycles=96, start="14n"):
+    """Control lines: the oscillator's frequency over cycles cycles from start, as vector name,
+    between the crossings ta and tb."""
+    return f"""let vd = v(xip.vcop) - v(xip.vcon)
+meas tran ta when vd=0 rise=1 td={start}
+meas tran tb when vd=0 rise={cycles + 1} td={start}
+let {name} = {cycles}/(tb-ta)
+"""
+
+
 def open_deck(name, header, netlist, vlock=None, kick=True):
     """The loop held open with C1 and C2 at vlock (the deck's own vlock0 by default): the
     oscillator's frequency over 64 cycles (two of fb's) from 8 ns, fb's first rising edge after
@@ -69,11 +79,7 @@ alterparam tclose=1
 {at}reset
 {SAVE}
 tran 2.5p {stop} 0 {STEP}
-let vd = v(xip.vcop) - v(xip.vcon)
-meas tran ta when vd=0 rise=1 td=8n
-meas tran tb when vd=0 rise=65 td=8n
-let f_open = 64/(tb-ta)
-meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
+{frequency_lines("f_open", 64, "8n")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
 {gain}echo "f_open_hz = $&f_open"
 echo "tfb_s = $&tfb"
 echo "vlock0_v = $&vlock0"

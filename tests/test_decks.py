@@ -1,0 +1,31 @@
+"""The benches that share benches/loop.py's deck pieces build their decks (cycles and loop)."""
+import importlib
+
+import pytest
+
+
+@pytest.fixture
+def benches(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return importlib.import_module("loop"), importlib.import_module("cycles")
+
+
+def test_cycles_decks(benches):
+    loop, cycles = benches
+    opened = cycles.open_deck("h.spice", "n.spice", 6, 0.43, 2.0e8)
+    assert "meas tran tb when vd=0 rise=97 td=14n" in opened
+    assert "let f1 = 96/(tb-ta)" in opened
+    closed = cycles.closed_deck("h.spice", "n.spice", 6, 0.43, 1e-9, 30e-9, 70e-9)
+    assert "alterparam tshift=" in closed
+
+
+def test_loop_decks(benches):
+    loop, _ = benches
+    opened = loop.open_deck("run 1", "h.spice", "n.spice")
+    assert "alterparam qkick=1.65p" in opened and "let f_open = 64/(tb-ta)" in opened
+    again = loop.open_deck("run 2", "h.spice", "n.spice", 0.57, False)
+    assert "qkick" not in again and "alterparam vlock=0.570000" in again
+    assert "alterparam tshift=1.000000e-09" in loop.closed_deck("h.spice", "n.spice", 0.57, 1e-9)
+    assert loop.stated("vlock0") > 0 and loop.stated("tshift0") > 0
