@@ -30,8 +30,13 @@ check: test pending signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The loop bench is the longest run and the thirteenth in signoff's order (the specification's
+# rows): thirteen slots start it at once instead of after five of the first eight runs, and the
+# bench raises its own priority, so the other runs share what it leaves.
+SIGNOFF_JOBS ?= 13
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -24,3 +24,16 @@ the whole run comes to about 110-120 minutes, at CI's limit. Shorter vco table r
 over 2 ns gives the same figures within 22 ppm and 3 mV at ss) would start the loop bench a few
 minutes sooner, but need the frequency measure's least count of crossings lowered; shorter
 open-loop runs 1 and 2 would save about 6 minutes. Neither has been run yet.
+
+**Seen again, after the loop decks left KLU.** In the CI rehearsal of 0b0c4ed (eight slots) the
+vco runs took 16-18 minutes each with their 4.5 ns table runs, the loop bench started 18.8
+minutes in, and its closed run, started at once from the deck's stated start, had not ended 100
+minutes later; every other bench had ended by 61 minutes, and the rehearsal passed 118 minutes.
+The closed run runs beside seven other simulations for its first 40 minutes, about 1.4 times
+slower than alone.
+
+**Fix.** `make signoff` runs signoff with thirteen slots, so the loop bench (the thirteenth run)
+starts at once, and the bench lowers its own nice value by 10, so that the runs beside it share
+what it leaves; every bench's time-out was raised for the slower sharing. It has not been through
+a whole run yet. The lasting fix is a cheaper loop deck: fewer MOS in the CMOS cells that sit
+idle in it.
