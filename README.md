@@ -54,9 +54,9 @@ HOME; its vco figures were read from its run folder as each bench ended (Run tim
 | 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.307–8.975 GHz; worst 8.307 at ss 125 °C | met (same run) |
 | 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.565–0.778; worst 0.565 at ss −40 °C | met (same run) |
 | margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 455–922 mVppd; worst 455 at ss 125 °C | met (same run) |
-| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 1.77 ppm over the last 0.5 µs | met (loop bench, tt, on the repaired pump, pfd and fb before the steering reset and the output gating) |
-| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 1.51 ps over the last 100 ns | met (same run) |
-| 7 power | power (loop.power_mw) | ≤ 90 mW | 60.5 mW: vco 18.4, feedback chain 16.9, div3 13.0, outbuf 5.2, cml_div2 #5 (/6) 5.2, bias 1.05, cp 0.54, pfd 0.14, ref/4 0.013, vwin 0.011, retime 0.005 | met (same run; /6 was not gated yet in it) |
+| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 5.54 ppm over the last 0.5 µs | met (loop bench, tt, in the CI rehearsal of 0b0c4ed) |
+| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 1.37 ps over the last 100 ns | met (same run) |
+| 7 power | power (loop.power_mw) | ≤ 90 mW | 54.0 mW: vco 18.4, feedback chain 16.9, div3 13.0, outbuf 3.9, bias 1.04, cp 0.54, pfd 0.14, ref/4 0.013, vwin 0.011, retime 0.005, cml_div2 #5 (/6, gated) 0.000002 | met (same run) |
 | lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.16 ppm and 0.15 ps at ss, 0.23 and 0.26 at tt, 0.51 and 0.24 at ff, started 378–424 ps off (doc/settle.md) | met (settle bench in the CI run of d647dd4) |
 | lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.149 (tt), 1.259 (ss), 1.086 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench, `signoff sim` at each corner on 6bb00d4) |
 | 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 2.28–2.9986 MHz, worst 2.9986 at ss 8.16 GHz; phase margin 61.2–62.6° (fitted model at 7.84, 8.0 and 8.16 GHz, doc/model.md) | met (model bench in the CI run of d647dd4). Bandwidth sits 1.4 kHz inside its limit at ss, because the PFD and pump's gain near zero error is 1.25–1.45× Icp (design review L3, pending) |
@@ -127,14 +127,15 @@ Measured on this machine (Intel Xeon at 2.0 GHz, 8 cores), one ngspice thread a 
   the IP now runs on the default solver.
 - **The loop bench** starts its closed run (0.523 µs) at once from the deck's stated lock point
   and reference shift, with run 1 and the offset deck beside it (benches/loop.py). In the CI
-  rehearsal below it started 18.8 minutes in, as the thirteenth run, and its closed run had not
-  ended after 100 minutes (plan: 50): the whole run would pass CI's 120 minutes.
+  rehearsal below it started 18.8 minutes in, as the thirteenth run, and its closed run took 109
+  minutes, 44 of them beside seven other runs (plan: 50). Run 1 found the stated start 2.5 ppm and
+  0.0002 ps off, so no second run was needed.
 - **Bench times at one corner**, CPU minutes of one core in the CI rehearsal (eight runs at
   once): vco 16–18 for each temperature; model 15–17; spur 12–23; cycles about 24; settle
   6–7; divider 8–10; outbuf 6–9; pfdcp 2–4; cp 2; logic under 1.
 - **A whole `signoff run`**: `.ci/run` on a clean clone of 0b0c4ed with an empty HOME, eight
-  slots (signoff's default), passed 118 minutes of wall time with the loop bench's closed run
-  still going; every other bench had ended by 61 minutes. signoff starts the benches in the order
+  slots (signoff's default), took 129 minutes of wall time, over CI's 120; every other bench had
+  ended by 61 minutes, and the faults check (both planted faults caught) took 102 s at the end. signoff starts the benches in the order
   of the specification's rows, so the loop bench waited 18.8 minutes for five of the six vco runs
   and two model runs (doc/notes/ci-order.md). The test command therefore runs signoff with
   thirteen slots (`make signoff`, SIGNOFF_JOBS), which starts the loop bench at once, and the

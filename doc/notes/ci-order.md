@@ -27,8 +27,8 @@ open-loop runs 1 and 2 would save about 6 minutes. Neither has been run yet.
 
 **Seen again, after the loop decks left KLU.** In the CI rehearsal of 0b0c4ed (eight slots) the
 vco runs took 16-18 minutes each with their 4.5 ns table runs, the loop bench started 18.8
-minutes in, and its closed run, started at once from the deck's stated start, had not ended 100
-minutes later; every other bench had ended by 61 minutes, and the rehearsal passed 118 minutes.
+minutes in, and its closed run, started at once from the deck's stated start, took 109 minutes.
+Every other bench had ended by 61 minutes, and the whole rehearsal took 129 minutes.
 The closed run runs beside seven other simulations for its first 40 minutes, about 1.4 times
 slower than alone.
 
