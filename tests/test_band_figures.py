@@ -1,16 +1,7 @@
 """benches/vco.py's band figures on tuning tables whose overlaps and steps are known in closed form."""
-import importlib
 
 import numpy as np
 import pytest
-
-
-@pytest.fixture
-def vco(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return importlib.import_module("vco")
 
 
 def table(vco, step=100e6, gain=200e6, codes=16, bend=0.0):

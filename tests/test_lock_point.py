@@ -1,16 +1,7 @@
 """benches/vco.py's find_lock on a synthetic tuning law: the band it settles on, the lock voltage
 and the gain around it, against their closed forms."""
-import importlib
 
 import pytest
-
-
-@pytest.fixture
-def vco(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return importlib.import_module("vco")
 
 
 def law(code, vctrl):
