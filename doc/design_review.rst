@@ -147,7 +147,8 @@ The first loop
      - Equal two-inverter buffers on ref and fb inside the pfd; fb from the first TSPC's qb at
        4x (46 ps edge); the loop bench starts at its own offset.
      - pfdcp: -1.5 ps at tt, -2.9 ps at ss, +2.9 ps at ff (goal +-5 ps;
-       doc/notes/pfd-static-offset.md). lock_freq 1.77 ppm at tt (loop bench).
+       doc/notes/pfd-static-offset.md). lock_freq 5.54 ppm at tt (loop bench, CI rehearsal of
+       0b0c4ed).
    * - L2
      - Enabling the pump kicked its own bias: -31 fC on the first edge, vctrl +45/-30 mV.
      - high

@@ -140,9 +140,11 @@ Measured on this machine (Intel Xeon at 2.0 GHz, 8 cores), one ngspice thread a 
   and two model runs (doc/notes/ci-order.md). The test command therefore runs signoff with
   thirteen slots (`make signoff`, SIGNOFF_JOBS), which starts the loop bench at once, and the
   loop bench raises its own priority (nice −10); each bench's time-out was raised for the
-  slower sharing. That setting has not been through a whole run yet: in the first 11 minutes of
-  one (clean clone of 79e7c9c, stopped there) the loop bench ran at nice −10 beside twelve other
-  runs, its closed run started 0.5 minutes in, and run 1 took 5 minutes, about its time alone. In the rehearsal the cycles
+  slower sharing. With that setting, CI's own run of 36ba738 passed in 6,158 s (103 minutes,
+  `.ci/run`'s installs included; CI keeps no log of a passing run, so the loop bench's share is
+  not known). In the first 11 minutes of a clean-clone run of 79e7c9c (stopped there) the loop
+  bench ran at nice −10 beside twelve other runs, its closed run started 0.5 minutes in, and run 1
+  took 5 minutes, about its time alone. In the rehearsal the cycles
   bench stopped at its start at every corner (a deck piece it shares with the loop bench had been
   renamed); the fix (6bb00d4) was run on its own at tt, ss and ff and is in the results above.
 - **Does the plan hold?** No. The loop bench is over its 50 minutes and the whole run over its
