@@ -42,3 +42,18 @@ iterations (37 ms a point, 8.7 ms an iteration), and the closed-loop run of 550 
 same step and options, so the lock voltage holds the integration's larger frequency shift. That
 is still about 80 minutes for the bench on this machine: the plan's 50 minutes needs fewer MOS
 in the CMOS cells (the pump's 143 first), which comes with the repairs of the next stage.
+
+**Tried: the HBTs without self-heating.** Hand runs of the closed deck to 20 ns at tt (the deck of
+79e7c9c, the default solver, alone but for other runs on the machine): as committed, 4,155 points,
+19,095 Newton iterations, 214.5 s of transient; with selft=0 on every npn13G2, 19,017 iterations and
+207.6 s (3% less). The iterations a point (4.6) do not come from the thermal nodes, and the HBTs keep
+their self-heating.
+
+**Profile.** perf on the same deck to 9 ns (tt): 34.7% of the samples in psp103.osdi and 13.9% in
+libm (pow, log, exp, most of them PSP's), 2% in r3_cmc.osdi (the rppd resistors), 44% in ngspice
+itself (the HBTs' VBIC model and the sparse solver; factor and solve are 22% of the transient by
+`rusage`). The IP holds 529 MOS: the pump 126, the feedback chain 101 (66 in its three TSPC
+stages), the PFD 50, the bias 47, the output buffer 44 and its two select switches 22, ref/4 44
+(two TSPC stages), the window comparators 40, the oscillator 24 and retime 20. Halving them would
+save about a fifth of the time, short of the plan's 50 minutes (about half of today's cost), so the
+row `run-time` stays open with its figures.
