@@ -209,6 +209,21 @@ def phase_error(t, ref, fb, level):
     return pair_edges(crossings(t, ref, level), crossings(t, fb, level), span=(t[0], t[-1]))
 
 
+def count_edges(t, count, least=2):
+    """Times at which a rising cycle count passes each whole number, linearly interpolated.
+
+    count is a phase in cycles (a phase integrator's node, one unit a feedback cycle), so each
+    whole number it passes is a feedback edge. The count must never fall.
+    """
+    t, count = _waveform(t, count)
+    if np.any(np.diff(count) < 0):
+        raise MeasureError("the count falls: its whole-number crossings are ambiguous")
+    whole = np.arange(np.ceil(count[0]), np.floor(count[-1]) + 1)
+    if len(whole) < least:
+        raise MeasureError(f"the count passes {len(whole)} whole numbers; at least {least} are needed")
+    return np.interp(whole, count, t)
+
+
 def _errors_in(t_ref, error, t0, t1, least):
     t_ref = _finite("ref edge times", t_ref)
     error = np.asarray(error, dtype=float)
@@ -266,6 +281,41 @@ def lock_time(t_ref, error, bound, t0=None):
     if last == len(t_ref) - 1:
         raise MeasureError(f"|phase error| is still above {bound:g} s at the record's last ref edge")
     return float(t_ref[last])
+
+
+def step_response(t_ref, error, t_step, before, grid):
+    """The phase-error response to a step, from its own pre-step mean, read on a time grid.
+
+    The mean error over the ref edges within [t_step - before, t_step) is taken away, and what is
+    left is read at t_step + grid (seconds, rising, from 0) by straight lines between the ref edges.
+    Returns (response, pre-step mean). Every ref edge in both spans must have its fb edge, and the
+    edges must reach the grid's end.
+    """
+    t_ref = _finite("ref edge times", t_ref)
+    grid = _finite("grid", grid)
+    if len(grid) < 2 or grid[0] < 0 or np.any(np.diff(grid) <= 0):
+        raise MeasureError("the grid must rise from 0 or later, with at least two points")
+    mean = float(_errors_in(t_ref, error, t_step - before, np.nextafter(t_step, -np.inf), 2).mean())
+    times = t_ref[t_ref >= t_step]
+    if len(times) < 2 or times[0] > t_step + grid[0] or times[-1] < t_step + grid[-1]:
+        span = f"{times[0] - t_step:g} to {times[-1] - t_step:g} s" if len(times) else "nothing"
+        raise MeasureError(f"the ref edges after the step span {span}, not the grid's "
+                           f"{grid[0]:g} to {grid[-1]:g} s")
+    times = times[:np.searchsorted(times, t_step + grid[-1]) + 1]
+    after = _errors_in(t_ref, error, t_step, times[-1], 2)
+    return np.interp(t_step + grid, times, after - mean), mean
+
+
+def rms_difference_pct(response, reference):
+    """100 * RMS(response - reference) / RMS(reference), on one grid."""
+    response = _finite("response", response)
+    reference = _finite("reference", reference)
+    if response.shape != reference.shape or len(reference) == 0:
+        raise MeasureError("the two responses must hold one grid's points each")
+    scale = np.sqrt(np.mean(reference ** 2))
+    if not scale > 0:
+        raise MeasureError("the reference response is zero")
+    return float(100.0 * np.sqrt(np.mean((response - reference) ** 2)) / scale)
 
 
 # ---- Lock, duty and spur figures ----
