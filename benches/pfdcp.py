@@ -81,21 +81,25 @@ def value(log_text, name, where):
     return float(found[-1])
 
 
-def circuit(currents, vhold):
-    icp, iamp = currents
-    return f"""vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-iref icp_ref 0 {icp:.6e}
-iamp iamp_ref 0 {iamp:.6e}
-vclkp sp 0 pulse({{vcc-1.15}} {{vcc-0.85}} 0.2n 40p 40p 0.96n 2n)
-vclkn sn 0 pulse({{vcc-0.85}} {{vcc-1.15}} 0.2n 40p 40p 0.96n 2n)
+# fb from the chain's last stages.
+CHAIN = """vclkp sp 0 pulse({vcc-1.15} {vcc-0.85} 0.2n 40p 40p 0.96n 2n)
+vclkn sn 0 pulse({vcc-0.85} {vcc-1.15} 0.2n 40p 40p 0.96n 2n)
 rsp sp q4p 100
 rsn sn q4n 100
 xc vcc vdd 0 q4p q4n vdd c500 cml2cmos
 xt1 vdd 0 c500 0 fbn fb tspc_div2 kq=2 kb=4
 xt2 vdd 0 fb 0 fbh fbhb tspc_div2
 xt3 vdd 0 fbh 0 fbq fbqb tspc_div2
-xpfd vdd 0 ref fb vdd up upb dn dnb pfd
+"""
+
+
+def circuit(currents, vhold, fb_lines=CHAIN):
+    icp, iamp = currents
+    return f"""vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+iref icp_ref 0 {icp:.6e}
+iamp iamp_ref 0 {iamp:.6e}
+{fb_lines}xpfd vdd 0 ref fb vdd up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb vdd 0 vset icp_ref iamp_ref 0 0 vdd vctrl cp
 vset vset 0 0.6
 vhold vctrl 0 {vhold:.5f}
@@ -159,10 +163,10 @@ def ref_pwl(fb_edges, skews):
     return "vref ref 0 pwl(" + " ".join(points) + ")\n"
 
 
-def measure_offset(rundir, header, netlist, vhold, vdd):
-    """(offset_ps, gain_ratio, icp_far) of the PFD and pump with fb from the chain; vhold the
-    lock voltage on vctrl."""
-    body = circuit(bias_point(rundir, header, netlist), vhold)
+def measure_offset(rundir, header, netlist, vhold, vdd, fb_lines=CHAIN):
+    """(offset_ps, gain_ratio, icp_far) of the PFD and pump with fb from fb_lines (the chain by
+    default); vhold the lock voltage on vctrl."""
+    body = circuit(bias_point(rundir, header, netlist), vhold, fb_lines)
     n_cycles = LEAD + len(SKEWS_PS) * CYCLES
 
     # Pass 1: fb's edges, ref quiet.

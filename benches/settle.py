@@ -43,14 +43,15 @@ class SettleError(RuntimeError):
 
 # ---- OSCILLATOR FIT ----
 
-def band_points(code, cache):
-    """Frequencies of code at vco.VCTRL, from vco.py's deck (run once a code)."""
+def band_points(code, cache, **run_options):
+    """Frequencies of code at vco.VCTRL, from vco.py's deck (run once a code); run_options go to
+    vco.run."""
     if code not in cache:
         if not 0 <= code <= 15:
             raise SettleError(f"band {code} does not exist: 8.0 GHz lies outside the bank")
         fs = []
         for v in vco.VCTRL:
-            f = vco.run(f"c{code:02d}_v{int(round(v * 100)):03d}", code, v)[0]
+            f = vco.run(f"c{code:02d}_v{int(round(v * 100)):03d}", code, v, **run_options)[0]
             print(f"# band {code:2d} vctrl {v:.2f}: {f / 1e9:.5f} GHz", file=sys.stderr)
             fs.append(f)
         if not np.all(np.diff(fs) > 0):
@@ -59,12 +60,12 @@ def band_points(code, cache):
     return cache[code]
 
 
-def choose_band(corner):
+def choose_band(corner, **run_options):
     """(band, lock voltage by its quadratic, {code: frequencies}) for 8.0 GHz at this corner."""
     cache = {}
     code = FIRST_BAND.get(corner, 6)
     for _ in range(4):
-        fs = band_points(code, cache)
+        fs = band_points(code, cache, **run_options)
         v = vco.lock_point(fs)
         if v is None:
             code += 1 if fs[0] > vco.F_TARGET else -1       # a higher code is lower in frequency
@@ -72,19 +73,19 @@ def choose_band(corner):
         if abs(v - 0.6) > FAR_FROM_MID:
             other = code + (1 if v < 0.6 else -1)
             if 0 <= other <= 15:
-                v_other = vco.lock_point(band_points(other, cache))
+                v_other = vco.lock_point(band_points(other, cache, **run_options))
                 if v_other is not None and abs(v_other - 0.6) < abs(v - 0.6):
                     return other, v_other, cache
         return code, v, cache
     raise SettleError(f"no band reaches 8.0 GHz within 0.25-0.95 V after trying {sorted(cache)}")
 
 
-def fit_oscillator(code, v8, cache):
+def fit_oscillator(code, v8, cache, **run_options):
     """Cubic f(vctrl) in GHz through the band's five points (three of the band, two at v8 +-50 mV)."""
     vs = list(vco.VCTRL)
     fs = list(cache[code])
     for name, v in (("fit_lo", v8 - 0.05), ("fit_hi", v8 + 0.05)):
-        f = vco.run(name, code, v)[0]
+        f = vco.run(name, code, v, **run_options)[0]
         print(f"# band {code:2d} vctrl {v:.3f}: {f / 1e9:.5f} GHz", file=sys.stderr)
         vs.append(v)
         fs.append(f)
@@ -127,7 +128,14 @@ def pump_line(text):
     return line
 
 
-def settle_deck(header, netlist, temp, coef, ph0, vstart):
+# fb from the phase node ph (one unit a feedback cycle), through the kit's standard cells.
+FB_DRIVER = """bfb fbi 0 v = {vdd}*0.5*(1 + tanh(8*sin(6.283185307*v(ph))))
+xfb1 fbm fbi vdd 0 sg13g2_inv_2
+xfb2 fb fbm vdd 0 sg13g2_inv_8
+"""
+
+
+def settle_deck(header, netlist, temp, coef, ph0, vstart, stop=T_STOP, step=T_STEP, tstep=1, dstep=0):
     c3, c2, c1, c0 = coef
     return f"""* settle bench: transistor bias, pfd, cp, lpf, vwin; behavioural oscillator and /32
 .include {header}
@@ -138,7 +146,7 @@ def settle_deck(header, netlist, temp, coef, ph0, vstart):
 .param fref={FREF:g} tper={{1/fref}} tedge=20p rsrc=50
 * ref's first rising edge starts at tref0; from tstep on it is moved by dstep (phase step).
 * tstep must fall in a low half of both waves (a quarter period after a rising edge's period).
-.param tref0={{tper/2}} tstep=1 dstep=0
+.param tref0={{tper/2}} tstep={tstep:.9g} dstep={dstep:.9g}
 .param vstart={vstart:.6f} ph0={ph0:.9f}
 .param c0={c0:.9e} c1={c1:.9e} c2={c2:.9e} c3={c3:.9e}
 
@@ -167,10 +175,7 @@ xvwin vdd 0 vdd vctrl vlo vhi lo hi vwin
 bosc 0 ph i = 1e9*({{c0}} + {{c1}}*vclip(v(vctrl)) + {{c2}}*vclip(v(vctrl))^2 + {{c3}}*vclip(v(vctrl))^3)/{RATIO}
 cph ph 0 1
 rph ph 0 1g
-bfb fbi 0 v = {{vdd}}*0.5*(1 + tanh(8*sin(6.283185307*v(ph))))
-xfb1 fbm fbi vdd 0 sg13g2_inv_2
-xfb2 fb fbm vdd 0 sg13g2_inv_8
-
+{FB_DRIVER}
 * START
 * The operating point uses the default solver: KLU pivots onto singular nodes of the bias cell.
 .ic v(vctrl)={{vstart}} v(xlpf.nz)={{vstart}} v(ph)={{ph0}}
@@ -180,7 +185,7 @@ xfb2 fb fbm vdd 0 sg13g2_inv_8
 
 .control
 save ref fb vctrl ph lo hi vset i(vicp)
-tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}
+tran {step:g} {stop:g} 0 {step:g}
 set wr_singlescale
 set wr_vecnames
 let icpm = i(vicp)

@@ -1,8 +1,11 @@
 * Loop of the fitted model, woken from standby: included after its parameters.
 * Parameters: fref tfirst (ref's first rising crossing) ten (the PFD and pump's enable)
 * vwake (vctrl after the droop) phase0 fnom, the band table v1-v3 f1-f3, r c1 c2 leak,
-* and iup idn treset tgate for model/pfdcp.sp.
-vref ref 0 pulse(0 1 {tfirst-10p} 20p 20p {0.5/fref-20p} {1/fref})
+* tstep dstep (ref's edges from tstep on are dstep later), and iup idn treset tgate for model/pfdcp.sp.
+* tstep must fall where ref is low on both waves.
+vra ra 0 pulse(0 1 {tfirst-10p} 20p 20p {0.5/fref-20p} {1/fref})
+vrb rb 0 pulse(0 1 {tfirst-10p+dstep} 20p 20p {0.5/fref-20p} {1/fref})
+bref ref 0 v = time < {tstep} ? v(ra) : v(rb)
 ven en 0 pwl(0 0 {ten} 0 {ten+10p} 1)
 xpfdcp ref fb en vctrl model_pfdcp
 

@@ -68,7 +68,7 @@ def deck(params, name, skew):
     if not treset > 0:
         raise ModelError(f"the reset pulse ({params['reset_width_s']:g} s) is shorter than the model's gates")
     (v1, f1), (v2, f2), (v3, f3) = band["points"]
-    values = dict(fref=fref, tfirst=T_FIRST, ten=T_FIRST - 1e-9, vwake=vwake, phase0=phase0,
+    values = dict(fref=fref, tfirst=T_FIRST, tstep=1, dstep=0, ten=T_FIRST - 1e-9, vwake=vwake, phase0=phase0,
                   fnom=fnom, v1=v1, v2=v2, v3=v3, f1=f1, f2=f2, f3=f3, r=params["r_ohm"],
                   c1=params["c1_f"], c2=params["c2_f"], leak=params["leak_a"],
                   iup=scale * band["iup_a"], idn=scale * band["idn_a"], treset=treset, tgate=T_GATE)
