@@ -12,7 +12,7 @@ BUILD   := build
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: help check test signoff pending loop bench corners model noise layout datasheet \
+.PHONY: help check test signoff pending loop bench corners model phase_step noise layout datasheet \
         loop-behavioural lock-plot vco-plot logic
 
 help:
@@ -21,6 +21,7 @@ help:
 	@echo "make corners                 every bench at every corner (signoff run)"
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
 	@echo "make model CORNER=tt         the fitted loop model: bandwidth, phase margin, relock"
+	@echo "make phase_step CORNER=tt    the model against the settle deck, 100 ps reference step"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
 	@echo "make logic                   the logic's bench and reset test (Icarus)"
 
@@ -61,6 +62,10 @@ corners:
 model:
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_$(CORNER) | tee $(BUILD)/model_$(CORNER).txt
+
+phase_step:
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) phase_step --corner $(CORNER) --out $(BUILD)/signoff/phase_step_$(CORNER) | tee $(BUILD)/phase_step_$(CORNER).txt
 
 noise:
 	@echo "make noise: the jitter budget is not built yet (pending: fumarole:spec:jitter)"; exit 2

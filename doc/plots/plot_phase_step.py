@@ -1,0 +1,45 @@
+"""Step responses of a phase_step run: the transistor deck and the model, and their difference.
+
+    python3 doc/plots/plot_phase_step.py RUNDIR OUT.png [--title TEXT]
+
+RUNDIR holds the bench's responses.txt (columns: time after the step, transistor, model; s).
+"""
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("rundir")
+    parser.add_argument("out")
+    parser.add_argument("--title", default=None, help="the run: bench and corner")
+    args = parser.parse_args(argv)
+
+    tau, transistor, model = np.loadtxt(os.path.join(args.rundir, "responses.txt"), unpack=True)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True,
+                                      gridspec_kw={"height_ratios": (3, 1)})
+    top.plot(tau * 1e6, transistor * 1e12, lw=1.0, color="tab:blue", label="transistor (settle deck)")
+    top.plot(tau * 1e6, model * 1e12, lw=1.0, color="tab:orange", label="fitted model")
+    top.set_ylabel("response (ps)")
+    top.legend(loc="lower right")
+    bottom.plot(tau * 1e6, (model - transistor) * 1e12, lw=1.0, color="tab:red")
+    bottom.set_ylabel("model − transistor (ps)")
+    bottom.set_xlabel("time after the step (µs)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    title = f"100 ps reference step: {args.rundir if args.title is None else args.title}"
+    top.set_title(title, fontsize=10)
+    fig.tight_layout()
+    fig.savefig(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
