@@ -53,7 +53,7 @@ def cpu_minutes():
 
 def step_time(t_first, pre):
     """The step's time (a quarter period before a rising edge, where every wave is low) and the
-    first moved edge's crossing, for ref's rising crossings at t_first + k / FREF."""
+    time of the first moved edge, for ref's rising edges at t_first + k / FREF."""
     k = int(round(pre * FREF))
     return t_first + (k + 0.75) / FREF, t_first + (k + 1) / FREF + DSTEP
 

@@ -79,9 +79,11 @@ The plan
    * - R8
      - The model's time step and gains cannot meet 20% agreement.
      - high
-     - 100 ps step, interpolated crossings in both decks, tables per band and vctrl.
-     - model_agreement by the phase_step bench: not built (``review-R8``,
-       ``fumarole:spec:model_agreement``).
+     - 100 ps step, interpolated crossings in both decks (fb from the phase node on the
+       transistor side), the model's band table and pump gain from the transistor side's own
+       oscillator runs and fb driver, tables per band and vctrl.
+     - phase_step bench: diff_pct 13.98% at tt, 21.12% at ff (limit 20), ss not measured
+       (doc/phase_step.md; ``review-R8``, ``fumarole:spec:model_agreement``).
    * - R9
      - A loop calibrated cold rails hot: 0.12 V of headroom at the worst corner.
      - high

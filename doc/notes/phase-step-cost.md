@@ -36,7 +36,7 @@ that run. Each of the deck's two ref waves adds breakpoints of its own. Ending t
 the step (a pulse count) was tried only in the 100 and 200 ps runs with trtol 1 and 3 above, and
 is not in the bench.
 
-**Still open.** The transistor deck costs about 18 minutes of one core at tt for its 2.2 µs, so
-the bench as a whole is over its 12 minute target (doc/phase_step.md). Levers not tried: the
-window comparators, which the step does not use, left out of this deck; a maximum step that is
-short only within a nanosecond of each edge (two decks joined, or a PWL of breakpoints).
+**Still open.** The transistor deck took 20.6 minutes of one core at tt for its 2.2 µs, and the
+whole bench 27.5, so the bench is over its 12 minute target (doc/phase_step.md, Run time). Levers
+not tried: the window comparators, which the step does not use, left out of this deck, and a
+maximum step that is short only within a nanosecond of each edge.

@@ -1,0 +1,150 @@
+# Phase step: the fitted model against the transistors
+
+`benches/phase_step.py` gives the same 100 ps reference step to two loops at one corner and
+compares their phase errors at the PFD. One loop is the settle deck (`benches/settle.py`): the
+transistor bias cell, PFD, pump, filter and window comparators from the corner's netlist, with the
+oscillator and /32 a phase integrator fitted to the corner's oscillator runs. The other is the
+fitted ngspice model (`model/loop.sp`, `model/vco.va`, `model/lpf.va`, `model/pfdcp.sp`). The
+bench prints the row model_agreement (diff_pct, at most 20%).
+
+    make phase_step CORNER=tt       # signoff sim signoff/fumarole.toml phase_step --corner tt
+
+## The two loops
+
+Both loops model the same oscillator law, so that they differ only where the model reduces the
+PFD, pump and filter to its fitted figures. The oscillator is fitted once from the vco bench's own
+deck (`settle.choose_band` and `settle.fit_oscillator`, with the vco bench's 4.5 ns table runs):
+three points of the band that holds 8.0 GHz and two 50 mV either side of its lock voltage, and a
+cubic through them. The transistor deck integrates that cubic, and the model takes the cubic's
+values at the lock voltage and 50 mV either side as its band table.
+
+| | transistor side | model side |
+|---|---|---|
+| PFD, pump, filter | the cells, bias cell live, pump at its nominal trim | XSPICE flops and switched currents, the Verilog-A filter |
+| oscillator and /32 | ph integrates f(vctrl)/32, f the cubic | xph integrates (f(vctrl) - 8.0 GHz)/32, f the quadratic through three points of the cubic |
+| fb | tanh of sin(2π ph) through `sg13g2_inv_2` and `sg13g2_inv_8` | tanh of the phase, no driver |
+| start | C1 and C2 at the cubic's 8.0 GHz point, fb's first edge where the loop rests (below) | C1 and C2 at the quadratic's 8.0 GHz point, fb on ref, pump enabled 1 ns before the first edge |
+| step | 0.2 µs after the start | 0.2 µs after the start |
+| run | trap, 25 ps maximum step, trtol 20, reltol 2e-3 (the settle deck's own) | trap, 0.5 ps maximum step, reltol 1e-5, written on a 10 ps grid |
+
+The transistor deck starts at its own rest as far as the deck allows. vctrl starts at the lock
+voltage, and fb's first edge is put where the settle runs locked, at the PFD's static offset
+behind ref's edge less the fb driver's delay (−90 ps at tt, −117 ps at ss, −65 ps at ff, from
+doc/settle.md). A miss only lengthens the settling before the step.
+
+The step moves every ref edge from tstep on by 100 ps (ref later, so t_fb − t_ref falls by
+100 ps). tstep lies a quarter period before a rising edge, where ref, the moved ref and fb are
+all low. In the model, `model/loop.sp` takes the same tstep and dstep; the relock runs set tstep
+beyond their end.
+
+## The model's parameters
+
+The model side does not rerun the model's whole fit. It takes what the step needs, from these
+runs in the bench's own folder:
+
+| parameter | run | note |
+|---|---|---|
+| band table, Kvco, lock voltage | `c*_v*`, `fit_lo`, `fit_hi` (vco bench deck) | the transistor side's own oscillator fit |
+| Icp up and down at the lock voltage | `icp_dc` (model/fit.py) | |
+| R, C1, C2 | `lpf_ac` (model/fit.py) | |
+| reset delay | `reset` (model/fit.py) | the PFD's pulse width less the model's four gates |
+| pump gain near zero error | `pfdcp_fb`, `pfdcp_skew` (benches/pfdcp.py) | fb from the settle deck's driver on an ideal ph ramp, not from the chain |
+| leakage | none | 2 µs of lock moves nothing that the standby leakage would |
+
+The pump's currents are scaled so that their mean is the charge-against-skew slope near zero
+error, as in the model bench. We measure that slope with the settle deck's fb driver, because the
+transistor side's PFD sees that driver's edge and not the chain's.
+
+## The comparison
+
+Both phase errors are read at ref's rising edges. ref's edges are interpolated crossings of
+vdd/2 (transistors) or 0.5 (model). fb's edges on the transistor side are the times at which ph
+passes a whole number (`measure.count_edges`), which is fb's edge ahead of its driver; the driver's
+delay is constant, so the pre-step mean takes it away. The model's fb edges are interpolated
+crossings of 0.5. Each response is the error less the mean over the 100 ns before the first
+moved ref edge (`measure.step_response`), read on one grid of 500 points, one a reference
+period from that edge. diff_pct is 100 × RMS(model − transistor) / RMS(transistor)
+(`measure.rms_difference_pct`).
+
+| figure | meaning |
+|---|---|
+| diff_pct | the row's figure |
+| transistor_rms_ps, model_rms_ps | RMS of each response over the 2 µs |
+| transistor_peak_ps, model_peak_ps | largest magnitude of each response (the step itself) |
+| transistor_overshoot_ps, model_overshoot_ps | largest excursion of each past zero, against the step's sign |
+| transistor_offset_ps, model_offset_ps | pre-step mean of t_fb − t_ref at the PFD's inputs (the static offset) |
+| transistor_pre_pp_ps, model_pre_pp_ps | peak-to-peak of the errors in the pre-step window |
+| fb_read_diff_ps | RMS difference between the transistor response read from fb at the PFD and from ph |
+| band, vlock_v, kvco_mhz_per_v, fit_residual_khz | the oscillator fit, both sides |
+| model_vlock_v, model_kvco_mhz_per_v | the model's band table at its own 8.0 GHz point |
+| model_icp_up_ua, model_icp_dn_ua, model_gain_ua, gain_ratio | the pump's currents, the model's scaled mean current and the slope near zero over the slope at ±300 ps |
+| r_kohm, c1_pf, c2_pf, reset_ps | filter and reset pulse |
+| icp_ref_ua | the current icp_ref sinks at the transistor deck's start (5–50 µA, or the bench fails) |
+
+The bench exits non-zero when a run fails, when vctrl does not start within 2 mV of the lock
+voltage, when the bias has not started, or when a ref edge in either window has no fb edge.
+
+## Results
+
+Runs of `signoff sim signoff/fumarole.toml phase_step --corner CORNER --out
+build/signoff/phase_step_CORNER` on this machine at commit 7c021bd, one corner after another, with
+up to seven other simulations beside them.
+
+| figure | tt | ff |
+|---|---|---|
+| band | 6 | 11 |
+| lock voltage, cubic (V) | 0.4268 | 0.5644 |
+| Kvco, cubic / model's quadratic (MHz/V) | 207.4 / 207.0 | 201.0 / 200.8 |
+| model's Icp up / down (µA) | 199.4 / 199.8 | 229.1 / 229.5 |
+| model's pump gain (µA), gain ratio | 259.4, 1.286 | 297.0, 1.288 |
+| R (kΩ), C1 (pF), C2 (pF) | 6.401, 62.13, 3.914 | 5.712, 55.92, 3.523 |
+| reset pulse (ps) | 138.7 | 104.4 |
+| static offset, transistor / model (ps) | 6.79 / 0.27 | 14.80 / 0.25 |
+| pre-step peak-to-peak, transistor / model (ps) | 0.20 / 0.04 | 0.44 / 0.07 |
+| RMS, transistor / model (ps) | 17.23 / 18.15 | 18.01 / 17.86 |
+| peak, transistor / model (ps) | 100.1 / 100.0 | 100.1 / 100.0 |
+| overshoot, transistor / model (ps) | 13.33 / 17.16 | 15.46 / 19.05 |
+| fb_read_diff_ps | 0.44 | 0.34 |
+| **diff_pct** (limit 20) | **13.98** | **21.12** |
+
+The ss run was ended by a SIGTERM from outside the bench (signoff: exit −15) 19 minutes into
+its transistor deck, and was not repeated, so ss is not measured.
+
+The row is met at tt (13.98%) and missed at ff (21.12%). At tt the model's overshoot is larger than the
+transistors' and its tail longer: the transistor deck is back within 1 ps of its pre-step mean
+about 0.65 µs after the step, the model about 1.2 µs after it. Of the 2.41 ps RMS difference at
+tt, 1.90 ps comes from 0.25-0.8 µs after the step, 0.95 ps from the first 0.25 µs (where the model
+recovers more slowly), 1.13 ps from 0.8-1.7 µs and 0.15 ps from the rest. We have not found
+which of the model's reductions causes it. One candidate is the pump's gain: the model takes the
+slope near zero error for every skew, the transistor pump's slope at ±300 ps is 1/1.29 of it at
+tt, and the errors over the step's first part are 30-100 ps. That has not been tried.
+
+![tt](plots/phase_step_tt.png)
+
+At ff the transistor loop does not come back to its pre-step rest. From about 0.75 µs after the
+step it stays 2.5 ps below its pre-step mean (the static offset moves from 14.8 to about 12.3
+ps), while the model returns to zero. Of the 3.80 ps RMS difference, the span 0.8-1.7 µs gives
+2.30 ps, nearly all of it this residue, and the first 0.8 µs give 2.95 ps. The
+cause of the moved rest is not found (doc/notes/phase-step-ff.md).
+
+![ff](plots/phase_step_ff.png)
+
+The transistor response at tt steps by 1.2 ps (from −0.56 to +0.66 ps) between 1.74 and 1.78 µs
+after the step, about 1.96 µs after the deck's start. This is the wander that the settle runs show
+near 1.9-2.0 µs, and this run started at rest, so it comes at the same time from the start
+whether the loop starts 400 ps off or in lock. The step could not be placed after it within the
+bench's run time. It adds about 0.15 ps to the RMS difference at tt.
+
+## Run time
+
+| CPU minutes (one core) | oscillator runs | model's fit runs | model run | transistor deck | whole bench | wall |
+|---|---|---|---|---|---|---|
+| tt | 1.1 | 3.7 | 2.1 | 20.6 | 27.5 | 29.0 |
+| ss | not measured | | | | | 25, ended |
+| ff | 1.2 | 3.5 | 2.2 | 21.0 | 27.9 | 28.8 |
+
+The bench is over its 12 minute target. The transistor deck is most of it: at tt its 2.2 µs at
+the settle deck's 25 ps step took 103,700 time points at about 12 ms each, and a longer step
+changes the loop's response (doc/notes/phase-step-cost.md). The pump's gain run takes fb from
+the settle deck's driver rather than the chain, which took it from 6 to 3 minutes at tt, and the
+oscillator fit uses the vco bench's 4.5 ns runs. signoff's time-out for the bench is 40 minutes.
