@@ -28,9 +28,10 @@ EDGE = 10e-12                   # a ref edge crosses half its swing this long af
 
 # TRANSISTOR SIDE
 T_PRE = 0.2e-6                  # start to step: the start's own settling, then the mean
-# The settle deck's 25 ps step. Against a 12.5 ps run, 50 ps let the loop recover 38% faster over
-# the first nine cycles after a step, 25 ps 4% (doc/notes/phase-step-cost.md).
-T_MAX = settle.T_STEP
+# Half the settle deck's 25 ps step. At 25 ps the PFD and pump's charge against skew at ff is a
+# staircase whose zero moves with where the steps fall, so the loop rests at a different skew after
+# the step than before it (doc/notes/phase-step-ff.md).
+T_MAX = 12.5e-12
 # Where fb's first edge is put: the static offset less the fb driver's delay, as the settle runs
 # showed them at each corner (doc/settle.md). A miss only adds to the settling before the step.
 START_SKEW = {"ss": -117e-12, "tt": -90e-12, "ff": -65e-12}
