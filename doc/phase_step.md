@@ -25,7 +25,7 @@ values at the lock voltage and 50 mV either side as its band table.
 | fb | tanh of sin(2π ph) through `sg13g2_inv_2` and `sg13g2_inv_8` | tanh of the phase, no driver |
 | start | C1 and C2 at the cubic's 8.0 GHz point, fb's first edge where the loop rests (below) | C1 and C2 at the quadratic's 8.0 GHz point, fb on ref, pump enabled 1 ns before the first edge |
 | step | 0.2 µs after the start | 0.2 µs after the start |
-| run | trap, 25 ps maximum step, trtol 20, reltol 2e-3 (the settle deck's own) | trap, 0.5 ps maximum step, reltol 1e-5, written on a 10 ps grid |
+| run | trap, 12.5 ps maximum step (half the settle deck's), trtol 20, reltol 2e-3 | trap, 0.5 ps maximum step, reltol 1e-5, written on a 10 ps grid |
 
 The transistor deck starts at its own rest as far as the deck allows. vctrl starts at the lock
 voltage, and fb's first edge is put where the settle runs locked, at the PFD's static offset
@@ -86,65 +86,70 @@ voltage, when the bias has not started, or when a ref edge in either window has 
 
 ## Results
 
-Runs of `signoff sim signoff/fumarole.toml phase_step --corner CORNER --out
-build/signoff/phase_step_CORNER` on this machine at commit 7c021bd, one corner after another, with
-up to seven other simulations beside them.
+The bench's transistor deck ran at the settle deck's 25 ps maximum step until the ff miss below,
+and runs at 12.5 ps since. Each column names its step and run, all of them
+`signoff sim signoff/fumarole.toml phase_step --corner CORNER` on this machine, one corner after
+another, with other simulations beside them. The circuits are the same in every run: the cells
+changed only in their comments between 7c021bd and its rebase on 36ba738 (0ae0350).
 
-| figure | tt | ff |
-|---|---|---|
-| band | 6 | 11 |
-| lock voltage, cubic (V) | 0.4268 | 0.5644 |
-| Kvco, cubic / model's quadratic (MHz/V) | 207.4 / 207.0 | 201.0 / 200.8 |
-| model's Icp up / down (µA) | 199.4 / 199.8 | 229.1 / 229.5 |
-| model's pump gain (µA), gain ratio | 259.4, 1.286 | 297.0, 1.288 |
-| R (kΩ), C1 (pF), C2 (pF) | 6.401, 62.13, 3.914 | 5.712, 55.92, 3.523 |
-| reset pulse (ps) | 138.7 | 104.4 |
-| static offset, transistor / model (ps) | 6.79 / 0.27 | 14.80 / 0.25 |
-| pre-step peak-to-peak, transistor / model (ps) | 0.20 / 0.04 | 0.44 / 0.07 |
-| RMS, transistor / model (ps) | 17.23 / 18.15 | 18.01 / 17.86 |
-| peak, transistor / model (ps) | 100.1 / 100.0 | 100.1 / 100.0 |
-| overshoot, transistor / model (ps) | 13.33 / 17.16 | 15.46 / 19.05 |
-| fb_read_diff_ps | 0.44 | 0.34 |
-| **diff_pct** (limit 20) | **13.98** | **21.12** |
+| figure | tt, 25 ps (7c021bd) | ss, 25 ps (0ae0350) | ff, 25 ps (7c021bd) | ff, 12.5 ps (beb928a) |
+|---|---|---|---|---|
+| band | 6 | 3 | 11 | 11 |
+| lock voltage, cubic (V) | 0.4268 | 0.7410 | 0.5644 | 0.5644 |
+| Kvco, cubic / model's quadratic (MHz/V) | 207.4 / 207.0 | 196.5 / 196.0 | 201.0 / 200.8 | 201.0 / 200.8 |
+| model's Icp up / down (µA) | 199.4 / 199.8 | 173.8 / 174.1 | 229.1 / 229.5 | 229.1 / 229.5 |
+| model's pump gain (µA), gain ratio | 259.4, 1.286 | 232.2, 1.308 | 297.0, 1.288 | 297.0, 1.288 |
+| R (kΩ), C1 (pF), C2 (pF) | 6.401, 62.13, 3.914 | 7.178, 68.36, 4.306 | 5.712, 55.92, 3.523 | 5.712, 55.92, 3.523 |
+| reset pulse (ps) | 138.7 | 190.3 | 104.4 | 104.4 |
+| static offset, transistor / model (ps) | 6.79 / 0.27 | 7.50 / 0.28 | 14.80 / 0.25 | 6.57 / 0.25 |
+| pre-step peak-to-peak, transistor / model (ps) | 0.20 / 0.04 | 0.34 / 0.06 | 0.44 / 0.07 | 2.37 / 0.07 |
+| RMS, transistor / model (ps) | 17.23 / 18.15 | 17.36 / 18.71 | 18.01 / 17.86 | 17.80 / 17.86 |
+| peak, transistor / model (ps) | 100.1 / 100.0 | 100.1 / 100.0 | 100.1 / 100.0 | 101.0 / 100.0 |
+| overshoot, transistor / model (ps) | 13.33 / 17.16 | 12.05 / 15.81 | 15.46 / 19.05 | 16.96 / 19.05 |
+| fb_read_diff_ps | 0.44 | 0.41 | 0.34 | 0.10 |
+| **diff_pct** (limit 20) | **13.98** | **16.28** | **21.12** | **5.13** |
 
-The ss run was ended by a SIGTERM from outside the bench (signoff: exit −15) 19 minutes into
-its transistor deck, and was not repeated, so ss is not measured.
+tt and ss have not been run at the 12.5 ps step.
 
-The row is met at tt (13.98%) and missed at ff (21.12%). At tt the model's overshoot is larger than the
-transistors' and its tail longer: the transistor deck is back within 1 ps of its pre-step mean
-about 0.65 µs after the step, the model about 1.2 µs after it. Of the 2.41 ps RMS difference at
-tt, 1.90 ps comes from 0.25-0.8 µs after the step, 0.95 ps from the first 0.25 µs (where the model
-recovers more slowly), 1.13 ps from 0.8-1.7 µs and 0.15 ps from the rest. We have not found
-which of the model's reductions causes it. One candidate is the pump's gain: the model takes the
-slope near zero error for every skew, the transistor pump's slope at ±300 ps is 1/1.29 of it at
-tt, and the errors over the step's first part are 30-100 ps. That has not been tried.
+At 25 ps the row was met at tt and ss and missed at ff. At tt and ss the model's overshoot is
+larger than the transistors' and its tail longer: at tt the transistor deck is back within 1 ps
+of its pre-step mean about 0.65 µs after the step, the model about 1.2 µs after it. Of the
+2.41 ps RMS difference at tt, 1.90 ps comes from 0.25-0.8 µs after the step, 0.95 ps from the
+first 0.25 µs (where the model recovers more slowly), 1.13 ps from 0.8-1.7 µs and 0.15 ps from
+the rest. One candidate is the pump's gain: the model takes the slope near zero error for every
+skew, the transistor pump's slope at ±300 ps is 1/1.29 of it at tt, and the errors over the
+step's first part are 30-100 ps. That has not been tried.
 
 ![tt](plots/phase_step_tt.png)
 
-At ff the transistor loop does not come back to its pre-step rest. From about 0.75 µs after the
-step it stays 2.5 ps below its pre-step mean (the static offset moves from 14.8 to about 12.3
-ps), while the model returns to zero. Of the 3.80 ps RMS difference, the span 0.8-1.7 µs gives
-2.30 ps, nearly all of it this residue, and the first 0.8 µs give 2.95 ps. The
-cause of the moved rest is not found (doc/notes/phase-step-ff.md).
+![ss](plots/phase_step_ss.png)
+
+At ff and 25 ps the transistor loop did not come back to its pre-step rest. It rested at 14.7 ps
+before the step and at 12.1 ps after it, while the model returned to zero. The cause is the deck's
+time step: at 25 ps the PFD and pump's charge against skew at ff is a staircase, about five times
+as steep as the real one near 12 ps and nearly flat a few picoseconds away, so the rest depends
+on how the steps fall (doc/notes/phase-step-ff.md). At 12.5 ps the staircase is gone, the deck
+rests at 6.3 ps (pfdcp's own fit gives 6.9 ps), and diff_pct is 5.13%. The start's skew at ff was
+set for the 25 ps rest, so the 12.5 ps run is still settling before the step (2.37 ps
+peak-to-peak over the pre-step window, mean 6.57 ps against a final 6.32 ps).
 
 ![ff](plots/phase_step_ff.png)
 
-The transistor response at tt steps by 1.2 ps (from −0.56 to +0.66 ps) between 1.74 and 1.78 µs
-after the step, about 1.96 µs after the deck's start. This is the wander that the settle runs show
-near 1.9-2.0 µs, and this run started at rest, so it comes at the same time from the start
-whether the loop starts 400 ps off or in lock. The step could not be placed after it within the
-bench's run time. It adds about 0.15 ps to the RMS difference at tt.
+Every 25 ps run also moved its rest by 0.5-2 ps about 1.9 µs after the deck's start, where the
+deck began to take some 0.5% fewer time points. The ff run at 12.5 ps took the same number of
+points to the end and shows no such move.
 
 ## Run time
 
 | CPU minutes (one core) | oscillator runs | model's fit runs | model run | transistor deck | whole bench | wall |
 |---|---|---|---|---|---|---|
-| tt | 1.1 | 3.7 | 2.1 | 20.6 | 27.5 | 29.0 |
-| ss | not measured | | | | | 25, ended |
-| ff | 1.2 | 3.5 | 2.2 | 21.0 | 27.9 | 28.8 |
+| tt, 25 ps | 1.1 | 3.7 | 2.1 | 20.6 | 27.5 | 29.0 |
+| ss, 25 ps | 1.1 | 3.0 | 1.9 | 18.8 | 24.9 | 25.1 |
+| ff, 25 ps | 1.2 | 3.5 | 2.2 | 21.0 | 27.9 | 28.8 |
+| ff, 12.5 ps | 1.2 | 3.2 | 2.1 | 31.2 | 37.8 | 38.2 |
 
-The bench is over its 12 minute target. The transistor deck is most of it: at tt its 2.2 µs at
-the settle deck's 25 ps step took 103,700 time points at about 12 ms each, and a longer step
-changes the loop's response (doc/notes/phase-step-cost.md). The pump's gain run takes fb from
-the settle deck's driver rather than the chain, which took it from 6 to 3 minutes at tt, and the
-oscillator fit uses the vco bench's 4.5 ns runs. signoff's time-out for the bench is 40 minutes.
+The bench is over its 12 minute target. The transistor deck is most of it: at ff its 2.2 µs at
+12.5 ps took about 189,000 time points, and a longer step changes the loop's response
+(doc/notes/phase-step-cost.md). The pump's gain run takes fb from the settle deck's driver rather
+than the chain, which took it from 6 to 3 minutes at tt, and the oscillator fit uses the vco
+bench's 4.5 ns runs. signoff's time-out for the bench is 95 minutes.

@@ -28,7 +28,7 @@ across the PFD's pulses and across the pump's settling after them, which trtol 2
 maximum step. With trtol 1 the step control takes 15-20 ps steps for some 500 ps after every
 edge, so it costs as much as the 25 ps step with trtol 20.
 
-**Fix.** The bench keeps the settle deck's own 25 ps step and trtol 20, and starts the deck at its
+**Fix.** The bench first kept the settle deck's own 25 ps step and trtol 20, and starts the deck at its
 own rest so that the pre-step stretch is 0.2 µs (at tt the start lies within 0.03 ps of where the
 loop rests). The pump's gain for the model is measured with fb from the settle deck's driver (an
 ideal ph ramp through the same two standard cells), which leaves the HBTs of the chain out of
@@ -36,7 +36,12 @@ that run. Each of the deck's two ref waves adds breakpoints of its own. Ending t
 the step (a pulse count) was tried only in the 100 and 200 ps runs with trtol 1 and 3 above, and
 is not in the bench.
 
-**Still open.** The transistor deck took 20.6 minutes of one core at tt for its 2.2 µs, and the
-whole bench 27.5, so the bench is over its 12 minute target (doc/phase_step.md, Run time). Levers
-not tried: the window comparators, which the step does not use, left out of this deck, and a
-maximum step that is short only within a nanosecond of each edge.
+**Step halved.** At ff the 25 ps step turned the PFD and pump's charge against skew into a
+staircase and left the loop resting 2.5 ps from its pre-step rest (doc/notes/phase-step-ff.md),
+so the transistor deck now runs at 12.5 ps with trtol 20. At ff that took the deck from 21.0 to
+31.2 minutes of one core and the whole bench from 27.9 to 37.8 (doc/phase_step.md, Run time).
+
+**Still open.** The bench is three times its 12 minute target. Levers not tried: the window
+comparators, which the step does not use, left out of this deck, and a maximum step that is short
+only within some 300 ps of each ref edge (where fb's edge and the pump's pulses fall) and 25 ps
+elsewhere, for example by breakpoints of a source that drives nothing.
