@@ -30,9 +30,8 @@ vctrl held at 0.5644 V, six cycles a skew of which the first is left out) at thr
 The figures are the mean net charge a cycle into vctrl in fC (reltol 2e-3 in the last two
 columns, as in the settle deck). At the pfdcp step and at 12.5 ps the charge rises smoothly by
 0.2-0.3 fC/ps, and its zero lies well below 10 ps (pfdcp's own fit puts it at 6.9 ps). At 25 ps
-it rises by 1.2-1.4 fC/ps across 10-13 ps,
-about five times the real slope, is almost flat above 16 ps and below 8 ps, and crosses zero near
-11.8 ps, where the transistor deck came to rest after the step. The pump's pulses are 104 ps long
+it rises by 1.2-1.4 fC/ps across 10-13 ps, about five times the real slope, is almost flat above
+16 ps and below 8 ps, and crosses zero near 11.8 ps, where the transistor deck came to rest after the step. The pump's pulses are 104 ps long
 at ff, four maximum steps, and where the steps fall across fb's edge, which brings no breakpoint,
 sets the charge. Before the step the deck rested at 14.7 ps, where the 25 ps staircase of this
 deck gives +2.5 fC a cycle. We take it that the deck's own step pattern differs there, because ph
@@ -43,7 +42,7 @@ checked further.
 
 **Fix.** The transistor deck runs at a 12.5 ps maximum step, where the charge against skew is
 within 0.25 fC of the pfdcp step's from 10 to 20 ps. At ff the deck then rests at 6.3 ps, close
-to the 6.9 ps of pfdcp's fit, comes back to it within 0.1 ps by 1.3 µs after the step, and keeps
+to the 6.9 ps of pfdcp's fit, comes back to it within 0.1 ps by 1.2 µs after the step, and keeps
 the same number of time points to the end, with no move near 1.9 µs. diff_pct falls to 5.13%.
 The transistor deck's CPU time rises from 21.0 to 31.2 minutes.
 
