@@ -20,7 +20,7 @@ help:
 	@echo "make bench BLOCK=vco CORNER=tt [MISMATCH=1]   one bench"
 	@echo "make corners                 every bench at every corner (signoff run)"
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
-	@echo "make model CORNER=tt         the fitted loop model: bandwidth, phase margin, relock"
+	@echo "make model CORNER=tt         the fitted loop model: bandwidth, phase margin, relock, phase step"
 	@echo "make phase_step CORNER=tt    the model against the settle deck, 100 ps reference step"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
 	@echo "make logic                   the logic's bench and reset test (Icarus)"
@@ -31,10 +31,10 @@ check: test pending signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The loop bench is the longest run and the thirteenth in signoff's order (the specification's
-# rows): thirteen slots start it at once instead of after five of the first eight runs, and the
+# The loop bench is the longest run and the sixteenth in signoff's order (the specification's
+# rows: vco, model, phase_step and spur come first): sixteen slots start it at once, and the
 # bench raises its own priority, so the other runs share what it leaves.
-SIGNOFF_JOBS ?= 13
+SIGNOFF_JOBS ?= 16
 
 signoff:
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
@@ -59,9 +59,11 @@ bench:
 corners:
 	signoff run $(CONFIG)
 
+# The fit, cold start and standby relock, then the phase step against the transistors.
 model:
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_$(CORNER) | tee $(BUILD)/model_$(CORNER).txt
+	signoff sim $(CONFIG) phase_step --corner $(CORNER) --out $(BUILD)/signoff/phase_step_$(CORNER) | tee $(BUILD)/phase_step_$(CORNER).txt
 
 phase_step:
 	@mkdir -p $(BUILD)

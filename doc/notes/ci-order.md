@@ -37,3 +37,7 @@ starts at once, and the bench lowers its own nice value by 10, so that the runs 
 what it leaves; every bench's time-out was raised for the slower sharing. It has not been through
 a whole run yet. The lasting fix is a cheaper loop deck: fewer MOS in the CMOS cells that sit
 idle in it.
+
+**Seen with the phase_step bench.** Its three runs come after the model's in the rows' order, so
+the loop bench became the sixteenth run. `make signoff` now runs sixteen slots. CI's run of
+36ba738 with thirteen slots passed in 103 minutes, setup included.
