@@ -8,8 +8,11 @@ differential peak-to-peak over the last 3.5 ns (amplitude and frequency settle w
 kick, doc/notes/vco-kick.md; the other benches' short runs keep 16 ns by default). Then it finds the code that reaches 8.0 GHz nearest mid-range (from a quadratic
 through each code's three points), runs it at that vctrl +-0.05 V (Kvco, and the refined lock
 voltage) and at the corner's temperature +-10 K (drift, each run's log checked for the
-temperature it ran at). One ngspice run at a time: 52 transients and one operating point of
-the bias cell per temperature.
+temperature it ran at). The table runs also write the pair's tail node and the bank switches'
+nodes, for the largest voltage across any switch and the pair's least Vce. Last, an operating
+point and an .ac of the tank at code 15 and vctrl 0.25 V give the start-up loop gain (doc/vco.md).
+One ngspice run at a time: 52 transients, the gain deck and one operating point of the bias cell
+per temperature.
 
 Environment (set by signoff, or by hand): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_TEMP, SIGNOFF_VDD, SIGNOFF_VCC; ngspice reads its .spiceinit from SPICE_USERINIT_DIR.
@@ -17,11 +20,13 @@ The working directory at start is the project's root. vdd and vcc come from the 
 params ({vdd}, {vcc}); the SIGNOFF_VDD/_VCC values are only written into the table.
 
 Prints "name = number": f_low_ghz f_high_ghz overlap_steps swing_mvppd drift_ppm_per_k
-kvco_mhz_per_v band_step_v_max band8g vlock8g_v. Writes vco_table.csv in SIGNOFF_DIR (the
+kvco_mhz_per_v band_step_v_max band8g vlock8g_v switch_v_max vce_min vce_min_code vce_min_vctrl_v
+startup_gain. Writes vco_table.csv in SIGNOFF_DIR (the
 tuning curves that doc/plots/plot_vco.py draws). Exits non-zero if a run fails or a figure cannot
 be measured.
 """
 import csv
+import itertools
 import os
 import re
 import subprocess
@@ -164,11 +169,11 @@ def load_lines(temp):
     return lines
 
 
-def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=None, options=""):
-    start = measured_from(stop) if window is None else stop - window
+def circuit_lines(title, code, vctrl, temp):
+    """The title, the corner and the oscillator with its coil, sources and band code, as deck lines."""
     bits = [("{vdd}" if (code >> i) & 1 else "0") for i in range(4)]
-    lines = [
-        f"* vco bench run {name}: code {code}, vctrl {vctrl:.4f} V, {temp:g} C",
+    return [
+        f"* vco bench {title}: code {code}, vctrl {vctrl:.4f} V, {temp:g} C",
         f".include {HEADER}",
         f".temp {temp:g}",
         f".include {NETLIST}",
@@ -185,16 +190,33 @@ def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, win
         "Ven en 0 {vdd}",
         "Xvco vccvco vdd 0 vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml vco",
         "Xcoil tankp tankn vccvco coil",
+    ]
+
+
+# The pair's tail node, both nodes of every bank switch and the bits on their gates: the table runs
+# write these beside the tank and the buffer for the switches' rating and the pair's Vce.
+PROBES = ["v(xvco.ec)"] + [f"v(xvco.s{bit}{side})" for bit in range(4) for side in "pn"] + \
+         [f"v(b{bit})" for bit in range(4)]
+WAVES = ["v(tankp)", "v(tankn)", "v(outp)", "v(outn)"]
+
+
+def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=None, options="",
+         probes=False):
+    start = measured_from(stop) if window is None else stop - window
+    waves = WAVES + (PROBES if probes else [])
+    lines = [
+        *circuit_lines(f"run {name}", code, vctrl, temp),
         "* kick: 2 mA for 40 ps across the tank, so that the oscillation starts at once",
         "Ikick tankn tankp pulse(0 2m 0 10p 10p 40p 1)",
         *load_lines(temp),
         *([options] if options else []),
+        *([f".save {' '.join(waves)} i(vccvco)"] if probes else []),
         f".tran {step:g} {stop:g} 0 {max_step:g}",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.dat v(tankp) v(tankn) v(outp) v(outn)",
+        f"wrdata {name}.dat {' '.join(waves)}",
         f"meas tran icc avg i(Vccvco) from={start:g} to={stop:g}",
         ".endc",
         ".end",
@@ -202,23 +224,31 @@ def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, win
     return "\n".join(lines) + "\n"
 
 
-def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=None, options="",
-        steps=None):
-    """One ngspice run; returns (frequency in Hz, buffer swing in Vppd, tank swing in Vppd, and the
-    oscillator's own current from vcc), measured over the run's last window seconds (by default
-    T_MEAS, or from T_SETTLE on in a shortened run); steps, a list, receives the time steps of the
-    measured window."""
-    start = measured_from(stop) if window is None else stop - window
+def ngspice(name, text, temp):
+    """Writes name.sp in RUNDIR, runs it and returns its log, which must show no error and temp."""
     path = os.path.join(RUNDIR, name)
     with open(path + ".sp", "w") as stream:
-        stream.write(deck(name, code, vctrl, temp, step, max_step, stop, window, options))
+        stream.write(text)
     with open(path + ".log", "w") as log:
         done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR, stdout=log,
                               stderr=subprocess.STDOUT)
-    text = open(path + ".log").read()
-    if done.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:)", text, re.M | re.I):
+    log_text = open(path + ".log").read()
+    if done.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:)", log_text, re.M | re.I):
         raise RuntimeError(f"{name}: ngspice failed (see {path}.log)")
-    check_temp(name, text, temp)
+    check_temp(name, log_text, temp)
+    return log_text
+
+
+def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=None, options="",
+        steps=None, ratings=None):
+    """One ngspice run; returns (frequency in Hz, buffer swing in Vppd, tank swing in Vppd, and the
+    oscillator's own current from vcc), measured over the run's last window seconds (by default
+    T_MEAS, or from T_SETTLE on in a shortened run); steps, a list, receives the time steps of the
+    measured window; ratings, a dict, receives switch_voltage() and least_vce() of that window."""
+    start = measured_from(stop) if window is None else stop - window
+    path = os.path.join(RUNDIR, name)
+    text = ngspice(name, deck(name, code, vctrl, temp, step, max_step, stop, window, options,
+                              probes=ratings is not None), temp)
     icc = re.search(r"^icc\s*=\s*(\S+)", text, re.M)
     if not icc:
         raise RuntimeError(f"{name}: no supply current measured")
@@ -230,7 +260,115 @@ def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP,
     f = measure.frequency(t, tank, 0.0, start, stop, least=20 if window is None else TABLE_LEAST)
     if steps is not None:
         steps.extend(np.diff(t[late]))
+    if ratings is not None:
+        ratings["switch"] = switch_voltage(data, start)
+        ratings["vce"] = least_vce(data, start)
     return f, float(np.ptp(out[late])), float(np.ptp(tank[late])), -float(icc.group(1))
+
+
+# The start is thinnest at the lowest frequency, code 15 and the lowest vctrl: the coil's Rp goes as f^2.
+GAIN_CODE, GAIN_VCTRL = 15, VCTRL[0]
+GAIN_SPAN, GAIN_POINTS = 0.15, 301       # the .ac runs over f_near +-15%
+
+
+def gain_deck(name, code, vctrl, temp, f_near):
+    """The oscillator at its operating point: the pair's gm, then an .ac of the tank driven by 1 A."""
+    pair = ("q.xvco.xq1.qnpn13g2", "q.xvco.xq2.qnpn13g2")
+    lines = [
+        *circuit_lines(f"start-up gain {name}", code, vctrl, temp),
+        "* 1 A of AC across the tank: v(tankp, tankn) is the tank's differential impedance",
+        "Iac tankn tankp dc 0 ac 1",
+        *load_lines(temp),
+        ".control",
+        "op",
+        *(f"echo gm_q{i + 1} = $&@{device}[gm]" for i, device in enumerate(pair)),
+        f"ac lin {GAIN_POINTS} {f_near * (1 - GAIN_SPAN):g} {f_near * (1 + GAIN_SPAN):g}",
+        "let y = 1 / (v(tankp) - v(tankn))",
+        "let k = (v(xvco.bp) - v(xvco.bn)) / (v(tankn) - v(tankp))",
+        "let f_hz = real(frequency)",
+        "let y_re = real(y)",
+        "let y_im = imag(y)",
+        "let k_re = real(k)",
+        "let k_im = imag(k)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "settype notype f_hz y_re y_im k_re k_im",
+        f"wrdata {name}.dat f_hz y_re y_im k_re k_im",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def loop_gain(freq, y, k, gm, f_near):
+    """Start-up loop gain from the tank's differential admittance y (complex, at freq) with the pair
+    biased at its operating point, the base coupling k = v(bp, bn) / v(tankn, tankp) and the pair's
+    gm (S, one device). The pair's negative conductance is gm |k| / 2 across the tank. The rest of
+    Re(y) at the resonance nearest f_near (Im(y) rising through zero) is the tank's own loss, and
+    the gain is the pair's conductance over that loss. Returns (gain, resonance in Hz, loss in S,
+    pair's conductance in S, |k|)."""
+    freq, y, k = (np.asarray(a) for a in (freq, y, k))
+    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(k)) and np.isfinite(gm) and gm > 0):
+        raise measure.MeasureError("start-up gain: admittance, coupling or gm not finite")
+    rising = np.nonzero((y.imag[:-1] < 0) & (y.imag[1:] >= 0))[0]
+    if rising.size == 0:
+        raise measure.MeasureError("start-up gain: no resonance within the .ac's span")
+    i = rising[np.argmin(np.abs(freq[rising] - f_near))]
+    share = -y.imag[i] / (y.imag[i + 1] - y.imag[i])
+    f0 = freq[i] + share * (freq[i + 1] - freq[i])
+    conductance = y.real[i] + share * (y.real[i + 1] - y.real[i])
+    coupling = abs(k[i] + share * (k[i + 1] - k[i]))
+    pair = gm * coupling / 2
+    loss = conductance + pair
+    if not loss > 0:
+        raise measure.MeasureError(f"start-up gain: the tank's loss {loss:.4g} S is not positive")
+    return pair / loss, float(f0), float(loss), float(pair), float(coupling)
+
+
+def startup_gain(f_near, temp=TEMP, code=GAIN_CODE, vctrl=GAIN_VCTRL, name="startup"):
+    """loop_gain() of the oscillator at code and vctrl, from one .op and .ac run near f_near."""
+    path = os.path.join(RUNDIR, name)
+    text = ngspice(name, gain_deck(name, code, vctrl, temp, f_near), temp)
+    gms = [re.search(rf"^gm_q{i} = (\S+)", text, re.M) for i in (1, 2)]
+    if not all(gms):
+        raise RuntimeError(f"{name}: the pair's gm was not printed (see {path}.log)")
+    gm = 0.5 * sum(float(found.group(1)) for found in gms)
+    data = measure.read_wrdata(path + ".dat")
+    y = data["y_re"] + 1j * data["y_im"]
+    k = data["k_re"] + 1j * data["k_im"]
+    return loop_gain(data["f_hz"], y, k, gm, f_near)
+
+
+def switch_voltage(data, start):
+    """The largest voltage across any two terminals of any bank switch from start on, as (volts, bit,
+    terminal pair); data holds PROBES. Drain and source are the switch nodes, the gate its bit and
+    the bulk gnd."""
+    late = data["time"] >= start
+    largest = (-1.0, None, None)
+    for bit in range(4):
+        terminals = {
+            "d": data[f"v(xvco.s{bit}p)"][late],
+            "s": data[f"v(xvco.s{bit}n)"][late],
+            "g": data[f"v(b{bit})"][late],
+            "b": np.zeros(np.count_nonzero(late)),
+        }
+        for first, second in itertools.combinations("dgsb", 2):
+            across = np.abs(terminals[first] - terminals[second])
+            if not np.all(np.isfinite(across)) or across.size == 0:
+                raise measure.MeasureError(f"switch {bit}: no finite v{first}{second}")
+            if across.max() > largest[0]:
+                largest = (float(across.max()), bit, f"v{first}{second}")
+    return largest
+
+
+def least_vce(data, start):
+    """The cross-coupled pair's least collector-emitter voltage from start on (both devices)."""
+    late = data["time"] >= start
+    ec = data["v(xvco.ec)"][late]
+    vce = np.minimum(data["v(tankp)"][late] - ec, data["v(tankn)"][late] - ec)
+    if vce.size == 0 or not np.all(np.isfinite(vce)):
+        raise measure.MeasureError("the pair's Vce is not finite")
+    return float(vce.min())
 
 
 def curve(fs):
@@ -354,15 +492,19 @@ def gain_at(code, v_fit, frequency_at):
 def main():
     os.makedirs(RUNDIR, exist_ok=True)
     print(f"# vco bench: loads {LOADS}, vbn_cml {VBN}, temp {TEMP:g} C, header {HEADER}", file=sys.stderr)
-    table = {}
+    table, ratings = {}, {}
     try:
         for code in CODES:
             for v in VCTRL:
+                ratings[code, v] = {}
                 table[code, v] = run(f"c{code:02d}_v{int(round(v * 100)):03d}", code, v,
-                                     stop=TABLE_STOP, window=TABLE_WINDOW)
+                                     stop=TABLE_STOP, window=TABLE_WINDOW, ratings=ratings[code, v])
                 f, sw, tk, icc = table[code, v]
+                switch_v, bit, pair = ratings[code, v]["switch"]
                 print(f"# code {code:2d} vctrl {v:.2f}: {f / 1e9:.4f} GHz, buffer {sw * 1e3:.0f} "
-                      f"mVppd, tank {tk * 1e3:.0f} mVppd, Icc {icc * 1e3:.2f} mA", file=sys.stderr)
+                      f"mVppd, tank {tk * 1e3:.0f} mVppd, Icc {icc * 1e3:.2f} mA, switch {bit} "
+                      f"{pair} {switch_v:.3f} V, pair's Vce {ratings[code, v]['vce']:.3f} V",
+                      file=sys.stderr)
 
         freq = {code: np.array([table[code, v][0] for v in VCTRL]) for code in CODES}
         f_low, f_high, overlaps, steps_v = band_figures(freq)
@@ -374,9 +516,21 @@ def main():
         f_cold = run("drift_cold", band8g, v8, TEMP - 10, stop=TABLE_STOP, window=TABLE_WINDOW)[0]
         f_hot = run("drift_hot", band8g, v8, TEMP + 10, stop=TABLE_STOP, window=TABLE_WINDOW)[0]
         drift = (f_hot - f_cold) / 20.0 / (0.5 * (f_hot + f_cold)) * 1e6
+
+        gain, f0, loss, pair, coupling = startup_gain(table[GAIN_CODE, GAIN_VCTRL][0])
+        print(f"# start-up at code {GAIN_CODE}, vctrl {GAIN_VCTRL:.2f}: resonance {f0 / 1e9:.4f} GHz, "
+              f"tank {1 / loss:.1f} ohm, pair {-1 / pair:.1f} ohm (k {coupling:.3f}), loop gain "
+              f"{gain:.3f}", file=sys.stderr)
     except (RuntimeError, measure.MeasureError, OSError) as error:
         print(f"vco.py: {error}", file=sys.stderr)
         return 1
+
+    switch_at = max(ratings, key=lambda key: ratings[key]["switch"][0])
+    switch_v, bit, pair = ratings[switch_at]["switch"]
+    vce_at = min(ratings, key=lambda key: ratings[key]["vce"])
+    print(f"# largest switch voltage {switch_v:.3f} V ({pair} of bit {bit}) at code {switch_at[0]}, "
+          f"vctrl {switch_at[1]:.2f} V; least Vce of the pair {ratings[vce_at]['vce']:.3f} V at code "
+          f"{vce_at[0]}, vctrl {vce_at[1]:.2f} V", file=sys.stderr)
 
     with open(os.path.join(RUNDIR, "vco_table.csv"), "w", newline="") as stream:
         out = csv.writer(stream)
@@ -396,6 +550,11 @@ def main():
         "band_step_v_max": max(steps_v),
         "band8g": band8g,
         "vlock8g_v": v8,
+        "switch_v_max": switch_v,
+        "vce_min": ratings[vce_at]["vce"],
+        "vce_min_code": vce_at[0],
+        "vce_min_vctrl_v": vce_at[1],
+        "startup_gain": gain,
     }
     for name, value in figures.items():
         if not np.isfinite(value):
