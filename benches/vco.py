@@ -334,9 +334,16 @@ def startup_gain(f_near, temp=TEMP, code=GAIN_CODE, vctrl=GAIN_VCTRL, name="star
         raise RuntimeError(f"{name}: the pair's gm was not printed (see {path}.log)")
     gm = 0.5 * sum(float(found.group(1)) for found in gms)
     data = measure.read_wrdata(path + ".dat")
-    y = data["y_re"] + 1j * data["y_im"]
-    k = data["k_re"] + 1j * data["k_im"]
-    return loop_gain(data["f_hz"], y, k, gm, f_near)
+    y = column(data, "y_re") + 1j * column(data, "y_im")
+    k = column(data, "k_re") + 1j * column(data, "k_im")
+    return loop_gain(column(data, "f_hz"), y, k, gm, f_near)
+
+
+def column(data, name):
+    """data[name], or a MeasureError that names the missing vector."""
+    if name not in data:
+        raise measure.MeasureError(f"no vector {name} in the run's data")
+    return data[name]
 
 
 def switch_voltage(data, start):
@@ -347,9 +354,9 @@ def switch_voltage(data, start):
     largest = (-1.0, None, None)
     for bit in range(4):
         terminals = {
-            "d": data[f"v(xvco.s{bit}p)"][late],
-            "s": data[f"v(xvco.s{bit}n)"][late],
-            "g": data[f"v(b{bit})"][late],
+            "d": column(data, f"v(xvco.s{bit}p)")[late],
+            "s": column(data, f"v(xvco.s{bit}n)")[late],
+            "g": column(data, f"v(b{bit})")[late],
             "b": np.zeros(np.count_nonzero(late)),
         }
         for first, second in itertools.combinations("dgsb", 2):
@@ -364,7 +371,7 @@ def switch_voltage(data, start):
 def least_vce(data, start):
     """The cross-coupled pair's least collector-emitter voltage from start on (both devices)."""
     late = data["time"] >= start
-    ec = data["v(xvco.ec)"][late]
+    ec = column(data, "v(xvco.ec)")[late]
     vce = np.minimum(data["v(tankp)"][late] - ec, data["v(tankn)"][late] - ec)
     if vce.size == 0 or not np.all(np.isfinite(vce)):
         raise measure.MeasureError("the pair's Vce is not finite")

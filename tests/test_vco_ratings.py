@@ -102,3 +102,11 @@ def test_probes_only_where_asked(vco, monkeypatch):
         [line for line in plain if not line.startswith("wrdata")]
     gain = vco.gain_deck("startup", 15, 0.25, 27.0, 7e9)
     assert "Ikick" not in gain and ".tran" not in gain and "Iac tankn tankp dc 0 ac 1" in gain
+
+
+def test_missing_vector_fails_plainly(vco):
+    t = np.linspace(0, 1e-9, 101)
+    data = waves(vco, t)
+    del data["v(xvco.s2n)"]
+    with pytest.raises(vco.measure.MeasureError, match="s2n"):
+        vco.switch_voltage(data, 0.0)
