@@ -98,11 +98,75 @@ vctrl.
 The signoff vco bench has since run every corner at −40 and 125 °C. Its band, overlap and swing
 figures are in the README (Results).
 
+## Switch voltage, Vce and start-up gain
+
+The vco bench prints three more figures at every corner and temperature it runs (design review
+L5 and L6). The first two come from the table runs, which also write the pair's tail node ec, both
+nodes of every bank switch and the four bits, over the same last 2 ns as the frequency.
+
+| figure | what it is | bound |
+|---|---|---|
+| switch_v_max | largest voltage between any two terminals of any bank switch (drain and source at its two switch nodes, gate at its bit, bulk at gnd), every code at vctrl 0.25, 0.60 and 0.95 V | ≤ 1.32 V |
+| vce_min | least v(tankp) − v(ec) or v(tankn) − v(ec) of the pair over the same runs, with the code and vctrl where it falls (vce_min_code, vce_min_vctrl_v) | ≥ 0.4 V |
+| startup_gain | small-signal loop gain at the operating point, code 15, vctrl 0.25 V | ≥ 2 |
+
+The lv MOS devices are the thin-oxide devices for 1.2 V logic (the kit's README, "SG13G2 Process
+Node"). We hold every terminal pair to 1.32 V, the 1.2 V supply plus 10%, which is also the
+highest supply at which the kit characterises its 1.2 V standard cells
+(libs.ref/sg13g2_stdcell/doc, the fast 1.32 V, −40 °C corner). The lv model card gives 1.5 V as its
+"Maximum drain-source voltage" (libs.tech/ngspice/models/cornerMOSlv.lib, header of the lv
+models), which bounds the model's fit and is not a reliability rating. The kit's process
+specification (libs.doc/doc/SG13G2_os_process_spec.pdf) could not be read on this machine, since
+its text has no character map, so 1.32 V has not been checked against it.
+
+The Vce floor of 0.4 V is the bottom of the range over which the kit fits the npn13G2 model
+("Valid range for model ... vce: (0.4 - 2.0) V", header of the VBIC model in
+libs.tech/ngspice/models/sg13g2_hbt_mod.lib). At the pair's peak current Vbe is about 0.9 V, so
+0.4 V of Vce puts the collector junction near 0.5 V forward, where it starts to conduct and the
+device saturates.
+
+The start-up gain comes from a deck of its own (startup.sp in the bench's folder). It holds the
+oscillator, the coil and the bench's loads at code 15 and vctrl 0.25 V, the lowest frequency and
+so the smallest coil Rp, with no kick. The operating point gives gm of Q1 and Q2 (the VBIC
+device's own gm, averaged). An .ac then drives 1 A across the tank over ±15% of the table run's
+frequency and reads the differential admittance Y = 1 / v(tankp, tankn) and the base coupling
+k = v(bp, bn) / v(tankn, tankp). At the resonance (Im Y = 0) the pair adds a negative conductance
+gm·|k|/2 across the tank, and the rest of Re Y is the tank's own loss G = Re Y + gm·|k|/2 (coil,
+varactor, bank, base network, buffer and loads). The start-up gain is (gm·|k|/2) / G. It is exactly
+1 where Re Y = 0, at the threshold of oscillation. The device's gm leaves out its base and emitter
+resistance, so it overstates the pair's conductance, and while Re Y is negative that lowers the
+printed gain.
+
+The table below comes from `signoff sim -j 1 signoff/fumarole.toml vco --corner C` on commit
+89501b1, one corner at a time, with the bench's own temperatures of −40 and 125 °C. The largest
+switch voltage and the least Vce fell at code 0 at every point (vctrl 0.95 V, but 0.60 V for the
+switch at ss), and the switch voltage was always that of the off bit-3 switch between its gate
+and a switch node. The tank's loss and the pair's conductance are those of the gain deck, as
+differential resistances.
+
+| figure | tt −40 °C | tt 125 °C | ss −40 °C | ss 125 °C | ff −40 °C | ff 125 °C |
+|---|---|---|---|---|---|---|
+| switch_v_max | 1.775 V | 1.743 V | 1.621 V | 1.569 V | 1.926 V | 1.904 V |
+| vce_min | 0.274 V | 0.263 V | 0.412 V | 0.424 V | 0.183 V | 0.176 V |
+| startup_gain | 1.572 | 1.568 | 1.420 | 1.346 | 1.796 | 1.856 |
+| tank loss, code 15 | 75.5 Ω | 138.5 Ω | 73.2 Ω | 132.5 Ω | 81.1 Ω | 148.8 Ω |
+| pair, code 15 | −48.1 Ω | −88.4 Ω | −51.6 Ω | −98.4 Ω | −45.1 Ω | −80.2 Ω |
+
+All three rows fail but vce_min at ss. The attempts at both (a lower off level for the switches, a
+larger tail, a stronger base coupling) are in doc/notes/vco-switch-rating.md and
+doc/notes/vco-startup-gain.md. The bench took 24.4, 23.6 and 27.5 CPU minutes at tt, ss and ff
+for its two temperatures (12–14 minutes a temperature, one ngspice at a time on this machine,
+beside other runs). Each table run took 10.7 s of CPU with the probes and 12.1 s without
+them (code 0, vctrl 0.95 V, tt, 27 °C, by hand), since the probed deck saves only the vectors it
+writes. The gain deck adds about 5 s.
+
 ## Short of the design targets
 
 - The bands span less than 2 steps at tt, and Kvco is 205 against 230 MHz/V. Slices of about 19 µm
   are estimated to give both, which has not been run (doc/notes/vco-varactor.md).
 - The buffer exceeds the 800 mVppd that doc/interfaces.md names for CML inputs at the high codes'
   frequencies, with up to 1.04 Vppd at tt and 1.14 Vppd at ff, −40 °C.
+- The bank switches exceed 1.32 V at every corner, the pair's Vce falls below 0.4 V at tt and ff,
+  and the start-up gain is under 2 everywhere (design review L5 and L6, the table above).
 - The hand runs above did not measure phase noise, mismatch, tt and ss at −40 °C, tt and ff at
   125 °C, or the pair's Vbc at its peaks.
