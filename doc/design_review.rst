@@ -175,13 +175,20 @@ The first loop
    * - L5
      - The off bank switches see 0.80-1.94 V against 1.32 V of rating.
      - medium
-     - Not mended yet (hv switches or a lower off bias).
-     - Not built (``review-L5``).
+     - Not mended yet. An off level of vdd/2 brings the off switches to 1.00-1.28 V but leaves
+       the on switches at 1.34-1.39 V at ff and moves the band plan by -1437 ppm, so it is not in
+       the cell (doc/notes/vco-switch-rating.md).
+     - vco bench: switch_v_max 1.569-1.926 V at tt, ss and ff, -40 and 125 C (goal 1.32 V, not
+       met, ``fumarole:spec:vco_switch_v``; doc/vco.md).
    * - L6
      - The oscillator's amplitude is unregulated: loop gain 1.57 at ss, hard saturation at ff.
      - medium
-     - Not mended yet (amplitude control or a tail stepped with the band).
-     - Not built (``review-L6``).
+     - Not mended yet. A larger tail or stronger base coupling raises the start-up gain at ss
+       but deepens the saturation at ff (doc/notes/vco-startup-gain.md); amplitude control is
+       not built.
+     - vco bench: startup_gain 1.346-1.856 (goal 2) and vce_min 0.176-0.424 V (goal 0.4 V),
+       not met at tt and ff (``fumarole:spec:vco_startup_gain``, ``fumarole:spec:vco_vce_min``;
+       doc/vco.md).
    * - L7
      - Unselected outputs fed through the select: 3.7 ps p-p at the pins.
      - medium
