@@ -41,7 +41,7 @@ CHAIN = """vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 rsp sp inp 50
 rsn sn inn 50
-xfb vcc vdd 0 inp inn rst vdd vbn_cml d2p d2n fb fbh fbq fbdiv
+xfb vcc vdd 0 inp inn rst vdd vdd vbn_cml d2p d2n fb fbh fbq fbdiv
 * the output buffer's /2 input on d2p/d2n
 cd2p d2p 0 5f
 cd2n d2n 0 5f

@@ -1,9 +1,9 @@
 """PFD and pump: net charge on the filter against the skew of fb behind ref.
 
 fb comes from the feedback chain's own last stages (cml2cmos from a 500 MHz CML square wave at
-emitter-follower level with 40 ps edges through 100 ohm, the TSPC /2 and the two count stages on
-fb), so its edge and its load are those of the loop. Two cml_div2 stages from a 2 GHz clock in
-front of cml2cmos stopped the transient twice in their HBTs at a 10 ps step (doc/notes/pfdcp-start.md). vctrl is held at the lock voltage by a source whose current is the
+emitter-follower level with 40 ps edges through 100 ohm, then top/fbdiv.sp's fbtail: the TSPC /2,
+the count gate held open and the two count stages), so its edge and its load are those of the loop.
+Two cml_div2 stages from a 2 GHz clock in front of cml2cmos stopped the transient twice in their HBTs at a 10 ps step (doc/notes/pfdcp-start.md). vctrl is held at the lock voltage by a source whose current is the
 pump's. The bias cell sets icp_ref by one operating point, held by a current source in the
 transients (as the vco bench holds vbn_cml): the bias cell's low-current HBTs stopped this deck's
 transients at random points, and its output hardly moves here.
@@ -35,6 +35,7 @@ T_EDGE = 20e-12                           # ref's edges, as in the loop deck
 T_FIRST = 12e-9                           # ref's first edge after the chain has started
 FREF = 250e6
 T_STEP, T_MAX = 2.5e-12, 10e-12
+ROOT = os.getcwd()
 
 
 class BenchError(RuntimeError):
@@ -83,7 +84,8 @@ def value(log_text, name, where):
 
 def circuit(currents, vhold):
     icp, iamp = currents
-    return f"""vcc vcc 0 {{vcc}}
+    return f""".include {os.path.join(ROOT, "top", "fbdiv.sp")}
+vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 iref icp_ref 0 {icp:.6e}
 iamp iamp_ref 0 {iamp:.6e}
@@ -92,9 +94,7 @@ vclkn sn 0 pulse({{vcc-0.85}} {{vcc-1.15}} 0.2n 40p 40p 0.96n 2n)
 rsp sp q4p 100
 rsn sn q4n 100
 xc vcc vdd 0 q4p q4n vdd c500 cml2cmos
-xt1 vdd 0 c500 0 fbn fb tspc_div2 kq=2 kb=4
-xt2 vdd 0 fb 0 fbh fbhb tspc_div2
-xt3 vdd 0 fbh 0 fbq fbqb tspc_div2
+xtail vdd 0 c500 0 vdd fb fbh fbq fbtail
 xpfd vdd 0 ref fb vdd up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb vdd 0 vset icp_ref iamp_ref 0 0 vdd vctrl cp
 vset vset 0 0.6
