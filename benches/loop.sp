@@ -56,7 +56,7 @@ vencp encp 0 pwl(0 0 {tclose} 0 {tclose+20p} {vdd})
 vrst divrst 0 pwl(0 0 0.5n 0 {0.5n+20p} {vdd} {trel} {vdd} {trel+20p} 0)
 
 xip vcc vdd 0 ref outp outn b0 b1 b2 b3 sel2 sel3 sel6 trim0 trim1 trim2
-+ on on on on on encp on preset divrst lo hi fb fbh fbq clkq vctrl fumarole
++ on on on on on encp on preset divrst lo hi fb fbh fbq clkq vctrl on 0 mon fumarole
 
 * The ADC's load, 150 fF per side.
 cadcp outp 0 150f
