@@ -13,7 +13,7 @@ SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: help check test signoff pending loop bench corners model noise layout datasheet \
-        loop-behavioural lock-plot vco-plot logic
+        loop-behavioural count-gate vctrl-mon lock-plot vco-plot logic
 
 help:
 	@echo "make loop CORNER=tt          the whole transistor loop: lock, power and spur"
@@ -22,6 +22,8 @@ help:
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
 	@echo "make model CORNER=tt         the fitted loop model: bandwidth, phase margin, relock"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
+	@echo "make count-gate              the count gate frozen for three fb cycles (design aid)"
+	@echo "make vctrl-mon CORNER=ff     the vctrl test point: leakage into vctrl and resistance (design aid)"
 	@echo "make logic                   the logic's bench and reset test (Icarus)"
 
 # The test command that .ci/run calls.
@@ -71,22 +73,45 @@ layout:
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet (pending: datasheet)"; exit 2
 
+# A design-aid deck's folder $(1): the kit's OSDI models, and header.sp with corner $(3)'s models,
+# its vdd and the project's files $(2).
+MODELS_tt := mos_tt res_typ cap_typ hbt_typ dio_tt
+MODELS_ss := mos_ss res_wcs cap_wcs hbt_wcs dio_ss
+MODELS_ff := mos_ff res_bcs cap_bcs hbt_bcs dio_ff
+VDD_tt := 1.2
+VDD_ss := 1.14
+VDD_ff := 1.26
+define corner_folder
+	@test -n "$(MODELS_$(3))" || { echo "make $@: no corner '$(3)' (tt, ss or ff)"; exit 2; }
+	@mkdir -p $(1)
+	@for f in $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done > $(1)/.spiceinit
+	@echo "set num_threads=1" >> $(1)/.spiceinit
+	@M=$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models; set -- $(MODELS_$(3)); { \
+	  echo "* $(3) models, written by make $@"; \
+	  echo ".lib $$M/cornerMOSlv.lib $$1"; echo ".lib $$M/cornerMOShv.lib $$1"; \
+	  echo ".lib $$M/cornerRES.lib $$2"; echo ".lib $$M/cornerCAP.lib $$3"; \
+	  echo ".lib $$M/cornerHBT.lib $$4"; echo ".lib $$M/cornerDIO.lib $$5"; \
+	  echo ".option method=trap"; echo ".temp 27"; echo ".param vdd=$(VDD_$(3))"; \
+	  for f in $(2); do echo ".include $(CURDIR)/$$f"; done; \
+	  } > $(1)/header.sp
+endef
+
 SWAP ?= 0
 loop-behavioural:
-	@mkdir -p $(BUILD)/loop_behavioural_$(SWAP)
-	@for f in $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done > $(BUILD)/loop_behavioural_$(SWAP)/.spiceinit
-	@echo "set num_threads=1" >> $(BUILD)/loop_behavioural_$(SWAP)/.spiceinit
-	@M=$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models; { \
-	  echo "* tt models, written by make loop-behavioural"; \
-	  echo ".lib $$M/cornerMOSlv.lib mos_tt"; echo ".lib $$M/cornerMOShv.lib mos_tt"; \
-	  echo ".lib $$M/cornerRES.lib res_typ"; echo ".lib $$M/cornerCAP.lib cap_typ"; \
-	  echo ".lib $$M/cornerHBT.lib hbt_typ"; echo ".lib $$M/cornerDIO.lib dio_tt"; \
-	  echo ".option method=trap"; echo ".temp 27"; \
-	  for c in bias pfd cp lpf; do echo ".include $(CURDIR)/cells/$$c.sp"; done; \
-	  } > $(BUILD)/loop_behavioural_$(SWAP)/header.sp
+	$(call corner_folder,$(BUILD)/loop_behavioural_$(SWAP),cells/bias.sp cells/pfd.sp cells/cp.sp cells/lpf.sp,tt)
 	sed 's/^.param swap=0/.param swap=$(SWAP)/' benches/loop_behavioural.sp > $(BUILD)/loop_behavioural_$(SWAP)/deck.sp
 	cd $(BUILD)/loop_behavioural_$(SWAP) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1
 	SIGNOFF_DIR=$(BUILD)/loop_behavioural_$(SWAP) SIGNOFF_VDD=1.2 $(PYTHON) benches/loop_post.py --ratio 1
+
+count-gate:
+	$(call corner_folder,$(BUILD)/count_gate,cells/tspc_div2.sp cells/pfd.sp top/fbdiv.sp,tt)
+	cd $(BUILD)/count_gate && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/count_gate.sp > run.log 2>&1
+	@grep -E "^(fb edge|fb_gated|t )" $(BUILD)/count_gate/run.log
+
+vctrl-mon:
+	$(call corner_folder,$(BUILD)/vctrl_mon_$(CORNER),top/fumarole.sp,$(CORNER))
+	cd $(BUILD)/vctrl_mon_$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/vctrl_mon.sp > run.log 2>&1
+	@grep -E "^(leak|on)" $(BUILD)/vctrl_mon_$(CORNER)/run.log
 
 lock-plot:
 	$(PYTHON) doc/plots/plot_lock.py $(RUN) doc/plots/lock_tt.png
