@@ -22,7 +22,7 @@ help:
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
 	@echo "make model CORNER=tt         the fitted loop model: bandwidth, phase margin, relock"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
-	@echo "make count-gate              the count gate frozen for three fb cycles (design aid)"
+	@echo "make count-gate CORNER=tt TEMP=27   the count gate frozen for three fb cycles (design aid)"
 	@echo "make vctrl-mon CORNER=ff     the vctrl test point: leakage into vctrl and resistance (design aid)"
 	@echo "make logic                   the logic's bench and reset test (Icarus)"
 
@@ -74,7 +74,7 @@ datasheet:
 	@echo "make datasheet: the datasheet is not built yet (pending: datasheet)"; exit 2
 
 # A design-aid deck's folder $(1): the kit's OSDI models, and header.sp with corner $(3)'s models,
-# its vdd and the project's files $(2).
+# its vdd, the temperature $(4) (27 C if none) and the project's files $(2).
 MODELS_tt := mos_tt res_typ cap_typ hbt_typ dio_tt
 MODELS_ss := mos_ss res_wcs cap_wcs hbt_wcs dio_ss
 MODELS_ff := mos_ff res_bcs cap_bcs hbt_bcs dio_ff
@@ -91,7 +91,7 @@ define corner_folder
 	  echo ".lib $$M/cornerMOSlv.lib $$1"; echo ".lib $$M/cornerMOShv.lib $$1"; \
 	  echo ".lib $$M/cornerRES.lib $$2"; echo ".lib $$M/cornerCAP.lib $$3"; \
 	  echo ".lib $$M/cornerHBT.lib $$4"; echo ".lib $$M/cornerDIO.lib $$5"; \
-	  echo ".option method=trap"; echo ".temp 27"; echo ".param vdd=$(VDD_$(3))"; \
+	  echo ".option method=trap"; echo ".temp $(or $(4),27)"; echo ".param vdd=$(VDD_$(3))"; \
 	  for f in $(2); do echo ".include $(CURDIR)/$$f"; done; \
 	  } > $(1)/header.sp
 endef
@@ -103,10 +103,11 @@ loop-behavioural:
 	cd $(BUILD)/loop_behavioural_$(SWAP) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1
 	SIGNOFF_DIR=$(BUILD)/loop_behavioural_$(SWAP) SIGNOFF_VDD=1.2 $(PYTHON) benches/loop_post.py --ratio 1
 
+TEMP ?= 27
 count-gate:
-	$(call corner_folder,$(BUILD)/count_gate,cells/tspc_div2.sp cells/pfd.sp top/fbdiv.sp,tt)
-	cd $(BUILD)/count_gate && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/count_gate.sp > run.log 2>&1
-	@grep -E "^(fb edge|fb_gated|t )" $(BUILD)/count_gate/run.log
+	$(call corner_folder,$(BUILD)/count_gate_$(CORNER)_$(TEMP),cells/tspc_div2.sp cells/pfd.sp top/fbdiv.sp,$(CORNER),$(TEMP))
+	cd $(BUILD)/count_gate_$(CORNER)_$(TEMP) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/count_gate.sp > run.log 2>&1
+	@grep -E "^(fb edge|fb_gated|t )" $(BUILD)/count_gate_$(CORNER)_$(TEMP)/run.log
 
 vctrl-mon:
 	$(call corner_folder,$(BUILD)/vctrl_mon_$(CORNER),top/fumarole.sp,$(CORNER))

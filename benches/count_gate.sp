@@ -4,7 +4,7 @@
 * as the chain was before the gate (the first fb/4 stage clocked straight from fb). fbgate moves
 * 0.33 ns after fb falls, as the logic moves it, so copy b loses the fb edges at 15.25, 19.25 and
 * 23.25 ns. Every copy shares the time steps, so the edges compare without the time step's error.
-* Run: make count-gate (writes build/count_gate/; doc/dividers.md).
+* Run: make count-gate CORNER=tt TEMP=27 (writes build/count_gate_tt_27/; doc/dividers.md).
 
 .include header.sp
 
@@ -31,14 +31,19 @@ xpc vdd 0 ref fbc vdd upc upbc dnc dnbc pfd
 save fba fbb fbc fbha fbhb fbqa fbqb gate
 tran 2p 36n 0 2p
 
-* fb's rising edges: b against a in attoseconds, c against a in femtoseconds
+* fb's rising edges: b against a in attoseconds, from the two voltages at a's crossing over its
+* slope, because a time that meas returns carries only about 10 fs of resolution here; c against a
+* in femtoseconds
+let fbab = v(fba) - v(fbb)
+let fbrate = deriv(v(fba))
 let k = 1
 let bmax = 0
 while k <= 9
   meas tran ta when v(fba)=0.6 rise=$&k
-  meas tran tb when v(fbb)=0.6 rise=$&k
   meas tran tc when v(fbc)=0.6 rise=$&k
-  let db = (tb - ta)*1e18
+  meas tran dv find fbab at=$&ta
+  meas tran rate find fbrate at=$&ta
+  let db = dv/rate*1e18
   let dc = (tc - ta)*1e15
   echo "fb edge $&k: a $&ta s, b - a $&db as, c - a $&dc fs"
   if abs(db) > bmax
