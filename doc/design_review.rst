@@ -125,8 +125,11 @@ The plan
      - The fine count cannot be frozen coherently: the fb/4 bits keep running.
      - high
      - fb gated ahead of the fb/4 stages; counter and bits read stopped.
-     - The logic drives fbgate and reads frozen values (logic bench). The gate is not in
-       top/fbdiv.sp yet (``case-4-count-freeze``).
+     - The logic drives fbgate and reads frozen values (logic bench). top/fbdiv.sp gates fb into
+       the fb/4 stages and fbgate is a port of top/fumarole.sp: make count-gate at tt holds fbh
+       and fbq over three gated fb cycles and resumes three counts behind, with fb's edge into
+       the pfd moved by at most 2.4 fs (doc/dividers.md). The logic reading the transistor core and
+       the model's count are not built (``case-4-count-freeze``).
 
 The first loop
 --------------

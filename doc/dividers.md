@@ -4,8 +4,10 @@ The feedback chain divides the oscillator by 32 for the PFD. Four CML divide-by-
 (`cml_div2`) run on vcc from the oscillator buffer's emitter-follower level down to 500 MHz, a
 converter (`cml2cmos`) takes that to 1.2 V CMOS, and a TSPC divide-by-2 (`tspc_div2`) gives fb at
 250 MHz from its strong qb output. Two more TSPC stages make fbh and fbq, the state bits that the
-logic reads. The level `top/fbdiv.sp` holds the instances. One rst, active high, resets every
-stage; en switches the converter and so the CMOS part. While rst is high every cml_div2 output
+logic reads; they take fb through the count gate, so fbgate low freezes them. The level
+`top/fbdiv.sp` holds the instances, with the CMOS tail (the fb stage, the gate and the two count
+stages) as its own subcircuit `fbtail`, which the PFD and pump's benches reuse. One rst, active
+high, resets every stage; en switches the converter and so the CMOS part. While rst is high every cml_div2 output
 is high, fb is high and fbh and fbq are low.
 
 ## cml_div2
@@ -84,6 +86,60 @@ precharge. a has an nmos pair gated by b and clk for its low state.
 | clk | CMOS | q toggles on each rising edge |
 | rst | CMOS, active high | q low and qb high while held |
 | q, qb | CMOS, static inverters | complementary outputs |
+
+## Count gate
+
+The logic counts fb at full resolution with a counter on fbq and the two state bits fbh and fbq,
+and it reads both before and after each window. That works only if nothing moves while it reads,
+so fb reaches the count stages through a gate, fbg = fb and fbgate (design review, case 4). The
+logic moves fbgate on fb's falling edge, so the gate opens and closes while fb is low and the
+first count stage sees only whole pulses. With its clock held low a TSPC stage is static (the
+precharge holds b and the keeper holds n3), so the state holds as long as fbgate stays low.
+
+fb itself goes on to the PFD. The only thing of the count that it drives is one inverter, whose
+output feeds a NOR with the inverted fbgate. So the edge into the PFD sees the same load whether
+the gate is open or closed and whatever state the count stages hold. The inverter is sized so
+that fb's edge stays where the first count stage's clock input left it before the gate.
+
+| port | level | function |
+|---|---|---|
+| fbgate | CMOS, active high | fb to the count stages. It may move only while fb is low |
+| fbh, fbq | CMOS | fb/2 and fb/4. They hold their state while fbgate is low |
+
+We ran the deck `benches/count_gate.sp` (`make count-gate CORNER=tt TEMP=27`, one run of about
+4 CPU minutes, with the deck as committed beside this page). It runs three copies of the tail from one ideal 500 MHz clock, each with
+the pfd on its fb: copy a with the gate open, copy b with fbgate low for three fb cycles (13.5 to
+25.5 ns, moved 0.33 ns after fb falls), and copy c wired as the chain was before the gate, with
+the first count stage clocked straight from fb. The copies share the time steps.
+
+| figure | value |
+|---|---|
+| fb's rising edge into the pfd, copy b less copy a, over nine edges | at most 2.4 fs (while gated), under 40 as after |
+| count modulo 4 (fbq xor fbh, fbh) of copy b, sampled in fb's low half from 14.2 to 26.2 ns | 3, 3, 3, 3: held |
+| copy b after the gate reopens | resumes on the next fb edge, three counts behind copy a |
+| fb's edge in copy c less copy a | −0.19 ps and +0.36 ps on alternate edges |
+
+Without the gate, fb's edge moved 0.55 ps with fbh's state, because the first count stage's clock
+input loads fb by its state. With the gate, fb's edges into the pfd lie on a grid to within the
+deck's resolution, and their mean lies 0.09 ps earlier than the old mean. The same comparison with
+separate runs of one copy each (a hand deck, so each run had its own time steps) gave at most
+0.002 ps between the gate open and the gate moved. We also ran the deck at ff, 125 °C and at ss,
+−40 °C, in a version that took copy b's edge from meas's crossing times (about 10 fs of
+resolution): b less a read 0 and at most 10 fs, fbh and fbq held over the three gated cycles and
+resumed three counts behind, and copy c's edges alternated by 0.52 and 0.63 ps.
+
+The loop bench's open run 1 (`benches/loop.py`, open_deck("run 1") at tt, run by hand with the
+header and cells of the cycles bench's run at tt) gives the same oscillator frequency on e132b96
+and on the tree before the gate (36ba738), 7.99998 GHz, in 5.5 and 5.3 CPU minutes. fb's first edge after 11 ns is at 11.42719 ns with the gate and
+11.42701 ns on the tree before it. The 0.18 ps is the distance to the old chain's early edge,
+which is the one that run 1 meets there, so benches/loop.sp's start values stand.
+
+With the gate, the divider bench at tt (`signoff sim signoff/fumarole.toml divider --corner tt`
+on e132b96, 7.4 CPU minutes) repeats the tt column below: every point from 8 to 14 GHz divides by
+32, the first fb edge comes 42.3 and 49.3 input cycles after the release at 8 and 14 GHz, and the
+largest Vbc with rst high is 0.3182 V. The cycles bench at tt (19.4 CPU minutes, on a tree that
+differed from f14c9ad only in the width of the test point's pmos next to vctrl, then 0.3 µm)
+reads ratio 32 and correction 1.165 with the gate in the loop.
 
 ## Measured figures
 

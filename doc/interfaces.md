@@ -71,10 +71,10 @@ CMOS cells driven by CML levels (cml2cmos input) shift the level inside the cell
 
 ## The analog core (top/fumarole.sp)
 
-The level top/fumarole.sp holds the instances of the analog core and their wiring, and nothing
-else. The logic wraps it at the IP level, which is not built yet, so until then each deck ties the
-control inputs. Every block takes its supplies through its own 0 V source, so the loop bench can
-split the power by block.
+The level top/fumarole.sp holds the instances of the analog core, their wiring and the few
+devices of the vctrl test point. The logic wraps it at the IP level, which is not built yet, so
+until then each deck ties the control inputs (fbgate high, en_mon low). Every block takes its
+supplies through its own 0 V source, so the loop bench can split the power by block.
 
 | port | level | function |
 |---|---|---|
@@ -91,4 +91,30 @@ split the power by block.
 | fb | CMOS, 250 MHz | the feedback clock, to the logic |
 | fbh, fbq | CMOS | fb/2 and fb/4, the count's state bits |
 | clk_q | CMOS | ref/4, the logic's clock |
-| vctrl | analog | the control voltage, for benches and the later test point |
+| vctrl | analog | the control voltage, for benches |
+| fbgate | CMOS, active high | passes fb to the fb/4 stages; low freezes fbh and fbq. The logic moves it while fb is low |
+| en_mon | CMOS, active high | connects vctrl to vctrl_mon |
+| vctrl_mon | analog | vctrl through 10 kΩ and the switch, for a high-impedance DC reading. Open while en_mon is low |
+
+## The vctrl test point
+
+vctrl_mon is vctrl through a 10 kΩ rppd and a switch (subcircuit `vmon` in top/fumarole.sp). The
+switch is an nmos pair and a pmos pair in parallel. While en_mon is low the middle node of each
+pair is pulled to the far rail, so the device next to vctrl is held below threshold by its own
+source voltage, whatever the pin's voltage (doc/notes/vctrl-mon-leakage.md). The pin is meant for
+a DC reading into a high input impedance: in the middle of the control range both pairs are weak.
+
+We ran `make vctrl-mon CORNER=C` (benches/vctrl_mon.sp, operating points at −40, 27 and 125 °C,
+pin at gnd and at vdd) at tt, ss and ff on e132b96.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| current into vctrl, off, 125 °C, vctrl 0.25 / 0.60 / 0.95 V (pA) | 12.3 / 7.6 / 2.8 | 10.3 / 6.3 / 2.2 | 17.5 / 9.1 / 2.9 |
+| current into vctrl, off, 27 °C, largest (pA) | 0.07 | 0.02 | 0.28 |
+| resistance vctrl to pin, on, at 0.25 / 0.60 / 0.95 V, 27 °C (kΩ) | 19.9 / 66 / 30.3 | 26.6 / 365 / 36.5 | 16.7 / 29 / 25.1 |
+| largest resistance, on, over −40 to 125 °C (kΩ) | 92 (−40 °C, 0.60 V) | 1061 (−40 °C, 0.60 V) | 31 (−40 °C, 0.60 V) |
+
+The current into vctrl does not depend on the pin's voltage. At its largest (17.5 pA at ff,
+125 °C) it adds 2% of the 1 nA hold budget to the pump's 0.90 nA (doc/notes/cp-hold-leakage.md).
+At ss, −40 °C a reading within 0.1% wants an input resistance of 1 GΩ or more.
+

@@ -38,9 +38,9 @@ shift-in chain. Every register but the standby controller's sits behind the kit'
 | divrst | out | dividers in reset; retime releases them on a reference edge |
 | fbgate | out | fb into the fb/4 divider; it moves only on fb's falling edge |
 
-fbgate, en_div6 and en_mon have no port on top/fumarole.sp yet, and cal_fail and word_error are not
-among the IP's pins; signoff/pending lists both (`logic-ports`, `case-4-count-freeze`,
-`div6-gating`, `vctrl_mon`).
+fbgate and en_mon are ports of top/fumarole.sp (the count gate in top/fbdiv.sp, the vctrl test
+point). en_div6 has no port, and cal_fail and word_error are not among the IP's pins;
+signoff/pending lists both (`logic-ports`, `div6-gating`).
 
 ## Shift word
 
@@ -178,7 +178,8 @@ The planted fault tests/faults/logic_partial_word.patch lets a word of any lengt
 copy with it applied the bench reported `failures = 3`.
 
 What the bench does not show: the RTL is simulated without delays, so metastability and the
-timing of the fb domains are the flow's to check; the analog core has no fbgate yet, so the count
-on the transistor core would read running bits (design review case 4); the release's pairing of
-the first feedback edge with a reference edge depends on retime and the divider's latency, which
-the model's relock case must show.
+timing of the fb domains are the flow's to check; the count gate is in the transistor core
+(doc/dividers.md), but the logic has not yet read a count from it, because the IP level that
+joins them comes with the model; the release's pairing of the first feedback edge with a
+reference edge depends on retime and the divider's latency, which the model's relock case must
+show.
