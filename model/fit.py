@@ -8,10 +8,13 @@ The runs, one after another in SIGNOFF_DIR, each through SIGNOFF_HEADER and SIGN
   leak         the pump and window comparators in hold at 125 C, bias on and off: leakage into vctrl;
   lpf_ac       the filter's impedance: R, C1, C2;
   reset        the PFD on the pump, ref and fb together: the reset pulse's width;
-  pfdcp_*      benches/pfdcp.py at the 8.0 GHz lock voltage: the gain near zero error.
+  pfdcp_*      benches/pfdcp.py at the 8.0 GHz lock voltage: the gain near zero error;
+  levels       the bias cell's vset, vlo and vhi (preset and the window comparators);
+  vco_c00/c15  codes 0 and 15 at vset, which complete the band table of the cold start.
 Prints bw_mhz and pm_deg once for each of 7.84, 8.0 and 8.16 GHz (in that order), droop_mv,
-relock_err_ps and the fit's own figures. Exits non-zero, saying why, when a run fails or a figure
-cannot be measured.
+relock_err_ps, the fit's own figures, and the cold start with the logic co-simulated
+(model/coldstart.py) at 245, 250 and 255 MHz with coldstart_us the largest. Exits non-zero,
+saying why, when a run fails or a figure cannot be measured.
 """
 import json
 import os
@@ -23,6 +26,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 sys.path.insert(0, HERE)
+import coldstart  # noqa: E402
 import loop_design  # noqa: E402
 import measure  # noqa: E402
 import pfdcp  # noqa: E402
@@ -250,10 +254,30 @@ meas tran wdn trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
 
 # ---- FIT ----
 
+def levels(rundir, header, netlist):
+    """vset, vlo and vhi of the bias cell, on."""
+    text = (f"* model fit: the bias cell's levels\n.include {header}\n.include {netlist}\n"
+            "vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\n" + bias_line("vdd")
+            + "vicp icp_ref 0 {vdd}\nviamp iamp_ref 0 {vdd}\n.control\nop\n"
+            + "".join(f'let level_{net} = v({net})\necho "{net} = $&level_{net}"\n'
+                      for net in ("vset", "vlo", "vhi"))
+            + ".endc\n.end\n")
+    log_text = run(rundir, "levels", text)
+    found = [pfdcp.value(log_text, net, "levels") for net in ("vset", "vlo", "vhi")]
+    if not 0 < found[1] < found[0] < found[2] < float(os.environ["SIGNOFF_VDD"]):
+        raise FitError(f"levels: vset {found[0]:.4f}, vlo {found[1]:.4f}, vhi {found[2]:.4f} V")
+    return found
+
+
 def fit(rundir, header, netlist, vdd):
     cache = {}
     bands = oscillator(cache)
     middle = bands[1]
+    # The cold start's band search can visit any code: the ends complete the table at vset.
+    for code in (0, 15):
+        vco_point(cache, code, VSET)
+    code_hz = {code: f for (code, v), f in sorted(cache.items()) if v == round(VSET, 4)}
+    vset, vlo, vhi = levels(rundir, header, netlist)
     iup, idn = pump_currents(rundir, header, netlist)
     for band in bands:
         band["iup_a"] = float(np.interp(band["vlock_v"], SWEEP, iup))
@@ -282,6 +306,7 @@ def fit(rundir, header, netlist, vdd):
         "reset_width_s": width, "offset_ps": offset_ps, "gain_ratio": gain_ratio,
         "icp_far_a": icp_far, "pump_scale": scale,
         "sweep_v": SWEEP.tolist(), "iup_a": iup.tolist(), "idn_a": idn.tolist(),
+        "table_v": VSET, "code_hz": code_hz, "vset_v": vset, "vlo_v": vlo, "vhi_v": vhi,
     }
 
 
@@ -319,9 +344,13 @@ def main():
         with open(os.path.join(rundir, "model.json"), "w") as stream:
             json.dump(params, stream, indent=1)
         figures = report(params, relock.figures(params, rundir))
-    except (FitError, relock.ModelError, measure.MeasureError, ValueError, OSError) as error:
+        starts = coldstart.figures(params, rundir)
+    except (FitError, relock.ModelError, coldstart.ColdStartError, measure.MeasureError, ValueError,
+            OSError) as error:
         print(f"fit.py: {error}", file=sys.stderr)
         return 1
+    figures += [(f"coldstart_{run['fref_hz'] / 1e6:.0f}mhz_us", run["coldstart_s"] * 1e6) for run in starts]
+    figures.append(("coldstart_us", max(run["coldstart_s"] for run in starts) * 1e6))
     for name, number in figures:
         if not np.isfinite(number):
             print(f"fit.py: {name} is not finite", file=sys.stderr)

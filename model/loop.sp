@@ -6,7 +6,9 @@ vref ref 0 pulse(0 1 {tfirst-10p} 20p 20p {0.5/fref-20p} {1/fref})
 ven en 0 pwl(0 0 {ten} 0 {ten+10p} 1)
 xpfdcp ref fb en vctrl model_pfdcp
 
-nvco vctrl fb xph model_vco
+* The band code is fixed by the table, and the dividers run from the start.
+vrun run 0 1
+nvco vctrl fb xph 0 0 0 0 run model_vco
 .model model_vco fumarole_vco v1={v1} v2={v2} v3={v3} f1={f1} f2={f2} f3={f3}
 + fnom={fnom} ratio=32 phase0={phase0} sharp=4
 
