@@ -90,7 +90,9 @@ def deck(params, fref):
                   v1=v1, v2=v2, v3=v3, f1=f1, f2=f2, f3=f3, vtable=params["table_v"],
                   vpreset=params["vset_v"], vlo=params["vlo_v"], vhi=params["vhi_v"], gpreset=G_PRESET,
                   r=params["r_ohm"], c1=params["c1_f"], c2=params["c2_f"], leak=params["leak_a"],
-                  iup=scale * band["iup_a"], idn=scale * band["idn_a"], treset=treset, tgate=relock.T_GATE, tafter=T_AFTER)
+                  iup=scale * band["iup_a"], idn=scale * band["idn_a"], vbottom=min(params["sweep_v"]),
+                  vtop=max(params["sweep_v"]), vmargin=relock.PUMP_MARGIN, treset=treset, tgate=relock.T_GATE,
+                  tafter=T_AFTER)
     values.update({f"fc{c}": f for c, f in enumerate(code_table(params))})
     name = f"coldstart_{fref / 1e6:.0f}"
     lines = [f"* fitted model with the logic: cold start at fref {fref / 1e6:.0f} MHz"]

@@ -1,8 +1,8 @@
-* The fitted model at the IP's level, from rst_n, with the logic co-simulated: included after its parameters.
-* Parameters: fref tfirst (ref's first rising crossing) trst (rst_n's release) fnom, the band
-* table v1-v3 f1-f3 with every code's frequency fc0-fc15 at vtable, vpreset vlo vhi gpreset,
-* r c1 c2 leak, tafter (the run's stop after lock), and iup idn treset tgate for model/pfdcp.sp. The logic's image is logic.vvp in
-* the run's folder.
+* The fitted model at the IP's level, from rst_n, with the logic co-simulated: included after its
+* parameters. Parameters: fref tfirst (ref's first rising crossing) trst (rst_n's release) fnom,
+* the band table v1-v3 f1-f3 with every code's frequency fc0-fc15 at vtable, vpreset vlo vhi
+* gpreset, r c1 c2 leak, tafter (the run's stop after lock), and iup idn vbottom vtop vmargin
+* treset tgate for model/pfdcp.sp. The logic's image is logic.vvp in the run's folder.
 
 * REFERENCE AND RESET
 vref ref 0 pulse(0 1 {tfirst-10p} 20p 20p {0.5/fref-20p} {1/fref})

@@ -1,6 +1,7 @@
 * PFD and pump of the fitted loop model: XSPICE gates and switched currents.
 * Global parameters: iup idn (the pump's currents, scaled to the measured gain near zero error),
-* treset (the reset delay, fitted to the transistor PFD's pulse width) and tgate (every gate).
+* vbottom vtop vmargin (their range), treset (the reset delay, fitted to the transistor PFD's
+* pulse width) and tgate (every gate).
 .subckt model_pfdcp ref fb en vctrl
 * INPUTS
 aref [ref fb en] [refd fbd end] model_adc
@@ -26,8 +27,11 @@ arst [bothd enb] rst model_or
 .model model_or d_or(rise_delay={tgate} fall_delay={tgate})
 
 * PUMP
+* Outside the fitted range (vbottom to vtop) each current falls to zero over vmargin, an estimate
+* that keeps vctrl within the rails when a cold start's first pulses drive it there.
 adac [up dn] [upa dna] model_dac
 .model model_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15
 + t_rise={tgate} t_fall={tgate})
-bpump 0 vctrl i={iup}*v(upa)-{idn}*v(dna)
+bpump 0 vctrl i={iup}*v(upa)*min(1,max(0,({vtop}+{vmargin}-v(vctrl))/{vmargin}))
++ -{idn}*v(dna)*min(1,max(0,(v(vctrl)-{vbottom}+{vmargin})/{vmargin}))
 .ends model_pfdcp

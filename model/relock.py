@@ -26,6 +26,7 @@ WINDOW = (3.0e-6, 3.5e-6)        # after wake
 T_STEP = 0.5e-12
 T_GATE = 5e-12
 GATES = 4                        # and, or, the flop's reset and its output: the pulse's fixed part
+PUMP_MARGIN = 0.25               # V beyond the fitted range over which the pump's current falls to zero
 
 
 class ModelError(RuntimeError):
@@ -71,7 +72,8 @@ def deck(params, name, skew):
     values = dict(fref=fref, tfirst=T_FIRST, ten=T_FIRST - 1e-9, vwake=vwake, phase0=phase0,
                   fnom=fnom, v1=v1, v2=v2, v3=v3, f1=f1, f2=f2, f3=f3, r=params["r_ohm"],
                   c1=params["c1_f"], c2=params["c2_f"], leak=params["leak_a"],
-                  iup=scale * band["iup_a"], idn=scale * band["idn_a"], treset=treset, tgate=T_GATE)
+                  iup=scale * band["iup_a"], idn=scale * band["idn_a"], vbottom=min(params["sweep_v"]),
+                  vtop=max(params["sweep_v"]), vmargin=PUMP_MARGIN, treset=treset, tgate=T_GATE)
     stop = T_FIRST + WINDOW[1] - T_WAKE + 1e-9
     start = T_FIRST + WINDOW[0] - T_WAKE - 10e-9
     late = T_FIRST + WINDOW[1] - T_WAKE - 0.2e-6
