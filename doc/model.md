@@ -4,7 +4,8 @@ The model is the loop at one corner, reduced to what sets its dynamics: the osci
 against vctrl in the band that holds the target, the filter, and the PFD and pump's charge against
 the skew of fb behind ref. Every parameter is measured at the corner by short transistor runs
 (`model/fit.py`), and the model then gives the bandwidth and phase margin at 7.84, 8.0 and
-8.16 GHz and the relock after standby (`model/relock.py`). The `model` bench runs both:
+8.16 GHz, the relock after standby (`model/relock.py`), and the cold start at the IP's level
+with the logic of rtl/ co-simulated (`model/coldstart.py`). The `model` bench runs all three:
 
     make model CORNER=tt            # signoff sim signoff/fumarole.toml model --corner tt
 
@@ -16,7 +17,10 @@ fnom = 32 fref, in fb cycles:
     d xph / dt = (f(vctrl) - fnom) / 32
     fb = 0.5 + 0.5 tanh(4 sin(2 pi (fnom / 32 t + xph + phase0)))
 
-f(vctrl) is the quadratic through the band's three measured points. We integrate the excess
+f(vctrl) is the quadratic through the band's three measured points. At the IP's level the band
+code comes from the logic (b3..b0), and the code moves the whole curve as the bank's capacitance
+does: 1/f² shifts by the code's 1/f² at vset less the fitted band's. fb is held low while the
+dividers are in reset (input run). We integrate the excess
 phase and not the whole phase, because a state that grows to a thousand cycles over a run is lost
 in the step control's relative tolerance. The module uses no cross, timer, transition, idtmod or
 absdelay. fb is a smooth 0-1 waveform, so its crossing of 0.5 is read by linear interpolation.
@@ -31,9 +35,22 @@ is treset + 4 tgate, and treset is set so that it equals the transistor PFD's pu
 relock run measures its own pulse and stops if it differs by more than 2 ps).
 
 The pump's currents are the measured up and down currents at the lock voltage, scaled so that their
-mean equals the charge-against-skew slope that `benches/pfdcp.py` measures near zero error. That
+mean equals the charge-against-skew slope that `benches/pfdcp.py` measures near zero error.
+Outside the fitted range (0.25-0.95 V) each current falls linearly to zero over 0.25 V, so the
+down current stops at 0 V and the up current at 1.2 V. That taper is an estimate, and it matters
+only in the cold start, whose first pulses after the close drive vctrl to the rails. That
 slope is 1.45 times the slope at ±300 ps at tt with the repaired PFD and pump (design review L3),
 so the loop is about 45% hotter than Icp alone would make it.
+
+**IP level** (`model/ip.sp`, `model/logic_cosim.sv`). The logic of rtl/ runs in Icarus through
+d_cosim, wrapped with one input vector (rst_n clk_q fb fbh fbq lo hi) and one output vector (band
+code, enables, preset, divrst, fbgate and the status bits); the shift chain stays at its reset
+word. Around it, as XSPICE gates with 5 ps delays: ref/4 for clk_q, the retime flip-flop that
+releases the dividers on a ref edge, and the fb/4 divider behind fbgate whose two bits the count
+reads. The pump runs with en_cp and without preset, as the transistor pump's run gate does.
+Preset pulls vctrl to the bias cell's vset through 1 mS, an estimate (the pump's follower has no
+fitted strength). The window comparators compare vctrl with the bias cell's vlo and vhi, without
+hysteresis or offset.
 
 ## Fit
 
@@ -48,12 +65,16 @@ corner's header and netlist:
 | lpf_ac | the filter cell, .ac at 0.4 and 100 MHz | R, C1, C2 |
 | reset | PFD on the pump, ref and fb together | the reset pulse's width |
 | pfdcp_* | benches/pfdcp.py at the 8.0 GHz lock voltage | the slope near zero error, the static offset |
+| vco_c00, vco_c15 | the vco runs for codes 0 and 15 at vset | the ends of the cold start's band table |
+| levels | the bias cell, on, operating point | vset, vlo and vhi |
 
 Trapezoidal integration turns the tank by 2 atan(w h / 2) a step instead of w h, so the simulated
 oscillator runs slow by about (w h)^2 / 12, 0.13% at the vco runs' 2.5 ps step
 (doc/notes/loop-runtime.md). Each frequency is corrected for the steps the run actually took
 (`measure.trap_corrected`). The band chosen for each frequency is the one whose frequency at vset
-is nearest, as the band search chooses it.
+is nearest, as the band search chooses it. The cold start needs every code at vset: the codes
+that the fit ran at vset, with 0 and 15 added, are taken as measured, and 1/f² is interpolated
+straight between them (a binary bank adds capacitance linearly in the code).
 
 ## Figures
 
@@ -74,44 +95,97 @@ within 2 mV of the lock voltage and that every ref edge in the window has its fb
 The PFD's static offset (offset_ps, printed) is not put into the model: relock_err_ps is the
 error of the relock itself, and the offset is judged by the transistor loop's lock_phase row.
 
+**Cold start** (`model/coldstart.py`, `model/ip.sp`). vctrl, C1 and the excess phase start at
+zero, and rst_n is released 50 ns into the run. From there the logic runs its own sequence: the
+bias wait, the dividers' release with preset, the band search on the count of fb, the close, the
+vwin check and the four fine windows to lock. The run stops 0.5 µs after lock rises (or fails at
+60 µs without lock), once each at fref 245, 250 and 255 MHz, with the band curve fitted nearest
+32 fref. The phase error at each ref edge is read from the oscillator's excess phase, sampled
+every 0.5 ns: fb rises where its whole phase is an integer, so the excess phase at a ref edge,
+wrapped to half a cycle, is the error. This avoids writing the waveforms of a 32 µs run at a
+picosecond step. coldstart_us is the time from rst_n's release to the last ref edge with |error|
+above 10 ps, the largest of the three. A run fails when lock does not rise, or does not hold to
+the run's end.
+
+Steps are below 2 ps from 14 ps before each ref crossing to 18 ps after it and at most 50 ps
+elsewhere (doc/notes/model-cosim-run-time.md), so the bridges read fb's crossing within 2 ps
+wherever the error is near the 10 ps bound.
+
 ## Parameters and results
 
-The figures below come from the model bench run through signoff on the tree that holds the
-repaired PFD and pump (merge 16c3e92): `signoff sim signoff/fumarole.toml model --corner C` for
-tt, ss and ff. Each run took 13-15 minutes of one core.
+The figures below come from the model bench run through signoff on commit 00c9eef:
+`signoff sim signoff/fumarole.toml model --corner C --out build/signoff/model_C` for tt, ss and
+ff. Each run took 20-21 minutes of one core (user and system time), of which the cold start's
+three runs took about 5.5 minutes (tt: 20.2 minutes against 14.6 for the same bench without
+the cold start, build/signoff/model_tt_base).
 
 Oscillator, per band (7.84 / 8.0 / 8.16 GHz):
 
 | corner | band codes | lock voltage (V) | Kvco (MHz/V) |
 |---|---|---|---|
-| tt | 9 / 7 / 5 | 0.678 / 0.732 / 0.734 | 209.2 / 212.9 / 224.8 |
+| tt | 9 / 7 / 5 | 0.678 / 0.731 / 0.734 | 209.2 / 212.9 / 224.8 |
 | ss | 5 / 3 / 1 | 0.713 / 0.690 / 0.613 | 195.4 / 209.0 / 237.9 |
-| ff | 14 / 11 / 9 | 0.702 / 0.512 / 0.602 | 210.9 / 192.0 / 218.7 |
+| ff | 14 / 11 / 9 | 0.702 / 0.512 / 0.602 | 210.9 / 191.9 / 218.7 |
 
 PFD, pump and filter (the pump at the 8.0 GHz lock voltage):
 
 | corner | Icp up / down (µA) | gain ratio | pump gain (µA) | reset pulse (ps) | static offset (ps) | R (kΩ) | C1 (pF) | C2 (pF) | leakage at 125 °C (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 197.2 / 197.3 | 1.454 | 285.3 | 138.7 | -0.09 | 6.401 | 62.13 | 3.914 | 0.630 |
-| ss | 174.7 / 174.9 | 1.369 | 245.9 | 190.3 | -3.02 | 7.178 | 68.35 | 4.306 | 0.519 |
-| ff | 229.7 / 230.2 | 1.252 | 288.3 | 104.4 | 2.82 | 5.712 | 55.92 | 3.523 | 0.907 |
+| tt | 197.0 / 197.1 | 1.454 | 285.1 | 138.7 | -0.09 | 6.401 | 62.13 | 3.914 | 0.630 |
+| ss | 174.6 / 174.8 | 1.369 | 245.8 | 190.3 | -3.02 | 7.178 | 68.35 | 4.306 | 0.519 |
+| ff | 229.5 / 230.0 | 1.252 | 288.0 | 104.4 | 2.82 | 5.712 | 55.92 | 3.523 | 0.907 |
 
 Results (limits: bandwidth 1.5-3 MHz, phase margin ≥ 50°, relock ≤ 10 ps):
 
 | corner | bw_mhz (7.84 / 8.0 / 8.16 GHz) | pm_deg | droop_mv | relock_err_ps (fb −50 / +50 ps) |
 |---|---|---|---|---|
-| tt | 2.734 / 2.771 / 2.926 | 62.6 / 62.5 / 62.4 | 9.54 | 0.252 / 0.258 |
-| ss | 2.454 / 2.629 / 3.001 | 62.3 / 62.0 / 61.2 | 7.14 | 0.254 / 0.254 |
-| ff | 2.473 / 2.284 / 2.575 | 62.1 / 61.6 / 62.3 | 15.26 | 0.254 / 0.254 |
+| tt | 2.731 / 2.769 / 2.923 | 62.6 / 62.5 / 62.4 | 9.54 | 0.253 / 0.255 |
+| ss | 2.453 / 2.628 / 2.999 | 62.3 / 62.0 / 61.2 | 7.14 | 0.254 / 0.255 |
+| ff | 2.470 / 2.281 / 2.572 | 62.1 / 61.6 / 62.3 | 15.26 | 0.253 / 0.253 |
 
-The bandwidth misses its 3 MHz limit at ss at 8.16 GHz by 0.8 kHz (3.0008 MHz), where Kvco is
-highest (238 MHz/V in code 1). The cause is the PFD and pump's gain near zero error, 1.25-1.45
-times their gain at ±300 ps, against the 1.0-1.2 that design review L3 targets: at a gain ratio of
-1.2 the same point gives 2.63 MHz, and the icp trim one step lower (0.8×) gives 2.40 MHz. The
-phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA at 125 °C with the
-ff models) is just over the 15 mV that the held-voltage budget allows, and still relocks. The relock error is the model's own residue after
-2.5 µs of closed loop: the loop has settled from both 50 ps starts and the droop well before the
-window.
+The bandwidth at ss at 8.16 GHz is 2.9986 MHz, 1.4 kHz inside its 3 MHz limit, where Kvco is
+highest (238 MHz/V in code 1). The cause of the small margin is the PFD and pump's gain near zero
+error, 1.25-1.45 times their gain at ±300 ps, against the 1.0-1.2 that design review L3 targets:
+at a gain ratio of 1.2 the same point gives 2.63 MHz, and the icp trim one step lower (0.8×) gives
+2.40 MHz. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA at
+125 °C with the ff models) is just over the 15 mV that the held-voltage budget allows, and still
+relocks. The relock error is the model's own residue after 2.5 µs of closed loop: the loop has
+settled from both 50 ps starts and the droop well before the window.
+
+Cold start (stretch limit 15 µs; times from rst_n's release). The close and lock times are the
+bench's on 00c9eef. The last column comes from `python3 model/coldstart.py build/coldstart_C` on
+7ee7203, with the bench's model.json of that corner copied into the folder (tt only, 6.3 minutes
+of one core on a loaded machine). The search chose the band that the fit finds nearest at vset in
+all nine runs.
+
+| corner | fref (MHz) | codes tried, last one kept | loop closed (µs) | lock (µs) | coldstart (µs), bench on 00c9eef | coldstart (µs), with the taper |
+|---|---|---|---|---|---|---|
+| tt | 245 | 8 12 10 9 8 9 | 14.04 | 32.33 | 15.44 | 15.44 |
+| tt | 250 | 8 4 6 7 6 7 | 13.76 | 31.68 | 15.46 | 15.41 |
+| tt | 255 | 8 4 6 5 4 5 | 13.51 | 31.07 | 15.17 | 15.13 |
+| ss | 245 | 8 4 6 5 4 5 | 14.04 | 32.33 | 15.82 | not run |
+| ss | 250 | 8 4 2 3 2 3 | 13.76 | 31.68 | 15.66 | not run |
+| ss | 255 | 8 4 2 1 0 1 | 13.51 | 31.07 | 14.28 | not run |
+| ff | 245 | 8 12 14 13 14 | 11.54 | 29.83 | 12.66 | not run |
+| ff | 250 | 8 12 10 11 12 11 | 11.31 | 29.23 | 12.54 | not run |
+| ff | 255 | 8 12 10 9 8 9 | 13.51 | 31.07 | 14.67 | not run |
+
+The cold start misses its 15 µs stretch limit at tt and ss by up to 0.8 µs and meets it at ff.
+Nearly all of it is the logic's sequence up to the close (11.3-14.0 µs: the 1 µs bias wait, the
+0.3 µs oscillator wait, five or six count windows with 0.25 µs of settling before each). The loop
+then needs 0.8-1.9 µs from the close to stay within 10 ps, because the phase error at the close
+is whatever the free-running search left (up to half a reference period) and vctrl moves from
+vset to the lock voltage. At ff the redundant decision at 245 MHz reused the last trial's count,
+so one window fewer ran. Shortening the logic's waits (the bias settles within 0.2 µs, the
+oscillator's amplitude within 0.3 µs) is where the time can be found; the loop is not the
+limit. The taper of the pump's current at the rails moved the tt figures by less than 0.05 µs;
+at ss and ff the cold start has not been rerun since the taper (the column says so).
+
+The co-simulation prints many "XSPICE time is behind vtime" messages from d_cosim late in each
+run, with both times equal to the printed digits. They come from Icarus's 1 ps time grid
+against ngspice's time points, and the logic's decisions do not depend on them.
+
+![cold start at tt](plots/coldstart_tt.png)
 
 ## Planted fault
 
@@ -122,12 +196,19 @@ bandwidth came to 3.76 / 3.81 / 4.01 MHz at 7.84 / 8.0 / 8.16 GHz, so the bandwi
 (`signoff sim signoff/fumarole.toml model --corner tt` from the scratch copy; the clean tree
 gives 2.73-2.93 MHz). The `[[fault]]` entry for this patch is caught by the cp bench's cp_current row, which
 sees 13.75-13.84 units at tt (doc/cp.md), since the faults check reruns the row's bench at each
-corner and the model bench costs some 15 minutes a corner.
+corner and the model bench costs some 20 minutes a corner.
 
 ## Not modelled, not built
 
-- The cold start (coldstart_us) needs the logic co-simulated by d_cosim; it is not built, and
-  neither are the start-up times and the divider latency it would use.
+- In the cold start the bias cell, the oscillator's amplitude and the dividers start at once:
+  their start-up times (200 ns and 0.3 µs targets) and the feedback chain's latency (2.8 ns at
+  tt) are not fitted. The logic waits 1 µs and 0.3 µs before it uses them, and the phase at the
+  close does not depend on the latency, because fb runs free through the search.
+- Preset's strength (1 mS) is an estimate, and the window comparators have no hysteresis or
+  offset. vctrl is held at vset long before the first count window either way.
+- The cold start's band table is measured at five to eight codes and interpolated in between.
+- The model's cases of design review R6 (reference stopped for 1 µs) and R9 (calibrated at
+  -40 °C, run with the 125 °C tables) are not built.
 - The pump's charge grows about 1.3 times as fast as the skew near zero and less far from it
   (doc/notes/pfd-reset-nonlinearity.md); the model takes the slope near zero for every skew,
   which overstates the gain for the first cycles of a ±50 ps start.

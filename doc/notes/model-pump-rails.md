@@ -13,5 +13,7 @@ at every vctrl. A transistor pump's down current stops at ground and its up curr
 down current stops at 0 V and the up current at 1.2 V. The taper is an estimate (the fit's sweep
 ends at the range's edges, where both currents are still within 5% of their mid-range values).
 Near lock vctrl stays between 0.5 and 0.74 V, where the factor is exactly 1, so the relock and
-the linear figures do not change. The cold start figures with and without the taper are in
-doc/model.md.
+the linear figures do not change. With the taper vctrl's lowest point after the close is
+about 0.08 V (doc/plots/coldstart_tt.png), and the tt cold start went from 15.44 / 15.46 /
+15.17 µs to 15.44 / 15.41 / 15.13 µs at 245 / 250 / 255 MHz (`python3 model/coldstart.py
+build/coldstart_tt` with the tt bench's model.json).
