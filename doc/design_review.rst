@@ -31,8 +31,9 @@ The plan
        four decisions and a redundant neighbour decision, one band step after lock if vwin
        says so.
      - logic bench: cold starts at 245, 250 and 255 MHz, at a trial code's frequency and between
-       two codes, 0 failures. The model's cold start with the logic is not built
-       (``review-R1``).
+       two codes, 0 failures. Model bench: the cold start with the logic co-simulated picks
+       the band nearest at vset at 245, 250 and 255 MHz at tt, ss and ff; coldstart_us 15.46 /
+       15.82 / 14.67 (stretch row of 15 us; doc/model.md).
    * - R2
      - Lock and loss of lock are blind to a loop one band short (1% error reads neither
        locked nor lost).
