@@ -146,8 +146,9 @@ The first loop
      - high
      - Equal two-inverter buffers on ref and fb inside the pfd; fb from the first TSPC's qb at
        4x (46 ps edge); the loop bench starts at its own offset.
-     - pfdcp: -1.5 ps at tt, -2.9 ps at ss, +2.9 ps at ff (goal +-5 ps;
-       doc/notes/pfd-static-offset.md). lock_freq 1.77 ppm at tt (loop bench).
+     - pfdcp: -2.0 ps at tt, +1.0 ps at ss, +3.2 ps at ff with the L3 repair (goal +-5 ps;
+       doc/notes/pfd-static-offset.md, pfd-gain.md). lock_freq 1.77 ppm at tt (loop bench,
+       before the L3 repair).
    * - L2
      - Enabling the pump kicked its own bias: -31 fC on the first edge, vctrl +45/-30 mV.
      - high
@@ -159,10 +160,12 @@ The first loop
      - The PFD and pump's gain near zero error is 1.5x Icp, so the bandwidth sits at the top of
        its row.
      - high
-     - Not mended in the circuit: a reset acting on the outputs broke the pump's switch-pair
-       alignment (doc/notes/pfd-static-offset.md). The model takes the measured slope.
-     - pfdcp: gain_ratio 1.342 / 1.349 / 1.268 at tt / ss / ff (goal 1.0-1.2, not met,
-       ``fumarole:spec:pfdcp_gain``); the model bench's bandwidth 2.28-2.9986 MHz.
+     - A faster output chain in each flop (y's stack, P3 and the first inverter wider) and a
+       reset that outlasts it, so a flop that has just fired releases with one that waited; 2 fF
+       on fbk keeps the offset centred (doc/notes/pfd-gain.md). The model takes the measured
+       slope.
+     - pfdcp: gain_ratio 1.137 / 1.091 / 1.133 at tt / ss / ff, was 1.342 / 1.349 / 1.268
+       (goal 1.0-1.2). The model bench's bandwidth (2.28-2.9986 MHz) is from before the repair.
    * - L4
      - The replica loop was under-damped: 31.5 deg at ss, 36% overshoot.
      - medium

@@ -1,4 +1,4 @@
-# pfd: the flop that fired first releases later (reduced, still open)
+# pfd: the flop that fired first releases later (fixed)
 
 **Seen.** PFD + pump + filter at tt (`loop_tb.sp`, ref and fb at 250 MHz, fb later by the skew,
 charge into the filter averaged over three reference cycles, vctrl near 0.6 V). First version:
@@ -34,3 +34,6 @@ loop's bandwidth outside what the row allows unless the integrator fits it (the 
 should use the measured charge-against-skew curve, not Icp alone). Next step: a reset that acts
 on y directly (pmos from rst to y with the x pull-down) so the release no longer waits for the
 output chain, or a longer reset with a faster output chain; check `wup − wdn` at 0, 20, 100 ps.
+
+**Closed.** The faster output chain and the longer reset of doc/notes/pfd-gain.md bring the gain
+near zero error to 1.14 times the gain at ±300 ps at tt (pfdcp bench).

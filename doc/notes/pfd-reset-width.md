@@ -16,3 +16,7 @@ its spread (rppd × cmim ≈ 0.80…1.23) is smaller than the gates' (≈ 0.72�
 ss/ff fell from 2.0 to 1.82. `rdly` = 1.0 kΩ gives 104 / 138 / 189 ps at ff / tt / ss (15 fF on
 each output; `pfd_tb.sp` with each corner's header). The ff end has 4% of margin: a heavier
 load on y or a gate added to the loop moves the pulse; rerun the three corners after any edit.
+
+The output chain's repair (doc/notes/pfd-gain.md) set `rdly` to 0.5 kΩ and made the pulse
+116 / 156 / 216 ps at ff / tt / ss (pump as load, 20 ps edges): the chain must now finish
+before the release, so the ss end lies above 200 ps.
