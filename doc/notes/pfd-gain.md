@@ -67,7 +67,9 @@ edges, the pump as load, at each corner's lock voltage):
 | ff | 104 | 116 |
 
 The ss pulse is above the 200 ps the reset was sized for. A longer pulse only lengthens the
-overlap in which both sources run, which the cp bench's charge at zero skew shows (doc/cp.md). The
-far slope (icp_far) fell by 4% at tt with the longer pulses.
+overlap in which both sources run. The cp bench at tt (`signoff sim signoff/fumarole.toml cp
+--corner tt`, 1.6 minutes) reads the charge a cycle at zero skew as -3.42 fC against -3.83 fC
+before (doc/cp.md), the first-cycle change after en as 0.68 fC against 0.67 fC, and vctrl's move
+as 7.96 mV against 8.9 mV. The far slope (icp_far) fell by 4% at tt with the longer pulses.
 The static offset of the loop moves with this change, so the loop deck's stated start must be
 measured again.
