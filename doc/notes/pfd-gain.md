@@ -73,3 +73,9 @@ before (doc/cp.md), the first-cycle change after en as 0.68 fC against 0.67 fC, 
 as 7.96 mV against 8.9 mV. The far slope (icp_far) fell by 4% at tt with the longer pulses.
 The static offset of the loop moves with this change, so the loop deck's stated start must be
 measured again.
+
+The cycles bench at tt (`signoff sim signoff/fumarole.toml cycles --corner tt`, 22.1 CPU
+minutes) reads ratio 32 and correction 1.003 against 1.148 before (doc/cycles.md), with lag
+50.36 ps, band 6 and vlock 0.5020 V as before. The ten periods take 9.3 to 9.7 fC against 10.7 to
+12.1 fC, which is the lower gain near zero error. ss and ff of the cp and cycles benches were not
+run on this change.
