@@ -76,6 +76,6 @@ measured again.
 
 The cycles bench at tt (`signoff sim signoff/fumarole.toml cycles --corner tt`, 22.1 CPU
 minutes) reads ratio 32 and correction 1.003 against 1.148 before (doc/cycles.md), with lag
-50.36 ps, band 6 and vlock 0.5020 V as before. The ten periods take 9.3 to 9.7 fC against 10.7 to
-12.1 fC, which is the lower gain near zero error. ss and ff of the cp and cycles benches were not
+50.36 ps, band 6 and vlock 0.5020 V as before. The first and last of the ten periods take 9.28 and
+9.73 fC, where the periods took 10.7 to 12.1 fC before: the lower gain near zero error. ss and ff of the cp and cycles benches were not
 run on this change.
