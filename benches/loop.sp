@@ -19,7 +19,7 @@
 * the offset deck of 85316ba: 7.99998 GHz at vlock0, fb at 11.4270 ns, offset -1.27 ps). The
 * closed run starts from both at once; the bench measures them beside it and runs it again where
 * they miss.
-.param band=6 vlock0=0.5714 kvco=200e6 tshift0=1.418245e-9
+.param band=6 vlock0=0.5715 kvco=200e6 tshift0=1.417890e-9
 .param fref=250e6 tper={1/fref} tedge=20p
 .param vlock={vlock0} tshift=0 tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0
 * The values that the control script reads.
