@@ -158,7 +158,8 @@ def model_deck(params):
                   vwake=params["vstart_v"], phase0=1 - FREF * T_FIRST, fnom=RATIO * FREF,
                   v1=v1, v2=v2, v3=v3, f1=f1, f2=f2, f3=f3, r=params["r_ohm"], c1=params["c1_f"],
                   c2=params["c2_f"], leak=0, iup=params["pump_scale"] * params["iup_a"],
-                  idn=params["pump_scale"] * params["idn_a"], treset=treset, tgate=relock.T_GATE)
+                  idn=params["pump_scale"] * params["idn_a"], vbottom=float(fit.SWEEP.min()),
+                  vtop=float(fit.SWEEP.max()), vmargin=relock.PUMP_MARGIN, treset=treset, tgate=relock.T_GATE)
     lines = [f"* phase_step bench, model side: {DSTEP * 1e12:g} ps reference step"]
     lines += [f".param {key}={value:.9g}" for key, value in values.items()]
     lines += [f".include {os.path.join(relock.HERE, 'pfdcp.sp')}",

@@ -79,3 +79,10 @@ minutes) reads ratio 32 and correction 1.003 against 1.148 before (doc/cycles.md
 50.36 ps, band 6 and vlock 0.5020 V as before. The first and last of the ten periods take 9.28 and
 9.73 fC, where the periods took 10.7 to 12.1 fC before: the lower gain near zero error. ss and ff of the cp and cycles benches were not
 run on this change.
+
+**Seen again, after the count gate.** In the CI rehearsal of 25a8658 the pfdcp bench read
+gain_ratio 1.136 / 1.087 / 1.209 and offset_ps -2.84 / -0.17 / +2.52 at tt / ss / ff. Between the
+runs above and that one, the feedback chain's last stages (which drive fb in the bench) gained the
+count gate, so fb now drives one inverter ahead of the fb/4 stages. The ff gain is 0.009 over the
+goal. The cause of the change is not found: a pfdcp run at ff with the former chain and the
+present one, side by side, would show whether the gate's load moves it.
