@@ -171,8 +171,10 @@ The first loop
        reset that outlasts it, so a flop that has just fired releases with one that waited; 2 fF
        on fbk keeps the offset centred (doc/notes/pfd-gain.md). The model takes the measured
        slope.
-     - pfdcp: gain_ratio 1.137 / 1.091 / 1.133 at tt / ss / ff, was 1.342 / 1.349 / 1.268
-       (goal 1.0-1.2). The model bench's bandwidth (2.28-2.9986 MHz) is from before the repair.
+     - pfdcp: gain_ratio 1.136 / 1.087 / 1.209 at tt / ss / ff in the CI rehearsal of 25a8658,
+       was 1.342 / 1.349 / 1.268 (goal 1.0-1.2; ff over since the count gate joined the bench's
+       fb chain, ``fumarole:spec:pfdcp_gain``). The model bench's bandwidth moved from
+       2.28-2.9986 MHz to 1.85-2.39 MHz (same run).
    * - L4
      - The replica loop was under-damped: 31.5 deg at ss, 36% overshoot.
      - medium

@@ -113,9 +113,10 @@ wherever the error is near the 10 ps bound.
 
 ## Parameters and results
 
-The figures below come from the model bench run through signoff on commit 00c9eef:
-`signoff sim signoff/fumarole.toml model --corner C --out build/signoff/model_C` for tt, ss and
-ff. Each run took 20-21 minutes of one core (user and system time), of which the cold start's
+The figures below come from the model bench in the CI rehearsal of 25a8658 (the repaired PFD of
+design review L3; `.ci/run` on a clean clone). The cold start's own figures on 00c9eef, before
+that repair, follow the results. On 00c9eef, each run of
+`signoff sim signoff/fumarole.toml model --corner C --out build/signoff/model_C` took 20-21 minutes of one core (user and system time), of which the cold start's
 three runs took about 5.5 minutes (tt: 20.2 minutes against 14.6 for the same bench without
 the cold start, build/signoff/model_tt_base).
 
@@ -131,23 +132,19 @@ PFD, pump and filter (the pump at the 8.0 GHz lock voltage):
 
 | corner | Icp up / down (µA) | gain ratio | pump gain (µA) | reset pulse (ps) | static offset (ps) | R (kΩ) | C1 (pF) | C2 (pF) | leakage at 125 °C (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 197.0 / 197.1 | 1.454 | 285.1 | 138.7 | -0.09 | 6.401 | 62.13 | 3.914 | 0.630 |
-| ss | 174.6 / 174.8 | 1.369 | 245.8 | 190.3 | -3.02 | 7.178 | 68.35 | 4.306 | 0.519 |
-| ff | 229.5 / 230.0 | 1.252 | 288.0 | 104.4 | 2.82 | 5.712 | 55.92 | 3.523 | 0.907 |
+| tt | 197.0 / 197.1 | 1.087 | 202.9 | 156.1 | +2.13 | 6.401 | 62.13 | 3.914 | 0.630 |
+| ss | 174.6 / 174.8 | 1.108 | 185.3 | 215.7 | -0.62 | 7.178 | 68.35 | 4.306 | 0.519 |
+| ff | 229.5 / 230.0 | 1.193 | 266.4 | 115.6 | +2.20 | 5.712 | 55.92 | 3.523 | 0.907 |
 
 Results (limits: bandwidth 1.5-3 MHz, phase margin ≥ 50°, relock ≤ 10 ps):
 
 | corner | bw_mhz (7.84 / 8.0 / 8.16 GHz) | pm_deg | droop_mv | relock_err_ps (fb −50 / +50 ps) |
 |---|---|---|---|---|
-| tt | 2.731 / 2.769 / 2.923 | 62.6 / 62.5 / 62.4 | 9.54 | 0.253 / 0.255 |
-| ss | 2.453 / 2.628 / 2.999 | 62.3 / 62.0 / 61.2 | 7.14 | 0.254 / 0.255 |
-| ff | 2.470 / 2.281 / 2.572 | 62.1 / 61.6 / 62.3 | 15.26 | 0.253 / 0.253 |
+| tt | 1.961 / 1.987 / 2.093 | 62.0 / 62.1 / 62.3 | 9.54 | 0.252 (largest) |
+| ss | 1.854 / 1.983 / 2.264 | 62.6 / 62.6 / 62.5 | 7.14 | 0.253 (largest) |
+| ff | 2.295 / 2.123 / 2.389 | 61.7 / 61.1 / 61.9 | 15.26 | 0.255 (largest) |
 
-The bandwidth at ss at 8.16 GHz is 2.9986 MHz, 1.4 kHz inside its 3 MHz limit, where Kvco is
-highest (238 MHz/V in code 1). The cause of the small margin is the PFD and pump's gain near zero
-error, 1.25-1.45 times their gain at ±300 ps, against the 1.0-1.2 that design review L3 targets:
-at a gain ratio of 1.2 the same point gives 2.63 MHz, and the icp trim one step lower (0.8×) gives
-2.40 MHz. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA at
+The Icp columns are the fit's on 00c9eef (the pump's cells did not change). Before the PFD's repair the gain ratio was 1.25-1.45 and the bandwidth 2.28-2.9986 MHz, 1.4 kHz inside its limit at ss, 8.16 GHz. With the repair it sits at 1.85-2.39 MHz, around the 2.1 MHz target. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA at
 125 °C with the ff models) is just over the 15 mV that the held-voltage budget allows, and still
 relocks. The relock error is the model's own residue after 2.5 µs of closed loop: the loop has
 settled from both 50 ps starts and the droop well before the window.
