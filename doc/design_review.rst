@@ -83,9 +83,9 @@ The plan
      - 100 ps step, interpolated crossings in both decks (fb from the phase node on the
        transistor side), the model's band table and pump gain from the transistor side's own
        oscillator runs and fb driver, tables per band and vctrl.
-     - phase_step bench: diff_pct 5.13% at ff with the transistor deck at 12.5 ps; 13.98% at tt,
-       16.28% at ss and 21.12% at ff at the former 25 ps (limit 20); tt and ss not run at 12.5 ps
-       (doc/phase_step.md; ``review-R8``, ``fumarole:spec:model_agreement``).
+     - phase_step bench (row model_agreement): diff_pct 8.17% / 17.64% / 7.19% at tt / ss / ff
+       with the transistor deck at 12.5 ps (limit 20; ``signoff sim`` at each corner after
+       25a8658); 21.12% at ff at the former 25 ps step (doc/phase_step.md).
    * - R9
      - A loop calibrated cold rails hot: 0.12 V of headroom at the worst corner.
      - high

@@ -66,7 +66,7 @@ signoff/fumarole.toml BENCH --corner C`. The cells of this commit are those of t
 | 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.252–0.255 ps after 1 ms of standby with a droop of 7.1–15.3 mV, fb's first edge ±50 ps (fitted model) | met (model bench, same run) |
 | stretch | coldstart (model.coldstart_us) | ≤ 15 µs (stretch, gates nothing) | 15.44 µs at tt, 15.83 at ss, 14.67 at ff, the largest of fref 245, 250 and 255 MHz, with the logic co-simulated (doc/model.md) | printed (model bench, same run) |
 | 8 | standby_power | | not built (standby bench) | pending |
-| 9 | model_agreement (phase_step.diff_pct) | ≤ 20 % | PSTEP | PSTATUS |
+| 9 | model_agreement (phase_step.diff_pct) | ≤ 20 % | 8.17 % at tt, 17.64 % at ss, 7.19 % at ff: the fitted model against the settle deck's transistors (at a 12.5 ps step) for a 100 ps reference step (doc/phase_step.md) | met (phase_step bench, `signoff sim` at each corner on the fix after 25a8658) |
 | margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; the chain starts from reset at every point (doc/dividers.md) | met (divider bench, same run) |
 | margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–628 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss, /2 (doc/outbuf.md) | met (outbuf bench, same run) |
 | logic | logic_bench (logic.failures) | 0 | 0 failures (doc/logic.md) | met (logic bench, same run) |

@@ -109,7 +109,10 @@ changed only in their comments between 7c021bd and its rebase on 36ba738 (0ae035
 | fb_read_diff_ps | 0.44 | 0.41 | 0.34 | 0.10 |
 | **diff_pct** (limit 20) | **13.98** | **16.28** | **21.12** | **5.13** |
 
-tt and ss have not been run at the 12.5 ps step.
+With the repaired PFD (design review L3) and the model's pump range parameters, the bench at
+12.5 ps gave diff_pct 8.17% at tt, 17.64% at ss and 7.19% at ff (transistor RMS 18.75 / 19.32 /
+18.77 ps, model RMS 19.70 / 20.87 / 19.36 ps), `signoff sim` at each corner after 25a8658, the
+three corners side by side beside the end of a CI rehearsal.
 
 At 25 ps the row was met at tt and ss and missed at ff. At tt and ss the model's overshoot is
 larger than the transistors' and its tail longer: at tt the transistor deck is back within 1 ps
