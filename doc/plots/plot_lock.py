@@ -22,6 +22,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop_post  # noqa: E402
 import measure  # noqa: E402
+from finish import finish  # noqa: E402
 
 
 def main(argv=None):
@@ -54,14 +55,10 @@ def main(argv=None):
     bottom.set_xlabel("time (ns)")
     for axis in (top, bottom):
         axis.axvline(t_close * 1e9, ls="--", color="k", lw=0.8)
-        axis.grid(alpha=0.3)
     top.text(t_close * 1e9, top.get_ylim()[1], " loop closed", va="top", fontsize=8)
     bottom.legend(loc="upper right", fontsize=8)
     bottom.set_xlim(t[0] * 1e9, t_stop * 1e9)
-    title = f"Lock: {args.rundir}" if args.title is None else f"Lock: {args.title}"
-    top.set_title(title, fontsize=10)
-    fig.tight_layout()
-    fig.savefig(args.out)
+    finish(fig, (top, bottom), f"Lock: {args.rundir if args.title is None else args.title}", args.out)
     return 0
 
 

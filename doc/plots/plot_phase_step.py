@@ -13,6 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from finish import finish  # noqa: E402
 
 
 def main(argv=None):
@@ -32,12 +33,8 @@ def main(argv=None):
     bottom.plot(tau * 1e6, (model - transistor) * 1e12, lw=1.0, color="tab:red")
     bottom.set_ylabel("model − transistor (ps)")
     bottom.set_xlabel("time after the step (µs)")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    title = f"100 ps reference step: {args.rundir if args.title is None else args.title}"
-    top.set_title(title, fontsize=10)
-    fig.tight_layout()
-    fig.savefig(args.out)
+    finish(fig, (top, bottom), f"100 ps reference step: {args.rundir if args.title is None else args.title}",
+           args.out)
     return 0
 
 

@@ -18,6 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+from finish import finish  # noqa: E402
 
 FREF = 250e6
 
@@ -41,12 +42,7 @@ def main(argv=None):
     bottom.plot(t[late] * 1e9, (vctrl[late] - mean) * 1e6, lw=0.8, color="tab:blue")
     bottom.set_ylabel(f"vctrl − {mean * 1e3:.2f} mV (µV)")
     bottom.set_xlabel("time (ns), last eight reference periods")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    title = f"Ripple: {args.rundir}" if args.title is None else f"Ripple: {args.title}"
-    top.set_title(title, fontsize=10)
-    fig.tight_layout()
-    fig.savefig(args.out)
+    finish(fig, (top, bottom), f"Ripple: {args.rundir if args.title is None else args.title}", args.out)
     return 0
 
 
