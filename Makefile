@@ -65,7 +65,7 @@ corners:
 model:
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_$(CORNER) | tee $(BUILD)/model_$(CORNER).txt
-	signoff sim $(CONFIG) phase_step --corner $(CORNER) --out $(BUILD)/signoff/phase_step_$(CORNER) | tee $(BUILD)/phase_step_$(CORNER).txt
+	$(MAKE) --no-print-directory phase_step CORNER=$(CORNER)
 
 phase_step:
 	@mkdir -p $(BUILD)
