@@ -6,6 +6,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import pfdcp  # noqa: E402
+import simulate  # noqa: E402
 
 FREF = 250e6
 T_EN = 20e-9              # en rises here
@@ -114,11 +115,11 @@ def overshoots(wave):
         after = (t > mid) & (t < mid + T_LEVEL / 2 - 1e-9)
         final = (t > mid + T_LEVEL / 2 - 40e-9) & (t < mid + T_LEVEL / 2 - 1e-9)
         if before.sum() < 5 or final.sum() < 5:
-            raise pfdcp.BenchError(f"cp_step: too few points around the step at {LEVELS[k]} V")
+            raise simulate.BenchError(f"cp_step: too few points around the step at {LEVELS[k]} V")
         start, end = nr[before].mean(), nr[final].mean()
         move = end - start
         if not abs(move) > 0.5 * STEP:
-            raise pfdcp.BenchError(f"cp_step: nr moved {move * 1e3:.2f} mV for a "
+            raise simulate.BenchError(f"cp_step: nr moved {move * 1e3:.2f} mV for a "
                                    f"{STEP * 1e3:.0f} mV step at {LEVELS[k]} V")
         peak = nr[after].max() if move > 0 else nr[after].min()
         result.append(max(0.0, (peak - end) / move) * 100)
@@ -130,13 +131,13 @@ def main():
     rundir = os.environ["SIGNOFF_DIR"]
     try:
         currents = pfdcp.bias_point(rundir, header, netlist)
-        pfdcp.ngspice(rundir, "cp_enable", enable_deck(header, netlist, currents))
+        simulate.ngspice(rundir, "cp_enable", enable_deck(header, netlist, currents))
         wave = measure.read_wrdata(os.path.join(rundir, "cp_enable.txt"))
         t, vctrl = wave["time"], wave["vctrl"]
         at_en = t <= T_EN
         watch = (t > T_EN) & (t <= T_EN + T_WATCH)
         if at_en.sum() < 2 or watch.sum() < 100:
-            raise pfdcp.BenchError("cp_enable: the run is short of the watched window")
+            raise simulate.BenchError("cp_enable: the run is short of the watched window")
         move = np.max(np.abs(vctrl[watch] - vctrl[at_en][-1]))
         # Charge a cycle, centred on the reference's rising edges after en.
         edges = np.arange(1e-9, T_EN + T_WATCH - 0.5 / FREF, 1 / FREF)
@@ -144,12 +145,12 @@ def main():
         steady = charge[-10:].mean()
         kick = np.max(np.abs(charge - steady))
 
-        log = pfdcp.ngspice(rundir, "cp_current", current_deck(header, netlist, currents))
-        iup, idn = (pfdcp.value(log, name, "cp_current") for name in ("iup", "idn"))
+        log = simulate.ngspice(rundir, "cp_current", current_deck(header, netlist, currents))
+        iup, idn = (simulate.value(log, name, "cp_current") for name in ("iup", "idn"))
 
-        pfdcp.ngspice(rundir, "cp_step", step_deck(header, netlist, currents))
+        simulate.ngspice(rundir, "cp_step", step_deck(header, netlist, currents))
         overshoot = overshoots(measure.read_wrdata(os.path.join(rundir, "cp_step.txt")))
-    except (pfdcp.BenchError, measure.MeasureError, OSError, KeyError) as error:
+    except (simulate.BenchError, measure.MeasureError, OSError, KeyError) as error:
         print(f"cp.py: {error}", file=sys.stderr)
         return 1
     print(f"icp_ref_ua = {currents[0] * 1e6:.4g}")

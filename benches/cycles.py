@@ -1,12 +1,4 @@
-"""Ten reference cycles on the whole transistor loop (a signoff command bench, every corner).
-
-The oscillator's band, lock voltage and gain come from short runs at this corner, all with the
-time step of the closed run: the oscillator alone (benches/vco.py's deck), then the whole loop open.
-The closed run starts in lock with fb 50 ps behind the reference at the PFD's inputs, and prints
-ratio (oscillator cycles between the first and the eleventh fb edge after the pump's enable,
-over ten) and correction (the filter's net charge over those ten reference periods, over
-Icp_nominal * 50 ps * 10). Exits non-zero when a run fails or a figure cannot be measured.
-"""
+"""Ten reference cycles on the whole transistor loop, started in lock with fb late."""
 import os
 import resource
 import sys
@@ -17,7 +9,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
 import measure  # noqa: E402
-import pfdcp  # noqa: E402
+import simulate  # noqa: E402
 import vco  # noqa: E402
 
 # A first step of 2 ps (at ff the loop deck stopped at 6.02 ns with 2.5 ps), and at most 4 ps, not
@@ -45,11 +37,11 @@ def icp_nominal(trim):
     return ICP_UNIT * (0.6 + 0.2 * trim[0] + 0.2 * trim[1] + 0.4 * trim[2])
 
 
-def simulate(rundir, name, text):
-    """pfdcp.ngspice, and the log must show the operating point taken without KLU."""
-    log_text = pfdcp.ngspice(rundir, name, text)
+def sparse_run(rundir, name, text):
+    """simulate.ngspice, and the log must show the operating point taken without KLU."""
+    log_text = simulate.ngspice(rundir, name, text)
     if "Using KLU" in log_text or "Using SPARSE" not in log_text:
-        raise pfdcp.BenchError(f"{name}: the run did not use the sparse solver (see its log)")
+        raise simulate.BenchError(f"{name}: the run did not use the sparse solver (see its log)")
     return log_text
 
 
@@ -81,7 +73,7 @@ def band_and_gain():
     while not at(code, MID) >= vco.F_TARGET > at(code + 1, MID):
         code += 1 if at(code, MID) >= vco.F_TARGET else -1
         if not 0 <= code < 15:
-            raise pfdcp.BenchError(f"no two neighbouring codes hold 8.0 GHz at {MID} V")
+            raise simulate.BenchError(f"no two neighbouring codes hold 8.0 GHz at {MID} V")
     freq = {c: np.array([at(c, v) for v in vco.VCTRL]) for c in (code, code + 1)}
     band, v_fit = vco.band_for(freq)
     kvco, vlock = vco.gain_at(band, v_fit, lambda name, c, v: oscillator(name, c, v))
@@ -186,11 +178,11 @@ def main():
         figures.update(band=band, kvco_mhz_per_v=kvco / 1e6)
 
         # Run 1: the whole loop open, at the oscillator's own 8.0 GHz voltage.
-        opened = simulate(rundir, "cycles_open", open_deck(header, netlist, band, vlock0, kvco))
-        f_open = pfdcp.value(opened, "f1_hz", "cycles_open")
-        tfb = pfdcp.value(opened, "tfb_s", "cycles_open")
-        fref = pfdcp.value(opened, "fref_hz", "cycles_open")
-        tedge = pfdcp.value(opened, "tedge_s", "cycles_open")
+        opened = sparse_run(rundir, "cycles_open", open_deck(header, netlist, band, vlock0, kvco))
+        f_open = simulate.value(opened, "f1_hz", "cycles_open")
+        tfb = simulate.value(opened, "tfb_s", "cycles_open")
+        fref = simulate.value(opened, "fref_hz", "cycles_open")
+        tedge = simulate.value(opened, "tedge_s", "cycles_open")
         f_lock = 32 * fref
         vlock = vlock0 + (f_lock - f_open) / kvco
         figures.update(vlock_v=vlock, f_open_ghz=f_open / 1e9)
@@ -201,18 +193,18 @@ def main():
         tclose = edge - 1e-9
         stop = tclose + CYCLES * period + 1.5e-9
         before = cpu_seconds()
-        simulate(rundir, "cycles_closed", closed_deck(header, netlist, band, vlock, shift, tclose, stop))
+        sparse_run(rundir, "cycles_closed", closed_deck(header, netlist, band, vlock, shift, tclose, stop))
         figures["cpu_closed_min"] = (cpu_seconds() - before) / 60
         wave = measure.read_wrdata(os.path.join(rundir, "cycles_wave.txt"))
         if wave["time"][-1] < stop * (1 - 1e-6):
-            raise pfdcp.BenchError(f"cycles_closed: the record ends at {wave['time'][-1]:g} s, not {stop:g} s")
+            raise simulate.BenchError(f"cycles_closed: the record ends at {wave['time'][-1]:g} s, not {stop:g} s")
         lag, ratio, charges = figures_of(wave, tclose, vdd, period)
         icp = icp_nominal(TRIM)
         figures.update(ratio=ratio, correction=charges.sum() / (icp * LAG * CYCLES),
                        lag_ps=lag * 1e12, q_first_fc=charges[0] * 1e15, q_last_fc=charges[-1] * 1e15)
         if abs(lag - LAG) > 5e-12:
             problem = f"cycles_closed: fb's first edge is {lag * 1e12:.1f} ps behind the reference, not {LAG * 1e12:g}"
-    except (pfdcp.BenchError, RuntimeError, measure.MeasureError, OSError) as error:
+    except (simulate.BenchError, RuntimeError, measure.MeasureError, OSError) as error:
         problem = str(error)
     figures["cpu_min"] = cpu_seconds() / 60
     for name, number in figures.items():

@@ -8,7 +8,7 @@ import numpy as np
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from pfdcp import BenchError, ngspice, value  # noqa: E402
+from simulate import BenchError, ngspice, value  # noqa: E402
 
 ROOT = os.getcwd()
 # Ascending; the sweep stops at the first point that fails, and fmax_ghz is the last that passed

@@ -1,12 +1,4 @@
-"""Logic bench (a signoff command bench): the SystemVerilog logic against a behavioural core.
-
-Compiles rtl/*.sv with the bench (tb/fumarole_tb.sv: the logic's loops closed around the
-behavioural analog core of tb/core_model.sv, whose figures sit in tb/core_params.sv) and the
-reset test (tb/reset_tb.sv) in Icarus (iverilog -g2012), runs both in SIGNOFF_DIR (build/logic
-when run by hand) and prints each case's lines, then "failures = N", the sum of both benches'
-failed checks. A compile error, a simulation that stops without its own "failures = N" line, or
-one that prints it more than once, exits non-zero and prints no figure.
-"""
+"""The logic's self-checking bench and reset test in Icarus."""
 import glob
 import os
 import re

@@ -1,21 +1,4 @@
-"""The whole transistor loop at 8.0 GHz (a signoff command bench, tt): lock, power by block, spur.
-
-Decks on the circuit of benches/loop.sp, in SIGNOFF_DIR:
-  loop_closed  from the start, beside the others: the loop closes at tclose with C1 and C2 at the
-               deck's stated lock voltage (vlock0) and the reference moved by its stated shift
-               (tshift0), and runs tloop;
-  loop_run1    loop open at vlock0: the frequency, then again after a charge has raised vctrl by
-               about 25 mV (the gain), the lock voltage from both, and fb's edge against the
-               reference;
-  pfdcp_*      (benches/pfdcp.py) the static offset of the PFD and pump at vlock0, with fb from
-               the chain's own last stages, which with fb's edge gives the reference's shift;
-  loop_run2    only where run 1 missed 32 fref by more than 200 ppm: loop open at the lock
-               voltage, whose frequency with run 1's gives the lock voltage again.
-Where the stated start misses the measured one by more than 20 ppm or 2 ps, loop_closed runs again
-from the measured one, and the bench says which values of benches/loop.sp want updating.
-Then benches/loop_post.py's figures from run 3's waveform. Prints "name = number"; exits non-zero,
-saying why, when a run fails or a figure cannot be measured.
-"""
+"""The whole transistor loop at 8.0 GHz: lock, power by block and spur."""
 import math
 import os
 import re
@@ -27,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_post  # noqa: E402
 import measure  # noqa: E402
 import pfdcp  # noqa: E402
+import simulate  # noqa: E402
 
 ROOT = os.getcwd()
 BLOCKS = {
@@ -136,7 +120,7 @@ def stated(name):
         line = re.search(r"^\.param band=.*$", stream.read(), re.M)
     found = re.search(rf"\b{name}=([-+0-9.e]+)", line.group(0)) if line else None
     if not found:
-        raise pfdcp.BenchError(f"benches/loop.sp: no {name} on the .param line of band and vlock0")
+        raise simulate.BenchError(f"benches/loop.sp: no {name} on the .param line of band and vlock0")
     return float(found.group(1))
 
 
@@ -147,8 +131,8 @@ def measured_start(rundir, header, netlist, vdd, vlock0):
 
     def run1():
         try:
-            result["run1"] = pfdcp.ngspice_start(rundir, "loop_run1", open_deck("run 1", header, netlist))
-        except pfdcp.BenchError as error:
+            result["run1"] = simulate.ngspice_start(rundir, "loop_run1", open_deck("run 1", header, netlist))
+        except simulate.BenchError as error:
             result["error"] = error
 
     worker = threading.Thread(target=run1)
@@ -159,25 +143,25 @@ def measured_start(rundir, header, netlist, vdd, vlock0):
         worker.join()
     if "error" in result:
         raise result["error"]
-    one = {name: pfdcp.value(result["run1"], name, "loop_run1")
+    one = {name: simulate.value(result["run1"], name, "loop_run1")
            for name in ("f_open_hz", "tfb_s", "vlock0_v", "kvco_run", "fref_hz", "tedge_s")}
     f_lock = 32 * one["fref_hz"]
     f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_run"]
     if not kvco > 0:
-        raise pfdcp.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
+        raise simulate.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
     vlock = one["vlock0_v"] + (f_lock - f_open) / kvco
     runs = 1
 
     # A second open run where the first missed by more than 200 ppm: the secant of the two sets
     # the lock voltage, since the gain may bend over that distance.
     if abs(f_open / f_lock - 1) > 2e-4:
-        two = pfdcp.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, vlock, False))
-        f_two = pfdcp.value(two, "f_open_hz", "loop_run2")
+        two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, vlock, False))
+        f_two = simulate.value(two, "f_open_hz", "loop_run2")
         kvco = (f_two - f_open) / (vlock - one["vlock0_v"])
         if not kvco > 0:
-            raise pfdcp.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
+            raise simulate.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
         vlock += (f_lock - f_two) / kvco
-        f_open, tfb_open, runs = f_two, pfdcp.value(two, "tfb_s", "loop_run2"), 2
+        f_open, tfb_open, runs = f_two, simulate.value(two, "tfb_s", "loop_run2"), 2
 
     # fb's edge at the lock voltage: every time up to it scales with the oscillator's period,
     # its fixed delays move by under 0.1 ps.
@@ -193,8 +177,8 @@ def measured_start(rundir, header, netlist, vdd, vlock0):
 
 def main():
     try:
-        header, netlist, rundir, vdd = pfdcp.environment()
-    except pfdcp.BenchError as error:
+        header, netlist, rundir, vdd = simulate.environment()
+    except simulate.BenchError as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 2
     # The closed run is CI's longest: ahead of the other benches' runs where the system allows.
@@ -212,9 +196,9 @@ def main():
 
         def closed_run():
             try:
-                result["closed"] = pfdcp.ngspice_start(rundir, "loop_closed",
+                result["closed"] = simulate.ngspice_start(rundir, "loop_closed",
                                                        closed_deck(header, netlist, vlock0, shift0))
-            except pfdcp.BenchError as error:
+            except simulate.BenchError as error:
                 result["error"] = error
 
         worker = threading.Thread(target=closed_run)
@@ -235,12 +219,12 @@ def main():
                   f"the measured one ({vlock:.4f} V, {shift * 1e12:.1f} ps) by {miss_ppm:.1f} ppm and "
                   f"{miss_ps:.1f} ps: closed run again from the measured one; benches/loop.sp's "
                   f"start values want updating", file=sys.stderr)
-            closed = pfdcp.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift))
+            closed = simulate.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift))
         with open(os.path.join(rundir, "loop_times.txt"), "a") as stream:
             stream.write(f"kvco_hz_per_v = {kvco:.6e}\n")
-        figures["power_mw"] = pfdcp.value(closed, "power_mw", "loop_closed")
+        figures["power_mw"] = simulate.value(closed, "power_mw", "loop_closed")
         for block in BLOCKS:
-            figures[f"p_{block}_mw"] = pfdcp.value(closed, f"p_{block}_mw", "loop_closed")
+            figures[f"p_{block}_mw"] = simulate.value(closed, f"p_{block}_mw", "loop_closed")
 
         wave = loop_post.read_wave(os.path.join(rundir, "loop_wave.txt"))
         times = loop_post.read_times(os.path.join(rundir, "loop_times.txt"), extra=True)
@@ -248,9 +232,9 @@ def main():
         spur, ripple = loop_post.spur(wave, times, vdd)
         figures.update(freq_err_ppm=ppm, phase_pp_ps=pp, phase_offset_ps=offset, lock_time_ns=lock,
                        ripple_mv=ripple * 1e3, spur_dbc=spur)
-    except (pfdcp.BenchError, measure.MeasureError, OSError) as error:
-        return pfdcp.report("loop.py", figures, error)
-    return pfdcp.report("loop.py", figures)
+    except (simulate.BenchError, measure.MeasureError, OSError) as error:
+        return simulate.report("loop.py", figures, error)
+    return simulate.report("loop.py", figures)
 
 
 if __name__ == "__main__":

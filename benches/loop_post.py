@@ -1,28 +1,4 @@
-"""Lock figures from the loop bench's waveforms (benches/loop.py calls its functions; run alone,
-it measures a folder that a loop run left).
-
-From the project's root, with SIGNOFF_DIR the run's folder and SIGNOFF_VDD the CMOS supply, it reads
-
-    $SIGNOFF_DIR/loop_wave.txt    wrdata columns time ref fb vctrl vcop vcon (or v(ref) and so on)
-    $SIGNOFF_DIR/loop_times.txt   lines `t_close = <s>`, `t_stop = <s>` and `kvco_hz_per_v = <Hz/V>`
-
-and prints
-
-    freq_err_ppm     |f_osc / (32 f_ref) - 1| 1e6 over the run's last 0.5 us (f_osc from vcop - vcon,
-                     f_ref from ref's own edges): the magnitude, as the lock_freq row reads it
-    phase_pp_ps      peak-to-peak phase error at the PFD (t_fb - t_ref) over the last 100 ns
-    phase_offset_ps  mean phase error over the last 100 ns (signed: positive when fb lags ref)
-    lock_time_ns     from t_close to the last ref edge whose phase error lies more than 10 ps from
-                     phase_offset_ps, the final static offset (0 when none)
-    ripple_mv        vctrl's component at fref (peak), by a DFT over the last 100 ns (whole periods)
-    spur_dbc         the reference spur that ripple gives: 20 log10(Kvco A / (2 fref)) (an estimate
-                     from the locked loop; the ref_spur row's own bench is the spur bench)
-
-ref and fb are read at SIGNOFF_VDD / 2. It exits non-zero, saying why, when any figure cannot be
-measured. The windows can be shortened for a short record (the tests' synthetic case):
-    python3 benches/loop_post.py [--freq-window S] [--phase-window S] [--bound S] [--spur-window S]
---ratio 1 reads the oscillator's record as fb itself (the behavioural deck, which has no 8 GHz node).
-"""
+"""Lock and spur figures from the loop bench's waveforms."""
 import argparse
 import os
 import sys

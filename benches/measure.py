@@ -1,37 +1,4 @@
-"""Measurements on simulated waveforms: crossings, frequency, phase error at the PFD, lock figures,
-duty cycle and the spur from a ripple spectrum.
-
-Every function works on plain NumPy arrays (time in seconds, values in volts) and raises
-MeasureError when the waveform cannot give the figure (too few edges, no crossing, a window with
-nothing in it, NaN in the input, arrays of different lengths), so that a bench never prints a
-figure it did not measure.
-
-Definitions (each function's docstring repeats its own):
-
-- crossing: the time at which a waveform passes a level, linearly interpolated between the two
-  samples around it (a sample exactly at the level counts as above it);
-- frequency: (N - 1) / (t_N - t_1) over the N rising crossings in a window;
-- cycles between two instants: the rising crossings within [t0, t1), a whole number;
-- phase error at the PFD: for each rising ref edge, t_fb - t_ref with the nearest rising fb edge
-  within half a reference period (the mean period of the record's ref edges);
-- freq_err_ppm: (f_osc / (ratio * f_ref) - 1) * 1e6, both frequencies measured over one window,
-  f_osc from the rising crossings of p - n through 0, f_ref from the ref's own crossings;
-- phase_freq_err_ppm: the same for a phase integrator that counts feedback cycles, read at the
-  window's first and last ref edge;
-- phase_pp: max - min of the phase error over the ref edges in a window; phase_offset: their mean;
-- lock_time: the time of the last ref edge whose |phase error| is above a bound;
-- edge_grid_pp: max - min of the edge times' deviations from an ideal periodic grid, its offset
-  (and, when the period is not given, its period) fitted by least squares;
-- edge counts: the input cycles in each period of the output, from one rising output crossing to
-  the next, each placed on the input's cycle scale between the rising input crossings around it;
-- duty_pct: 100 * the share of each whole period (rising to rising crossing of p - n) during which
-  p - n > 0, averaged over the whole periods in a window;
-- ripple_amplitude: the peak amplitude of a waveform's component at f, by a DFT over a window that
-  holds a whole number of periods of f (the samples joined by straight lines, integrated exactly);
-- spur_dbc: 20 log10(Kvco * A / (2 * fm)), the narrow-band FM sideband of a ripple A at fm;
-- reference_spurs: the larger of the sidebands at fref and fref/2, over whole periods of fref/2
-  with a steady drift removed.
-"""
+"""Measurements on simulated waveforms."""
 import numpy as np
 
 

@@ -1,23 +1,6 @@
-"""Output path bench (a signoff command bench): swing and edge error at the ADC pins for each output.
-
-The sources are the IP's own: cml_div2 #1 (the /2 tap, with #2 behind it as its load), div3, and
-cml_div2 #5 (/6) after it, all clocked from an 8.16 GHz differential sine at the oscillator
-buffer's level through 50 ohm a side. The output path is wired as in top/fumarole.sp, with its
-gating, so every path that runs in the IP runs here. vbn_cml comes from the bias cell, live in the
-transient. The pins carry 150 fF a side.
-
-One run for each select (sel2, sel3, sel6), one after another in SIGNOFF_DIR. Over the last
-WINDOW of each run it measures the differential swing at the pins and the rising edges of
-outp - outn, whose peak-to-peak deviation from a fitted periodic grid is the edge error that the
-other paths impress.
-
-Prints, in the order /2, /3, /6: swing_mvppd (three values), edge_err_ps (three values), and
-icc_out_ma (the output buffer's current). Exits non-zero, saying why, when a run fails or a
-figure cannot be measured.
-"""
+"""The output path: swing and edge error at the ADC pins for each output."""
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -25,8 +8,8 @@ import numpy as np
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-import pfdcp  # noqa: E402
-from pfdcp import BenchError  # noqa: E402
+import simulate  # noqa: E402
+from simulate import BenchError  # noqa: E402
 
 F_VCO = 8.16e9
 SOURCE_VPPD = 0.45                  # the oscillator buffer's swing at ss (vco bench: 456 mVppd and up)
@@ -95,7 +78,7 @@ wrdata {select}.txt outp outn
 
 def run(header, netlist, rundir, select, ratio):
     """(swing in Vppd, edge error in s, buffer current in A) of one select."""
-    log_text = pfdcp.ngspice(rundir, select, deck(header, netlist, select))
+    log_text = simulate.ngspice(rundir, select, deck(header, netlist, select))
     found = re.findall(r"^icc\s*=\s*(\S+)", log_text, re.M)
     if not found:
         raise BenchError(f"{select}: no buffer current measured")

@@ -1,28 +1,11 @@
-"""PFD and pump: net charge on the filter against the skew of fb behind ref.
-
-fb comes from the feedback chain's own last stages (cml2cmos from a 500 MHz CML square wave at
-emitter-follower level with 40 ps edges through 100 ohm, then top/fbdiv.sp's fbtail: the TSPC /2,
-the count gate held open and the two count stages), so its edge and its load are those of the loop.
-Two cml_div2 stages from a 2 GHz clock in front of cml2cmos stopped the transient twice in their HBTs at a 10 ps step (doc/notes/pfdcp-start.md). vctrl is held at the lock voltage by a source whose current is the
-pump's. The bias cell sets icp_ref by one operating point, held by a current source in the
-transients (as the vco bench holds vbn_cml): the bias cell's low-current HBTs stopped this deck's
-transients at random points, and its output hardly moves here.
-
-Two transients: the first finds fb's edges, the second places ref's edges so that the skew
-steps through SKEWS_PS, five cycles each, the first of each group left out, after LEAD cycles at
-zero skew. The skew and charge
-of every kept cycle give the zero of the charge (offset_ps, t_fb - t_ref at which the loop rests)
-and the slope there over the slope at +-300 ps (gain_ratio, the PFD and pump's gain near zero
-error over Icp).
-"""
+"""The PFD and pump's net charge on the filter against the skew of fb behind ref."""
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 import measure
+from simulate import BenchError, environment, ngspice, report, value
 
 SKEWS_PS = (-300, 300, -90, -70, -50, -35, -20, -5, 10, 25)
 CYCLES, SETTLE = 5, 1                     # cycles a skew, of which the first is left out
@@ -36,50 +19,6 @@ T_FIRST = 12e-9                           # ref's first edge after the chain has
 FREF = 250e6
 T_STEP, T_MAX = 2.5e-12, 10e-12
 ROOT = os.getcwd()
-
-
-class BenchError(RuntimeError):
-    """A run failed or gave no figure."""
-
-
-def ngspice(rundir, name, text):
-    """Writes name.sp in rundir, runs it and returns the log's text; fails plainly."""
-    path = os.path.join(rundir, name)
-    with open(path + ".sp", "w") as stream:
-        stream.write(text)
-    with open(path + ".log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=log,
-                              stderr=subprocess.STDOUT)
-    log_text = open(path + ".log").read()
-    if done.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:)", log_text, re.M | re.I):
-        raise BenchError(f"{name}: ngspice failed (see {path}.log)")
-    return log_text
-
-
-START_FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
-
-
-def ngspice_start(rundir, name, text):
-    """ngspice() for a deck whose control sets KLU before its transient. KLU's operating point
-    fails on some starts of the whole IP where the default solver's does not (gmin stepping), so
-    a run that stops at its start is run again without KLU, and the log says so."""
-    try:
-        return ngspice(rundir, name, text)
-    except BenchError:
-        log_text = open(os.path.join(rundir, name + ".log")).read()
-        if "option klu" not in text or not START_FAILED.search(log_text):
-            raise
-    os.replace(os.path.join(rundir, name + ".log"), os.path.join(rundir, name + "_klu.log"))
-    print(f"{name}: KLU's operating point failed ({name}_klu.log); run again with the default solver",
-          file=sys.stderr)
-    return ngspice(rundir, name, text.replace("option klu\n", ""))
-
-
-def value(log_text, name, where):
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.M)
-    if not found:
-        raise BenchError(f"{where}: no {name} in the log")
-    return float(found[-1])
 
 
 # fb from the chain's last stages.
@@ -212,34 +151,6 @@ def measure_offset(rundir, header, netlist, vhold, vdd, fb_lines=CHAIN):
     if not icp_far > 0:
         raise BenchError(f"pfdcp_skew: the far slope is {icp_far:g} A; the pump's sign is reversed")
     return zero * 1e12, slope / icp_far, icp_far
-
-
-def environment():
-    """(header, netlist, rundir, vdd) of a command bench from signoff's environment; rundir made."""
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        rundir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"the environment lacks {error}") from None
-    os.makedirs(rundir, exist_ok=True)
-    return header, netlist, rundir, vdd
-
-
-def report(tool, figures, error=None):
-    """Prints the figures as "name = number" and returns 0, or, after an error or with a figure
-    that is not finite, prints them as comments with the reason and returns 1."""
-    bad = [name for name, number in figures.items() if not np.isfinite(number)]
-    if error is None and bad:
-        error = f"{', '.join(bad)} not finite"
-    if error is not None:
-        for name, number in figures.items():
-            print(f"# {name} {number:.6g}", file=sys.stderr)
-        print(f"{tool}: {error}", file=sys.stderr)
-        return 1
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
-    return 0
 
 
 def main():

@@ -17,6 +17,7 @@ import measure  # noqa: E402
 import pfdcp  # noqa: E402
 import relock  # noqa: E402
 import settle  # noqa: E402
+import simulate  # noqa: E402
 import vco  # noqa: E402
 
 FREF, RATIO = settle.FREF, settle.RATIO
@@ -93,7 +94,7 @@ def transistor(header, netlist, rundir, vdd, corner, temp, coef, vlock, figures)
     text = text.replace("* settle bench:", "* phase_step bench, transistor side:", 1)
     text = text.replace("wrdata settle_wave.txt ref fb vctrl ph lo hi vset icpm",
                         "wrdata transistor_wave.txt ref fb vctrl ph icpm", 1)
-    pfdcp.ngspice(rundir, "transistor", text)
+    simulate.ngspice(rundir, "transistor", text)
     vco.check_temp("transistor", open(os.path.join(rundir, "transistor.log")).read(), temp)
 
     wave = measure.read_wrdata(os.path.join(rundir, "transistor_wave.txt"))
@@ -134,7 +135,7 @@ def model_parameters(header, netlist, rundir, vdd, coef, vlock):
     fb_lines = f"bph ph 0 v = {FREF:g}*time\n{settle.FB_DRIVER}.include {settle.STDCELLS}\n"
     try:
         offset_ps, gain_ratio, icp_far = pfdcp.measure_offset(rundir, header, netlist, vlock, vdd, fb_lines)
-    except (pfdcp.BenchError, measure.MeasureError) as error:
+    except (simulate.BenchError, measure.MeasureError) as error:
         raise StepError(f"pump gain: {error}") from None
     i_up = float(np.interp(vlock, fit.SWEEP, iup))
     i_dn = float(np.interp(vlock, fit.SWEEP, idn))
@@ -177,7 +178,7 @@ def model_deck(params):
 def model(params, rundir, figures):
     relock.compile_models(rundir)
     text, tstep, stop = model_deck(params)
-    pfdcp.ngspice(rundir, "model", text)
+    simulate.ngspice(rundir, "model", text)
     wave = measure.read_wrdata(os.path.join(rundir, "model_wave.txt"))
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise StepError(f"model: the run stopped at {wave['time'][-1]:g} s")
@@ -202,7 +203,7 @@ def main():
     figures = {}
     clock = time.time()
     try:
-        header, netlist, rundir, vdd = pfdcp.environment()
+        header, netlist, rundir, vdd = simulate.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
         temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         coef, vlock = oscillator(corner, figures)
@@ -226,10 +227,10 @@ def main():
         print(f"# cpu minutes: oscillator runs {minutes_o:.1f}, model fit {minutes_f - minutes_o:.1f}, "
               f"model run {minutes_m - minutes_f:.1f}, transistor deck {cpu_minutes() - minutes_m:.1f}; "
               f"wall {(time.time() - clock) / 60:.1f} min", file=sys.stderr)
-    except (StepError, settle.SettleError, fit.FitError, relock.ModelError, pfdcp.BenchError,
+    except (StepError, settle.SettleError, fit.FitError, relock.ModelError, simulate.BenchError,
             measure.MeasureError, RuntimeError, ValueError, OSError) as error:
-        return pfdcp.report("phase_step.py", figures, error)
-    return pfdcp.report("phase_step.py", figures)
+        return simulate.report("phase_step.py", figures, error)
+    return simulate.report("phase_step.py", figures)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,4 @@
-"""Settling run at one corner (a signoff command bench): transistor bias, PFD, pump, filter and
-window comparators, with the oscillator and /32 as a phase integrator fitted at that corner.
-
-Runs, one after another, in SIGNOFF_DIR:
-  c*_v*      the band that holds 8.0 GHz at this corner, from benches/vco.py's own deck at vctrl
-             0.25, 0.60 and 0.95 V (a neighbour only when 8.0 GHz lies outside the first band or
-             far from mid-range), then two runs 50 mV either side of its lock voltage;
-  settle     the settling deck: C1 and C2 at vset, the pump enabled at t = 0 from its reset state,
-             fb's first edge SKEW_START after ref's, 3 us at a 25 ps maximum step.
-Prints "name = number"; exits non-zero, saying why, when a run fails or a figure cannot be measured,
-after printing every figure that it did measure.
-"""
+"""Settling at one corner with a behavioural oscillator and /32 fitted to the corner."""
 import os
 import re
 import sys
@@ -19,7 +8,7 @@ import numpy as np
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-import pfdcp  # noqa: E402
+import simulate  # noqa: E402
 import vco  # noqa: E402
 
 ROOT = os.getcwd()
@@ -265,12 +254,12 @@ def main():
         # fb rises where ph passes a whole number: put that SKEW_START behind ref's first crossing.
         t_ref0 = 0.5 / FREF + 10e-12
         ph0 = 1.0 - f_start / RATIO * (t_ref0 + SKEW_START)
-        pfdcp.ngspice(rundir, "settle", settle_deck(header, netlist, temp, coef, ph0, VSET))
+        simulate.ngspice(rundir, "settle", settle_deck(header, netlist, temp, coef, ph0, VSET))
         vco.check_temp("settle", open(os.path.join(rundir, "settle.log")).read(), temp)
         wave = measure.read_wrdata(os.path.join(rundir, "settle_wave.txt"))
         found, failed = figures_from(wave, vdd, VSET)
         figures.update(found)
-    except (SettleError, pfdcp.BenchError, measure.MeasureError, RuntimeError, OSError) as error:
+    except (SettleError, simulate.BenchError, measure.MeasureError, RuntimeError, OSError) as error:
         failed.append(str(error))
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")

@@ -1,20 +1,4 @@
-"""Reference spur bench (a signoff command bench, every corner): the locked PFD, pump and filter,
-and the oscillator's gain measured at the same corner.
-
-  lock_c*      benches/vco.py's oscillator runs of the band that holds 8.0 GHz, at two control
-               voltages around the lock voltage: vlock and Kvco;
-  pfdcp_*      benches/pfdcp.py's charge-against-skew search at vlock: the static offset and the
-               slope of the charge there;
-  spur_fb      the PFD and pump with vctrl held, the reference running: fb's edges, and the
-               reference's delay from its source to the PFD's pin;
-  spur_skew    the same with the reference placed at the offset: the net charge a cycle that this
-               reference's slower edges leave, and from the slope the skew that cancels it;
-  spur_lock    the filter on vctrl (C1 and C2 at vlock) and the reference at that skew, for T_STOP.
-
-vctrl's ripple over the last whole periods of fref/2 gives the sidebands at fref and fref/2
-(measure.reference_spurs). Prints "name = number"; exits non-zero, saying why, when a run fails
-or a figure cannot be measured.
-"""
+"""The reference spur of the locked PFD, pump and filter with the oscillator's gain."""
 import os
 import re
 import sys
@@ -25,6 +9,7 @@ import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
 import pfdcp  # noqa: E402
+import simulate  # noqa: E402
 
 FREF = pfdcp.FREF
 T_STOP = 240e-9
@@ -69,7 +54,7 @@ def enabled_late(body, t_on):
     period."""
     body, count = re.subn(r"^(xpfd\s+\S+\s+\S+\s+ref\s+fb\s+)\S+", r"\g<1>pfden", body, flags=re.M)
     if count != 1:
-        raise pfdcp.BenchError("pfdcp.circuit holds no PFD instance on ref and fb to enable late")
+        raise simulate.BenchError("pfdcp.circuit holds no PFD instance on ref and fb to enable late")
     return body + f"vpfden pfden 0 pwl(0 0 {t_on:.6e} 0 {t_on + 20e-12:.6e} {{vdd}})\n"
 
 
@@ -78,7 +63,7 @@ def filtered(body, vlock):
     current, in place of the holding source."""
     hold = f"vhold vctrl 0 {vlock:.5f}\n"
     if hold not in body:
-        raise pfdcp.BenchError("pfdcp.circuit holds no vhold line to replace with the filter")
+        raise simulate.BenchError("pfdcp.circuit holds no vhold line to replace with the filter")
     return body.replace(hold, f"vsense vctrl vfilt 0\nxlpf vfilt 0 lpf\n"
                               f".ic v(vfilt)={vlock:.5f} v(xlpf.nz)={vlock:.5f}\n")
 
@@ -101,19 +86,19 @@ def fb_edges(rundir, header, netlist, body, vdd):
     """Placement from fb's edges and the reference's delay from its source's ramp start to its
     crossing of vdd/2 at the PFD."""
     stop = pfdcp.T_FIRST + 2.2 / FREF
-    pfdcp.ngspice(rundir, "spur_fb", deck("spur: fb's edges, vctrl held", header, netlist,
+    simulate.ngspice(rundir, "spur_fb", deck("spur: fb's edges, vctrl held", header, netlist,
                                           body + reference(T_REF0), stop, "spur_fb.txt", "ref fb"))
     wave = measure.read_wrdata(os.path.join(rundir, "spur_fb.txt"))
     every = measure.crossings(wave["time"], wave["fb"], vdd / 2)
     fb = every[every >= pfdcp.T_FIRST - 0.5 / FREF]
     ref = measure.crossings(wave["time"], wave["ref"], vdd / 2)
     if len(fb) < 2 or len(ref) < 2:
-        raise pfdcp.BenchError(f"spur_fb: {len(fb)} fb and {len(ref)} ref edges")
+        raise simulate.BenchError(f"spur_fb: {len(fb)} fb and {len(ref)} ref edges")
     if not abs((fb[1] - fb[0]) * FREF - 1) < 0.01:
-        raise pfdcp.BenchError(f"spur_fb: fb's period is {fb[1] - fb[0]:g} s, not 1/fref")
+        raise simulate.BenchError(f"spur_fb: fb's period is {fb[1] - fb[0]:g} s, not 1/fref")
     delays = ref - T_REF0 - np.arange(len(ref)) / FREF
     if np.ptp(delays) > 0.5e-12:
-        raise pfdcp.BenchError(f"spur_fb: the reference's delay moves by {np.ptp(delays) * 1e12:.2f} ps")
+        raise simulate.BenchError(f"spur_fb: the reference's delay moves by {np.ptp(delays) * 1e12:.2f} ps")
     return Placement(every[0], fb[0], fb[1], float(delays.mean()))
 
 
@@ -135,7 +120,7 @@ def cycle_charge(t, ref, fb, current, vdd, skew, first):
 def main():
     figures = {}
     try:
-        header, netlist, rundir, vdd = pfdcp.environment()
+        header, netlist, rundir, vdd = simulate.environment()
         import vco  # reads the same environment
 
         # OSCILLATOR GAIN
@@ -156,7 +141,7 @@ def main():
         skew = offset_ps * 1e-12
         start = place.start(skew)
         stop = t_on + (LEAD + CYCLES + 0.2) / FREF
-        pfdcp.ngspice(rundir, "spur_skew", deck("spur: net charge at the offset, vctrl held", header,
+        simulate.ngspice(rundir, "spur_skew", deck("spur: net charge at the offset, vctrl held", header,
                                                 netlist, body + reference(start), stop, "spur_skew.txt",
                                                 "ref fb i(vhold)"))
         wave = measure.read_wrdata(os.path.join(rundir, "spur_skew.txt"))
@@ -164,23 +149,23 @@ def main():
                                     t_on + LEAD / FREF)
         correction = -charge / slope
         if abs(correction) > MOST_CORRECTION:
-            raise pfdcp.BenchError(f"spur_skew: {charge * 1e15:.2f} fC a cycle at the offset, "
+            raise simulate.BenchError(f"spur_skew: {charge * 1e15:.2f} fC a cycle at the offset, "
                                    f"{correction * 1e12:.1f} ps from this reference's zero")
         skew += correction
         figures.update(charge_offset_fc=charge * 1e15, skew_correction_ps=correction * 1e12)
 
         # LOCKED RUN
         start = place.start(skew)
-        pfdcp.ngspice(rundir, "spur_lock", deck("spur: PFD, pump and filter at the zero of the charge",
+        simulate.ngspice(rundir, "spur_lock", deck("spur: PFD, pump and filter at the zero of the charge",
                                                 header, netlist, filtered(body, vlock) + reference(start),
                                                 T_STOP, "spur_lock.txt", "ref fb vctrl i(vsense)"))
         wave = measure.read_wrdata(os.path.join(rundir, "spur_lock.txt"))
         t = wave["time"]
         if t[-1] < T_STOP * (1 - 1e-9):
-            raise pfdcp.BenchError(f"spur_lock: the run ends at {t[-1]:g} s")
+            raise simulate.BenchError(f"spur_lock: the run ends at {t[-1]:g} s")
         f_ref = measure.frequency(t, wave["ref"], vdd / 2, T_STOP - WINDOW, T_STOP)
         if not abs(f_ref / FREF - 1) < 1e-4:
-            raise pfdcp.BenchError(f"spur_lock: the reference runs at {f_ref:g} Hz")
+            raise simulate.BenchError(f"spur_lock: the reference runs at {f_ref:g} Hz")
         charge, mean_skew, step = cycle_charge(t, wave["ref"], wave["fb"], wave["i(vsense)"], vdd, skew,
                                                T_STOP - WINDOW)
         spurs = measure.reference_spurs(t, wave["vctrl"], FREF, kvco, T_STOP, round(WINDOW * FREF))
@@ -189,9 +174,9 @@ def main():
                        ripple_half_mv=spurs["ripple_half"] * 1e3, drift_mv_per_us=spurs["drift"] * 1e-3,
                        charge_fc=charge * 1e15, skew_ps=mean_skew * 1e12, skew_step_ps=step * 1e12,
                        vctrl_end=float(wave["vctrl"][-1]))
-    except (pfdcp.BenchError, measure.MeasureError, RuntimeError, OSError) as error:
-        return pfdcp.report("spur.py", figures, error)
-    return pfdcp.report("spur.py", figures)
+    except (simulate.BenchError, measure.MeasureError, RuntimeError, OSError) as error:
+        return simulate.report("spur.py", figures, error)
+    return simulate.report("spur.py", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

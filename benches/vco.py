@@ -1,30 +1,4 @@
-"""Oscillator bench (a signoff command bench): the vco's bands, swing, gain and drift.
-
-For every band code at vctrl 0.25, 0.60 and 0.95 V it writes a plain ngspice deck (the corner's
-header, the bench's netlist, top/coil.sp), runs it for 6 ns with a 2.5 ps maximum step (50 a
-cycle at 8 GHz), kicked by a 40 ps current pulse across the tank so that it starts at once, and
-measures the frequency from interpolated zero crossings of v(tankp, tankn) and the buffer's
-differential peak-to-peak over the last 3.5 ns (amplitude and frequency settle within 2 ns of the
-kick, doc/notes/vco-kick.md; the other benches' short runs keep 16 ns by default). Then it finds the code that reaches 8.0 GHz nearest mid-range (from a quadratic
-through each code's three points), runs it at that vctrl +-0.05 V (Kvco, and the refined lock
-voltage) and at the corner's temperature +-10 K (drift, each run's log checked for the
-temperature it ran at). The table runs also write the pair's tail node and the bank switches'
-nodes, for the largest voltage across any switch and the pair's least Vce. Last, an operating
-point and an .ac of the tank at code 15 and vctrl 0.25 V give the start-up loop gain (doc/vco.md).
-One ngspice run at a time: 52 transients, the gain deck and one operating point of the bias cell
-per temperature.
-
-Environment (set by signoff, or by hand): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_TEMP, SIGNOFF_VDD, SIGNOFF_VCC; ngspice reads its .spiceinit from SPICE_USERINIT_DIR.
-The working directory at start is the project's root. vdd and vcc come from the header's
-params ({vdd}, {vcc}); the SIGNOFF_VDD/_VCC values are only written into the table.
-
-Prints "name = number": f_low_ghz f_high_ghz overlap_steps swing_mvppd drift_ppm_per_k
-kvco_mhz_per_v band_step_v_max band8g vlock8g_v switch_v_max vce_min vce_min_code vce_min_vctrl_v
-startup_gain. Writes vco_table.csv in SIGNOFF_DIR (the
-tuning curves that doc/plots/plot_vco.py draws). Exits non-zero if a run fails or a figure cannot
-be measured.
-"""
+"""The oscillator's bands, swing, gain, ratings and drift."""
 import csv
 import itertools
 import os

@@ -1,13 +1,4 @@
-"""Cold start of the fitted model with the logic co-simulated (model/ip.sp, model/logic_cosim.sv).
-
-rst_n is released at T_RESET and the real logic powers the core up, searches the band on the
-count of fb, closes the loop and declares lock; the run stops once lock has held for T_AFTER.
-The phase error at each reference edge is read from the oscillator's excess phase, sampled every
-T_SAMPLE: fb's rising crossing is where its whole phase is an integer, so the excess phase at a
-reference edge, wrapped to half a cycle, is the error in fb cycles. The figure is the time from
-rst_n's release to the last reference edge whose |error| is above BOUND. Run alone, it reads
-model.json: coldstart.py RUNDIR.
-"""
+"""Cold start of the fitted model with the logic co-simulated."""
 import json
 import os
 import re

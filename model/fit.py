@@ -1,21 +1,4 @@
-"""The fitted loop model (a signoff command bench): fits the model at one corner from short
-transistor runs, writes model.json and prints the model's figures (model/relock.py).
-
-The runs, one after another in SIGNOFF_DIR, each through SIGNOFF_HEADER and SIGNOFF_NETLIST:
-  vco_*        the oscillator (benches/vco.py's deck, 8 ns): the bands nearest 7.84, 8.0 and 8.16
-               GHz at vset, three vctrl points each, frequencies corrected for the trapezoidal step;
-  icp_dc       the pump with the bias cell, up or down on, vctrl 0.25-0.95 V: Icp up and down;
-  leak         the pump and window comparators in hold at 125 C, bias on and off: leakage into vctrl;
-  lpf_ac       the filter's impedance: R, C1, C2;
-  reset        the PFD on the pump, ref and fb together: the reset pulse's width;
-  pfdcp_*      benches/pfdcp.py at the 8.0 GHz lock voltage: the gain near zero error;
-  levels       the bias cell's vset, vlo and vhi (preset and the window comparators);
-  vco_c00/c15  codes 0 and 15 at vset, which complete the band table of the cold start.
-Prints bw_mhz and pm_deg once for each of 7.84, 8.0 and 8.16 GHz (in that order), droop_mv,
-relock_err_ps, the fit's own figures, and the cold start with the logic co-simulated
-(model/coldstart.py) at 245, 250 and 255 MHz with coldstart_us the largest. Exits non-zero,
-saying why, when a run fails or a figure cannot be measured.
-"""
+"""Fits the loop model at one corner and runs it."""
 import json
 import os
 import re
@@ -31,6 +14,7 @@ import loop_design  # noqa: E402
 import measure  # noqa: E402
 import pfdcp  # noqa: E402
 import relock  # noqa: E402
+import simulate  # noqa: E402
 import vco  # noqa: E402
 
 TARGETS = (7.84e9, 8.0e9, 8.16e9)
@@ -82,8 +66,8 @@ def iamp_lines(netlist, sink=None):
 
 def run(rundir, name, text):
     try:
-        return pfdcp.ngspice(rundir, name, text)
-    except pfdcp.BenchError as error:
+        return simulate.ngspice(rundir, name, text)
+    except simulate.BenchError as error:
         raise FitError(str(error)) from None
 
 
@@ -215,7 +199,7 @@ def filter_values(rundir, header, netlist):
     text = (f"* model fit: the filter's impedance\n.include {header}\n.include {netlist}\n{body}"
             ".control\n" + "".join(lines) + ".endc\n.end\n")
     log_text = run(rundir, "lpf_ac", text)
-    z = [complex(pfdcp.value(log_text, f"zr{k}", "lpf_ac"), pfdcp.value(log_text, f"zi{k}", "lpf_ac"))
+    z = [complex(simulate.value(log_text, f"zr{k}", "lpf_ac"), simulate.value(log_text, f"zi{k}", "lpf_ac"))
          for k in range(2)]
     try:
         return measure.filter_from_impedance(0.4e6, z[0], 100e6, z[1])
@@ -246,7 +230,7 @@ meas tran wdn trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
 .end
 """
     log_text = run(rundir, "reset", text)
-    widths = [pfdcp.value(log_text, name, "reset") for name in ("wup", "wdn")]
+    widths = [simulate.value(log_text, name, "reset") for name in ("wup", "wdn")]
     if not all(20e-12 < w < 500e-12 for w in widths):
         raise FitError(f"reset: pulse widths {widths} s")
     return float(np.mean(widths))
@@ -263,7 +247,7 @@ def levels(rundir, header, netlist):
                       for net in ("vset", "vlo", "vhi"))
             + ".endc\n.end\n")
     log_text = run(rundir, "levels", text)
-    found = [pfdcp.value(log_text, net, "levels") for net in ("vset", "vlo", "vhi")]
+    found = [simulate.value(log_text, net, "levels") for net in ("vset", "vlo", "vhi")]
     if not 0 < found[1] < found[0] < found[2] < float(os.environ["SIGNOFF_VDD"]):
         raise FitError(f"levels: vset {found[0]:.4f}, vlo {found[1]:.4f}, vhi {found[2]:.4f} V")
     return found
@@ -293,7 +277,7 @@ def fit(rundir, header, netlist, vdd):
     try:
         offset_ps, gain_ratio, icp_far = pfdcp.measure_offset(rundir, pfdcp_header, netlist,
                                                                middle["vlock_v"], vdd)
-    except (pfdcp.BenchError, measure.MeasureError) as error:
+    except (simulate.BenchError, measure.MeasureError) as error:
         raise FitError(f"pfdcp: {error}") from None
     slope = gain_ratio * icp_far
     scale = slope / (0.5 * (middle["iup_a"] + middle["idn_a"]))

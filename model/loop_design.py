@@ -1,13 +1,4 @@
-"""The loop's linear design: open-loop gain of the charge-pump PLL with the passive second-order
-filter, its unity-gain frequency, phase margin and closed-loop -3 dB bandwidth.
-
-    Z(s)  = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))    filter impedance
-    G(s)  = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N                         open loop, phase in rad
-    H(s)  = N G(s) / (1 + G(s))                                           closed loop, to the output
-
-Kvco in Hz/V, Icp in A. Run as a script with the filter and gain to print the figures:
-    python3 model/loop_design.py --icp 200e-6 --r 6.4e3 --c1 62e-12 --c2 3.9e-12 --kvco 230e6
-"""
+"""The loop's linear design: open-loop gain, bandwidth and phase margin."""
 import argparse
 import math
 

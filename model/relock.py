@@ -1,10 +1,4 @@
-"""The fitted loop model: bandwidth and phase margin at each band, and the relock from standby.
-
-The linear figures use model/loop_design.py with the PFD and pump's measured gain near zero error
-and the band's Kvco at its lock voltage. The relock runs model/loop.sp: vctrl held for 1 ms with
-the measured leakage, then the dividers released so that fb's first edge lands SKEW from ref's,
-the pump enabled at that pairing. Run alone, it reads model.json: relock.py RUNDIR.
-"""
+"""The fitted loop model's bandwidth, phase margin and standby relock."""
 import json
 import os
 import subprocess
@@ -17,7 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 sys.path.insert(0, HERE)
 import loop_design  # noqa: E402
 import measure  # noqa: E402
-import pfdcp  # noqa: E402
+import simulate  # noqa: E402
 
 SKEWS = (-50e-12, 50e-12)
 T_FIRST = 2e-9                   # ref's first rising crossing after the release
@@ -108,8 +102,8 @@ def relock(params, rundir, skew):
     text, _ = deck(params, name, skew)
     path = os.path.join(rundir, name)
     try:
-        log_text = pfdcp.ngspice(rundir, name, text)
-    except pfdcp.BenchError as error:
+        log_text = simulate.ngspice(rundir, name, text)
+    except simulate.BenchError as error:
         raise ModelError(str(error)) from None
 
     # The PFD's pulse and the locked voltage must be the fitted ones.

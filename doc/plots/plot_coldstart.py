@@ -1,12 +1,4 @@
-"""Cold start plot of the model bench: band code, vctrl and the phase error at the PFD against
-time from rst_n's release, for each reference frequency.
-
-    python3 doc/plots/plot_coldstart.py RUNDIR OUT.png [--title TEXT]
-
-RUNDIR holds the model bench's coldstart_245.txt, coldstart_250.txt and coldstart_255.txt
-(model/coldstart.py writes them). The phase error is read from the excess phase as the bench reads
-it, and drawn on a log scale with the 10 ps bound.
-"""
+"""Cold start plot of the model bench."""
 import argparse
 import os
 import sys

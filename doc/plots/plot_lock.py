@@ -1,13 +1,4 @@
-"""Lock plot of a loop run: vctrl and the phase error at the PFD against time.
-
-    python3 doc/plots/plot_lock.py RUNDIR OUT.png [--vdd V] [--title TEXT]
-
-RUNDIR holds the loop bench's loop_wave.txt and loop_times.txt (benches/loop_post.py describes
-them), or the settle bench's settle_wave.txt. ref and fb are read at vdd / 2 (--vdd, else
-$SIGNOFF_VDD, else the nominal 1.2 V). The phase error is t_fb - t_ref at each rising ref edge
-(benches/measure.py, phase_error). The title should name the run (deck and corner), e.g.
---title "benches/loop.sp, tt".
-"""
+"""Lock plot of a loop run: vctrl and the phase error at the PFD."""
 import argparse
 import os
 import sys

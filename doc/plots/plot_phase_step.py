@@ -1,9 +1,4 @@
-"""Step responses of a phase_step run: the transistor deck and the model, and their difference.
-
-    python3 doc/plots/plot_phase_step.py RUNDIR OUT.png [--title TEXT]
-
-RUNDIR holds the bench's responses.txt (columns: time after the step, transistor, model; s).
-"""
+"""Step responses of a phase_step run: transistors, model and their difference."""
 import argparse
 import os
 import sys

@@ -1,10 +1,4 @@
-"""Ripple plot of a spur run: vctrl over the whole run, and its last eight reference periods.
-
-    python3 doc/plots/plot_spur.py RUNDIR OUT.png [--title TEXT]
-
-RUNDIR holds the spur bench's spur_lock.txt (wrdata columns time ref fb vctrl i(vsense)). The
-title should name the run (bench and corner), e.g. --title "spur bench, tt".
-"""
+"""Ripple plot of a spur run."""
 import argparse
 import os
 import sys

@@ -1,10 +1,4 @@
-"""Tuning curves of the oscillator: frequency against vctrl, one line a band code.
-
-Reads the table that benches/vco.py writes (vco_table.csv in its SIGNOFF_DIR) and draws
-doc/plots/vco_tuning_tt.png (about 800 x 500 px). The title names the run that made it.
-
-    python3 doc/plots/plot_vco.py RUN_DIR/vco_table.csv [OUT.png] [--title "deck, corner"]
-"""
+"""Tuning curves of the oscillator, one line a band code."""
 import argparse
 import csv
 import os

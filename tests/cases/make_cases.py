@@ -1,13 +1,4 @@
-"""Writes the synthetic waveform cases of tests/test_measure.py, in ngspice wrdata format.
-
-    python3 tests/cases/make_cases.py [OUTDIR]      (default: this file's folder)
-
-Each case has a closed-form answer from the constants below, which the tests import. Edges are
-straight ramps and every file holds each ramp's corners, so linear interpolation between samples
-(as the measures read a simulator's output) is exact there; the sine and the ripple are sampled
-densely instead. Deterministic: the only random numbers are the ripple's time steps, from a fixed
-seed.
-"""
+"""Writes the synthetic waveform cases in ngspice wrdata format."""
 import os
 import sys
 

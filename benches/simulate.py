@@ -1,0 +1,79 @@
+"""Runs ngspice decks for the benches and prints their figures."""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+
+class BenchError(RuntimeError):
+    """A run failed or gave no figure."""
+
+
+def ngspice(rundir, name, text):
+    """Writes name.sp in rundir, runs it and returns the log's text; fails plainly."""
+    path = os.path.join(rundir, name)
+    with open(path + ".sp", "w") as stream:
+        stream.write(text)
+    with open(path + ".log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=log,
+                              stderr=subprocess.STDOUT)
+    log_text = open(path + ".log").read()
+    if done.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:)", log_text, re.M | re.I):
+        raise BenchError(f"{name}: ngspice failed (see {path}.log)")
+    return log_text
+
+
+START_FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
+
+
+def ngspice_start(rundir, name, text):
+    """ngspice() for a deck whose control sets KLU before its transient. KLU's operating point
+    fails on some starts of the whole IP where the default solver's does not (gmin stepping), so
+    a run that stops at its start is run again without KLU, and the log says so."""
+    try:
+        return ngspice(rundir, name, text)
+    except BenchError:
+        log_text = open(os.path.join(rundir, name + ".log")).read()
+        if "option klu" not in text or not START_FAILED.search(log_text):
+            raise
+    os.replace(os.path.join(rundir, name + ".log"), os.path.join(rundir, name + "_klu.log"))
+    print(f"{name}: KLU's operating point failed ({name}_klu.log); run again with the default solver",
+          file=sys.stderr)
+    return ngspice(rundir, name, text.replace("option klu\n", ""))
+
+
+def value(log_text, name, where):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.M)
+    if not found:
+        raise BenchError(f"{where}: no {name} in the log")
+    return float(found[-1])
+
+
+def environment():
+    """(header, netlist, rundir, vdd) of a command bench from signoff's environment; rundir made."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        rundir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"the environment lacks {error}") from None
+    os.makedirs(rundir, exist_ok=True)
+    return header, netlist, rundir, vdd
+
+
+def report(tool, figures, error=None):
+    """Prints the figures as "name = number" and returns 0, or, after an error or with a figure
+    that is not finite, prints them as comments with the reason and returns 1."""
+    bad = [name for name, number in figures.items() if not np.isfinite(number)]
+    if error is None and bad:
+        error = f"{', '.join(bad)} not finite"
+    if error is not None:
+        for name, number in figures.items():
+            print(f"# {name} {number:.6g}", file=sys.stderr)
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
