@@ -2,14 +2,16 @@ fumarole-clock: design review table
 ===================================
 
 Each row is a failing case found by a review of the plan (R1-R12, and cases 1-4 of its second
-reading) or of the first transistor loop (L1-L14). The fix is what the design now does, or the
+reading), of the first transistor loop (L1-L14) or of the corners and the model (C1-C17). The fix is what the design now does, or the
 reason there is none yet; the test or run is where the case is checked, with its figure. Rows
 that are not closed stand in ``signoff/pending`` under the key given. Severity: *high* breaks a
 binding row or lock, *medium* a margin, goal or the CI budget, *low* a report or a test.
 
 "cp", "pfdcp", "divider", "outbuf", "logic", "settle", "cycles", "model", "spur", "vco" and
-"loop" are the benches of ``signoff/fumarole.toml``, run by ``signoff sim ... BENCH --corner C``
-on the commit that added the figure (doc/ pages name the runs). Hand decks are named as such.
+"loop" are the benches of ``signoff/fumarole.toml``. A bench's figure comes from the CI rehearsal
+of 25a8658 (``.ci/run`` on a clean clone of that commit, every bench at its corners) unless the
+row names another run, such as ``signoff sim ... BENCH --corner C`` on a named commit. Hand decks
+are named as such.
 
 The plan
 --------
@@ -32,8 +34,9 @@ The plan
        says so.
      - logic bench: cold starts at 245, 250 and 255 MHz, at a trial code's frequency and between
        two codes, 0 failures. Model bench: the cold start with the logic co-simulated picks
-       the band nearest at vset at 245, 250 and 255 MHz at tt, ss and ff; coldstart_us 15.46 /
-       15.82 / 14.67 (stretch row of 15 us; doc/model.md).
+       the band nearest at vset at 245, 250 and 255 MHz at tt, ss and ff (model bench on
+       00c9eef); coldstart_us 15.44 / 15.83 / 14.67 at tt / ss / ff (stretch row of 15 us;
+       doc/model.md).
    * - R2
      - Lock and loss of lock are blind to a loop one band short (1% error reads neither
        locked nor lost).
@@ -49,13 +52,13 @@ The plan
      - Icp = Vref/R from an HBT reference with the filter's rppd; varactor in staggered slices.
      - Bias hand sweeps: 10 Icp R = 1.259-1.304 V over every corner and -40 to 125 C. The
        bandwidth and phase_margin rows: model bench (``fumarole:spec:bandwidth`` where not met).
-       The pump's current over icp_ref: cp bench, row cp_current (9.92-10.12 units of 10), which
+       The pump's current over icp_ref: cp bench, row cp_current (9.92-10.10 units of 10), which
        also catches the planted trim-weight fault.
    * - R4
      - CML swing follows the beta multiplier over temperature (outbuf 320 mVppd at ff -40 C).
      - high
      - Replica swing control in the bias cell.
-     - vco_swing at -40 and 125 C at every corner (vco bench); out_swing 468-629 mVppd at every
+     - vco_swing at -40 and 125 C at every corner (vco bench); out_swing 468-628 mVppd at every
        corner (outbuf); divider_range 14 GHz at every corner (divider). duty3 waits for the
        drawn divide-by-3 (``review-R4``).
    * - R5
@@ -124,7 +127,7 @@ The plan
      - The vwin window (0.50 V) is narrower than the largest band step (0.525 V).
      - high
      - vlo 0.29 V, vhi 0.91 V (0.62 V); the vco bench prints band_step_v_max.
-     - vco bench: largest step 0.375-0.544 V over every corner and temperature, closed.
+     - vco bench: largest step 0.375-0.539 V over every corner and temperature, closed.
    * - Case 4
      - The fine count cannot be frozen coherently: the fb/4 bits keep running.
      - high
@@ -153,15 +156,14 @@ The first loop
      - high
      - Equal two-inverter buffers on ref and fb inside the pfd; fb from the first TSPC's qb at
        4x (46 ps edge); the loop bench starts at its own offset.
-     - pfdcp: -2.0 ps at tt, +1.0 ps at ss, +3.2 ps at ff with the L3 repair (goal +-5 ps;
-       doc/notes/pfd-static-offset.md, pfd-gain.md). lock_freq 5.54 ppm at tt (loop bench, CI
-       rehearsal of 0b0c4ed, before the L3 repair).
+     - pfdcp: offset_ps -2.84 at tt, -0.17 at ss, +2.52 at ff (goal +-5 ps;
+       doc/notes/pfd-static-offset.md, pfd-gain.md). lock_freq 9.07 ppm at tt (loop bench).
    * - L2
      - Enabling the pump kicked its own bias: -31 fC on the first edge, vctrl +45/-30 mV.
      - high
      - Amplifiers on iamp_ref; sources kept on and steered to the dummy node in hold; a
        standby sense for the hold pulls.
-     - cp bench: first-cycle change 0.67 / 1.25 / 0.67 fC at tt / ss / ff (goal 2 fC). Hold
+     - cp bench: first-cycle change 0.68 / 1.27 / 0.36 fC at tt / ss / ff (goal 2 fC). Hold
        leakage at 125 C, hand DC sweeps: 0.91 nA at most (doc/cp.md).
    * - L3
      - The PFD and pump's gain near zero error is 1.5x Icp, so the bandwidth sits at the top of
@@ -171,15 +173,14 @@ The first loop
        reset that outlasts it, so a flop that has just fired releases with one that waited; 2 fF
        on fbk keeps the offset centred (doc/notes/pfd-gain.md). The model takes the measured
        slope.
-     - pfdcp: gain_ratio 1.136 / 1.087 / 1.209 at tt / ss / ff in the CI rehearsal of 25a8658,
-       was 1.342 / 1.349 / 1.268 (goal 1.0-1.2; ff over since the count gate joined the bench's
+     - pfdcp: gain_ratio 1.136 / 1.087 / 1.209 at tt / ss / ff, was 1.342 / 1.349 / 1.268 (goal 1.0-1.2; ff over since the count gate joined the bench's
        fb chain, ``fumarole:spec:pfdcp_gain``). The model bench's bandwidth moved from
-       2.28-2.9986 MHz to 1.85-2.39 MHz (same run).
+       2.28-2.9986 MHz to 1.85-2.39 MHz.
    * - L4
      - The replica loop was under-damped: 31.5 deg at ss, 36% overshoot.
      - medium
      - Miller capacitor 2 pF with 10 kOhm in series.
-     - cp bench: overshoot 0.03% / 0.11% / 8.3% at most at tt / ss / ff (goal 13%).
+     - cp bench: overshoot 0.03% / 0.11% / 8.2% at most at tt / ss / ff (goal 13%).
    * - L5
      - The off bank switches see 0.80-1.94 V against 1.32 V of rating.
      - medium
@@ -201,12 +202,15 @@ The first loop
      - Unselected outputs fed through the select: 3.7 ps p-p at the pins.
      - medium
      - /6 gated unless selected, div3 off in /2 mode, twin pairs neutralise the select.
-     - outbuf: edge_err 0.006-0.087 ps at tt, ss and ff (goal 0.5 ps).
+     - outbuf: edge_err 0.004-0.079 ps at tt, ss and ff (goal 0.5 ps).
    * - L8
      - fb's edges alternated by +-2.3-2.85 ps with the next TSPC's state.
      - medium
      - fb from a 4x inverter; the fb/4 stage's load moves it by +-0.6 ps (pfdcp pass 1, tt).
-     - spur bench: the fref/2 sideband -90.8 / -90.0 / -92.0 dBc at tt / ss / ff.
+     - spur bench: ref_spur -89.0 / -85.0 / -90.1 dBc at tt / ss / ff, the larger of the
+       sidebands at fref and fref/2 (which one was not recorded). The fref/2 sideband alone read
+       -90.8 / -90.0 / -92.0 dBc in the spur runs on branch wt/spur before the L3 repair
+       (doc/spur.md).
    * - L9
      - cml_div2's reset saturated the master (Vbc +0.89 V).
      - medium
@@ -245,5 +249,156 @@ The first loop
      - medium
      - The cycles bench takes band, lock voltage and Kvco from its own vco runs at its corner;
        make targets run in folders of their own (``--out``).
-     - cycles bench at tt, ss and ff: bands 6, 2 and 11 from its own runs, ratio 32 and
-       correction 1.144, 1.266 and 1.084 (doc/cycles.md).
+     - cycles bench at tt, ss and ff: ratio 32 and correction 1.018, 1.124 and 0.965. Bands
+       6, 2 and 11 from its own runs (cycles bench at each corner on ea9617f, doc/cycles.md).
+
+The corners and the model
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - C1
+     - Relock starts fb within +-50 ps of ref, but the chain releases fb 1.43 ns after a ref
+       edge at tt with the oscillator's phase random over 125 ps. From that start the error is
+       under 10 ps only 1.87 us after the wake, and vctrl peaks at 1.04 V, past vhi.
+     - high
+     - The dividers restart in step with the reference: the release-to-first-fb latency is
+       compensated, so fb's first edge lands on a ref edge. The model fits that latency at each
+       corner.
+     - Wake bench: fb's first edge within +-150 ps at tt, ss and ff. Model bench: relock from
+       the fitted latency and from the worst pairing over one oscillator period, with the
+       relock time and vctrl's excursion printed.
+   * - C2
+     - A wake during the band step and relock that precede standby still goes to DOWN_PUMP:
+       the outputs drop for 32 ns and lock returns 30.6 us after the wake.
+     - high
+     - DOWN_PUMP is entered only while stby is still asserted. Otherwise before_sleep is
+       cleared and lock is declared.
+     - logic bench: its new case of a stby pulse during the step and relock.
+   * - C3
+     - The logic bench passes a lock tolerance four times wider, a lock without the fine count,
+       an ignored neighbour decision and words of 21 bits or fewer.
+     - low
+     - Three cases: an open loop inside the window at 250.5 MHz that must never lock, no band
+       step after the close in cold starts, and a 20-bit word whose fields decode as valid.
+     - logic bench: its new cases.
+   * - C4
+     - The watchdog waits 129-136 ns, by which time DN has railed vctrl. A reference gap of
+       60-100 ns steps a right band (6 to 7), which relocks 74 mV from vhi.
+     - high
+     - The pump is held within 50 ns of the last ref edge. A loss of lock with vwin inside
+       re-acquires on the same band, and the band steps only when vwin reads outside or an
+       acquisition fails.
+     - logic bench: its new cases of a stopped reference and a short gap.
+   * - C5
+     - Lock needs four windows of 256 clk_q cycles: 16.8 us after a wake against the 3 us
+       relock, and 28.8-34.3 us after rst_n. coldstart_us reads the phase error, not the pin.
+     - medium
+     - After a wake with recal clear, lock is qualified in one window. BIAS_WAIT and
+       BAND_SETTLE are cut to the measured settling, and the pin's time is printed beside the
+       phase error's.
+     - logic bench: its new cases.
+   * - C6
+     - Thirteen flops of the count run on fb at 250 MHz, against logic that runs at a quarter of
+       the reference.
+     - medium
+     - The count runs on fbq and clk_q only.
+     - logic bench: its new cases.
+   * - C7
+     - The vco bench counts the pair's own emitter loss as tank loss: startup_gain reads 1.346
+       at ss 125 C, code 15, 0.25 V, where the tank alone gives 1.58.
+     - medium
+     - The tank's loss from a second .ac with the core removed, and gain = 1 - Re Y / G_tank.
+       Not built yet.
+     - Comes with the oscillator within its ratings and the feedback chain's power
+       (``review-C7``).
+   * - C8
+     - L5 and L6 were mended apart, and each attempt worsened the other.
+     - medium
+     - One fix: bank switches off at vdd/2 and on at about 0.1 V, base coupling for k of about
+       0.44, and a tail of 16 units set by an amplitude loop at about 1.7 Vppd, with vbb low
+       enough to keep the tail node under the npn13G2's 1.6 V. Not built yet.
+     - Comes with the oscillator within its ratings and the feedback chain's power
+       (``review-C8``, ``fumarole:spec:vco_switch_v``, ``fumarole:spec:vco_vce_min``,
+       ``fumarole:spec:vco_startup_gain``).
+   * - C9
+     - The varactor's slope tilts with vcc: Kvco below 0.6 V over Kvco above it is 1.40 at ss
+       -40 C and 0.73 at ff 125 C, against R3's +-10%. The Kvco at the lock voltage hides it.
+     - high
+     - The varactor's tap ladder fed from the bias reference. The vco bench prints Kvco at 0.30
+       and 0.90 V, and the model checks bandwidth and margin at the vwin edges. Not built yet.
+     - Comes with the oscillator within its ratings and the feedback chain's power
+       (``review-C9``).
+   * - C10
+     - drift_ppm_per_k is taken at -50 and 135 C, outside the model's range.
+     - low
+     - The drift from the -40 C and 125 C tables. Not built yet.
+     - Comes with the oscillator within its ratings and the feedback chain's power
+       (``review-C10``).
+   * - C11
+     - div3's duty has a 3-sigma of 2.2% at ss against 1.5%. Each edge runs through single
+       instances, and the kit draws HBT mismatch once per instance.
+     - high
+     - A clock of at least 600 mVppd at div3, each edge-setting device as two or four separate
+       instances, and 2 um resistors. The drawing keeps the parallel HBTs separate and balances
+       the edge stages' nodes. Not built yet.
+     - Comes with the drawn divide-by-3 (``review-C11``, ``fumarole:spec:duty3``).
+   * - C12
+     - Stages 2-4 of the feedback chain run at a full unit, 11.1 mW of the chain's 16.9 mW at
+       tt.
+     - medium
+     - Tails of 1/2, 1/4 and 1/8 unit from an extra replica leg of the bias cell (54.0 to
+       46.4 mW), and a third of a unit for cml_div2 #5. Not built yet.
+     - Comes with the oscillator within its ratings and the feedback chain's power
+       (``review-C12``).
+   * - C13
+     - Duty is measured nowhere at the ADC's pins. outbuf's single-instance pairs add about
+       0.3% sigma, and a duty error of the oscillator buffer reaches /3 as a third of itself.
+     - high
+     - The duty bench reads duty at div3's output and at the pins, under mismatch of both
+       blocks. Not built yet.
+     - Comes with the drawn divide-by-3 (``review-C13``, ``fumarole:spec:duty3``).
+   * - C14
+     - pfdcp_gain's miss at ff (1.209) is its fit window: with the zero at +2.52 ps only two
+       skew groups fall within the span, and {-5, 10, 25} on the same record gives 1.133. The
+       model's fit has the same artefact.
+     - medium
+     - Skews placed around the zero that a first pass finds, a fixed window, and the slope
+       quoted against the DC Icp.
+     - pfdcp bench, with skews about its first pass's zero and a fixed window.
+   * - C15
+     - phase_step fits a model of its own (gain ratio 1.097 / 1.073 / 1.094), not the model
+       bench's (1.087 / 1.108 / 1.193), and both share one fitted oscillator, so a factor of 2
+       in Kvco passes.
+     - high
+     - The phase step runs on the model bench's own fit, and both sides print their natural
+       frequency and damping.
+     - phase_step bench on the model bench's own fit, with natural frequency and damping
+       printed.
+   * - C16
+     - Swapping min and max in the worst-picks of benches/vco.py and model/fit.py leaves every
+       test passing. model/fit.py and the lock_freq window have no test, and the trim-weight
+       fault no longer moves the model's row at tt.
+     - medium
+     - The picks as functions tested with unequal values in both orders, tests of model/fit.py
+       on synthetic laws, a loop case with a different ppm before the window, and a second
+       [[fault]] entry for the model row.
+     - pytest cases of the worst-picks, model/fit.py and the lock_freq window, and the model
+       row's [[fault]].
+   * - C17
+     - KLU was dropped for taking more iterations, which no longer holds: it now takes the same
+       points and iterations and costs 0.83-0.92 of the default solver a point. A whole run
+       takes 101-103 minutes on a 2.0 GHz host and 53 on a 2.6 GHz one.
+     - medium
+     - KLU with abstol 1e-10 and vntol 1e-5 in every 8 GHz deck, fewer MOS in the CMOS cells,
+       the 5 ps step kept with the stop's cause (XQr's self-heating) recorded, and the run time
+       quoted with its host.
+     - loop bench on KLU with abstol 1e-10 and vntol 1e-5, and the run time in the README
+       (``run-time`` while the budget is missed).
