@@ -36,11 +36,14 @@ relock run measures its own pulse and stops if it differs by more than 2 ps).
 
 The pump's currents are the measured up and down currents at the lock voltage, scaled so that their
 mean equals the charge-against-skew slope that `benches/pfdcp.py` measures near zero error.
+With the repaired PFD (design review L3) that slope is 1.087 times the slope at ±300 ps at tt,
+1.108 at ss and 1.193 at ff, and the pump gain is 1.03, 1.06 and 1.16 times the mean Icp (the
+tables below). Before the repair the ratio was 1.454 at tt, and the loop was about 45% hotter
+than Icp alone would make it (model bench on 18c4576).
+
 Outside the fitted range (0.25-0.95 V) each current falls linearly to zero over 0.25 V, so the
 down current stops at 0 V and the up current at 1.2 V. That taper is an estimate, and it matters
-only in the cold start, whose first pulses after the close drive vctrl to the rails. That
-slope is 1.45 times the slope at ±300 ps at tt with the repaired PFD and pump (design review L3),
-so the loop is about 45% hotter than Icp alone would make it.
+only in the cold start, whose first pulses after the close drive vctrl to the rails.
 
 **IP level** (`model/ip.sp`, `model/logic_cosim.sv`). The logic of rtl/ runs in Icarus through
 d_cosim, wrapped with one input vector (rst_n clk_q fb fbh fbq lo hi) and one output vector (band
@@ -167,6 +170,11 @@ all nine runs.
 | ff | 250 | 8 12 10 11 12 11 | 11.31 | 29.23 | 12.54 | not run |
 | ff | 255 | 8 12 10 9 8 9 | 13.51 | 31.07 | 14.67 | not run |
 
+In the CI rehearsal of 25a8658, with the taper and the repaired PFD, the model bench printed
+coldstart_us 15.44 at tt, 15.83 at ss and 14.67 at ff, the largest of the three frequencies at
+each corner. Only those three figures of that run are recorded, not the figures for each
+frequency or the codes tried.
+
 The cold start misses its 15 µs stretch limit at tt and ss by up to 0.8 µs and meets it at ff.
 Nearly all of it is the logic's sequence up to the close (11.3-14.0 µs: the 1 µs bias wait, the
 0.3 µs oscillator wait, five or six count windows with 0.25 µs of settling before each). The loop
@@ -175,8 +183,8 @@ is whatever the free-running search left (up to half a reference period) and vct
 vset to the lock voltage. At ff the redundant decision at 245 MHz reused the last trial's count,
 so one window fewer ran. Shortening the logic's waits (the bias settles within 0.2 µs, the
 oscillator's amplitude within 0.3 µs) is where the time can be found; the loop is not the
-limit. The taper of the pump's current at the rails moved the tt figures by less than 0.05 µs;
-at ss and ff the cold start has not been rerun since the taper (the column says so).
+limit. The taper of the pump's current at the rails moved the tt figures by less than 0.05 µs.
+At ss and ff only the rehearsal's largest figures exist since the taper.
 
 The co-simulation prints many "XSPICE time is behind vtime" messages from d_cosim late in each
 run, with both times equal to the printed digits. They come from Icarus's 1 ps time grid
@@ -190,8 +198,11 @@ tests/faults/cp_trim_weights.patch wires the pump's trim groups with binary weig
 trim2 8), so the default trim gives 14 units in place of 10. On a scratch copy with the patch
 applied, the model bench at tt fitted Icp 278 µA and a gain ratio of 1.41, and the model's
 bandwidth came to 3.76 / 3.81 / 4.01 MHz at 7.84 / 8.0 / 8.16 GHz, so the bandwidth row failed
-(`signoff sim signoff/fumarole.toml model --corner tt` from the scratch copy; the clean tree
-gives 2.73-2.93 MHz). The `[[fault]]` entry for this patch is caught by the cp bench's cp_current row, which
+(`signoff sim signoff/fumarole.toml model --corner tt` from a scratch copy of dd1f10c; that
+clean tree gave 2.73-2.93 MHz). That was before the PFD's repair of design review L3, and the
+fault has not been run on the model bench since. With the repair the clean tree gives
+1.96-2.09 MHz at tt, and design review C16 reads 2.69-2.88 MHz at tt with the fault, inside the
+row. The `[[fault]]` entry for this patch is caught by the cp bench's cp_current row, which
 sees 13.75-13.84 units at tt (doc/cp.md), since the faults check reruns the row's bench at each
 corner and the model bench costs some 20 minutes a corner.
 

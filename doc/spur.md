@@ -79,7 +79,11 @@ bench. That is one core's time, because every run is a single ngspice process.
 | tt | 6 | 0.4265 | 207.3 | -1.52 | +15.93 | 0.0706 | 0.0348 | -90.7 | -90.8 | -90.7 | +0.022 | 11.2 |
 | ss | 3 | 0.7431 | 196.9 | -2.88 | +16.06 | 0.0992 | 0.0401 | -88.2 | -90.0 | -88.2 | -0.039 | 11.0 |
 | ff | 11 | 0.5649 | 200.5 | +2.87 | +16.36 | 0.0730 | 0.0315 | -90.7 | -92.0 | -90.7 | +0.442 | 12.5 |
-The row's limit is -42 dBc, so it is met at every corner with more than 30 dB to spare.
+
+In the CI rehearsal of 25a8658, after the PFD's repair of design review L3 and the count gate,
+the spur bench printed ref_spur_dbc -89.0 at tt, -85.0 at ss and -90.1 at ff. Only that figure of
+each corner is recorded from that run, not its sidebands, ripple or Kvco. The row's limit is
+-42 dBc, so it is met at every corner with more than 40 dB to spare.
 
 With the buffered fb, successive fb edges differ by 0.56 ps at tt (`skew_step_ps`), against
 2.49 ps before the repairs, and the fref/2 sideband has dropped to the level of the fref one. The
@@ -120,8 +124,16 @@ before the merge only.
 | merged | tt | 0.4265 | -1.52 | 1.342 | spur bench, tt |
 | merged | ss | 0.7431 | -2.88 | 1.349 | spur bench, ss |
 | merged | ff | 0.5649 | +2.87 | 1.268 | spur bench, ff |
-On the merged tree the offset goal is met at every corner, and gain_ratio stays above 1.2 at
-every corner (design review L3).
+| repaired PFD | tt | 0.4265 | -1.99 | 1.137 | pfdcp bench, tt, on 3ac33b4 (branch wt/pfd) |
+| repaired PFD | ss | 0.7431 | +0.99 | 1.091 | pfdcp bench, ss, same commit |
+| repaired PFD | ff | 0.5649 | +3.17 | 1.133 | pfdcp bench, ff, same commit |
+| with the count gate | tt | not recorded | -2.84 | 1.136 | pfdcp bench, CI rehearsal of 25a8658 |
+| with the count gate | ss | not recorded | -0.17 | 1.087 | same run |
+| with the count gate | ff | not recorded | +2.52 | 1.209 | same run |
+
+The offset goal is met at every corner on every tree since the merge. gain_ratio stood above 1.2
+at every corner until the PFD's repair of design review L3. Since the count gate it misses the
+goal at ff by 0.009 (doc/notes/pfd-gain.md, design review C14).
 
 ## Not covered
 
