@@ -31,20 +31,26 @@ in series. With 1 pF and 5 kOhm a 10 mV step of vctrl overshot by 26-43% at tt.
 
 ## Results
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| charge a cycle at zero skew, ref and fb equal (en_charge_fc) | -3.83 fC | -4.58 fC | -5.13 fC | cp bench |
-| largest change of a cycle's charge after en (en_kick_fc) | 0.67 fC | 1.25 fC | 0.67 fC | cp bench |
-| vctrl's largest move in 200 ns after en (vctrl_move_mv) | 8.9 mV | 11.2 mV | 11.6 mV | cp bench |
-| replica overshoot, 10 mV step at 0.25 / 0.6 / 0.95 V | 0.03% at most | 0.11% at most | 8.3% at most | cp bench |
-| up / down current into vctrl at 0.6 V, nominal trim (icp_up_ua, icp_dn_ua) | 198.6 / 198.7 uA | 175.4 / 175.7 uA | 228.8 / 229.2 uA | cp bench (`signoff sim`, each corner) |
-| the same over icp_ref (icp_units, row cp_current: 9.5-10.5) | 9.96-9.97 | 9.92-9.93 | 10.10-10.12 | same |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| charge a cycle at zero skew, ref and fb equal (en_charge_fc) | -3.42 fC | -4.04 fC | -2.37 fC |
+| largest change of a cycle's charge after en (en_kick_fc) | 0.68 fC | 1.27 fC | 0.36 fC |
+| vctrl's largest move in 200 ns after en (vctrl_move_mv) | 7.96 mV | 9.89 mV | 5.28 mV |
+| replica overshoot, 10 mV step at 0.25 / 0.6 / 0.95 V | 0.03% at most | 0.11% at most | 8.2% at most |
+| up / down current into vctrl at 0.6 V, nominal trim (icp_up_ua, icp_dn_ua) | 198.6 / 198.7 uA | 175.4 / 175.7 uA | 228.8 / 229.2 uA |
+| the same over icp_ref (icp_units, row cp_current: 9.5-10.5) | 9.96-9.97 | 9.92-9.93 | 10.10-10.12 |
 
-The cp bench is `signoff sim signoff/fumarole.toml cp --corner C`, run at each corner on the
-commit that added this page. vctrl's move is the filter's answer to the steady charge at zero
-skew (the pump and PFD's own offset, -3.8 fC a cycle at tt), not a kick: the charge of the first
-cycle after en differs from the steady one by 0.7 fC at tt. The first revision put -31 fC on the
-first edge, decaying with about 40 ns.
+The table comes from `signoff sim signoff/fumarole.toml cp --corner C` at tt, ss and ff on
+dbc7a1e (branch wt/records), whose cells are those of the CI rehearsal of 25a8658. Each run took
+1.4-1.6 minutes of one core. The rehearsal's own cp runs printed the same en_kick_fc,
+replica_overshoot_pct and icp_units to the digits that the README quotes. vctrl's move is the
+filter's answer to the steady charge at zero skew (the pump and PFD's own offset, -3.4 fC a
+cycle at tt), not a kick: the charge of the first cycle after en differs from the steady one by
+0.7 fC at tt. The first revision put -31 fC on the first edge, decaying with about 40 ns.
+
+Before the PFD's repair of design review L3 the same bench (at each corner on d3ec03d) read
+-3.83 / -4.58 / -5.13 fC at zero skew, 0.67 / 1.25 / 0.67 fC after en and 8.9 / 11.2 / 11.6 mV
+of vctrl's move at tt / ss / ff (doc/notes/pfd-gain.md has the tt step).
 
 The up and down currents are read from an operating point with vctrl held at 0.6 V and the
 sources switched fully onto it. With the trim groups wired 2-4-8 in place of 2-2-4 (the planted
