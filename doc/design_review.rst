@@ -175,7 +175,7 @@ The first loop
        slope.
      - pfdcp: gain_ratio 1.136 / 1.087 / 1.209 at tt / ss / ff, was 1.342 / 1.349 / 1.268 (goal 1.0-1.2; ff over since the count gate joined the bench's
        fb chain, ``fumarole:spec:pfdcp_gain``). The model bench's bandwidth moved from
-       2.28-2.9986 MHz to 1.85-2.39 MHz.
+       2.28-2.9986 MHz (CI run of d647dd4) to 1.85-2.39 MHz.
    * - L4
      - The replica loop was under-damped: 31.5 deg at ss, 36% overshoot.
      - medium

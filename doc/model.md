@@ -147,8 +147,11 @@ Results (limits: bandwidth 1.5-3 MHz, phase margin ≥ 50°, relock ≤ 10 ps):
 | ss | 1.854 / 1.983 / 2.264 | 62.6 / 62.6 / 62.5 | 7.14 | 0.253 (largest) |
 | ff | 2.295 / 2.123 / 2.389 | 61.7 / 61.1 / 61.9 | 15.26 | 0.255 (largest) |
 
-The Icp columns are the fit's on 00c9eef (the pump's cells did not change). Before the PFD's repair the gain ratio was 1.25-1.45 and the bandwidth 2.28-2.9986 MHz, 1.4 kHz inside its limit at ss, 8.16 GHz. With the repair it sits at 1.85-2.39 MHz, around the 2.1 MHz target. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA at
-125 °C with the ff models) is just over the 15 mV that the held-voltage budget allows, and still
+The Icp columns are the fit's on 00c9eef (the pump's cells did not change). Before the PFD's repair
+the gain ratio was 1.25-1.45 and the bandwidth 2.28-2.9986 MHz, 1.4 kHz inside its limit at ss,
+8.16 GHz (model bench in the CI run of d647dd4). With the repair it sits at 1.85-2.39 MHz, around
+the 2.1 MHz target. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA
+at 125 °C with the ff models) is just over the 15 mV that the held-voltage budget allows, and still
 relocks. The relock error is the model's own residue after 2.5 µs of closed loop: the loop has
 settled from both 50 ps starts and the droop well before the window.
 

@@ -65,6 +65,21 @@ estimated wire loads). The sources are the real cml_div2 #1 (with #2 behind it),
 side, with vbn_cml from the bias cell in the transient. Each output runs at its highest frequency,
 and the figures are taken over the last 6 ns of a 10 ns run.
 
+The bench at tt on dbc7a1e (branch wt/records), whose cells are those of the CI rehearsal of
+25a8658, took 6.6 minutes of one core:
+
+| output | swing (mVppd) | edge error (ps) | buffer current (mA) |
+|---|---|---|---|
+| /2, 4.08 GHz | 506.3 | 0.007 | 1.567 |
+| /3, 2.72 GHz | 579.5 | 0.050 | 1.565 |
+| /6, 1.36 GHz | 614.5 | 0.048 | 1.567 |
+
+In the CI rehearsal of 25a8658 the bench gave 468-628 mVppd and edge errors of 0.004-0.079 ps
+over tt, ss and ff, the worst swing at ss on /2. Only those ranges are recorded from that run.
+
+The table below comes from the bench at each corner on branch wt/outbuf (c3c089d). Its CPU
+times are those of the runs on that branch after main was merged into it (00c1e73).
+
 | corner | output | swing (mVppd) | edge error (ps) | buffer current (mA) |
 |---|---|---|---|---|
 | tt, 27 °C | /2, 4.08 GHz | 506.9 | 0.008 | 1.569 |
@@ -85,8 +100,8 @@ cell sets for 300 mV across a unit load, so it rises as the resistors fall at ff
 (one select pair and a driver of two) are the least that the unit allows, so the buffer takes
 1.41–1.75 mA over the corners.
 
-The same bench at the other temperatures (`--at temp=...`), for the swing's spread over
-temperature and the crossings of the corners:
+The same bench at the other temperatures (`--at temp=...`, on branch wt/outbuf at 603ea8a), for
+the swing's spread over temperature and the crossings of the corners:
 
 | corner | /2 swing | /3 swing | /6 swing | edge error, worst | current |
 |---|---|---|---|---|---|
