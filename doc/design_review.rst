@@ -2,10 +2,11 @@ fumarole-clock: design review table
 ===================================
 
 Each row is a failing case found by a review of the plan (R1-R12, and cases 1-4 of its second
-reading), of the first transistor loop (L1-L14) or of the corners and the model (C1-C17). The fix is what the design now does, or the
-reason there is none yet; the test or run is where the case is checked, with its figure. Rows
-that are not closed stand in ``signoff/pending`` under the key given. Severity: *high* breaks a
-binding row or lock, *medium* a margin, goal or the CI budget, *low* a report or a test.
+reading), of the first transistor loop (L1-L14) or of the corners and the model (C1-C17). The
+fix is what the design now does, or the reason there is none yet; the test or run is where the
+case is checked, with its figure. Rows that are not closed stand in ``signoff/pending`` under
+the key given. Severity: *high* breaks a binding row or lock, *medium* a margin, goal or the CI
+budget, *low* a report or a test.
 
 "cp", "pfdcp", "divider", "outbuf", "logic", "settle", "cycles", "model", "spur", "vco" and
 "loop" are the benches of ``signoff/fumarole.toml``. A bench's figure comes from the CI rehearsal
