@@ -39,7 +39,7 @@ mean equals the charge-against-skew slope that `benches/pfdcp.py` measures near 
 With the repaired PFD (design review L3) that slope is 1.087 times the slope at ±300 ps at tt,
 1.108 at ss and 1.193 at ff, and the pump gain is 1.03, 1.06 and 1.16 times the mean Icp (the
 tables below). Before the repair the ratio was 1.454 at tt, and the loop was about 45% hotter
-than Icp alone would make it (model bench on 18c4576).
+than Icp alone would make it (the model bench's figures recorded in 18c4576).
 
 Outside the fitted range (0.25-0.95 V) each current falls linearly to zero over 0.25 V, so the
 down current stops at 0 V and the up current at 1.2 V. That taper is an estimate, and it matters
@@ -201,11 +201,11 @@ tests/faults/cp_trim_weights.patch wires the pump's trim groups with binary weig
 trim2 8), so the default trim gives 14 units in place of 10. On a scratch copy with the patch
 applied, the model bench at tt fitted Icp 278 µA and a gain ratio of 1.41, and the model's
 bandwidth came to 3.76 / 3.81 / 4.01 MHz at 7.84 / 8.0 / 8.16 GHz, so the bandwidth row failed
-(`signoff sim signoff/fumarole.toml model --corner tt` from a scratch copy of dd1f10c; that
-clean tree gave 2.73-2.93 MHz). That was before the PFD's repair of design review L3, and the
-fault has not been run on the model bench since. With the repair the clean tree gives
-1.96-2.09 MHz at tt, and design review C16 reads 2.69-2.88 MHz at tt with the fault, inside the
-row. The `[[fault]]` entry for this patch is caught by the cp bench's cp_current row, which
+(`signoff sim signoff/fumarole.toml model --corner tt` from a scratch copy, recorded in
+dd1f10c; the clean tree then gave 2.73-2.93 MHz). That was before the PFD's repair of design
+review L3, and the fault has not been run on the model bench since. With the repair the clean
+tree gives 1.96-2.09 MHz at tt (CI rehearsal of 25a8658), and design review C16 reads
+2.69-2.88 MHz at tt with the fault, inside the row. The `[[fault]]` entry for this patch is caught by the cp bench's cp_current row, which
 sees 13.75-13.84 units at tt (doc/cp.md), since the faults check reruns the row's bench at each
 corner and the model bench costs some 20 minutes a corner.
 
