@@ -149,6 +149,13 @@ def cold_start(params, rundir, fref):
             "close_s": close - T_RESET, "codes": codes, "band_curve": band["code"]}
 
 
+def slowest_us(runs, key):
+    """The largest of one time (s) over the cold starts, in us."""
+    if not runs:
+        raise ColdStartError("no cold start to take a time from")
+    return max(run[key] for run in runs) * 1e6
+
+
 def figures(params, rundir):
     compile_logic(rundir)
     return [cold_start(params, rundir, fref) for fref in FREFS]
@@ -166,7 +173,8 @@ def main():
         return 1
     for run in runs:
         print(f"coldstart_{run['fref_hz'] / 1e6:.0f}mhz_us = {run['coldstart_s'] * 1e6:.4g}")
-    print(f"coldstart_us = {max(run['coldstart_s'] for run in runs) * 1e6:.4g}")
+    print(f"coldstart_us = {slowest_us(runs, 'coldstart_s'):.4g}")
+    print(f"coldstart_lock_us = {slowest_us(runs, 'lock_s'):.4g}")
     return 0
 
 

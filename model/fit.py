@@ -335,6 +335,7 @@ def main():
         return 1
     figures += [(f"coldstart_{run['fref_hz'] / 1e6:.0f}mhz_us", run["coldstart_s"] * 1e6) for run in starts]
     figures.append(("coldstart_us", max(run["coldstart_s"] for run in starts) * 1e6))
+    figures.append(("coldstart_lock_us", coldstart.slowest_us(starts, "lock_s")))
     for name, number in figures:
         if not np.isfinite(number):
             print(f"fit.py: {name} is not finite", file=sys.stderr)

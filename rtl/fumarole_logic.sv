@@ -67,7 +67,7 @@ module fumarole_logic (
   );
 
   logic_watchdog watchdog (
-    .gclk, .rst_n, .rst_sync_n, .fb, .fired(watchdog_fired), .event_seen(reference_lost)
+    .clk_q, .gclk, .rst_n, .rst_sync_n, .fbq, .fired(watchdog_fired), .event_seen(reference_lost)
   );
 
   // SEQUENCER

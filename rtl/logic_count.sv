@@ -2,19 +2,17 @@
 `timescale 1ns/1ps
 module logic_count (
   input  logic               gclk,
-  input  logic               rst_n,       // asynchronous, for the fb and fb_q registers
+  input  logic               rst_n,       // asynchronous, for the fb_q counter
   input  logic               rst_sync_n,
   input  logic               fb,
   input  logic               fbh,
   input  logic               fbq,
   input  logic               start,       // one gclk pulse
   input  logic [9:0]         cycles,      // window in clk_q cycles
-  output logic               fbgate,      // fb into the fb/4 divider: high while counting
+  output logic               fbgate,      // fb into the fb/4 divider: low only to freeze it for a read
   output logic               done,        // one gclk pulse
   output logic signed [13:0] difference   // fb edges counted less 4 * cycles
 );
-
-  localparam int FREEZE = 3;  // gclk cycles for the gate to close and the divider to stop
 
   // FB_Q COUNTER
   logic [11:0] rises;
@@ -23,17 +21,20 @@ module logic_count (
     if (!rst_n) rises <= '0;
     else        rises <= rises + 12'd1;
 
-  // GATE, IN STEP WITH FB
-  // The gate moves on fb's falling edge, so the divider sees only whole fb pulses.
-  logic gate_request, gate_meta;
+  // GATE LATCH
+  // The count gate in the core is a plain AND, so fbgate may move only while fb is low: a latch
+  // open while fb is low does that without a flop on fb. gate_open changes a flop delay after a
+  // clk_q edge, which near lock is just after fb rises and the latch has closed; the flow must
+  // carry that hold check against fb's rising edge.
+  logic gate_open;
 
-  always_ff @(negedge fb or negedge rst_n)
-    if (!rst_n) {fbgate, gate_meta} <= 2'b00;
-    else        {fbgate, gate_meta} <= {gate_meta, gate_request};
+  always_latch
+    if (!fb) fbgate = gate_open;
 
   // WINDOW (gclk)
-  // The divider's two bits count fb edges modulo 4 (state 1 is entered on fb_q's rising edge).
-  // A window is read from the frozen counter and bits before and after it, so neither is reset.
+  // The gate stays open between windows, so the watchdog's counter on fb_q keeps running. It
+  // closes for one cycle before and after each window, and the counter and the divider's two
+  // bits are read frozen then (state 1 is entered on fb_q's rising edge), so neither is reset.
   typedef enum logic [1:0] {IDLE, BASE, RUN, STOP} count_state_t;
   count_state_t state;
   logic [9:0]   timer;
@@ -52,48 +53,41 @@ module logic_count (
 
   always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      state        <= IDLE;
-      timer        <= '0;
-      gate_request <= 1'b0;
-      rises_start  <= '0;
-      phase_start  <= '0;
-      done         <= 1'b0;
-      difference   <= '0;
+      state       <= IDLE;
+      timer       <= '0;
+      gate_open   <= 1'b1;
+      rises_start <= '0;
+      phase_start <= '0;
+      done        <= 1'b0;
+      difference  <= '0;
     end else begin
       done <= 1'b0;
       // A start aborts any window under way, so a stale result never reaches the sequencer.
       if (start) begin
-        gate_request <= 1'b0;
-        state        <= BASE;
-        timer        <= 10'(FREEZE - 1);
+        gate_open <= 1'b0;
+        state     <= BASE;
       end else case (state)
         IDLE: ;
-        BASE:
-          if (timer != 0) begin
-            timer <= timer - 10'd1;
-          end else begin
-            rises_start  <= rises;
-            phase_start  <= phase_now;
-            gate_request <= 1'b1;
-            timer        <= cycles - 10'd1;
-            state        <= RUN;
-          end
+        BASE: begin
+          rises_start <= rises;
+          phase_start <= phase_now;
+          gate_open   <= 1'b1;
+          timer       <= cycles - 10'd1;
+          state       <= RUN;
+        end
         RUN:
           if (timer != 0) begin
             timer <= timer - 10'd1;
           end else begin
-            gate_request <= 1'b0;
-            timer        <= 10'(FREEZE - 1);
-            state        <= STOP;
+            gate_open <= 1'b0;
+            state     <= STOP;
           end
-        STOP:
-          if (timer != 0) begin
-            timer <= timer - 10'd1;
-          end else begin
-            difference <= $signed(edges) - $signed({2'b00, cycles, 2'b00});
-            done       <= 1'b1;
-            state      <= IDLE;
-          end
+        STOP: begin
+          difference <= $signed(edges) - $signed({2'b00, cycles, 2'b00});
+          done       <= 1'b1;
+          gate_open  <= 1'b1;
+          state      <= IDLE;
+        end
       endcase
     end
 

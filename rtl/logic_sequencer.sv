@@ -1,15 +1,16 @@
 // Start-up, band search, lock, loss of lock, recal and standby sequence of the analog core.
 `timescale 1ns/1ps
 module logic_sequencer #(
-  parameter int BIAS_WAIT   = 64,   // clk_q cycles: 1.0 us at 255 MHz
-  parameter int VCO_WAIT    = 20,   // 0.3 us
-  parameter int BAND_SETTLE = 16,   // 0.25 us
-  parameter int CLOSE_WAIT  = 64,   // 1.0 us
-  parameter int PUMP_DELAY  = 1,    // from the dividers' release to the pump's enable
-  parameter int FINE_WINDOW = 256,
-  parameter int LOCK_WINDOWS = 4,
+  parameter int BIAS_WAIT       = 10,   // clk_q cycles, bias settling
+  parameter int VCO_WAIT        = 20,   // oscillator amplitude
+  parameter int BAND_SETTLE     = 2,    // oscillator on a new code
+  parameter int PRESET_SETTLE   = 16,   // vctrl to vset by preset
+  parameter int CLOSE_WAIT      = 64,   // loop settling before the window check
+  parameter int PUMP_DELAY      = 1,    // from the dividers' release to the pump's enable
+  parameter int FINE_WINDOW     = 256,
+  parameter int LOCK_WINDOWS    = 4,
   parameter int ACQUIRE_WINDOWS = 8,
-  parameter int REACH       = 6     // counts in 512: farther than this no band reaches the target
+  parameter int REACH           = 6     // counts in 512: farther than this no band reaches the target
 ) (
   input  logic               gclk,
   input  logic               rst_sync_n,
@@ -96,7 +97,8 @@ module logic_sequencer #(
   logic [1:0] searches;
   logic       calibrated;
   logic       recal_high;      // the excursion that set recal was above the window
-  logic       before_sleep;    // the step and relock that case 1 asks for before standby
+  logic       before_sleep;    // stepping and relocking before standby
+  logic       one_window;      // one fine window to lock, after a wake with recal clear
   logic       override_before;
 
   logic [13:0] magnitude;
@@ -126,6 +128,7 @@ module logic_sequencer #(
   logic        take_neighbour;
   logic [13:0] best_magnitude;
   logic        lock_window, acquire_failed;
+  logic [2:0]  last_window;
 
   assign kept             = difference > 0 ? trial : trial & ~(4'd1 << bit_index);
   assign chosen_magnitude = chosen_difference < 0 ? 14'(-chosen_difference)
@@ -134,6 +137,7 @@ module logic_sequencer #(
   assign best_magnitude   = take_neighbour ? magnitude : chosen_magnitude;
 
   assign lock_window    = within_lock && !outside_in_window;
+  assign last_window    = one_window ? 3'd0 : 3'(LOCK_WINDOWS - 1);
 
   // One band step: towards the window after a vwin excursion, against the count's sign after a
   // fine-count failure.
@@ -146,7 +150,7 @@ module logic_sequencer #(
   assign count_step     = difference > 0 ? band + 4'd1 : band - 4'd1;
   assign recal_step_ok  = recal_high ? step_down_possible : step_up_possible;
   assign recal_step     = recal_high ? band - 4'd1 : band + 4'd1;
-  assign acquire_failed = !(lock_window && good_windows == 3'(LOCK_WINDOWS - 1))
+  assign acquire_failed = !(lock_window && good_windows == last_window)
                        && ((outside_in_window && outside_windows == 2'd1)
                            || windows == 4'(ACQUIRE_WINDOWS - 1));
 
@@ -154,7 +158,7 @@ module logic_sequencer #(
     band    <= code;
     stepped <= 1'b1;
     preset  <= 1'b1;
-    timer   <= 8'(BAND_SETTLE - 1);
+    timer   <= 8'(PRESET_SETTLE - 1);
     state   <= STEP;
   endtask
 
@@ -168,6 +172,7 @@ module logic_sequencer #(
     good_windows    <= '0;
     windows         <= '0;
     outside_windows <= '0;
+    one_window      <= 1'b0;
     next_window();
     state <= ACQUIRE;
   endtask
@@ -207,6 +212,7 @@ module logic_sequencer #(
       calibrated        <= 1'b0;
       recal_high        <= 1'b0;
       before_sleep      <= 1'b0;
+      one_window        <= 1'b0;
       override_before   <= 1'b0;
     end else begin
       count_start     <= 1'b0;
@@ -215,8 +221,8 @@ module logic_sequencer #(
       if (outside) outside_in_window <= 1'b1;
       if (override_on) band <= band_override;
 
-      // Standby request: the pump is held first. With recal set, one band step and a relock
-      // come before it, so that a wake never needs a search.
+      // With recal set, one band step and a relock come before standby, so that a wake never
+      // needs a search.
       if (stby_req && !sleep_ready && !before_sleep &&
           !in_standby) begin
         if (state == LOCKED && recal && !override_on && recal_step_ok) begin
@@ -264,9 +270,9 @@ module logic_sequencer #(
           // BAND SEARCH
           SEARCH:
             if (override_on) begin
-              timer <= 8'(BAND_SETTLE - 1);
+              timer  <= 8'(PRESET_SETTLE - 1);
               preset <= 1'b1;
-              state <= STEP;
+              state  <= STEP;
             end else begin
               lock            <= 1'b0;
               preset          <= 1'b1;
@@ -277,7 +283,7 @@ module logic_sequencer #(
               band            <= 4'd8;
               stepped         <= 1'b0;
               if (searches != 2'd3) searches <= searches + 2'd1;
-              timer           <= 8'(BAND_SETTLE - 1);
+              timer           <= 8'(PRESET_SETTLE - 1);
               state           <= MEASURE_SETTLE;
             end
           MEASURE_SETTLE:
@@ -355,7 +361,7 @@ module logic_sequencer #(
               windows <= windows + 4'd1;
               if (lock_window) begin
                 good_windows <= good_windows + 3'd1;
-                if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
+                if (good_windows == last_window) begin
                   lock       <= !before_sleep;
                   calibrated <= 1'b1;
                   cal_fail   <= 1'b0;
@@ -370,7 +376,8 @@ module logic_sequencer #(
               if (outside_in_window) outside_windows <= outside_windows + 2'd1;
               else                   outside_windows <= '0;
               if (acquire_failed) begin
-                if (before_sleep) begin
+                before_sleep <= 1'b0;
+                if (before_sleep && stby_req) begin
                   state <= DOWN_PUMP;
                 end else if (override_on) begin
                   windows         <= '0;
@@ -387,11 +394,14 @@ module logic_sequencer #(
           STEP:
             if (timer == 0) state <= CLOSE;
 
-          // LOCKED: only the fine count declares loss of lock; vwin raises recal
+          // LOCKED
+          // Only the fine count declares loss of lock, and vwin raises recal. A wake that came
+          // during the relock before standby keeps the core on.
           LOCKED: begin
             if (before_sleep) begin
               before_sleep <= 1'b0;
-              state        <= DOWN_PUMP;
+              if (stby_req) state <= DOWN_PUMP;
+              else          lock  <= 1'b1;
             end else if (outside && !recal) begin
               recal      <= 1'b1;
               recal_high <= out_high;
@@ -402,16 +412,19 @@ module logic_sequencer #(
               step_to(window_step);
             end else if (!before_sleep && count_done) begin
               next_window();
+              // A short gap in the reference spoils one window on a band that is right, so
+              // the band steps only when vwin reads outside.
               if (beyond_loss) begin
                 lock <= 1'b0;
-                if (override_on)        acquire();
-                else if (count_step_ok) step_to(count_step);
-                else                    state <= SEARCH;
+                if (override_on || !outside) acquire();
+                else if (window_step_ok)     step_to(window_step);
+                else                         state <= SEARCH;
               end
             end
           end
 
-          // CALIBRATION FAILED: vctrl parked at vset until a new word or a wake
+          // CALIBRATION FAILED
+          // vctrl is parked at vset until a new word or a wake.
           FAIL: begin
             lock     <= 1'b0;
             recal    <= 1'b1;
@@ -461,7 +474,8 @@ module logic_sequencer #(
               state       <= WAKE_CORE;
             end
 
-          // WAKE: the dividers restart on a clk_q edge (retime puts it on a reference edge)
+          // WAKE
+          // The dividers restart on a clk_q edge, and retime puts that on a reference edge.
           WAKE_CORE:
             if (timer == 0) begin
               divrst <= 1'b0;
@@ -481,6 +495,7 @@ module logic_sequencer #(
             end else begin
               stepped <= 1'b0;
               acquire();
+              one_window <= 1'b1;
             end
 
           default: state <= BIAS;

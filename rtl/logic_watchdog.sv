@@ -1,43 +1,53 @@
-// Reference watchdog: fb counts while clk_q is missing and drops the pump at once.
+// Reference watchdog: two fb_q cycles without a clk_q edge hold the pump at once.
 `timescale 1ns/1ps
 module logic_watchdog (
+  input  logic clk_q,
   input  logic gclk,
-  input  logic rst_n,        // asynchronous, for the fb registers
+  input  logic rst_n,        // asynchronous, for the fb_q registers
   input  logic rst_sync_n,
-  input  logic fb,
-  output logic fired,        // fb domain: pump and lock off while high
+  input  logic fbq,
+  output logic fired,        // fb_q domain: pump and lock off while high
   output logic event_seen    // gclk domain: high from the firing until the handshake ends
 );
 
-  // CLK_Q TICK (gclk)
-  logic tick, fired_meta, fired_sync;
+  // MISSED CLK_Q LEVELS
+  // clk_q's own levels clear these flops, one while it is high and one while it is low, so
+  // whichever level clk_q stops at, one of them is set by the next fb_q edge and seen set by the
+  // one after. fb_q's period is longer than a half period of clk_q below 15 GHz, so a running
+  // clk_q clears both between any two fb_q edges.
+  logic clear_high, clear_low, stopped_high, stopped_low;
+
+  assign clear_high = clk_q || !rst_n;
+  assign clear_low  = !clk_q || !rst_n;
+
+  always_ff @(posedge fbq or posedge clear_high)
+    if (clear_high) stopped_low <= 1'b0;
+    else            stopped_low <= 1'b1;
+
+  always_ff @(posedge fbq or posedge clear_low)
+    if (clear_low) stopped_high <= 1'b0;
+    else           stopped_high <= 1'b1;
+
+  // FLAG AND HANDSHAKE
+  // The flag stays set until the gclk side has seen it, so a short outage still reaches the
+  // sequencer.
+  logic [1:0] ack_sync;
+  logic       fired_meta, fired_sync;
+
+  always_ff @(posedge fbq or negedge rst_n)
+    if (!rst_n) begin
+      ack_sync <= '0;
+      fired    <= 1'b0;
+    end else begin
+      ack_sync <= {ack_sync[0], fired_sync};
+      if (stopped_low || stopped_high) fired <= 1'b1;
+      else if (ack_sync[1])            fired <= 1'b0;
+    end
 
   always_ff @(posedge gclk or negedge rst_sync_n)
-    if (!rst_sync_n) {tick, fired_sync, fired_meta} <= 3'b000;
-    else             {tick, fired_sync, fired_meta} <= {~tick, fired_meta, fired};
+    if (!rst_sync_n) {fired_sync, fired_meta} <= 2'b00;
+    else             {fired_sync, fired_meta} <= {fired_meta, fired};
 
   assign event_seen = fired_sync;
-
-  // COUNTER ON FB
-  // 32 fb cycles are 8 fb_q cycles. A tick edge clears the count; the flag stays set until the
-  // gclk side has seen it, so a short outage still reaches the sequencer.
-  logic [2:0] tick_sync;
-  logic [1:0] ack_sync;
-  logic [4:0] count;
-
-  always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n) begin
-      tick_sync <= '0;
-      ack_sync  <= '0;
-      count     <= '0;
-      fired     <= 1'b0;
-    end else begin
-      tick_sync <= {tick_sync[1:0], tick};
-      ack_sync  <= {ack_sync[0], fired_sync};
-      if (tick_sync[2] != tick_sync[1]) count <= '0;
-      else if (count != 5'd31)          count <= count + 5'd1;
-      if (count == 5'd31 && tick_sync[2] == tick_sync[1]) fired <= 1'b1;
-      else if (ack_sync[1])                               fired <= 1'b0;
-    end
 
 endmodule

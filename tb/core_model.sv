@@ -24,6 +24,9 @@ module core_model
   logic ref_on   = 1'b1;
   real  drift_hz = 0.0;
   real  vctrl    = 0.0;
+  int   fb_skip  = 0;     // fb pulses still to be left out
+  logic skipping = 1'b0;
+  real  open_mhz = 0.0;   // above zero: the loop is open, vctrl fixed at this reference's lock voltage
 
   logic ref_clk = 1'b0, ref_half = 1'b0, divrst_q = 1'b1;
 
@@ -52,7 +55,9 @@ module core_model
     #(DIVIDER_LATENCY_NS);
     while (fb_run) begin
       f_hz = f_vco_hz(band, vctrl, drift_hz);
-      fb = 1'b1;
+      skipping = fb_skip > 0;
+      if (skipping) fb_skip--;
+      fb = !skipping;
       #(16.0e9 / f_hz);
       fb = 1'b0;
       #(16.0e9 / f_hz);
@@ -79,8 +84,10 @@ module core_model
   always #1.0 begin
     if (en_bias && preset) begin
       vctrl = vctrl + (VSET - vctrl) / PRESET_TAU_NS;
+    end else if (en_bias && en_cp && open_mhz > 0.0) begin
+      vctrl = v_lock(band, 32.0e6 * open_mhz, drift_hz);
     end else if (en_bias && en_cp) begin
-      if (ref_on && fb_run) begin
+      if (ref_on && fb_run && !skipping) begin
         target = v_lock(band, 32.0e6 * fref_mhz, drift_hz);
         if (target < RAIL_LOW)  target = RAIL_LOW;
         if (target > RAIL_HIGH) target = RAIL_HIGH;

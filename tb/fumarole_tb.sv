@@ -29,7 +29,8 @@ module fumarole_tb;
   int   band_changes = 0, lock_drops = 0, preset_rises = 0, gclk_edges = 0;
   realtime t_cp_fall, t_cp_rise, t_divrst_rise, t_divrst_fall, t_vco_fall, t_vco_rise;
   realtime t_bias_fall, t_bias_rise, t_out_fall, t_vwin_fall, t_div3_fall, t_clkq_rise;
-  realtime t_hi_rise, t_preset_fall;
+  realtime t_hi_rise, t_preset_fall, t_ref_rise;
+  int      close_changes = 0;
 
   always @(band)            band_changes++;
   always @(negedge lock)    lock_drops++;
@@ -60,20 +61,30 @@ module fumarole_tb;
   always @(negedge en_div3) t_div3_fall = $realtime;
   always @(posedge clk_q)   t_clkq_rise = $realtime;
   always @(posedge hi)      t_hi_rise = $realtime;
-  always @(negedge preset)  t_preset_fall = $realtime;
+  always @(negedge preset) begin
+    t_preset_fall = $realtime;
+    close_changes = band_changes;
+  end
+  always @(posedge core.ref_clk) t_ref_rise = $realtime;
 
   // Count windows: their lengths, and the settling since the last band change of the search.
-  realtime t_band, t_gate_rise, t_ref_period;
+  // fbgate stays high between windows too, so a window is the last stretch of fbgate high
+  // that ended before the count's done strobe.
+  realtime t_band, t_gate_rise, t_open_start, t_open_end;
   real     gate_cycles[$];
   int      short_settles = 0;
 
   always @(band) t_band = $realtime;
-  always @(posedge fbgate) begin
-    t_gate_rise = $realtime;
-    if (preset && $realtime - t_band < 250.0) short_settles++;
+  always @(posedge fbgate) t_gate_rise = $realtime;
+  always @(negedge fbgate) begin
+    t_open_start = t_gate_rise;
+    t_open_end   = $realtime;
   end
-  always @(negedge fbgate)
-    gate_cycles.push_back(($realtime - t_gate_rise) * core.fref_mhz / 4000.0);
+  always @(posedge dut.gclk)
+    if (dut.count_done) begin
+      gate_cycles.push_back((t_open_end - t_open_start) * core.fref_mhz / 4000.0);
+      if (preset && t_open_start - t_band < 30.0) short_settles++;
+    end
 
   // BAND EXPECTED FROM THE MODEL
   // The search decides on counts at vset, so a band whose error there is within one count of
@@ -179,14 +190,16 @@ module fumarole_tb;
     $display("case cold start at %0.3f MHz", fref_mhz);
     power_up(fref_mhz);
     gate_cycles.delete();
+    short_settles = 0;
     wait_lock(60.0, locked, at_us);
     check(locked, $sformatf("lock rises (%0.2f us after rst_n, loop closed at %0.2f us)", at_us,
                             at_us - ($realtime - t_preset_fall) / 1000.0));
     check(band_right(band, fref_mhz), $sformatf("band %0d is right for %0.1f MHz", band, fref_mhz));
+    check(band_changes == close_changes, "no band step after the close");
     check(core.vctrl > VLO && core.vctrl < VHI, $sformatf("vctrl %0.3f V inside the window", core.vctrl));
     check(!recal && !cal_fail, "recal and cal_fail low");
-    check(t_vco_rise - t_bias_rise >= 1000.0,
-          $sformatf("vco on %0.0f ns after the bias (>= 1000)", t_vco_rise - t_bias_rise));
+    check(t_vco_rise - t_bias_rise >= 130.0,
+          $sformatf("vco on %0.0f ns after the bias (>= 130)", t_vco_rise - t_bias_rise));
     check_windows();
     check(sel3 && en_div3 && !en_div6 && en_out && !sel2 && !sel6, "/3 path on alone");
     drops = lock_drops;
@@ -211,7 +224,7 @@ module fumarole_tb;
     end
     check(ok && redundant >= 1, $sformatf("search windows 32, 64, 128, 128 and %0d of 128, then 256 (clk_q cycles)",
                                           redundant));
-    check(short_settles == 0, "every search window at least 0.25 us after its band change");
+    check(short_settles == 0, "every search window at least 30 ns after its band change");
   endtask
 
   task automatic outside_after_close();
@@ -268,6 +281,9 @@ module fumarole_tb;
 
     word = default_word();
     word.select = 3'b001;
+    shift_in(32'(word), 20);
+    check(word_error && sel3 && !sel2, "20-bit word with valid fields rejected by its length");
+
     shift_in(32'(word) >> 1, 20);
     check(word_error && sel3 && !sel2, "20-bit word rejected, /3 kept");
 
@@ -327,8 +343,7 @@ module fumarole_tb;
     join_any
     disable fork;
     check(!en_cp && !lock, "pump held and lock dropped");
-    check($realtime - t_stop <= 200.0,
-          $sformatf("within %0.0f ns (8 fb_q cycles are 128 ns)", $realtime - t_stop));
+    check($realtime - t_stop <= 50.0, $sformatf("within %0.0f ns (<= 50)", $realtime - t_stop));
     v_hold = core.vctrl;
     #(1000.0 - ($realtime - t_stop));
     check(core.vctrl == v_hold && !en_cp && !lock, "vctrl held while the reference is missing");
@@ -450,7 +465,7 @@ module fumarole_tb;
     bit locked;
     real at_us, v_hold;
     int code, searches, changes, edges;
-    realtime t_stby;
+    realtime t_stby, t_wake;
     $display("case standby and wake, recal clear");
     code = band;
     stby = 1'b1;
@@ -472,6 +487,7 @@ module fumarole_tb;
     searches = preset_rises;
     changes = band_changes;
     stby = 1'b0;
+    t_wake = $realtime;
     wait (en_cp);
     #1;
     check(t_bias_rise < t_divrst_fall && t_vco_rise < t_divrst_fall, "bias and vco on before the release");
@@ -482,6 +498,8 @@ module fumarole_tb;
     check(t_cp_rise > t_divrst_fall, "pump after the release");
     wait_lock(40.0, locked, at_us);
     check(locked, $sformatf("relocks (%0.2f us after the pump)", at_us));
+    check(($realtime - t_wake) / 1000.0 < 5.0,
+          $sformatf("lock %0.2f us after the wake (< 5, one fine window)", ($realtime - t_wake) / 1000.0));
     check(preset_rises == searches && band_changes == changes && band == code, "no search, band kept");
   endtask
 
@@ -502,6 +520,172 @@ module fumarole_tb;
     check(preset_rises > searches && band_right(band, 250.0), $sformatf("searched, band %0d right", band));
   endtask
 
+  // From 245 to 255 MHz in steps of 0.25 MHz: the band chosen at the close is kept, so the
+  // redundant decision has left nothing for the window check after the close to mend.
+  task automatic cold_start_sweep();
+    int stepped, wrong, points;
+    real fref_mhz;
+    $display("case cold starts from 245 to 255 MHz: band at the close");
+    stepped = 0;
+    wrong = 0;
+    points = 0;
+    for (int i = 0; i <= 40; i++) begin
+      fref_mhz = 245.0 + 0.25 * i;
+      power_up(fref_mhz);
+      fork
+        begin wait (preset); wait (!preset); end
+        #60us;
+      join_any
+      disable fork;
+      #3us;
+      points++;
+      if (band_changes != close_changes) begin
+        stepped++;
+        $display("  band stepped after the close at %0.2f MHz (to %0d)", fref_mhz, band);
+      end
+      if (!band_right(band, fref_mhz) || preset) begin
+        wrong++;
+        $display("  band %0d wrong or loop not closed at %0.2f MHz", band, fref_mhz);
+      end
+    end
+    check(points == 41 && stepped == 0 && wrong == 0,
+          $sformatf("%0d cold starts: %0d with a band step after the close, %0d with a wrong band",
+                    points, stepped, wrong));
+  endtask
+
+  // The loop open with vctrl inside the window at the lock voltage of 250 MHz while the
+  // reference runs at 250.5 MHz: the fine count reads about 2 counts in 1024, so lock must never
+  // rise, although vwin says nothing.
+  task automatic open_loop();
+    int rises;
+    $display("case open loop inside the window at 250.5 MHz");
+    power_up(250.5);
+    core.open_mhz = 250.0;
+    rises = 0;
+    fork
+      forever begin @(posedge lock); rises++; end
+      #60us;
+    join_any
+    disable fork;
+    check(rises == 0 && !lock, $sformatf("lock never rises in 60 us (%0d rises)", rises));
+    core.open_mhz = 0.0;
+  endtask
+
+  task automatic relock_on_band(input int code, input int searches, input int changes);
+    bit locked;
+    real at_us;
+    wait_lock(40.0, locked, at_us);
+    check(locked, $sformatf("locked, or relocks %0.2f us later", at_us));
+    check(band == code && band_changes == changes && preset_rises == searches,
+          $sformatf("band %0d kept (was %0d), no step and no search", band, code));
+  endtask
+
+  // The reference misses edges for a gap shorter than a window: the pump must be held before
+  // DN has moved vctrl by 0.15 V, and the loop must relock on the same band.
+  task automatic reference_gap(input real gap_ns);
+    bit locked;
+    real at_us, v_before, v_least;
+    realtime t_last, t_hold;
+    int code, searches, changes;
+    $display("case reference gap of %0.0f ns while locked", gap_ns);
+    wait_lock(40.0, locked, at_us);
+    code = band;
+    searches = preset_rises;
+    changes = band_changes;
+    @(posedge core.ref_clk);
+    t_last = $realtime;
+    v_before = core.vctrl;
+    v_least = v_before;
+    core.ref_on = 1'b0;
+    t_hold = 0.0;
+    fork
+      begin
+        fork
+          begin wait (!en_cp); t_hold = $realtime; end
+          #(gap_ns + 200.0);
+        join_any
+        disable fork;
+      end
+      repeat (int'(gap_ns) + 200) begin
+        #1;
+        if (core.vctrl < v_least) v_least = core.vctrl;
+      end
+      #(gap_ns - 2.0) core.ref_on = 1'b1;
+    join
+    if (t_hold == 0.0)
+      check(1'b0, $sformatf("pump held within 50 ns of the last reference edge (not held in %0.0f ns)",
+                            gap_ns + 200.0));
+    else
+      check(t_hold - t_last <= 50.0,
+            $sformatf("pump held %0.1f ns after the last reference edge (<= 50)", t_hold - t_last));
+    check(v_before - v_least < 0.15, $sformatf("vctrl moved %0.3f V (< 0.15)", v_before - v_least));
+
+    // The window that holds the gap ends within 4.2 us; whatever it decides shows by then.
+    #6us;
+    relock_on_band(code, searches, changes);
+  endtask
+
+  // Four fb pulses go missing while locked: one window reads 4 counts short with vctrl inside
+  // the window, so lock drops and the loop must relock on the same band.
+  task automatic feedback_slip();
+    bit locked;
+    real at_us;
+    int code, searches, changes, drops;
+    $display("case four fb pulses missing while locked");
+    wait_lock(40.0, locked, at_us);
+    code = band;
+    searches = preset_rises;
+    changes = band_changes;
+    drops = lock_drops;
+    #1us;
+    core.fb_skip = 4;
+    #6us;
+    check(lock_drops == drops + 1 && !hi && !lo, "lock dropped once, vctrl inside the window");
+    relock_on_band(code, searches, changes);
+  endtask
+
+  // A wake while the band steps and relocks before standby: the core must stay on, and lock
+  // must return from that relock.
+  task automatic wake_during_step();
+    bit locked;
+    real at_us;
+    int code, vco_falls, out_falls, reset_rises;
+    $display("case stby pulse of 5 us during the step and relock before standby");
+    power_up(250.0);
+    wait_lock(60.0, locked, at_us);
+    code = band;
+    ramp_drift(-110.0e6, 30.0);
+    #5us;
+    check(recal && lock, "recal set while locked");
+    vco_falls = 0;
+    out_falls = 0;
+    reset_rises = 0;
+    fork
+      begin
+        fork
+          forever begin @(negedge en_vco); vco_falls++; end
+          forever begin @(negedge en_out); out_falls++; end
+          forever begin @(posedge divrst); reset_rises++; end
+        join
+      end
+      begin
+        stby = 1'b1;
+        #5us;
+        stby = 1'b0;
+        wait_lock(40.0, locked, at_us);
+        #2us;
+      end
+    join_any
+    disable fork;
+    check(band == code - 1, $sformatf("band stepped once (%0d to %0d)", code, band));
+    check(vco_falls == 0 && out_falls == 0 && reset_rises == 0,
+          $sformatf("core kept on: en_vco fell %0d, en_out fell %0d, divrst rose %0d times",
+                    vco_falls, out_falls, reset_rises));
+    check(locked && at_us < 15.0, $sformatf("lock %0.2f us after the wake (< 15)", at_us));
+    check(!recal, "recal cleared");
+    core.drift_hz = 0.0;
+  endtask
+
   // RUN
   initial begin
     cold_start(250.0);
@@ -515,6 +699,9 @@ module fumarole_tb;
     recover_by_word();
     words();
     reference_outage();
+    reference_gap(60.0);
+    reference_gap(100.0);
+    feedback_slip();
     forced_band();
     outside_after_close();
     cold_start(250.0);
@@ -524,6 +711,9 @@ module fumarole_tb;
     cold_start(250.0);
     standby_plain();
     standby_mid_search();
+    wake_during_step();
+    open_loop();
+    cold_start_sweep();
     $display("case whole run");
     check(short_locks == 0, $sformatf("no lock pulse shorter than 1 us (%0d seen)", short_locks));
     $display("failures = %0d", failures);
@@ -531,7 +721,7 @@ module fumarole_tb;
   end
 
   initial begin
-    #5ms;
+    #8ms;
     $display("  FAIL  bench time-out");
     $display("failures = %0d", failures + 1);
     $finish;

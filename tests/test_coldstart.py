@@ -41,3 +41,17 @@ def test_error_from_excess_phase():
     early = t_ref < 99e-9
     assert np.allclose(error[early], 30e-12, atol=1e-15)
     assert np.allclose(error[t_ref > 101e-9], -0.3 / fref, atol=1e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_takes_the_largest_in_either_order(order):
+    runs = [{"lock_s": 21.5e-6, "coldstart_s": 15.0e-6}, {"lock_s": 9.0e-6, "coldstart_s": 16.0e-6}][::order]
+    assert coldstart.slowest_us(runs, "lock_s") == pytest.approx(21.5)
+    assert coldstart.slowest_us(runs, "coldstart_s") == pytest.approx(16.0)
+
+
+def test_slowest_needs_runs_and_the_time():
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.slowest_us([], "lock_s")
+    with pytest.raises(KeyError):
+        coldstart.slowest_us([{"coldstart_s": 15.0e-6}], "lock_s")
