@@ -5,16 +5,16 @@ import re
 import subprocess
 import sys
 
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from simulate import BenchError  # noqa: E402
+
 ROOT = os.getcwd()
 SOURCES = [os.path.join("tb", "core_params.sv"), os.path.join("tb", "sg13g2_lgcp_1.v")]
 SOURCES += sorted(glob.glob(os.path.join("rtl", "*.sv")))
 SOURCES += [os.path.join("tb", "core_model.sv")]
 BENCHES = {"fumarole_tb": "tb/fumarole_tb.sv", "reset_tb": "tb/reset_tb.sv"}
 FAILURES = re.compile(r"^failures = (\d+)$")
-
-
-class BenchError(RuntimeError):
-    """A compile or a simulation failed, or gave no count."""
 
 
 def run(command, rundir, log, timeout):
@@ -33,6 +33,11 @@ def simulate(top, bench, rundir):
     run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", "tb", "-s", top, "-o", image]
         + SOURCES + [bench], rundir, f"{top}_compile.log", 300)
     output = run(["vvp", "-n", image], rundir, f"{top}.log", 1800)
+    return failures(output, top, bench)
+
+
+def failures(output, top, bench):
+    """The bench's count of failed checks and its other lines."""
     counts = [int(m.group(1)) for m in map(FAILURES.match, output.splitlines()) if m]
     if len(counts) != 1:
         raise BenchError(f"{top}: {len(counts)} 'failures = N' lines, not one (see {top}.log)")
