@@ -178,6 +178,22 @@ oscillator's amplitude within 0.3 µs) is where the time can be found; the loop 
 limit. The taper of the pump's current at the rails moved the tt figures by less than 0.05 µs;
 at ss and ff the cold start has not been rerun since the taper (the column says so).
 
+The logic's shorter waits (a bias wait of 10 clk_q cycles and 2 cycles between search windows,
+doc/logic.md) were run once, at tt, by `signoff sim signoff/fumarole.toml model --corner tt` on
+branch wt/logic at 77444f2 (about 20 minutes of one core for the whole bench). The bench now also
+prints coldstart_lock_us, the latest rise of the lock pin over the three runs, which gates nothing.
+
+| corner | fref (MHz) | codes tried, last one kept | loop closed (µs) | lock pin (µs) | coldstart (µs) |
+|---|---|---|---|---|---|
+| tt | 245 | 8 12 10 9 8 9 | 11.40 | 29.42 | 12.65 |
+| tt | 250 | 8 4 6 7 6 7 | 11.17 | 28.83 | 12.56 |
+| tt | 255 | 8 4 6 5 4 5 | 10.96 | 28.28 | 12.50 |
+
+coldstart_us is 12.65 µs at tt, inside the 15 µs stretch limit, and coldstart_lock_us is
+29.42 µs. The search chose the same codes as before, and the loop closed 2.6 µs earlier. The lock
+pin still rises about 16.8 µs after the phase error has settled, because lock after a close needs
+four fine windows. ss and ff have not been rerun with these waits.
+
 The co-simulation prints many "XSPICE time is behind vtime" messages from d_cosim late in each
 run, with both times equal to the printed digits. They come from Icarus's 1 ps time grid
 against ngspice's time points, and the logic's decisions do not depend on them.
