@@ -38,10 +38,11 @@ The plan
      - Lock and loss of lock are blind to a loop one band short (1% error reads neither
        locked nor lost).
      - high
-     - Lock on the fine count (1 in 1024, 4 windows) with vwin inside; loss on the fine count;
-       one band step, then a search.
-     - logic bench: forced wrong band and drift cases, 0 failures. The model's cases are not
-       built (``review-R2``).
+     - Lock on the fine count (1 in 1024, 4 windows) with vwin inside; loss on the fine count,
+       then a relock on the same band while vwin reads inside, else one band step, then a search.
+     - logic bench: forced wrong band, drift, an open loop inside the window at 250.5 MHz that
+       never locks, and four fb pulses left out, 0 failures. The model's cases are not built
+       (``review-R2``).
    * - R3
      - The loop gain's spread overfills 1.5-3 MHz (a beta-multiplier Icp moves Icp R by
        x0.69 to x1.5 over temperature).
@@ -67,9 +68,11 @@ The plan
    * - R6
      - A missing reference freezes the logic with lock high and dn on.
      - high
-     - Watchdog on fb; stby and rst_n act on the enables at once.
-     - logic bench: ref stopped 1 us, pump held 133 ns after the last edge. The model's case is
-       not built (``review-R6``).
+     - Watchdog on fb_q, cleared by clk_q's levels, holds the pump 2 to 3 fb_q cycles after
+       clk_q's last edge; stby and rst_n act on the enables at once.
+     - logic bench: ref stopped 1 us, pump held 21 ns after the last edge; gaps of 60 and 100 ns
+       held after 19.5 and 12.1 ns. A reference that stops while a count is read is not seen,
+       and the model's case is not built (``review-R6``).
    * - R7
      - Transistor loop runs do not fit CI.
      - medium
@@ -110,16 +113,17 @@ The plan
    * - Case 1
      - A wake with recal set would run a full search and miss the 3 us relock.
      - high
-     - With recal set, stby first steps the band once and relocks; a wake never searches.
-     - logic bench case "standby with recal set". The relock bench's case is not built
-       (``case-1-wake-recal``).
+     - With recal set, stby first steps the band once and relocks; a wake never searches. A wake
+       during that relock keeps the core on.
+     - logic bench cases "standby with recal set" and "stby pulse of 5 us during the step and
+       relock before standby". The relock bench's case is not built (``case-1-wake-recal``).
    * - Case 2
      - Loss of lock would hop the band mid-burst against hop_ok.
      - high
-     - Once locked only the fine count steps the band; vwin raises recal and hops only under
-       hop_ok.
-     - logic bench drift cases. The same case on the model is not built
-       (``case-2-hop-mid-burst``).
+     - Once locked only the fine count drops lock, and a loss with vwin inside relocks on the
+       same band; vwin raises recal and hops only under hop_ok.
+     - logic bench drift cases, reference gaps and four fb pulses left out. The same case on the
+       model is not built (``case-2-hop-mid-burst``).
    * - Case 3
      - The vwin window (0.50 V) is narrower than the largest band step (0.525 V).
      - high
