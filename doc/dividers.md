@@ -92,8 +92,8 @@ precharge. a has an nmos pair gated by b and clk for its low state.
 The logic counts fb at full resolution with a counter on fbq and the two state bits fbh and fbq,
 and it reads both before and after each window. That works only if nothing moves while it reads,
 so fb reaches the count stages through a gate, fbg = fb and fbgate (design review, case 4). The
-logic moves fbgate on fb's falling edge, so the gate opens and closes while fb is low and the
-first count stage sees only whole pulses. With its clock held low a TSPC stage is static (the
+logic passes fbgate through a latch that is open while fb is low, so the gate opens and closes
+while fb is low and the first count stage sees only whole pulses. With its clock held low a TSPC stage is static (the
 precharge holds b and the keeper holds n3), so the state holds as long as fbgate stays low.
 
 fb itself goes on to the PFD. The only thing of the count that it drives is one inverter, whose

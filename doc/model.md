@@ -167,15 +167,15 @@ all nine runs.
 | ff | 250 | 8 12 10 11 12 11 | 11.31 | 29.23 | 12.54 | not run |
 | ff | 255 | 8 12 10 9 8 9 | 13.51 | 31.07 | 14.67 | not run |
 
-The cold start misses its 15 µs stretch limit at tt and ss by up to 0.8 µs and meets it at ff.
-Nearly all of it is the logic's sequence up to the close (11.3-14.0 µs: the 1 µs bias wait, the
+On 00c9eef the cold start missed its 15 µs stretch limit at tt and ss by up to 0.8 µs and met it at ff.
+Nearly all of it was the logic's sequence up to the close (11.3-14.0 µs: the 1 µs bias wait, the
 0.3 µs oscillator wait, five or six count windows with 0.25 µs of settling before each). The loop
 then needs 0.8-1.9 µs from the close to stay within 10 ps, because the phase error at the close
 is whatever the free-running search left (up to half a reference period) and vctrl moves from
 vset to the lock voltage. At ff the redundant decision at 245 MHz reused the last trial's count,
 so one window fewer ran. Shortening the logic's waits (the bias settles within 0.2 µs, the
-oscillator's amplitude within 0.3 µs) is where the time can be found; the loop is not the
-limit. The taper of the pump's current at the rails moved the tt figures by less than 0.05 µs;
+oscillator's amplitude within 0.3 µs) was where the time could be found, since the loop is not
+the limit. The taper of the pump's current at the rails moved the tt figures by less than 0.05 µs;
 at ss and ff the cold start has not been rerun since the taper (the column says so).
 
 The logic's shorter waits (a bias wait of 10 clk_q cycles and 2 cycles between search windows,
