@@ -26,7 +26,7 @@ module core_model
   real  vctrl    = 0.0;
   int   fb_skip  = 0;     // fb pulses still to be left out
   logic skipping = 1'b0;
-  real  open_mhz = 0.0;   // above zero: the loop is open, vctrl fixed at this reference's lock voltage
+  real  open_mhz = 0.0;   // loop open when set, vctrl fixed at this reference's lock voltage
 
   logic ref_clk = 1'b0, ref_half = 1'b0, divrst_q = 1'b1;
 
