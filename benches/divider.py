@@ -66,7 +66,7 @@ set num_threads=1
 op
 print all
 echo "vbn_op = $&v(vbn_cml)"
-echo "rb_v = $&v(xfb.xd1.rb)"
+echo "rb_v = $&v(xfb.rb)"
 echo "mn_v = $&v(xfb.xd1.mn)"
 echo "steered = $&@q.xfb.xd1.xqr.qnpn13g2[ic]"
 echo "tail = $&@q.xfb.xd1.xqtm.qnpn13g2[ic]"

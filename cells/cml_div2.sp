@@ -1,4 +1,4 @@
-.subckt cml_div2 vcc gnd inp inn rst outp outn vbn_cml params: k=1 lef=0.5
+.subckt cml_div2 vcc gnd inp inn rb outp outn vbn_cml params: k=1 lef=0.5
 * MASTER LATCH
 XRLmp vcc mp gnd rppd w=1u l=2u m={k}          ; unit load: 300 mV at the unit tail current
 XRLmn vcc mn gnd rppd w=1u l=2u m={k}          ; unit load
@@ -12,14 +12,6 @@ XQtm tm vbn_cml etm gnd npn13G2 Nx={k}         ; unit tail (k units)
 XREtm etm gnd gnd rppd w=1u l=0.5u m={k}       ; unit tail emitter resistor
 XQr mn rb tm gnd npn13G2 Nx={k}                ; reset: rb over both clock levels steers the whole tail to mn
 XQrd mp gnd gnd gnd npn13G2 Nx={k}            ; dummy: xqr's collector capacitance on mp
-* RESET LEVEL SHIFT
-XMrs a rst xs gnd sg13_hv_nmos w=8u l=0.45u      ; hv (a swings to vcc); wide for rst at 1.14 V, 125 C
-XMsb xs vbn_cml gnd gnd sg13_lv_nmos w=2u l=0.13u ; off in standby (vbn_cml = 0), whatever rst is
-XRa vcc a gnd rppd w=0.5u l=48u                  ; about 25 kohm: 0.1 mA only while rst is high
-XMop o a vcc vcc sg13_hv_pmos w=4u l=0.4u         ; wide: o within 0.1 V of vcc
-XMon o a gnd gnd sg13_hv_nmos w=1u l=0.45u
-XR1 o rb gnd rppd w=0.5u l=14u                   ; rb at 0.85 vcc: under mn (xqr never saturates)
-XR2 rb gnd gnd rppd w=0.5u l=80u                 ; and over the highest clock level by 0.35 V
 * SLAVE LATCH
 XRLsp vcc sp gnd rppd w=1u l=2u m={k}          ; unit load
 XRLsn vcc sn gnd rppd w=1u l=2u m={k}          ; unit load

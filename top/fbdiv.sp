@@ -1,9 +1,14 @@
 .subckt fbdiv vcc vdd gnd inp inn rst en fbgate vbn_cml d2p d2n fb fbh fbq
 * CML HALVERS
-xd1 vcc gnd inp inn rst d2p d2n vbn_cml cml_div2 k=1 lef=0.5   ; 8 GHz in: unit followers (next stage and outbuf)
-xd2 vcc gnd d2p d2n rst q2p q2n vbn_cml cml_div2 k=1 lef=2     ; 4 GHz in: followers at about 0.23 mA (tt)
-xd3 vcc gnd q2p q2n rst q3p q3n vbn_cml cml_div2 k=1 lef=2     ; 2 GHz in
-xd4 vcc gnd q3p q3n rst q4p q4n vbn_cml cml_div2 k=1 lef=2     ; 1 GHz in, 500 MHz out
+xd1 vcc gnd inp inn rb d2p d2n vbn_cml cml_div2 k=1 lef=0.5    ; 8 GHz in: unit followers (next stage and outbuf)
+xd2 vcc gnd d2p d2n rb q2p q2n vbn_cml cml_div2 k=1 lef=2      ; 4 GHz in: followers at about 0.23 mA (tt)
+xd3 vcc gnd q2p q2n rb q3p q3n vbn_cml cml_div2 k=1 lef=2      ; 2 GHz in
+xd4 vcc gnd q3p q3n rb q4p q4n vbn_cml cml_div2 k=1 lef=2      ; 1 GHz in, 500 MHz out
+
+* RESET LEVEL SHIFT
+xrs vcc gnd rst rb vbn_cml cml_rst stages=4                     ; one shift for the four xqr bases
+Cw_rb rb gnd 24f ; estimated wire load, 120 um at 2 fF/10 um (along the four stages)
+
 * CMOS
 xc vcc vdd gnd q4p q4n en c500 cml2cmos                         ; 500 MHz CMOS
 xtail vdd gnd c500 rst fbgate fb fbh fbq fbtail
@@ -31,3 +36,16 @@ Cw_fbg fbg gnd 1f ; estimated wire load, 5 um at 2 fF/10 um
 xt2 vdd gnd fbg rst fbh fbhb tspc_div2                          ; fbh: fb/2
 xt3 vdd gnd fbh rst fbq fbqb tspc_div2                          ; fbq: fb/4
 .ends fbtail
+
+* rb for the xqr bases of cml_div2 stages: about 0.85 vcc while rst is high, 0 V otherwise and in
+* standby. Every device is sized for one stage and repeated once for each stage it drives, so each
+* base sees the level and the edge that a shift of its own gave.
+.subckt cml_rst vcc gnd rst rb vbn_cml params: stages=1
+XMrs a rst xs gnd sg13_hv_nmos w=8u l=0.45u m={stages}      ; hv (a swings to vcc); wide for rst at 1.14 V, 125 C
+XMsb xs vbn_cml gnd gnd sg13_lv_nmos w=2u l=0.13u m={stages} ; off in standby (vbn_cml = 0), whatever rst is
+XRa vcc a gnd rppd w=0.5u l=48u m={stages}                  ; about 25 kohm a stage: 0.1 mA only while rst is high
+XMop o a vcc vcc sg13_hv_pmos w=4u l=0.4u m={stages}         ; wide: o within 0.1 V of vcc
+XMon o a gnd gnd sg13_hv_nmos w=1u l=0.45u m={stages}
+XR1 o rb gnd rppd w=0.5u l=14u m={stages}                   ; rb at 0.85 vcc: under mn (xqr never saturates)
+XR2 rb gnd gnd rppd w=0.5u l=80u m={stages}                 ; and over the highest clock level by 0.35 V
+.ends cml_rst
