@@ -59,7 +59,7 @@ cq2n q2n 0 5f
 * OUTPUT PATH
 xg3 vcc 0 en en sel2 vbn_cml vbn3 outbuf_sw m=4
 xdiv3 vcc 0 vcop vcon en d3p d3n vbn3 div3
-xg6 vcc 0 en sel6 0 vbn_cml vbn6 outbuf_sw
+xg6 vcc 0 en sel6 vbn_cml vbn6 outbuf_sel
 xdiv6 vcc 0 d3p d3n 0 d6p d6n vbn6 cml_div2 k=1
 xout cc_out 0 d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en outp outn vbn_cml outbuf
 cpinp outp 0 150f

@@ -1,10 +1,10 @@
 .subckt outbuf vcc gnd i2p i2n i3p i3n i6p i6n sel2 sel3 sel6 en outp outn vbn_cml
 
 * TAIL SWITCHES
-Xsw2 vcc gnd en sel2 gnd vbn_cml vb2 outbuf_sw
-Xsw3 vcc gnd en sel3 gnd vbn_cml vb3 outbuf_sw
-Xsw6 vcc gnd en sel6 gnd vbn_cml vb6 outbuf_sw
-Xswd vcc gnd en en   gnd vbn_cml vbd outbuf_sw
+Xsw2 vcc gnd en sel2 vbn_cml vb2 outbuf_sel
+Xsw3 vcc gnd en sel3 vbn_cml vb3 outbuf_sel
+Xsw6 vcc gnd en sel6 vbn_cml vb6 outbuf_sel
+Xswd vcc gnd en en   vbn_cml vbd outbuf_sel
 
 * SELECT
 XRsp vcc sp gnd rppd w=1u l=2u                ; unit load: 300 mV a side drives the driver fully
@@ -56,8 +56,7 @@ Cw_i6n  i6n  gnd 4f  ; estimated wire load, 20 um at 2 fF/10 um
 .ends outbuf
 
 * Tail-base switch: vbo is vbn while a and b are high and c is low (CMOS 1.2 V), else gnd. The
-* output path in top/fumarole.sp gates div3 (off in /2 mode) and cml_div2 #5 (/6) with it too.
-* Only hv devices see vcc.
+* output path in top/fumarole.sp gates div3 (off in /2 mode) with it. Only hv devices see vcc.
 .subckt outbuf_sw vcc gnd a b c vbn vbo params: m=1
 
 * LOGIC AT VCC LEVEL
@@ -76,3 +75,21 @@ XMpp vbo x   vbn vcc sg13_hv_pmos w=10u l=0.45u ng=2 m={m}
 XMpd vbo x   gnd gnd sg13_hv_nmos w=2u l=0.45u          ; an unselected tail's base sits at gnd
 XCb  vbo gnd cap_cmim w=8u l=8u                          ; keeps the pair's common-mode kick off the tail's base
 .ends outbuf_sw
+
+* The same switch without c, for the selects that have no inhibit (the four above and cml_div2 #5
+* in top/fumarole.sp): vbo is vbn while a and b are high, else gnd.
+.subckt outbuf_sel vcc gnd a b vbn vbo
+
+* LOGIC AT VCC LEVEL
+XMa  x   a   m1  gnd sg13_hv_nmos w=2u l=0.45u
+XMb  m1  b   gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMpu x   gnd vcc vcc sg13_hv_pmos w=0.3u l=8u           ; about 3 uA while the switch is on
+XMip y   x   vcc vcc sg13_hv_pmos w=2u l=0.45u
+XMin y   x   gnd gnd sg13_hv_nmos w=1u l=0.45u
+
+* PASS GATE AND PULL-DOWN
+XMpn vbn y   vbo gnd sg13_hv_nmos w=20u l=0.45u ng=4    ; four units' base current, under 1 mV
+XMpp vbo x   vbn vcc sg13_hv_pmos w=10u l=0.45u ng=2
+XMpd vbo x   gnd gnd sg13_hv_nmos w=2u l=0.45u          ; an unselected tail's base sits at gnd
+XCb  vbo gnd cap_cmim w=8u l=8u                          ; keeps the pair's common-mode kick off the tail's base
+.ends outbuf_sel

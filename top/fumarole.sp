@@ -40,7 +40,7 @@ xfb cc_div dd_div gnd vcop vcon divrst_q en_div fbgate vbn_cml d2p d2n fb fbh fb
 * runs unselected moves the edges of the selected output.
 xg3 cc_div3 gnd en_div3 en_div3 sel2 vbn_cml vbn3 outbuf_sw m=4   ; m=4: base current of div3's ten tails
 xdiv3 cc_div3 gnd vcop vcon en_div3 d3p d3n vbn3 div3
-xg6 cc_div6 gnd en_div3 sel6 gnd vbn_cml vbn6 outbuf_sw          ; /6 tails on only with sel6
+xg6 cc_div6 gnd en_div3 sel6 vbn_cml vbn6 outbuf_sel             ; /6 tails on only with sel6
 xrs6 cc_div6 gnd divrst_q rb6 vbn6 cml_rst                        ; its own shift, gated by vbn6 with it
 xdiv6 cc_div6 gnd d3p d3n rb6 d6p d6n vbn6 cml_div2 k=1           ; cml_div2 #5
 xout cc_out gnd d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en_out outp outn vbn_cml outbuf
