@@ -33,8 +33,8 @@ Cw_fbb fbb gnd 1f ; estimated wire load, 5 um at 2 fF/10 um
 Cw_fbg fbg gnd 1f ; estimated wire load, 5 um at 2 fF/10 um
 
 * FB/4
-xt2 vdd gnd fbg rst fbh fbhb tspc_div2                          ; fbh: fb/2
-xt3 vdd gnd fbh rst fbq fbqb tspc_div2                          ; fbq: fb/4
+xt2 vdd gnd fbg rst fbh tspc_div2q                              ; fbh: fb/2
+xt3 vdd gnd fbh rst fbq tspc_div2q                              ; fbq: fb/4
 .ends fbtail
 
 * rb for the xqr bases of cml_div2 stages: about 0.85 vcc while rst is high, 0 V otherwise and in

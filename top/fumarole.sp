@@ -47,8 +47,8 @@ xout cc_out gnd d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en_out outp outn vbn_cml 
 
 * RESET RELEASE AND REF/4
 xret dd_ret gnd ref divrst divrst_q retime                       ; releases the dividers on a ref edge
-xrq1 dd_refq gnd ref gnd refh refhb tspc_div2
-xrq2 dd_refq gnd refh gnd clk_q clk_qb tspc_div2
+xrq1 dd_refq gnd ref gnd refh tspc_div2q
+xrq2 dd_refq gnd refh gnd clk_q tspc_div2q
 
 * TEST POINT
 xmon dd_mon gnd en_mon vctrl vctrl_mon vmon
