@@ -13,7 +13,7 @@ SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: help check test signoff pending loop bench corners model phase_step noise layout datasheet \
-        loop-behavioural count-gate vctrl-mon lock-plot vco-plot logic
+        loop-behavioural count-gate vwin-trip vctrl-mon lock-plot vco-plot logic
 
 help:
 	@echo "make loop CORNER=tt          the whole transistor loop: lock, power and spur"
@@ -24,6 +24,7 @@ help:
 	@echo "make phase_step CORNER=tt    the model against the settle deck, 100 ps reference step"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
 	@echo "make count-gate CORNER=tt TEMP=27   the count gate frozen for three fb cycles (design aid)"
+	@echo "make vwin-trip CORNER=tt TEMP=27    the window comparators' trip points (design aid)"
 	@echo "make vctrl-mon CORNER=ff     the vctrl test point: leakage into vctrl and resistance (design aid)"
 	@echo "make logic                   the logic's bench and reset test (Icarus)"
 
@@ -115,6 +116,11 @@ count-gate:
 	$(call corner_folder,$(BUILD)/count_gate_$(CORNER)_$(TEMP),cells/tspc_div2.sp cells/pfd.sp top/fbdiv.sp,$(CORNER),$(TEMP))
 	cd $(BUILD)/count_gate_$(CORNER)_$(TEMP) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/count_gate.sp > run.log 2>&1
 	@grep -E "^(fb edge|fb_gated|t )" $(BUILD)/count_gate_$(CORNER)_$(TEMP)/run.log
+
+vwin-trip:
+	$(call corner_folder,$(BUILD)/vwin_trip_$(CORNER)_$(TEMP),cells/vwin.sp,$(CORNER),$(TEMP))
+	cd $(BUILD)/vwin_trip_$(CORNER)_$(TEMP) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/vwin_trip.sp > run.log 2>&1
+	@grep -E "^trip " $(BUILD)/vwin_trip_$(CORNER)_$(TEMP)/run.log
 
 vctrl-mon:
 	$(call corner_folder,$(BUILD)/vctrl_mon_$(CORNER),top/fumarole.sp,$(CORNER))
