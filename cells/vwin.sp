@@ -23,9 +23,13 @@ XH3 dh1 dh1 vdd vdd sg13_lv_pmos w=1u l=2u             ; mirror load
 XH4 oh dh1 vdd vdd sg13_lv_pmos w=1u l=2u
 XHi1 hb oh vdd vdd sg13_lv_pmos w=1u l=1u              ; class-A stage: oh swings only 0.5-1.1 V
 XHi2 hb nbias gnd gnd sg13_lv_nmos w=1u l=2u           ; 1 uA load
-XHn1 hn1 hb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; hi = NOR(hb, enb), straight from the class-A stage
+XHj1 hbi hb vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; two inverters square the edges
+XHj2 hbi hb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XHk1 hbb hbi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XHk2 hbb hbi gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XHn1 hn1 hbb vdd vdd sg13_lv_pmos w=1u l=0.13u         ; hi = NOR(hbb, enb)
 XHn2 hi enb hn1 vdd sg13_lv_pmos w=1u l=0.13u
-XHn3 hi hb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XHn3 hi hbb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XHn4 hi enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * LO COMPARATOR
