@@ -113,7 +113,7 @@ loop-behavioural:
 
 TEMP ?= 27
 count-gate:
-	$(call corner_folder,$(BUILD)/count_gate_$(CORNER)_$(TEMP),cells/tspc_div2.sp cells/pfd.sp top/fbdiv.sp,$(CORNER),$(TEMP))
+	$(call corner_folder,$(BUILD)/count_gate_$(CORNER)_$(TEMP),cells/tspc_div2.sp cells/tspc_div2q.sp cells/pfd.sp top/fbdiv.sp,$(CORNER),$(TEMP))
 	cd $(BUILD)/count_gate_$(CORNER)_$(TEMP) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/count_gate.sp > run.log 2>&1
 	@grep -E "^(fb edge|fb_gated|t )" $(BUILD)/count_gate_$(CORNER)_$(TEMP)/run.log
 

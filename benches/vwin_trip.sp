@@ -11,13 +11,14 @@ vlo vlo 0 0.29
 vhi vhi 0 0.91
 vc vctrl 0 pwl(0 0 200u 1.2 400u 0)
 xw vdd 0 en vctrl vlo vhi lo hi vwin
+.csparam vhalf={vdd/2}
 
 .control
 tran 10n 400u 0 20n
-meas tran hi_rises find v(vctrl) when v(hi)=$&vdd/2 rise=1
-meas tran hi_falls find v(vctrl) when v(hi)=$&vdd/2 fall=1
-meas tran lo_falls find v(vctrl) when v(lo)=$&vdd/2 fall=1
-meas tran lo_rises find v(vctrl) when v(lo)=$&vdd/2 rise=1
+meas tran hi_rises find v(vctrl) when v(hi)=$&vhalf rise=1
+meas tran hi_falls find v(vctrl) when v(hi)=$&vhalf fall=1
+meas tran lo_falls find v(vctrl) when v(lo)=$&vhalf fall=1
+meas tran lo_rises find v(vctrl) when v(lo)=$&vhalf rise=1
 meas tran supply avg i(vdd) from=90u to=110u
 let hyst_hi_mv = 1000*(hi_rises - hi_falls)
 let hyst_lo_mv = 1000*(lo_falls - lo_rises)
