@@ -6,7 +6,7 @@ xd3 vcc gnd q2p q2n rb q3p q3n vbn_cml cml_div2 k=1 lef=2      ; 2 GHz in
 xd4 vcc gnd q3p q3n rb q4p q4n vbn_cml cml_div2 k=1 lef=2      ; 1 GHz in, 500 MHz out
 
 * RESET LEVEL SHIFT
-xrs vcc gnd rst rb vbn_cml cml_rst stages=4                     ; one shift for the four xqr bases
+xrs vcc gnd rst rb vbn_cml cml_rst stages=6                     ; four stages and two more for the route's 24 fF: rb falls within 18 ps of a stage's own shift
 Cw_rb rb gnd 24f ; estimated wire load, 120 um at 2 fF/10 um (along the four stages)
 
 * CMOS
@@ -38,8 +38,7 @@ xt3 vdd gnd fbh rst fbq tspc_div2q                              ; fbq: fb/4
 .ends fbtail
 
 * rb for the xqr bases of cml_div2 stages: about 0.85 vcc while rst is high, 0 V otherwise and in
-* standby. Every device is sized for one stage and repeated once for each stage it drives, so each
-* base sees the level and the edge that a shift of its own gave.
+* standby. Each device has the size of one stage's own shift, repeated stages times.
 .subckt cml_rst vcc gnd rst rb vbn_cml params: stages=1
 XMrs a rst xs gnd sg13_hv_nmos w=8u l=0.45u m={stages}      ; hv (a swings to vcc); wide for rst at 1.14 V, 125 C
 XMsb xs vbn_cml gnd gnd sg13_lv_nmos w=2u l=0.13u m={stages} ; off in standby (vbn_cml = 0), whatever rst is
