@@ -4,7 +4,7 @@ The feedback chain divides the oscillator by 32 for the PFD. Four CML divide-by-
 (`cml_div2`) run on vcc from the oscillator buffer's emitter-follower level down to 500 MHz, a
 converter (`cml2cmos`) takes that to 1.2 V CMOS, and a TSPC divide-by-2 (`tspc_div2`) gives fb at
 250 MHz from its strong qb output. Two more TSPC stages make fbh and fbq, the state bits that the
-logic reads; they take fb through the count gate, so fbgate low freezes them. The level
+logic reads (tspc_div2q, the same divider without qb); they take fb through the count gate, so fbgate low freezes them. The level
 `top/fbdiv.sp` holds the instances, with the CMOS tail (the fb stage, the gate and the two count
 stages) as its own subcircuit `fbtail`, which the PFD and pump's benches reuse. One rst, active
 high, resets every stage; en switches the converter and so the CMOS part. While rst is high every cml_div2 output
@@ -23,9 +23,9 @@ same level, so stages chain directly.
 |---|---|---|
 | vcc, gnd | 2.5 V, 0 V | supply |
 | inp, inn | CML at emitter-follower level (common mode about vcc − 1.0 V), 300 to 800 mVppd | clock |
-| rst | CMOS (0 / vdd), active high | holds outp high and outn low |
+| rb | about 0.85 vcc from cml_rst, or 0 V | high: holds outp high and outn low |
 | outp, outn | CML at emitter-follower level | clock / 2 |
-| vbn_cml | tail bias from the bias cell (0 V in standby) | every tail, and the reset's switch |
+| vbn_cml | tail bias from the bias cell (0 V in standby) | every tail |
 
 | parameter | default | meaning |
 |---|---|---|
@@ -38,10 +38,14 @@ The reset steers the master's own tail. A third npn (xqr) shares the tail node w
 clock pair and has its collector on mn. While rst is high its base rb sits at about 0.85 of vcc,
 well above both clock levels, so xqr takes the whole tail. mp then rests at vcc and mn one swing
 below. No current is added, and rb stays below mn, so xqr does not saturate. rb comes from the
-CMOS rst through a level shift in the vcc domain (an hv nmos into 25 kΩ, an hv inverter, and an
-rppd divider). The nmos's source switch is gated by vbn_cml, so the shift draws nothing in
-standby whatever rst is. While rst is high it draws about 0.15 mA a stage (vcc across 25 kΩ and
-across the 50 kΩ divider). A dummy npn on mp matches xqr's collector capacitance.
+CMOS rst through a level shift in the vcc domain, `cml_rst` (an hv nmos into 25 kΩ, an hv
+inverter, and an rppd divider). The nmos's source switch is gated by vbn_cml, so the shift draws
+nothing in standby whatever rst is. Every device of cml_rst has the size of one stage's own shift,
+repeated `stages` times. The four stages of the chain share one shift in `top/fbdiv.sp` at
+stages=6: four for their bases and two more for the 24 fF of the route along them, so rb falls
+within 18 ps of a stage's own shift. cml_div2 #5 (/6) keeps a shift of its own (stages=1) in
+`top/fumarole.sp`, gated by its own vbn6. While rst is high the chain's shift draws about 0.9 mA
+(0.15 mA a slice). A dummy npn on mp matches xqr's collector capacitance.
 
 With the master held at mp high, the slave passes it through while inp is high, so outp goes
 high. In a chain the next stage's clock is then frozen with inp high, its slave is transparent,
@@ -86,6 +90,10 @@ precharge. a has an nmos pair gated by b and clk for its low state.
 | clk | CMOS | q toggles on each rising edge |
 | rst | CMOS, active high | q low and qb high while held |
 | q, qb | CMOS, static inverters | complementary outputs |
+
+`tspc_div2q` is the same divider with q alone (kq = 1) and no qb inverter. The two stages of
+ref/4 and the count stages fbh and fbq use it, since nothing takes their qb. The fb stage keeps
+tspc_div2 for its strong qb.
 
 ## Count gate
 
@@ -144,27 +152,36 @@ reads ratio 32 and correction 1.165 with the gate in the loop.
 ## Measured figures
 
 The divider bench (`benches/divider.py`, run by `signoff sim signoff/fumarole.toml divider
---corner C` on commit c6210b1, once at each corner) drives the chain of
+--corner C` on commit 16bb796 of branch wt/cost, once at each corner) drives the chain of
 `top/fbdiv.sp` from a 300 mVppd differential sine at emitter-follower level through 50 Ω a side.
 The chain starts in reset from the operating point and is released by a 30 ps edge. A point
 passes when fb stays still while rst is high and every fb period counted holds exactly 32 input
 cycles, over two whole periods from the first fb edge 40 input cycles or more after the release.
 vbn_cml comes from the bias cell's operating point with the chain in reset on it, and the rows
 on xqr, vbn_cml and the tails are read at that operating point. The frequency list ends at
-14 GHz, so 14 GHz is a lower bound.
+14 GHz, so 14 GHz is a lower bound. The run has the shared reset shift (stages=6) and the count
+stages in tspc_div2q. Where a figure of the run on c6210b1, before both, differs, it follows in
+brackets.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | fmax_ghz (highest point of 8 to 14 GHz that divides by 32) | 14 | 14 | 14 |
-| first fb edge after rst falls, input cycles, at 8 / 14 GHz | 42.3 / 49.3 | 44.5 / 69.6 | 40.8 / 46.9 |
-| largest fb period's departure from 32 input cycles, over the points run | 0.011 | 0.013 | 0.008 |
-| largest Vbc of any cml_div2 HBT with rst high, 8 GHz point (V) | 0.3185 | 0.3181 | 0.3199 |
-| xqr's Vbc with rst high, xd1 (V) | −0.144 | −0.158 | −0.143 |
+| first fb edge after rst falls, input cycles, at 8 / 14 GHz | 42.3 / 50.3 (49.3) | 45.5 (44.5) / 69.6 | 40.8 / 46.9 |
+| largest fb period's departure from a whole number of input cycles, over the points run | 0.003 | 0.003 | 0.001 |
+| largest Vbc of any cml_div2 HBT with rst high, 8 GHz point (V) | 0.3182 (0.3185) | 0.3179 (0.3181) | 0.3196 (0.3199) |
+| rb with rst high (V) | 2.055 | 1.923 | 2.175 |
+| xqr's Vbc with rst high, xd1 (V) | −0.143 (−0.144) | −0.152 (−0.158) | −0.143 |
 | share of the master's tail that xqr takes with rst high, xd1 | 99.86 % | 99.59 % | 99.96 % |
 | vbn_cml (V) | 0.948 | 0.867 | 1.002 |
-| master tail, xd1 (mA) | 0.519 | 0.470 | 0.579 |
-| follower tail, lef 0.5 / lef 2 (mA) | 0.528 / 0.229 | 0.477 / 0.213 | 0.589 / 0.252 |
-| bench time, one thread (min) | 7.1 | 7.6 | 6.2 |
+| master tail, xd1 (mA) | 0.519 | 0.470 | 0.578 (0.579) |
+| follower tail, lef 0.5 / lef 2 (mA) | 0.527 / 0.229 | 0.477 / 0.213 | 0.589 / 0.251 (0.252) |
+| bench time, one thread (min) | 6.3 | 6.6 | 8.0 |
+
+The first fb edge moved by one input cycle at 13 and 14 GHz at tt and at 8 GHz at ss, because
+the shared rb falls about 18 ps later than a stage's own did (doc/notes/fbdiv-shared-reset-shift.md).
+The other points at tt (8 to 12 GHz) match the same bench's run on dbc7a1e, before the change.
+At ss and ff only the 8 and 14 GHz points were recorded before. The loop bench's deck at tt
+gives fb's first edge after 11 ns within 0.1 ps of dbc7a1e's (doc/notes/loop-runtime.md).
 
 The largest Vbc with rst high belongs to the slave's track pair (xd1.xqds1), whose base is the
 master's high collector while its collector is one swing lower. That is the latch's ordinary

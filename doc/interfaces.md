@@ -42,7 +42,7 @@ Full swing 0 to vdd. Logic inputs fixed by a deck are tied to vdd or gnd.
 
 | signal | level | meaning |
 |---|---|---|
-| rst (cml_div2, tspc_div2) | CMOS, active high | held high: the divider sits in a known state; released on a reference edge by `retime` |
+| rst (fbdiv, tspc_div2, tspc_div2q) | CMOS, active high | held high: the divider sits in a known state; released on a reference edge by `retime` |
 | en (pfd, cp, vwin, vco, div3, cml2cmos, outbuf, bias) | CMOS (vdd), active high | low: the block is off, or in cp's case every path to vctrl is open (hold) |
 | b0..b3 (vco) | CMOS, b3 the most significant | band code; a higher code adds bank capacitance (lower frequency) |
 | sel2 sel3 sel6 (outbuf) | CMOS, one hot | output select |

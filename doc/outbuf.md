@@ -4,8 +4,9 @@ The output buffer (cells/outbuf.sp) selects one of the three divided clocks and 
 150 fF per side. It is built of CML units (doc/interfaces.md): a select stage of one unit pair for
 each output on one pair of unit loads, and a driver of two units whose bases sit directly on the
 select loads. Only the selected pair has its tail on. Its tail base is switched to vbn_cml by a
-small level-shifting switch (outbuf_sw) while `en` and its select are high, and pulled to gnd
-otherwise.
+small level-shifting switch (outbuf_sel) while `en` and its select are high, and pulled to gnd
+otherwise. outbuf_sel is the two-input form of outbuf_sw. outbuf_sw has a third input c, active
+low, and only div3's switch uses it.
 
 ## Ports
 
@@ -25,7 +26,7 @@ selected, the /2 tap (which always runs, because the loop needs it) repeats ever
 so the ADC clock's rising edges alternate. Three measures keep this under the 0.5 ps that the
 design allows:
 
-- cml_div2 #5 (/6) has its tails off unless /6 is selected. Its vbn_cml comes through an outbuf_sw
+- cml_div2 #5 (/6) has its tails off unless /6 is selected. Its vbn_cml comes through an outbuf_sel
   instance in top/fumarole.sp, driven by en_div3 and sel6.
 - div3 is off in /2 mode. Its vbn_cml comes through a wider outbuf_sw (m=4, for its ten tails)
   that opens only while en_div3 is high and sel2 is low. This holds whatever the logic does with
