@@ -39,6 +39,21 @@ takes the operating points. The cell is unchanged since these figures were writt
 | ss, 125 °C | 0.9046 V | 0.8951 V | 0.2885 V | 0.2991 V | 9.4, 10.6 mV | 7.2 µA |
 | ff, −40 °C | 0.9098 V | 0.9024 V | 0.2890 V | 0.2988 V | 7.4, 9.8 mV | 11.4 µA |
 
+The same triangle is now a deck, `benches/vwin_trip.sp` (`make vwin-trip CORNER=C TEMP=T`, about
+15 s of one core). It was run on branch wt/cost with the cell as above, which no commit of that
+branch changes. The supply is the mean over 90 to 110 µs, with vctrl near 0.6 V.
+
+| corner | hi rises | hi falls | lo rises | lo falls | hysteresis hi, lo | supply |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 0.90954 V | 0.90084 V | 0.28886 V | 0.29853 V | 8.69, 9.67 mV | 8.88 µA |
+| ss, 125 °C | 0.90456 V | 0.89520 V | 0.28845 V | 0.29913 V | 9.36, 10.68 mV | 7.06 µA |
+| ff, −40 °C | 0.90984 V | 0.90243 V | 0.28905 V | 0.29877 V | 7.41, 9.73 mV | 11.50 µA |
+| ff, 125 °C | 0.90984 V | 0.89628 V | 0.28761 V | 0.30081 V | 13.56, 13.20 mV | 11.62 µA |
+
+Taking hi from the class-A stage through the NOR alone, without the two inverters, would save
+four MOS, but it cut the hi hysteresis to 2.67 mV at ss, 125 °C, so the cell keeps them
+(doc/notes/vwin-output-inverters.md).
+
 The leakage into vctrl is 0.7 pA with en high and 1.5 pA with en low at ss 125 °C, and 23 pA at
 ff 125 °C. In standby (en low) the cell draws 83 nA at ff 125 °C (0.10 µW), and lo and hi stay
 below 30 µV.
