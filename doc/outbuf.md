@@ -78,6 +78,20 @@ and the figures are taken over the last 6 ns of a 10 ns run.
 | ff, −40 °C | /3 | 604.7 | 0.087 | 1.751 |
 | ff, −40 °C | /6 | 628.9 | 0.046 | 1.753 |
 
+The same bench on commit 241c5db of branch wt/cost, with outbuf_sel in the four selects and the
+/6 divider's switch (`signoff sim signoff/fumarole.toml outbuf --corner C`, 6.3, 6.3 and 5.1
+minutes of one core at tt, ss and ff), beside the same bench at tt on dbc7a1e before the change:
+
+| corner | output | swing (mVppd) | edge error (ps) | buffer current (mA) |
+|---|---|---|---|---|
+| tt, dbc7a1e | /2, /3, /6 | 506.3, 579.5, 614.5 | 0.007, 0.050, 0.048 | 1.567, 1.565, 1.567 |
+| tt | /2, /3, /6 | 506.3, 579.5, 614.5 | 0.007, 0.049, 0.049 | 1.567, 1.565, 1.567 |
+| ss, 125 °C | /2, /3, /6 | 468.0, 551.6, 601.9 | 0.010, 0.019, 0.032 | 1.413, 1.409, 1.409 |
+| ff, −40 °C | /2, /3, /6 | 540.7, 603.8, 628.0 | 0.004, 0.079, 0.047 | 1.749, 1.748, 1.750 |
+
+At tt the swing and the current are those of dbc7a1e, and the edge errors differ by 1 fs. The
+table above came from an earlier tree, whose swings lay up to 0.9 mV higher.
+
 The limit is 400 mVppd (out_swing) and the design's own bound on the edge error is 0.5 ps
 (out_edge_err). The edge error left is a slow drift of the edges across the window (at most
 0.09 ps, ff, /3), with no pattern from edge to edge. The bench took 6.2, 6.5 and 5.6 minutes of
