@@ -40,8 +40,8 @@ takes the operating points. The cell is unchanged since these figures were writt
 | ff, −40 °C | 0.9098 V | 0.9024 V | 0.2890 V | 0.2988 V | 7.4, 9.8 mV | 11.4 µA |
 
 The same triangle is now a deck, `benches/vwin_trip.sp` (`make vwin-trip CORNER=C TEMP=T`, about
-15 s of one core). It was run on branch wt/cost with the cell as above, which no commit of that
-branch changes. The supply is the mean over 90 to 110 µs, with vctrl near 0.6 V.
+15 s of one core). It was run with the deck of branch wt/cost on the cell as above (dbc7a1e), and
+that branch leaves the cell as it was. The supply is the mean over 90 to 110 µs, with vctrl near 0.6 V.
 
 | corner | hi rises | hi falls | lo rises | lo falls | hysteresis hi, lo | supply |
 |---|---|---|---|---|---|---|

@@ -57,3 +57,38 @@ stages), the PFD 50, the bias 47, the output buffer 44 and its two select switch
 (two TSPC stages), the window comparators 40, the oscillator 24 and retime 20. Halving them would
 save about a fifth of the time, short of the plan's 50 minutes (about half of today's cost), so the
 row `run-time` stays open with its figures.
+
+**Fewer MOS in the idle CMOS cells.** The IP at dbc7a1e holds 545 MOS by a count of the MOS
+instances in top/fumarole.sp's hierarchy (the count above predates the test point and the count
+gate). Three changes remove devices that do no work in the IP's use of the cell:
+
+- One reset level shift (cml_rst in top/fbdiv.sp) serves cml_div2 #1 to #4, in place of one in
+  every stage. Its devices carry m, so the four stages' 16 MOS and 12 rppd become 4 and 3.
+  cml_div2 #5 keeps its own (doc/notes/fbdiv-shared-reset-shift.md).
+- outbuf's four select switches and the /6 divider's switch take outbuf_sel, which has no
+  inhibit input, so the three MOS that held it off in each of them go (15 MOS). div3's switch
+  keeps outbuf_sw.
+- ref/4 and the count stages fbh and fbq take tspc_div2q, which has no qb inverter (8 MOS).
+
+That leaves 510. A fourth change, vwin's hi output without its two squaring inverters (4 MOS),
+was reverted (doc/notes/vwin-output-inverters.md).
+
+Each ratio below compares the closed deck of benches/loop.sp at tt (the cells, top levels and
+loop.sp of each commit, tshift at the deck's tshift0, the loop's own options, run to 27 ns at the
+5 ps maximum step) with the same deck of the commit before, as whole ngspice processes on one
+core, the two decks in turn, two runs each, on this machine beside other workers' runs. Every
+deck took 5,598 time points (25,791 to 25,868 Newton iterations), so a ratio of process times is
+a ratio a point. The median of the two pairs is given, and their range in brackets.
+
+| change | MOS removed | ratio a point | decks compared |
+|---|---|---|---|
+| shared reset shift | 12 | 0.950 (0.905–0.995) | a11f04f against dbc7a1e |
+| outbuf_sel | 15 | RATIO2 | 4a37ecd against a11f04f |
+| tspc_div2q | 8 | RATIO3 | f809876 against 4a37ecd |
+| all three | 35 | 0.902 (0.873–0.932) | 16bb796 against dbc7a1e |
+
+At about 0.11% a MOS, 35 MOS predict about ×0.96. The measured ratios are lower, and their
+spread shows that the host's speed moved by several percent between runs, so the figures bound
+the saving rather than measure it. The base deck took 298 to 349 s of one core for the 27 ns
+(53 to 62 ms a point); fb's first edge after 11 ns is at 11.42698 ns on dbc7a1e and 11.42703 ns
+on 16bb796.

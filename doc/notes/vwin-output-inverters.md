@@ -12,7 +12,7 @@ dbc7a1e before it):
 | ff, −40 °C | 0.90984 / 0.90991 V | 0.90243 / 0.90264 V | 7.41 / 7.27 mV |
 | ff, 125 °C | 0.90984 / 0.90981 V | 0.89628 / 0.89728 V | 13.56 / 12.53 mV |
 
-The lo comparator and the supply current did not move (within 0.05 mV and 0.01 µA).
+The lo comparator and the supply current did not move (within 0.07 mV and 0.01 µA).
 
 **Cause.** The hysteresis loop runs from hi through the slice switch XH1s, the pair and the
 class-A stage back to hi. The two inverters carried most of its gain. With the NOR alone on the
