@@ -181,7 +181,9 @@ The first fb edge moved by one input cycle at 13 and 14 GHz at tt and at 8 GHz a
 the shared rb falls about 18 ps later than a stage's own did (doc/notes/fbdiv-shared-reset-shift.md).
 The other points at tt (8 to 12 GHz) match the same bench's run on dbc7a1e, before the change.
 At ss and ff only the 8 and 14 GHz points were recorded before. The loop bench's deck at tt
-gives fb's first edge after 11 ns within 0.1 ps of dbc7a1e's (doc/notes/loop-runtime.md).
+gives fb's first edge after 11 ns within 0.1 ps of dbc7a1e's (doc/notes/loop-runtime.md). The
+cycles bench at tt on 241c5db (the whole transistor loop with every change of that branch, 21.1
+CPU minutes) reads ratio 32, correction 1.019 and fb 50.3 ps late at the first pair.
 
 The largest Vbc with rst high belongs to the slave's track pair (xd1.xqds1), whose base is the
 master's high collector while its collector is one swing lower. That is the latch's ordinary

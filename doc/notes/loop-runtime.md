@@ -83,12 +83,13 @@ a ratio a point. The median of the two pairs is given, and their range in bracke
 | change | MOS removed | ratio a point | decks compared |
 |---|---|---|---|
 | shared reset shift | 12 | 0.950 (0.905–0.995) | a11f04f against dbc7a1e |
-| outbuf_sel | 15 | RATIO2 | 4a37ecd against a11f04f |
-| tspc_div2q | 8 | RATIO3 | f809876 against 4a37ecd |
+| outbuf_sel | 15 | 0.889 (0.701–1.077), not resolved | 4a37ecd against a11f04f |
+| tspc_div2q | 8 | 0.989 (0.945–1.033), not resolved | f809876 against 4a37ecd |
 | all three | 35 | 0.902 (0.873–0.932) | 16bb796 against dbc7a1e |
 
-At about 0.11% a MOS, 35 MOS predict about ×0.96. The measured ratios are lower, and their
-spread shows that the host's speed moved by several percent between runs, so the figures bound
-the saving rather than measure it. The base deck took 298 to 349 s of one core for the 27 ns
+At about 0.11% a MOS, 35 MOS predict about ×0.96. The two pairs of a row differ by up to 38%,
+because the host's speed moved while other runs came and went, so a change of 1–2% is not
+resolved by two pairs, and the rows of the single changes do not multiply to the last row. The
+last row, with all 35 MOS, is the figure to quote: ×0.87–0.93 a point on this host. The base deck took 298 to 349 s of one core for the 27 ns
 (53 to 62 ms a point); fb's first edge after 11 ns is at 11.42698 ns on dbc7a1e and 11.42703 ns
 on 16bb796.
