@@ -4,8 +4,9 @@ The output buffer (cells/outbuf.sp) selects one of the three divided clocks and 
 150 fF per side. It is built of CML units (doc/interfaces.md): a select stage of one unit pair for
 each output on one pair of unit loads, and a driver of two units whose bases sit directly on the
 select loads. Only the selected pair has its tail on. Its tail base is switched to vbn_cml by a
-small level-shifting switch (outbuf_sw) while `en` and its select are high, and pulled to gnd
-otherwise.
+small level-shifting switch (outbuf_sel) while `en` and its select are high, and pulled to gnd
+otherwise. outbuf_sel is the two-input form of outbuf_sw. outbuf_sw has a third input c, active
+low, and only div3's switch uses it.
 
 ## Ports
 
@@ -25,7 +26,7 @@ selected, the /2 tap (which always runs, because the loop needs it) repeats ever
 so the ADC clock's rising edges alternate. Three measures keep this under the 0.5 ps that the
 design allows:
 
-- cml_div2 #5 (/6) has its tails off unless /6 is selected. Its vbn_cml comes through an outbuf_sw
+- cml_div2 #5 (/6) has its tails off unless /6 is selected. Its vbn_cml comes through an outbuf_sel
   instance in top/fumarole.sp, driven by en_div3 and sel6.
 - div3 is off in /2 mode. Its vbn_cml comes through a wider outbuf_sw (m=4, for its ten tails)
   that opens only while en_div3 is high and sel2 is low. This holds whatever the logic does with
@@ -91,6 +92,20 @@ times are those of the runs on that branch after main was merged into it (00c1e7
 | ff, −40 °C | /2 | 541.6 | 0.006 | 1.752 |
 | ff, −40 °C | /3 | 604.7 | 0.087 | 1.751 |
 | ff, −40 °C | /6 | 628.9 | 0.046 | 1.753 |
+
+The same bench on commit 241c5db of branch wt/cost, with outbuf_sel in the four selects and the
+/6 divider's switch (`signoff sim signoff/fumarole.toml outbuf --corner C`, 6.3, 6.3 and 5.1
+minutes of one core at tt, ss and ff), beside the same bench at tt on dbc7a1e before the change:
+
+| corner | output | swing (mVppd) | edge error (ps) | buffer current (mA) |
+|---|---|---|---|---|
+| tt, dbc7a1e | /2, /3, /6 | 506.3, 579.5, 614.5 | 0.007, 0.050, 0.048 | 1.567, 1.565, 1.567 |
+| tt | /2, /3, /6 | 506.3, 579.5, 614.5 | 0.007, 0.049, 0.049 | 1.567, 1.565, 1.567 |
+| ss, 125 °C | /2, /3, /6 | 468.0, 551.6, 601.9 | 0.010, 0.019, 0.032 | 1.413, 1.409, 1.409 |
+| ff, −40 °C | /2, /3, /6 | 540.7, 603.8, 628.0 | 0.004, 0.079, 0.047 | 1.749, 1.748, 1.750 |
+
+At tt the swing and the current are those of dbc7a1e, and the edge errors differ by 1 fs. The
+table above came from an earlier tree, whose swings lay up to 0.9 mV higher.
 
 The limit is 400 mVppd (out_swing) and the design's own bound on the edge error is 0.5 ps
 (out_edge_err). The edge error left is a slow drift of the edges across the window (at most
