@@ -287,6 +287,55 @@ def rms_difference_pct(response, reference):
 
 # ---- Lock, duty and spur figures ----
 
+
+def second_order_error(tau, fn, zeta):
+    """The phase error of a second-order loop after a unit reference step, s / (s^2 + 2 zeta wn s
+    + wn^2) in time, at tau (s) from the step."""
+    wn = 2 * np.pi * fn
+    root = np.lib.scimath.sqrt(zeta ** 2 - 1 + 0j)
+    if abs(root) < 1e-9:                  # critical damping, the limit of the sum below
+        return np.exp(-wn * tau) * (1 - wn * tau)
+    p1, p2 = wn * (-zeta + root), wn * (-zeta - root)
+    return np.real((p1 * np.exp(p1 * tau) - p2 * np.exp(p2 * tau)) / (p1 - p2))
+
+
+def second_order_fit(tau, response, fn_range=(0.05e6, 20e6), zeta_range=(0.1, 4.0)):
+    """(natural frequency Hz, damping, step) of the second-order error response that fits response
+    (read at tau, s from the step) best by least squares, the step's size and sign fitted with it.
+
+    A grid over the ranges is narrowed about its best point until the step between points is 1e-4
+    of the point; a best point at a range's edge fails.
+    """
+    tau = _finite("tau", tau)
+    response = _finite("response", response)
+    if tau.shape != response.shape or len(tau) < 8:
+        raise MeasureError("the response needs at least 8 points, one for each tau")
+    if not np.any(response != 0):
+        raise MeasureError("the response is zero throughout")
+
+    def misfit(fn, zeta):
+        shape = second_order_error(tau, fn, zeta)
+        scale = np.dot(shape, response) / np.dot(shape, shape)
+        return np.sum((response - scale * shape) ** 2), scale
+
+    bounds = [np.log(fn_range), np.log(zeta_range)]
+    logs = list(bounds)
+    best = None
+    for _ in range(40):
+        axes = [np.linspace(low, high, 21) for low, high in logs]
+        costs = np.array([[misfit(np.exp(a), np.exp(b))[0] for b in axes[1]] for a in axes[0]])
+        i, j = np.unravel_index(np.argmin(costs), costs.shape)
+        best = (axes[0][i], axes[1][j])
+        steps = [axes[0][1] - axes[0][0], axes[1][1] - axes[1][0]]
+        if max(steps) < 1e-4:
+            break
+        logs = [(max(best[k] - 2 * steps[k], bound[0]), min(best[k] + 2 * steps[k], bound[1]))
+                for k, bound in enumerate(bounds)]
+    fn, zeta = np.exp(best[0]), np.exp(best[1])
+    if not (fn_range[0] * 1.001 < fn < fn_range[1] / 1.001 and zeta_range[0] * 1.001 < zeta < zeta_range[1] / 1.001):
+        raise MeasureError(f"the best fit ({fn:g} Hz, damping {zeta:g}) lies at the edge of the ranges searched")
+    return float(fn), float(zeta), float(misfit(fn, zeta)[1])
+
 def freq_err_ppm(t, p, n, ref, ref_level, t0=None, t1=None, ratio=32):
     """Frequency error of the oscillator against ratio times the reference, in ppm.
 
@@ -529,6 +578,27 @@ def charge_zero(skew, charge, span):
         guess = -intercept / slope
     return float(guess), float(slope)
 
+
+
+def charge_line(skew, charge):
+    """The zero and slope (coulombs per second) of a straight line fitted by least squares to every
+    cycle given, so that the same cycles enter the fit whatever the zero.
+
+    The slope must be positive, and the zero must lie within the skews, with cycles on both sides.
+    """
+    skew = _finite("skews", skew)
+    charge = _finite("charges", charge)
+    if skew.shape != charge.shape:
+        raise MeasureError("skews and charges differ in length")
+    if len(np.unique(skew)) < 3:
+        raise MeasureError(f"{len(np.unique(skew))} distinct skews; a line through the zero needs 3")
+    slope, intercept = np.polyfit(skew, charge, 1)
+    if not slope > 0:
+        raise MeasureError("the charge falls as the skew grows: the pump's sign is reversed")
+    zero = -intercept / slope
+    if not (np.any(skew < zero) and np.any(skew > zero)):
+        raise MeasureError(f"the zero at {zero:g} s lies outside the skews {skew.min():g} to {skew.max():g} s")
+    return float(zero), float(slope)
 
 # ---- Fitting the loop model ----
 

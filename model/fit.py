@@ -186,6 +186,11 @@ def hold_leakage(rundir, header, netlist):
             "xwin vdd 0 0 vctrl vlo vhi lo hi vwin\nxlpf vctrl 0 lpf\nvhold vctrl 0 0.6\n")
     on, off = dc_sweep(rundir, "leak", header, netlist, body, [{"vben": os.environ["SIGNOFF_VDD"]},
                                                                 {"vben": 0}], temp=T_LEAK)
+    return largest_leak(on, off)
+
+
+def largest_leak(on, off):
+    """(the leakage of largest magnitude, signed; the largest magnitude with the bias on; with it off)."""
     both = np.concatenate((on, off))
     return float(both[np.argmax(np.abs(both))]), float(np.max(np.abs(on))), float(np.max(np.abs(off)))
 
@@ -253,6 +258,15 @@ def levels(rundir, header, netlist):
     return found
 
 
+def pump_gains(bands, sweep, iup, idn, scale):
+    """Each band's pump gain (A): the DC up and down currents at its lock voltage times scale, the
+    charge slope near zero error over the DC current that the pfdcp runs measure at 8.0 GHz."""
+    for band in bands:
+        band["iup_a"] = float(np.interp(band["vlock_v"], sweep, iup))
+        band["idn_a"] = float(np.interp(band["vlock_v"], sweep, idn))
+        band["gain_a"] = scale * 0.5 * (band["iup_a"] + band["idn_a"])
+
+
 def fit(rundir, header, netlist, vdd):
     cache = {}
     bands = oscillator(cache)
@@ -263,9 +277,6 @@ def fit(rundir, header, netlist, vdd):
     code_hz = {code: f for (code, v), f in sorted(cache.items()) if v == round(VSET, 4)}
     vset, vlo, vhi = levels(rundir, header, netlist)
     iup, idn = pump_currents(rundir, header, netlist)
-    for band in bands:
-        band["iup_a"] = float(np.interp(band["vlock_v"], SWEEP, iup))
-        band["idn_a"] = float(np.interp(band["vlock_v"], SWEEP, idn))
     leak, leak_on, leak_off = hold_leakage(rundir, header, netlist)
     r, c1, c2 = filter_values(rundir, header, netlist)
     width = reset_width(rundir, header, netlist, middle["vlock_v"])
@@ -275,23 +286,31 @@ def fit(rundir, header, netlist, vdd):
     with open(pfdcp_header, "w") as stream:
         stream.write(f".include {header}\n.option gmin=1e-15\n")
     try:
-        offset_ps, gain_ratio, icp_far = pfdcp.measure_offset(rundir, pfdcp_header, netlist,
-                                                               middle["vlock_v"], vdd)
+        pump = pfdcp.measure_pump(rundir, pfdcp_header, netlist, middle["vlock_v"], vdd)
     except (simulate.BenchError, measure.MeasureError) as error:
         raise FitError(f"pfdcp: {error}") from None
-    slope = gain_ratio * icp_far
-    scale = slope / (0.5 * (middle["iup_a"] + middle["idn_a"]))
-    for band in bands:
-        band["gain_a"] = scale * 0.5 * (band["iup_a"] + band["idn_a"])
+    pump_gains(bands, SWEEP, iup, idn, pump["gain_ratio"])
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "fref_hz": FREF, "ratio": RATIO,
         "bands": bands, "r_ohm": r, "c1_f": c1, "c2_f": c2,
         "leak_a": leak, "leak_bias_on_a": leak_on, "leak_bias_off_a": leak_off, "hold_s": HOLD,
-        "reset_width_s": width, "offset_ps": offset_ps, "gain_ratio": gain_ratio,
-        "icp_far_a": icp_far, "pump_scale": scale,
+        "reset_width_s": width, "offset_ps": pump["offset_ps"], "gain_ratio": pump["gain_ratio"],
+        "far_ratio": pump["far_ratio"], "slope_a": pump["slope_ua"] * 1e-6,
+        "icp_far_a": pump["icp_far_ua"] * 1e-6, "icp_dc_a": pump["icp_dc_ua"] * 1e-6,
+        "pump_scale": pump["gain_ratio"],
         "sweep_v": SWEEP.tolist(), "iup_a": iup.tolist(), "idn_a": idn.tolist(),
         "table_v": VSET, "code_hz": code_hz, "vset_v": vset, "vlo_v": vlo, "vhi_v": vhi,
     }
+
+
+def worst_relock(relocks):
+    """The largest phase error (s) of the relock runs, each (skew, worst error, vctrl at the end)."""
+    return max(worst for _, worst, _ in relocks)
+
+
+def slowest_start(starts):
+    """The longest cold start (s) of the runs, each a dict with coldstart_s."""
+    return max(run["coldstart_s"] for run in starts)
 
 
 def report(params, out):
@@ -304,9 +323,10 @@ def report(params, out):
               f"unity gain {fu / 1e6:.3f} MHz", file=sys.stderr)
     return figures + [
         ("droop_mv", abs(out["droop_v"]) * 1e3),
-        ("relock_err_ps", max(worst for _, worst, _ in out["relock"]) * 1e12),
+        ("relock_err_ps", worst_relock(out["relock"]) * 1e12),
         ("leak_na", params["leak_a"] * 1e9),
         ("gain_ratio", params["gain_ratio"]),
+        ("far_ratio", params["far_ratio"]),
         ("offset_ps", params["offset_ps"]),
         ("reset_ps", params["reset_width_s"] * 1e12),
         ("r_kohm", params["r_ohm"] / 1e3),
@@ -334,7 +354,7 @@ def main():
         print(f"fit.py: {error}", file=sys.stderr)
         return 1
     figures += [(f"coldstart_{run['fref_hz'] / 1e6:.0f}mhz_us", run["coldstart_s"] * 1e6) for run in starts]
-    figures.append(("coldstart_us", max(run["coldstart_s"] for run in starts) * 1e6))
+    figures.append(("coldstart_us", slowest_start(starts) * 1e6))
     for name, number in figures:
         if not np.isfinite(number):
             print(f"fit.py: {name} is not finite", file=sys.stderr)

@@ -1,0 +1,102 @@
+"""Tests of model/fit.py on synthetic oscillator and pump laws, with no simulation."""
+import importlib
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Synthetic oscillator: each code 60 MHz below the last, a quadratic in vctrl.
+F_CODE0, CODE_STEP, KVCO, CURVE = 8.78e9, 60e6, 210e6, -40e6
+
+
+def law(code, v):
+    return F_CODE0 - CODE_STEP * code + KVCO * (v - 0.6) + CURVE * (v - 0.6) ** 2
+
+
+@pytest.fixture
+def fit(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.syspath_prepend(os.path.join(ROOT, "model"))
+    module = importlib.import_module("fit")
+
+    def run(name, code, vctrl, stop=None, steps=None, **_):
+        steps.extend([1e-16] * 4)         # trap's correction is 1e-9 ppm at these steps
+        return (law(code, vctrl),)
+    monkeypatch.setattr(module.vco, "run", run)
+    return module
+
+
+# ---- OSCILLATOR ----
+
+def test_band_search_picks_the_nearest_code(fit):
+    cache = {}
+    # Code 13 runs at 8.0 GHz at vset, code 12 at 8.06 GHz.
+    assert fit.band_for(cache, 8.0e9) == 13
+    assert fit.band_for(cache, 8.03e9 - 1e6) == 13       # 29 MHz from 13, 31 from 12
+    assert fit.band_for(cache, 8.03e9 + 1e6) == 12
+    assert fit.band_for(cache, 9.5e9) == 0                # past the table's ends
+    assert fit.band_for(cache, 7.0e9) == 15
+
+
+def test_lock_voltage_on_a_quadratic(fit):
+    points = [(v, law(13, v)) for v in (0.45, 0.6, 0.75)]
+    target = law(13, 0.52)
+    assert fit.lock_voltage(points, target) == pytest.approx(0.52, abs=1e-9)
+    with pytest.raises(fit.FitError):                     # beyond the control range
+        fit.lock_voltage(points, law(13, 1.2))
+
+
+def test_oscillator_bands(fit):
+    bands = fit.oscillator({})
+    assert [band["code"] for band in bands] == [15, 13, 10]
+    for band in bands:
+        v = band["vlock_v"]
+        assert law(band["code"], v) == pytest.approx(band["target_hz"], abs=1.0)
+        assert band["kvco_hz_per_v"] == pytest.approx(KVCO + 2 * CURVE * (v - 0.6), rel=1e-6)
+
+
+# ---- PUMP ----
+
+def test_pump_gains(fit):
+    sweep = fit.SWEEP
+    iup = 200e-6 + 20e-6 * (sweep - 0.6)
+    idn = 190e-6 - 10e-6 * (sweep - 0.6)
+    bands = [{"vlock_v": v} for v in (0.42, 0.6, 0.81)]
+    fit.pump_gains(bands, sweep, iup, idn, 1.1)
+    for band in bands:
+        v = band["vlock_v"]
+        assert band["iup_a"] == pytest.approx(200e-6 + 20e-6 * (v - 0.6), rel=1e-12)
+        assert band["idn_a"] == pytest.approx(190e-6 - 10e-6 * (v - 0.6), rel=1e-12)
+        assert band["gain_a"] == pytest.approx(1.1 * 0.5 * (band["iup_a"] + band["idn_a"]), rel=1e-12)
+    assert bands[0]["gain_a"] != pytest.approx(bands[2]["gain_a"], rel=1e-3)
+
+
+# ---- WORST PICKS ----
+
+def test_worst_relock(fit):
+    runs = [(-50e-12, 0.21e-12, 0.6), (50e-12, 0.35e-12, 0.6)]
+    assert fit.worst_relock(runs) == 0.35e-12
+    assert fit.worst_relock(runs[::-1]) == 0.35e-12
+
+
+def test_slowest_start(fit):
+    runs = [{"fref_hz": 245e6, "coldstart_s": 14.1e-6}, {"fref_hz": 250e6, "coldstart_s": 15.3e-6},
+            {"fref_hz": 255e6, "coldstart_s": 13.2e-6}]
+    assert fit.slowest_start(runs) == 15.3e-6
+    assert fit.slowest_start(runs[::-1]) == 15.3e-6
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_largest_leak(fit, flip):
+    on = np.array([0.1e-9, -0.3e-9, 0.2e-9])
+    off = np.array([0.4e-9, -0.9e-9, 0.05e-9])
+    if flip:
+        on, off = -off[::-1], -on[::-1]
+    signed, largest_on, largest_off = fit.largest_leak(on, off)
+    assert signed == (0.9e-9 if flip else -0.9e-9)        # the sign of the largest is kept
+    assert (largest_on, largest_off) == ((0.9e-9, 0.3e-9) if flip else (0.3e-9, 0.9e-9))
