@@ -12,9 +12,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import fit  # noqa: E402
-import loop_design  # noqa: E402
 import measure  # noqa: E402
-import pfdcp  # noqa: E402
 import relock  # noqa: E402
 import settle  # noqa: E402
 import simulate  # noqa: E402
@@ -38,7 +36,6 @@ T_MAX = 12.5e-12
 START_SKEW = {"ss": -117e-12, "tt": -90e-12, "ff": -65e-12}
 
 # MODEL SIDE
-SPAN = 0.05                     # V either side of the lock voltage: the model's band points
 T_FIRST = 2e-9
 T_PRE_MODEL = 0.2e-6
 T_GRID = 10e-12                 # the model's output grid; half a ref edge, so ref stays straight
@@ -124,27 +121,18 @@ def transistor(header, netlist, rundir, vdd, corner, temp, coef, vlock, figures)
 
 # ---- MODEL SIDE ----
 
-def model_parameters(header, netlist, rundir, vdd, coef, vlock):
-    """The model's parameters from the fit's own runs at this corner; the band points from the
-    transistor side's oscillator fit."""
-    points = [(v, float(np.polyval(coef, v)) * 1e9) for v in (vlock - SPAN, vlock, vlock + SPAN)]
-    iup, idn = fit.pump_currents(rundir, header, netlist)
-    r, c1, c2 = fit.filter_values(rundir, header, netlist)
-    width = fit.reset_width(rundir, header, netlist, vlock)
-    # The pump's gain with fb from the settle deck's own driver, ph an ideal ramp.
-    fb_lines = f"bph ph 0 v = {FREF:g}*time\n{settle.FB_DRIVER}.include {settle.STDCELLS}\n"
-    try:
-        offset_ps, gain_ratio, icp_far = pfdcp.measure_offset(rundir, header, netlist, vlock, vdd, fb_lines)
-    except (simulate.BenchError, measure.MeasureError) as error:
-        raise StepError(f"pump gain: {error}") from None
-    i_up = float(np.interp(vlock, fit.SWEEP, iup))
-    i_dn = float(np.interp(vlock, fit.SWEEP, idn))
-    scale = gain_ratio * icp_far / (0.5 * (i_up + i_dn))
-    vstart = fit.lock_voltage(points, F_TARGET)
-    return {"points": points, "vstart_v": vstart, "kvco_hz_per_v": loop_design.band_gain(points, vstart),
-            "iup_a": i_up, "idn_a": i_dn, "pump_scale": scale, "gain_ratio": gain_ratio,
-            "icp_far_a": icp_far, "offset_ps": offset_ps, "r_ohm": r, "c1_f": c1, "c2_f": c2,
-            "reset_width_s": width}
+def model_parameters(header, netlist, rundir, vdd):
+    """The model bench's own fit at this corner (model/fit.py, run again here, since benches share
+    no results), and the parameters of its 8.0 GHz band that the step takes."""
+    params = fit.fit(rundir, header, netlist, vdd)
+    band = params["bands"][1]
+    if abs(band["target_hz"] - F_TARGET) > 1:
+        raise StepError(f"the fit's middle band is for {band['target_hz']:g} Hz, not {F_TARGET:g} Hz")
+    step = {"points": band["points"], "vstart_v": band["vlock_v"], "kvco_hz_per_v": band["kvco_hz_per_v"],
+            "code": band["code"], "iup_a": band["iup_a"], "idn_a": band["idn_a"]}
+    step.update({key: params[key] for key in ("pump_scale", "gain_ratio", "far_ratio", "offset_ps",
+                                              "r_ohm", "c1_f", "c2_f", "reset_width_s")})
+    return step, params
 
 
 def model_deck(params):
@@ -192,6 +180,9 @@ def model(params, rundir, figures):
 
 def compare(shape_t, shape_m, figures):
     for side, shape in (("transistor", shape_t), ("model", shape_m)):
+        fn, zeta, _ = measure.second_order_fit(grid(), shape)
+        figures[f"{side}_fn_mhz"] = fn / 1e6
+        figures[f"{side}_zeta"] = zeta
         first = np.sign(shape[0])
         figures[f"{side}_rms_ps"] = np.sqrt(np.mean(shape ** 2)) * 1e12
         figures[f"{side}_peak_ps"] = np.max(np.abs(shape)) * 1e12
@@ -208,13 +199,14 @@ def main():
         temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         coef, vlock = oscillator(corner, figures)
         minutes_o = cpu_minutes()
-        params = model_parameters(header, netlist, rundir, vdd, coef, vlock)
-        with open(os.path.join(rundir, "model_step.json"), "w") as stream:
-            json.dump(params, stream, indent=1)
+        params, whole = model_parameters(header, netlist, rundir, float(vdd))
+        with open(os.path.join(rundir, "model.json"), "w") as stream:
+            json.dump(whole, stream, indent=1)
         figures.update(model_kvco_mhz_per_v=params["kvco_hz_per_v"] / 1e6, model_vlock_v=params["vstart_v"],
                        model_icp_up_ua=params["iup_a"] * 1e6, model_icp_dn_ua=params["idn_a"] * 1e6,
                        model_gain_ua=params["pump_scale"] * 0.5 * (params["iup_a"] + params["idn_a"]) * 1e6,
-                       gain_ratio=params["gain_ratio"], r_kohm=params["r_ohm"] / 1e3,
+                       model_code=params["code"], gain_ratio=params["gain_ratio"],
+                       far_ratio=params["far_ratio"], r_kohm=params["r_ohm"] / 1e3,
                        c1_pf=params["c1_f"] * 1e12, c2_pf=params["c2_f"] * 1e12,
                        reset_ps=params["reset_width_s"] * 1e12)
         minutes_f = cpu_minutes()

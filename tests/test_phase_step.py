@@ -76,3 +76,41 @@ def test_rms_difference():
         M.rms_difference_pct(reference[:-1], reference)
     with pytest.raises(MeasureError):
         M.rms_difference_pct(reference, 0 * reference)
+
+
+# ---- Natural frequency and damping from a step response ----
+
+@pytest.mark.parametrize("fn, zeta, step", [(1.2e6, 0.7, -100e-12), (0.8e6, 1.3, -100e-12),
+                                            (2.0e6, 0.45, 60e-12), (1.0e6, 1.0, -100e-12)])
+def test_second_order_fit(fn, zeta, step):
+    tau = np.arange(500) / FREF
+    response = step * M.second_order_error(tau, fn, zeta)
+    got = M.second_order_fit(tau, response)
+    assert got[0] == pytest.approx(fn, rel=1e-3)
+    assert got[1] == pytest.approx(zeta, rel=1e-3)
+    assert got[2] == pytest.approx(step, rel=1e-3)
+
+
+def test_second_order_error_starts_at_the_step():
+    tau = np.arange(500) / FREF
+    for zeta in (0.5, 1.0, 2.0):
+        shape = M.second_order_error(tau, 1e6, zeta)
+        assert shape[0] == pytest.approx(1.0, abs=1e-12)
+        # The slope at the step is -2 zeta wn: the damping's factor of 2 shows here.
+        early = M.second_order_error(np.array([0.0, 1e-12]), 1e6, zeta)
+        assert (early[1] - early[0]) / 1e-12 == pytest.approx(-2 * zeta * 2 * np.pi * 1e6, rel=1e-4)
+
+
+def test_second_order_fit_rejects():
+    tau = np.arange(500) / FREF
+    response = -100e-12 * M.second_order_error(tau, 1.2e6, 0.7)
+    with pytest.raises(MeasureError):                      # beyond the frequencies searched
+        M.second_order_fit(tau, -100e-12 * M.second_order_error(tau, 40e6, 0.7))
+    with pytest.raises(MeasureError):
+        M.second_order_fit(tau, np.zeros(500))
+    bad = response.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasureError):
+        M.second_order_fit(tau, bad)
+    with pytest.raises(MeasureError):
+        M.second_order_fit(tau[:-1], response)
