@@ -126,6 +126,15 @@ def overshoots(wave):
     return result
 
 
+def enable_kick(t, current):
+    """(steady charge a cycle, largest change from it) of the current into vctrl, a cycle centred
+    on each of the reference's rising edges after en; the last ten cycles are the steady part."""
+    edges = np.arange(1e-9, T_EN + T_WATCH - 0.5 / FREF, 1 / FREF)
+    charge = measure.cycle_charges(t, current, edges[edges > T_EN], 0.5 / FREF)
+    steady = charge[-10:].mean()
+    return steady, np.max(np.abs(charge - steady))
+
+
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     rundir = os.environ["SIGNOFF_DIR"]
@@ -139,11 +148,7 @@ def main():
         if at_en.sum() < 2 or watch.sum() < 100:
             raise simulate.BenchError("cp_enable: the run is short of the watched window")
         move = np.max(np.abs(vctrl[watch] - vctrl[at_en][-1]))
-        # Charge a cycle, centred on the reference's rising edges after en.
-        edges = np.arange(1e-9, T_EN + T_WATCH - 0.5 / FREF, 1 / FREF)
-        charge = measure.cycle_charges(t, wave["i(vsense)"], edges[edges > T_EN], 0.5 / FREF)
-        steady = charge[-10:].mean()
-        kick = np.max(np.abs(charge - steady))
+        steady, kick = enable_kick(t, wave["i(vsense)"])
 
         log = simulate.ngspice(rundir, "cp_current", current_deck(header, netlist, currents))
         iup, idn = (simulate.value(log, name, "cp_current") for name in ("iup", "idn"))

@@ -470,6 +470,15 @@ def gain_at(code, v_fit, frequency_at):
     return kvco, v8
 
 
+def worst_picks(table, ratings, overlaps, steps_v):
+    """The bench's worst figures over every (code, vctrl): the least band overlap and buffer swing,
+    the largest band step, and the points of the largest switch voltage and the least Vce."""
+    return {"overlap_steps": min(overlaps), "swing": min(table[k][1] for k in table),
+            "band_step_v_max": max(steps_v),
+            "switch_at": max(ratings, key=lambda key: ratings[key]["switch"][0]),
+            "vce_at": min(ratings, key=lambda key: ratings[key]["vce"])}
+
+
 def main():
     os.makedirs(RUNDIR, exist_ok=True)
     print(f"# vco bench: loads {LOADS}, vbn_cml {VBN}, temp {TEMP:g} C, header {HEADER}", file=sys.stderr)
@@ -489,7 +498,6 @@ def main():
 
         freq = {code: np.array([table[code, v][0] for v in VCTRL]) for code in CODES}
         f_low, f_high, overlaps, steps_v = band_figures(freq)
-        swing = min(table[k][1] for k in table)
 
         band8g, v8 = band_for(freq)
         kvco, v8 = gain_at(band8g, v8, lambda name, code, v: run(name, code, v, stop=TABLE_STOP,
@@ -506,9 +514,9 @@ def main():
         print(f"vco.py: {error}", file=sys.stderr)
         return 1
 
-    switch_at = max(ratings, key=lambda key: ratings[key]["switch"][0])
+    worst = worst_picks(table, ratings, overlaps, steps_v)
+    switch_at, vce_at = worst["switch_at"], worst["vce_at"]
     switch_v, bit, pair = ratings[switch_at]["switch"]
-    vce_at = min(ratings, key=lambda key: ratings[key]["vce"])
     print(f"# largest switch voltage {switch_v:.3f} V ({pair} of bit {bit}) at code {switch_at[0]}, "
           f"vctrl {switch_at[1]:.2f} V; least Vce of the pair {ratings[vce_at]['vce']:.3f} V at code "
           f"{vce_at[0]}, vctrl {vce_at[1]:.2f} V", file=sys.stderr)
@@ -524,11 +532,11 @@ def main():
     figures = {
         "f_low_ghz": f_low / 1e9,
         "f_high_ghz": f_high / 1e9,
-        "overlap_steps": min(overlaps),
-        "swing_mvppd": swing * 1e3,
+        "overlap_steps": worst["overlap_steps"],
+        "swing_mvppd": worst["swing"] * 1e3,
         "drift_ppm_per_k": drift,
         "kvco_mhz_per_v": kvco / 1e6,
-        "band_step_v_max": max(steps_v),
+        "band_step_v_max": worst["band_step_v_max"],
         "band8g": band8g,
         "vlock8g_v": v8,
         "switch_v_max": switch_v,

@@ -597,6 +597,20 @@ def test_loop_post_figures():
     assert got["spur_dbc"] == pytest.approx(20 * np.log10(C.LOOP_KVCO * C.LOOP_RIPPLE / (2 * C.FREF)), abs=0.1)
 
 
+def test_loop_post_frequency_window():
+    # The oscillator runs 40 ppm fast until before the window and 3 ppm slow in it: the figure is
+    # the window's, and a window over the whole run would read otherwise.
+    args = ("--freq-window", str(C.LOOP_FREQ_WINDOW), "--phase-window", str(C.LOOP_PHASE_WINDOW),
+            "--spur-window", "40e-9")
+    assert C.LOOP_STOP - C.LOOP_FREQ_WINDOW > C.LOOP_DRIFT_END
+    run = run_post(os.path.join(CASES, "loop_drift"), *args)
+    assert run.returncode == 0, run.stderr
+    assert printed(run.stdout)["freq_err_ppm"] == pytest.approx(abs(C.LOOP_PPM), abs=1e-3)
+    whole = run_post(os.path.join(CASES, "loop_drift"), "--freq-window", "95e-9", *args[2:])
+    assert whole.returncode == 0, whole.stderr
+    assert printed(whole.stdout)["freq_err_ppm"] > abs(C.LOOP_PPM) + 5
+
+
 def test_loop_post_reads_node_names(tmp_path):
     # wrdata writes v(ref) for a node's voltage unless the deck names the vector.
     lines = open(os.path.join(CASES, "loop", "loop_wave.txt")).read().splitlines(True)

@@ -110,3 +110,25 @@ def test_missing_vector_fails_plainly(vco):
     del data["v(xvco.s2n)"]
     with pytest.raises(vco.measure.MeasureError, match="s2n"):
         vco.switch_voltage(data, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks(vco, order):
+    # Unequal values at every point, read in both orders: each pick must find its own extreme.
+    keys = [(0, 0.25), (0, 0.95), (15, 0.25), (15, 0.95)][::order]
+    swings = {(0, 0.25): 0.61, (0, 0.95): 0.47, (15, 0.25): 0.92, (15, 0.95): 0.55}
+    switch = {(0, 0.25): 1.41, (0, 0.95): 1.93, (15, 0.25): 1.22, (15, 0.95): 1.57}
+    vce = {(0, 0.25): 0.31, (0, 0.95): 0.18, (15, 0.25): 0.52, (15, 0.95): 0.27}
+    table = {key: (8e9, swings[key], 1.0, 0.01) for key in keys}
+    ratings = {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key]} for key in keys}
+    overlaps, steps = [0.71, 0.56, 0.78][::order], [0.41, 0.54, 0.38][::order]
+    worst = vco.worst_picks(table, ratings, overlaps, steps)
+    assert worst["overlap_steps"] == 0.56
+    assert worst["swing"] == 0.47
+    assert worst["band_step_v_max"] == 0.54
+    assert worst["switch_at"] == (0, 0.95)
+    assert worst["vce_at"] == (0, 0.95)
+    # The largest switch voltage and the least Vce at different points.
+    vce[(15, 0.95)] = 0.11
+    ratings = {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key]} for key in keys}
+    assert vco.worst_picks(table, ratings, overlaps, steps)["vce_at"] == (15, 0.95)

@@ -34,6 +34,9 @@ RIP_DC, RIP_AMP, RIP_PHASE, RIP_AMP2, RIP_STOP, RIP_SEED, RIP_KVCO = 0.6, 4e-3, 
 LOOP_CLOSE, LOOP_STOP, LOOP_OFFSET, LOOP_E0, LOOP_TAU, LOOP_WOB, LOOP_PPM = 10e-9, 100e-9, 2e-12, 30e-12, 10e-9, 1.5e-12, -3.0
 LOOP_FREQ_WINDOW, LOOP_PHASE_WINDOW = 60e-9, 40e-9     # the test's windows (the bench's: 0.5 us, 100 ns)
 LOOP_KVCO, LOOP_RIPPLE = 230e6, 0.003                   # the oscillator gain stated, vctrl's ripple at fref (V)
+# loop_drift/: the same run with the oscillator at LOOP_DRIFT_PPM until LOOP_DRIFT_END, before the
+# test's frequency window, and at LOOP_PPM after it.
+LOOP_DRIFT_PPM, LOOP_DRIFT_END = 40.0, 35e-9
 
 # pump.txt: one pump current pulse a reference cycle, centred on ref edge k, net charge
 # pump_charge(skew k): PUMP_GAIN_NEAR (s - PUMP_ZERO) within PUMP_KNEE of PUMP_ZERO, PUMP_ICP beyond
@@ -140,8 +143,34 @@ def loop_ref_edges():
     return ref_edges(int((LOOP_STOP - REF_T0) * FREF))   # every edge's half period inside the run
 
 
+def oscillator_edges(ppm_before, ppm):
+    """Rising crossings of the loop case's oscillator: ppm_before until LOOP_DRIFT_END, ppm after."""
+    f_before, f_after = (RATIO * FREF * (1 + x * 1e-6) for x in (ppm_before, ppm))
+    if ppm_before == ppm:
+        return 0.05e-9 + np.arange(int((LOOP_STOP - 0.1e-9) * f_after)) / f_after
+    before = 0.05e-9 + np.arange(int((LOOP_DRIFT_END - 0.05e-9) * f_before)) / f_before
+    after = before[-1] + np.arange(1, int((LOOP_STOP - 0.05e-9 - before[-1]) * f_after)) / f_after
+    return np.concatenate((before, after))
+
+
+def loop_files(folder, ppm_before, ppm):
+    os.makedirs(folder, exist_ok=True)
+    ref = loop_ref_edges()
+    k = np.arange(len(ref))
+    r, f = cmos(ref), cmos(ref + loop_error(ref, k))
+    osc = oscillator_edges(ppm_before, ppm)
+    p, n = triangle(osc, 1 / (RATIO * FREF * (1 + ppm * 1e-6)))
+    grid = grid_of(LOOP_STOP, r, f, p)
+    settle = np.exp(-np.clip(grid - LOOP_CLOSE, 0, None) / LOOP_TAU)
+    vctrl = 0.6 + 0.02 * settle + LOOP_RIPPLE * np.sin(2 * np.pi * FREF * grid)
+    write_wrdata(os.path.join(folder, "loop_wave.txt"),
+                 [("time", grid), ("ref", on_grid(grid, r)), ("fb", on_grid(grid, f)), ("vctrl", vctrl),
+                  ("vcop", on_grid(grid, p)), ("vcon", on_grid(grid, n))])
+    with open(os.path.join(folder, "loop_times.txt"), "w") as stream:
+        stream.write(f"t_close = {LOOP_CLOSE:.6e}\nt_stop = {LOOP_STOP:.6e}\nkvco_hz_per_v = {LOOP_KVCO:.6e}\n")
+
+
 def make(out):
-    os.makedirs(os.path.join(out, "loop"), exist_ok=True)
     path = lambda name: os.path.join(out, name)
 
     t = np.arange(int(round(SINE_STOP / SINE_DT)) + 1) * SINE_DT
@@ -197,19 +226,8 @@ def make(out):
     write_wrdata(path("nan.txt"), [("time", t), ("v", v)])
 
     # The loop bench's files.
-    ref = loop_ref_edges()
-    k = np.arange(len(ref))
-    r, f = cmos(ref), cmos(ref + loop_error(ref, k))
-    fosc = RATIO * FREF * (1 + LOOP_PPM * 1e-6)
-    osc = 0.05e-9 + np.arange(int((LOOP_STOP - 0.1e-9) * fosc)) / fosc
-    p, n = triangle(osc, 1 / fosc)
-    grid = grid_of(LOOP_STOP, r, f, p)
-    settle = np.exp(-np.clip(grid - LOOP_CLOSE, 0, None) / LOOP_TAU)
-    vctrl = 0.6 + 0.02 * settle + LOOP_RIPPLE * np.sin(2 * np.pi * FREF * grid)
-    write_wrdata(path("loop/loop_wave.txt"), [("time", grid), ("ref", on_grid(grid, r)), ("fb", on_grid(grid, f)),
-                                              ("vctrl", vctrl), ("vcop", on_grid(grid, p)), ("vcon", on_grid(grid, n))])
-    with open(path("loop/loop_times.txt"), "w") as stream:
-        stream.write(f"t_close = {LOOP_CLOSE:.6e}\nt_stop = {LOOP_STOP:.6e}\nkvco_hz_per_v = {LOOP_KVCO:.6e}\n")
+    loop_files(path("loop"), LOOP_PPM, LOOP_PPM)
+    loop_files(path("loop_drift"), LOOP_DRIFT_PPM, LOOP_PPM)
 
 
 if __name__ == "__main__":
