@@ -26,18 +26,44 @@ within the offset goal.
 
 ## Results
 
-The pfdcp bench (`signoff sim signoff/fumarole.toml pfdcp --corner C`) places ref against fb from
-the feedback chain's last stages with the pump's vctrl held at the corner's lock voltage. It
-prints offset_ps (fb's lag behind ref at which the net charge is zero) and gain_ratio (the charge
-slope near zero over the slope at ±300 ps). The goals are ±5 ps and 1.0-1.2. The figures below
-are from that bench at each corner on the commit that added this page. Before it, the bench read
-gain_ratio 1.342 / 1.349 / 1.268 and offset_ps -1.52 / -2.88 / +2.87 at tt / ss / ff.
+The pfdcp bench (`signoff sim signoff/fumarole.toml pfdcp --corner C`) holds the pump's vctrl at
+the corner's lock voltage and drives fb from the feedback chain's last stages. Its runs:
 
-| corner | vlock (V) | offset_ps | gain_ratio | icp_far (uA) | CPU (min) |
-|---|---|---|---|---|---|
-| tt | 0.4265 | -1.988 | 1.137 | 193.7 | 6.5 |
-| ss | 0.7431 | +0.990 | 1.091 | 165.0 | 6.0 |
-| ff | 0.5649 | +3.166 | 1.133 | 224.0 | 8.8 |
+- the pump's DC current: two operating points of the pump alone, one with up's switch pair held
+  on by DC levels and one with dn's, the bias currents those of the transient runs and vctrl at
+  the lock voltage. icp_dc is the mean of the up and down currents into vctrl.
+- fb's edges, with ref quiet.
+- a coarse pass: groups of four cycles at ±300 ps and at −60, −30, −10, +10, +30 and +60 ps, the
+  first cycle of each group left out. The ±300 ps groups give icp_far. A line through the cycles
+  within 35 ps of the crossing gives a first zero.
+- a fine pass: five groups of five cycles at −20, −10, 0, +10 and +20 ps about that first zero.
+  A straight line through every kept cycle gives offset_ps (its zero) and the slope.
+
+Both passes start with eight cycles at zero skew, which are left out. gain_ratio is the slope over
+icp_dc, and far_ratio the slope over icp_far. Because the fine skews follow the zero and every one
+of them enters the fit, the window is the same at every corner. The goals are ±5 ps for offset_ps
+and 1.0-1.2 for gain_ratio.
+
+Figures from the bench at each corner on branch wt/measures at a55c2d0 (CPU minutes are the
+runs' wall time, one ngspice at a time, on a loaded machine):
+
+| corner | vlock (V) | offset_ps | gain_ratio | far_ratio | slope (µA) | icp_dc up / down (µA) | icp_far (µA) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.4265 | −4.125 | 1.019 | 1.049 | 203.3 | 199.36 / 199.80 | 193.8 | 7.5 |
+| ss | 0.7431 | −1.579 | 1.087 | 1.105 | 189.1 | 173.82 / 174.08 | 171.1 | 7.4 |
+| ff | 0.5649 | +2.127 | 1.075 | 1.102 | 246.6 | 229.13 / 229.55 | 223.8 | 9.5 |
+
+Every figure meets its goal. The bench before this change fitted the cycles within 22 ps of the
+zero and quoted the slope over icp_far. In the CI rehearsal of 25a8658 it read gain_ratio
+1.136 / 1.087 / 1.209 and offset_ps −2.84 / −0.17 / +2.52 at tt / ss / ff. The ff figure was the
+fit's window and not the circuit (doc/notes/pfd-gain.md).
+
+The charge against skew is not straight near the zero. At tt the fine groups at −22.65, −12.74,
+−2.88, +7.12 and +17.06 ps put −3.879, −1.664, +0.344, +2.286 and +4.241 fC on the filter (the
+mean of the last four cycles of each group). The slope is 224 µA between the first two groups,
+204 µA between the next two and 194-197 µA beyond, so the fitted zero (−4.12 ps) lies 0.45 ps from
+the crossing between the two groups that bracket it (−4.57 ps). The offset at tt is close to its
+goal. In the loop that offset only moves the locked phase.
 
 The reset pulse with ref and fb together (hand deck of the model's reset step, 20 ps edges, the
 pump as load) is 156 ps at tt, 216 ps at ss and 116 ps at ff.

@@ -86,3 +86,31 @@ runs above and that one, the feedback chain's last stages (which drive fb in the
 count gate, so fb now drives one inverter ahead of the fb/4 stages. The ff gain is 0.009 over the
 goal. The cause of the change is not found: a pfdcp run at ff with the former chain and the
 present one, side by side, would show whether the gate's load moves it.
+
+**Cause of the ff miss: the fit's window.** The bench fitted the zero and slope to the cycles
+within 22 ps of the crossing. With the zero at +2.52 ps at ff only the −5 and +10 ps groups fell
+inside it (−20 ps was 22.58 ps away and +25 ps 22.15 ps), so the slope came from two groups on the
+steepest part of the curve. Fitting −5, +10 and +25 ps on the same record gives 1.133. The model
+bench's pump fit ran through the same function and had the same artefact: at tt the groups at −5
+and +10 ps read 1.087, and with −20 ps added 1.169, some 4% of the bandwidth. Which groups fell
+inside the span depended on where the zero landed, so the figure moved with the offset. These
+readings of the records are those of design review C14; they were not rerun here.
+
+**Fix.** A coarse pass finds the zero, and a fine pass places five groups at −20 to +20 ps
+symmetric about it. Every fine cycle enters one straight-line fit, so the window is the same at
+every corner. The slope is now quoted against the pump's DC current at the lock voltage (the mean
+of up and down, each switch pair held on), which the bench measures in its own operating points.
+The ratio to the ±300 ps slope is still printed as far_ratio. The model's pump fit
+(model/fit.py) takes the same measurement, and scales the pump's currents by gain_ratio.
+
+The pfdcp bench on branch wt/measures at a55c2d0 (doc/pfd.md):
+
+| corner | gain_ratio | far_ratio | offset_ps |
+|---|---|---|---|
+| tt | 1.019 | 1.049 | −4.125 |
+| ss | 1.087 | 1.105 | −1.579 |
+| ff | 1.075 | 1.102 | +2.127 |
+
+The goal of 1.0-1.2 is met at every corner. The far slope is 2.9% (tt), 1.6% (ss) and 2.4% (ff)
+below the DC current, so far_ratio is the larger of the two. The offset at tt moved from −2.84 ps
+to −4.13 ps with the wider window, since the curve is steeper on the early side of the zero.

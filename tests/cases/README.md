@@ -21,6 +21,7 @@ constants at the top of `make_cases.py` give each case's closed-form answer, and
 | pump.txt | a pump current, one pulse a reference cycle: net charge 300 uA x (skew + 33 ps) within 30 ps of -33 ps, 200 uA beyond, plus a neutral reset pair | cycle_charges to 1e-21 C; charge_zero -33 ps and 300 uA |
 | two_edges.txt, fb_missing.txt, flat.txt, nan.txt | cases to reject | MeasureError |
 | loop/loop_wave.txt, loop/loop_times.txt | a 100 ns loop run: offset 2 ps, 30 ps settling (10 ns), 1.5 ps wobble, oscillator -3 ppm | benches/loop_post.py with 60 ns and 40 ns windows |
+| loop_drift/ | the same run with the oscillator at +40 ppm until 35 ns and -3 ppm after | freq_err_ppm 3 with the 60 ns window, more than 8 over 95 ns |
 
 Edges are straight ramps and each file holds every ramp's corners, so the measures' linear
 interpolation is exact there; the loop case's oscillator is a triangle held by its peaks only,
