@@ -34,13 +34,16 @@ switched currents into vctrl. Every gate, bridge and flop takes tgate = 5 ps, so
 is treset + 4 tgate, and treset is set so that it equals the transistor PFD's pulse width (the
 relock run measures its own pulse and stops if it differs by more than 2 ps).
 
-The pump's currents are the measured up and down currents at the lock voltage, scaled so that their
-mean equals the charge-against-skew slope that `benches/pfdcp.py` measures near zero error.
+The pump's currents are the measured up and down currents at the lock voltage, scaled by the pump
+scale: the charge-against-skew slope over ±20 ps about the zero, over the pump's DC current, both
+measured by `benches/pfdcp.py` at the 8.0 GHz lock voltage (its gain_ratio, doc/pfd.md). The scale
+is a ratio because the pfdcp decks sink the bias currents ideally while the fit's DC sweep runs the
+bias cell live, and the two read different currents (199.6 µA against 197.0 µA at tt).
 Outside the fitted range (0.25-0.95 V) each current falls linearly to zero over 0.25 V, so the
 down current stops at 0 V and the up current at 1.2 V. That taper is an estimate, and it matters
-only in the cold start, whose first pulses after the close drive vctrl to the rails. That
-slope is 1.45 times the slope at ±300 ps at tt with the repaired PFD and pump (design review L3),
-so the loop is about 45% hotter than Icp alone would make it.
+only in the cold start, whose first pulses after the close drive vctrl to the rails. The pfdcp
+bench reads the scale as 1.019 at tt, 1.087 at ss and 1.075 at ff with the repaired PFD and pump
+(design review L3), so the loop is 2-9% hotter than Icp alone would make it.
 
 **IP level** (`model/ip.sp`, `model/logic_cosim.sv`). The logic of rtl/ runs in Icarus through
 d_cosim, wrapped with one input vector (rst_n clk_q fb fbh fbq lo hi) and one output vector (band
@@ -64,7 +67,7 @@ corner's header and netlist:
 | leak | bias cell (on and off), pump and window comparators in hold, filter, 125 °C | the largest leakage into vctrl over 0.25-0.95 V |
 | lpf_ac | the filter cell, .ac at 0.4 and 100 MHz | R, C1, C2 |
 | reset | PFD on the pump, ref and fb together | the reset pulse's width |
-| pfdcp_* | benches/pfdcp.py at the 8.0 GHz lock voltage | the slope near zero error, the static offset |
+| pfdcp_* | benches/pfdcp.py at the 8.0 GHz lock voltage | the pump's DC current, the slope over ±20 ps about the zero, the static offset |
 | vco_c00, vco_c15 | the vco runs for codes 0 and 15 at vset | the ends of the cold start's band table |
 | levels | the bias cell, on, operating point | vset, vlo and vhi |
 
@@ -144,7 +147,9 @@ Results (limits: bandwidth 1.5-3 MHz, phase margin ≥ 50°, relock ≤ 10 ps):
 | ss | 1.854 / 1.983 / 2.264 | 62.6 / 62.6 / 62.5 | 7.14 | 0.253 (largest) |
 | ff | 2.295 / 2.123 / 2.389 | 61.7 / 61.1 / 61.9 | 15.26 | 0.255 (largest) |
 
-The Icp columns are the fit's on 00c9eef (the pump's cells did not change). Before the PFD's repair the gain ratio was 1.25-1.45 and the bandwidth 2.28-2.9986 MHz, 1.4 kHz inside its limit at ss, 8.16 GHz. With the repair it sits at 1.85-2.39 MHz, around the 2.1 MHz target. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA at
+The Icp columns are the fit's on 00c9eef (the pump's cells did not change). The gain ratio
+column is that run's slope over the slope at ±300 ps, fitted to the cycles within 22 ps of the
+zero, the measure before design review C14. Before the PFD's repair the gain ratio was 1.25-1.45 and the bandwidth 2.28-2.9986 MHz, 1.4 kHz inside its limit at ss, 8.16 GHz. With the repair it sits at 1.85-2.39 MHz, around the 2.1 MHz target. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA at
 125 °C with the ff models) is just over the 15 mV that the held-voltage budget allows, and still
 relocks. The relock error is the model's own residue after 2.5 µs of closed loop: the loop has
 settled from both 50 ps starts and the droop well before the window.
@@ -194,6 +199,23 @@ bandwidth came to 3.76 / 3.81 / 4.01 MHz at 7.84 / 8.0 / 8.16 GHz, so the bandwi
 gives 2.73-2.93 MHz). The `[[fault]]` entry for this patch is caught by the cp bench's cp_current row, which
 sees 13.75-13.84 units at tt (doc/cp.md), since the faults check reruns the row's bench at each
 corner and the model bench costs some 20 minutes a corner.
+
+The model's own row has a fault entry of its own. tests/faults/lpf_resistor_width.patch draws the
+filter's resistor 1 µm wide at the length computed for 2 µm. On a scratch copy of b959cc6 with the
+patch applied, the model bench at tt (`signoff sim signoff/fumarole.toml model --corner tt`, 24
+minutes of wall time beside one other run) fitted R 12.73 kΩ, and the bandwidth row failed:
+
+| figure | 7.84 GHz | 8.0 GHz | 8.16 GHz |
+|---|---|---|---|
+| bw_mhz | 3.410 | 3.447 | 3.596 |
+| pm_deg | 53.09 | 52.87 | 52.01 |
+
+Its gain_ratio was 0.980 (far_ratio 1.040) at the fit's 8.0 GHz lock voltage of 0.7315 V, which
+the patch does not touch. ss and ff were not run with the patch. With R doubled, the filter values
+and Kvco of the CI rehearsal of 25a8658 above and a pump scale of 0.95-1.1, loop_design.figures
+puts the largest bandwidth at 3.45-3.82 MHz at ss and 3.70-4.17 MHz at ff, so the row should fail
+at every corner. The faults check reruns the model bench at each corner for this entry, about
+60-70 minutes of CPU in all.
 
 ## Not modelled, not built
 
