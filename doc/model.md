@@ -201,7 +201,7 @@ sees 13.75-13.84 units at tt (doc/cp.md), since the faults check reruns the row'
 corner and the model bench costs some 20 minutes a corner.
 
 The model's own row has a fault entry of its own. tests/faults/lpf_resistor_width.patch draws the
-filter's resistor 1 µm wide at the length computed for 2 µm. On a scratch copy of b959cc6 with the
+filter's resistor 1 µm wide at the length computed for 2 µm. On a scratch copy of 5a819e6 with the
 patch applied, the model bench at tt (`signoff sim signoff/fumarole.toml model --corner tt`, 24
 minutes of wall time beside one other run) fitted R 12.73 kΩ, and the bandwidth row failed:
 

@@ -11,19 +11,21 @@ bench prints the row model_agreement (diff_pct, at most 20%).
 
 ## The two loops
 
-Both loops model the same oscillator law, so that they differ only where the model reduces the
-PFD, pump and filter to its fitted figures. The oscillator is fitted once from the vco bench's own
-deck (`settle.choose_band` and `settle.fit_oscillator`, with the vco bench's 4.5 ns table runs):
-three points of the band that holds 8.0 GHz and two 50 mV either side of its lock voltage, and a
-cubic through them. The transistor deck integrates that cubic, and the model takes the cubic's
-values at the lock voltage and 50 mV either side as its band table.
+The model side is the model bench's own fit. The bench calls the same fit function as the model
+bench (`fit.fit` in `model/fit.py`) at the corner and steps its 8.0 GHz band, so the row checks the
+parameter set behind the bandwidth, phase margin and relock rows. Since benches share no results,
+the fit is made again in the bench's own folder. The transistor side keeps the settle deck's
+oscillator: a cubic through three points of the band that holds 8.0 GHz and two 50 mV either
+side of its lock voltage (`settle.choose_band` and `settle.fit_oscillator`, with the vco bench's
+4.5 ns table runs). The two oscillator fits are made from different runs, so an error in the
+model's Kvco or lock voltage shows in the comparison.
 
 | | transistor side | model side |
 |---|---|---|
 | PFD, pump, filter | the cells, bias cell live, pump at its nominal trim | XSPICE flops and switched currents, the Verilog-A filter |
-| oscillator and /32 | ph integrates f(vctrl)/32, f the cubic | xph integrates (f(vctrl) - 8.0 GHz)/32, f the quadratic through three points of the cubic |
+| oscillator and /32 | ph integrates f(vctrl)/32, f the cubic | xph integrates (f(vctrl) - 8.0 GHz)/32, f the model bench's quadratic of its 8.0 GHz band |
 | fb | tanh of sin(2π ph) through `sg13g2_inv_2` and `sg13g2_inv_8` | tanh of the phase, no driver |
-| start | C1 and C2 at the cubic's 8.0 GHz point, fb's first edge where the loop rests (below) | C1 and C2 at the quadratic's 8.0 GHz point, fb on ref, pump enabled 1 ns before the first edge |
+| start | C1 and C2 at the cubic's 8.0 GHz point, fb's first edge where the loop rests (below) | C1 and C2 at the fit's 8.0 GHz lock voltage, fb on ref, pump enabled 1 ns before the first edge |
 | step | 0.2 µs after the start | 0.2 µs after the start |
 | run | trap, 12.5 ps maximum step (half the settle deck's), trtol 20, reltol 2e-3 | trap, 0.5 ps maximum step, reltol 1e-5, written on a 10 ps grid |
 
@@ -39,21 +41,21 @@ beyond their end.
 
 ## The model's parameters
 
-The model side does not rerun the model's whole fit. It takes what the step needs, from these
-runs in the bench's own folder:
+The model side takes these from the model bench's fit (doc/model.md, Fit), all of it run in the
+bench's folder:
 
-| parameter | run | note |
-|---|---|---|
-| band table, Kvco, lock voltage | `c*_v*`, `fit_lo`, `fit_hi` (vco bench deck) | the transistor side's own oscillator fit |
-| Icp up and down at the lock voltage | `icp_dc` (model/fit.py) | |
-| R, C1, C2 | `lpf_ac` (model/fit.py) | |
-| reset delay | `reset` (model/fit.py) | the PFD's pulse width less the model's four gates |
-| pump gain near zero error | `pfdcp_fb`, `pfdcp_skew` (benches/pfdcp.py) | fb from the settle deck's driver on an ideal ph ramp, not from the chain |
-| leakage | none | 2 µs of lock moves nothing that the standby leakage would |
+| parameter | from the fit |
+|---|---|
+| band table, Kvco, lock voltage | the 8.0 GHz band's code, its three points and its quadratic |
+| pump currents | the DC up and down currents at that lock voltage, times the pump scale |
+| pump scale, static offset | the pfdcp runs with fb from the chain (benches/pfdcp.py), at that lock voltage |
+| R, C1, C2 | `lpf_ac` |
+| reset delay | `reset`, less the model's four gates |
+| leakage | none: 2 µs of lock moves nothing that the standby leakage would |
 
-The pump's currents are scaled so that their mean is the charge-against-skew slope near zero
-error, as in the model bench. We measure that slope with the settle deck's fb driver, because the
-transistor side's PFD sees that driver's edge and not the chain's.
+The fit's other runs (the bands at 7.84 and 8.16 GHz, the ends of the band table, the levels and
+the hold leakage at 125 °C) are made too, because they are part of the same fit, and the whole
+parameter set is written to model.json in the run folder.
 
 ## The comparison
 
@@ -77,7 +79,9 @@ period from that edge. diff_pct is 100 × RMS(model − transistor) / RMS(transi
 | fb_read_diff_ps | RMS difference between the transistor response read from fb at the PFD and from ph |
 | band, vlock_v, kvco_mhz_per_v, fit_residual_khz | the oscillator fit, both sides |
 | model_vlock_v, model_kvco_mhz_per_v | the model's band table at its own 8.0 GHz point |
-| model_icp_up_ua, model_icp_dn_ua, model_gain_ua, gain_ratio | the pump's currents, the model's scaled mean current and the slope near zero over the slope at ±300 ps |
+| model_code, model_icp_up_ua, model_icp_dn_ua, model_gain_ua | the fit's 8.0 GHz band, the pump's currents and the model's scaled mean current |
+| gain_ratio, far_ratio | the slope near zero error over the pump's DC current and over the slope at ±300 ps (doc/pfd.md) |
+| transistor_fn_mhz, transistor_zeta, model_fn_mhz, model_zeta | natural frequency and damping of the second-order error response s / (s² + 2ζωn s + ωn²) that fits each response best by least squares (`measure.second_order_fit`) |
 | r_kohm, c1_pf, c2_pf, reset_ps | filter and reset pulse |
 | icp_ref_ua | the current icp_ref sinks at the transistor deck's start (5–50 µA, or the bench fails) |
 
@@ -153,6 +157,8 @@ points to the end and shows no such move.
 
 The bench is over its 12 minute target. The transistor deck is most of it: at ff its 2.2 µs at
 12.5 ps took about 189,000 time points, and a longer step changes the loop's response
-(doc/notes/phase-step-cost.md). The pump's gain run takes fb from the settle deck's driver rather
-than the chain, which took it from 6 to 3 minutes at tt, and the oscillator fit uses the vco
-bench's 4.5 ns runs. signoff's time-out for the bench is 95 minutes.
+(doc/notes/phase-step-cost.md). The rows above are of the bench before it stepped the model
+bench's own fit. That fit (the oscillator's three bands, the pump with fb from the chain, the
+filter, the reset and the hold leakage) costs more than the few runs that the model side took
+before, and the transistor side's oscillator fit still uses the vco bench's 4.5 ns runs. signoff's
+time-out for the bench is 95 minutes.
