@@ -128,7 +128,7 @@ def overshoots(wave):
 
 def enable_kick(t, current):
     """(steady charge a cycle, largest change from it) of the current into vctrl, a cycle centred
-    on each of the reference's rising edges after en; the last ten cycles are the steady part."""
+    on each of the reference's rising edges after en. The last ten cycles are the steady part."""
     edges = np.arange(1e-9, T_EN + T_WATCH - 0.5 / FREF, 1 / FREF)
     charge = measure.cycle_charges(t, current, edges[edges > T_EN], 0.5 / FREF)
     steady = charge[-10:].mean()

@@ -304,7 +304,7 @@ def second_order_fit(tau, response, fn_range=(0.05e6, 20e6), zeta_range=(0.1, 4.
     (read at tau, s from the step) best by least squares, the step's size and sign fitted with it.
 
     A grid over the ranges is narrowed about its best point until the step between points is 1e-4
-    of the point; a best point at a range's edge fails.
+    of the point. A best point at a range's edge fails.
     """
     tau = _finite("tau", tau)
     response = _finite("response", response)
@@ -591,7 +591,7 @@ def charge_line(skew, charge):
     if skew.shape != charge.shape:
         raise MeasureError("skews and charges differ in length")
     if len(np.unique(skew)) < 3:
-        raise MeasureError(f"{len(np.unique(skew))} distinct skews; a line through the zero needs 3")
+        raise MeasureError(f"{len(np.unique(skew))} distinct skews, and a line through the zero needs 3")
     slope, intercept = np.polyfit(skew, charge, 1)
     if not slope > 0:
         raise MeasureError("the charge falls as the skew grows: the pump's sign is reversed")

@@ -8,7 +8,7 @@ import measure
 from simulate import BenchError, environment, ngspice, report, value
 
 FAR_PS = 300
-# The coarse pass finds the zero; the fine pass places its skews symmetric about it, and every
+# The coarse pass finds the zero, and the fine pass places its skews symmetric about it. Every
 # fine cycle enters the gain's fit, so the fit's window never moves with the zero.
 COARSE_PS = (-FAR_PS, FAR_PS, -60, -30, -10, 10, 30, 60)
 FINE_PS = (-20, -10, 0, 10, 20)
@@ -191,7 +191,7 @@ def far_slope(skew, charge):
         raise BenchError("pfdcp_skew: no cycle at the far skews")
     slope = (charge[late].mean() - charge[early].mean()) / (skew[late].mean() - skew[early].mean())
     if not slope > 0:
-        raise BenchError(f"pfdcp_skew: the far slope is {slope:g} A; the pump's sign is reversed")
+        raise BenchError(f"pfdcp_skew: the far slope is {slope:g} A, so the pump's sign is reversed")
     return slope
 
 
@@ -214,8 +214,8 @@ def gain_figures(zero, slope, icp_far, icp_up, icp_dn):
 
 
 def measure_pump(rundir, header, netlist, vhold, vdd, fb_lines=CHAIN):
-    """The PFD and pump's figures (gain_figures) with fb from fb_lines (the chain by default);
-    vhold the lock voltage on vctrl."""
+    """The PFD and pump's figures (gain_figures) with fb from fb_lines (the chain by default) and
+    vctrl held at vhold, the lock voltage."""
     currents = bias_point(rundir, header, netlist)
     body = circuit(currents, vhold, fb_lines)
     icp_up, icp_dn = pump_dc(rundir, header, netlist, currents, vhold, vdd)

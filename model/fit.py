@@ -190,7 +190,7 @@ def hold_leakage(rundir, header, netlist):
 
 
 def largest_leak(on, off):
-    """(the leakage of largest magnitude, signed; the largest magnitude with the bias on; with it off)."""
+    """(the leakage of largest magnitude with its sign, the largest magnitude with the bias on, and with it off)."""
     both = np.concatenate((on, off))
     return float(both[np.argmax(np.abs(both))]), float(np.max(np.abs(on))), float(np.max(np.abs(off)))
 
