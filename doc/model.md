@@ -36,14 +36,16 @@ relock run measures its own pulse and stops if it differs by more than 2 ps).
 
 The pump's currents are the measured up and down currents at the lock voltage, scaled by the pump
 scale: the charge-against-skew slope over ±20 ps about the zero, over the pump's DC current, both
-measured by `benches/pfdcp.py` at the 8.0 GHz lock voltage (its gain_ratio, doc/pfd.md). The scale
-is a ratio because the pfdcp decks sink the bias currents ideally while the fit's DC sweep runs the
-bias cell live, and the two read different currents (199.6 µA against 197.0 µA at tt).
+measured by `benches/pfdcp.py` at the 8.0 GHz lock voltage (its gain_ratio, doc/pfd.md). The
+pfdcp decks sink the bias currents ideally and the fit's DC sweep runs the bias cell live. At tt
+both read the same current at the lock voltage (197.09 and 197.06 µA).
 Outside the fitted range (0.25-0.95 V) each current falls linearly to zero over 0.25 V, so the
 down current stops at 0 V and the up current at 1.2 V. That taper is an estimate, and it matters
-only in the cold start, whose first pulses after the close drive vctrl to the rails. The pfdcp
-bench reads the scale as 1.019 at tt, 1.087 at ss and 1.075 at ff with the repaired PFD and pump
-(design review L3), so the loop is 2-9% hotter than Icp alone would make it.
+only in the cold start, whose first pulses after the close drive vctrl to the rails. The scale
+depends on the lock voltage. The pfdcp bench reads 1.019 at tt, 1.087 at ss and 1.075 at ff at the
+lock voltages of the vco bench's 8.0 GHz bands (doc/pfd.md), and the model bench's own fit at tt
+reads 0.980 at its 8.0 GHz lock voltage of 0.7315 V (code 7, where the vco bench's band is code 6 at
+0.4265 V).
 
 **IP level** (`model/ip.sp`, `model/logic_cosim.sv`). The logic of rtl/ runs in Icarus through
 d_cosim, wrapped with one input vector (rst_n clk_q fb fbh fbq lo hi) and one output vector (band
@@ -146,6 +148,21 @@ Results (limits: bandwidth 1.5-3 MHz, phase margin ≥ 50°, relock ≤ 10 ps):
 | tt | 1.961 / 1.987 / 2.093 | 62.0 / 62.1 / 62.3 | 9.54 | 0.252 (largest) |
 | ss | 1.854 / 1.983 / 2.264 | 62.6 / 62.6 / 62.5 | 7.14 | 0.253 (largest) |
 | ff | 2.295 / 2.123 / 2.389 | 61.7 / 61.1 / 61.9 | 15.26 | 0.255 (largest) |
+
+With the pump scale of design review C14 (the slope over ±20 ps about the zero, over the pump's
+DC current), the model bench at tt on branch wt/measures at a32b817 (`signoff sim
+signoff/fumarole.toml model --corner tt`, 24.5 minutes of wall time beside one other run) read:
+
+| figure | 7.84 GHz | 8.0 GHz | 8.16 GHz |
+|---|---|---|---|
+| pump gain (µA) | 193.8 | 193.0 | 193.0 |
+| bw_mhz | 1.872 | 1.896 | 1.996 |
+| pm_deg | 61.78 | 61.85 | 62.12 |
+
+with gain_ratio 0.980, far_ratio 1.040, offset_ps +0.80, relock_err_ps 0.252, droop 9.54 mV and
+coldstart_us 15.41 (15.41 / 15.24 / 15.03 µs at 245 / 250 / 255 MHz). The bandwidth fell by
+2.8-4.6% against the CI rehearsal's 1.961 / 1.987 / 2.093 MHz, which is the 4% that the fit's
+window had added. ss and ff were not run on this change.
 
 The Icp columns are the fit's on 00c9eef (the pump's cells did not change). The gain ratio
 column is that run's slope over the slope at ±300 ps, fitted to the cycles within 22 ps of the

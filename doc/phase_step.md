@@ -90,6 +90,29 @@ voltage, when the bias has not started, or when a ref edge in either window has 
 
 ## Results
 
+With the model bench's own fit on the model side (design review C15), the bench at tt on branch
+wt/measures at b959cc6 (`signoff sim signoff/fumarole.toml phase_step --corner tt`, 12.5 ps) read
+diff_pct 11.03%, against the limit of 20%. ss and ff were not run on this change.
+
+| figure | transistor | model |
+|---|---|---|
+| band, lock voltage (V), Kvco (MHz/V) | 6, 0.4268, 207.4 (the cubic) | 7, 0.7315, 212.9 (the fit's quadratic) |
+| pump | the cells at their nominal trim | 197.0 / 197.1 µA up / down, scaled by 0.980 to 193.0 µA |
+| R (kΩ), C1 (pF), C2 (pF), reset pulse (ps) | the cells | 6.401, 62.13, 3.914, 156.1 |
+| natural frequency (MHz), damping | 0.793, 0.917 | 0.779, 0.820 |
+| RMS, peak, overshoot (ps) | 18.75, 100.26, 16.36 | 20.08, 99.94, 19.17 |
+| static offset, pre-step peak-to-peak (ps) | 5.48, 0.55 | 0.14, 0.11 |
+
+fb_read_diff_ps was 0.14. The two sides lock 8.0 GHz in different bands. The model bench's band
+search takes the code nearest 8.0 GHz at vset (code 7 at 7.971 GHz against code 6 at 8.049 GHz),
+while the settle deck takes the vco bench's band (code 6). The model therefore runs with a 2.6%
+higher Kvco and a pump scale of 0.980 at 0.7315 V, where the pfdcp bench reads 1.019 at 0.4265 V.
+The fitted natural frequencies agree within 1.8%, and the model is less damped (0.820 against
+0.917), which shows as its larger overshoot. The bench before this change stepped a model fitted
+from the transistor side's own oscillator and read 8.17% at tt (below).
+
+![tt](plots/phase_step_tt.png)
+
 The bench's transistor deck ran at the settle deck's 25 ps maximum step until the ff miss below,
 and runs at 12.5 ps since. Each column names its step and run, all of them
 `signoff sim signoff/fumarole.toml phase_step --corner CORNER` on this machine, one corner after
@@ -127,8 +150,6 @@ the rest. One candidate is the pump's gain: the model takes the slope near zero 
 skew, the transistor pump's slope at ±300 ps is 1/1.29 of it at tt, and the errors over the
 step's first part are 30-100 ps. That has not been tried.
 
-![tt](plots/phase_step_tt.png)
-
 ![ss](plots/phase_step_ss.png)
 
 At ff and 25 ps the transistor loop did not come back to its pre-step rest. It rested at 14.7 ps
@@ -154,11 +175,13 @@ points to the end and shows no such move.
 | ss, 25 ps | 1.1 | 3.0 | 1.9 | 18.8 | 24.9 | 25.1 |
 | ff, 25 ps | 1.2 | 3.5 | 2.2 | 21.0 | 27.9 | 28.8 |
 | ff, 12.5 ps | 1.2 | 3.2 | 2.1 | 31.2 | 37.8 | 38.2 |
+| tt, 12.5 ps, the model bench's fit (b959cc6) | 1.1 | 12.7 | 2.0 | 30.1 | 45.9 | 46.2 |
 
 The bench is over its 12 minute target. The transistor deck is most of it: at ff its 2.2 µs at
 12.5 ps took about 189,000 time points, and a longer step changes the loop's response
-(doc/notes/phase-step-cost.md). The rows above are of the bench before it stepped the model
+(doc/notes/phase-step-cost.md). The first four rows are of the bench before it stepped the model
 bench's own fit. That fit (the oscillator's three bands, the pump with fb from the chain, the
 filter, the reset and the hold leakage) costs more than the few runs that the model side took
-before, and the transistor side's oscillator fit still uses the vco bench's 4.5 ns runs. signoff's
+before (12.7 against 3.2-3.7 minutes), and the transistor side's oscillator fit still uses the
+vco bench's 4.5 ns runs. signoff's
 time-out for the bench is 95 minutes.
