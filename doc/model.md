@@ -220,19 +220,22 @@ corner and the model bench costs some 20 minutes a corner.
 The model's own row has a fault entry of its own. tests/faults/lpf_resistor_width.patch draws the
 filter's resistor 1 µm wide at the length computed for 2 µm. On a scratch copy of 5a819e6 with the
 patch applied, the model bench at tt (`signoff sim signoff/fumarole.toml model --corner tt`, 24
-minutes of wall time beside one other run) fitted R 12.73 kΩ, and the bandwidth row failed:
-
-| figure | 7.84 GHz | 8.0 GHz | 8.16 GHz |
-|---|---|---|---|
-| bw_mhz | 3.410 | 3.447 | 3.596 |
-| pm_deg | 53.09 | 52.87 | 52.01 |
-
+minutes of wall time beside one other run) fitted R 12.73 kΩ, and the bandwidth row failed.
 Its gain_ratio was 0.980 (far_ratio 1.040) at the fit's 8.0 GHz lock voltage of 0.7315 V, which
-the patch does not touch. ss and ff were not run with the patch. With R doubled, the filter values
-and Kvco of the CI rehearsal of 25a8658 above and a pump scale of 0.95-1.1, loop_design.figures
-puts the largest bandwidth at 3.45-3.82 MHz at ss and 3.70-4.17 MHz at ff, so the row should fail
-at every corner. The faults check reruns the model bench at each corner for this entry, about
-60-70 minutes of CPU in all.
+the patch does not touch. The same scratch copy at ss and ff (the two side by side) fitted R
+14.27 and 11.36 kΩ. The tt row below is the bench's own print. The ss and ff rows are
+relock.linear (the function behind the bench's print) on each run's model.json, read before the
+runs' cold starts had ended:
+
+| corner | bw_mhz (7.84 / 8.0 / 8.16 GHz) | pm_deg | gain_ratio |
+|---|---|---|---|
+| tt | 3.410 / 3.447 / 3.596 | 53.09 / 52.87 / 52.01 | 0.980 |
+| ss | 3.190 / 3.354 / 3.684 | 50.05 / 48.90 / 46.64 | 1.038 |
+| ff | 3.943 / 3.675 / 4.081 | 54.50 / 55.73 / 53.86 | 1.074 |
+
+The row fails at every corner, and at ss the phase margin row fails too. The faults check reruns
+the model bench at each corner for this entry, about 75 minutes of CPU in all (24-25 minutes of
+wall time a corner here).
 
 ## Not modelled, not built
 
