@@ -223,9 +223,7 @@ patch applied, the model bench at tt (`signoff sim signoff/fumarole.toml model -
 minutes of wall time beside one other run) fitted R 12.73 kΩ, and the bandwidth row failed.
 Its gain_ratio was 0.980 (far_ratio 1.040) at the fit's 8.0 GHz lock voltage of 0.7315 V, which
 the patch does not touch. The same scratch copy at ss and ff (the two side by side) fitted R
-14.27 and 11.36 kΩ. The tt row below is the bench's own print. The ss and ff rows are
-relock.linear (the function behind the bench's print) on each run's model.json, read before the
-runs' cold starts had ended:
+14.27 and 11.36 kΩ. Each run's bench printed:
 
 | corner | bw_mhz (7.84 / 8.0 / 8.16 GHz) | pm_deg | gain_ratio |
 |---|---|---|---|
@@ -235,7 +233,7 @@ runs' cold starts had ended:
 
 The row fails at every corner, and at ss the phase margin row fails too. The faults check reruns
 the model bench at each corner for this entry, about 75 minutes of CPU in all (24-25 minutes of
-wall time a corner here).
+wall time a corner here, 24.9 minutes at ss and 25.8 at ff).
 
 ## Not modelled, not built
 
