@@ -34,16 +34,19 @@ switched currents into vctrl. Every gate, bridge and flop takes tgate = 5 ps, so
 is treset + 4 tgate, and treset is set so that it equals the transistor PFD's pulse width (the
 relock run measures its own pulse and stops if it differs by more than 2 ps).
 
-The pump's currents are the measured up and down currents at the lock voltage, scaled so that their
-mean equals the charge-against-skew slope that `benches/pfdcp.py` measures near zero error.
-With the repaired PFD (design review L3) that slope is 1.087 times the slope at ±300 ps at tt,
-1.108 at ss and 1.193 at ff, and the pump gain is 1.03, 1.06 and 1.16 times the mean Icp (the
-tables below). Before the repair the ratio was 1.454 at tt, and the loop was about 45% hotter
-than Icp alone would make it (the model bench's figures recorded in 18c4576).
-
+The pump's currents are the measured up and down currents at the lock voltage, scaled by the pump
+scale: the charge-against-skew slope over ±20 ps about the zero, over the pump's DC current, both
+measured by `benches/pfdcp.py` at the 8.0 GHz lock voltage (its gain_ratio, doc/pfd.md). The
+pfdcp decks sink the bias currents ideally and the fit's DC sweep runs the bias cell live. At tt
+both read the same current at the lock voltage (197.09 and 197.06 µA).
 Outside the fitted range (0.25-0.95 V) each current falls linearly to zero over 0.25 V, so the
 down current stops at 0 V and the up current at 1.2 V. That taper is an estimate, and it matters
-only in the cold start, whose first pulses after the close drive vctrl to the rails.
+only in the cold start, whose first pulses after the close drive vctrl to the rails. The scale
+depends on the lock voltage. The pfdcp bench reads 1.019 at tt, 1.087 at ss and 1.075 at ff at the
+lock voltages of the vco bench's 8.0 GHz bands (doc/pfd.md), and the model bench's own fit at tt
+reads 0.980 at its 8.0 GHz lock voltage of 0.7315 V (code 7, where the vco bench's band is code 6 at
+0.4265 V). Before the PFD's repair the ratio was 1.454 at tt, and the loop was about 45% hotter
+than Icp alone would make it (the model bench's figures recorded in 18c4576).
 
 **IP level** (`model/ip.sp`, `model/logic_cosim.sv`). The logic of rtl/ runs in Icarus through
 d_cosim, wrapped with one input vector (rst_n clk_q fb fbh fbq lo hi) and one output vector (band
@@ -67,7 +70,7 @@ corner's header and netlist:
 | leak | bias cell (on and off), pump and window comparators in hold, filter, 125 °C | the largest leakage into vctrl over 0.25-0.95 V |
 | lpf_ac | the filter cell, .ac at 0.4 and 100 MHz | R, C1, C2 |
 | reset | PFD on the pump, ref and fb together | the reset pulse's width |
-| pfdcp_* | benches/pfdcp.py at the 8.0 GHz lock voltage | the slope near zero error, the static offset |
+| pfdcp_* | benches/pfdcp.py at the 8.0 GHz lock voltage | the pump's DC current, the slope over ±20 ps about the zero, the static offset |
 | vco_c00, vco_c15 | the vco runs for codes 0 and 15 at vset | the ends of the cold start's band table |
 | levels | the bias cell, on, operating point | vset, vlo and vhi |
 
@@ -147,11 +150,25 @@ Results (limits: bandwidth 1.5-3 MHz, phase margin ≥ 50°, relock ≤ 10 ps):
 | ss | 1.854 / 1.983 / 2.264 | 62.6 / 62.6 / 62.5 | 7.14 | 0.253 (largest) |
 | ff | 2.295 / 2.123 / 2.389 | 61.7 / 61.1 / 61.9 | 15.26 | 0.255 (largest) |
 
-The Icp columns are the fit's on 00c9eef (the pump's cells did not change). Before the PFD's repair
-the gain ratio was 1.25-1.45 and the bandwidth 2.28-2.9986 MHz, 1.4 kHz inside its limit at ss,
-8.16 GHz (model bench in the CI run of d647dd4). With the repair it sits at 1.85-2.39 MHz, around
-the 2.1 MHz target. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA
-at 125 °C with the ff models) is just over the 15 mV that the held-voltage budget allows, and still
+With the pump scale of design review C14 (the slope over ±20 ps about the zero, over the pump's
+DC current), the model bench at tt on branch wt/measures at a32b817 (`signoff sim
+signoff/fumarole.toml model --corner tt`, 24.5 minutes of wall time beside one other run) read:
+
+| figure | 7.84 GHz | 8.0 GHz | 8.16 GHz |
+|---|---|---|---|
+| pump gain (µA) | 193.8 | 193.0 | 193.0 |
+| bw_mhz | 1.872 | 1.896 | 1.996 |
+| pm_deg | 61.78 | 61.85 | 62.12 |
+
+with gain_ratio 0.980, far_ratio 1.040, offset_ps +0.80, relock_err_ps 0.252, droop 9.54 mV and
+coldstart_us 15.41 (15.41 / 15.24 / 15.03 µs at 245 / 250 / 255 MHz). The bandwidth fell by
+2.8-4.6% against the CI rehearsal's 1.961 / 1.987 / 2.093 MHz, which is the 4% that the fit's
+window had added. ss and ff were not run on this change.
+
+The Icp columns are the fit's on 00c9eef (the pump's cells did not change). The gain ratio
+column is that run's slope over the slope at ±300 ps, fitted to the cycles within 22 ps of the
+zero, the measure before design review C14. Before the PFD's repair the gain ratio was 1.25-1.45 and the bandwidth 2.28-2.9986 MHz, 1.4 kHz inside its limit at ss, 8.16 GHz (model bench in the CI run of d647dd4). With the repair it sits at 1.85-2.39 MHz, around the 2.1 MHz target. The phase margin stays above 61° everywhere. The droop at ff (15.3 mV, 0.91 nA at
+125 °C with the ff models) is just over the 15 mV that the held-voltage budget allows, and still
 relocks. The relock error is the model's own residue after 2.5 µs of closed loop: the loop has
 settled from both 50 ps starts and the droop well before the window.
 
@@ -224,6 +241,24 @@ tree gives 1.96-2.09 MHz at tt (CI rehearsal of 25a8658), and design review C16 
 2.69-2.88 MHz at tt with the fault, inside the row. The `[[fault]]` entry for this patch is caught by the cp bench's cp_current row, which
 sees 13.75-13.84 units at tt (doc/cp.md), since the faults check reruns the row's bench at each
 corner and the model bench costs some 20 minutes a corner.
+
+The model's own row has a fault entry of its own. tests/faults/lpf_resistor_width.patch draws the
+filter's resistor 1 µm wide at the length computed for 2 µm. On a scratch copy of 5a819e6 with the
+patch applied, the model bench at tt (`signoff sim signoff/fumarole.toml model --corner tt`, 24
+minutes of wall time beside one other run) fitted R 12.73 kΩ, and the bandwidth row failed.
+Its gain_ratio was 0.980 (far_ratio 1.040) at the fit's 8.0 GHz lock voltage of 0.7315 V, which
+the patch does not touch. The same scratch copy at ss and ff (the two side by side) fitted R
+14.27 and 11.36 kΩ. Each run's bench printed:
+
+| corner | bw_mhz (7.84 / 8.0 / 8.16 GHz) | pm_deg | gain_ratio |
+|---|---|---|---|
+| tt | 3.410 / 3.447 / 3.596 | 53.09 / 52.87 / 52.01 | 0.980 |
+| ss | 3.190 / 3.354 / 3.684 | 50.05 / 48.90 / 46.64 | 1.038 |
+| ff | 3.943 / 3.675 / 4.081 | 54.50 / 55.73 / 53.86 | 1.074 |
+
+The row fails at every corner, and at ss the phase margin row fails too. The faults check reruns
+the model bench at each corner for this entry, about 75 minutes of CPU in all (24-25 minutes of
+wall time a corner here, 24.9 minutes at ss and 25.8 at ff).
 
 ## Not modelled, not built
 
