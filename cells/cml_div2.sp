@@ -31,6 +31,8 @@ XQcs1 eds inp ts gnd npn13G2 Nx={k}           ; clock pair: slave tracks while i
 XQcs2 ehs inn ts gnd npn13G2 Nx={k}           ; clock pair
 XQts ts vbn_cml ets gnd npn13G2 Nx={k}         ; unit tail (k units)
 XREts ets gnd gnd rppd w=1u l=0.5u m={k}       ; unit tail emitter resistor
+XQrs sn rb ts gnd npn13G2 Nx={k}               ; reset: holds sp high whatever the clock, so a stage clocked low in reset still starts known
+XQrsd sp gnd gnd gnd npn13G2 Nx={k}            ; dummy: xqrs's collector capacitance on sp
 * OUTPUT FOLLOWERS
 XQfp vcc sp outp gnd npn13G2 Nx=1              ; follower for outp (drives the next stage's clock pair)
 XQfn vcc sn outn gnd npn13G2 Nx=1              ; follower for outn
