@@ -1,11 +1,14 @@
 .subckt fbdiv vcc vdd gnd inp inn rst en fbgate vbn_cml d2p d2n fb fbh fbq
 * CML HALVERS
+* Every stage holds outp high in reset. The crossed links (xd1 to xd2, xd2 to xd3, xd4 to xc)
+* start the count 11 input cycles on, so fb's first edge comes 21 input cycles after the release
+* plus the chain's own latency, about one reference period at tt (doc/wake.md).
 xd1 vcc gnd inp inn rst d2p d2n vbn_cml cml_div2 k=1 lef=0.5   ; 8 GHz in: unit followers (next stage and outbuf)
-xd2 vcc gnd d2p d2n rst q2p q2n vbn_cml cml_div2 k=1 lef=2     ; 4 GHz in: followers at about 0.23 mA (tt)
-xd3 vcc gnd q2p q2n rst q3p q3n vbn_cml cml_div2 k=1 lef=2     ; 2 GHz in
+xd2 vcc gnd d2n d2p rst q2p q2n vbn_cml cml_div2 k=1 lef=2     ; 4 GHz in: followers at about 0.23 mA (tt); crossed
+xd3 vcc gnd q2n q2p rst q3p q3n vbn_cml cml_div2 k=1 lef=2     ; 2 GHz in; crossed
 xd4 vcc gnd q3p q3n rst q4p q4n vbn_cml cml_div2 k=1 lef=2     ; 1 GHz in, 500 MHz out
 * CMOS
-xc vcc vdd gnd q4p q4n en c500 cml2cmos                         ; 500 MHz CMOS
+xc vcc vdd gnd q4n q4p en c500 cml2cmos                         ; 500 MHz CMOS; crossed
 xtail vdd gnd c500 rst fbgate fb fbh fbq fbtail
 .ends fbdiv
 
