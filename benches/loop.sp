@@ -4,7 +4,8 @@
 * voltage, and fb's edge against the reference), and the closed run, which closes the loop at tclose
 * with C1 and C2 at the lock voltage and the reference moved so that fb leads it by the static
 * offset that the PFD and pump give (benches/pfdcp.py): the loop starts at its own steady state.
-* The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
+* The chain's own restart puts fb's first edge near a reference edge (doc/wake.md); the reference is
+* moved here all the same, so the start does not depend on it.
 * Time step at most 5 ps, 25 a cycle at 8 GHz, not the plan's 50: the run's cost sets it
 * (doc/notes/loop-runtime.md). Trapezoidal integration slows a simulated oscillator by
 * (w h)^2/12, up to 0.5% at 5 ps against 0.13% in the vco bench: run 1 measures the frequency with
@@ -17,9 +18,11 @@
 * bench at tt, runs 1 and 2 of 250f651: 7.96873 GHz at 0.426 V, 8.00153 GHz at 0.5785 V), and
 * tshift0 the reference's shift that puts fb ahead of it by the PFD and pump's offset (run 1 and
 * the offset deck of 85316ba: 7.99998 GHz at vlock0, fb at 11.4270 ns, offset -1.27 ps). The
-* closed run starts from both at once; the bench measures them beside it and runs it again where
-* they miss.
-.param band=6 vlock0=0.5715 kvco=200e6 tshift0=1.417890e-9
+* chain's crossed links moved fb 11 oscillator periods earlier and its slave resets 2.9 ps later
+* (wake bench at tt, 8.0 GHz), so tshift0 is that run's less 1.3721 ns. Run 1 has not measured it
+* on this chain. The closed run starts from both at once; the bench measures them beside it
+* and runs it again where they miss.
+.param band=6 vlock0=0.5715 kvco=200e6 tshift0=4.5787e-11
 .param fref=250e6 tper={1/fref} tedge=20p
 .param vlock={vlock0} tshift=0 tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0
 * The values that the control script reads.
