@@ -10,12 +10,14 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 sys.path.insert(0, HERE)
 import coldstart  # noqa: E402
+import divider  # noqa: E402
 import loop_design  # noqa: E402
 import measure  # noqa: E402
 import pfdcp  # noqa: E402
 import relock  # noqa: E402
 import simulate  # noqa: E402
 import vco  # noqa: E402
+import wake  # noqa: E402
 
 TARGETS = (7.84e9, 8.0e9, 8.16e9)
 VSET = 0.6
@@ -253,6 +255,19 @@ def levels(rundir, header, netlist):
     return found
 
 
+def chain_restart(rundir, header, netlist, vdd):
+    """fb's first edge after the chain's release through retime at 8.0 GHz, the oscillator at phase
+    0: (skew from the nearest ref edge, latency from the release edge) in s."""
+    try:
+        bias = divider.bias_point(rundir, header, netlist)
+        skew, latency = wake.run(rundir, header, netlist, bias, vdd, TARGETS[1] / 1e9, 0.0)
+    except (simulate.BenchError, measure.MeasureError) as error:
+        raise FitError(f"wake: {error}") from None
+    print(f"# chain restart: fb's first edge {latency * 1e9:.4f} ns after the release edge, "
+          f"{skew * 1e12:+.1f} ps from the nearest", file=sys.stderr)
+    return skew, latency
+
+
 def fit(rundir, header, netlist, vdd):
     cache = {}
     bands = oscillator(cache)
@@ -279,6 +294,7 @@ def fit(rundir, header, netlist, vdd):
                                                                middle["vlock_v"], vdd)
     except (simulate.BenchError, measure.MeasureError) as error:
         raise FitError(f"pfdcp: {error}") from None
+    skew, latency = chain_restart(rundir, header, netlist, vdd)
     slope = gain_ratio * icp_far
     scale = slope / (0.5 * (middle["iup_a"] + middle["idn_a"]))
     for band in bands:
@@ -291,6 +307,7 @@ def fit(rundir, header, netlist, vdd):
         "icp_far_a": icp_far, "pump_scale": scale,
         "sweep_v": SWEEP.tolist(), "iup_a": iup.tolist(), "idn_a": idn.tolist(),
         "table_v": VSET, "code_hz": code_hz, "vset_v": vset, "vlo_v": vlo, "vhi_v": vhi,
+        "wake_skew_s": skew, "wake_latency_s": latency,
     }
 
 
@@ -327,7 +344,10 @@ def main():
         params = fit(rundir, header, netlist, float(vdd))
         with open(os.path.join(rundir, "model.json"), "w") as stream:
             json.dump(params, stream, indent=1)
-        figures = report(params, relock.figures(params, rundir))
+        out = relock.figures(params, rundir)
+        figures = report(params, out) + relock.wake_figures(params, out)
+        figures += [("wake_skew_ps", params["wake_skew_s"] * 1e12),
+                    ("wake_latency_ns", params["wake_latency_s"] * 1e9)]
         starts = coldstart.figures(params, rundir)
     except (FitError, relock.ModelError, coldstart.ColdStartError, measure.MeasureError, ValueError,
             OSError) as error:

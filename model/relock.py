@@ -13,7 +13,6 @@ import loop_design  # noqa: E402
 import measure  # noqa: E402
 import simulate  # noqa: E402
 
-SKEWS = (-50e-12, 50e-12)
 T_FIRST = 2e-9                   # ref's first rising crossing after the release
 T_WAKE = 0.5e-6                  # release and enable this long after wake (the wake target)
 WINDOW = (3.0e-6, 3.5e-6)        # after wake
@@ -21,6 +20,22 @@ T_STEP = 0.5e-12
 T_GATE = 5e-12
 GATES = 4                        # and, or, the flop's reset and its output: the pulse's fixed part
 PUMP_MARGIN = 0.25               # V beyond the fitted range over which the pump's current falls to zero
+BOUND = 10e-12                   # phase error of the time to lock
+
+
+# Whole runs are not saved, so three nodes keep what the figures need over the run: vctrl's highest
+# and lowest values, and the last time (in us) at which the phase error was above the bound. The
+# error is read from the oscillator's excess phase, which moves smoothly between the PFD's edges:
+# it is the fb edge's distance from the ref edge that a ref edge at that moment would see.
+DETECTORS = """berror error 0 v=-1e12*((v(xph)+{phase})-floor(v(xph)+{phase}+0.5))/{fref}
+bhigh 0 vhigh i=1m*max(v(vctrl)-v(vhigh),0)
+chigh vhigh 0 1p
+blow 0 vlow i=1m*min(v(vctrl)-v(vlow),0)
+clow vlow 0 1p
+babove 0 tabove i=1m*(abs(v(error))>{bound:g} ? 1e6*time-v(tabove) : 0)
+cabove tabove 0 1p
+.ic v(vhigh)={{vwake}} v(vlow)={{vwake}} v(tabove)=0
+"""
 
 
 class ModelError(RuntimeError):
@@ -74,14 +89,18 @@ def deck(params, name, skew):
     lines = [f"* fitted loop model: relock after {params['hold_s'] * 1e3:g} ms of standby, "
              f"fb's first edge {skew * 1e12:+.0f} ps"]
     lines += [f".param {key}={value:.9g}" for key, value in values.items()]
-    lines += [f".include {os.path.join(HERE, 'pfdcp.sp')}", f".include {os.path.join(HERE, 'loop.sp')}",
-              ".control", "pre_osdi vco.osdi", "pre_osdi lpf.osdi", "set num_threads=1",
+    lines += [f".include {os.path.join(HERE, 'pfdcp.sp')}", f".include {os.path.join(HERE, 'loop.sp')}"]
+    lines += DETECTORS.format(bound=BOUND * 1e12, fref=fref, phase=phase0 + fref * T_FIRST).splitlines()
+    lines += [".control", "pre_osdi vco.osdi", "pre_osdi lpf.osdi", "set num_threads=1",
               "option method=trap reltol=1e-5",
-              "save ref fb xph vctrl xpfdcp.upa xpfdcp.dna",
+              "save ref fb xph vctrl xpfdcp.upa xpfdcp.dna vhigh vlow tabove",
               f"tran {T_STEP:g} {stop:.6e} {start:.6e} {T_STEP:g} uic",
               f"meas tran wup trig v(xpfdcp.upa) val=0.5 rise=1 td={late:.6e} "
               f"targ v(xpfdcp.upa) val=0.5 fall=1 td={late:.6e}",
               f"meas tran vend avg v(vctrl) from={late:.6e} to={stop:.6e}",
+              f"meas tran vhigh find v(vhigh) at={stop:.6e}",
+              f"meas tran vlow find v(vlow) at={stop:.6e}",
+              f"meas tran tabove find v(tabove) at={stop:.6e}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt ref fb xph",
               ".endc", ".end"]
@@ -96,9 +115,9 @@ def value(text, name, where):
     return float(found[-1])
 
 
-def relock(params, rundir, skew):
-    """Largest |phase error| (s) in the window after wake, and the locked vctrl."""
-    name = f"relock_{'late' if skew > 0 else 'early'}"
+def relock(params, rundir, skew, name):
+    """Largest |phase error| (s) in the window after wake, the locked vctrl, and the run's wake
+    figures: the time after wake from which |phase error| stays within BOUND, vctrl's extremes."""
     text, _ = deck(params, name, skew)
     path = os.path.join(rundir, name)
     try:
@@ -125,18 +144,47 @@ def relock(params, rundir, skew):
         raise ModelError(f"{name}: {np.count_nonzero(inside)} ref edges in the window, not {expected}")
     if np.any(np.isnan(error[inside])):
         raise ModelError(f"{name}: a ref edge in the window has no fb edge within half a period")
-    return float(np.max(np.abs(error[inside]))), vend
+
+    # The detectors' last time above the bound must lie before the window, where the error is read.
+    above = value(log_text, "tabove", name) * 1e-6
+    if above > t0 + WINDOW[0]:
+        raise ModelError(f"{name}: |phase error| is above {BOUND * 1e12:g} ps at {(above - t0) * 1e6:.3f} us after wake")
+    wake = {"lock_s": max(above, T_FIRST) - t0, "vhigh_v": value(log_text, "vhigh", name),
+            "vlow_v": value(log_text, "vlow", name)}
+    return float(np.max(np.abs(error[inside]))), vend, wake
+
+
+def cases(params):
+    """fb's first edge against the nearest ref edge: the chain's own restart at the corner (the
+    oscillator at phase 0 when the reset falls), and that less or plus one oscillator period,
+    whichever lies further out. Any other phase of the oscillator at the release gives a skew
+    between the two."""
+    own = params["wake_skew_s"]
+    period = 1 / (params["ratio"] * params["fref_hz"])
+    return (("own", own), ("worst", own + np.copysign(period, own)))
 
 
 def figures(params, rundir):
     compile_models(rundir)
-    out = {"linear": linear(params), "droop_v": droop(params), "relock": []}
-    for skew in SKEWS:
-        worst, vend = relock(params, rundir, skew)
+    out = {"linear": linear(params), "droop_v": droop(params), "relock": [], "wake": []}
+    for label, skew in cases(params):
+        worst, vend, wake = relock(params, rundir, skew, f"relock_{label}")
         out["relock"].append((skew, worst, vend))
-        print(f"# relock, fb's first edge {skew * 1e12:+.0f} ps: {worst * 1e12:.3f} ps, "
-              f"vctrl {vend:.4f} V", file=sys.stderr)
+        out["wake"].append(wake)
+        print(f"# relock, fb's first edge {skew * 1e12:+.1f} ps ({label}): {worst * 1e12:.3f} ps, "
+              f"vctrl {vend:.4f} V; within {BOUND * 1e12:g} ps from {wake['lock_s'] * 1e6:.3f} us after "
+              f"wake; vctrl {wake['vlow_v']:.4f} to {wake['vhigh_v']:.4f} V", file=sys.stderr)
     return out
+
+
+def wake_figures(params, out):
+    """Time to BOUND after wake, vctrl's extremes, and their least margin to vwin's window (the
+    bias cell's vlo and vhi at the corner), each the worst of the cases."""
+    high = max(wake["vhigh_v"] for wake in out["wake"])
+    low = min(wake["vlow_v"] for wake in out["wake"])
+    return [("relock_lock_us", max(wake["lock_s"] for wake in out["wake"]) * 1e6),
+            ("relock_vctrl_max_v", high), ("relock_vctrl_min_v", low),
+            ("relock_window_mv", min(params["vhi_v"] - high, low - params["vlo_v"]) * 1e3)]
 
 
 def main():
