@@ -8,7 +8,7 @@ logic reads; they take fb through the count gate, so fbgate low freezes them. Th
 `top/fbdiv.sp` holds the instances, with the CMOS tail (the fb stage, the gate and the two count
 stages) as its own subcircuit `fbtail`, which the PFD and pump's benches reuse. One rst, active
 high, resets every stage; en switches the converter and so the CMOS part. While rst is high every cml_div2 output
-is high, fb is high and fbh and fbq are low.
+is high (the crossed links see three of them low), fb is high and fbh and fbq are low.
 
 ## cml_div2
 
@@ -43,10 +43,13 @@ rppd divider). The nmos's source switch is gated by vbn_cml, so the shift draws 
 standby whatever rst is. While rst is high it draws about 0.15 mA a stage (vcc across 25 kΩ and
 across the 50 kΩ divider). A dummy npn on mp matches xqr's collector capacitance.
 
-With the master held at mp high, the slave passes it through while inp is high, so outp goes
-high. In a chain the next stage's clock is then frozen with inp high, its slave is transparent,
-and every stage sits at outp high. After rst falls, each master takes the slave's inverted state
-at its first tracking phase.
+A second reset npn (xqrs) steers the slave's tail to sn from the same rb, with a dummy on sp, so
+the slave holds outp high whatever the clock level. Both latches are known in reset, so a stage
+whose clock input is held low starts from a known state too. After rst falls, a master whose
+clock is low takes the slave's inverted state at once, and each stage toggles on its next
+rising clock edge. `top/fbdiv.sp` crosses three links (xd1 to xd2, xd2 to xd3, xd4 to the
+converter), so the count starts 11 input cycles on and fb's first edge lands near a reference
+edge after a wake (doc/wake.md).
 
 ## cml2cmos
 
@@ -165,6 +168,11 @@ on xqr, vbn_cml and the tails are read at that operating point. The frequency li
 | master tail, xd1 (mA) | 0.519 | 0.470 | 0.579 |
 | follower tail, lef 0.5 / lef 2 (mA) | 0.528 / 0.229 | 0.477 / 0.213 | 0.589 / 0.252 |
 | bench time, one thread (min) | 7.1 | 7.6 | 6.2 |
+
+These runs were made on the chain before the slave reset and the crossed links. Those start the
+count 11 input cycles on, so fb's first edge now comes 11 input cycles earlier, and the bench's
+count from the first edge 40 cycles or more after the release still finds two whole periods
+(doc/wake.md). The divider bench has not been run on the new chain.
 
 The largest Vbc with rst high belongs to the slave's track pair (xd1.xqds1), whose base is the
 master's high collector while its collector is one swing lower. That is the latch's ordinary

@@ -67,6 +67,7 @@ corner's header and netlist:
 | pfdcp_* | benches/pfdcp.py at the 8.0 GHz lock voltage | the slope near zero error, the static offset |
 | vco_c00, vco_c15 | the vco runs for codes 0 and 15 at vset | the ends of the cold start's band table |
 | levels | the bias cell, on, operating point | vset, vlo and vhi |
+| divider_bias, wake_8g_00 | benches/wake.py's deck: the chain released through retime, 8.0 GHz at phase 0 | fb's first edge: skew from the nearest ref edge, latency from the release edge |
 
 Trapezoidal integration turns the tank by 2 atan(w h / 2) a step instead of w h, so the simulated
 oscillator runs slow by about (w h)^2 / 12, 0.13% at the vco runs' 2.5 ps step
@@ -86,11 +87,23 @@ the measured slope scaled by the pump's mean current at that band's lock voltage
 
 **Relock** (`model/loop.sp`). Standby leaves C1 and C2 at the lock voltage plus the droop. The
 dividers are released 0.5 µs after wake (the wake target: bias and amplitude take 0.3 µs, then
-retime waits for a reference edge), fb's first edge lands 50 ps early or 50 ps late against ref's,
-and the pump is enabled 1 ns before that pairing. Both cases run 3.0 µs from release with a
-0.5 ps maximum step. The figure is the largest |t_fb - t_ref| over the ref edges 3.0-3.5 µs after
-wake, from interpolated crossings of ref and fb at 0.5. Each run also checks that vctrl ends
-within 2 mV of the lock voltage and that every ref edge in the window has its fb edge.
+retime waits for a reference edge), and the pump is enabled 1 ns before the first pairing, with
+the PFD from its reset state. Where fb's first edge lands comes from the chain itself: the fit
+runs the wake bench's deck once (`benches/wake.py`, 8.0 GHz, the input at phase 0 when rst
+falls) and takes the skew of fb's first edge from the nearest reference edge (wake_skew_ps) and
+the latency from the release edge (wake_latency_ns). The relock runs from two skews: that one,
+and that one plus one oscillator period further from zero, which bounds every other phase of
+the oscillator at the release. Each runs 3.0 µs from release with a 0.5 ps maximum step.
+
+relock_err_ps is the largest |t_fb - t_ref| over the ref edges 3.0-3.5 µs after wake, from
+interpolated crossings of ref and fb at 0.5. Each run also checks that vctrl ends within 2 mV of
+the lock voltage and that every ref edge in the window has its fb edge. The run is saved only
+over that window, so three nodes follow the figures over the whole run: the highest and the
+lowest vctrl (a source that charges 1 pF only while vctrl is beyond it), and the last time at
+which the phase error, read from the oscillator's excess phase as in the cold start, was above
+10 ps. relock_lock_us is that time after wake, relock_vctrl_max_v and relock_vctrl_min_v the
+extremes, and relock_window_mv the least distance of vctrl inside the bias cell's vlo and vhi at
+the corner, each the worst of the two runs. The project's bounds are 1.5 µs and 0 mV.
 
 The PFD's static offset (offset_ps, printed) is not put into the model: relock_err_ps is the
 error of the relock itself, and the offset is judged by the transistor loop's lock_phase row.
@@ -148,6 +161,22 @@ The Icp columns are the fit's on 00c9eef (the pump's cells did not change). Befo
 125 °C with the ff models) is just over the 15 mV that the held-voltage budget allows, and still
 relocks. The relock error is the model's own residue after 2.5 µs of closed loop: the loop has
 settled from both 50 ps starts and the droop well before the window.
+
+The relock column above is the earlier case with fb's first edge 50 ps either side of ref. From
+the chain's own restart the model bench gives the figures below (`signoff sim
+signoff/fumarole.toml model --corner C` on branch wt/relock at fed56c4). The second skew is
+the first plus one oscillator period further from zero. vlo and vhi are the bias cell's at the
+corner (the fit's levels run).
+
+| corner | fb's first edge (ps) | relock_err_ps | within 10 ps after wake (µs) | vctrl (V) | vlo / vhi (V) | relock_window_mv |
+|---|---|---|---|---|---|---|
+| tt | +42.6 / +167.6 | 0.252 / 0.252 | 1.209 / 1.412 | 0.7268-0.7839 | 0.2886 / 0.9057 | 121.8 |
+| ss | +445.5 / +570.5 | 0.264 / 0.269 | 1.762 / 1.839 | 0.6806-0.8457 | 0.2869 / 0.9003 | 54.5 |
+
+The time to 10 ps grows with the first edge's skew, from 1.21 µs at +43 ps (tt) to 1.84 µs at
++571 ps (ss), and misses the project's 1.5 µs at ss. The error at 3 µs is the model's residue
+at every start, so relock_err_ps does not tell the starts apart, and relock_lock_us does. vctrl
+stays inside vwin's window in every run, at least 54.5 mV from vhi.
 
 Cold start (stretch limit 15 µs; times from rst_n's release). The close and lock times are the
 bench's on 00c9eef. The last column comes from `python3 model/coldstart.py build/coldstart_C` on
