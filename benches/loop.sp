@@ -19,9 +19,10 @@
 * tshift0 the reference's shift that puts fb ahead of it by the PFD and pump's offset (run 1 and
 * the offset deck of 85316ba: 7.99998 GHz at vlock0, fb at 11.4270 ns, offset -1.27 ps). The
 * chain's crossed links moved fb 11 oscillator periods earlier and its slave resets 2.9 ps later
-* (wake bench at tt, 8.0 GHz), so tshift0 is that run's less 1.3721 ns. Run 1 has not measured it
-* on this chain. The closed run starts from both at once; the bench measures them beside it
-* and runs it again where they miss.
+* (wake bench at tt, 8.0 GHz), so tshift0 is that run's less 1.3721 ns. Run 1 by hand on this chain
+* (8.00001 GHz, fb at 10.0546 and 14.0544 ns) puts it 0.12 ps lower with the same offset. The
+* closed run starts from both at once; the bench measures them beside it and runs it again where
+* they miss.
 .param band=6 vlock0=0.5715 kvco=200e6 tshift0=4.5787e-11
 .param fref=250e6 tper={1/fref} tedge=20p
 .param vlock={vlock0} tshift=0 tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0
