@@ -172,7 +172,12 @@ on xqr, vbn_cml and the tails are read at that operating point. The frequency li
 These runs were made on the chain before the slave reset and the crossed links. Those start the
 count 11 input cycles on, so fb's first edge now comes 11 input cycles earlier, and the bench's
 count from the first edge 40 cycles or more after the release still finds two whole periods
-(doc/wake.md). The divider bench has not been run on the new chain.
+(doc/wake.md). The divider bench at tt on the new chain (`signoff sim signoff/fumarole.toml
+divider --corner tt` on branch wt/relock at fed56c4, about 7 minutes of one core) gives fmax_ghz
+14, the first fb edge 31.3 input cycles after the release at 8 GHz and 55.4 at 14 GHz, and a
+largest Vbc of 0.3072 V with rst high. At 14 GHz the converter misses q4's first pulse after the
+reset, as at ss from 12 GHz before, so the first edge comes 16 cycles later. That is outside the
+band. The bench has not been run at ss and ff on the new chain.
 
 The largest Vbc with rst high belongs to the slave's track pair (xd1.xqds1), whose base is the
 master's high collector while its collector is one swing lower. That is the latch's ordinary

@@ -172,11 +172,15 @@ corner (the fit's levels run).
 |---|---|---|---|---|---|---|
 | tt | +42.6 / +167.6 | 0.252 / 0.252 | 1.209 / 1.412 | 0.7268-0.7839 | 0.2886 / 0.9057 | 121.8 |
 | ss | +445.5 / +570.5 | 0.264 / 0.269 | 1.762 / 1.839 | 0.6806-0.8457 | 0.2869 / 0.9003 | 54.5 |
+| ff | −270.7 / −395.7 | 0.255 / 0.253 | 1.319 / 1.397 | 0.3910-0.5273 | 0.2925 / 0.9181 | 98.5 |
 
 The time to 10 ps grows with the first edge's skew, from 1.21 µs at +43 ps (tt) to 1.84 µs at
-+571 ps (ss), and misses the project's 1.5 µs at ss. The error at 3 µs is the model's residue
++571 ps (ss), and misses the project's 1.5 µs at ss. It meets it at tt and ff. The error at 3 µs is the model's residue
 at every start, so relock_err_ps does not tell the starts apart, and relock_lock_us does. vctrl
-stays inside vwin's window in every run, at least 54.5 mV from vhi.
+stays inside vwin's window in every run, at least 54.5 mV from vhi (ss) and 98.5 mV from vlo (ff).
+Each corner's bench took 20.6 (tt), 23.2 (ss) and 23.2 (ff) minutes of one core, user and
+system time, two of them at once. The chain's run adds about 1.3 minutes at tt, and the two
+relock runs took about 3.5 minutes each (tt, beside the ss bench).
 
 Cold start (stretch limit 15 µs; times from rst_n's release). The close and lock times are the
 bench's on 00c9eef. The last column comes from `python3 model/coldstart.py build/coldstart_C` on
