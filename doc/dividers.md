@@ -8,7 +8,7 @@ logic reads (tspc_div2q, the same divider without qb); they take fb through the 
 `top/fbdiv.sp` holds the instances, with the CMOS tail (the fb stage, the gate and the two count
 stages) as its own subcircuit `fbtail`, which the PFD and pump's benches reuse. One rst, active
 high, resets every stage; en switches the converter and so the CMOS part. While rst is high every cml_div2 output
-is high, fb is high and fbh and fbq are low.
+is high (the crossed links see three of them low), fb is high and fbh and fbq are low.
 
 ## cml_div2
 
@@ -47,10 +47,13 @@ within 18 ps of a stage's own shift. cml_div2 #5 (/6) keeps a shift of its own (
 `top/fumarole.sp`, gated by its own vbn6. While rst is high the chain's shift draws about 0.9 mA
 (0.15 mA a slice). A dummy npn on mp matches xqr's collector capacitance.
 
-With the master held at mp high, the slave passes it through while inp is high, so outp goes
-high. In a chain the next stage's clock is then frozen with inp high, its slave is transparent,
-and every stage sits at outp high. After rst falls, each master takes the slave's inverted state
-at its first tracking phase.
+A second reset npn (xqrs) steers the slave's tail to sn from the same rb, with a dummy on sp, so
+the slave holds outp high whatever the clock level. Both latches are known in reset, so a stage
+whose clock input is held low starts from a known state too. After rst falls, a master whose
+clock is low takes the slave's inverted state at once, and each stage toggles on its next
+rising clock edge. `top/fbdiv.sp` crosses three links (xd1 to xd2, xd2 to xd3, xd4 to the
+converter), so the count starts 11 input cycles on and fb's first edge lands near a reference
+edge after a wake (doc/wake.md).
 
 ## cml2cmos
 
@@ -184,6 +187,16 @@ At ss and ff only the 8 and 14 GHz points were recorded before. The loop bench's
 gives fb's first edge after 11 ns within 0.1 ps of dbc7a1e's (doc/notes/loop-runtime.md). The
 cycles bench at tt on 241c5db (the whole transistor loop with every change of that branch, 21.1
 CPU minutes) reads ratio 32, correction 1.019 and fb 50.3 ps late at the first pair.
+
+These runs were made on the chain before the slave reset and the crossed links. Those start the
+count 11 input cycles on, so fb's first edge now comes 11 input cycles earlier, and the bench's
+count from the first edge 40 cycles or more after the release still finds two whole periods
+(doc/wake.md). The divider bench at tt on the new chain (`signoff sim signoff/fumarole.toml
+divider --corner tt` on branch wt/relock at fed56c4, about 7 minutes of one core) gives fmax_ghz
+14, the first fb edge 31.3 input cycles after the release at 8 GHz and 55.4 at 14 GHz, and a
+largest Vbc of 0.3072 V with rst high. At 14 GHz the converter misses q4's first pulse after the
+reset, as at ss from 12 GHz before, so the first edge comes 16 cycles later. That is outside the
+band. The bench has not been run at ss and ff on the new chain.
 
 The largest Vbc with rst high belongs to the slave's track pair (xd1.xqds1), whose base is the
 master's high collector while its collector is one swing lower. That is the latch's ordinary
