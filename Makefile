@@ -33,10 +33,12 @@ check: test pending signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The loop bench is the longest run and the sixteenth in signoff's order (the specification's
-# rows: vco, model, phase_step and spur come first): sixteen slots start it at once, and the
-# bench raises its own priority, so the other runs share what it leaves.
-SIGNOFF_JOBS ?= 16
+# signoff gives each bench run one slot in the order of the rows, and the loop bench, the longest,
+# is the sixteenth (vco, model, phase_step and spur come first). No setting of signoff starts it
+# ahead of the runs before it, so we take twice the host's cores: on 8 cores it starts at once,
+# and the bench raises its own priority, so the runs beside it share what it leaves. A host with
+# fewer cores starts it later rather than running sixteen simulations on too few cores.
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 signoff:
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)

@@ -16,7 +16,6 @@ import vco  # noqa: E402
 # the loop deck's 5: at ff the oscillator alone stopped within 1.4 ns at 5 ps (doc/notes/cycles-step.md).
 STEP, MAX_STEP = 2e-12, 4e-12
 OPTIONS = ".options trtol=20 reltol=2e-3"
-SOLVER = "option sparse"                  # the operating point stops under KLU (design review L10)
 
 # Oscillator alone: 10 ns runs, the frequency over the last 7.
 VCO_STOP, VCO_WINDOW = 10e-9, 7e-9
@@ -35,14 +34,6 @@ SAVE_CLOSED = ("save ref fb v(xip.vcop) v(xip.vcon) vctrl "
 def icp_nominal(trim):
     """The pump's nominal current at a trim code (cells/cp.sp: I0 (0.6 + 0.2 t0 + 0.2 t1 + 0.4 t2))."""
     return ICP_UNIT * (0.6 + 0.2 * trim[0] + 0.2 * trim[1] + 0.4 * trim[2])
-
-
-def sparse_run(rundir, name, text):
-    """simulate.ngspice, and the log must show the operating point taken without KLU."""
-    log_text = simulate.ngspice(rundir, name, text)
-    if "Using KLU" in log_text or "Using SPARSE" not in log_text:
-        raise simulate.BenchError(f"{name}: the run did not use the sparse solver (see its log)")
-    return log_text
 
 
 def cpu_seconds():
@@ -82,16 +73,14 @@ def band_and_gain():
 
 # ---- Decks on the whole loop ----
 
-def open_deck(header, netlist, band, vlock0, kvco):
-    return f"""* fumarole-clock cycles bench: the loop open at vlock0, band {band}
+def open_deck(header, netlist, band, vlock):
+    return f"""* fumarole-clock cycles bench: the loop open at {vlock:.4f} V, band {band}
 {loop.includes(header, netlist)}.control
 alterparam band={band}
-alterparam vlock0={vlock0:.6f}
-alterparam kvco={kvco:.6e}
+alterparam vlock={vlock:.6f}
 alterparam tclose=1
 reset
-{SOLVER}
-{loop.SAVE}
+{simulate.KLU}{loop.SAVE}
 tran {STEP:g} 28n 0 {MAX_STEP:g}
 {loop.frequency_lines("f1")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
 echo "f1_hz = $&f1"
@@ -106,15 +95,13 @@ echo "tedge_s = $&tedge"
 def closed_deck(header, netlist, band, vlock, shift, tclose, stop):
     return f"""* fumarole-clock cycles bench: the loop closed at tclose, fb {LAG * 1e12:g} ps behind the reference
 {loop.includes(header, netlist)}.control
-{SOLVER}
 alterparam band={band}
 alterparam vlock={vlock:.6f}
 alterparam tshift={shift:.6e}
 alterparam tsw={TSW:.6e}
 alterparam tclose={tclose:.6e}
 reset
-{SOLVER}
-{SAVE_CLOSED}
+{simulate.KLU}{SAVE_CLOSED}
 tran {STEP:g} {stop:.6e} 0 {MAX_STEP:g}
 set wr_singlescale
 set wr_vecnames
@@ -178,7 +165,7 @@ def main():
         figures.update(band=band, kvco_mhz_per_v=kvco / 1e6)
 
         # Run 1: the whole loop open, at the oscillator's own 8.0 GHz voltage.
-        opened = sparse_run(rundir, "cycles_open", open_deck(header, netlist, band, vlock0, kvco))
+        opened = simulate.ngspice_start(rundir, "cycles_open", open_deck(header, netlist, band, vlock0))
         f_open = simulate.value(opened, "f1_hz", "cycles_open")
         tfb = simulate.value(opened, "tfb_s", "cycles_open")
         fref = simulate.value(opened, "fref_hz", "cycles_open")
@@ -193,7 +180,7 @@ def main():
         tclose = edge - 1e-9
         stop = tclose + CYCLES * period + 1.5e-9
         before = cpu_seconds()
-        sparse_run(rundir, "cycles_closed", closed_deck(header, netlist, band, vlock, shift, tclose, stop))
+        simulate.ngspice_start(rundir, "cycles_closed", closed_deck(header, netlist, band, vlock, shift, tclose, stop))
         figures["cpu_closed_min"] = (cpu_seconds() - before) / 60
         wave = measure.read_wrdata(os.path.join(rundir, "cycles_wave.txt"))
         if wave["time"][-1] < stop * (1 - 1e-6):

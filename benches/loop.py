@@ -1,7 +1,7 @@
 """The whole transistor loop at 8.0 GHz: lock, power by block and spur."""
 import math
 import os
-import re
+import resource
 import sys
 import threading
 
@@ -11,6 +11,7 @@ import loop_post  # noqa: E402
 import measure  # noqa: E402
 import pfdcp  # noqa: E402
 import simulate  # noqa: E402
+import vco  # noqa: E402
 
 ROOT = os.getcwd()
 BLOCKS = {
@@ -19,7 +20,8 @@ BLOCKS = {
     "div6": ("vdiv6_cc",), "outbuf": ("vout_cc",), "retime": ("vret_dd",), "refdiv": ("vrefq_dd",),
 }
 SAVE = "save ref fb vctrl v(xip.vcop) v(xip.vcon)"
-STEP = "5p"   # the largest time step, 25 a cycle at 8 GHz (benches/loop.sp)
+MAX_STEP = 5e-12   # 25 a cycle at 8 GHz (benches/loop.sp)
+OPTIONS = ".options trtol=20 reltol=2e-3"   # benches/loop.sp's own, for the oscillator alone
 
 
 def includes(header, netlist):
@@ -38,11 +40,11 @@ let {name} = {cycles}/(tb-ta)
 """
 
 
-def open_deck(name, header, netlist, vlock=None, kick=True):
-    """The loop held open with C1 and C2 at vlock (the deck's own vlock0 by default): the
-    oscillator's frequency over 64 cycles (two of fb's) from 8 ns, fb's first rising edge after
-    11 ns and, with kick, the frequency and vctrl again after qkick has raised vctrl at 16.5 ns."""
-    at = "" if vlock is None else f"alterparam vlock={vlock:.6f}\n"
+def open_deck(name, header, netlist, band, vlock, kick=True):
+    """The loop held open with C1 and C2 at vlock: the oscillator's frequency over 64 cycles (two
+    of fb's) from 8 ns, fb's first rising edge after 11 ns and, with kick, the frequency and vctrl
+    again after qkick has raised vctrl at 16.5 ns."""
+    at = f"alterparam band={band}\nalterparam vlock={vlock:.6f}\n"
     if kick:
         at += "alterparam qkick=1.65p\n"
         stop = "26.5n"
@@ -61,12 +63,12 @@ echo "vkick_v = $&vkick"
 {includes(header, netlist)}.control
 alterparam tclose=1
 {at}reset
-{SAVE}
-tran 2.5p {stop} 0 {STEP}
+{simulate.KLU}{SAVE}
+tran 2.5p {stop} 0 {MAX_STEP:g}
 {frequency_lines("f_open", 64, "8n")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
 {gain}echo "f_open_hz = $&f_open"
 echo "tfb_s = $&tfb"
-echo "vlock0_v = $&vlock0"
+echo "vlock_v = $&vlock"
 echo "fref_hz = $&fref"
 echo "tedge_s = $&tedge"
 .endc
@@ -74,7 +76,7 @@ echo "tedge_s = $&tedge"
 """
 
 
-def closed_deck(header, netlist, vlock, shift):
+def closed_deck(header, netlist, band, vlock, shift):
     power = []
     for block, sources in BLOCKS.items():
         terms = []
@@ -88,13 +90,14 @@ def closed_deck(header, netlist, vlock, shift):
     power_lines = "\n".join(power)
     return f"""* fumarole-clock loop bench: run 3, the loop closed at its own steady state
 {includes(header, netlist)}.control
+alterparam band={band}
 alterparam vlock={vlock:.6f}
 alterparam tshift={shift:.6e}
 reset
-{SAVE} outp outn vcc#branch vdd#branch
+{simulate.KLU}{SAVE} outp outn vcc#branch vdd#branch
 save {saves}
 let tstop3 = $&tclose + $&tloop
-tran 2.5p $&tstop3 0 {STEP}
+tran 2.5p $&tstop3 0 {MAX_STEP:g}
 let tend = $&tclose + $&tloop
 let t0 = tend - 0.5u
 meas tran ivcc avg vcc#branch from=$&t0 to=$&tend
@@ -114,24 +117,22 @@ echo "t_stop = $&tend" >> loop_times.txt
 """
 
 
-def stated(name):
-    """One of the deck's own start values (benches/loop.sp's .param line with vlock0)."""
-    with open(os.path.join(ROOT, "benches", "loop.sp")) as stream:
-        line = re.search(r"^\.param band=.*$", stream.read(), re.M)
-    found = re.search(rf"\b{name}=([-+0-9.e]+)", line.group(0)) if line else None
-    if not found:
-        raise simulate.BenchError(f"benches/loop.sp: no {name} on the .param line of band and vlock0")
-    return float(found.group(1))
+def first_point(process):
+    """Band, lock voltage and gain at 8.0 GHz from the oscillator's own short runs at the corner,
+    with this deck's step and options."""
+    return vco.find_lock(process, step=2.5e-12, max_step=MAX_STEP, stop=vco.TABLE_STOP,
+                         window=vco.TABLE_WINDOW, options=OPTIONS)[:3]
 
 
-def measured_start(rundir, header, netlist, vdd, vlock0):
+def measured_start(rundir, header, netlist, vdd, band, vlock0):
     """Run 1 beside the offset deck at vlock0, and run 2 where run 1 missed: the lock voltage, the
     reference's shift, the gain and the figures of the start."""
     result = {}
 
     def run1():
         try:
-            result["run1"] = simulate.ngspice_start(rundir, "loop_run1", open_deck("run 1", header, netlist))
+            result["run1"] = simulate.ngspice_start(rundir, "loop_run1", open_deck("run 1", header, netlist,
+                                                                                     band, vlock0))
         except simulate.BenchError as error:
             result["error"] = error
 
@@ -144,20 +145,21 @@ def measured_start(rundir, header, netlist, vdd, vlock0):
     if "error" in result:
         raise result["error"]
     one = {name: simulate.value(result["run1"], name, "loop_run1")
-           for name in ("f_open_hz", "tfb_s", "vlock0_v", "kvco_run", "fref_hz", "tedge_s")}
+           for name in ("f_open_hz", "tfb_s", "vlock_v", "kvco_run", "fref_hz", "tedge_s")}
     f_lock = 32 * one["fref_hz"]
     f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_run"]
     if not kvco > 0:
         raise simulate.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
-    vlock = one["vlock0_v"] + (f_lock - f_open) / kvco
+    vlock = one["vlock_v"] + (f_lock - f_open) / kvco
+    miss_ppm = (f_open / f_lock - 1) * 1e6
     runs = 1
 
     # A second open run where the first missed by more than 200 ppm: the secant of the two sets
     # the lock voltage, since the gain may bend over that distance.
-    if abs(f_open / f_lock - 1) > 2e-4:
-        two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, vlock, False))
+    if abs(miss_ppm) > 200:
+        two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, band, vlock, False))
         f_two = simulate.value(two, "f_open_hz", "loop_run2")
-        kvco = (f_two - f_open) / (vlock - one["vlock0_v"])
+        kvco = (f_two - f_open) / (vlock - one["vlock_v"])
         if not kvco > 0:
             raise simulate.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
         vlock += (f_lock - f_two) / kvco
@@ -171,8 +173,13 @@ def measured_start(rundir, header, netlist, vdd, vlock0):
     shift = instep - offset_ps * 1e-12
     figures = dict(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
                    kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f_open / 1e9,
-                   open_runs=runs)
+                   run1_miss_ppm=miss_ppm, open_runs=runs)
     return vlock, shift, kvco, f_lock, figures
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
@@ -188,38 +195,14 @@ def main():
         print(f"# loop.py: priority unchanged ({error})", file=sys.stderr)
     figures = {}
     try:
-        # The closed run starts at once from the deck's stated lock voltage and reference shift;
-        # run 1 and the offset deck measure both beside it. Where the stated ones miss by more
-        # than 20 ppm of frequency or 2 ps of shift, the closed run is repeated from the measured.
-        vlock0, shift0 = stated("vlock0"), stated("tshift0")
-        result = {}
-
-        def closed_run():
-            try:
-                result["closed"] = simulate.ngspice_start(rundir, "loop_closed",
-                                                       closed_deck(header, netlist, vlock0, shift0))
-            except simulate.BenchError as error:
-                result["error"] = error
-
-        worker = threading.Thread(target=closed_run)
-        worker.start()
-        try:
-            vlock, shift, kvco, f_lock, start = measured_start(rundir, header, netlist, vdd, vlock0)
-        finally:
-            worker.join()
-        if "error" in result:
-            raise result["error"]
+        band, vlock0, kvco0 = first_point(os.environ.get("SIGNOFF_PROCESS", "tt"))
+        figures.update(band=band, vlock_vco_v=vlock0, kvco_vco_mhz_per_v=kvco0 / 1e6)
+        vlock, shift, kvco, f_lock, start = measured_start(rundir, header, netlist, vdd, band, vlock0)
         figures.update(start)
-        miss_ppm = abs(vlock - vlock0) * kvco / f_lock * 1e6
-        miss_ps = abs(shift - shift0) * 1e12
-        figures.update(start_miss_ppm=miss_ppm, start_miss_ps=miss_ps)
-        closed = result["closed"]
-        if miss_ppm > 20 or miss_ps > 2:
-            print(f"loop.py: the stated start (vlock0 {vlock0:.4f} V, tshift0 {shift0 * 1e12:.1f} ps) missed "
-                  f"the measured one ({vlock:.4f} V, {shift * 1e12:.1f} ps) by {miss_ppm:.1f} ppm and "
-                  f"{miss_ps:.1f} ps: closed run again from the measured one; benches/loop.sp's "
-                  f"start values want updating", file=sys.stderr)
-            closed = simulate.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, vlock, shift))
+        figures["cpu_start_min"] = cpu_minutes()
+
+        closed = simulate.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, band, vlock, shift))
+        figures["cpu_closed_min"] = cpu_minutes() - figures["cpu_start_min"]
         with open(os.path.join(rundir, "loop_times.txt"), "a") as stream:
             stream.write(f"kvco_hz_per_v = {kvco:.6e}\n")
         figures["power_mw"] = simulate.value(closed, "power_mw", "loop_closed")
@@ -232,7 +215,7 @@ def main():
         spur, ripple = loop_post.spur(wave, times, vdd)
         figures.update(freq_err_ppm=ppm, phase_pp_ps=pp, phase_offset_ps=offset, lock_time_ns=lock,
                        ripple_mv=ripple * 1e3, spur_dbc=spur)
-    except (simulate.BenchError, measure.MeasureError, OSError) as error:
+    except (simulate.BenchError, measure.MeasureError, RuntimeError, OSError) as error:
         return simulate.report("loop.py", figures, error)
     return simulate.report("loop.py", figures)
 

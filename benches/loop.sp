@@ -1,10 +1,10 @@
 * fumarole-clock: the whole transistor loop at 8.0 GHz, divide-by-3 output selected.
 * Every block is its transistor cell (top/fumarole.sp). benches/loop.py includes this circuit,
 * after the corner's header and the cells, in its decks: run 1 with the loop open (the lock
-* voltage, and fb's edge against the reference), and the closed run, which closes the loop at tclose
-* with C1 and C2 at the lock voltage and the reference moved so that fb leads it by the static
-* offset that the PFD and pump give (benches/pfdcp.py): the loop starts at its own steady state.
-* The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
+* voltage, the gain, and fb's edge against the reference), and the closed run, which closes the
+* loop at tclose with C1 and C2 at the lock voltage and the reference moved so that fb leads it by
+* the static offset that the PFD and pump give (benches/pfdcp.py): the loop starts at its own
+* steady state. The wake's own alignment (mode 5, within +-50 ps through retime) comes with the logic.
 * Time step at most 5 ps, 25 a cycle at 8 GHz, not the plan's 50: the run's cost sets it
 * (doc/notes/loop-runtime.md). Trapezoidal integration slows a simulated oscillator by
 * (w h)^2/12, up to 0.5% at 5 ps against 0.13% in the vco bench: run 1 measures the frequency with
@@ -12,18 +12,13 @@
 * first step stays 2.5 ps wide: with a first step of 4 or 5 ps the deck stopped at it
 * (doc/notes/loop-start.md).
 
-* Band 6 holds 8.0 GHz at tt (vco bench: band8g). vlock0 is this deck's own lock point at its
-* 5 ps step, 0.145 V above the vco bench's because of the integration's slower oscillator (loop
-* bench at tt, runs 1 and 2 of 250f651: 7.96873 GHz at 0.426 V, 8.00153 GHz at 0.5785 V), and
-* tshift0 the reference's shift that puts fb ahead of it by the PFD and pump's offset (run 1 and
-* the offset deck of 85316ba: 7.99998 GHz at vlock0, fb at 11.4270 ns, offset -1.27 ps). The
-* closed run starts from both at once; the bench measures them beside it and runs it again where
-* they miss.
-.param band=6 vlock0=0.5715 kvco=200e6 tshift0=1.417890e-9
+* No start is stated here: the bench sets band, vlock and tshift from its own runs at the corner
+* (benches/loop.py). The defaults below start nothing: band 0 at 0 V is far from 8.0 GHz.
+.param band=0 vlock=0 tshift=0
 .param fref=250e6 tper={1/fref} tedge=20p
-.param vlock={vlock0} tshift=0 tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0
+.param tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0
 * The values that the control script reads.
-.csparam vlock0={vlock0} kvco={kvco} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
+.csparam vlock={vlock} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
 .csparam tclose={tclose}
 
 vcc vcc 0 {vcc}
@@ -67,9 +62,9 @@ cadcn outn 0 150f
 .ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.xret.sa)={vdd}
 
 * trtol 20 ends the oscillator's rejected points and reltol 2e-3 saves Newton iterations: with the
-* 5 ps maximum step the deck costs 29% less than at 4 ps without them. The default solver: KLU
-* took two to four times the Newton iterations a point here (doc/notes/loop-klu.md).
-.options trtol=20 reltol=2e-3
+* 5 ps maximum step the deck costs 29% less than at 4 ps without them. abstol and vntol as every
+* 8 GHz deck takes them with KLU, which the bench sets in the control (doc/notes/loop-klu.md).
+.options trtol=20 reltol=2e-3 abstol=1e-10 vntol=1e-5
 ikick xip.tankn xip.tankp pulse(0 2m 0 10p 10p 40p 1)
 
 * Run 1's gain: qkick into C1 and C2 over 1 ns from 16.5 ns, shared as lpf's 62 and 3.9 pF, so

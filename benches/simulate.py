@@ -27,21 +27,31 @@ def ngspice(rundir, name, text):
 
 START_FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
 
+# Every 8 GHz transistor deck: KLU in the control before its transient, these tolerances in the
+# netlist (design review C17: about 0.9 of the default solver's cost a point, under 1 ppm).
+KLU = "option klu\n"
+TOLERANCES = ".options abstol=1e-10 vntol=1e-5"
+
 
 def ngspice_start(rundir, name, text):
     """ngspice() for a deck whose control sets KLU before its transient. KLU's operating point
     fails on some starts of the whole IP where the default solver's does not (gmin stepping), so
     a run that stops at its start is run again without KLU, and the log says so."""
     try:
-        return ngspice(rundir, name, text)
+        log_text = ngspice(rundir, name, text)
     except BenchError:
         log_text = open(os.path.join(rundir, name + ".log")).read()
-        if "option klu" not in text or not START_FAILED.search(log_text):
+        if KLU not in text or not START_FAILED.search(log_text):
             raise
+    else:
+        # An ngspice built without KLU takes the default solver without an error.
+        if KLU in text and "Using KLU" not in log_text:
+            raise BenchError(f"{name}: the deck asks for KLU and the log does not show it")
+        return log_text
     os.replace(os.path.join(rundir, name + ".log"), os.path.join(rundir, name + "_klu.log"))
     print(f"{name}: KLU's operating point failed ({name}_klu.log); run again with the default solver",
           file=sys.stderr)
-    return ngspice(rundir, name, text.replace("option klu\n", ""))
+    return ngspice(rundir, name, text.replace(KLU, ""))
 
 
 def value(log_text, name, where):

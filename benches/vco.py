@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import simulate  # noqa: E402
 
 ROOT = os.getcwd()
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -183,11 +184,12 @@ def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, win
         "* kick: 2 mA for 40 ps across the tank, so that the oscillation starts at once",
         "Ikick tankn tankp pulse(0 2m 0 10p 10p 40p 1)",
         *load_lines(temp),
+        simulate.TOLERANCES,
         *([options] if options else []),
         *([f".save {' '.join(waves)} i(vccvco)"] if probes else []),
         f".tran {step:g} {stop:g} 0 {max_step:g}",
         ".control",
-        "run",
+        simulate.KLU + "run",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.dat {' '.join(waves)}",
@@ -199,16 +201,12 @@ def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, win
 
 
 def ngspice(name, text, temp):
-    """Writes name.sp in RUNDIR, runs it and returns its log, which must show no error and temp."""
-    path = os.path.join(RUNDIR, name)
-    with open(path + ".sp", "w") as stream:
-        stream.write(text)
-    with open(path + ".log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR, stdout=log,
-                              stderr=subprocess.STDOUT)
-    log_text = open(path + ".log").read()
-    if done.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:)", log_text, re.M | re.I):
-        raise RuntimeError(f"{name}: ngspice failed (see {path}.log)")
+    """Writes name.sp in RUNDIR, runs it (again without KLU where KLU's start fails) and returns its
+    log, which must show no error and temp."""
+    try:
+        log_text = simulate.ngspice_start(RUNDIR, name, text)
+    except simulate.BenchError as error:
+        raise RuntimeError(str(error)) from None
     check_temp(name, log_text, temp)
     return log_text
 
@@ -401,10 +399,11 @@ def band_figures(freq):
 FIRST_POINT = {"ss": (3, 0.74), "tt": (6, 0.43), "ff": (11, 0.60)}
 
 
-def lock_pair(code, v_lo, v_hi, tag):
-    """Runs code at v_lo and v_hi: (kvco, the vctrl at F_TARGET on their line, f_lo, f_hi)."""
-    f_lo = run(f"lock_c{code:02d}_lo{tag}", code, v_lo)[0]
-    f_hi = run(f"lock_c{code:02d}_hi{tag}", code, v_hi)[0]
+def lock_pair(code, v_lo, v_hi, tag, **settings):
+    """Runs code at v_lo and v_hi: (kvco, the vctrl at F_TARGET on their line, f_lo, f_hi);
+    settings go to run()."""
+    f_lo = run(f"lock_c{code:02d}_lo{tag}", code, v_lo, **settings)[0]
+    f_hi = run(f"lock_c{code:02d}_hi{tag}", code, v_hi, **settings)[0]
     kvco = (f_hi - f_lo) / (v_hi - v_lo)
     if not kvco > 0:
         raise RuntimeError(f"code {code}: no gain between {v_lo:.3f} and {v_hi:.3f} V")
@@ -414,26 +413,27 @@ def lock_pair(code, v_lo, v_hi, tag):
     return kvco, vlock, f_lo, f_hi
 
 
-def find_lock(process, half=0.05, v_range=(0.30, 0.90), tries=4):
+def find_lock(process, half=0.05, v_range=(0.30, 0.90), tries=4, **settings):
     """Band, gain and lock voltage at F_TARGET from short runs (the spur and pfdcp benches).
 
     Starting at the process's FIRST_POINT (tt's for another), each band is run at v_mid +- half;
     a band whose lock voltage lies outside v_range gives way to its neighbour (a higher code is
     lower in frequency), run at 0.60 V +- half. The gain is then measured at the lock voltage
-    +- half, unless the pair run already lies within 0.02 V of being centred on it. Returns
-    (code, vlock, kvco in Hz/V, f_low, f_high)."""
+    +- half, unless the pair run already lies within 0.02 V of being centred on it. settings go
+    to run() (the loop bench's own step and options). Returns (code, vlock, kvco in Hz/V, f_low,
+    f_high)."""
     code, v_mid = FIRST_POINT.get(process, FIRST_POINT["tt"])
     seen = set()
     while len(seen) < tries and code in CODES and code not in seen:
         seen.add(code)
-        kvco, vlock, f_lo, f_hi = lock_pair(code, v_mid - half, v_mid + half, "")
+        kvco, vlock, f_lo, f_hi = lock_pair(code, v_mid - half, v_mid + half, "", **settings)
         if not v_range[0] <= vlock <= v_range[1]:
             code += 1 if vlock < v_range[0] else -1
             v_mid = 0.60
         else:
             if abs(vlock - v_mid) > 0.02:
                 centre = vlock
-                kvco, vlock, f_lo, f_hi = lock_pair(code, centre - half, centre + half, "2")
+                kvco, vlock, f_lo, f_hi = lock_pair(code, centre - half, centre + half, "2", **settings)
                 if not abs(vlock - centre) < half:
                     raise RuntimeError(f"code {code}: 8.0 GHz at {vlock:.3f} V, outside the runs "
                                        f"around {centre:.3f} V")

@@ -41,3 +41,9 @@ idle in it.
 **Seen with the phase_step bench.** Its three runs come after the model's in the rows' order, so
 the loop bench became the sixteenth run. `make signoff` now runs sixteen slots. CI's run of
 36ba738 with thirteen slots passed in 103 minutes, setup included.
+
+**Job count from the host.** signoff hands each bench run one slot in the rows' order and cannot
+start the loop bench ahead of the fifteen runs before it. A fixed sixteen slots would run sixteen
+simulations on a smaller host, so `make signoff` now takes twice the host's cores (`nproc`), which
+is sixteen on this 8-core machine. The loop bench still starts at once here, with its raised
+priority. On a host with fewer than eight cores it starts once enough earlier runs have ended.

@@ -1,4 +1,4 @@
-# loop: KLU tripled the Newton iterations of the whole-loop decks (run time)
+# loop: the solver of the whole-loop decks (run time)
 
 **Seen.** The CI run of b6ef872 did not end within CI's 120 minutes. In the CI rehearsal of d647dd4
 the loop bench's open-loop runs 1 and 2 (28 ns each) took 12 and 11 minutes, and its closed run
@@ -17,8 +17,8 @@ The operating point alone (sparse) takes 19 s and 2,437 iterations. A profile (p
 the closed deck, sparse) puts 37.6% of the time in the PSP model (psp103.osdi) and 15% in libm's
 pow, exp and log, which both the PSP and the HBT models call.
 
-**Cause.** Under KLU each time point of this deck needs two to four times the Newton iterations
-that the default solver needs; each iteration costs about the same (8-11 ms, all but a tenth of
+**Cause.** Under KLU each time point of that deck needed two to four times the Newton iterations
+that the default solver needed; each iteration costs about the same (8-11 ms, all but a tenth of
 it in the devices' evaluation), so the extra iterations are the extra time. On the first loop's
 circuit (doc/notes/loop-runtime.md) KLU was 20% faster on a 4 ns start; on the repaired circuit it
 is not. Why KLU's iterations converge more slowly here was not looked into.
@@ -33,3 +33,26 @@ within a few ppm. That run also measures the gain: 1.65 pC into C1 and C2 in the
 16.5 ns raises vctrl by about 25 mV, and the frequency and the mean of vctrl over 64 cycles before
 and after give Kvco. The offset deck runs beside it at vlock0. A second open run comes only where
 the first misses 32 fref by more than 200 ppm.
+
+**Back to KLU.** The figures above belong to the decks of d647dd4 and earlier. Since then the
+decks took trtol 20 and reltol 2e-3 at a 5 ps maximum step, the bias cell's low-current HBTs lost
+their self-heating and the PFD was repaired. Which of these ended KLU's extra iterations was not
+traced. Two copies of the closed deck of dbc7a1e, stopped at 27 ns (9 ns closed), tt, run in turn
+on this machine with other runs beside them:
+
+| deck | points | iterations | factor and solve (s) | transient (s) | CPU of the run (s) | frequency over 14-26 ns (GHz) |
+|---|---|---|---|---|---|---|
+| default solver | 5,598 | 25,868 | 60.6 | 298.9 | 301.9 | 7.99991333 |
+| KLU, abstol 1e-10, vntol 1e-5 | 5,598 | 25,100 | 26.2 | 240.2 | 243.3 | 7.99992000 |
+
+The KLU deck costs 0.806 of the default one (CPU of the whole process, one pair run in turn) and
+moves the frequency by 0.83 ppm. Factor and solve fall from 20.3% to 10.9% of the transient, and
+the load falls with the 3% fewer iterations. A first KLU run of the same deck before that pair
+gave the same points, iterations and frequency in 254 s.
+
+**Fix.** Every 8 GHz transistor deck takes KLU for its transient with abstol 1e-10 and vntol
+1e-5: the loop decks, the cycles bench's, and every oscillator run of benches/vco.py (which the
+vco, spur, pfdcp, cycles and phase_step benches and the model's fit call). KLU's operating point
+of the whole IP still goes through gmin stepping with singular-matrix warnings, and failed on some
+starts (design review L10), so simulate.ngspice_start runs a deck again without KLU where its start
+fails, and fails a deck whose log does not show KLU where it asked for it.
