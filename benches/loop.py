@@ -41,34 +41,40 @@ let {name} = {cycles}/(tb-ta)
 
 
 def open_deck(name, header, netlist, band, vlock, kick=True):
-    """The loop held open with C1 and C2 at vlock: the oscillator's frequency over 64 cycles (two
-    of fb's) from 8 ns, fb's first rising edge after 11 ns and, with kick, the frequency and vctrl
-    again after qkick has raised vctrl at 16.5 ns."""
+    """The loop held open with C1 and C2 at vlock: the oscillator's frequency and the mean of vctrl
+    over 64 cycles (two of fb's) from 8 ns, fb's first rising edge after 11 ns and, with kick, both
+    again after qkick has raised vctrl at 16.5 ns, and a third time with the pump on from 26.5 ns,
+    fb as its reference."""
     at = f"alterparam band={band}\nalterparam vlock={vlock:.6f}\n"
     if kick:
-        at += "alterparam qkick=1.65p\n"
-        stop = "26.5n"
+        at += "alterparam qkick=1.65p\nalterparam tclose=26.5n\nalterparam tfbref=26.5n\n"
+        stop = "36.5n"
         gain = """meas tran tc when vd=0 rise=1 td=18n
 meas tran te when vd=0 rise=65 td=18n
-meas tran va avg v(vctrl) from=$&ta to=$&tb
+meas tran tg when vd=0 rise=1 td=28n
+meas tran th when vd=0 rise=65 td=28n
 meas tran vb avg v(vctrl) from=$&tc to=$&te
+meas tran vc avg v(vctrl) from=$&tg to=$&th
 let vkick = vb - va
 let kvco_run = (64/(te-tc) - f_open)/vkick
+let pump_on = 64/(th-tg) - 64/(te-tc) - kvco_run*(vc - vb)
 echo "kvco_run = $&kvco_run"
 echo "vkick_v = $&vkick"
+echo "pump_on_hz = $&pump_on"
 """
     else:
+        at += "alterparam tclose=1\n"
         stop, gain = "16.5n", ""
     return f"""* fumarole-clock loop bench: {name}, loop open
 {includes(header, netlist)}.control
-alterparam tclose=1
 {at}reset
 {simulate.KLU}{SAVE}
 tran 2.5p {stop} 0 {MAX_STEP:g}
-{frequency_lines("f_open", 64, "8n")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
+{frequency_lines("f_open", 64, "8n")}meas tran va avg v(vctrl) from=$&ta to=$&tb
+meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
 {gain}echo "f_open_hz = $&f_open"
 echo "tfb_s = $&tfb"
-echo "vlock_v = $&vlock"
+echo "vctrl_open_v = $&va"
 echo "fref_hz = $&fref"
 echo "tedge_s = $&tedge"
 .endc
@@ -145,12 +151,16 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     if "error" in result:
         raise result["error"]
     one = {name: simulate.value(result["run1"], name, "loop_run1")
-           for name in ("f_open_hz", "tfb_s", "vlock_v", "kvco_run", "fref_hz", "tedge_s")}
+           for name in ("f_open_hz", "tfb_s", "vctrl_open_v", "kvco_run", "pump_on_hz", "fref_hz", "tedge_s")}
     f_lock = 32 * one["fref_hz"]
     f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_run"]
     if not kvco > 0:
         raise simulate.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
-    vlock = one["vlock_v"] + (f_lock - f_open) / kvco
+
+    # From vctrl as measured, not as set: at tt it was 1.2 mV (31 ppm) above its .ic over the first
+    # window. The closed loop runs with the pump on, which moves the oscillator by pump_on.
+    step = one["pump_on_hz"]
+    vlock = one["vctrl_open_v"] + (f_lock - f_open - step) / kvco
     miss_ppm = (f_open / f_lock - 1) * 1e6
     runs = 1
 
@@ -158,11 +168,11 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     # the lock voltage, since the gain may bend over that distance.
     if abs(miss_ppm) > 200:
         two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, band, vlock, False))
-        f_two = simulate.value(two, "f_open_hz", "loop_run2")
-        kvco = (f_two - f_open) / (vlock - one["vlock_v"])
+        f_two, v_two = (simulate.value(two, name, "loop_run2") for name in ("f_open_hz", "vctrl_open_v"))
+        kvco = (f_two - f_open) / (v_two - one["vctrl_open_v"])
         if not kvco > 0:
             raise simulate.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
-        vlock += (f_lock - f_two) / kvco
+        vlock = v_two + (f_lock - f_two - step) / kvco
         f_open, tfb_open, runs = f_two, simulate.value(two, "tfb_s", "loop_run2"), 2
 
     # fb's edge at the lock voltage: every time up to it scales with the oscillator's period,
@@ -172,6 +182,7 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     instep = tfb - period * (math.floor(tfb / period) + 0.5) - one["tedge_s"] / 2
     shift = instep - offset_ps * 1e-12
     figures = dict(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
+                   vctrl_open_v=one["vctrl_open_v"], pump_on_ppm=step / f_lock * 1e6,
                    kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f_open / 1e9,
                    run1_miss_ppm=miss_ppm, open_runs=runs)
     return vlock, shift, kvco, f_lock, figures

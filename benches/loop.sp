@@ -16,7 +16,7 @@
 * (benches/loop.py). The defaults below start nothing: band 0 at 0 V is far from 8.0 GHz.
 .param band=0 vlock=0 tshift=0
 .param fref=250e6 tper={1/fref} tedge=20p
-.param tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0
+.param tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0 tfbref=1
 * The values that the control script reads.
 .csparam vlock={vlock} fref={fref} tper={tper} tedge={tedge} vddv={vdd} vccv={vcc} tloop={tloop}
 .csparam tclose={tclose}
@@ -25,9 +25,11 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
 * The reference, 1.2 V CMOS with 20 ps edges; from tsw on, the same wave delayed by tshift.
+* From tfbref on (run 1's last window), ref is fb itself: the pump is then on with no phase error
+* to act on, so run 1 sees how far enabling the pump moves the oscillator (doc/notes/loop-rest-offset.md).
 vra ra 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 vrb rb 0 pulse(0 {vdd} {tper/2+tshift} {tedge} {tedge} {tper/2-tedge} {tper})
-bref ref 0 v = time < {tsw} ? v(ra) : v(rb)
+bref ref 0 v = time < {tsw} ? v(ra) : (time < {tfbref} ? v(rb) : v(fb))
 
 * Fixed control word: band code, /3 selected, nominal pump trim, everything on, no preset.
 vb0 b0 0 {vdd*(band-2*floor(band/2))}

@@ -27,8 +27,13 @@ def test_loop_decks(benches):
     opened = loop.open_deck("run 1", "h.spice", "n.spice", 6, 0.43)
     assert "alterparam qkick=1.65p" in opened and "let f_open = 64/(tb-ta)" in opened
     assert "alterparam band=6" in opened and "alterparam vlock=0.430000" in opened
+    # the pump on, with fb as its reference, for run 1's last window alone
+    assert "alterparam tclose=26.5n" in opened and "alterparam tfbref=26.5n" in opened
+    assert "pump_on_hz" in opened
+    assert "tfbref" not in loop.closed_deck("h.spice", "n.spice", 6, 0.57, 1e-9)
     again = loop.open_deck("run 2", "h.spice", "n.spice", 7, 0.57, False)
     assert "qkick" not in again and "alterparam vlock=0.570000" in again and "alterparam band=7" in again
+    assert "alterparam tclose=1\n" in again and "tfbref" not in again
     closed = loop.closed_deck("h.spice", "n.spice", 6, 0.57, 1e-9)
     assert "alterparam tshift=1.000000e-09" in closed and "alterparam band=6" in closed
     # KLU before the transient, after the reset that would drop it

@@ -6,10 +6,60 @@ came to rest at +4.04 ps. Its drift towards that point over the last 0.5 us read
 lock_freq against the limit of 10, where the same bench read 5.54 ppm before the PFD's repair
 (design review L3) and the count gate.
 
-**Cause.** Not found. The offset deck drives fb through the feedback chain's last stages from an
+**First guess.** The offset deck drives fb through the feedback chain's last stages from an
 ideal CML clock, while in the loop fb comes from the oscillator through the whole chain; the
 repaired PFD's lower gain near zero error makes the rest point more sensitive to any difference
-in fb's edge between the two.
+in fb's edge between the two. The decks below do not bear this out.
 
-**Fix.** None yet. Starting the closed run at the loop's own rest point would need the bench's
-start check to take that point, not the offset deck's, or the closed run would be repeated.
+**Cheap decks first.** Copies of the offset deck of the loop bench's run at tt on branch wt/loop at
+7942718 (at 0.5762 V), each changed in one way, read by the
+offset deck's own fit:
+
+| offset deck | offset (ps) | gain ratio | far slope (uA) |
+|---|---|---|---|
+| as the bench runs it (10 ps step, default tolerances) | -0.612 | 1.140 | 196.0 |
+| the loop deck's options and 5 ps step, KLU | -0.318 | 1.134 | 196.0 |
+| the live bias cell in place of the fixed icp_ref and iamp_ref | -0.603 | 1.139 | 196.1 |
+| lpf in place of the held vctrl, current read in series | +0.354 | 2.954 | 330.2 |
+
+None moves the zero by more than 1 ps. With the filter in place the charge per cycle no longer
+reads as the pump's alone (its far slope is 330 uA against 196), so that row bounds the shift
+only roughly.
+
+**The oscillator on vctrl.** The vco bench's deck (code 6, the loop's 5 ps step) with vctrl held at
+0.5714 V by a source puts 0.24 uA into vctrl over 80 whole cycles from 8 ns and 0.27 uA over 40
+from 14 ns, against about 5e-14 A at its operating point, so the varactors rectify part of the
+tank's swing. That current is about what 4.7 ps of offset carries at the pump's slope near zero
+(223 uA, so 0.26 uA), but of the other sign: it would move the rest towards fb leading, not
+lagging.
+
+**The whole IP with vctrl held.** The closed deck with an ideal source on vctrl at the lock
+voltage (0.5714 V), the pump on from 18 ns and the reference moved 8 ps earlier at 61 ns (hand
+deck, tt, 101 ns, 14.4 minutes): the net charge per cycle against the phase error crosses zero
+at about -6.1 ps by a line through the two segments (1.4 fC at 4.9 ps, 3.2 fC at 18.6 ps), so
+the oscillator's current does move the static zero towards fb leading. In the same deck fb's
+period grew from 4000.31-4000.33 ps (11-19 ns, pump held) to 4000.55-4000.66 ps once the pump was
+enabled, at a held vctrl.
+
+**Run 1 with the pump on.** Run 1 of that same run, run again by hand with a third window:
+from 26.5 ns the pump is on and the PFD's ref input is fb itself, so the pump has no phase error
+to act on, and the frequency and the mean of vctrl are read over 64 cycles from 28 ns. At the
+same vctrl the pump's enable moves the oscillator by -57 kHz (-7.1 ppm), far less than with vctrl
+held by a source. The same run shows a larger error: the mean of vctrl over run 1's first window
+(8-16 ns) is 0.57741 V, not the 0.57621 V that the deck sets as its .ic, and it was still moving
+10 ns after the kick (vb 0.60086 V over 18-26 ns, 0.60330 V over 28-36 ns).
+
+**Cause.** The lock voltage was set from the frequency of run 1's first window as if vctrl sat at
+its .ic there. It sat 1.19 mV higher, so the closed run started 1.47 mV (with the pump's 7 ppm)
+below its lock voltage, about 38 ppm slow. C1 takes the missing charge through R (6.4 kohm and
+62 pF, about 400 ns), so fb lags while it does, and over the last 0.5 us the loop is still moving
+towards its rest: lock_freq reads the drift, and phase_offset_ps the lag. Why vctrl leaves its
+.ic in the first nanoseconds (the varactors' charge as the oscillation grows, the kick's split
+between C1 and C2 against the varactors' own capacitance) was not traced.
+
+**Fix.** Run 1 reads the mean of vctrl over each window and sets the lock voltage from it, and its
+third window measures the pump's enable, which the lock voltage makes up for. At tt that moves
+the closed run's start from 0.57135 V to 0.57280 V (run 1 as above). The reference's shift still
+comes from the offset deck, which holds no oscillator, so the start is placed about 5 ps from the
+whole IP's static zero (the held deck above). No closed run from the new start has been made, so
+whether lock_freq now reads 3 ppm or less is not known.
