@@ -56,3 +56,8 @@ vco, spur, pfdcp, cycles and phase_step benches and the model's fit call). KLU's
 of the whole IP still goes through gmin stepping with singular-matrix warnings, and failed on some
 starts (design review L10), so simulate.ngspice_start runs a deck again without KLU where its start
 fails, and fails a deck whose log does not show KLU where it asked for it.
+
+**A whole closed run.** The loop bench at tt on branch wt/loop at 7942718 (KLU, these tolerances,
+other runs on the machine) took 77.7 CPU minutes for its closed run of 0.523 us and 9.3
+for its start, 87.2 in all by `/usr/bin/time`. The same closed run on the default solver took 94.5
+CPU minutes in the CI rehearsal of 25a8658, beside fifteen other runs at first.

@@ -61,5 +61,16 @@ between C1 and C2 against the varactors' own capacitance) was not traced.
 third window measures the pump's enable, which the lock voltage makes up for. At tt that moves
 the closed run's start from 0.57135 V to 0.57280 V (run 1 as above). The reference's shift still
 comes from the offset deck, which holds no oscillator, so the start is placed about 5 ps from the
-whole IP's static zero (the held deck above). No closed run from the new start has been made, so
-whether lock_freq now reads 3 ppm or less is not known.
+whole IP's static zero (the held deck above).
+
+**Not enough.** In the loop bench's run at tt on branch wt/loop at 7942718 (the old start,
+0.57135 V) vctrl's mean rose from 571.9 mV (40-80 ns) to 575.1 mV (480-520 ns), and the phase
+error from 0.2 ps (20-60 ns) to 6.5 ps (180-220 ns) and back to 3.8 ps (500-540 ns); lock_freq
+read 8.96 ppm and phase_offset_ps 4.30. The closed deck started from the new lock voltage
+(0.57280 V, same shift, hand deck, tt, 118 ns, 17.5 minutes) still drifts, more slowly: the
+phase error went from -1.87 ps (20-40 ns) to 1.48 ps (100-120 ns), against -0.44 to 4.94 ps in
+the bench's run over the same spans. The loop's own lock voltage is near 575.1 mV, so the new
+start is still 2.3 mV (about 60 ppm) low. Enabling the pump with the pump acting (the held deck,
+about 70 ppm) moves the oscillator far more than enabling it with fb as its reference (7 ppm),
+so the pump's activity, not its enable, is the next place to look (the bias cell's outputs as it
+pulses). lock_freq has not been run from the new start, and the goal of 3 ppm stays open.
