@@ -49,7 +49,7 @@ held by a source. The same run shows a larger error: the mean of vctrl over run 
 (8-16 ns) is 0.57741 V, not the 0.57621 V that the deck sets as its .ic, and it was still moving
 10 ns after the kick (vb 0.60086 V over 18-26 ns, 0.60330 V over 28-36 ns).
 
-**Cause.** The lock voltage was set from the frequency of run 1's first window as if vctrl sat at
+**Part of the cause.** The lock voltage was set from the frequency of run 1's first window as if vctrl sat at
 its .ic there. It sat 1.19 mV higher, so the closed run started 1.47 mV (with the pump's 7 ppm)
 below its lock voltage, about 38 ppm slow. C1 takes the missing charge through R (6.4 kohm and
 62 pF, about 400 ns), so fb lags while it does, and over the last 0.5 us the loop is still moving
