@@ -178,9 +178,11 @@ The first loop
        reset that outlasts it, so a flop that has just fired releases with one that waited; 2 fF
        on fbk keeps the offset centred (doc/notes/pfd-gain.md). The model takes the measured
        slope.
-     - pfdcp: gain_ratio 1.136 / 1.087 / 1.209 at tt / ss / ff, was 1.342 / 1.349 / 1.268 (goal 1.0-1.2; ff over since the count gate joined the bench's
-       fb chain, ``fumarole:spec:pfdcp_gain``). The model bench's bandwidth moved from
-       2.28-2.9986 MHz (CI run of d647dd4) to 1.85-2.39 MHz.
+     - pfdcp: gain_ratio 1.019 / 1.087 / 1.075 at tt / ss / ff over the pump's DC current in a
+       fixed window about the zero (goal 1.0-1.2, CI rehearsal of 972015c); 1.136 / 1.087 /
+       1.209 with the earlier window (design review C14), 1.342 / 1.349 / 1.268 before the
+       repair. The model bench's bandwidth moved from 2.28-2.9986 MHz (CI run of d647dd4) to
+       1.82-2.22 MHz (CI rehearsal of 972015c).
    * - L4
      - The replica loop was under-damped: 31.5 deg at ss, 36% overshoot.
      - medium
@@ -277,23 +279,28 @@ The corners and the model
      - The dividers restart in step with the reference: the release-to-first-fb latency is
        compensated, so fb's first edge lands on a ref edge. The model fits that latency at each
        corner.
-     - Wake bench: fb's first edge within +-150 ps at tt, ss and ff. Model bench: relock from
-       the fitted latency and from the worst pairing over one oscillator period, with the
-       relock time and vctrl's excursion printed.
+     - wake bench (benches/wake.py, row wake_skew, +-150 ps): met at tt, not met at ss and ff,
+       where the chain's latency differs by about 0.59 ns (pending ``fumarole:spec:wake_skew``,
+       ``review-C1``; doc/wake.md). model bench: relock from the fitted skew and from one
+       oscillator period further out, with relock_lock_us (goal 1.5 us, not met at ss) and
+       relock_window_mv printed. The pump's enable on the reference's falling edge is not built.
    * - C2
      - A wake during the band step and relock that precede standby still goes to DOWN_PUMP:
        the outputs drop for 32 ns and lock returns 30.6 us after the wake.
      - high
      - DOWN_PUMP is entered only while stby is still asserted. Otherwise before_sleep is
        cleared and lock is declared.
-     - logic bench: its new case of a stby pulse during the step and relock.
+     - logic bench, case "stby pulse of 5 us during the step and relock before standby": 2
+       failed checks on the earlier RTL, none now (doc/logic.md).
    * - C3
      - The logic bench passes a lock tolerance four times wider, a lock without the fine count,
        an ignored neighbour decision and words of 21 bits or fewer.
      - low
      - Three cases: an open loop inside the window at 250.5 MHz that must never lock, no band
        step after the close in cold starts, and a 20-bit word whose fields decode as valid.
-     - logic bench: its new cases.
+     - logic bench, cases "open loop inside the window", "cold starts from 245 to 255 MHz" and
+       the valid 20-bit word: each of the four slips fails the bench on a scratch copy
+       (doc/logic.md).
    * - C4
      - The watchdog waits 129-136 ns, by which time DN has railed vctrl. A reference gap of
        60-100 ns steps a right band (6 to 7), which relocks 74 mV from vhi.
@@ -301,7 +308,9 @@ The corners and the model
      - The pump is held within 50 ns of the last ref edge. A loss of lock with vwin inside
        re-acquires on the same band, and the band steps only when vwin reads outside or an
        acquisition fails.
-     - logic bench: its new cases of a stopped reference and a short gap.
+     - logic bench, cases "reference stopped for 1 us", "reference gaps of 60 and 100 ns" and
+       "four fb pulses left out": 7 failed checks on the earlier RTL, none now. A reference that
+       stops while fb_q is frozen for a count read is not held (pending ``review-R6``).
    * - C5
      - Lock needs four windows of 256 clk_q cycles: 16.8 us after a wake against the 3 us
        relock, and 28.8-34.3 us after rst_n. coldstart_us reads the phase error, not the pin.
@@ -309,13 +318,14 @@ The corners and the model
      - After a wake with recal clear, lock is qualified in one window. BIAS_WAIT and
        BAND_SETTLE are cut to the measured settling, and the pin's time is printed beside the
        phase error's.
-     - logic bench: its new cases.
+     - logic bench, case "standby and wake, recal clear" (lock 4.6 us after the wake, 17.3 us
+       before); the model bench prints coldstart_lock_us beside coldstart_us.
    * - C6
      - Thirteen flops of the count run on fb at 250 MHz, against logic that runs at a quarter of
        the reference.
      - medium
      - The count runs on fbq and clk_q only.
-     - logic bench: its new cases.
+     - logic bench, every case (no flop runs on fb; one latch passes fbgate, doc/logic.md).
    * - C7
      - The vco bench counts the pair's own emitter loss as tank loss: startup_gain reads 1.346
        at ss 125 C, code 15, 0.25 V, where the tank alone gives 1.58.
@@ -377,7 +387,9 @@ The corners and the model
      - medium
      - Skews placed around the zero that a first pass finds, a fixed window, and the slope
        quoted against the DC Icp.
-     - pfdcp bench, with skews about its first pass's zero and a fixed window.
+     - pfdcp bench: a coarse pass, then five fine skews about its zero, all in the fit, and
+       gain_ratio over the pump's DC current; tests/test_pfdcp.py. The model's pump scale is
+       the same figure. pfdcp_gain met at every corner.
    * - C15
      - phase_step fits a model of its own (gain ratio 1.097 / 1.073 / 1.094), not the model
        bench's (1.087 / 1.108 / 1.193), and both share one fitted oscillator, so a factor of 2
@@ -385,8 +397,8 @@ The corners and the model
      - high
      - The phase step runs on the model bench's own fit, and both sides print their natural
        frequency and damping.
-     - phase_step bench on the model bench's own fit, with natural frequency and damping
-       printed.
+     - phase_step bench on the model bench's own fit (re-made in its run), with both sides'
+       natural frequency and damping printed (doc/phase_step.md).
    * - C16
      - Swapping min and max in the worst-picks of benches/vco.py and model/fit.py leaves every
        test passing. model/fit.py and the lock_freq window have no test, and the trim-weight
@@ -395,8 +407,9 @@ The corners and the model
      - The picks as functions tested with unequal values in both orders, tests of model/fit.py
        on synthetic laws, a loop case with a different ppm before the window, and a second
        [[fault]] entry for the model row.
-     - pytest cases of the worst-picks, model/fit.py and the lock_freq window, and the model
-       row's [[fault]].
+     - tests/test_vco_ratings.py, test_fit.py, test_cp.py, test_pfdcp.py and the loop_drift
+       case of test_measure.py; the [[fault]] lpf_resistor_width (the filter's resistor at half
+       its width) fails the bandwidth row at tt, ss and ff.
    * - C17
      - KLU was dropped for taking more iterations, which no longer holds: it now takes the same
        points and iterations and costs 0.83-0.92 of the default solver a point. A whole run
@@ -405,5 +418,7 @@ The corners and the model
      - KLU with abstol 1e-10 and vntol 1e-5 in every 8 GHz deck, fewer MOS in the CMOS cells,
        the 5 ps step kept with the stop's cause (XQr's self-heating) recorded, and the run time
        quoted with its host.
-     - loop bench on KLU with abstol 1e-10 and vntol 1e-5, and the run time in the README
-       (``run-time`` while the budget is missed).
+     - Every 8 GHz deck on KLU with abstol 1e-10 and vntol 1e-5 (0.81 of the default solver a
+       point on the closed deck's first 27 ns); 35 MOS fewer (0.90 a point); the loop bench
+       measures its own start and runs its closed deck once; `make signoff` takes twice the
+       host's cores. Run time in the README (``run-time`` while the budget is missed).
