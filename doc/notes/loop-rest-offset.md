@@ -74,3 +74,16 @@ start is still 2.3 mV (about 60 ppm) low. Enabling the pump with the pump acting
 about 70 ppm) moves the oscillator far more than enabling it with fb as its reference (7 ppm),
 so the pump's activity, not its enable, is the next place to look (the bias cell's outputs as it
 pulses). lock_freq has not been run from the new start, and the goal of 3 ppm stays open.
+
+**The CI rehearsal of 972015c.** The loop bench started from run 1's measured vctrl with the
+pump's step (0.57274 V, shift 46.07 ps from the offset deck's −1.76 ps) and read lock_freq
+11.47 ppm, over the row's 10. vctrl rose from 572.7 mV to 576.9 mV by 350 ns and then fell slowly
+(576.7 mV at 514 ns), and the phase error went from −3.4 ps (34 ns) to +3.8 ps (260 ns) and back to
++2.5 ps (514 ns); phase_offset_ps read 2.74. Over 34-66 ns the phase moved by only 0.8 ps
+(26 ppm) at 572.5 mV, so early in the run the oscillator holds 8.0 GHz near run 1's figure, and
+by 300 ns it needs 4 mV more (about 100 ppm slower). The oscillator runs of the same bench
+(find_lock, at the loop deck's step) put the lock voltage at 0.57625 V, within 0.5 mV of where
+the closed loop came to rest, and the same held in the run on branch wt/loop at 7942718 (find_lock
+within 126 ppm of run 1, the closed loop still rising to 575.1 mV). Whether the 100 ppm is the
+pump's activity on the bias lines (the held deck above) or the oscillator's own slow settling
+was not traced.
