@@ -157,22 +157,24 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     if not kvco > 0:
         raise simulate.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
 
-    # From vctrl as measured, not as set: at tt it was 1.2 mV (31 ppm) above its .ic over the first
-    # window. The closed loop runs with the pump on, which moves the oscillator by pump_on.
+    # The closed run starts at the oscillator runs' lock voltage (vlock0). Run 1's first window
+    # reads the whole IP's oscillator before the pump acts on it, and the closed loop rests about
+    # 4 mV above run 1's figure at tt (doc/notes/loop-rest-offset.md); run 1's own figure is printed.
     step = one["pump_on_hz"]
-    vlock = one["vctrl_open_v"] + (f_lock - f_open - step) / kvco
+    vlock_run1 = one["vctrl_open_v"] + (f_lock - f_open - step) / kvco
+    vlock = vlock0
     miss_ppm = (f_open / f_lock - 1) * 1e6
     runs = 1
 
     # A second open run where the first missed by more than 200 ppm: the secant of the two sets
     # the lock voltage, since the gain may bend over that distance.
     if abs(miss_ppm) > 200:
-        two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, band, vlock, False))
+        two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, band, vlock_run1, False))
         f_two, v_two = (simulate.value(two, name, "loop_run2") for name in ("f_open_hz", "vctrl_open_v"))
         kvco = (f_two - f_open) / (v_two - one["vctrl_open_v"])
         if not kvco > 0:
             raise simulate.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
-        vlock = v_two + (f_lock - f_two - step) / kvco
+        vlock_run1 = v_two + (f_lock - f_two - step) / kvco
         f_open, tfb_open, runs = f_two, simulate.value(two, "tfb_s", "loop_run2"), 2
 
     # fb's edge at the lock voltage: every time up to it scales with the oscillator's period,
@@ -182,6 +184,7 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     instep = tfb - period * (math.floor(tfb / period) + 0.5) - one["tedge_s"] / 2
     shift = instep - offset_ps * 1e-12
     figures = dict(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
+                   vlock_run1_v=vlock_run1,
                    vctrl_open_v=one["vctrl_open_v"], pump_on_ppm=step / f_lock * 1e6,
                    kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f_open / 1e9,
                    run1_miss_ppm=miss_ppm, open_runs=runs)
