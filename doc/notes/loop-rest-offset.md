@@ -87,3 +87,10 @@ the closed loop came to rest, and the same held in the run on branch wt/loop at 
 within 126 ppm of run 1, the closed loop still rising to 575.1 mV). Whether the 100 ppm is the
 pump's activity on the bias lines (the held deck above) or the oscillator's own slow settling
 was not traced.
+
+**Fix, for now.** The closed run starts at the oscillator runs' lock voltage. The rehearsal's
+closed deck, run by hand with its own start figures (tt, 68 minutes each, two at once): from
+0.57625 V lock_freq read 7.85 ppm (phase error −9.0 ps at 34 ns rising to −2.1 ps at 514 ns,
+phase_offset_ps −3.00), and from run 1's frequency with vctrl at its .ic (0.57127 V) 12.12 ppm.
+The row is met from the new start. The goal of 3 ppm is not, because the phase still starts
+about 7 ps from where the loop rests.
