@@ -83,7 +83,7 @@ The project's own rows and goals, beside the specification's:
 
 | row (figure) | bound | result | status |
 |---|---|---|---|
-| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 7.85 ppm (the lock_freq row's run) | **not met** (pending) |
+| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 7.85 ppm (the lock_freq row's run), the best of four starts; the oscillator needs about 2 mV more vctrl 300–400 ns after the loop closes than in its first 100 ns, whatever the start (doc/notes/loop-rest-offset.md) | **not met** (pending, with the attempts) |
 | pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −4.12 ps at tt, −1.58 at ss, +2.13 at ff | met (pfdcp bench, CI rehearsal of 972015c) |
 | pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.019 at tt, 1.087 at ss, 1.075 at ff: the charge slope over ±20 ps about the zero that a coarse pass finds, over the pump's DC current (1.049, 1.105 and 1.102 over the slope at ±300 ps; doc/pfd.md) | met (same run) |
 | cp_enable_kick (cp.en_kick_fc) | ≤ 2 fC | 0.68 fC at tt, 1.27 at ss, 0.36 at ff | met (cp bench, same run) |
@@ -148,7 +148,9 @@ Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice th
   band and voltage, then run 1 beside the offset deck), then runs its closed deck of 0.523 µs
   once, and raises its own priority (nice −10). In the CI rehearsal of 972015c it took 79.7 CPU
   minutes (11.4 for the start, 68.3 for the closed run) against the target of 65 on this host
-  (35 on a 2.6 GHz host); before these changes its closed run alone took 94.5.
+  (35 on a 2.6 GHz host); before these changes its closed run alone took 94.5. Two loop bench
+  runs at tt on branch wt/loophold (the same cells, another start) took 65.0 and 61.4 CPU minutes
+  beside two to seven other runs, 57.6 and 51.6 of them the closed run.
 - **Bench times at one corner**, CPU minutes of one core from `signoff sim` runs on a loaded
   machine: vco 12–14 for each temperature; model 21–25 (the cold start about 5.5, the chain's
   restart 1.3); phase_step about 46 (ff); settle about 25; cycles 16–22; spur 12–23; wake about
@@ -159,7 +161,8 @@ Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice th
   the benches and 1,434 s for the three faults, which signoff runs after them (the model's fault
   reruns the model bench at three corners). Two to five hand runs of the loop's closed deck ran
   beside its last 28 minutes. Its processes used 41,121 CPU seconds, 11.4 core-hours. The benches'
-  critical path was phase_step at ss (it ended after the loop bench).
+  critical path was phase_step at ss (it ended after the loop bench). CI on 165a391 (the same
+  cells and loop bench as this commit) passed in 6,007 s (100 minutes).
 - **Does the plan hold?** No. The loop bench is over its 65 CPU minutes on this host, and the
   whole run over its 90 minutes here (48 on a 2.6 GHz host) and its 5 core-hours, though inside
   CI's 120 minutes (pending row `run-time`, with the attempts). The levers left are the pump and
@@ -173,7 +176,10 @@ Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice th
   item, lock_freq (11.47 ppm against 10), which had read 9.07 and 8.96 ppm in the two runs before;
   every other failure stands on the pending list. The loop bench's start now follows the oscillator runs' lock voltage (find_lock at the loop deck's step, 0.57625 V): its closed deck, with the start
   values that the rehearsal's own runs gave, was run by hand on the rehearsal's netlists and read
-  lock_freq 7.85 ppm; no whole run of this commit has been made.
+  lock_freq 7.85 ppm. CI on 165a391, with the same cells and loop bench, passed in 6,007 s.
+- Loop starts tried at tt, each a whole loop bench or its closed deck: vctrl and C1 held through
+  0.1 ohm (15.93 ppm) and through 100 ohm with the pump's pull (9.21 ppm), both on branch
+  wt/loophold, not merged (doc/notes/loop-rest-offset.md).
 - Run by hand: the pump's hold leakage at 125 °C (doc/cp.md), the pfd+cp steps of
   doc/notes/pfd-gain.md and pfd-static-offset.md, the oscillator's attempts of
   doc/notes/vco-switch-rating.md and vco-startup-gain.md, the offset decks of

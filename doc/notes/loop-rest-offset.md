@@ -1,4 +1,4 @@
-# loop: the closed loop rests 4.7 ps from the offset the pfdcp deck gives
+# loop: where the closed loop comes to rest
 
 **Seen.** In the CI rehearsal of 25a8658 (loop bench, tt) the offset deck gave -0.72 ps at the
 lock voltage, the closed run started there (the stated start missed it by 0.012 ps), and the loop
@@ -94,3 +94,43 @@ closed deck, run by hand with its own start figures (tt, 68 minutes each, two at
 phase_offset_ps −3.00), and from run 1's frequency with vctrl at its .ic (0.57127 V) 12.12 ppm.
 The row is met from the new start. The goal of 3 ppm is not, because the phase still starts
 about 7 ps from where the loop rests.
+
+**The oscillator on a held vctrl.** A loop bench at tt on 165a391 with run 1 and the closed deck
+changed (branch wt/loophold at b4ac5d2, not merged) held vctrl and C1 from the first step. Held
+through 10 S (0.1 ohm), run 1 read 8.00001 GHz at the oscillator runs' lock voltage (0.57625 V),
+1.25 ppm from 8.0 GHz. Its closed run started at 0.57538 V (with the pump's enable step under
+that hold, +17.5 ppm) and vctrl fell to 572.7 mV within 100 ns; lock_freq read 15.93 ppm. The
+same closed deck with the reference's shift from the offset deck (hand run, 46.21 ps) fell the
+same way, the phase error going from -4.8 ps to -7.6 ps and back to -0.4 ps. A stiff hold shorts
+the oscillator's ripple on vctrl, which C2 (3.9 pF, about 2.5 ohm at 16 GHz) leaves there in the
+loop: held through 10 mS (100 ohm) at the same mean vctrl, run 1 read 8.00088 GHz, 110 ppm
+faster, and the pump's enable with fb as its reference moved it by -51 ppm rather than +17.5.
+
+**Two measures that did not work.** The hold's current at zero skew, meant to give the skew at
+which the pump cancels what the rest of the IP puts into the filter: the 8 and 16 GHz current into
+the hold is about 1.6 mA peak, and its mean over whole fb periods scattered by about 1 uA (20 ps
+of skew at the pump's slope) from one period to the next. A delay line (a lossless T element,
+4 ns) to run the pump at a chosen skew with fb as the reference: its breakpoints shortened the time
+steps and the oscillator read 1500 ppm faster. A delay by fb's slope (v(fb) - dskew ddt(v(fb)))
+left the oscillator as it was, and run 1 then read the same frequency at 0 and -4.07 ps of skew.
+
+**The soft hold, closed.** Run 1 at 10 mS set the lock voltage from the frequency with the pump on
+at the offset deck's zero (open 109.4 ppm fast, pump -51.3 ppm: 0.57416 V), and the closed deck
+held the same way until the loop closed, with the offset deck's shift (46.21 ps). lock_freq read
+9.21 ppm (the loop bench on wt/loophold at b4ac5d2, tt, 9.8 CPU minutes for the start and 51.6
+for the closed run). The phase error went from -4.0 ps (38 ns) to +1.29 ps (400 ns) and +1.06 ps
+(518 ns), and vctrl from 574.1 mV down to 572.9 mV (100 ns) and up to 574.75 mV (518 ns), where
+the oscillator read 0.4 to 2.2 ppm from 8.0 GHz over the last 100 ns.
+
+**What every closed run shows.** Early in each closed run the oscillator needs about 572 to
+573 mV of vctrl, and 300 to 400 ns later about 574.7 to 575 mV, whatever the start: the runs from
+0.57274 V (972015c), 0.57538 V (both shifts) and 0.57416 V all pass through 572.0 to 572.9 mV in
+their first 50 to 200 ns, and three of the four rise to 573.9 to 574.95 mV by 518 ns. That is
+about 2 mV, or 55 ppm, of the oscillator slowing at a steady vctrl after the loop closes, with a
+time constant of 150 to 200 ns. A straight line of frequency against vctrl does not fit
+the three runs' windows; a term in the phase error fits them better (5.3 ppm rms against 15.3),
+but run 1 reads no such term between 0 and -4 ps. The drift is not traced. Its candidates are
+the pump's enable settling through the bias cell (the pump moves the oscillator by 51 ppm in
+run 1) and the oscillator's own bias. A start can not land on a rest that moves by 2 mV over
+the run, so lock_freq reads the drift: 7.85 ppm from the oscillator runs' lock voltage is the best
+of the starts tried, and the bench keeps that start.
