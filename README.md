@@ -53,7 +53,8 @@ Each figure names the run that made it. "The CI rehearsal of 972015c" is `.ci/ru
 clone of that commit with an empty HOME on this session's host (Intel Xeon at 2.0 GHz, 8 cores),
 2026-12-21, sixteen signoff slots; its figures were read from its run folder. "Bench, C" is
 `signoff sim signoff/fumarole.toml BENCH --corner C`. The cells of this commit are those of that
-rehearsal; the loop bench's start differs (see the lock rows).
+rehearsal. "The CI rehearsal of 3aaa49f" is the same on this commit's benches, 2026-12-22, on the
+same host; the lock rows quote it.
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
@@ -61,8 +62,8 @@ rehearsal; the loop bench's start differs (see the lock rows).
 | 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.307–8.975 GHz; worst 8.307 at ss 125 °C | met (same run) |
 | 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.565–0.778; worst 0.565 at ss −40 °C | met (same run) |
 | margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 455–921 mVppd; worst 455 at ss 125 °C | met (same run) |
-| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 7.85 ppm over the last 0.5 µs, from the oscillator runs' lock voltage (find_lock at the loop deck's step, 0.57625 V) and the offset deck's shift (46.07 ps); the closed deck as the bench now builds it, run by hand from the CI rehearsal's own start figures. The CI rehearsal of 972015c, which started from run 1's measured vctrl with the pump's step (0.57274 V), read 11.47 ppm | met (closed deck of the loop bench at tt, hand run of the deck of 972015c with vlock 0.57625 V) |
-| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 2.08 ps over the last 100 ns (phase offset -3.00 ps); 0.65 ps in the CI rehearsal of 972015c | met (same run) |
+| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 7.85 ppm over the last 0.5 µs, from the oscillator runs' lock voltage (find_lock at the loop deck's step, 0.57625 V) and the offset deck's shift; the CI rehearsal of 972015c, which started from run 1's measured vctrl (0.57274 V), read 11.47 ppm | met (loop bench, tt, CI rehearsal of 3aaa49f) |
+| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 2.08 ps over the last 100 ns (phase offset −3.00 ps) | met (same run) |
 | 7 power | power (loop.power_mw) | ≤ 90 mW | 54.0 mW: vco 18.4, feedback chain 16.9, div3 13.0, outbuf 3.9, bias 1.04, cp 0.54, pfd 0.16, ref/4 0.011, vwin 0.011, retime 0.005, cml_div2 #5 (/6, gated) 0.000003 | met (loop bench, tt, CI rehearsal of 972015c) |
 | lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.069 ppm and 0.14 ps at tt, 0.070 and 0.16 at ss, 0.021 and 0.065 at ff (doc/settle.md) | met (settle bench, CI rehearsal of 972015c) |
 | lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.042 (tt), 1.091 (ss), 0.986 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench, same run) |
@@ -83,7 +84,7 @@ The project's own rows and goals, beside the specification's:
 
 | row (figure) | bound | result | status |
 |---|---|---|---|
-| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 7.85 ppm (the lock_freq row's run), the best of four starts; the oscillator needs about 2 mV more vctrl 300–400 ns after the loop closes than in its first 100 ns, whatever the start (doc/notes/loop-rest-offset.md) | **not met** (pending, with the attempts) |
+| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 7.85 ppm (CI rehearsal of 3aaa49f), the best of four starts; the oscillator needs about 2 mV more vctrl 300–400 ns after the loop closes than in its first 100 ns, whatever the start (doc/notes/loop-rest-offset.md) | **not met** (pending, with the attempts) |
 | pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −4.12 ps at tt, −1.58 at ss, +2.13 at ff | met (pfdcp bench, CI rehearsal of 972015c) |
 | pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.019 at tt, 1.087 at ss, 1.075 at ff: the charge slope over ±20 ps about the zero that a coarse pass finds, over the pump's DC current (1.049, 1.105 and 1.102 over the slope at ±300 ps; doc/pfd.md) | met (same run) |
 | cp_enable_kick (cp.en_kick_fc) | ≤ 2 fC | 0.68 fC at tt, 1.27 at ss, 0.36 at ff | met (cp bench, same run) |
@@ -148,7 +149,8 @@ Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice th
   band and voltage, then run 1 beside the offset deck), then runs its closed deck of 0.523 µs
   once, and raises its own priority (nice −10). In the CI rehearsal of 972015c it took 79.7 CPU
   minutes (11.4 for the start, 68.3 for the closed run) against the target of 65 on this host
-  (35 on a 2.6 GHz host); before these changes its closed run alone took 94.5. Two loop bench
+  (35 on a 2.6 GHz host), and in the CI rehearsal of 3aaa49f 76.1 (9.6 and 66.5); before these
+  changes its closed run alone took 94.5. Two loop bench
   runs at tt on branch wt/loophold (the same cells, another start) took 65.0 and 61.4 CPU minutes
   beside two to seven other runs, 57.6 and 51.6 of them the closed run.
 - **Bench times at one corner**, CPU minutes of one core from `signoff sim` runs on a loaded
@@ -161,8 +163,10 @@ Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice th
   the benches and 1,434 s for the three faults, which signoff runs after them (the model's fault
   reruns the model bench at three corners). Two to five hand runs of the loop's closed deck ran
   beside its last 28 minutes. Its processes used 41,121 CPU seconds, 11.4 core-hours. The benches'
-  critical path was phase_step at ss (it ended after the loop bench). CI on 165a391 (the same
-  cells and loop bench as this commit) passed in 6,007 s (100 minutes).
+  critical path was phase_step at ss (it ended after the loop bench). CI on 165a391 passed in
+  6,007 s. The CI rehearsal of 3aaa49f (this commit's cells and benches, same host, empty HOME)
+  ended SIGNOFF OPEN in 6,216 s (103.6 minutes: 4,794 s of benches, 1,405 s of faults) with
+  40,001 CPU seconds, 11.1 core-hours.
 - **Does the plan hold?** No. The loop bench is over its 65 CPU minutes on this host, and the
   whole run over its 90 minutes here (48 on a 2.6 GHz host) and its 5 core-hours, though inside
   CI's 120 minutes (pending row `run-time`, with the attempts). The levers left are the pump and
@@ -176,7 +180,8 @@ Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice th
   item, lock_freq (11.47 ppm against 10), which had read 9.07 and 8.96 ppm in the two runs before;
   every other failure stands on the pending list. The loop bench's start now follows the oscillator runs' lock voltage (find_lock at the loop deck's step, 0.57625 V): its closed deck, with the start
   values that the rehearsal's own runs gave, was run by hand on the rehearsal's netlists and read
-  lock_freq 7.85 ppm. CI on 165a391, with the same cells and loop bench, passed in 6,007 s.
+  lock_freq 7.85 ppm. The CI rehearsal of 3aaa49f ran every bench and the three faults and ended
+  SIGNOFF OPEN, every failure on the pending list, lock_freq 7.85 ppm.
 - Loop starts tried at tt, each a whole loop bench or its closed deck: vctrl and C1 held through
   0.1 ohm (15.93 ppm) and through 100 ohm with the pump's pull (9.21 ppm), both on branch
   wt/loophold, not merged (doc/notes/loop-rest-offset.md).
