@@ -136,7 +136,8 @@ yet.
 
 ## Run time (design review R7, L12, C17)
 
-Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice thread a run.
+Measured on this session's host (Intel(R) Xeon(R) Processor @ 2.00GHz, 8 cores), one ngspice
+thread a run.
 
 - **The whole transistor loop** costs about 41 ms a time point on one core with nothing else
   running (doc/notes/loop-runtime.md), about 205 points a ns at the 5 ps step; eight runs at once
@@ -150,9 +151,9 @@ Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice th
   once, and raises its own priority (nice −10). In the CI rehearsal of 972015c it took 79.7 CPU
   minutes (11.4 for the start, 68.3 for the closed run) against the target of 65 on this host
   (35 on a 2.6 GHz host), and in the CI rehearsal of 3aaa49f 76.1 (9.6 and 66.5); before these
-  changes its closed run alone took 94.5. Two loop bench
-  runs at tt on branch wt/loophold (the same cells, another start) took 65.0 and 61.4 CPU minutes
-  beside two to seven other runs, 57.6 and 51.6 of them the closed run.
+  changes its closed run alone took 94.5. Two loop bench runs at tt on branch wt/loophold (the
+  same cells, another start) took 65.0 and 61.4 CPU minutes beside two to seven other runs, 57.6
+  and 51.6 of them the closed run.
 - **Bench times at one corner**, CPU minutes of one core from `signoff sim` runs on a loaded
   machine: vco 12–14 for each temperature; model 21–25 (the cold start about 5.5, the chain's
   restart 1.3); phase_step about 46 (ff); settle about 25; cycles 16–22; spur 12–23; wake about
@@ -167,9 +168,9 @@ Measured on this session's host (Intel Xeon at 2.0 GHz, 8 cores), one ngspice th
   6,007 s. The CI rehearsal of 3aaa49f (this commit's cells and benches, same host, empty HOME)
   ended SIGNOFF OPEN in 6,216 s (103.6 minutes: 4,794 s of benches, 1,405 s of faults) with
   40,001 CPU seconds, 11.1 core-hours.
-- **Does the plan hold?** No. The loop bench is over its 65 CPU minutes on this host, and the
-  whole run over its 90 minutes here (48 on a 2.6 GHz host) and its 5 core-hours, though inside
-  CI's 120 minutes (pending row `run-time`, with the attempts). The levers left are the pump and
+- **Does the plan hold?** No. In the CI rehearsal of 3aaa49f the loop bench took 76.1 CPU minutes
+  against 65 on this host, and the whole run 103.6 minutes against 90 here (48 on a 2.6 GHz host)
+  and 11.1 core-hours against 5, though inside CI's 120 minutes (pending row `run-time`, with the attempts). The levers left are the pump and
   PFD's MOS, the benches' repeated oscillator runs, and the model bench's cost, which the fault
   now triples.
 
