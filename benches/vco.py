@@ -39,6 +39,8 @@ T_SETTLE = 3e-9                          # a shortened run measures from here on
 # code and vctrl point of a 16 ns run, read over 2.5-4.5 ns and 6-16 ns), at 2/7 of their time.
 # Two ns hold 14 to 18 rising crossings: TABLE_LEAST of them make a frequency.
 TABLE_STOP, TABLE_WINDOW, TABLE_LEAST = 4.5e-9, 2e-9, 12
+TEMP_ENDS = (-40.0, 125.0)              # the model's range, and the vco rows' temperatures
+KVCO_AT = (0.30, 0.90)
 
 
 def measured_from(stop):
@@ -168,9 +170,10 @@ def circuit_lines(title, code, vctrl, temp):
     ]
 
 
-# The pair's tail node, both nodes of every bank switch and the bits on their gates: the table runs
-# write these beside the tank and the buffer for the switches' rating and the pair's Vce.
-PROBES = ["v(xvco.ec)"] + [f"v(xvco.s{bit}{side})" for bit in range(4) for side in "pn"] + \
+# The pair's tail node, the first tail's emitter, both nodes of every bank switch and the bits on
+# their gates: the table runs write these beside the tank and the buffer for the switches' rating,
+# the pair's Vce and the tail's Vce.
+PROBES = ["v(xvco.ec)", "v(xvco.et1)"] + [f"v(xvco.s{bit}{side})" for bit in range(4) for side in "pn"] + \
          [f"v(b{bit})" for bit in range(4)]
 WAVES = ["v(tankp)", "v(tankn)", "v(outp)", "v(outn)"]
 
@@ -216,7 +219,8 @@ def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP,
     """One ngspice run; returns (frequency in Hz, buffer swing in Vppd, tank swing in Vppd, and the
     oscillator's own current from vcc), measured over the run's last window seconds (by default
     T_MEAS, or from T_SETTLE on in a shortened run); steps, a list, receives the time steps of the
-    measured window; ratings, a dict, receives switch_voltage() and least_vce() of that window."""
+    measured window; ratings, a dict, receives switch_voltage(), least_vce() and largest_tail_vce()
+    of that window."""
     start = measured_from(stop) if window is None else stop - window
     path = os.path.join(RUNDIR, name)
     text = ngspice(name, deck(name, code, vctrl, temp, step, max_step, stop, window, options,
@@ -235,53 +239,89 @@ def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP,
     if ratings is not None:
         ratings["switch"] = switch_voltage(data, start)
         ratings["vce"] = least_vce(data, start)
+        ratings["tail_vce"] = largest_tail_vce(data, start)
     return f, float(np.ptp(out[late])), float(np.ptp(tank[late])), -float(icc.group(1))
 
 
 # The start is thinnest at the lowest frequency, code 15 and the lowest vctrl: the coil's Rp goes as f^2.
 GAIN_CODE, GAIN_VCTRL = 15, VCTRL[0]
 GAIN_SPAN, GAIN_POINTS = 0.15, 301       # the .ac runs over f_near +-15%
+TANK_NODES = ("tankp", "tankn")
 
 
-def gain_deck(name, code, vctrl, temp, f_near):
-    """The oscillator at its operating point: the pair's gm, then an .ac of the tank driven by 1 A."""
-    pair = ("q.xvco.xq1.qnpn13g2", "q.xvco.xq2.qnpn13g2")
-    lines = [
-        *circuit_lines(f"start-up gain {name}", code, vctrl, temp),
+def instance_nodes(line):
+    """(name, nodes, model) of one netlist instance line; model is None for R, C and L."""
+    tokens = [token for token in line.split() if "=" not in token]
+    name = tokens[0]
+    if name[0].lower() in "rcl":
+        return name, tokens[1:3], None
+    return name, tokens[1:-1], tokens[-1]
+
+
+def tank_alone(netlist, cell="vco", name="vco_tank"):
+    """The cell's .subckt as name, less its core: every npn13G2 whose collector is a tank node, and
+    every device from a tank node to one of those devices' bases. Returns the subckt's lines."""
+    found = re.search(rf"^\s*\.subckt\s+{cell}\b(.*?)^\s*\.ends\b[^\n]*", netlist, re.M | re.I | re.S)
+    if not found:
+        raise RuntimeError(f"the netlist holds no .subckt {cell}")
+    body = re.sub(r"\n\s*\+", " ", found.group(1)).splitlines()
+    devices = [line for line in body[1:] if line.strip() and not line.lstrip().startswith(("*", "."))]
+    parsed = [instance_nodes(line) for line in devices]
+    pair = {name_ for name_, nodes, model in parsed
+            if model and model.lower() == "npn13g2" and nodes and nodes[0] in TANK_NODES}
+    bases = {nodes[1] for name_, nodes, model in parsed if name_ in pair}
+    coupling = {name_ for name_, nodes, model in parsed if name_ not in pair
+                and set(nodes) & set(TANK_NODES) and set(nodes) & bases}
+    if len(pair) != 2 or not coupling:
+        raise RuntimeError(f"{cell}: no cross-coupled pair and coupling found on {TANK_NODES}")
+    kept = [line for line, (name_, _, _) in zip(devices, parsed) if name_ not in pair | coupling]
+    return [f".subckt {name}{body[0]}", *kept, f".ends {name}"]
+
+
+def gain_deck(name, code, vctrl, temp, f_near, core=True):
+    """An .ac of the oscillator at its operating point, the tank driven by 1 A; without the core
+    (tank_alone()) it gives the tank's own admittance."""
+    lines = circuit_lines(f"start-up gain {name}", code, vctrl, temp)
+    if not core:
+        swapped = [re.sub(r"\svco$", " vco_tank", line) if line.startswith("Xvco ") else line
+                   for line in lines]
+        if sum(line.endswith(" vco_tank") for line in swapped) != 1:
+            raise RuntimeError(f"{name}: no single Xvco instance to replace by the tank alone")
+        lines = [*swapped, *tank_alone(netlist_text(NETLIST))]
+    coupling = ["let k = (v(xvco.bp) - v(xvco.bn)) / (v(tankn) - v(tankp))",
+                "let k_re = real(k)", "let k_im = imag(k)"] if core else []
+    columns = "f_hz y_re y_im" + (" k_re k_im" if core else "")
+    lines += [
         "* 1 A of AC across the tank: v(tankp, tankn) is the tank's differential impedance",
         "Iac tankn tankp dc 0 ac 1",
         *load_lines(temp),
         ".control",
         "op",
-        *(f"echo gm_q{i + 1} = $&@{device}[gm]" for i, device in enumerate(pair)),
         f"ac lin {GAIN_POINTS} {f_near * (1 - GAIN_SPAN):g} {f_near * (1 + GAIN_SPAN):g}",
         "let y = 1 / (v(tankp) - v(tankn))",
-        "let k = (v(xvco.bp) - v(xvco.bn)) / (v(tankn) - v(tankp))",
+        *coupling,
         "let f_hz = real(frequency)",
         "let y_re = real(y)",
         "let y_im = imag(y)",
-        "let k_re = real(k)",
-        "let k_im = imag(k)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "settype notype f_hz y_re y_im k_re k_im",
-        f"wrdata {name}.dat f_hz y_re y_im k_re k_im",
+        f"settype notype {columns}",
+        f"wrdata {name}.dat {columns}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def loop_gain(freq, y, k, gm, f_near):
-    """Start-up loop gain from the tank's differential admittance y (complex, at freq) with the pair
-    biased at its operating point, the base coupling k = v(bp, bn) / v(tankn, tankp) and the pair's
-    gm (S, one device). The pair's negative conductance is gm |k| / 2 across the tank. The rest of
-    Re(y) at the resonance nearest f_near (Im(y) rising through zero) is the tank's own loss, and
-    the gain is the pair's conductance over that loss. Returns (gain, resonance in Hz, loss in S,
-    pair's conductance in S, |k|)."""
-    freq, y, k = (np.asarray(a) for a in (freq, y, k))
-    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(k)) and np.isfinite(gm) and gm > 0):
-        raise measure.MeasureError("start-up gain: admittance, coupling or gm not finite")
+def loop_gain(freq, y, y_tank, f_near):
+    """Start-up loop gain 1 - Re y / G_tank at the resonance of y nearest f_near (Im y rising
+    through zero), where y is the tank's differential admittance with the core in and G_tank the
+    real part of y_tank, the tank's alone, at that frequency. The core's net conductance (the
+    pair's negative conductance less its own losses) is Re y - G_tank. Returns (gain, resonance
+    in Hz, G_tank in S, Re y in S)."""
+    freq, y, y_tank = (np.asarray(a) for a in (freq, y, y_tank))
+    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(y_tank))) or y.shape != y_tank.shape:
+        raise measure.MeasureError("start-up gain: admittances not finite or not on one sweep")
     rising = np.nonzero((y.imag[:-1] < 0) & (y.imag[1:] >= 0))[0]
     if rising.size == 0:
         raise measure.MeasureError("start-up gain: no resonance within the .ac's span")
@@ -289,26 +329,28 @@ def loop_gain(freq, y, k, gm, f_near):
     share = -y.imag[i] / (y.imag[i + 1] - y.imag[i])
     f0 = freq[i] + share * (freq[i + 1] - freq[i])
     conductance = y.real[i] + share * (y.real[i + 1] - y.real[i])
-    coupling = abs(k[i] + share * (k[i + 1] - k[i]))
-    pair = gm * coupling / 2
-    loss = conductance + pair
-    if not loss > 0:
-        raise measure.MeasureError(f"start-up gain: the tank's loss {loss:.4g} S is not positive")
-    return pair / loss, float(f0), float(loss), float(pair), float(coupling)
+    tank = y_tank.real[i] + share * (y_tank.real[i + 1] - y_tank.real[i])
+    if not tank > 0:
+        raise measure.MeasureError(f"start-up gain: the tank's own loss {tank:.4g} S is not positive")
+    return 1 - conductance / tank, float(f0), float(tank), float(conductance)
 
 
 def startup_gain(f_near, temp=TEMP, code=GAIN_CODE, vctrl=GAIN_VCTRL, name="startup"):
-    """loop_gain() of the oscillator at code and vctrl, from one .op and .ac run near f_near."""
-    path = os.path.join(RUNDIR, name)
-    text = ngspice(name, gain_deck(name, code, vctrl, temp, f_near), temp)
-    gms = [re.search(rf"^gm_q{i} = (\S+)", text, re.M) for i in (1, 2)]
-    if not all(gms):
-        raise RuntimeError(f"{name}: the pair's gm was not printed (see {path}.log)")
-    gm = 0.5 * sum(float(found.group(1)) for found in gms)
-    data = measure.read_wrdata(path + ".dat")
-    y = column(data, "y_re") + 1j * column(data, "y_im")
+    """loop_gain() of the oscillator at code and vctrl from two .ac runs near f_near, with the core
+    and without it; also returns the base coupling |k| at the resonance."""
+    admittance = {}
+    for deck_name, core in ((name, True), (name + "_tank", False)):
+        ngspice(deck_name, gain_deck(deck_name, code, vctrl, temp, f_near, core), temp)
+        admittance[deck_name] = measure.read_wrdata(os.path.join(RUNDIR, deck_name + ".dat"))
+    data, tank = admittance[name], admittance[name + "_tank"]
+    freq = column(data, "f_hz")
+    if not np.allclose(freq, column(tank, "f_hz")):
+        raise measure.MeasureError("start-up gain: the two .ac runs are not on one sweep")
+    gain, f0, loss, conductance = loop_gain(
+        freq, column(data, "y_re") + 1j * column(data, "y_im"),
+        column(tank, "y_re") + 1j * column(tank, "y_im"), f_near)
     k = column(data, "k_re") + 1j * column(data, "k_im")
-    return loop_gain(column(data, "f_hz"), y, k, gm, f_near)
+    return gain, f0, loss, conductance, float(np.interp(f0, freq, np.abs(k)))
 
 
 def column(data, name):
@@ -350,9 +392,33 @@ def least_vce(data, start):
     return float(vce.min())
 
 
+def largest_tail_vce(data, start):
+    """The first tail device's largest collector-emitter voltage, v(ec) - v(et1), from start on."""
+    late = data["time"] >= start
+    vce = column(data, "v(xvco.ec)")[late] - column(data, "v(xvco.et1)")[late]
+    if vce.size == 0 or not np.all(np.isfinite(vce)):
+        raise measure.MeasureError("the tail's Vce is not finite")
+    return float(vce.max())
+
+
 def curve(fs):
     """Quadratic through the three (vctrl, f) points of one code."""
     return np.polyfit(VCTRL, fs, 2)
+
+
+def frequency_at(fs, vctrl):
+    """A code's frequency at vctrl on the quadratic through its three points."""
+    return float(np.polyval(curve(fs), vctrl))
+
+
+def kvco_at(fs, vctrl):
+    """A code's Kvco (Hz/V) at vctrl, the slope of the quadratic through its three points."""
+    return float(np.polyval(np.polyder(curve(fs)), vctrl))
+
+
+def drift_ppm_per_k(f_cold, f_hot, t_cold, t_hot):
+    """Frequency drift in ppm/K between two temperatures, against the mean of the two frequencies."""
+    return (f_hot - f_cold) / (t_hot - t_cold) / (0.5 * (f_hot + f_cold)) * 1e6
 
 
 def vctrl_at(coef, f, lo=-0.5, hi=1.7):
@@ -472,11 +538,13 @@ def gain_at(code, v_fit, frequency_at):
 
 def worst_picks(table, ratings, overlaps, steps_v):
     """The bench's worst figures over every (code, vctrl): the least band overlap and buffer swing,
-    the largest band step, and the points of the largest switch voltage and the least Vce."""
+    the largest band step, and the points of the largest switch voltage, the least Vce of the pair
+    and the largest Vce of the tail."""
     return {"overlap_steps": min(overlaps), "swing": min(table[k][1] for k in table),
             "band_step_v_max": max(steps_v),
             "switch_at": max(ratings, key=lambda key: ratings[key]["switch"][0]),
-            "vce_at": min(ratings, key=lambda key: ratings[key]["vce"])}
+            "vce_at": min(ratings, key=lambda key: ratings[key]["vce"]),
+            "tail_vce_at": max(ratings, key=lambda key: ratings[key]["tail_vce"])}
 
 
 def main():
@@ -493,7 +561,8 @@ def main():
                 switch_v, bit, pair = ratings[code, v]["switch"]
                 print(f"# code {code:2d} vctrl {v:.2f}: {f / 1e9:.4f} GHz, buffer {sw * 1e3:.0f} "
                       f"mVppd, tank {tk * 1e3:.0f} mVppd, Icc {icc * 1e3:.2f} mA, switch {bit} "
-                      f"{pair} {switch_v:.3f} V, pair's Vce {ratings[code, v]['vce']:.3f} V",
+                      f"{pair} {switch_v:.3f} V, pair's Vce {ratings[code, v]['vce']:.3f} V, tail's "
+                      f"Vce {ratings[code, v]['tail_vce']:.3f} V",
                       file=sys.stderr)
 
         freq = {code: np.array([table[code, v][0] for v in VCTRL]) for code in CODES}
@@ -502,24 +571,43 @@ def main():
         band8g, v8 = band_for(freq)
         kvco, v8 = gain_at(band8g, v8, lambda name, code, v: run(name, code, v, stop=TABLE_STOP,
                                                                   window=TABLE_WINDOW)[0])
-        f_cold = run("drift_cold", band8g, v8, TEMP - 10, stop=TABLE_STOP, window=TABLE_WINDOW)[0]
-        f_hot = run("drift_hot", band8g, v8, TEMP + 10, stop=TABLE_STOP, window=TABLE_WINDOW)[0]
-        drift = (f_hot - f_cold) / 20.0 / (0.5 * (f_hot + f_cold)) * 1e6
+        kvco_030, kvco_090 = (kvco_at(freq[band8g], v) for v in KVCO_AT)
 
-        gain, f0, loss, pair, coupling = startup_gain(table[GAIN_CODE, GAIN_VCTRL][0])
+        # Each temperature runs the other end's three table decks of its 8 GHz band, since signoff
+        # runs the two temperatures apart and neither may wait for the other's folder.
+        at_end = {}
+        for temp in TEMP_ENDS:
+            if temp == TEMP:
+                fs = freq[band8g]
+            else:
+                tag = f"{temp:g}C".replace("-", "m")
+                fs = np.array([run(f"drift_c{band8g:02d}_v{int(round(v * 100)):03d}_{tag}", band8g, v,
+                                   temp=temp, stop=TABLE_STOP, window=TABLE_WINDOW, ratings={})[0]
+                               for v in VCTRL])
+            at_end[temp] = frequency_at(fs, v8)
+        drift = drift_ppm_per_k(at_end[TEMP_ENDS[0]], at_end[TEMP_ENDS[1]], *TEMP_ENDS)
+        print(f"# code {band8g} at {v8:.4f} V: " + ", ".join(
+            f"{at_end[temp] / 1e9:.5f} GHz at {temp:g} C" for temp in TEMP_ENDS) +
+            f"; Kvco {kvco_030 / 1e6:.1f} and {kvco_090 / 1e6:.1f} MHz/V at "
+            f"{KVCO_AT[0]:.2f} and {KVCO_AT[1]:.2f} V", file=sys.stderr)
+
+        gain, f0, loss, conductance, coupling = startup_gain(table[GAIN_CODE, GAIN_VCTRL][0])
         print(f"# start-up at code {GAIN_CODE}, vctrl {GAIN_VCTRL:.2f}: resonance {f0 / 1e9:.4f} GHz, "
-              f"tank {1 / loss:.1f} ohm, pair {-1 / pair:.1f} ohm (k {coupling:.3f}), loop gain "
-              f"{gain:.3f}", file=sys.stderr)
+              f"tank alone {1 / loss:.1f} ohm, with the core {1 / conductance:.1f} ohm, core "
+              f"{1 / (conductance - loss):.1f} ohm (k {coupling:.3f}), loop gain {gain:.3f}",
+              file=sys.stderr)
     except (RuntimeError, measure.MeasureError, OSError) as error:
         print(f"vco.py: {error}", file=sys.stderr)
         return 1
 
     worst = worst_picks(table, ratings, overlaps, steps_v)
-    switch_at, vce_at = worst["switch_at"], worst["vce_at"]
+    switch_at, vce_at, tail_at = worst["switch_at"], worst["vce_at"], worst["tail_vce_at"]
     switch_v, bit, pair = ratings[switch_at]["switch"]
     print(f"# largest switch voltage {switch_v:.3f} V ({pair} of bit {bit}) at code {switch_at[0]}, "
           f"vctrl {switch_at[1]:.2f} V; least Vce of the pair {ratings[vce_at]['vce']:.3f} V at code "
-          f"{vce_at[0]}, vctrl {vce_at[1]:.2f} V", file=sys.stderr)
+          f"{vce_at[0]}, vctrl {vce_at[1]:.2f} V; largest Vce of the tail "
+          f"{ratings[tail_at]['tail_vce']:.3f} V at code {tail_at[0]}, vctrl {tail_at[1]:.2f} V",
+          file=sys.stderr)
 
     with open(os.path.join(RUNDIR, "vco_table.csv"), "w", newline="") as stream:
         out = csv.writer(stream)
@@ -536,6 +624,9 @@ def main():
         "swing_mvppd": worst["swing"] * 1e3,
         "drift_ppm_per_k": drift,
         "kvco_mhz_per_v": kvco / 1e6,
+        "kvco_030": kvco_030 / 1e6,
+        "kvco_090": kvco_090 / 1e6,
+        "kvco_ratio": kvco_030 / kvco_090,
         "band_step_v_max": worst["band_step_v_max"],
         "band8g": band8g,
         "vlock8g_v": v8,
@@ -543,6 +634,7 @@ def main():
         "vce_min": ratings[vce_at]["vce"],
         "vce_min_code": vce_at[0],
         "vce_min_vctrl_v": vce_at[1],
+        "tail_vce_max": ratings[tail_at]["tail_vce"],
         "startup_gain": gain,
     }
     for name, value in figures.items():

@@ -59,37 +59,114 @@ def test_missing_probe_fails(vco):
         vco.least_vce(data, 0.0)
 
 
-def tank(freq, loss=1 / 150.0, gm=0.06, k=0.4, inductance=0.7e-9, capacitance=0.5e-12):
-    """A parallel tank's admittance with the pair's -gm k / 2 across it."""
+# A coil of 0.7 nH with 3.518 ohm in series, across C and, with the core in, a further capacitance
+# and -g. Im Y = 0 where r^2 + (w L)^2 = L / C_total, and there the coil's own conductance
+# r / (r^2 + (w L)^2) is exactly r C_total / L, so the gain g / G_tank is g L / (r C_total).
+COIL_L, COIL_R = 0.7e-9, 3.518
+
+
+def admittance(freq, capacitance, negative=0.0):
     w = 2 * np.pi * freq
-    y = loss - gm * k / 2 + 1j * (w * capacitance - 1 / (w * inductance))
-    return y, np.full(freq.shape, k + 0.02j)
+    return 1 / (COIL_R + 1j * w * COIL_L) + 1j * w * capacitance - negative
 
 
 def test_loop_gain_of_a_known_tank(vco):
-    freq = np.linspace(6e9, 10e9, 301)
-    y, k = tank(freq)
-    gain, f0, loss, pair, coupling = vco.loop_gain(freq, y, k, 0.06, 8e9)
-    assert f0 == pytest.approx(1 / (2 * np.pi * np.sqrt(0.7e-9 * 0.5e-12)), rel=1e-4)
-    assert coupling == pytest.approx(abs(0.4 + 0.02j))
-    assert pair == pytest.approx(0.06 * coupling / 2)
-    assert loss == pytest.approx(1 / 150.0 + 0.06 * (coupling - 0.4) / 2)
-    assert gain == pytest.approx(pair / loss)
+    freq = np.linspace(6e9, 10e9, 2001)
+    total, g = 0.6e-12, 1 / 200.0
+    y = admittance(freq, total, g)
+    y_tank = admittance(freq, total - 0.08e-12)
+    gain, f0, loss, conductance = vco.loop_gain(freq, y, y_tank, 8e9)
+    assert f0 == pytest.approx(np.sqrt(1 / (COIL_L * total) - (COIL_R / COIL_L) ** 2) / (2 * np.pi),
+                               rel=1e-5)
+    assert loss == pytest.approx(COIL_R * total / COIL_L, rel=1e-4)
+    assert conductance == pytest.approx(COIL_R * total / COIL_L - g, rel=1e-4)
+    assert gain == pytest.approx(g * COIL_L / (COIL_R * total), rel=1e-4)
+    assert gain == pytest.approx(1.6582, abs=1e-3)
+
+
+def test_loop_gain_is_one_at_the_threshold(vco):
+    freq = np.linspace(6e9, 10e9, 2001)
+    g = COIL_R * 0.6e-12 / COIL_L
+    gain = vco.loop_gain(freq, admittance(freq, 0.6e-12, g), admittance(freq, 0.5e-12), 8e9)[0]
+    assert gain == pytest.approx(1.0, abs=1e-4)
 
 
 def test_loop_gain_needs_a_resonance(vco):
     freq = np.linspace(6e9, 7e9, 101)
-    y, k = tank(freq)
     with pytest.raises(vco.measure.MeasureError):
-        vco.loop_gain(freq, y, k, 0.06, 8e9)
+        vco.loop_gain(freq, admittance(freq, 0.6e-12, 0.005), admittance(freq, 0.5e-12), 8e9)
 
 
 def test_loop_gain_refuses_a_gain_tank(vco):
     freq = np.linspace(6e9, 10e9, 301)
-    # A tank that gains on its own leaves no positive loss beside the pair.
-    y, k = tank(freq, loss=-0.001)
+    # A tank that gains on its own has no loss to hold the core against.
     with pytest.raises(vco.measure.MeasureError):
-        vco.loop_gain(freq, y, k, 0.06, 8e9)
+        vco.loop_gain(freq, admittance(freq, 0.6e-12, 0.005), admittance(freq, 0.5e-12, 0.01), 8e9)
+
+
+CELL = """* oscillator
+.subckt vco vcc vdd gnd vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml
+XQ1 tankp bp ec gnd npn13G2 nx=4
+XQ2 tankn bn ec gnd npn13G2
++ nx=4
+Xcc1 tankn bp cap_cmim w=5u l=5u
+Ccc2 tankp bn 45f
+Xrb1 bp vbb gnd rppd w=1u l=19u
+XQt1 ec vbt et1 gnd npn13G2 nx=5
+XQe1 vcc bn outp gnd npn13G2 nx=1
+XCfix tankp tankn cap_cmim w=15.7u l=15.7u
+.ends vco
+.subckt other a b
+XQ9 tankp bp ec gnd npn13G2
+.ends other
+"""
+
+
+def test_tank_alone_drops_the_pair_and_its_coupling(vco):
+    lines = vco.tank_alone(CELL)
+    assert lines[0] == ".subckt vco_tank vcc vdd gnd vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml"
+    assert lines[-1] == ".ends vco_tank"
+    assert [line.split()[0] for line in lines[1:-1]] == ["Xrb1", "XQt1", "XQe1", "XCfix"]
+
+
+def test_tank_alone_needs_a_pair(vco):
+    with pytest.raises(RuntimeError):
+        vco.tank_alone(CELL.replace("XQ1 tankp", "XQ1 vcc"))
+    with pytest.raises(RuntimeError):
+        vco.tank_alone(CELL, cell="vco2")
+
+
+def test_tank_deck_swaps_the_cell(vco, monkeypatch):
+    monkeypatch.setattr(vco, "load_lines", lambda temp: [])
+    monkeypatch.setattr(vco, "netlist_text", lambda path: CELL)
+    lines = vco.gain_deck("startup_tank", 15, 0.25, 27.0, 7e9, core=False).splitlines()
+    assert any(line.startswith("Xvco ") and line.endswith(" vco_tank") for line in lines)
+    assert ".ends vco_tank" in lines and not any("xvco.bp" in line for line in lines)
+    assert "wrdata startup_tank.dat f_hz y_re y_im" in lines
+
+
+def test_largest_tail_vce(vco):
+    t = np.linspace(0, 1e-9, 4001)
+    data = waves(vco, t)
+    data["v(xvco.et1)"] = 0.1 + 0.02 * np.cos(2 * 2 * np.pi * 8e9 * t)
+    # ec = 0.9 - 0.05 cos(2 wt) peaks at 0.95 V where et1 is at its trough of 0.08 V.
+    assert vco.largest_tail_vce(data, 0.0) == pytest.approx(0.87, abs=1e-4)
+    del data["v(xvco.et1)"]
+    with pytest.raises(vco.measure.MeasureError, match="et1"):
+        vco.largest_tail_vce(data, 0.0)
+
+
+def test_band_slope_and_drift(vco):
+    # f = 7.9 GHz + 0.25 GHz/V (v - 0.6) - 0.1 GHz/V^2 (v - 0.6)^2 through the three points.
+    law = lambda v: 7.9e9 + 0.25e9 * (v - 0.6) - 0.1e9 * (v - 0.6) ** 2
+    fs = [law(v) for v in vco.VCTRL]
+    assert vco.frequency_at(fs, 0.43) == pytest.approx(law(0.43), rel=1e-12)
+    assert vco.kvco_at(fs, 0.30) == pytest.approx(0.25e9 + 0.2e9 * 0.3, rel=1e-9)
+    assert vco.kvco_at(fs, 0.90) == pytest.approx(0.25e9 - 0.2e9 * 0.3, rel=1e-9)
+    # 8.0 GHz cold and 7.976 GHz hot over 165 K: -24 MHz on a mean of 7.988 GHz.
+    drift = vco.drift_ppm_per_k(8.0e9, 7.976e9, -40.0, 125.0)
+    assert drift == pytest.approx(-24e6 / 165 / 7.988e9 * 1e6, rel=1e-12)
+    assert vco.drift_ppm_per_k(7.976e9, 8.0e9, 125.0, -40.0) == pytest.approx(drift, rel=1e-12)
 
 
 def test_probes_only_where_asked(vco, monkeypatch):
@@ -101,6 +178,7 @@ def test_probes_only_where_asked(vco, monkeypatch):
     assert [line for line in probed if not line.startswith((".save", "wrdata"))] == \
         [line for line in plain if not line.startswith("wrdata")]
     gain = vco.gain_deck("startup", 15, 0.25, 27.0, 7e9)
+    assert "wrdata startup.dat f_hz y_re y_im k_re k_im" in gain.splitlines()
     assert "Ikick" not in gain and ".tran" not in gain and "Iac tankn tankp dc 0 ac 1" in gain
 
 
@@ -119,8 +197,10 @@ def test_worst_picks(vco, order):
     swings = {(0, 0.25): 0.61, (0, 0.95): 0.47, (15, 0.25): 0.92, (15, 0.95): 0.55}
     switch = {(0, 0.25): 1.41, (0, 0.95): 1.93, (15, 0.25): 1.22, (15, 0.95): 1.57}
     vce = {(0, 0.25): 0.31, (0, 0.95): 0.18, (15, 0.25): 0.52, (15, 0.95): 0.27}
+    tail = {(0, 0.25): 1.52, (0, 0.95): 1.38, (15, 0.25): 1.21, (15, 0.95): 1.66}
     table = {key: (8e9, swings[key], 1.0, 0.01) for key in keys}
-    ratings = {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key]} for key in keys}
+    ratings = {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key], "tail_vce": tail[key]}
+               for key in keys}
     overlaps, steps = [0.71, 0.56, 0.78][::order], [0.41, 0.54, 0.38][::order]
     worst = vco.worst_picks(table, ratings, overlaps, steps)
     assert worst["overlap_steps"] == 0.56
@@ -128,7 +208,12 @@ def test_worst_picks(vco, order):
     assert worst["band_step_v_max"] == 0.54
     assert worst["switch_at"] == (0, 0.95)
     assert worst["vce_at"] == (0, 0.95)
+    assert worst["tail_vce_at"] == (15, 0.95)
     # The largest switch voltage and the least Vce at different points.
     vce[(15, 0.95)] = 0.11
-    ratings = {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key]} for key in keys}
-    assert vco.worst_picks(table, ratings, overlaps, steps)["vce_at"] == (15, 0.95)
+    tail[(0, 0.25)] = 1.71
+    ratings = {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key], "tail_vce": tail[key]}
+               for key in keys}
+    worst = vco.worst_picks(table, ratings, overlaps, steps)
+    assert worst["vce_at"] == (15, 0.95)
+    assert worst["tail_vce_at"] == (0, 0.25)
