@@ -98,17 +98,21 @@ vctrl.
 The signoff vco bench has since run every corner at −40 and 125 °C. Its band, overlap and swing
 figures are in the README (Results).
 
-## Switch voltage, Vce and start-up gain
+## Ratings, start-up gain and Kvco slope
 
-The vco bench prints three more figures at every corner and temperature it runs (design review
-L5 and L6). The first two come from the table runs, which also write the pair's tail node ec, both
-nodes of every bank switch and the four bits, over the same last 2 ns as the frequency.
+The vco bench prints these figures at every corner and temperature it runs (design review L5, L6
+and C9). The ratings come from the table runs, which also write the pair's tail node ec, the
+first tail's emitter et1, both nodes of every bank switch and the four bits, over the same last
+2 ns as the frequency.
 
 | figure | what it is | bound |
 |---|---|---|
 | switch_v_max | largest voltage between any two terminals of any bank switch (drain and source at its two switch nodes, gate at its bit, bulk at gnd), every code at vctrl 0.25, 0.60 and 0.95 V | ≤ 1.32 V |
 | vce_min | least v(tankp) − v(ec) or v(tankn) − v(ec) of the pair over the same runs, with the code and vctrl where it falls (vce_min_code, vce_min_vctrl_v) | ≥ 0.4 V |
-| startup_gain | small-signal loop gain at the operating point, code 15, vctrl 0.25 V | ≥ 2 |
+| tail_vce_max | largest v(ec) − v(et1) of the tail over the same runs | ≤ 1.6 V |
+| startup_gain | small-signal loop gain at the operating point, code 15, vctrl 0.25 V, against the tank's own loss | ≥ 2 |
+| kvco_030, kvco_090 | Kvco in MHz/V at vctrl 0.30 and 0.90 V on the band that holds 8.0 GHz | none |
+| kvco_ratio | kvco_030 / kvco_090 | 0.82–1.22 |
 
 The lv MOS devices are the thin-oxide devices for 1.2 V logic (the kit's README, "SG13G2 Process
 Node"). We hold every terminal pair to 1.32 V, the 1.2 V supply plus 10%, which is also the
@@ -123,22 +127,31 @@ The Vce floor of 0.4 V is the bottom of the range over which the kit fits the np
 ("Valid range for model ... vce: (0.4 - 2.0) V", header of the VBIC model in
 libs.tech/ngspice/models/sg13g2_hbt_mod.lib). At the pair's peak current Vbe is about 0.9 V, so
 0.4 V of Vce puts the collector junction near 0.5 V forward, where it starts to conduct and the
-device saturates.
+device saturates. The tail's ceiling of 1.6 V is the npn13G2 model card's "Maximum
+collector-to-emitter voltage". The two tail devices are alike, so the bench probes the first.
 
-The start-up gain comes from a deck of its own (startup.sp in the bench's folder). It holds the
-oscillator, the coil and the bench's loads at code 15 and vctrl 0.25 V, the lowest frequency and
-so the smallest coil Rp, with no kick. The operating point gives gm of Q1 and Q2 (the VBIC
-device's own gm, averaged). An .ac then drives 1 A across the tank over ±15% of the table run's
-frequency and reads the differential admittance Y = 1 / v(tankp, tankn) and the base coupling
-k = v(bp, bn) / v(tankn, tankp). At the resonance (Im Y = 0) the pair adds a negative conductance
-gm·|k|/2 across the tank, and the rest of Re Y is the tank's own loss G = Re Y + gm·|k|/2 (coil,
-varactor, bank, base network, buffer and loads). The start-up gain is (gm·|k|/2) / G. It is exactly
-1 where Re Y = 0, at the threshold of oscillation. The device's gm leaves out its base and emitter
-resistance, so it overstates the pair's conductance, and while Re Y is negative that lowers the
-printed gain.
+Kvco at 0.30 and 0.90 V is the slope of the quadratic through the band's three table points, so
+it needs no runs of its own. Note that the chord over 0.25–0.60 V is the quadratic's slope at
+0.425 V, so the ratio at 0.30 and 0.90 V tilts further than the ratio of the two chords.
+
+The start-up gain comes from two decks of its own (startup.sp and startup_tank.sp in the bench's
+folder). Both hold the oscillator, the coil and the bench's loads at code 15 and vctrl 0.25 V, the
+lowest frequency and so the smallest coil Rp, with no kick, and drive 1 A of AC across the tank
+over ±15% of the table run's frequency at the operating point. The first reads the differential
+admittance Y = 1 / v(tankp, tankn) of the whole cell and the base coupling
+k = v(bp, bn) / v(tankn, tankp). The second holds a copy of the cell without its core, that is
+without the npn13G2 devices whose collectors are tank nodes and the devices from a tank node to
+their bases (the coupling capacitors). Its Re Y is the tank's own loss G_tank (coil, bank,
+varactor, fixed capacitor and wires). At the resonance of the first deck (Im Y rising through
+zero) the gain is 1 − Re Y / G_tank, with G_tank read at the same frequency. It is 1 at the
+threshold of oscillation. The pair's own losses (base and emitter resistance, diffusion
+capacitance) and the buffer's load on the bases count against the pair, not the tank. The first
+version of the bench counted them as tank loss and printed 1.346 at ss 125 °C, where the tank
+alone gives 1.580 (design review C7, doc/notes/vco-startup-gain.md).
 
 The table below comes from `signoff sim -j 1 signoff/fumarole.toml vco --corner C` on commit
-89501b1, one corner at a time, with the bench's own temperatures of −40 and 125 °C. The largest
+89501b1, one corner at a time, with the bench's own temperatures of −40 and 125 °C. Its start-up
+rows are of the first measure, so its tank loss is the tank's with the pair's own loss. The largest
 switch voltage and the least Vce fell at code 0 at every point (vctrl 0.95 V, but 0.60 V for the
 switch at ss), and the switch voltage was always that of the off bit-3 switch between its gate
 and a switch node. The tank's loss and the pair's conductance are those of the gain deck, as
@@ -148,7 +161,7 @@ differential resistances.
 |---|---|---|---|---|---|---|
 | switch_v_max | 1.775 V | 1.743 V | 1.621 V | 1.569 V | 1.926 V | 1.904 V |
 | vce_min | 0.274 V | 0.263 V | 0.412 V | 0.424 V | 0.183 V | 0.176 V |
-| startup_gain | 1.572 | 1.568 | 1.420 | 1.346 | 1.796 | 1.856 |
+| startup_gain, first measure | 1.572 | 1.568 | 1.420 | 1.346 | 1.796 | 1.856 |
 | tank loss, code 15 | 75.5 Ω | 138.5 Ω | 73.2 Ω | 132.5 Ω | 81.1 Ω | 148.8 Ω |
 | pair, code 15 | −48.1 Ω | −88.4 Ω | −51.6 Ω | −98.4 Ω | −45.1 Ω | −80.2 Ω |
 
@@ -160,6 +173,41 @@ beside other runs). Each table run took 10.7 s of CPU with the probes and 12.1 s
 them (code 0, vctrl 0.95 V, tt, 27 °C, by hand), since the probed deck saves only the vectors it
 writes. The gain deck adds about 5 s.
 
+The bench's present figures, from `signoff sim -j 1 signoff/fumarole.toml vco --corner C --at
+temp=T` on commit 8519e4d, are below. The two runs took 3.2 and 4.2 CPU minutes. The start-up
+rows give the two gain decks at code 15, vctrl 0.25 V, as differential resistances.
+
+| figure | ss 125 °C | tt −40 °C |
+|---|---|---|
+| switch_v_max | 1.569 V | 1.775 V |
+| vce_min | 0.424 V | 0.274 V |
+| tail_vce_max | 1.426 V (code 0, 0.60 V) | 1.579 V (code 0, 0.60 V) |
+| startup_gain | 1.580 | 2.916 |
+| tank alone | 222.0 Ω at 7.073 GHz | 253.3 Ω at 7.376 GHz |
+| Re Y with the core | −383.1 Ω | −132.2 Ω |
+| k | 0.397 | 0.407 |
+| band that holds 8.0 GHz | code 3, 0.743 V | code 7, 0.742 V |
+| kvco_030, kvco_090 | 225.1, 167.3 MHz/V | 206.1, 197.8 MHz/V |
+| kvco_ratio | 1.346 | 1.042 |
+| drift_ppm_per_k | −19.37 | −18.34 |
+
+startup_gain misses 2 and kvco_ratio misses 1.22 at ss 125 °C. The same bench on 9e18ace, before
+these measures, printed 1.346 and −24.72 ppm/K (from 115 and 135 °C) there.
+
+## Drift
+
+drift_ppm_per_k is the frequency change of the band that holds 8.0 GHz from −40 to 125 °C, the
+ends of the model's range, divided by 165 K and by the mean of the two frequencies. Both are read
+at the band's lock voltage (vlock8g_v of the run's own temperature) on the quadratic through the
+band's three table points at each end. signoff runs the two temperatures apart, so each run also
+runs the other end's three table decks of that band (drift_c*_m40C or drift_c*_125C in its
+folder), the same decks as that end's own table runs. Until 8519e4d the drift came from two runs
+at T ± 10 K, that is at −50 and 135 °C, outside the model's range (design review C10).
+
+At ss the band (code 3, 0.743 V) runs at 8.0228 GHz at −40 °C and 7.9972 GHz at 125 °C, and at
+tt (code 7, 0.742 V) at 7.9969 and 7.9727 GHz. That is 24–26 MHz or 3000–3200 ppm, some 0.12 V
+of vctrl, well under one band step.
+
 ## Short of the design targets
 
 - The bands span less than 2 steps at tt, and Kvco is 205 against 230 MHz/V. Slices of about 19 µm
@@ -167,6 +215,8 @@ writes. The gain deck adds about 5 s.
 - The buffer exceeds the 800 mVppd that doc/interfaces.md names for CML inputs at the high codes'
   frequencies, with up to 1.04 Vppd at tt and 1.14 Vppd at ff, −40 °C.
 - The bank switches exceed 1.32 V at every corner, the pair's Vce falls below 0.4 V at tt and ff,
-  and the start-up gain is under 2 everywhere (design review L5 and L6, the table above).
+  and the start-up gain against the tank's own loss is 1.580 at ss 125 °C (design review L5 and
+  L6, the tables above).
+- The varactor's slope tilts with vcc, so kvco_ratio is 1.346 at ss 125 °C (design review C9).
 - The hand runs above did not measure phase noise, mismatch, tt and ss at −40 °C, tt and ff at
   125 °C, or the pair's Vbc at its peaks.

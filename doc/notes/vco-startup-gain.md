@@ -1,47 +1,59 @@
 # vco: start-up gain under 2 and the pair saturated at ff
 
-**Seen.** The vco bench (signoff sim, tt, commit 89501b1) prints startup_gain 1.572 at −40 °C and
+**Seen.** The vco bench (signoff sim, tt, commit 89501b1) printed startup_gain 1.572 at −40 °C and
 1.568 at 125 °C, and vce_min 0.274 V and 0.263 V, both at code 0, vctrl 0.95 V. Hand runs of the
 bench's gain deck and table deck on the same cell gave a gain of 1.346 at ss 125 °C and 1.796 at ff
 −40 °C, and a least Vce of 0.183 V at ff −40 °C and 0.424 V at ss 125 °C (code 0, vctrl 0.95 V).
 The definitions are in doc/vco.md.
 
-**Cause.** At ss 125 °C, code 15, vctrl 0.25 V the tank's own loss is 132.5 Ω differential at
-7.07 GHz. The coil accounts for about 275 Ω of it (Q of 8.8 at that frequency), and the bank's on
-switches, the varactor, the base network and the pair's own losses for the rest. The pair (gm
-51 mS a device, k 0.397) gives −98 Ω. At ff the same tail drives a tank of higher Rp at 9 GHz to
-2.86 Vppd, so the collector's trough comes within 0.18 V of the emitter.
+**The first measure was wrong.** Those gains divided the pair's gm·|k|/2 by Re Y + gm·|k|/2, so
+whatever the pair loses to its own base and emitter resistance and its diffusion capacitance was
+counted as tank loss. The bench now takes the tank's loss from a second .ac with the pair and its
+coupling capacitors removed, and the gain is 1 − Re Y / G_tank. At ss 125 °C, code 15, vctrl
+0.25 V (vco bench on 8519e4d) the tank alone is 222.0 Ω differential at 7.073 GHz, Re Y with the
+core in is −383 Ω, and the gain is 1.580 where the old measure gave 1.346 (the same bench on
+9e18ace). The core's net resistance, −140.5 Ω, is the pair's negative resistance with its own
+losses.
 
-**Attempt: a larger tail.** Tail units changed in both tail devices (hand runs, copies of the
-cell):
+**Cause.** The tank is lossy at the bottom of the band. The coil alone is about 275 Ω there (Q of
+8.8 at 7.07 GHz), and the bank's on switches and the varactor bring it to 222 Ω.
+The pair (k 0.397) does not reach twice that conductance with a tail of ten units. At ff the same
+tail drives a tank of higher Rp at 9 GHz to 2.86 Vppd, so the collector's trough comes within
+0.18 V of the emitter.
 
-| tail units | gain, ss 125 °C | tank loss | least Vce, ff −40 °C, code 0, 0.95 V |
-|---|---|---|---|
-| 6 | not run | not run | 0.492 V |
-| 8 | not run | not run | 0.292 V |
-| 10 (the cell) | 1.346 | 132.5 Ω | 0.183 V |
-| 12 | 1.392 | 120.2 Ω | 0.164 V |
-| 14 | 1.419 | 110.1 Ω | 0.162 V |
-| 16 | 1.434 | 101.7 Ω | not run |
+An earlier version of this note said that the tank's loss grows with the pair's current, which is
+why more tail seemed to buy little gain. The split shows that it does not: the tank alone stays
+at 222–223 Ω from 10 to 16 tail units, and only the pair's own loss was growing.
 
-60% more current raises the gain by only 7%, because the loss grows with the pair's current (the
-base's diffusion capacitance and its current through the base and emitter resistance). At ff the
-pair leaves saturation only below about 7 units. A tail stepped with the band cannot meet both
-rows, since code 15 at ss and code 0 at ff would need more and much less current.
+**Attempt: a larger tail.** Tail units changed in both tail devices and their emitter resistors.
+The gains are hand runs of the bench's two gain decks (8519e4d) on copies of the cell, ss 125 °C,
+code 15, vctrl 0.25 V. The old measure and the Vce column are from the earlier hand runs.
 
-**Attempt: stronger base coupling.** The coupling capacitors from 5 µm to 6 and 7 µm a side:
+| tail units | gain, ss 125 °C | old measure | tank alone | with the core | least Vce, ff −40 °C, code 0, 0.95 V |
+|---|---|---|---|---|---|
+| 6 | not run | not run | not run | not run | 0.492 V |
+| 8 | not run | not run | not run | not run | 0.292 V |
+| 10 (the cell) | 1.580 | 1.346 | 222.0 Ω | −383 Ω | 0.183 V |
+| 12 | 1.724 | 1.392 | 222.3 Ω | −307 Ω | 0.164 V |
+| 14 | 1.846 | 1.419 | 222.6 Ω | −263 Ω | 0.162 V |
+| 16 | 1.951 | 1.434 | 222.9 Ω | −234 Ω | not run |
 
-| coupling | k | gain, ss 125 °C | least Vce, ff −40 °C, code 0, 0.95 V |
-|---|---|---|---|
-| 5 µm (the cell) | 0.397 | 1.346 | 0.183 V |
-| 6 µm | 0.504 | 1.538 | 0.160 V |
-| 7 µm | 0.590 | 1.665 | 0.145 V |
+A tail stepped with the band still cannot meet both rows, since code 15 at ss needs more current
+than the cell has and code 0 at ff needs much less.
+
+**Attempt: stronger base coupling.** The coupling capacitors from 5 µm to 6 and 7 µm a side, the
+gains again from the two gain decks and the other columns from the earlier hand runs:
+
+| coupling | k | gain, ss 125 °C | old measure | least Vce, ff −40 °C, code 0, 0.95 V |
+|---|---|---|---|---|
+| 5 µm (the cell) | 0.397 | 1.580 | 1.346 | 0.183 V |
+| 6 µm | 0.504 | 1.997 | 1.538 | 0.160 V |
+| 7 µm | 0.590 | 2.327 | 1.665 | 0.145 V |
 
 The gain rises with k, and the saturation at ff deepens with it.
 
-**Open.** Neither the tail nor the coupling meets a gain of 2 at ss and 0.4 V at ff. What remains
-is amplitude control (a large tail and k for the start, the tail then trimmed by a peak detector
-on the tank) together with less loss in the tank at the high codes. Neither is built. Note also
-that the tail node ec reached 1.68 V and the pair's Vce 1.49 V at tt −40 °C, code 0, against the
-1.6 V "Maximum collector-to-emitter voltage" of the npn13G2 model card; the bench does not print
-these.
+**Open.** With the corrected measure a coupling of 7 µm meets a gain of 2 at ss, but no fixed tail
+and coupling meets 0.4 V of Vce at ff as well. Amplitude control remains the fix (a large tail and
+k for the start, the tail then trimmed by a peak detector on the tank). It is not built. The
+bench now prints the tail's largest Vce (tail_vce_max) against the npn13G2 model card's 1.6 V
+"Maximum collector-to-emitter voltage".
