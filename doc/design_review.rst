@@ -331,9 +331,9 @@ The corners and the model
        at ss 125 C, code 15, 0.25 V, where the tank alone gives 1.58.
      - medium
      - The tank's loss from a second .ac with the core removed, and gain = 1 - Re Y / G_tank.
-       Not built yet.
-     - Comes with the oscillator within its ratings and the feedback chain's power
-       (``review-C7``).
+     - vco bench on 8519e4d: 1.580 at ss 125 C (tank alone 222.0 ohm), 2.916 at tt -40 C, still
+       under 2 at ss (``fumarole:spec:vco_startup_gain``). A pytest case of known answer checks
+       the measure (doc/vco.md, doc/notes/vco-startup-gain.md).
    * - C8
      - L5 and L6 were mended apart, and each attempt worsened the other.
      - medium
@@ -354,9 +354,9 @@ The corners and the model
    * - C10
      - drift_ppm_per_k is taken at -50 and 135 C, outside the model's range.
      - low
-     - The drift from the -40 C and 125 C tables. Not built yet.
-     - Comes with the oscillator within its ratings and the feedback chain's power
-       (``review-C10``).
+     - The drift from the -40 C and 125 C tables.
+     - vco bench on 8519e4d: each temperature runs the other end's three table decks of the
+       8 GHz band, -19.37 ppm/K at ss 125 C and -18.34 at tt -40 C (doc/vco.md).
    * - C11
      - div3's duty has a 3-sigma of 2.2% at ss against 1.5%. Each edge runs through single
        instances, and the kit draws HBT mismatch once per instance.
