@@ -22,6 +22,7 @@ help:
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
 	@echo "make model CORNER=tt         the fitted loop model: bandwidth, phase margin, relock, phase step"
 	@echo "make phase_step CORNER=tt    the model against the settle deck, 100 ps reference step"
+	@echo "make noise CORNER=ss         the jitter budget (an estimate) by source"
 	@echo "make loop-behavioural        the behavioural loop (design aid)"
 	@echo "make count-gate CORNER=tt TEMP=27   the count gate frozen for three fb cycles (design aid)"
 	@echo "make vwin-trip CORNER=tt TEMP=27    the window comparators' trip points (design aid)"
@@ -75,7 +76,8 @@ phase_step:
 	signoff sim $(CONFIG) phase_step --corner $(CORNER) --out $(BUILD)/signoff/phase_step_$(CORNER) | tee $(BUILD)/phase_step_$(CORNER).txt
 
 noise:
-	@echo "make noise: the jitter budget is not built yet (pending: fumarole:spec:jitter)"; exit 2
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) noise --corner $(CORNER) -j 1 --out $(BUILD)/signoff/noise_$(CORNER) | tee $(BUILD)/noise_$(CORNER).txt
 
 layout:
 	@echo "make layout: the drawn divide-by-3 is not built yet (pending: fumarole:spec:duty3, layout)"; exit 2

@@ -118,9 +118,9 @@ def lock_voltage(points, target):
     return v
 
 
-def oscillator(cache):
+def oscillator(cache, targets=TARGETS):
     bands = []
-    for target in TARGETS:
+    for target in targets:
         code = band_for(cache, target)
         f0 = vco_point(cache, code, VSET)
         guess = min(max(VSET + (target - f0) / KVCO_GUESS, 0.25 + SPAN), 0.95 - SPAN)
