@@ -23,6 +23,12 @@ NOISE_SWEEP = "dec 20 1e3 1e9"
 TANK_SPAN = (5e9, 11e9)
 TANK_POINTS = 1201
 GAMMA = 0.5                         # shot noise 2qIc over 4kT gm for a bipolar device
+KICKS = 24
+KICK_CHARGE = 5e-15                 # C, about 1% of the tank's charge swing
+KICK_WIDTH = 2e-12
+KICK_SPACING = 10                   # periods between kicks, for the amplitude to settle
+KICK_START = 3e-9
+KICK_STEP = 2e-12
 
 # The dividers with the PFD, and the /2 with the output buffer, are taken at their allocations
 # (architecture's jitter row), because no bench of theirs simulates noise yet.
@@ -91,15 +97,68 @@ def shaping(f, icp, r, c1, c2, kvco, n=RATIO):
 
 # ---- OSCILLATOR ----
 
+def noise_factor(amplitude, temp_c):
+    """The pair's and tail's noise over the tank's own (Rael and Abidi's form). The tail term takes
+    the tail's gm at the pair's average current, I = pi V0 / (4 R), without degeneration, an upper
+    bound."""
+    vt = BOLTZMANN * (temp_c + 273.15) / CHARGE
+    return 1 + GAMMA + GAMMA * math.pi * amplitude / (9 * vt)
+
+
 def oscillator_phase_noise(f, f0, q, rp, amplitude, temp_c):
-    """Free-running phase spectrum (rad^2/Hz, one-sided, twice L(f)) from the tank's loss and the
-    pair's noise (Rael and Abidi's form). The tail term takes the tail's gm at the pair's average
-    current, I = pi V0 / (4 R), without degeneration, an upper bound."""
+    """Free-running phase spectrum (rad^2/Hz, one-sided, twice L(f)) from the tank's Q alone."""
     kt = BOLTZMANN * (temp_c + 273.15)
-    vt = kt / CHARGE
-    factor = 1 + GAMMA + GAMMA * math.pi * amplitude / (9 * vt)
+    factor = noise_factor(amplitude, temp_c)
     ssb = 4 * factor * kt * rp / amplitude ** 2 * (f0 / (2 * q * np.asarray(f))) ** 2
     return 2 * ssb, factor
+
+
+def sensitivity_phase_noise(f, mean_square, tank_noise, factor):
+    """Free-running phase spectrum (rad^2/Hz) from the impulse sensitivity: a white current noise
+    S (A^2/Hz) across the tank moves the phase at h(t) i(t) rad/s, so S_phi = <h^2> F S / (2 pi f)^2."""
+    return mean_square * factor * tank_noise / (2 * math.pi * np.asarray(f)) ** 2
+
+
+def kick_times(period, count=KICKS, spacing=KICK_SPACING, start=KICK_START):
+    """Kick instants, each 1/count of a period later in the cycle than the one before."""
+    return start + np.arange(count) * (spacing + 1 / count) * period
+
+
+def kick_sensitivity(t_ref, v_ref, t_kick, v_kick, times, charge):
+    """(phase in the cycle in rad, phase shift per charge in rad/C) of each kick, from the rising
+    zero crossings of the tank's voltage with and without the kicks. Each shift is the change of
+    the crossings' mean delay over the three periods before the kick and before the next one."""
+    edges_ref = measure.crossings(t_ref, v_ref, 0.0, "rise")
+    edges_kick = measure.crossings(t_kick, v_kick, 0.0, "rise")
+    count = min(len(edges_ref), len(edges_kick))
+    edges_ref, delay = edges_ref[:count], edges_kick[:count] - edges_ref[:count]
+    period = float(np.median(np.diff(edges_ref)))
+    if np.max(np.abs(delay)) > 0.25 * period:
+        raise BudgetError("a kick moved the oscillation by more than a quarter period: not small")
+    ends = list(times[1:]) + [edges_ref[-1] + period / 2]
+
+    def settled(until):
+        chosen = (edges_ref < until) & (edges_ref >= until - 3 * period)
+        if chosen.sum() < 2:
+            raise BudgetError(f"fewer than two crossings before {until * 1e9:.3f} ns")
+        return float(delay[chosen].mean())
+
+    phases, shifts = [], []
+    for time, end in zip(times, ends):
+        before = edges_ref[edges_ref <= time]
+        if not len(before):
+            raise BudgetError(f"no crossing before the kick at {time * 1e9:.3f} ns")
+        phases.append(2 * math.pi * (((time + KICK_WIDTH / 2 - before[-1]) / period) % 1))
+        shifts.append(-2 * math.pi * (settled(end) - settled(time)) / period / charge)
+    return np.array(phases), np.array(shifts)
+
+
+def cycle_mean_square(phases, values):
+    """Mean of values^2 over one cycle, trapezoids over the sorted phases with the wrap."""
+    order = np.argsort(phases)
+    x = np.concatenate((phases[order], [phases[order][0] + 2 * math.pi]))
+    y = np.concatenate((values[order], [values[order][0]])) ** 2
+    return float(np.trapezoid(y, x) / (2 * math.pi))
 
 
 def tank_figures(f, z):
@@ -176,8 +235,37 @@ wrdata filter.txt onoise_spectrum
 """
 
 
+def kick_deck(name, code, vctrl, temp, times, charge):
+    """The vco bench's circuit at the lock point with charge kicks across the tank at times; a
+    charge of 0 keeps the same breakpoints, so both runs take the same time steps until the first kick."""
+    import vco
+
+    peak = charge / KICK_WIDTH * 2
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
+    stop = times[-1] + (KICK_SPACING + 1) * (times[1] - times[0]) / KICK_SPACING
+    lines = [
+        *vco.circuit_lines(f"run {name}", code, vctrl, temp),
+        "Istart tankn tankp pulse(0 2m 0 10p 10p 40p 1)",
+        "Ikicks tankn tankp pwl(" + " ".join(points) + ")",
+        *vco.load_lines(temp),
+        simulate.TOLERANCES,
+        f".tran {KICK_STEP:g} {stop:g} 0 {KICK_STEP:g}",
+        ".control",
+        simulate.KLU + "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat v(tankp) v(tankn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def tank_deck(header, netlist, code, vctrl):
-    """The oscillator with its coil, en low (pair and buffer off), driven across tankp-tankn by 1 A."""
+    """The oscillator with its coil, en low (pair and buffer off), driven across tankp-tankn by 1 A:
+    its impedance, and its own noise voltage there."""
     bits = [("{vdd}" if (code >> i) & 1 else "0") for i in range(4)]
     return f"""* noise budget: the tank's impedance, code {code}, vctrl {vctrl:.4f} V
 .include {header}
@@ -202,6 +290,9 @@ ac lin {TANK_POINTS} {TANK_SPAN[0]:g} {TANK_SPAN[1]:g}
 let zr = real(v(tankp) - v(tankn))
 let zi = imag(v(tankp) - v(tankn))
 wrdata tank.txt zr zi
+noise v(tankp, tankn) idrive lin {TANK_POINTS} {TANK_SPAN[0]:g} {TANK_SPAN[1]:g}
+setplot noise1
+wrdata tank_noise.txt onoise_spectrum
 .endc
 .end
 """
@@ -235,12 +326,31 @@ def measure_corner(rundir, header, netlist):
     simulate.ngspice(rundir, "tank", tank_deck(header, netlist, code, vlock))
     data = measure.read_wrdata(os.path.join(rundir, "tank.txt"))
     f_tank = data[next(iter(data))]
-    f0, q, rp = tank_figures(f_tank, data["zr"] + 1j * data["zi"])
+    z = data["zr"] + 1j * data["zi"]
+    f0, q, rp = tank_figures(f_tank, z)
+    noise = measure.read_wrdata(os.path.join(rundir, "tank_noise.txt"))["onoise_spectrum"]
+    if len(noise) != len(z):
+        raise BudgetError("tank: the noise sweep and the impedance sweep differ in length")
+    peak = int(np.argmax(np.abs(z)))
+    tank_noise = float(noise[peak] ** 2 / np.abs(z[peak]) ** 2)
+
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    times = kick_times(1 / f_lock)
+    waves = []
+    for name, charge in (("kick_none", 0.0), ("kick", KICK_CHARGE)):
+        try:
+            vco.ngspice(name, kick_deck(name, code, vlock, temp_c, times, charge), temp_c)
+        except RuntimeError as error:
+            raise BudgetError(str(error)) from None
+        wave = measure.read_wrdata(os.path.join(rundir, name + ".dat"))
+        waves.append((wave["time"], wave["v(tankp)"] - wave["v(tankn)"]))
+    phases, shifts = kick_sensitivity(*waves[0], *waves[1], times, KICK_CHARGE)
 
     return {"code": code, "vlock": vlock, "kvco": kvco, "f_lock": f_lock, "amplitude": tank_ppd / 2,
             "icp": icp, "r": r, "c1": c1, "c2": c2, "reset_width": width,
             "pump_on": pump_on, "pump_off": pump_off, "filter": filter_v,
-            "f0_tank": f0, "q": q, "rp": rp}
+            "f0_tank": f0, "q": q, "rp": rp, "tank_noise": tank_noise,
+            "kick_phases": phases, "kick_shifts": shifts}
 
 
 def budget(inputs, temp_c, f=None):
@@ -250,8 +360,11 @@ def budget(inputs, temp_c, f=None):
     on = resample(*inputs["pump_on"], f, "pump on")
     off = resample(*inputs["pump_off"], f, "pump off")
     vctrl_noise = resample(*inputs["filter"], f, "filter")
-    free, factor = oscillator_phase_noise(f, inputs["f_lock"], inputs["q"], inputs["rp"],
-                                          inputs["amplitude"], temp_c)
+    factor = noise_factor(inputs["amplitude"], temp_c)
+    mean_square = cycle_mean_square(inputs["kick_phases"], inputs["kick_shifts"])
+    free = sensitivity_phase_noise(f, mean_square, inputs["tank_noise"], factor)
+    tank_q_form, _ = oscillator_phase_noise(f, inputs["f_lock"], inputs["q"], inputs["rp"],
+                                            inputs["amplitude"], temp_c)
     h = shaping(f, inputs["icp"], inputs["r"], inputs["c1"], inputs["c2"], inputs["kvco"])
     spectra = {
         "pump": gated(on, off, duty) * h["pump"],
@@ -261,8 +374,9 @@ def budget(inputs, temp_c, f=None):
     jitter = {name: jitter_s(f, spectra[name], inputs["f_lock"]) for name in SOURCES}
     jitter.update(ALLOCATED_S)
     jitter["total"] = math.sqrt(sum(value ** 2 for value in jitter.values()))
-    extra = {"duty": duty, "noise_factor": factor,
-             "pump_on_s": jitter_s(f, on * h["pump"], inputs["f_lock"])}
+    extra = {"duty": duty, "noise_factor": factor, "sensitivity_rms": math.sqrt(mean_square),
+             "pump_on_s": jitter_s(f, on * h["pump"], inputs["f_lock"]),
+             "vco_tank_q_s": jitter_s(f, tank_q_form * h["vco"], inputs["f_lock"])}
     return f, spectra, jitter, extra
 
 
@@ -296,10 +410,13 @@ def main():
           f"C2 {inputs['c2'] * 1e12:.2f} pF", file=sys.stderr)
     print(f"# pump on for {inputs['reset_width'] * 1e12:.1f} ps a period (duty {extra['duty']:.4f}); "
           f"unweighted on-state share {extra['pump_on_s'] * 1e12:.3f} ps", file=sys.stderr)
-    print(f"# tank: Q {inputs['q']:.2f}, Rp {inputs['rp']:.0f} ohm differential at {inputs['f0_tank'] / 1e9:.3f} GHz "
-          f"(pair and buffer off); amplitude {inputs['amplitude']:.3f} V differential; noise factor "
-          f"{extra['noise_factor']:.2f}: the oscillator's share is from the tank's Q and the pair's noise, "
-          f"not from its impulse sensitivity", file=sys.stderr)
+    print(f"# tank: Q {inputs['q']:.2f}, Rp {inputs['rp']:.0f} ohm differential at {inputs['f0_tank'] / 1e9:.3f} GHz, "
+          f"noise {math.sqrt(inputs['tank_noise']) * 1e12:.2f} pA/rtHz there (pair and buffer off); "
+          f"amplitude {inputs['amplitude']:.3f} V differential", file=sys.stderr)
+    print(f"# oscillator: rms impulse sensitivity {extra['sensitivity_rms']:.4g} rad/C from {KICKS} kicks of "
+          f"{KICK_CHARGE * 1e15:g} fC (largest {np.max(np.abs(inputs['kick_shifts'])):.4g}); the pair's and tail's "
+          f"noise as a factor {extra['noise_factor']:.2f} on the tank's, not at the cycle's bias points; "
+          f"the tank-Q form gives {extra['vco_tank_q_s'] * 1e12:.3f} ps", file=sys.stderr)
     print("# dividers and PFD, /2 and output buffer: their allocations, not simulated", file=sys.stderr)
     figures = {"jitter_ps": jitter["total"] * 1e12}
     for name in SOURCES + tuple(ALLOCATED_S):

@@ -123,3 +123,45 @@ def test_a_garbled_spectrum_is_refused():
         budget.resample([1e3, 1e6, 1e9], [1.0, float("nan"), 1.0], f, "nan")
     with pytest.raises(budget.BudgetError):
         budget.resample([], [], f, "empty")
+
+
+# ---- IMPULSE SENSITIVITY ----
+
+def test_kicks_recover_a_known_sensitivity():
+    # A sine whose phase steps by h(x) q at each kick, h a known function of the cycle's phase.
+    f0, q = 8e9, 5e-15
+    period = 1 / f0
+    times = budget.kick_times(period, count=24)
+    known = lambda x: 2e12 * np.sin(x) + 0.3e12                          # noqa: E731
+    t = np.arange(0, times[-1] + 12 * period, period / 200)
+    phase_ref = 2 * np.pi * f0 * t
+    steps = known(2 * np.pi * ((times + budget.KICK_WIDTH / 2) * f0 % 1)) * q
+    phase_kick = phase_ref + sum(np.where(t > time, step, 0.0) for time, step in zip(times, steps))
+    phases, shifts = budget.kick_sensitivity(t, np.sin(phase_ref), t, np.sin(phase_kick), times, q)
+    assert shifts == pytest.approx(known(phases), rel=1e-3, abs=1e9)
+    assert budget.cycle_mean_square(phases, shifts) == pytest.approx(2e24 + 0.09e24, rel=0.02)
+
+
+def test_a_large_kick_is_refused():
+    f0 = 8e9
+    times = budget.kick_times(1 / f0, count=24)
+    t = np.arange(0, times[-1] + 12 / f0, 1 / f0 / 200)
+    shifted = np.sin(2 * np.pi * f0 * t + np.where(t > times[3], 2.0, 0.0))
+    with pytest.raises(budget.BudgetError):
+        budget.kick_sensitivity(t, np.sin(2 * np.pi * f0 * t), t, shifted, times, 5e-15)
+
+
+def test_sensitivity_form_matches_the_tank_q_form_for_a_sinusoidal_tank():
+    # For a tank of R, C with h = sin(x) / (C V0) and its own noise 4kT/R, the impulse-sensitivity
+    # spectrum equals 2 (4 F k T R / V0^2) (f0 / (2 Q f))^2 with Q = 2 pi f0 R C.
+    r, c, v0, temp = 300.0, 0.57e-12, 0.8, 27.0
+    f0 = 8e9
+    q = 2 * math.pi * f0 * r * c
+    kt = budget.BOLTZMANN * (temp + 273.15)
+    x = np.linspace(0, 2 * np.pi, 97)[:-1]
+    mean_square = budget.cycle_mean_square(x, np.sin(x) / (c * v0))
+    f = np.array([1e5, 1e6])
+    factor = budget.noise_factor(v0, temp)
+    by_kicks = budget.sensitivity_phase_noise(f, mean_square, 4 * kt / r, factor)
+    by_q, _ = budget.oscillator_phase_noise(f, f0, q, r, v0, temp)
+    assert by_kicks == pytest.approx(by_q, rel=1e-3)
