@@ -108,7 +108,9 @@ The plan
      - The pump's noise is taken in the wrong state (on-state .noise overstates it 5.2x).
      - medium
      - Weight the on-state spectrum by the measured on-time.
-     - The noise budget is not built (``review-R11``, ``fumarole:spec:jitter``).
+     - noise bench (model/budget.py) with the on state weighted by the reset pulse, 0.0539 of the
+       period at ss. The pump's share is 0.424 ps against 1.825 unweighted, and jitter 0.574 ps at
+       ss, met (doc/noise.md). tests/test_budget.py gates white noise at known duties.
    * - R12
      - The plan's start values misstated unity gain, margin and bandwidth.
      - low

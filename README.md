@@ -10,8 +10,9 @@ transistor loop locks at the typical corner, and lock at every corner is shown b
 with a fitted oscillator and by ten reference cycles on the whole transistor loop. The
 SystemVerilog logic (rtl/) and the fitted ngspice loop model (model/) are built. After a wake
 the feedback chain restarts in step with the reference, so that fb's first edge lands near a
-reference edge, and the model relocks from that start. The drawn divide-by-3, the jitter budget,
-the standby bench, the logic's flow and the datasheet are not built yet; signoff/pending lists
+reference edge, and the model relocks from that start. The jitter budget (model/budget.py) gives
+an estimate from the pump's, filter's and oscillator's simulated noise. The drawn divide-by-3,
+the standby bench, the logic's flow and the datasheet are not built yet, and signoff/pending lists
 each.
 
 ## Block diagram
@@ -68,7 +69,7 @@ same host; the lock rows quote it.
 | lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.069 ppm and 0.14 ps at tt, 0.070 and 0.16 at ss, 0.021 and 0.065 at ff (doc/settle.md) | met (settle bench, CI rehearsal of 972015c) |
 | lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.042 (tt), 1.091 (ss), 0.986 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench, same run) |
 | 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 1.82–2.22 MHz (1.87/1.90/2.00 at tt, 1.82/1.94/2.22 at ss, 2.14/1.98/2.22 at ff for 7.84/8.0/8.16 GHz); phase margin 60.5–62.6° (fitted model, pump scale over the pump's DC current, doc/model.md) | met (model bench, same run) |
-| 3 | jitter | ≤ 1.2 ps at ss | not built (noise budget) | pending |
+| 3 | jitter (noise.jitter_ps) | ≤ 1.2 ps at ss | 0.574 ps at ss, an estimate: pump 0.424, oscillator 0.131, filter 0.057, with the dividers and PFD (0.3) and the /2 and outbuf (0.2) at their allocations; 0.509 ps at tt (doc/noise.md) | met (noise bench at ss and tt, branch wt/budget at e67ad51) |
 | 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −88.6 dBc at tt, −85.0 at ss, −89.7 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench, same run) |
 | 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: σ 0.47/0.73/0.27 % at tt/ss/ff with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
 | 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.252 ps at tt, 0.269 at ss, 0.255 at ff, 3.0–3.5 µs after a wake from 1 ms of standby (droop 9.5, 7.1 and 15.3 mV), each the worse of two starts: fb's first edge where the chain's own restart puts it (fitted: +42.5, +445.5 and −270.7 ps) and one oscillator period further out (fitted model, doc/model.md) | met (model bench, same run) |
@@ -130,9 +131,9 @@ pending list, signoff/pending, which CI prints. The other make targets: `make be
 CORNER=ss [MISMATCH=1]` runs one bench; `make corners` runs every bench at every corner;
 `make loop-behavioural SWAP=0..3` runs the behavioural loop and its swaps (a design aid);
 `make logic` runs the logic's bench and reset test in Icarus;
-`make model CORNER=tt` runs the fitted loop model (doc/model.md); `make noise`, `make layout`
-and `make datasheet` stop with a message naming the pending rows, since those parts are not built
-yet.
+`make model CORNER=tt` runs the fitted loop model (doc/model.md), and `make noise CORNER=ss` the
+jitter budget (doc/noise.md). `make layout` and `make datasheet` stop with a message naming the
+pending rows, since those parts are not built yet.
 
 ## Run time (design review R7, L12, C17)
 
@@ -193,7 +194,7 @@ thread a run.
   count-gate, make vctrl-mon), the logic's slips on scratch copies (doc/logic.md), and each cell's
   own benches of the first stage (doc/notes/).
 - Not run: the transistor loop at ss and ff beyond the cycles bench's ten cycles; mismatch of any
-  cell but div3 (first stage, by hand); phase noise; the standby bench; the crossings of the
+  cell but div3 (first stage, by hand); the dividers' and output path's phase noise; the standby bench; the crossings of the
   specification's ranges (pending `crossings`); the model's cases with the reference removed and
   with drift (design review R6, R9). No cell is drawn; every schematic carries estimated wire
   capacitance, written as such.
