@@ -62,29 +62,30 @@ S_φ,free(f) = ⟨h²⟩ F S_t / (2π f)².
 
 The pair's and tail's noise is not taken at the cycle's bias points, since the cell is read
 through its ports and tankp and tankn alone. As a check, the tank-Q form,
-2 (4 F k T Rp / V0²) (f0 / (2 Q f))², is printed beside it and agrees within 3%.
+2 (4 F k T Rp / V0²) (f0 / (2 Q f))², is printed beside it and agrees within 3% at every corner.
 
 ## Results
 
-The noise bench on branch wt/budget at e67ad51, one ngspice process at a time.
+The noise bench on branch wt/budget at e67ad51, one ngspice process at a time. The rows are
+judged at ss alone, and tt and ff are printed for comparison.
 
-| | ss (125 °C) | tt (27 °C) |
-|---|---|---|
-| band, lock voltage | 3, 0.690 V | 7, 0.732 V |
-| Kvco | 209.0 MHz/V | 212.9 MHz/V |
-| Icp, R, C1, C2 | 174.7 µA, 7.18 kΩ, 68.4 pF, 4.31 pF | 197.1 µA, 6.40 kΩ, 62.1 pF, 3.91 pF |
-| reset pulse, duty | 215.7 ps, 0.0539 | 156.1 ps, 0.0390 |
-| tank Q, Rp (differential) | 8.40, 293 Ω | 8.30, 289 Ω |
-| amplitude (differential peak), F | 0.816 V, 5.65 | 0.979 V, 8.10 |
-| rms impulse sensitivity | 1.56e12 rad/C | 1.29e12 rad/C |
-| pump | 0.424 ps | 0.339 ps |
-| pump, on state unweighted | 1.825 ps | 1.718 ps |
-| filter | 0.057 ps | 0.047 ps |
-| oscillator | 0.131 ps | 0.110 ps |
-| dividers and PFD (allocation) | 0.3 ps | 0.3 ps |
-| /2 and output buffer (allocation) | 0.2 ps | 0.2 ps |
-| **jitter_ps** | **0.574 ps** | **0.509 ps** |
-| CPU time | 1.7 min | 2.0 min |
+| | ss (125 °C) | tt (27 °C) | ff (−40 °C) |
+|---|---|---|---|
+| band, lock voltage | 3, 0.690 V | 7, 0.732 V | 11, 0.512 V |
+| Kvco | 209.0 MHz/V | 212.9 MHz/V | 191.9 MHz/V |
+| Icp, R, C1, C2 | 174.7 µA, 7.18 kΩ, 68.4 pF, 4.31 pF | 197.1 µA, 6.40 kΩ, 62.1 pF, 3.91 pF | 229.7 µA, 5.71 kΩ, 55.9 pF, 3.52 pF |
+| reset pulse, duty | 215.7 ps, 0.0539 | 156.1 ps, 0.0390 | 115.6 ps, 0.0289 |
+| tank Q, Rp (differential) | 8.40, 293 Ω | 8.30, 289 Ω | 8.30, 292 Ω |
+| amplitude (differential peak), F | 0.816 V, 5.65 | 0.979 V, 8.10 | 1.111 V, 11.15 |
+| rms impulse sensitivity | 1.56e12 rad/C | 1.29e12 rad/C | 1.12e12 rad/C |
+| pump | 0.424 ps | 0.339 ps | 0.262 ps |
+| pump, on state unweighted | 1.825 ps | 1.718 ps | 1.540 ps |
+| filter | 0.057 ps | 0.047 ps | 0.037 ps |
+| oscillator | 0.131 ps | 0.110 ps | 0.100 ps |
+| dividers and PFD (allocation) | 0.3 ps | 0.3 ps | 0.3 ps |
+| /2 and output buffer (allocation) | 0.2 ps | 0.2 ps | 0.2 ps |
+| **jitter_ps** | **0.574 ps** | **0.509 ps** | **0.458 ps** |
+| CPU time | 1.7 min | 2.0 min | 2.6 min |
 
 The jitter row (at most 1.2 ps at ss) and the stretch row (1.0 ps) are met by the estimate. The
 pump dominates, and its share is flicker noise of the mirrors below about 200 kHz, where the
