@@ -31,6 +31,10 @@ CYCLES_AFTER = SETTLE + (1 + PERIODS) * RATIO + 4
 # 0.03 cycles from period to period with the count stages' state).
 STRAY = 0.25
 AMPLITUDE = 0.075               # volts a side: 300 mVppd differential
+SWING_GHZ = 8                   # the point whose stage swings and supply currents are printed
+# Each stage's output, as (outp, outn); stage 5 is the copy of cml_div2 #5 (/6).
+OUTPUTS = (("d2p", "d2n"), ("xfb.q2p", "xfb.q2n"), ("xfb.q3p", "xfb.q3n"), ("xfb.q4p", "xfb.q4n"),
+           ("d6p", "d6n"))
 
 
 def includes(header, netlist):
@@ -42,10 +46,24 @@ CHAIN = """vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 rsp sp inp 50
 rsn sn inn 50
-xfb vcc vdd 0 inp inn rst vdd vdd vbn_cml d2p d2n fb fbh fbq fbdiv
+xfb vcc vdd 0 inp inn rst vdd vdd vbn_cml vbn_div d2p d2n fb fbh fbq fbdiv
 * the output buffer's /2 input on d2p/d2n
 cd2p d2p 0 5f
 cd2n d2n 0 5f
+"""
+
+
+def div6():
+    """Deck lines of a copy of cml_div2 #5 as top/fumarole.sp sizes it, on its own vcc source,
+    its rb at gnd, its outputs loaded as outbuf's /6 input."""
+    found = re.search(r"^\s*xdiv6\s.*?\bcml_div2\b([^;\n]*)", measure_text(os.path.join(ROOT, "top", "fumarole.sp")),
+                      re.M | re.I)
+    if not found:
+        raise BenchError("top/fumarole.sp holds no cml_div2 xdiv6")
+    return f"""vcc6 vcc6 0 {{vcc}}
+xd5 vcc6 0 i6p i6n 0 d6p d6n vbn_div6 cml_div2 {found.group(1).strip()}
+cd6p d6p 0 10f
+cd6n d6n 0 10f
 """
 
 
@@ -56,23 +74,33 @@ cd2n d2n 0 5f
 def bias_point(rundir, header, netlist):
     """vbn_cml of the bias cell (en = vdd) with the chain in reset on it, the input at rest."""
     text = f"""* divider bench: the bias cell's operating point, the chain in reset as its load
-{includes(header, netlist)}{CHAIN}xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi bias
+{includes(header, netlist)}{CHAIN}{div6()}xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi vbn_div vbn_div6 bias
 vicpr icpr 0 {{vdd}}
 viampr iampr 0 {{vdd}}
 vsp sp 0 {{vcc-1.0}}
 vsn sn 0 {{vcc-1.0}}
+v6p i6p 0 {{vcc-1.0}}
+v6n i6n 0 {{vcc-1.0}}
 vrst rst 0 {{vdd}}
 .control
 set num_threads=1
 op
 print all
 echo "vbn_op = $&v(vbn_cml)"
+echo "vbn_div_op = $&v(vbn_div)"
+echo "vbn_div6_op = $&v(vbn_div6)"
+echo "tail2 = $&@q.xfb.xd2.xqtm.qnpn13g2[ic]"
+echo "tail3 = $&@q.xfb.xd3.xqtm.qnpn13g2[ic]"
+echo "tail4 = $&@q.xfb.xd4.xqtm.qnpn13g2[ic]"
+echo "tail5 = $&@q.xd5.xqtm.qnpn13g2[ic]"
+echo "follower2 = $&@q.xfb.xd2.xqtfp.qnpn13g2[ic]"
+echo "follower3 = $&@q.xfb.xd3.xqtfp.qnpn13g2[ic]"
+echo "follower5 = $&@q.xd5.xqtfp.qnpn13g2[ic]"
 echo "rb_v = $&v(xfb.rb)"
 echo "mn_v = $&v(xfb.xd1.mn)"
 echo "steered = $&@q.xfb.xd1.xqr.qnpn13g2[ic]"
 echo "tail = $&@q.xfb.xd1.xqtm.qnpn13g2[ic]"
 echo "follower_unit = $&@q.xfb.xd1.xqtfp.qnpn13g2[ic]"
-echo "follower_lef2 = $&@q.xfb.xd2.xqtfp.qnpn13g2[ic]"
 .endc
 .end
 """
@@ -82,14 +110,25 @@ echo "follower_lef2 = $&@q.xfb.xd2.xqtfp.qnpn13g2[ic]"
     steered, tail = value(log, "steered", "divider_bias"), value(log, "tail", "divider_bias")
     print(f"# in reset (xd1): rb {rb:.3f} V, mn {mn:.3f} V, xqr's Vbc {rb - mn:.3f} V, "
           f"{100 * steered / tail:.2f} % of the {tail * 1e3:.3f} mA tail steered; followers "
-          f"{value(log, 'follower_unit', 'divider_bias') * 1e3:.3f} mA (lef 0.5), "
-          f"{value(log, 'follower_lef2', 'divider_bias') * 1e3:.3f} mA (lef 2)", file=sys.stderr)
-    if not 0.6 < vbn < 1.2:
-        raise BenchError(f"divider_bias: vbn_cml = {vbn:.4f} V, not a CML tail bias")
+          f"{value(log, 'follower_unit', 'divider_bias') * 1e3:.3f} mA (xd1)", file=sys.stderr)
+    print("# scaled tails (one side, mA): " + ", ".join(
+        f"xd{k} {value(log, f'tail{k}', 'divider_bias') * 1e3:.4f}" for k in (2, 3, 4, 5))
+        + "; followers (mA): " + ", ".join(
+        f"xd{k} {value(log, f'follower{k}', 'divider_bias') * 1e3:.4f}" for k in (2, 3, 5)), file=sys.stderr)
+    volts = {"vbn_cml": vbn, "vbn_div": value(log, "vbn_div_op", "divider_bias"),
+             "vbn_div6": value(log, "vbn_div6_op", "divider_bias")}
+    for node, level in volts.items():
+        if not 0.6 < level < 1.2:
+            raise BenchError(f"divider_bias: {node} = {level:.4f} V, not a CML tail bias")
     nodes = re.findall(r"^((?:xfb\.|inp|inn|d2[pn]|fb)[^\s#=]*) = (\S+)$", log, re.M)
     if len(nodes) < 100:
         raise BenchError(f"divider_bias: {len(nodes)} node voltages of the chain in the log")
-    return vbn, "".join(f".nodeset v({node})={float(volts):.6g}\n" for node, volts in nodes)
+    return volts, "".join(f".nodeset v({node})={float(level):.6g}\n" for node, level in nodes)
+
+
+def bias_sources(volts):
+    """The bias cell's operating point as fixed sources, one a line."""
+    return "".join(f"v{node} {node} 0 {level:.6f}\n" for node, level in volts.items())
 
 
 def cell_hbts(netlist):
@@ -147,9 +186,9 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def point_deck(header, netlist, vbn, nodeset, f, stop, sat_nodes):
+def point_deck(header, netlist, volts, nodeset, f, stop, sat_nodes):
     step = 1 / (f * STEPS)
-    nodes = {"inp", "inn", "fb"}
+    nodes = {"inp", "inn", "fb"} | {node for pair in OUTPUTS for node in pair}
     for _, collector, base in sat_nodes or ():
         nodes |= {collector, base} - {"0"}
     lets = ""
@@ -158,18 +197,25 @@ def point_deck(header, netlist, vbn, nodeset, f, stop, sat_nodes):
             lets += (f"let vbc{k} = {voltage(base)} - {voltage(collector)}\n"
                      f"meas tran vbc{k}_max max vbc{k} from={SAT_FROM:g} to={T_RESET - T_EDGE:g}\n")
     return f"""* divider bench: {f / 1e9:g} GHz in
-{includes(header, netlist)}{CHAIN}vbn vbn_cml 0 {vbn:.6f}
+{includes(header, netlist)}{CHAIN}{div6()}{bias_sources(volts)}
 {nodeset}vsp sp 0 sin({{vcc-1.0}} {AMPLITUDE} {f:g} 0 0 0)
 vsn sn 0 sin({{vcc-1.0}} {AMPLITUDE} {f:g} 0 0 180)
+* cml_div2 #5 at its own input frequency, a third of the chain's
+r6p s6p i6p 50
+r6n s6n i6n 50
+v6p s6p 0 sin({{vcc-1.0}} {AMPLITUDE} {f / 3:g} 0 0 0)
+v6n s6n 0 sin({{vcc-1.0}} {AMPLITUDE} {f / 3:g} 0 0 180)
 vrst rst 0 pwl(0 {{vdd}} {T_RESET - T_EDGE / 2:.6e} {{vdd}} {T_RESET + T_EDGE / 2:.6e} 0)
 .options trtol=20
 .control
 set num_threads=1
-save {" ".join(f"v({node})" for node in sorted(nodes))}
+save {" ".join(f"v({node})" for node in sorted(nodes))} i(vcc) i(vdd)
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata divider_{f / 1e9:g}g.txt v(inp) v(inn) v(fb)
+wrdata divider_{f / 1e9:g}g.txt v(inp) v(inn) v(fb) {" ".join(f"v({node})" for pair in OUTPUTS for node in pair)}
+meas tran icc avg i(vcc) from={T_RESET + SETTLE / f:.6e} to={stop:.6e}
+meas tran idd avg i(vdd) from={T_RESET + SETTLE / f:.6e} to={stop:.6e}
 {lets}.endc
 .end
 """
@@ -179,8 +225,9 @@ wrdata divider_{f / 1e9:g}g.txt v(inp) v(inn) v(fb)
 # passes when fb stays still while rst is high, and every whole fb period counted holds exactly
 # 32 input cycles, PERIODS of them at least.
 def run_point(rundir, header, netlist, bias, fghz, vdd, sat_nodes):
-    """(input cycles in each whole fb period, their largest departure from whole cycles, and
-    the largest Vbc in reset or None)."""
+    """(input cycles in each whole fb period, their largest departure from whole cycles, the
+    largest Vbc in reset or None, and the point's figures: each stage's swing in Vppd and the
+    chain's supply currents in A)."""
     f = fghz * 1e9
     name = f"divider_{fghz:g}g"
     stop = T_RESET + CYCLES_AFTER / f
@@ -200,19 +247,26 @@ def run_point(rundir, header, netlist, bias, fghz, vdd, sat_nodes):
     f_seen = measure.frequency(t, clock, 0.0, T_RESET, stop, least=20)
     if abs(f_seen / f - 1) > 1e-3:
         raise BenchError(f"{name}: the input runs at {f_seen / 1e9:.4f} GHz, not {fghz:g}")
+    running = t >= T_RESET + SETTLE / f
+    figures = {f"swing{k}": float(np.ptp(wave[f"v({p})"][running] - wave[f"v({n})"][running]))
+               for k, (p, n) in enumerate(OUTPUTS, 1)}
+    figures["icc"], figures["idd"] = -value(log, "icc", name), -value(log, "idd", name)
+    print(f"# {fghz:g} GHz: swing (mVppd) " + ", ".join(
+        f"stage {k} {figures[f'swing{k}'] * 1e3:.0f}" for k in range(1, len(OUTPUTS) + 1))
+        + f"; chain vcc {figures['icc'] * 1e3:.3f} mA, vdd {figures['idd'] * 1e3:.3f} mA", file=sys.stderr)
     fb_edges = measure.crossings(t, wave["v(fb)"], vdd / 2, "both")
     held = measure.window(fb_edges, SAT_FROM, T_RESET + T_EDGE)
     if len(held):
         print(f"# {fghz:g} GHz: fb moves while rst is high", file=sys.stderr)
-        return np.array([], int), 1.0, vbc
+        return np.array([], int), 1.0, vbc, figures
     outputs = measure.window(measure.crossings(t, wave["v(fb)"], vdd / 2), T_RESET + T_EDGE, None)
     if len(outputs):
         print(f"# {fghz:g} GHz: first fb edge {(outputs[0] - T_RESET) * f:.1f} input cycles after "
               "rst falls", file=sys.stderr)
     outputs = measure.window(outputs, T_RESET + SETTLE / f, inputs[-2])
     if len(outputs) < 2:
-        return np.array([], int), 1.0, vbc
-    return (*measure.edge_counts(inputs, outputs), vbc)
+        return np.array([], int), 1.0, vbc, figures
+    return (*measure.edge_counts(inputs, outputs), vbc, figures)
 
 
 def main():
@@ -222,16 +276,21 @@ def main():
     os.makedirs(rundir, exist_ok=True)
     try:
         with open(header) as stream:
-            vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", stream.read(), re.M | re.I).group(1))
+            text = stream.read()
+        vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M | re.I).group(1))
+        vcc = float(re.search(r"^\.param\s+vcc\s*=\s*(\S+)", text, re.M | re.I).group(1))
         bias = bias_point(rundir, header, netlist)
-        print(f"# vbn_cml from the bias cell: {bias[0]:.4f} V", file=sys.stderr)
+        print("# from the bias cell: " + ", ".join(f"{node} {level:.4f} V" for node, level in bias[0].items()),
+              file=sys.stderr)
         sat_nodes = stage_nodes(netlist)
-        fmax, ratios, vbc_max = 0, {}, None
+        fmax, ratios, vbc_max, point = 0, {}, None, None
         for fghz in FREQS_GHZ:
-            counts, stray, vbc = run_point(rundir, header, netlist, bias, fghz, vdd,
+            counts, stray, vbc, figures = run_point(rundir, header, netlist, bias, fghz, vdd,
                                            sat_nodes if vbc_max is None else None)
             if vbc is not None:
                 vbc_max = vbc
+            if fghz == SWING_GHZ:
+                point = figures
             passed = len(counts) >= PERIODS and np.all(counts == RATIO) and stray < STRAY
             ratios[fghz] = float(np.mean(counts)) if len(counts) else 0.0
             print(f"# {fghz:g} GHz: {counts.tolist()} input cycles a fb period, {stray:.3f} from whole: "
@@ -246,6 +305,14 @@ def main():
     for fghz, ratio in ratios.items():
         print(f"ratio_{fghz:g}ghz = {ratio:.6g}")
     print(f"vbc_reset_max_v = {vbc_max:.4f}")
+    if point is None:
+        print(f"divider.py: no figures of the {SWING_GHZ} GHz point", file=sys.stderr)
+        return 1
+    for k in range(1, len(OUTPUTS) + 1):
+        print(f"swing{k}_mvppd = {point[f'swing{k}'] * 1e3:.1f}")
+    print(f"icc_ma = {point['icc'] * 1e3:.4f}")
+    print(f"idd_ma = {point['idd'] * 1e3:.4f}")
+    print(f"power_mw = {(point['icc'] * vcc + point['idd'] * vdd) * 1e3:.3f}")
     return 0
 
 

@@ -40,7 +40,7 @@ cvcop vcop 0 20f
 cvcon vcon 0 20f
 
 * BIAS
-xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi bias
+xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi vbn_div vbn_div6 bias
 vicpr icpr 0 {{vdd}}
 viampr iampr 0 {{vdd}}
 
@@ -52,15 +52,15 @@ ven en 0 {{vdd}}
 
 * HALF RATE TAP
 xd1 vcc 0 vcop vcon 0 d2p d2n vbn_cml cml_div2 k=1 lef=0.5
-xd2 vcc 0 d2p d2n 0 q2p q2n vbn_cml cml_div2 k=1 lef=2
+xd2 vcc 0 d2p d2n 0 q2p q2n vbn_div cml_div2 nt=4 lt=6 wl=4 ll=18 lef=4
 cq2p q2p 0 5f
 cq2n q2n 0 5f
 
 * OUTPUT PATH
 xg3 vcc 0 en en sel2 vbn_cml vbn3 outbuf_sw m=4
 xdiv3 vcc 0 vcop vcon en d3p d3n vbn3 div3
-xg6 vcc 0 en sel6 vbn_cml vbn6 outbuf_sel
-xdiv6 vcc 0 d3p d3n 0 d6p d6n vbn6 cml_div2 k=1
+xg6 vcc 0 en sel6 vbn_div6 vbn6 outbuf_sel
+xdiv6 vcc 0 d3p d3n 0 d6p d6n vbn6 cml_div2 nt=3 lt=7 wl=3 ll=20 lef=1
 xout cc_out 0 d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en outp outn vbn_cml outbuf
 cpinp outp 0 150f
 cpinn outn 0 150f

@@ -71,7 +71,7 @@ def vbn_from_bias(temp):
         "Xvco vcc vdd 0 vctrl 0 0 0 0 en tankp tankn outp outn vbn_cml vco",
         "Xcoil tankp tankn vcc coil",
         "* the bias cell, en = vdd; its pump references (current sinks) fed from vdd, vset/vlo/vhi open",
-        "Xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi bias",
+        "Xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi vbn_div vbn_div6 bias",
         "Vicpr icpr 0 {vdd}",
         "Viampr iampr 0 {vdd}",
         ".control",

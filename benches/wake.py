@@ -26,13 +26,12 @@ STAGES = ("d2p", "xfb.q2p", "xfb.q3p", "xfb.q4p", "xfb.c500")
 
 
 def deck(header, netlist, bias, fghz, phase):
-    vbn, nodeset = bias
+    volts, nodeset = bias
     f = fghz * 1e9
     tref = RATIO / f
     stop = T_RELEASE + (2 + FB_PERIODS) * tref + 0.5e-9
     return f"""* wake bench: {fghz:g} GHz in, input phase {phase:g} of a period at the release
-{divider.includes(header, netlist)}{divider.CHAIN}vbn vbn_cml 0 {vbn:.6f}
-{nodeset}.nodeset v(rst)={{vdd}} v(xret.sa)=0
+{divider.includes(header, netlist)}{divider.CHAIN}{divider.bias_sources(volts)}{nodeset}.nodeset v(rst)={{vdd}} v(xret.sa)=0
 vsp sp 0 sin({{vcc-1.0}} {divider.AMPLITUDE} {f:g} 0 0 {360 * phase:g})
 vsn sn 0 sin({{vcc-1.0}} {divider.AMPLITUDE} {f:g} 0 0 {360 * phase + 180:g})
 vref ref 0 pulse(0 {{vdd}} {T_RELEASE - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {tref / 2 - EDGE:.6e} {tref:.6e})

@@ -1,4 +1,4 @@
-.subckt bias vdd vcc gnd en vbn_cml icp_ref iamp_ref vset vlo vhi
+.subckt bias vdd vcc gnd en vbn_cml icp_ref iamp_ref vset vlo vhi vbn_div vbn_div6
 
 * ENABLE
 XIp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u          ; enb for the standby pull-downs
@@ -85,8 +85,56 @@ XMls1 ls1 enb gnd gnd sg13_hv_nmos w=1u l=0.5u         ; standby: OTA pair off (
 XMls2 ls2 enb gnd gnd sg13_hv_nmos w=1u l=0.5u
 XMpd vbn_cml enb gnd gnd sg13_lv_nmos w=1u l=0.13u     ; standby: vbn_cml to 0 V, every CML tail off
 
+* SCALED REPLICAS
+* vbn_div and vbn_div6 bias the scaled dividers, which are built of slices of this cell's own
+* replicas (an eighth and a ninth of a unit). Each loop copies the unit's: its own load and level
+* shifter against the shared reference side ls2, the same OTA, compensation and follower.
+XRl8 vdd r8 gnd rppd w=1u l=18u                        ; 8.05 unit loads (4.72 kOhm): 300 mV at an eighth of a unit
+XQr8 r8 vbn_div e8 gnd npn13G2 Nx=1                    ; one slice of the fbdiv stages 2-4
+XRe8 e8 gnd gnd rppd w=1u l=6u                         ; 0.10 V, the unit's emitter drop
+XPs8 ls8 pg vcc vcc sg13_hv_pmos w=20u l=2u
+XMs8 gnd r8 ls8 ls8 sg13_hv_pmos w=10u l=1u
+XNt8 tail8 ni st8 gnd sg13_lv_nmos w=4u l=2u
+XRst8 st8 gnd gnd rppd w=1u l=20u
+XM18 o18 ls8 tail8 gnd sg13_hv_nmos w=20u l=1u
+XM28 oo8 ls2 tail8 gnd sg13_hv_nmos w=20u l=1u
+XM38 o18 o18 vcc vcc sg13_hv_pmos w=20u l=2u
+XM48 oo8 o18 vcc vcc sg13_hv_pmos w=20u l=2u
+XCc8 oo8 gnd cap_cmim w=26u l=26u
+XQfd8 vcc vcc qfc8 gnd npn13G2 Nx=1 selft=0
+XQf8 qfc8 oo8 vbn_div gnd npn13G2 Nx=1 selft=0
+XNf8 vbn_div ni sf8 gnd sg13_lv_nmos w=4u l=2u
+XRsf8 sf8 gnd gnd rppd w=1u l=20u
+XCd8 vbn_div gnd cap_cmim w=26u l=26u
+XMoo8 oo8 enb gnd gnd sg13_hv_nmos w=1u l=0.5u
+XMls8 ls8 enb gnd gnd sg13_hv_nmos w=1u l=0.5u
+XMpd8 vbn_div enb gnd gnd sg13_lv_nmos w=1u l=0.13u
+
+XRl9 vdd r9 gnd rppd w=1u l=20u                        ; 8.93 unit loads (5.24 kOhm): 300 mV at a ninth of a unit
+XQr9 r9 vbn_div6 e9 gnd npn13G2 Nx=1                   ; one slice of cml_div2 #5 (three slices: a third of a unit)
+XRe9 e9 gnd gnd rppd w=1u l=7u                         ; 0.11 V
+XPs9 ls9 pg vcc vcc sg13_hv_pmos w=20u l=2u
+XMs9 gnd r9 ls9 ls9 sg13_hv_pmos w=10u l=1u
+XNt9 tail9 ni st9 gnd sg13_lv_nmos w=4u l=2u
+XRst9 st9 gnd gnd rppd w=1u l=20u
+XM19 o19 ls9 tail9 gnd sg13_hv_nmos w=20u l=1u
+XM29 oo9 ls2 tail9 gnd sg13_hv_nmos w=20u l=1u
+XM39 o19 o19 vcc vcc sg13_hv_pmos w=20u l=2u
+XM49 oo9 o19 vcc vcc sg13_hv_pmos w=20u l=2u
+XCc9 oo9 gnd cap_cmim w=26u l=26u
+XQfd9 vcc vcc qfc9 gnd npn13G2 Nx=1 selft=0
+XQf9 qfc9 oo9 vbn_div6 gnd npn13G2 Nx=1 selft=0
+XNf9 vbn_div6 ni sf9 gnd sg13_lv_nmos w=4u l=2u
+XRsf9 sf9 gnd gnd rppd w=1u l=20u
+XCd9 vbn_div6 gnd cap_cmim w=26u l=26u
+XMoo9 oo9 enb gnd gnd sg13_hv_nmos w=1u l=0.5u
+XMls9 ls9 enb gnd gnd sg13_hv_nmos w=1u l=0.5u
+XMpd9 vbn_div6 enb gnd gnd sg13_lv_nmos w=1u l=0.13u
+
 * ESTIMATED WIRE LOADS
 Cw_vbn_cml vbn_cml gnd 300f ; estimated wire load, 1500 um at 2 fF/10 um
+Cw_vbn_div vbn_div gnd 100f ; estimated wire load, 500 um at 2 fF/10 um (along stages 2-4)
+Cw_vbn_div6 vbn_div6 gnd 100f ; estimated wire load, 500 um at 2 fF/10 um
 Cw_icp_ref icp_ref gnd 60f ; estimated wire load, 300 um at 2 fF/10 um
 Cw_iamp_ref iamp_ref gnd 60f ; estimated wire load, 300 um at 2 fF/10 um
 Cw_vset vset gnd 60f ; estimated wire load, 300 um at 2 fF/10 um

@@ -1,28 +1,28 @@
-.subckt cml_div2 vcc gnd inp inn rb outp outn vbn_cml params: k=1 lef=0.5
+.subckt cml_div2 vcc gnd inp inn rb outp outn vbn_cml params: k=1 lef=0.5 nt=1 lt=0.5 wl=1 ll=2
 * MASTER LATCH
-XRLmp vcc mp gnd rppd w=1u l=2u m={k}          ; unit load: 300 mV at the unit tail current
-XRLmn vcc mn gnd rppd w=1u l=2u m={k}          ; unit load
+XRLmp vcc mp gnd rppd w={wl*1u} l={ll*1u} m={k} ; unit load: 300 mV at the unit tail current
+XRLmn vcc mn gnd rppd w={wl*1u} l={ll*1u} m={k} ; unit load
 XQdm1 mn sn edm gnd npn13G2 Nx={k}            ; track pair: mp follows sn (inverted feedback)
 XQdm2 mp sp edm gnd npn13G2 Nx={k}            ; track pair
 XQhm1 mn mp ehm gnd npn13G2 Nx={k}            ; hold pair, cross-coupled
 XQhm2 mp mn ehm gnd npn13G2 Nx={k}            ; hold pair
 XQcm1 edm inn tm gnd npn13G2 Nx={k}           ; clock pair: master tracks while inn is high
 XQcm2 ehm inp tm gnd npn13G2 Nx={k}           ; clock pair: master holds while inp is high
-XQtm tm vbn_cml etm gnd npn13G2 Nx={k}         ; unit tail (k units)
-XREtm etm gnd gnd rppd w=1u l=0.5u m={k}       ; unit tail emitter resistor
+XQtm tm vbn_cml etm gnd npn13G2 Nx={k*nt}      ; unit tail (k units), or nt slices of the bias cell's scaled replica
+XREtm etm gnd gnd rppd w=1u l={lt*1u} m={k*nt} ; one emitter resistor a slice
 XQr mn rb tm gnd npn13G2 Nx={k}                ; reset: rb over both clock levels steers the whole tail to mn
 XQrd mp gnd gnd gnd npn13G2 Nx={k}            ; dummy: xqr's collector capacitance on mp
 * SLAVE LATCH
-XRLsp vcc sp gnd rppd w=1u l=2u m={k}          ; unit load
-XRLsn vcc sn gnd rppd w=1u l=2u m={k}          ; unit load
+XRLsp vcc sp gnd rppd w={wl*1u} l={ll*1u} m={k} ; unit load
+XRLsn vcc sn gnd rppd w={wl*1u} l={ll*1u} m={k} ; unit load
 XQds1 sn mp eds gnd npn13G2 Nx={k}            ; track pair: sp follows mp
 XQds2 sp mn eds gnd npn13G2 Nx={k}            ; track pair
 XQhs1 sn sp ehs gnd npn13G2 Nx={k}            ; hold pair
 XQhs2 sp sn ehs gnd npn13G2 Nx={k}            ; hold pair
 XQcs1 eds inp ts gnd npn13G2 Nx={k}           ; clock pair: slave tracks while inp is high
 XQcs2 ehs inn ts gnd npn13G2 Nx={k}           ; clock pair
-XQts ts vbn_cml ets gnd npn13G2 Nx={k}         ; unit tail (k units)
-XREts ets gnd gnd rppd w=1u l=0.5u m={k}       ; unit tail emitter resistor
+XQts ts vbn_cml ets gnd npn13G2 Nx={k*nt}      ; as XQtm
+XREts ets gnd gnd rppd w=1u l={lt*1u} m={k*nt}
 XQrs sn rb ts gnd npn13G2 Nx={k}               ; reset: holds sp high whatever the clock, so a stage clocked low in reset still starts known
 XQrsd sp gnd gnd gnd npn13G2 Nx={k}            ; dummy: xqrs's collector capacitance on sp
 * OUTPUT FOLLOWERS

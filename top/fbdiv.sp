@@ -1,12 +1,14 @@
-.subckt fbdiv vcc vdd gnd inp inn rst en fbgate vbn_cml d2p d2n fb fbh fbq
+.subckt fbdiv vcc vdd gnd inp inn rst en fbgate vbn_cml vbn_div d2p d2n fb fbh fbq
 * CML HALVERS
-* Every stage holds outp high in reset. The crossed links (xd1 to xd2, xd2 to xd3, xd4 to xc)
-* start the count 11 input cycles on, so fb's first edge comes 21 input cycles after the release
-* plus the chain's own latency, about one reference period at tt (doc/wake.md).
+* Every stage holds outp high in reset. The crossed links (xd3 to xd4, xd4 to xc) start the
+* count 12 input cycles on, so fb's first edge comes 20 input cycles after the release plus the
+* chain's own latency, about one reference period at tt (doc/wake.md).
 xd1 vcc gnd inp inn rb d2p d2n vbn_cml cml_div2 k=1 lef=0.5    ; 8 GHz in: unit followers (next stage and outbuf)
-xd2 vcc gnd d2n d2p rb q2p q2n vbn_cml cml_div2 k=1 lef=2      ; 4 GHz in: followers at about 0.23 mA (tt); crossed
-xd3 vcc gnd q2n q2p rb q3p q3n vbn_cml cml_div2 k=1 lef=2      ; 2 GHz in; crossed
-xd4 vcc gnd q3p q3n rb q4p q4n vbn_cml cml_div2 k=1 lef=2      ; 1 GHz in, 500 MHz out
+* Stages 2-4 take slices of the bias cell's eighth-unit replica on vbn_div (tail nt slices, loads
+* w=nt um at the replica's 18 um), so every stage swings the unit's 300 mV a side.
+xd2 vcc gnd d2p d2n rb q2p q2n vbn_div cml_div2 nt=4 lt=6 wl=4 ll=18 lef=4   ; 4 GHz in: half a unit; followers about 85 uA (tt)
+xd3 vcc gnd q2p q2n rb q3p q3n vbn_div cml_div2 nt=2 lt=6 wl=2 ll=18 lef=6   ; 2 GHz in: a quarter; followers one slice (64 uA)
+xd4 vcc gnd q3n q3p rb q4p q4n vbn_div cml_div2 nt=1 lt=6 wl=1 ll=18 lef=6   ; 1 GHz in, 500 MHz out: an eighth; crossed
 
 * RESET LEVEL SHIFT
 xrs vcc gnd rst rb vbn_cml cml_rst stages=6                     ; four stages and two more for the route's 24 fF: rb falls within 18 ps of a stage's own shift

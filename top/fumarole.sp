@@ -20,7 +20,7 @@ vrefq_dd   vdd dd_refq   0
 vmon_dd    vdd dd_mon    0
 
 * BIAS
-xbias dd_bias cc_bias gnd en_bias vbn_cml icp_ref iamp_ref vset vlo vhi bias
+xbias dd_bias cc_bias gnd en_bias vbn_cml icp_ref iamp_ref vset vlo vhi vbn_div vbn_div6 bias
 
 * LOOP
 xpfd dd_pfd gnd ref fb en_cp up upb dn dnb pfd
@@ -33,16 +33,16 @@ xvco cc_vco dd_vco gnd vctrl b0 b1 b2 b3 en_vco tankp tankn vcop vcon vbn_cml vc
 xcoil tankp tankn cc_vco coil                                   ; centre tap at vcc
 
 * FEEDBACK CHAIN
-xfb cc_div dd_div gnd vcop vcon divrst_q en_div fbgate vbn_cml d2p d2n fb fbh fbq fbdiv   ; /2 tap on d2
+xfb cc_div dd_div gnd vcop vcon divrst_q en_div fbgate vbn_cml vbn_div d2p d2n fb fbh fbq fbdiv   ; /2 tap on d2
 
 * OUTPUT PATH
 * div3 is off in /2 mode, and the /6 divider is off unless /6 is selected, because a divider that
 * runs unselected moves the edges of the selected output.
 xg3 cc_div3 gnd en_div3 en_div3 sel2 vbn_cml vbn3 outbuf_sw m=4   ; m=4: base current of div3's ten tails
 xdiv3 cc_div3 gnd vcop vcon en_div3 d3p d3n vbn3 div3
-xg6 cc_div6 gnd en_div3 sel6 vbn_cml vbn6 outbuf_sel             ; /6 tails on only with sel6
+xg6 cc_div6 gnd en_div3 sel6 vbn_div6 vbn6 outbuf_sel            ; /6 tails on only with sel6
 xrs6 cc_div6 gnd divrst_q rb6 vbn6 cml_rst                        ; its own shift, gated by vbn6 with it
-xdiv6 cc_div6 gnd d3p d3n rb6 d6p d6n vbn6 cml_div2 k=1           ; cml_div2 #5
+xdiv6 cc_div6 gnd d3p d3n rb6 d6p d6n vbn6 cml_div2 nt=3 lt=7 wl=3 ll=20 lef=1   ; cml_div2 #5: a third of a unit in three ninth-unit slices; followers about 0.22 mA (tt)
 xout cc_out gnd d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en_out outp outn vbn_cml outbuf
 
 * RESET RELEASE AND REF/4
