@@ -20,7 +20,7 @@ PERIODS = 2                     # whole fb periods a point needs
 # chain's start from its reset state is not counted. fb's first edge came 42 to 50 input cycles
 # after the release, and 67 to 70 at ss from 12 GHz, where cml2cmos misses q4's first short pulse
 # after the long static reset (doc/notes/fbdiv-cml2cmos-first-pulse.md); the crossed links of
-# top/fbdiv.sp bring it 11 cycles earlier, and the edge after it is counted.
+# top/fbdiv.sp bring it 12 cycles earlier, and the edge after it is counted.
 SETTLE = 40
 STEPS = 50                      # time steps an input cycle
 T_RESET = 0.63e-9               # rst falls here, at a phase of the input that differs by frequency

@@ -18,7 +18,7 @@ each.
 
 ```
 ref ─┬─► tspc_div2 ► tspc_div2 ─► clk_q (ref/4) ──────────────► logic (rtl/)
-     ├─► retime (releases the dividers' reset on a reference edge; the chain starts 11 counts on)
+     ├─► retime (releases the dividers' reset on a reference edge; the chain starts 12 counts on)
      ▼
     pfd ─up/dn─► cp (+ replica amp) ─► lpf (R, C1, C2) ─vctrl─┬─► vco ◄─► coil (pi model, Q 10)
      ▲                                                         └─► vwin (0.29 / 0.91 V) ─► lo, hi

@@ -2,8 +2,8 @@
 
 The bias cell (cells/bias.sp) makes every current and level of the IP from one reference. A beta
 multiplier on vdd starts an HBT core on vcc, a current-mode Vbe/ΔVbe reference, and copies of the
-core's branch current feed the pump's reference current, the amplifiers' bias, the replica that sets
-the CML tails' base voltage, and the ladder of vset, vlo and vhi. Every ratio is rppd w=2u to
+core's branch current feed the pump's reference current, the amplifiers' bias, the replicas that set
+the CML tails' base voltages, and the ladder of vset, vlo and vhi. Every ratio is rppd w=2u to
 rppd w=2u, so Icp·R_filter, the ladder and the replica's reference drop depend neither on the sheet
 resistance nor on the temperature.
 
@@ -17,6 +17,8 @@ resistance nor on the temperature.
 | iamp_ref | current sink | 10 µA, half of icp_ref from the same mirror |
 | vbn_cml | bias voltage | base of the unit CML tails, set so that the replica's unit load drops 300 mV (I_ref·Rx, a resistor ratio times the reference). An npn emitter follower drives it, and 1 pF decouples it |
 | vset, vlo, vhi | voltages | 0.60, 0.29 and 0.91 V from a ladder fed by the reference current, for gate loads only |
+| vbn_div | bias voltage | base of the eighth-unit slices of cml_div2 #2 to #4, set so that the slice's replica load drops 300 mV. Same follower and decoupling as vbn_cml |
+| vbn_div6 | bias voltage | base of the ninth-unit slices of cml_div2 #5 (/6), set the same way |
 
 ## Design
 
@@ -36,6 +38,14 @@ resistance nor on the temperature.
   stage. An hv nmos OTA, whose inputs pmos followers lift by 0.9 V, compares the load's drop with
   I·Rx and drives vbn_cml through an npn follower. The follower sources the tails' base current,
   about 0.65 µA a tail.
+- **Scaled replicas.** Two more loops of the same design hold vbn_div and vbn_div6. Each has
+  one slice (npn13G2 Nx=1 with rppd w=1u l=6u for an eighth of a unit, l=7u for a ninth) under
+  its own load on vdd (rppd w=1u l=18u, 4.72 kΩ, and l=20u, 5.24 kΩ), its own level shifter and
+  OTA, and shares the reference side ls2 with the unit's loop. A slice's emitter drops about
+  0.1 V, as the unit's does. The divider stages take whole slices at the replica's current
+  density, so the replica's base voltage gives each of them its share exactly. Each loop costs
+  50 µA from vcc and its slice current (64 or 57 µA) from vdd, 0.20 mW at tt. In standby the
+  follower's base, the level shifter and the output go to gnd, as in the unit's loop.
 
 The four low-current HBTs (Q1, Q2 and the follower's two) run without the kit's self-heating term,
 which stopped whole-loop transients at the dividers' release (doc/notes/bias-selfheat.md). They
@@ -65,5 +75,17 @@ their self-heating term, and a rerun of these decks on the present cell is not r
 | vbn_cml's dip for a 13 µA step of base load | 7.6 mV |
 | standby (en low) | 0.23 µW at ff 125 °C, 0.09 µW at tt 125 °C |
 | power at tt 27 °C | 1.06 mW. vdd 0.55 mA, of which 0.52 mA in the replica unit, and vcc 0.16 mA |
+
+The scaled replicas were checked on branch wt/chain at 0838d8b. The divider bench's operating
+point of the cell with the chain in reset on it gives the levels below. The cell alone (a hand
+operating point on the corner files of those runs, icp_ref and iamp_ref tied to vdd) gives the
+supply and standby figures.
+
+| figure | value |
+|---|---|
+| vbn_div / vbn_div6 | 0.881 / 0.882 V at tt 27 °C, 0.782 / 0.783 V at ss 125 °C, 0.946 / 0.948 V at ff −40 °C |
+| slice current (tail of xd4 in the chain) | 64.2 µA at tt, 57.3 µA at ss, 72.8 µA at ff |
+| power at tt 27 °C, en high | 1.40 mW: vdd 0.669 mA and vcc 0.238 mA, against 0.548 and 0.133 mA without the two loops |
+| standby (en low), ff 125 °C | 0.24 µW (vdd 173 nA, vcc 8.1 nA), against 0.23 µW without the two loops. vbn_cml, vbn_div and vbn_div6 sit at 0.1 µV |
 
 The design failures met on the way are in doc/notes/bias-*.md.

@@ -8,7 +8,11 @@ logic reads (tspc_div2q, the same divider without qb); they take fb through the 
 `top/fbdiv.sp` holds the instances, with the CMOS tail (the fb stage, the gate and the two count
 stages) as its own subcircuit `fbtail`, which the PFD and pump's benches reuse. One rst, active
 high, resets every stage; en switches the converter and so the CMOS part. While rst is high every cml_div2 output
-is high (the crossed links see three of them low), fb is high and fbh and fbq are low.
+is high (the crossed links see two of them low), fb is high and fbh and fbq are low.
+
+Only the first stage runs at the oscillator's rate, so only it has a unit tail (vbn_cml) and
+sets divider_range. Stages 2, 3 and 4 run at a half, a quarter and an eighth of a unit on
+vbn_div, and cml_div2 #5 (/6, in `top/fumarole.sp`) at a third on vbn_div6 (see Scaled stages).
 
 ## cml_div2
 
@@ -31,6 +35,9 @@ same level, so stages chain directly.
 |---|---|---|
 | k | 1 | latch tail in CML units (doc/interfaces.md): tail Nx = k, emitter rppd m = k, loads m = k |
 | lef | 0.5 | emitter resistor length of each output follower's tail, in µm; 0.5 is one unit, longer is a fraction of one for the slower stages |
+| nt | 1 | tail devices in slices: each tail is npn13G2 Nx = k·nt with nt emitter resistors in parallel |
+| lt | 0.5 | length of each tail emitter resistor, in µm (0.5 for a unit, the slice's own length for a scaled stage) |
+| wl, ll | 1, 2 | width and length of each load, in µm |
 
 ### Reset
 
@@ -51,9 +58,9 @@ A second reset npn (xqrs) steers the slave's tail to sn from the same rb, with a
 the slave holds outp high whatever the clock level. Both latches are known in reset, so a stage
 whose clock input is held low starts from a known state too. After rst falls, a master whose
 clock is low takes the slave's inverted state at once, and each stage toggles on its next
-rising clock edge. `top/fbdiv.sp` crosses three links (xd1 to xd2, xd2 to xd3, xd4 to the
-converter), so the count starts 11 input cycles on and fb's first edge lands near a reference
-edge after a wake (doc/wake.md).
+rising clock edge. `top/fbdiv.sp` crosses two links (xd3 to xd4, xd4 to the converter),
+so the count starts 12 input cycles on and fb's first edge lands near a reference edge after a
+wake (doc/wake.md).
 
 ## cml2cmos
 
@@ -152,7 +159,71 @@ largest Vbc with rst high is 0.3182 V. The cycles bench at tt (19.4 CPU minutes,
 differed from f14c9ad only in the width of the test point's pmos next to vctrl, then 0.3 µm)
 reads ratio 32 and correction 1.165 with the gate in the loop.
 
+## Scaled stages
+
+A stage's speed need only match its own input rate, so the tails fall by half at each stage
+after the first. Each scaled stage is built of slices, and every slice copies a replica in the
+bias cell whose loop holds its load's drop at 300 mV (doc/bias.md). The switching pairs stay at
+Nx = 1, and the loads grow as the tail shrinks, so every stage keeps the unit's swing.
+
+| stage | input (GHz, at 8 GHz) | bias | tail | tail slices (nt, lt) | loads (wl × ll, µm) | follower lef | follower at tt (mA) |
+|---|---|---|---|---|---|---|---|
+| xd1 | 8 | vbn_cml | 1 unit | unit | 1 × 2 | 0.5 | 0.527 |
+| xd2 | 4 | vbn_div | 1/2 | 4 × an eighth, 6 µm | 4 × 18 | 4 | 0.087 |
+| xd3 | 2 | vbn_div | 1/4 | 2 × an eighth, 6 µm | 2 × 18 | 6 | 0.064 |
+| xd4 | 1 | vbn_div | 1/8 | 1 × an eighth, 6 µm | 1 × 18 | 6 | 0.064 |
+| xdiv6 (#5) | 2.67 (from div3) | vbn_div6 through outbuf_sel | 1/3 | 3 × a ninth, 7 µm | 3 × 20 | 1 | 0.214 |
+
+Loads of the replica's length and n times its width keep the rppd heads in proportion, so each
+load is the replica's divided by its slice count to within 0.4%. The slices run at the replica's
+current density, so vbn_div holds the right current in every slice and needs no match of Vbe
+between sizes. vbn_div and vbn_div6 go to 0 V in standby, as vbn_cml does.
+
+The reset shift (cml_rst) is unchanged. Its rb reaches xqr and xqrs of every stage, which steer
+whatever tail the stage has, so the scaled stages reset as the unit does. The scaled stages add
+about one input cycle of latency at tt (doc/notes/fbdiv-scaled-latency.md), which the count's
+start (12 counts on instead of 11) takes back.
+
 ## Measured figures
+
+We ran the divider bench (`signoff sim signoff/fumarole.toml divider --corner C -j 1`, branch
+wt/chain at 0838d8b) on the scaled chain. The bench drives a copy of cml_div2 #5, sized as in
+`top/fumarole.sp` and biased from vbn_div6, from its own sine at a third of the chain's input.
+Swings are the peak-to-peak differential output of each stage after the count has started, and
+the supply currents are averaged over the same window (chain alone, #5 on its own supply).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fmax_ghz (8 to 14 GHz) | 14 | 14 | 14 |
+| first fb edge after rst falls, input cycles, at 8 / 14 GHz | 31.4 / 56.2 | 35.0 / 61.2 | 29.6 / 36.4 |
+| largest Vbc of any cml_div2 HBT with rst high (V) | 0.3074 | 0.3068 | 0.3115 |
+| vbn_cml / vbn_div / vbn_div6 (V) | 0.948 / 0.881 / 0.882 | 0.867 / 0.782 / 0.783 | 1.002 / 0.946 / 0.948 |
+| tail, one side, xd1 / xd2 / xd3 / xd4 / #5 (mA) | 0.519 / 0.257 / 0.128 / 0.064 / 0.173 | 0.471 / 0.229 / 0.115 / 0.057 / 0.154 | 0.578 / 0.291 / 0.146 / 0.073 / 0.196 |
+| follower, xd1 / xd2 / xd3 and xd4 / #5 (mA) | 0.527 / 0.087 / 0.064 / 0.214 | 0.478 / 0.076 / 0.058 / 0.173 | 0.589 / 0.100 / 0.073 / 0.261 |
+| swing at 8 GHz, stages 1 / 2 / 3 / 4 / #5 (mVppd) | 566 / 610 / 603 / 598 / 567 | 526 / 579 / 576 / 577 / 549 | 596 / 629 / 615 / 611 / 585 |
+| swing at 14 GHz, same order (mVppd) | 558 / 589 / 590 / 582 / 563 | 517 / 542 / 555 / 554 / 520 | 584 / 608 / 605 / 600 / 593 |
+| chain at 8 GHz, vcc / vdd (mA) | 3.586 / 0.148 | 3.208 / 0.127 | 4.052 / 0.179 |
+| chain power at 8 GHz (mW) | 9.14 | 7.76 | 10.86 |
+| bench time, one thread (min) | 3.0 | 3.8 | 3.2 |
+
+Each stage's input frequency is its own: at the 8 GHz point stage 2 runs from 4 GHz, stage 4
+from 1 GHz and #5 from 2.67 GHz. The scaled stages swing 30 to 50 mVppd more than stage 1,
+which loses some of its swing at 8 GHz. Over the three corners xd2's tail is 0.486 to 0.504 of
+xd1's, xd3's and xd4's are a half and a quarter of xd2's, and #5's is 0.328 to 0.339 of xd1's.
+The slices track their own replica, not xd1, so the ratio moves by the few percent between the
+two loops. The first fb edge comes about 16 cycles later at 13 and 14 GHz at tt and from 12 GHz
+at ss, where the converter misses q4's first pulse, as on the unit chain.
+
+The same 8 GHz deck at tt with the unit chain of main (9e18ace) in place of the scaled one, run
+by hand, draws 6.717 mA from vcc and 0.148 mA from vdd, 16.97 mW. The scaled chain saves
+7.83 mW. The bias cell's two new loops cost 0.41 mW (an operating point of the cell alone at
+tt: vcc 0.238 mA against 0.133 mA, vdd 0.669 mA against 0.548 mA), so the IP should draw about
+7.4 mW less than the 54.0 mW of the loop bench in the CI rehearsal of 972015c, about 46.6 mW.
+The loop bench has not been run on this chain.
+
+### Earlier runs
+
+The runs below are on the chain before the scaled stages, with every stage at a unit tail.
 
 The divider bench (`benches/divider.py`, run by `signoff sim signoff/fumarole.toml divider
 --corner C` on commit 16bb796 of branch wt/cost, once at each corner) drives the chain of

@@ -28,6 +28,16 @@ The bias cell sets `vbn_cml` so that the unit tail's current across a unit load 
 (600 mVppd) at every corner and temperature, whatever the resistors' spread. `vbn_cml` at 0 V
 turns every tail off (standby). A cell that wants a different current changes k, never the level.
 
+Stages that need less than a unit are built of *slices* of a scaled replica in the bias cell,
+each an `npn13G2 Nx=1` with its own emitter rppd. The bias cell holds each scaled replica's drop
+at the same 300 mV as the unit's, so a stage of n slices with loads of the replica's length and
+n times its width swings as a unit does.
+
+| bias port | slice | emitter | replica load | users |
+|---|---|---|---|---|
+| vbn_div | an eighth of a unit (64 µA at tt) | `rppd w=1u l=6u` | `rppd w=1u l=18u` | cml_div2 #2, #3, #4 (4, 2 and 1 slices) |
+| vbn_div6 | a ninth of a unit (57 µA at tt) | `rppd w=1u l=7u` | `rppd w=1u l=20u` | cml_div2 #5 (3 slices) |
+
 ## CML signals between cells
 
 Differential, at emitter-follower level: common mode about vcc − 1.0 V (vcc − Vbe − half the
@@ -57,6 +67,7 @@ CMOS cells driven by CML levels (cml2cmos input) shift the level inside the cell
 | port | what | nominal |
 |---|---|---|
 | vbn_cml | tail base voltage (above) | ≈ 0.94 V at tt, 27 °C |
+| vbn_div, vbn_div6 | base voltages of the eighth- and ninth-unit slices (above) | ≈ 0.88 V at tt, 27 °C |
 | icp_ref | current that bias **sinks** from the cp's diode-connected pmos at this node: Icp/10 = Vref/(10 R) with R of the filter's rppd | 20 µA |
 | iamp_ref | current that bias **sinks** from the cp's amplifier bias pmos | 10 µA |
 | vset | preset voltage of vctrl | 0.6 V |

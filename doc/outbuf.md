@@ -107,6 +107,12 @@ minutes of one core at tt, ss and ff), beside the same bench at tt on dbc7a1e be
 At tt the swing and the current are those of dbc7a1e, and the edge errors differ by 1 fs. The
 table above came from an earlier tree, whose swings lay up to 0.9 mV higher.
 
+With cml_div2 #5 at a third of a unit on vbn_div6 (followers of about 0.21 mA) and cml_div2 #2
+at half a unit as #1's load, the bench at tt (branch wt/chain at 0838d8b, 2.2 minutes of one
+core) gives /2, /3 and /6 swings of 506.2, 579.6 and 614.4 mVppd, edge errors of 0.007, 0.051
+and 0.056 ps and a buffer current of 1.568, 1.566 and 1.569 mA. The /6 edge error rose by 7 fs
+and its swing is unchanged, so the lighter /6 divider leaves the pins as they were.
+
 The limit is 400 mVppd (out_swing) and the design's own bound on the edge error is 0.5 ps
 (out_edge_err). The edge error left is a slow drift of the edges across the window (at most
 0.09 ps, ff, /3), with no pattern from edge to edge. The bench took 6.2, 6.5 and 5.6 minutes of

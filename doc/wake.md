@@ -12,9 +12,10 @@ Every cml_div2 stage holds outp high while rst is high. Before this change the c
 count where every stage's clock input was high, and fb's first edge came 43 oscillator cycles
 after the release edge at tt (5.41 ns at 8.0 GHz, 1.41 ns past the next reference edge).
 
-The chain now starts 11 counts further on. Three links between stages are crossed in
-`top/fbdiv.sp` (xd1 to xd2, xd2 to xd3 and xd4 to the converter), so those stages see their
-input low in reset. A stage whose clock input is low keeps its slave latch closed, so its state
+The chain now starts 12 counts further on. Two links between stages are crossed in
+`top/fbdiv.sp` (xd3 to xd4 and xd4 to the converter), so those stages see their input low in
+reset. A crossed link into stage k+1 moves the start by half the period of stage k's output,
+so the links from xd1, xd2, xd3 and xd4 weigh 1, 2, 4 and 8 input cycles. A stage whose clock input is low keeps its slave latch closed, so its state
 would be whatever the slave held before. Each cml_div2 therefore also steers its slave's tail
 with a second reset transistor (xqrs on sn, with a dummy on sp), driven by the same rb as the
 master's. Both latches are then known whatever the clock level, and a stage released with its
@@ -22,15 +23,16 @@ clock low takes the slave's inverted state into its master at once and toggles o
 rising clock edge. The crossing is free in the steady state (a differential pair swapped), and
 the slave's reset adds one collector and one emitter to nodes that already carry one of each.
 
-The count that fb's first edge needs falls from 32 + 11 to 21 oscillator cycles after the
-release. With the chain's own latency of about 11.3 cycles at tt (retime's clock-to-q, the
-release of xd1's tail, the converter and the fb stage), the first edge lands within one
-oscillator period of the next reference edge.
+The count that fb's first edge needs falls from 32 + 12 to 20 oscillator cycles after the
+release. With the chain's own latency of about 12.3 cycles at tt (retime's clock-to-q, the
+release of xd1's tail, the scaled stages 2 to 4, the converter and the fb stage), the first
+edge lands within one oscillator period of the next reference edge. The scaled stages made the
+latency one cycle longer, and the count took it back (doc/notes/fbdiv-scaled-latency.md).
 
 | change | file |
 |---|---|
 | xqrs and its dummy xqrsd in the slave | cells/cml_div2.sp |
-| the links xd1 to xd2, xd2 to xd3 and xd4 to xc crossed | top/fbdiv.sp |
+| the links xd3 to xd4 and xd4 to xc crossed | top/fbdiv.sp |
 
 The oscillator's phase at the release is random, so the first counted edge and fb's first edge
 move over one oscillator period from wake to wake. That period is part of the skew below.
@@ -48,7 +50,7 @@ least and largest skews, and the mean latency from the release edge to fb's firs
 
 ## Pump enable
 
-Every fb edge after the restart lands within 0.45 ns of a reference edge at every corner, so the
+Every fb edge after the restart lands within 0.58 ns of a reference edge at every corner, so the
 PFD must leave reset away from the reference edges. The logic raises en_cp one clk_q cycle after
 divrst falls, and clk_q's edges follow reference edges, so en_cp rises just after a reference
 edge (read from rtl/logic_sequencer.sv). A late fb edge can then reach the PFD before its
@@ -57,6 +59,21 @@ reference's falling edge, so that the PFD leaves reset 2 ns from both edges. Tha
 built yet.
 
 ## Measured figures
+
+`signoff sim signoff/fumarole.toml wake --corner C -j 1` on branch wt/chain at 0838d8b (the
+scaled chain, 12 counts on), beside the CI rehearsal of 972015c (unit chain, 11 counts on):
+
+| corner | skew, wt/chain (ps) | latency, wt/chain (ns) | skew, 972015c (ps) | bench time (min) |
+|---|---|---|---|---|
+| tt | −18.1 to +126.2 | 4.057 | −28.7 to +110.9 | 3.5 |
+| ss | +405.6 to +575.4 | 4.493 | +345.5 to +480.1 | 3.9 |
+| ff | −335.2 to −155.6 | 3.757 | −313.0 to −138.2 | 3.5 |
+
+The row is met at tt and missed at ss and ff. The scaled stages' delay grows more from tt to
+ss than the unit stages' did, so the skew at ss is about 60 to 95 ps later than before and at ff
+about 20 ps earlier.
+
+### Earlier runs
 
 `signoff sim signoff/fumarole.toml wake --corner C` on branch wt/relock, on the cells of
 2370f84 (tt and ss before the skew's arithmetic moved into a tested function of the bench in

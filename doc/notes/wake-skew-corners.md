@@ -27,6 +27,11 @@ oscillator period (125 ps) together exceed the 300 ps wide bound.
 - 12 counts on would move every skew 125 ps earlier: from the same runs, about ss +190 to
   +325 ps, ff −438 to −294 ps and tt −186 to −45 ps. That misses at tt as well, so it was not
   built.
+- 12 counts on with the scaled stages 2 to 4, whose own delay took back the 125 ps (branch
+  wt/chain at 0838d8b, wake bench at each corner): tt −18.1 to +126.2 ps, ss +405.6 to
+  +575.4 ps, ff −335.2 to −155.6 ps. Built, because it keeps tt inside the bound. 13 counts would
+  give about tt −143 to +1 ps, ss +281 to +450 ps and ff −460 to −281 ps from the same runs, a
+  smaller worst case but only 7 ps of margin at tt.
 
 **Fix.** Not found. The latency must track the corner less. The converter's delay is most of
 it; a converter with a faster comparator than the current mirrors of cml2cmos, or a release
