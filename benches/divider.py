@@ -56,7 +56,7 @@ cd2n d2n 0 5f
 def bias_point(rundir, header, netlist):
     """vbn_cml of the bias cell (en = vdd) with the chain in reset on it, the input at rest."""
     text = f"""* divider bench: the bias cell's operating point, the chain in reset as its load
-{includes(header, netlist)}{CHAIN}xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi bias
+{includes(header, netlist)}{CHAIN}xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi itap bias
 vicpr icpr 0 {{vdd}}
 viampr iampr 0 {{vdd}}
 vsp sp 0 {{vcc-1.0}}

@@ -67,7 +67,7 @@ xpfd vdd 0 ref fb on up upb dn dnb pfd
 * The ideal pump.
 bcp 0 vctrl i = {icp}*(v(up)-v(dn))/{vdd}
 .else
-xbias vdd vcc 0 on vbn_cml icp_ref iamp_ref vset vlo vhi bias
+xbias vdd vcc 0 on vbn_cml icp_ref iamp_ref vset vlo vhi itap bias
 xcp vdd 0 up upb dn dnb on off vset icp_ref iamp_ref off off on vctrl cp
 .endif
 

@@ -40,7 +40,7 @@ cvcop vcop 0 20f
 cvcon vcon 0 20f
 
 * BIAS
-xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi bias
+xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi itap bias
 vicpr icpr 0 {{vdd}}
 viampr iampr 0 {{vdd}}
 

@@ -56,7 +56,7 @@ def bias_point(rundir, header, netlist):
 .include {netlist}
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
-xbias vdd vcc 0 vdd vbn_cml icpb iampb vsetb vlo vhi bias
+xbias vdd vcc 0 vdd vbn_cml icpb iampb vsetb vlo vhi itap bias
 vmeas icp_ref icpb 0
 vmeasa iamp_ref iampb 0
 xcp vdd 0 0 vdd 0 vdd vdd 0 vset icp_ref iamp_ref 0 0 vdd vctrl cp

@@ -149,7 +149,7 @@ bref refs 0 v = time < {{tstep}} ? v(ra) : v(rb)
 rref refs ref {{rsrc}}
 
 * BIAS, PFD, PUMP, FILTER, WINDOW
-xbias vdd vcc 0 vdd vbn_cml icpb iamp_ref vset vlo vhi bias
+xbias vdd vcc 0 vdd vbn_cml icpb iamp_ref vset vlo vhi itap bias
 vicp icp_ref icpb 0
 ven en 0 pwl(0 0 20p {{vdd}})
 xpfd vdd 0 ref fb en up upb dn dnb pfd

@@ -49,7 +49,8 @@ VBN_AT_TEMP = {}
 
 
 def vbn_from_bias(temp):
-    """vbn_cml of the real bias cell at temp: one operating point, the oscillator as its load."""
+    """vbn_cml and the itap current of the real bias cell at temp: one operating point, the
+    oscillator as its load."""
     if temp in VBN_AT_TEMP:
         return VBN_AT_TEMP[temp]
     netlist = netlist_text(NETLIST)
@@ -68,15 +69,17 @@ def vbn_from_bias(temp):
         "Vdd vdd 0 {vdd}",
         "Vctrl vctrl 0 0.6",
         "Ven en 0 {vdd}",
-        "Xvco vcc vdd 0 vctrl 0 0 0 0 en tankp tankn outp outn vbn_cml vco",
+        "Xvco vcc vdd 0 vctrl 0 0 0 0 en tankp tankn outp outn vbn_cml itapv vco",
         "Xcoil tankp tankn vcc coil",
         "* the bias cell, en = vdd; its pump references (current sinks) fed from vdd, vset/vlo/vhi open",
-        "Xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi bias",
+        "Xbias vdd vcc 0 vdd vbn_cml icpr iampr vset vlo vhi itap bias",
+        "Vitap itap itapv 0",
         "Vicpr icpr 0 {vdd}",
         "Viampr iampr 0 {vdd}",
         ".control",
         "op",
         "echo vbn_op = $&v(vbn_cml)",
+        "echo itap_op = $&i(Vitap)",
         ".endc",
         ".end",
     ]
@@ -88,15 +91,20 @@ def vbn_from_bias(temp):
                               stderr=subprocess.STDOUT)
     text = open(path + ".log").read()
     found = re.search(r"^vbn_op = (\S+)", text, re.M)
-    if done.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I) or not found:
+    tap = re.search(r"^itap_op = (\S+)", text, re.M)
+    if done.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I) or not found or not tap:
         raise RuntimeError(f"{name}: the bias cell's operating point failed (see {path}.log)")
     check_temp(name, text, temp)
     value = float(found.group(1))
     if not 0.6 < value < 1.2:
         raise RuntimeError(f"{name}: vbn_cml = {value:.4f} V, not a CML tail bias")
-    VBN_AT_TEMP[temp] = value
-    print(f"# vbn_cml from the bias cell at {temp:g} C: {value:.4f} V", file=sys.stderr)
-    return value
+    current = float(tap.group(1))
+    if not 10e-6 < current < 200e-6:
+        raise RuntimeError(f"{name}: itap = {current * 1e6:.2f} uA, not the tap ladder's current")
+    VBN_AT_TEMP[temp] = value, current
+    print(f"# vbn_cml from the bias cell at {temp:g} C: {value:.4f} V, itap {current * 1e6:.2f} uA",
+          file=sys.stderr)
+    return value, current
 
 
 def check_temp(name, text, temp):
@@ -139,14 +147,63 @@ def load_lines(temp):
         "Cd3p d3p 0 5f",
         "Cd3n d3n 0 5f",
     ]
-    lines += [f"* vbn_cml: the bias cell's operating point at {temp:g} C (run bias_*.sp)",
-              f"Vbn vbn_cml 0 {vbn_from_bias(temp):.6f}"]
+    vbn, itap = vbn_from_bias(temp)
+    lines += [f"* vbn_cml and itap: the bias cell's operating point at {temp:g} C (run bias_*.sp)",
+              f"Vbn vbn_cml 0 {vbn:.6f}",
+              f"Itap vcc itap {itap:.6e}"]
     return lines
 
 
-def circuit_lines(title, code, vctrl, temp):
-    """The title, the corner and the oscillator with its coil, sources and band code, as deck lines."""
+# The amplitude loop settles in about 0.3 us, far longer than a run, so every transient starts its
+# output (xvco.oo) at the rest found here once a temperature: secant steps on the detector's mean
+# error (v(xvco.vpd) - v(xvco.er), zero at rest) over a table run's window at code 8, 0.60 V.
+REST_CODE, REST_VCTRL = 8, 0.60
+REST_FIRST = (1.05, 1.10)
+REST_ERROR_V, REST_TRIES = 2e-3, 5
+OO_AT_TEMP = {}
+
+
+def rest_error(name, temp, rest):
+    """The detector's mean error over a table run's window with oo started at rest."""
+    path = os.path.join(RUNDIR, name)
+    waves = ["v(xvco.vpd)", "v(xvco.er)"]
+    ngspice(name, deck(name, REST_CODE, REST_VCTRL, temp, stop=TABLE_STOP, window=TABLE_WINDOW,
+                       rest=rest, extra=waves), temp)
+    data = measure.read_wrdata(path + ".dat")
+    late = data["time"] >= TABLE_STOP - TABLE_WINDOW
+    error = column(data, waves[0])[late] - column(data, waves[1])[late]
+    if error.size == 0 or not np.all(np.isfinite(error)):
+        raise measure.MeasureError(f"{name}: the detector's error is not finite")
+    return float(error.mean())
+
+
+def oo_rest(temp):
+    """xvco.oo at the amplitude loop's rest at temp (cached)."""
+    if temp in OO_AT_TEMP:
+        return OO_AT_TEMP[temp]
+    tag = f"{temp:g}".replace("-", "m")
+    points = [(x, rest_error(f"rest_{tag}_{i}", temp, x)) for i, x in enumerate(REST_FIRST)]
+    while abs(points[-1][1]) > REST_ERROR_V:
+        if len(points) >= REST_TRIES:
+            raise RuntimeError(f"oo's rest at {temp:g} C not found: {points}")
+        (x0, e0), (x1, e1) = points[-2:]
+        if e1 == e0:
+            raise RuntimeError(f"oo's rest at {temp:g} C: no slope between {x0} and {x1} V")
+        x2 = min(max(x1 - e1 * (x1 - x0) / (e1 - e0), 0.5), 1.8)
+        points.append((x2, rest_error(f"rest_{tag}_{len(points)}", temp, x2)))
+    OO_AT_TEMP[temp] = points[-1][0]
+    print(f"# xvco.oo at rest, {temp:g} C: {points[-1][0]:.5f} V (detector error "
+          f"{points[-1][1] * 1e3:.2f} mV, {len(points)} runs)", file=sys.stderr)
+    return points[-1][0]
+
+
+def circuit_lines(title, code, vctrl, temp, rest=None):
+    """The title, the corner and the oscillator with its coil, sources and band code, as deck lines.
+    A transient starts the amplitude loop's output at rest (oo_rest() at temp unless given), so the
+    tank's swing is near its settled value from the first nanoseconds."""
     bits = [("{vdd}" if (code >> i) & 1 else "0") for i in range(4)]
+    if rest is None:
+        rest = oo_rest(temp)
     return [
         f"* vco bench {title}: code {code}, vctrl {vctrl:.4f} V, {temp:g} C",
         f".include {HEADER}",
@@ -163,8 +220,9 @@ def circuit_lines(title, code, vctrl, temp):
         f"Vb2 b2 0 {bits[2]}",
         f"Vb3 b3 0 {bits[3]}",
         "Ven en 0 {vdd}",
-        "Xvco vccvco vdd 0 vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml vco",
+        "Xvco vccvco vdd 0 vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml itap vco",
         "Xcoil tankp tankn vccvco coil",
+        f".ic v(xvco.oo)={rest:.5f}",
     ]
 
 
@@ -176,17 +234,17 @@ WAVES = ["v(tankp)", "v(tankn)", "v(outp)", "v(outn)"]
 
 
 def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=None, options="",
-         probes=False):
+         probes=False, rest=None, extra=()):
     start = measured_from(stop) if window is None else stop - window
-    waves = WAVES + (PROBES if probes else [])
+    waves = WAVES + (PROBES if probes else []) + list(extra)
     lines = [
-        *circuit_lines(f"run {name}", code, vctrl, temp),
+        *circuit_lines(f"run {name}", code, vctrl, temp, rest),
         "* kick: 2 mA for 40 ps across the tank, so that the oscillation starts at once",
         "Ikick tankn tankp pulse(0 2m 0 10p 10p 40p 1)",
         *load_lines(temp),
         simulate.TOLERANCES,
         *([options] if options else []),
-        *([f".save {' '.join(waves)} i(vccvco)"] if probes else []),
+        *([f".save {' '.join(waves)} i(vccvco)"] if probes or extra else []),
         f".tran {step:g} {stop:g} 0 {max_step:g}",
         ".control",
         simulate.KLU + "run",
@@ -206,7 +264,17 @@ def ngspice(name, text, temp):
     try:
         log_text = simulate.ngspice_start(RUNDIR, name, text)
     except simulate.BenchError as error:
-        raise RuntimeError(str(error)) from None
+        held = re.search(r"^\.ic v\(xvco\.oo\)=(\S+)$", text, re.M)
+        log_text = open(os.path.join(RUNDIR, name + ".log")).read()
+        if not held or not simulate.START_FAILED.search(log_text + str(error)) and "Timestep too small" not in log_text:
+            raise RuntimeError(str(error)) from None
+        # A start that finds no operating point is run again with oo 5 mV higher.
+        moved = f".ic v(xvco.oo)={float(held.group(1)) + 0.005:.5f}"
+        print(f"{name}: no start with {held.group(0)}; run again with {moved}", file=sys.stderr)
+        try:
+            log_text = simulate.ngspice_start(RUNDIR, name, text.replace(held.group(0), moved))
+        except simulate.BenchError as again:
+            raise RuntimeError(str(again)) from None
     check_temp(name, log_text, temp)
     return log_text
 

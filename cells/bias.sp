@@ -1,4 +1,4 @@
-.subckt bias vdd vcc gnd en vbn_cml icp_ref iamp_ref vset vlo vhi
+.subckt bias vdd vcc gnd en vbn_cml icp_ref iamp_ref vset vlo vhi itap
 
 * ENABLE
 XIp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u          ; enb for the standby pull-downs
@@ -59,6 +59,7 @@ XPlc vhi vhi pld pld sg13_hv_pmos w=20u l=2u           ; stacked diode: Pl's Vds
 XRh vhi vset gnd rppd w=2u l=239.5u                    ; 0.31 V
 XRm vset vlo gnd rppd w=2u l=239.5u                    ; 0.31 V
 XRl vlo gnd gnd rppd w=2u l=224.0u                     ; 0.29 V
+XPt itap pg vcc vcc sg13_hv_pmos w=100u l=2u           ; 2.5 I (50 uA) into the oscillator's tap ladder
 
 * REPLICA SWING CONTROL
 XRlr vdd rc gnd rppd w=1u l=2u                         ; unit load (on vdd: Vce of the replica about 0.8 V)
@@ -92,6 +93,7 @@ Cw_iamp_ref iamp_ref gnd 60f ; estimated wire load, 300 um at 2 fF/10 um
 Cw_vset vset gnd 60f ; estimated wire load, 300 um at 2 fF/10 um
 Cw_vlo vlo gnd 40f ; estimated wire load, 200 um at 2 fF/10 um
 Cw_vhi vhi gnd 40f ; estimated wire load, 200 um at 2 fF/10 um
+Cw_itap itap gnd 60f ; estimated wire load, 300 um at 2 fF/10 um
 Cw_pg pg gnd 20f ; estimated wire load, 100 um at 2 fF/10 um
 Cw_ni ni gnd 20f ; estimated wire load, 100 um at 2 fF/10 um
 Cw_oo oo gnd 10f ; estimated wire load, 50 um at 2 fF/10 um

@@ -1,69 +1,118 @@
-.subckt vco vcc vdd gnd vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml
+.subckt vco vcc vdd gnd vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml itap
 
 * ENABLE
-XMen_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; small inverter, drives two gates
+XMen_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; small inverter
 XMen_n enb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
-* TAIL BASE
-XMpass vbt enb vbn_cml vdd sg13_lv_pmos w=10u l=0.13u ng=4   ; 14 tail emitters' base current (~20 uA) drops < 2 mV
-XMoff vbt enb gnd gnd sg13_lv_nmos w=1u l=0.13u               ; en low: tails off, base at gnd
-Xcvbt vbt gnd cap_cmim w=15u l=15u                            ; 0.35 pF: holds vbt against the tails' RF base current
+* GATED CML BIAS
+XMpass vbf enb vbn_cml vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; buffer tails and the loop's sinks, under 10 uA of base current
+XMoff vbf enb gnd gnd sg13_lv_nmos w=1u l=0.13u              ; en low: every sink off
+Xcvbf vbf gnd cap_cmim w=10u l=10u
 
 * PAIR BASE BIAS
-Xrbb_t vcc vbb gnd rppd w=1u l=7.5u                           ; 2.0 kohm: vbb = 0.92 vcc, about vcc - 0.2 V
-Xrbb_b vbb vbb_sw gnd rppd w=1u l=88u                         ; 23 kohm: 0.1 mA divider, 16 uA of base current drops 30 mV
+Xrbb_t vcc vbb gnd rppd w=1u l=7.5u                           ; 2.0 kohm: vbb = 0.92 vcc, which the buffer's level and the dividers need
+Xrbb_b vbb vbb_sw gnd rppd w=1u l=88u                         ; 23 kohm
 XMbb_sw vbb_sw en gnd gnd sg13_hv_nmos w=2u l=0.45u           ; hv: sees vcc when off; divider off in standby
 Xcvbb vbb gnd cap_cmim w=20u l=20u                            ; 0.6 pF: AC ground for the base resistors
 
 * CORE
-* The bases are coupled through capacitors (k about 0.45) and biased at vbb, so each base swings
-* less than its collector and the pair stays out of hard saturation.
-XQ1 tankp bp ec gnd npn13G2 Nx=4                              ; 2.5 mA a side on average, 5 mA peak: ~1.2 mA an emitter at peak
-XQ2 tankn bn ec gnd npn13G2 Nx=4
-Xcc1 tankn bp cap_cmim w=5u l=5u                              ; ~45 fF into the base (Cpi + Cmu of the pair): buffer at ~0.42 of the tank
-Xcc2 tankp bn cap_cmim w=5u l=5u
-Xrb1 bp vbb gnd rppd w=1u l=19u                               ; 5 kohm: DC path only (k^2-scaled shunt ~ 14 kohm on the tank)
+* The bases are coupled through capacitors (k about 0.44) and biased at vbb, so each base swings
+* less than its collector and the pair stays out of saturation. The tail collects at ec through
+* rce, whose drop holds the tail's Vce under 1.6 V with vbb as high as the buffer needs.
+XQ1 tankp bp ep gnd npn13G2 Nx=4
+XQ2 tankn bn ep gnd npn13G2 Nx=4
+Xcc1 tankn bp cap_cmim w=5.8u l=5.8u                          ; k about 0.44 against Cpi + Cmu of the pair (5u gave 0.40)
+Xcc2 tankp bn cap_cmim w=5.8u l=5.8u
+Xrce ep ec gnd rppd w=4u l=1.5u                               ; 100 ohm: 0.2-0.3 V at the settled tail current
+Xrb1 bp vbb gnd rppd w=1u l=19u                               ; 5 kohm: DC path only
 Xrb2 bn vbb gnd rppd w=1u l=19u
-XQt1 ec vbt et1 gnd npn13G2 Nx=5                              ; tail of 10 units (5.1 mA) in two devices; 8 were too few (doc/notes/vco-swing.md)
-Xret1 et1 gnd gnd rppd w=1u l=0.5u m=5
-XQt2 ec vbt et2 gnd npn13G2 Nx=5
-Xret2 et2 gnd gnd rppd w=1u l=0.5u m=5
+XQt1 ec vbt et1 gnd npn13G2 Nx=8                              ; 16 units in two devices: about 7.5 mA at start, 2-4 mA settled
+Xret1 et1 gnd gnd rppd w=1u l=0.5u m=8
+XQt2 ec vbt et2 gnd npn13G2 Nx=8
+Xret2 et2 gnd gnd rppd w=1u l=0.5u m=8
+
+* AMPLITUDE DETECTOR
+* The replica follows the bases' mean, not vbb, because the pair's base current and its rectified
+* swing pull the bases' DC down by up to 0.1 V (at vbb the loop railed at ss, 125 C).
+XQd1 vcc bp vpk gnd npn13G2 Nx=1 selft=0                      ; followers on both bases charge vpk to the upper peak
+XQd2 vcc bn vpk gnd npn13G2 Nx=1 selft=0
+Xcpk vpk gnd cap_cmim w=10u l=10u
+Xrpk vpk vpd gnd rppd w=1u l=14u                              ; sets the swing: at rest vpk sits this drop (0.15 V) above er
+XQpk vpd vbf epk gnd npn13G2 Nx=1 selft=0                     ; about 40 uA bleed
+Xrepk epk gnd gnd rppd w=1u l=16u
+Xrcm1 bp bcm gnd rppd w=0.5u l=40u                            ; 21 kohm a side: the bases' mean, which falls as the swing grows
+Xrcm2 bn bcm gnd rppd w=0.5u l=40u
+Xccm bcm gnd cap_cmim w=8u l=8u
+XQr vcc bcm er gnd npn13G2 Nx=1 selft=0                       ; replica follower at the bases' mean
+XQrs er vbf ers gnd npn13G2 Nx=1 selft=0
+Xrers ers gnd gnd rppd w=1u l=16u
+
+* AMPLITUDE AMPLIFIER
+XMa1 a1 vpd atail gnd sg13_hv_nmos w=10u l=2u                ; hv: the inputs sit near vcc/2
+XMa2 oo er atail gnd sg13_hv_nmos w=10u l=2u
+Xrat atail asw gnd rppd w=1u l=40u                            ; about 30 uA: oo slews 1 V in about 0.1 us
+XMa_sw asw en gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMa3 a1 a1 vcc vcc sg13_hv_pmos w=4u l=2u
+XMa4 oo a1 vcc vcc sg13_hv_pmos w=4u l=2u
+Xcoo oo gnd cap_cmim w=36u l=36u                              ; 1.9 pF: dominant pole of the amplitude loop
+XMoo oo enb gnd gnd sg13_lv_nmos w=1u l=0.13u                 ; standby: oo low, so the next start is at full tail
+
+* TAIL REFERENCE
+* A fixed current feeds the diode at vbt and mdiv, driven by oo, takes part of it away. The tail
+* then never exceeds its start-up current, whatever oo does.
+XQs smax vbf es gnd npn13G2 Nx=1 selft=0                      ; about 0.1 mA
+Xres es gnd gnd rppd w=1u l=5.5u
+XPs smax smax vcc vcc sg13_hv_pmos w=10u l=1u
+XPm vbt smax vcc vcc sg13_hv_pmos w=30u l=1u                  ; 3x: about 0.3 mA into the diode
+XQref vbt vbt eref gnd npn13G2 Nx=1 selft=0
+Xreref eref gnd gnd rppd w=1u l=1.5u                          ; three units of emitter resistance: the tail runs at about 25 times the diode
+XMdiv vbt oo gnd gnd sg13_hv_nmos w=16u l=1u                  ; oo rests near 1.05 V
+XMvbt vbt enb gnd gnd sg13_lv_nmos w=1u l=0.13u
+Xcvbt vbt gnd cap_cmim w=15u l=15u
 
 * BUFFER
 XQe1 vcc bn outp gnd npn13G2 Nx=1                             ; bn follows tankp, so it drives outp
 XQe2 vcc bp outn gnd npn13G2 Nx=1
-XQbt1 outp vbt ebt1 gnd npn13G2 Nx=2                          ; 2 units: 1.0 mA, slews 60 fF at 16 V/ns
+XQbt1 outp vbf ebt1 gnd npn13G2 Nx=2                          ; 2 units: 1.0 mA, slews 60 fF at 16 V/ns
 Xrebt1 ebt1 gnd gnd rppd w=1u l=0.5u m=2
-XQbt2 outn vbt ebt2 gnd npn13G2 Nx=2
+XQbt2 outn vbf ebt2 gnd npn13G2 Nx=2
 Xrebt2 ebt2 gnd gnd rppd w=1u l=0.5u m=2
 
+* BANK LEVELS
+Xrlv_t vdd voff gnd rppd w=1u l=82u                           ; 21 kohm: voff = vdd/2
+Xrlv_m voff von gnd rppd w=1u l=68u                           ; von about 0.1 V: the on switch's drain stays above gnd
+Xrlv_b von vlv_sw gnd rppd w=1u l=13.5u
+XMlv_sw vlv_sw en gnd gnd sg13_lv_nmos w=2u l=0.13u           ; ladder off in standby
+Xcvoff voff gnd cap_cmim w=10u l=10u
+Xcvon von gnd cap_cmim w=10u l=10u
+
 * BAND BANK
-XMi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMi0n b0n b0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMi0p b0n b0 voff voff sg13_lv_pmos w=1u l=0.13u
+XMi0n b0n b0 von gnd sg13_lv_nmos w=0.5u l=0.13u
 XC0p tankp s0p cap_cmim w=4.2u l=4.2u
 XC0n tankn s0n cap_cmim w=4.2u l=4.2u
-XMs0 s0p b0 s0n gnd sg13_lv_nmos w=8u l=0.13u ng=4           ; differential switch; off at Vgs = -vdd
-XR0p s0p b0n gnd rppd w=0.5u l=40u                            ; to the bit's complement: 0 V on, vdd off (junctions reverse biased)
+XMs0 s0p b0 s0n gnd sg13_lv_nmos w=8u l=0.13u ng=4           ; differential switch; off at Vgs = -vdd/2
+XR0p s0p b0n gnd rppd w=0.5u l=40u                            ; to the bit's complement: von on, voff off
 XR0n s0n b0n gnd rppd w=0.5u l=40u
 
-XMi1p b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMi1n b1n b1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMi1p b1n b1 voff voff sg13_lv_pmos w=1u l=0.13u
+XMi1n b1n b1 von gnd sg13_lv_nmos w=0.5u l=0.13u
 XC1p tankp s1p cap_cmim w=4.12u l=4.12u m=2       ; b1..b3 units trimmed 4-7% in area: untrimmed weights 2.08, 4.25, 8.59
 XC1n tankn s1n cap_cmim w=4.12u l=4.12u m=2
 XMs1 s1p b1 s1n gnd sg13_lv_nmos w=16u l=0.13u ng=8
 XR1p s1p b1n gnd rppd w=0.5u l=40u
 XR1n s1n b1n gnd rppd w=0.5u l=40u
 
-XMi2p b2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMi2n b2n b2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMi2p b2n b2 voff voff sg13_lv_pmos w=1u l=0.13u
+XMi2n b2n b2 von gnd sg13_lv_nmos w=0.5u l=0.13u
 XC2p tankp s2p cap_cmim w=4.07u l=4.07u m=4
 XC2n tankn s2n cap_cmim w=4.07u l=4.07u m=4
 XMs2 s2p b2 s2n gnd sg13_lv_nmos w=32u l=0.13u ng=16
 XR2p s2p b2n gnd rppd w=0.5u l=40u
 XR2n s2n b2n gnd rppd w=0.5u l=40u
 
-XMi3p b3n b3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMi3n b3n b3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMi3p b3n b3 voff voff sg13_lv_pmos w=1u l=0.13u
+XMi3n b3n b3 von gnd sg13_lv_nmos w=0.5u l=0.13u
 XC3p tankp s3p cap_cmim w=4.05u l=4.05u m=8
 XC3n tankn s3n cap_cmim w=4.05u l=4.05u m=8
 XMs3 s3p b3 s3n gnd sg13_lv_nmos w=64u l=0.13u ng=32
@@ -89,20 +138,20 @@ XRv1p gv1p vt1 gnd rppd w=0.5u l=40u                          ; 21 kohm gate fee
 XRv1n gv1n vt1 gnd rppd w=0.5u l=40u
 XRv2p gv2p vt2 gnd rppd w=0.5u l=40u
 XRv2n gv2n vt2 gnd rppd w=0.5u l=40u
-XRv3p gv3p vt3 gnd rppd w=0.5u l=40u
-XRv3n gv3n vt3 gnd rppd w=0.5u l=40u
+XRv3p gv3p itap gnd rppd w=0.5u l=40u
+XRv3n gv3n itap gnd rppd w=0.5u l=40u
 
 * TAP LADDER
-* The taps are 0.36-0.38 V apart, a little wider than one slice's C-V step, so that the steps
-* join without a bulge.
-Xrl4 vcc vt3 gnd rppd w=1u l=61u                              ; 15.6 kohm, 50 uA: vt3 about 1.72 V
-Xrl3 vt3 vt2 gnd rppd w=1u l=29.5u                            ; 7.6 kohm: vt2 about 1.34 V
-Xrl2 vt2 vt1 gnd rppd w=1u l=28u                              ; 7.2 kohm: vt1 about 0.98 V
-Xrl1 vt1 vl_sw gnd rppd w=1u l=75u                            ; 19.6 kohm
+* itap is a current from the bias reference, so the drops between taps do not follow vcc. The
+* diode at the foot is the slices' own device type and moves every tap with their threshold.
+Xrl3 itap vt2 gnd rppd w=1u l=29.5u                           ; 7.6 kohm at 45 uA: the top tap is itap itself
+Xrl2 vt2 vt1 gnd rppd w=1u l=28u
+Xrl1 vt1 vtd gnd rppd w=1u l=16u                              ; vt1 about 0.98 V at tt
+XMtd vtd vtd vl_sw gnd sg13_hv_nmos w=40u l=0.45u             ; near weak inversion: tracks the threshold over temperature (10u tracked half as well)
 XMl_sw vl_sw en gnd gnd sg13_hv_nmos w=4u l=0.45u             ; off in standby
 Xcvt1 vt1 gnd cap_cmim w=10u l=10u
 Xcvt2 vt2 gnd cap_cmim w=10u l=10u
-Xcvt3 vt3 gnd cap_cmim w=10u l=10u
+Xcvt3 itap gnd cap_cmim w=10u l=10u
 
 * FIXED TANK CAPACITANCE
 XCfix tankp tankn cap_cmim w=15.7u l=15.7u                    ; band centre: 0.37 pF differential, 0.74 pF a side; 15.3u left 0.5% to band_low at ff, -40 C
@@ -115,4 +164,5 @@ Cw_bn bn gnd 6f          ; estimated wire load, 30 um at 2 fF/10 um
 Cw_outp outp gnd 20f     ; estimated wire load, 100 um at 2 fF/10 um
 Cw_outn outn gnd 20f     ; estimated wire load, 100 um at 2 fF/10 um
 Cw_ec ec gnd 6f          ; estimated wire load, 30 um at 2 fF/10 um
+Cw_oo oo gnd 4f          ; estimated wire load, 20 um at 2 fF/10 um
 .ends vco

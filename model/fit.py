@@ -140,7 +140,7 @@ def oscillator(cache):
 # ---- PUMP AND FILTER ----
 
 def bias_line(enable):
-    return f"xbias vdd vcc 0 {enable} vbn_cml icp_ref iamp_ref vset vlo vhi bias\n"
+    return f"xbias vdd vcc 0 {enable} vbn_cml icp_ref iamp_ref vset vlo vhi itap bias\n"
 
 
 def dc_sweep(rundir, name, header, netlist, body, columns, temp=None):

@@ -94,6 +94,7 @@ def test_loop_gain_refuses_a_gain_tank(vco):
 
 def test_probes_only_where_asked(vco, monkeypatch):
     monkeypatch.setattr(vco, "load_lines", lambda temp: [])
+    monkeypatch.setattr(vco, "oo_rest", lambda temp: 1.0)
     plain = vco.deck("c00_v025", 0, 0.25, 27.0).splitlines()
     assert "wrdata c00_v025.dat v(tankp) v(tankn) v(outp) v(outn)" in plain
     assert not any(line.startswith(".save") for line in plain)

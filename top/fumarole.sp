@@ -20,7 +20,7 @@ vrefq_dd   vdd dd_refq   0
 vmon_dd    vdd dd_mon    0
 
 * BIAS
-xbias dd_bias cc_bias gnd en_bias vbn_cml icp_ref iamp_ref vset vlo vhi bias
+xbias dd_bias cc_bias gnd en_bias vbn_cml icp_ref iamp_ref vset vlo vhi itap bias
 
 * LOOP
 xpfd dd_pfd gnd ref fb en_cp up upb dn dnb pfd
@@ -29,7 +29,7 @@ xlpf vctrl gnd lpf
 xvwin dd_vwin gnd en_vwin vctrl vlo vhi lo hi vwin
 
 * OSCILLATOR AND COIL
-xvco cc_vco dd_vco gnd vctrl b0 b1 b2 b3 en_vco tankp tankn vcop vcon vbn_cml vco
+xvco cc_vco dd_vco gnd vctrl b0 b1 b2 b3 en_vco tankp tankn vcop vcon vbn_cml itap vco
 xcoil tankp tankn cc_vco coil                                   ; centre tap at vcc
 
 * FEEDBACK CHAIN
