@@ -78,6 +78,7 @@ def open_deck(header, netlist, band, vlock):
 {loop.includes(header, netlist)}.control
 alterparam band={band}
 alterparam vlock={vlock:.6f}
+alterparam oorest={vco.oo_rest(vco.TEMP):.5f}
 alterparam tclose=1
 reset
 {simulate.KLU}{loop.SAVE}
@@ -97,6 +98,7 @@ def closed_deck(header, netlist, band, vlock, shift, tclose, stop):
 {loop.includes(header, netlist)}.control
 alterparam band={band}
 alterparam vlock={vlock:.6f}
+alterparam oorest={vco.oo_rest(vco.TEMP):.5f}
 alterparam tshift={shift:.6e}
 alterparam tsw={TSW:.6e}
 alterparam tclose={tclose:.6e}

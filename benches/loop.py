@@ -45,7 +45,7 @@ def open_deck(name, header, netlist, band, vlock, kick=True):
     over 64 cycles (two of fb's) from 8 ns, fb's first rising edge after 11 ns and, with kick, both
     again after qkick has raised vctrl at 16.5 ns, and a third time with the pump on from 26.5 ns,
     fb as its reference."""
-    at = f"alterparam band={band}\nalterparam vlock={vlock:.6f}\n"
+    at = f"alterparam band={band}\nalterparam vlock={vlock:.6f}\nalterparam oorest={vco.oo_rest(vco.TEMP):.5f}\n"
     if kick:
         at += "alterparam qkick=1.65p\nalterparam tclose=26.5n\nalterparam tfbref=26.5n\n"
         stop = "36.5n"
@@ -98,6 +98,7 @@ def closed_deck(header, netlist, band, vlock, shift):
 {includes(header, netlist)}.control
 alterparam band={band}
 alterparam vlock={vlock:.6f}
+alterparam oorest={vco.oo_rest(vco.TEMP):.5f}
 alterparam tshift={shift:.6e}
 reset
 {simulate.KLU}{SAVE} outp outn vcc#branch vdd#branch

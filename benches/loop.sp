@@ -13,9 +13,10 @@
 * first step stays 2.5 ps wide: with a first step of 4 or 5 ps the deck stopped at it
 * (doc/notes/loop-start.md).
 
-* No start is stated here: the bench sets band, vlock and tshift from its own runs at the corner
+* No start is stated here: the bench sets band, vlock, oorest (the amplitude loop's rest) and
+* tshift from its own runs at the corner
 * (benches/loop.py). The defaults below start nothing: band 0 at 0 V is far from 8.0 GHz.
-.param band=0 vlock=0 tshift=0
+.param band=0 vlock=0 tshift=0 oorest=0
 .param fref=250e6 tper={1/fref} tedge=20p
 .param tsw=9n tclose=18n trel=3n tloop=0.505u qkick=0 tfbref=1
 * The values that the control script reads.
@@ -62,7 +63,7 @@ cadcn outn 0 150f
 
 * Start: C1 and C2 at the lock voltage; the oscillator kicked by 2 mA for 40 ps across its tank
 * (an .ic on the tank stops the first step: doc/notes/vco-kick.md).
-.ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.xret.sa)={vdd}
+.ic v(vctrl)={vlock} v(xip.xlpf.nz)={vlock} v(xip.xret.sa)={vdd} v(xip.xvco.oo)={oorest}
 
 * trtol 20 ends the oscillator's rejected points and reltol 2e-3 saves Newton iterations: with the
 * 5 ps maximum step the deck costs 29% less than at 4 ps without them. abstol and vntol as every

@@ -9,6 +9,8 @@ def benches(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # The amplitude loop's rest comes from oscillator runs, which a deck test does not make.
+    monkeypatch.setattr(importlib.import_module("vco"), "oo_rest", lambda temp: 1.0)
     return importlib.import_module("loop"), importlib.import_module("cycles")
 
 
