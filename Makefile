@@ -13,7 +13,7 @@ SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: help check test signoff pending loop bench corners model phase_step noise layout datasheet \
-        loop-behavioural count-gate vwin-trip vctrl-mon lock-plot vco-plot logic
+        loop-behavioural count-gate vco-amp vwin-trip vctrl-mon lock-plot vco-plot logic
 
 help:
 	@echo "make loop CORNER=tt          the whole transistor loop: lock, power and spur"
@@ -118,6 +118,11 @@ count-gate:
 	$(call corner_folder,$(BUILD)/count_gate_$(CORNER)_$(TEMP),cells/tspc_div2.sp cells/tspc_div2q.sp cells/pfd.sp top/fbdiv.sp,$(CORNER),$(TEMP))
 	cd $(BUILD)/count_gate_$(CORNER)_$(TEMP) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/count_gate.sp > run.log 2>&1
 	@grep -E "^(fb edge|fb_gated|t )" $(BUILD)/count_gate_$(CORNER)_$(TEMP)/run.log
+
+vco-amp:
+	$(call corner_folder,$(BUILD)/vco_amp_$(CORNER)_$(TEMP),cells/vco.sp cells/cml_div2.sp cells/div3.sp top/coil.sp,$(CORNER),$(TEMP))
+	cd $(BUILD)/vco_amp_$(CORNER)_$(TEMP) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/vco_amp.sp > run.log 2>&1
+	@grep -E "^(t |oo_)" $(BUILD)/vco_amp_$(CORNER)_$(TEMP)/run.log
 
 vwin-trip:
 	$(call corner_folder,$(BUILD)/vwin_trip_$(CORNER)_$(TEMP),cells/vwin.sp,$(CORNER),$(TEMP))

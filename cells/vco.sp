@@ -55,7 +55,10 @@ XMa_sw asw en gnd gnd sg13_hv_nmos w=2u l=0.45u
 XMa3 a1 a1 vcc vcc sg13_hv_pmos w=4u l=2u
 XMa4 oo a1 vcc vcc sg13_hv_pmos w=4u l=2u
 Xcoo oo gnd cap_cmim w=36u l=36u                              ; 1.9 pF: dominant pole of the amplitude loop
-XMoo oo enb gnd gnd sg13_lv_nmos w=1u l=0.13u                 ; standby: oo low, so the next start is at full tail
+* In standby oo is held at vdd, where mdiv takes nearly all of the reference, so the tail starts low
+* and the amplifier slews oo down while its error is large. From 0 V the loop crossed mdiv's
+* threshold on an error of 10 mV and took over 1 us at ss, 125 C, code 15.
+XMoo oo en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * TAIL REFERENCE
 * A fixed current feeds the diode at vbt and mdiv, driven by oo, takes part of it away. The tail
