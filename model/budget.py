@@ -199,7 +199,7 @@ def pump_deck(header, netlist, cp_line, vhold, state):
 .include {netlist}
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
-xbias vdd vcc 0 vdd vbn_cml icp_ref iamp_ref vset vlo vhi bias
+xbias vdd vcc 0 vdd vbn_cml icp_ref iamp_ref vset vlo vhi vbn_div vbn_div6 itap bias
 {cp_line}
 vup up 0 {levels[0]}
 vupb upb 0 {levels[1]}
@@ -263,9 +263,10 @@ def kick_deck(name, code, vctrl, temp, times, charge):
     return "\n".join(lines) + "\n"
 
 
-def tank_deck(header, netlist, code, vctrl):
-    """The oscillator with its coil, en low (pair and buffer off), driven across tankp-tankn by 1 A:
-    its impedance, and its own noise voltage there."""
+def tank_deck(header, netlist, code, vctrl, itap):
+    """The oscillator with its coil, driven across tankp-tankn by 1 A: its impedance, and its own
+    noise voltage there. en is high, so the bank's levels and the varactor's taps are those of
+    operation, and vbn_cml is 0 V, so the pair's tail, the buffer and the detector carry no current."""
     bits = [("{vdd}" if (code >> i) & 1 else "0") for i in range(4)]
     return f"""* noise budget: the tank's impedance, code {code}, vctrl {vctrl:.4f} V
 .include {header}
@@ -278,9 +279,10 @@ vb0 b0 0 {bits[0]}
 vb1 b1 0 {bits[1]}
 vb2 b2 0 {bits[2]}
 vb3 b3 0 {bits[3]}
-ven en 0 0
+ven en 0 {{vdd}}
 vbn vbn_cml 0 0
-xvco vcc vdd 0 vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml vco
+itap vcc itap {itap:.6e}
+xvco vcc vdd 0 vctrl b0 b1 b2 b3 en tankp tankn outp outn vbn_cml itap vco
 xcoil tankp tankn vcc coil
 idrive tankn tankp dc 0 ac 1
 .control
@@ -323,7 +325,7 @@ def measure_corner(rundir, header, netlist):
     pump_off = noise_spectrum(rundir, "pump_off", pump_deck(header, netlist, line, vlock, "off"))
     filter_v = noise_spectrum(rundir, "filter", filter_deck(header, netlist))
 
-    simulate.ngspice(rundir, "tank", tank_deck(header, netlist, code, vlock))
+    simulate.ngspice(rundir, "tank", tank_deck(header, netlist, code, vlock, vco.vbn_from_bias(vco.TEMP)[1]))
     data = measure.read_wrdata(os.path.join(rundir, "tank.txt"))
     f_tank = data[next(iter(data))]
     z = data["zr"] + 1j * data["zi"]

@@ -171,6 +171,7 @@ def test_band_slope_and_drift(vco):
 
 def test_probes_only_where_asked(vco, monkeypatch):
     monkeypatch.setattr(vco, "load_lines", lambda temp: [])
+    monkeypatch.setattr(vco, "oo_rest", lambda temp: 1.0)
     plain = vco.deck("c00_v025", 0, 0.25, 27.0).splitlines()
     assert "wrdata c00_v025.dat v(tankp) v(tankn) v(outp) v(outn)" in plain
     assert not any(line.startswith(".save") for line in plain)
