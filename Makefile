@@ -122,7 +122,7 @@ count-gate:
 vco-amp:
 	$(call corner_folder,$(BUILD)/vco_amp_$(CORNER)_$(TEMP),cells/vco.sp cells/cml_div2.sp cells/div3.sp top/coil.sp,$(CORNER),$(TEMP))
 	cd $(BUILD)/vco_amp_$(CORNER)_$(TEMP) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/vco_amp.sp > run.log 2>&1
-	@grep -E "^(t |oo_)" $(BUILD)/vco_amp_$(CORNER)_$(TEMP)/run.log
+	@grep -E "^(t |step |oo_)" $(BUILD)/vco_amp_$(CORNER)_$(TEMP)/run.log
 
 vwin-trip:
 	$(call corner_folder,$(BUILD)/vwin_trip_$(CORNER)_$(TEMP),cells/vwin.sp,$(CORNER),$(TEMP))

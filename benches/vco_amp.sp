@@ -1,6 +1,7 @@
 * fumarole-clock: the oscillator's amplitude loop after en rises, and its answer to a small step (design aid, not a signoff bench)
 * en rises at 5 ns with oo from its standby level (0 V), code 7 at vctrl 0.60 V. At 350 ns a 2 uA
-* step into vpd lowers the set swing by about 4%, and oo's overshoot gives the loop's damping.
+* step into vpd lowers the set swing by about 4%, so oo rises, and its overshoot gives the loop's
+* damping.
 * vbn_cml and itap are held at the bias cell's operating point at tt, 27 C (vco bench's bias deck).
 * Run: make vco-amp CORNER=tt TEMP=27 (writes build/vco_amp_tt_27/; doc/vco.md).
 
@@ -46,10 +47,16 @@ while t < 500n
   echo "t $&t swing $&swing oo $&oo"
   let t = t + 25n
 end
+let t = 352n
+while t < 450n
+  meas tran oo find v(xvco.oo) at=$&t
+  echo "step $&t oo $&oo"
+  let t = t + 4n
+end
 meas tran oo_before avg v(xvco.oo) from=340n to=350n
-meas tran oo_peak min v(xvco.oo) from=350n to=500n
+meas tran oo_peak max v(xvco.oo) from=350n to=500n
 meas tran oo_after avg v(xvco.oo) from=480n to=500n
-let overshoot = (oo_after - oo_peak) / (oo_before - oo_after)
+let overshoot = (oo_peak - oo_after) / (oo_after - oo_before)
 echo "oo_overshoot $&overshoot"
 .endc
 .end

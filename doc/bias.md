@@ -17,6 +17,7 @@ resistance nor on the temperature.
 | iamp_ref | current sink | 10 µA, half of icp_ref from the same mirror |
 | vbn_cml | bias voltage | base of the unit CML tails, set so that the replica's unit load drops 300 mV (I_ref·Rx, a resistor ratio times the reference). An npn emitter follower drives it, and 1 pF decouples it |
 | vset, vlo, vhi | voltages | 0.60, 0.29 and 0.91 V from a ladder fed by the reference current, for gate loads only |
+| itap | current source | 2.5 times the reference current (XPt, 100 µm / 2 µm hv pmos off pg), 45 µA at tt, 27 °C, into the oscillator's tap ladder. Its top tap sits about 1.7 V, so XPt's Vds stays within 0.1 V of XPb's |
 
 ## Design
 

@@ -45,3 +45,12 @@ on the tank) together with less loss in the tank at the high codes. Neither is b
 that the tail node ec reached 1.68 V and the pair's Vce 1.49 V at tt −40 °C, code 0, against the
 1.6 V "Maximum collector-to-emitter voltage" of the npn13G2 model card; the bench does not print
 these.
+
+**Note.** The explanation under "a larger tail" is wrong (design review C7): the printed gain counts
+the pair's own emitter loss as tank loss. With the tank alone the gain at ss 125 °C is 2.22 on the
+present cell (16 units, k 0.44, hand deck, doc/vco.md).
+
+**Fix.** A 16-unit tail under an amplitude loop (doc/vco.md, doc/notes/vco-amplitude-loop.md).
+The least Vce the bench prints is 1.04 V at ss 125 °C, 0.86 V at ff −40 °C, 0.73 V at ff 125 °C
+and 0.86–1.02 V elsewhere. That figure includes rce's drop, and the pair's own Vce is lower: at
+ff 125 °C, code 0, vctrl 0.95 V it reaches 0.19 V with the bench's start (doc/vco.md).

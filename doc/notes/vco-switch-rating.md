@@ -34,3 +34,9 @@ re-derived and is not merged with the measures.
 below 0 V. Not tried: wider switches (less dip, more off capacitance), the on level a little above
 0 V, and hv nmos switches with the bank refitted. The whole bench has not been run on the
 attempt, so band_low, band_high and band_overlap with it are not known.
+
+**Fix.** The complement inverters now run between voff (vdd/2) and von (about 0.1 V), an rppd
+ladder off vdd cut by en, and the amplitude loop holds the tank near 1.7 Vppd. The vco bench
+prints switch_v_max 1.26 V at ff, 1.20 V at tt and 1.14 V at ss, at −40 and 125 °C, each the on
+bit's gate against its bulk, that is vdd (doc/vco.md, branch wt/vcocell). The band rows stay met
+at every one of those points.
