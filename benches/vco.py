@@ -231,7 +231,7 @@ def circuit_lines(title, code, vctrl, temp, rest=None, transient=True):
 # The pair's tail node, the first tail's emitter, both nodes of every bank switch and the bits on
 # their gates: the table runs write these beside the tank and the buffer for the switches' rating,
 # the pair's Vce and the tail's Vce.
-PROBES = ["v(xvco.ec)", "v(xvco.et1)"] + [f"v(xvco.s{bit}{side})" for bit in range(4) for side in "pn"] + \
+PROBES = ["v(xvco.ep)", "v(xvco.ec)", "v(xvco.et1)"] + [f"v(xvco.s{bit}{side})" for bit in range(4) for side in "pn"] + \
          [f"v(b{bit})" for bit in range(4)]
 WAVES = ["v(tankp)", "v(tankn)", "v(outp)", "v(outn)"]
 
@@ -451,10 +451,11 @@ def switch_voltage(data, start):
 
 
 def least_vce(data, start):
-    """The cross-coupled pair's least collector-emitter voltage from start on (both devices)."""
+    """The cross-coupled pair's least collector-emitter voltage from start on (both devices): the
+    collectors against their own emitters (ep), above the tail's resistor rce."""
     late = data["time"] >= start
-    ec = column(data, "v(xvco.ec)")[late]
-    vce = np.minimum(data["v(tankp)"][late] - ec, data["v(tankn)"][late] - ec)
+    ep = column(data, "v(xvco.ep)")[late]
+    vce = np.minimum(data["v(tankp)"][late] - ep, data["v(tankn)"][late] - ep)
     if vce.size == 0 or not np.all(np.isfinite(vce)):
         raise measure.MeasureError("the pair's Vce is not finite")
     return float(vce.min())

@@ -5,12 +5,13 @@ import numpy as np
 import pytest
 
 
-def waves(vco, t, tank=1.0, node=0.5, ec=0.9, vdd=1.2, on=(3,)):
+def waves(vco, t, tank=1.0, node=0.5, ec=0.9, ep=1.1, vdd=1.2, on=(3,)):
     """An 8 GHz tank of tank V amplitude a side about 2.3 V, every off switch node at vdd with node V of
-    swing (p and n in antiphase), on switches at 0 V, and the tail node at ec with a 2 f ripple."""
+    swing (p and n in antiphase), on switches at 0 V, and the pair's emitters at ep and the tail node
+    at ec, both with a 2 f ripple."""
     phase = 2 * np.pi * 8e9 * t
     data = {"time": t, "v(tankp)": 2.3 + tank * np.sin(phase), "v(tankn)": 2.3 - tank * np.sin(phase),
-            "v(xvco.ec)": ec - 0.05 * np.cos(2 * phase)}
+            "v(xvco.ep)": ep - 0.05 * np.cos(2 * phase), "v(xvco.ec)": ec - 0.05 * np.cos(2 * phase)}
     for bit in range(4):
         level, swing = (0.0, 0.0) if bit in on else (vdd, node)
         data[f"v(xvco.s{bit}p)"] = level + swing * np.sin(phase)
@@ -47,14 +48,15 @@ def test_window_leaves_out_the_start(vco):
 
 def test_least_vce(vco):
     t = np.linspace(0, 1e-9, 4001)
-    # Collector trough 2.3 - 1.0 V against a tail node that peaks at 0.95 V in the same instant.
-    assert vco.least_vce(waves(vco, t), 0.0) == pytest.approx(1.3 - 0.95, abs=1e-4)
+    # Collector trough 2.3 - 1.0 V against emitters that peak at 1.15 V in the same instant; the
+    # tail node below rce does not count.
+    assert vco.least_vce(waves(vco, t), 0.0) == pytest.approx(1.3 - 1.15, abs=1e-4)
 
 
 def test_missing_probe_fails(vco):
     t = np.linspace(0, 1e-9, 101)
     data = waves(vco, t)
-    data["v(xvco.ec)"][5] = np.nan
+    data["v(xvco.ep)"][5] = np.nan
     with pytest.raises(vco.measure.MeasureError):
         vco.least_vce(data, 0.0)
 

@@ -19,6 +19,7 @@ resistance nor on the temperature.
 | vset, vlo, vhi | voltages | 0.60, 0.29 and 0.91 V from a ladder fed by the reference current, for gate loads only |
 | vbn_div | bias voltage | base of the eighth-unit slices of cml_div2 #2 to #4, set so that the slice's replica load drops 300 mV. Same follower and decoupling as vbn_cml |
 | vbn_div6 | bias voltage | base of the ninth-unit slices of cml_div2 #5 (/6), set the same way |
+| itap | current source | 2.5 times the reference current (XPt, 100 µm / 2 µm hv pmos off pg), 45 µA at tt, 27 °C, into the oscillator's tap ladder. Its top tap sits about 1.7 V, so XPt's Vds stays within 0.1 V of XPb's |
 
 ## Design
 

@@ -52,8 +52,6 @@ gains again from the two gain decks and the other columns from the earlier hand 
 
 The gain rises with k, and the saturation at ff deepens with it.
 
-**Open.** With the corrected measure a coupling of 7 µm meets a gain of 2 at ss, but no fixed tail
-and coupling meets 0.4 V of Vce at ff as well. Amplitude control remains the fix (a large tail and
-k for the start, the tail then trimmed by a peak detector on the tank). It is not built. The
-bench now prints the tail's largest Vce (tail_vce_max) against the npn13G2 model card's 1.6 V
-"Maximum collector-to-emitter voltage".
+**Fix.** A 16-unit tail under an amplitude loop, with k 0.44 (doc/vco.md,
+doc/notes/vco-amplitude-loop.md). The tank-alone gain at ss 125 °C is 2.23 (vco bench on the
+merged cell). The pair's least Vce is the subject of doc/notes/vco-pair-vce.md.
