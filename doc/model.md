@@ -205,6 +205,19 @@ Each corner's bench took 20.6 (tt), 23.2 (ss) and 23.2 (ff) minutes of one core,
 system time, two of them at once. The chain's run adds about 1.3 minutes at tt, and the two
 relock runs took about 3.5 minutes each (tt, beside the ss bench).
 
+On the scaled feedback chain (stages 2 to 4 at a half, a quarter and an eighth of a unit, the
+count 12 on; branch wt/chain at b892053, the same bench at each corner, about 10 to 12 minutes of
+one core each, two at once) the fitted skews and the relock move as below.
+
+| corner | fb's first edge (ps) | within 10 ps after wake (µs) | vctrl (V) | relock_window_mv |
+|---|---|---|---|---|
+| tt | +55.6 / +180.6 | 1.265 / 1.447 | 0.7266-0.7855 | 120.2 |
+| ss | +507.8 / +632.8 | 1.810 / 1.878 | 0.6798-0.8595 | 40.7 |
+| ff | −290.5 / −415.5 | 1.375 / 1.439 | 0.3930-0.5273 | 100.4 |
+
+The row is still met at tt and ff and missed at ss, where the later first edge adds 39 ns to
+the time to 10 ps and takes 14 mV from the window's margin.
+
 Cold start (stretch limit 15 µs; times from rst_n's release). The close and lock times are the
 bench's on 00c9eef. The last column comes from `python3 model/coldstart.py build/coldstart_C` on
 7ee7203, with the bench's model.json of that corner copied into the folder (tt only, 6.3 minutes
