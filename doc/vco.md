@@ -174,7 +174,15 @@ pair's common emitter as well as the tail's current. The pair's own least Vce, v
 is lower. In hand runs of the table deck at code 0, vctrl 0.95 V with oo at the bench's rest it
 is 0.445 V at ff −40 °C (vce_min 0.855 V) and 0.187 V at ff 125 °C (vce_min 0.727 V), where the
 tank swings 2.35 Vppd. The bench starts every code at code 8's rest, so the high codes run with
-more swing than the loop would settle to.
+more swing than the loop would settle to. Run from en for 300 ns at ff 125 °C, code 0, vctrl
+0.95 V, the loop settles at 2.04 Vppd with the detector 15 mV off its zero (the amplifier's own
+offset), and the pair's own Vce is still 0.249 V while vce_min reads 0.726 V there. The same
+run at ff −40 °C settles at 1.46 Vppd with the pair's own Vce at 0.554 V and the tail's at
+most 1.33 V. The pair
+therefore saturates softly at ff 125 °C, which the row does not show. The cause is vbb at
+0.92·vcc, which the buffer's level needs (doc/notes/vco-amplitude-loop.md). Biasing the buffer's
+followers from a base network of their own would let the pair's bases come down by about 0.25 V.
+This has not been tried.
 
 The printed startup_gain is still the old measure (design review C7), which counts the pair's
 emitter loss as tank loss. With the tank alone (pair removed, second .ac, hand deck on this cell
@@ -186,6 +194,11 @@ at code 15, vctrl 0.25 V, full tail at the operating point) the gain is 1 − Re
 | ss, −40 °C | 7.066 GHz | 220.8 Ω | −9.00 mS | 0.459 | 2.99 |
 | tt, 27 °C | 7.384 GHz | 242.2 Ω | −10.14 mS | 0.433 | 3.46 |
 | ff, −40 °C | 7.754 GHz | 269.4 Ω | −15.06 mS | 0.427 | 5.06 |
+
+The whole loop still starts and locks with this cell. The cycles bench at tt (`signoff sim
+signoff/fumarole.toml cycles --corner tt -j 1`, commit 7ba58db) found oo's rest at 1.065 V,
+band 6 at 0.651 V, Kvco 209 MHz/V, and met cycles_ratio (32) and cycles_correction (0.996) in
+6.7 CPU minutes.
 
 ## Amplitude loop settling
 
@@ -223,9 +236,15 @@ review C9) 1.40 and 0.73.
 
 ## Short of the design targets
 
-- The bands span less than 2 steps at tt, and Kvco is 205 against 230 MHz/V. Slices of about 19 µm
-  are estimated to give both, which has not been run (doc/notes/vco-varactor.md).
+- Kvco at the 8 GHz band is 208–224 MHz/V against 230 MHz/V (vco bench, six points above).
+  Slices of about 19 µm are estimated to close it, which has not been run
+  (doc/notes/vco-varactor.md).
 - The printed startup_gain is under 2 until the bench measures the tank alone (design review C7).
+- The pair's own Vce falls to 0.25 V at ff 125 °C, code 0 (above), against the 0.4 V that
+  vce_min stands for.
+- The settled swing spans 1.50 Vppd (tt, 27 °C, code 7) to 2.04 Vppd (ff, 125 °C, code 0) rather
+  than 1.7 Vppd everywhere. We have not separated the causes. At ff, 125 °C the amplifier sits
+  15 mV off its zero.
 - The loop settles within 0.3 µs at ss, 125 °C, code 15 only just (hand run, 1.709 Vppd at
   295 ns after en), because the full tail gives little more than the set swing there and the last
   10 mV of error closes slowly.

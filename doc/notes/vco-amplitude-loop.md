@@ -34,3 +34,11 @@ so the error was 10 mV while oo climbed through mdiv's threshold at 0.6 mV/ns. A
 oo was at 0.72 V against a rest near 0.9 V, and the tank at 1.84 Vppd. *Fix.* oo is held at vdd
 in standby, where mdiv takes nearly all of the reference. The loop then starts from a small tail
 with an error of about −0.15 V and slews oo down: 1.709 Vppd at 295 ns after en.
+
+**Open: the pair's own Vce at ff, 125 °C.** The vco bench's vce_min reads v(tank) − v(ec) and is
+met everywhere (0.727 V at least), but rce sits between the pair's emitters (ep) and ec. Run from
+en at ff 125 °C, code 0, vctrl 0.95 V the loop settles at 2.04 Vppd and v(tank) − v(ep) falls to
+0.249 V (0.554 V at ff −40 °C, 1.46 Vppd). *Cause.* vbb at 0.92·vcc puts the pair's emitters high,
+and the hot, fast corner settles at the largest swing. *Fix, not tried.* Bias the buffer's
+followers from a base network of their own, so that the pair's bases can sit about 0.25 V lower,
+and read vce_min at ep.
