@@ -17,7 +17,8 @@ Xcvbb vbb gnd cap_cmim w=20u l=20u                            ; 0.6 pF: AC groun
 
 * CORE
 * The bases are coupled through capacitors (k about 0.44) and biased at vbb, so each base swings
-* less than its collector and the pair stays out of saturation. The tail collects at ec through
+* less than its collector. The pair's own Vce still falls to 0.25 V at ff, 125 C, code 0
+* (doc/notes/vco-amplitude-loop.md). The tail collects at ec through
 * rce, whose drop holds the tail's Vce under 1.6 V with vbb as high as the buffer needs.
 XQ1 tankp bp ep gnd npn13G2 Nx=4
 XQ2 tankn bn ep gnd npn13G2 Nx=4
@@ -57,7 +58,7 @@ XMa4 oo a1 vcc vcc sg13_hv_pmos w=4u l=2u
 Xcoo oo gnd cap_cmim w=36u l=36u                              ; 1.9 pF: dominant pole of the amplitude loop
 * In standby oo is held at vdd, where mdiv takes nearly all of the reference, so the tail starts low
 * and the amplifier slews oo down while its error is large. From 0 V the loop crossed mdiv's
-* threshold on an error of 10 mV and took over 1 us at ss, 125 C, code 15.
+* threshold on an error of 10 mV and had not settled 0.3 us after en at ss, 125 C, code 15.
 XMoo oo en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * TAIL REFERENCE
