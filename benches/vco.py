@@ -261,6 +261,9 @@ def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, win
     return "\n".join(lines) + "\n"
 
 
+START_OFFSETS = (0.005, -0.005, 0.010, -0.010)
+
+
 def ngspice(name, text, temp):
     """Writes name.sp in RUNDIR, runs it (again without KLU where KLU's start fails) and returns its
     log, which must show no error and temp."""
@@ -271,13 +274,24 @@ def ngspice(name, text, temp):
         log_text = open(os.path.join(RUNDIR, name + ".log")).read()
         if not held or not simulate.START_FAILED.search(log_text + str(error)) and "Timestep too small" not in log_text:
             raise RuntimeError(str(error)) from None
-        # A start that finds no operating point is run again with oo 5 mV higher.
-        moved = f".ic v(xvco.oo)={float(held.group(1)) + 0.005:.5f}"
-        print(f"{name}: no start with {held.group(0)}; run again with {moved}", file=sys.stderr)
-        try:
-            log_text = simulate.ngspice_start(RUNDIR, name, text.replace(held.group(0), moved))
-        except simulate.BenchError as again:
-            raise RuntimeError(str(again)) from None
+        # A start that stops in its first steps is run again without KLU, then with oo a few mV
+        # off its rest (at ff -40 C, code 11, 0.25 V the start stopped at 6.3 ps in xq1 with KLU
+        # at oo 1.066, 1.071 and 1.076 V, and ran without KLU at 1.071 V or with it at 1.081 V).
+        retries = [("without KLU", text.replace(simulate.KLU, ""))]
+        for offset in START_OFFSETS:
+            moved = f".ic v(xvco.oo)={float(held.group(1)) + offset:.5f}"
+            retries.append((moved, text.replace(held.group(0), moved)))
+        for label, retry in retries:
+            print(f"{name}: no start with {held.group(0)}; run again {label}", file=sys.stderr)
+            try:
+                log_text = simulate.ngspice_start(RUNDIR, name, retry)
+                break
+            except simulate.BenchError as again:
+                log_text = open(os.path.join(RUNDIR, name + ".log")).read()
+                if not simulate.START_FAILED.search(log_text + str(again)) and "Timestep too small" not in log_text:
+                    raise RuntimeError(str(again)) from None
+        else:
+            raise RuntimeError(f"{name}: no start with oo at its rest, without KLU or at {len(START_OFFSETS)} offsets of oo")
     check_temp(name, log_text, temp)
     return log_text
 

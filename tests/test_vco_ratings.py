@@ -1,6 +1,8 @@
 """benches/vco.py's switch voltage, the pair's least Vce and the start-up loop gain on synthetic
 waveforms and admittances whose answers are known in closed form."""
 
+import os
+
 import numpy as np
 import pytest
 
@@ -220,3 +222,46 @@ def test_worst_picks(vco, order):
     worst = vco.worst_picks(table, ratings, overlaps, steps)
     assert worst["vce_at"] == (15, 0.95)
     assert worst["tail_vce_at"] == (0, 0.25)
+
+
+def start_stub(vco, tmp_path, monkeypatch, runs_that_stop):
+    """simulate.ngspice_start stubbed: the first runs_that_stop runs stop at their first steps, the
+    rest end with the run's temperature in the log. Returns the texts it was given."""
+    given = []
+
+    def start(rundir, name, text):
+        given.append(text)
+        if len(given) <= runs_that_stop:
+            open(os.path.join(vco.RUNDIR, f"{name}.log"), "w").write("doAnalyses: TRAN:  Timestep too small; time = 6.3e-12\n")
+            raise vco.simulate.BenchError(f"{name}: ngspice failed")
+        return "temp = 27\n"
+
+    monkeypatch.setattr(vco.simulate, "ngspice_start", start)
+    monkeypatch.setattr(vco, "check_temp", lambda name, log, temp: None)
+    return given
+
+
+def test_start_retried_without_klu_then_off_rest(vco, tmp_path, monkeypatch):
+    text = f"* deck\n.ic v(xvco.oo)=1.07101\n.control\n{vco.simulate.KLU}run\n.endc\n"
+    given = start_stub(vco, tmp_path, monkeypatch, 2)
+    vco.ngspice("deck", text, 27.0)
+    assert vco.simulate.KLU not in given[1] and ".ic v(xvco.oo)=1.07101" in given[1]
+    assert vco.simulate.KLU in given[2] and ".ic v(xvco.oo)=1.07601" in given[2]
+
+
+def test_start_that_never_runs_fails(vco, tmp_path, monkeypatch):
+    text = f"* deck\n.ic v(xvco.oo)=1.07101\n.control\n{vco.simulate.KLU}run\n.endc\n"
+    given = start_stub(vco, tmp_path, monkeypatch, 99)
+    with pytest.raises(RuntimeError, match="no start"):
+        vco.ngspice("deck", text, 27.0)
+    assert len(given) == 2 + len(vco.START_OFFSETS)
+
+
+def test_failure_after_the_start_is_not_retried(vco, tmp_path, monkeypatch):
+    def start(rundir, name, text):
+        open(os.path.join(vco.RUNDIR, f"{name}.log"), "w").write("Error: measurement failed\n")
+        raise vco.simulate.BenchError(f"{name}: ngspice failed")
+
+    monkeypatch.setattr(vco.simulate, "ngspice_start", start)
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        vco.ngspice("deck", "* deck\n.ic v(xvco.oo)=1.07101\n", 27.0)
