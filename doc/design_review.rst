@@ -193,20 +193,18 @@ The first loop
    * - L5
      - The off bank switches see 0.80-1.94 V against 1.32 V of rating.
      - medium
-     - Not mended yet. An off level of vdd/2 brings the off switches to 1.00-1.28 V but leaves
-       the on switches at 1.34-1.39 V at ff and moves the band plan by -1437 ppm, so it is not in
-       the cell (doc/notes/vco-switch-rating.md).
-     - vco bench: switch_v_max 1.569-1.926 V at tt, ss and ff, -40 and 125 C (goal 1.32 V, not
-       met, ``fumarole:spec:vco_switch_v``; doc/vco.md).
+     - The bank's levels come from an rppd ladder off vdd, cut by en: off at vdd/2, on at about
+       0.1 V (design review C8).
+     - vco bench at tt, ss and ff, -40 and 125 C: switch_v_max 1.14-1.26 V, met (the on bit's gate
+       against its bulk; runs on branch wt/vcocell, doc/vco.md).
    * - L6
      - The oscillator's amplitude is unregulated: loop gain 1.57 at ss, hard saturation at ff.
      - medium
-     - Not mended yet. A larger tail or stronger base coupling raises the start-up gain at ss
-       but deepens the saturation at ff (doc/notes/vco-startup-gain.md); amplitude control is
-       not built.
-     - vco bench: startup_gain 1.346-1.856 (goal 2) and vce_min 0.176-0.424 V (goal 0.4 V),
-       not met at tt and ff (``fumarole:spec:vco_startup_gain``, ``fumarole:spec:vco_vce_min``;
-       doc/vco.md).
+     - A 16-unit tail whose base an amplitude loop sets (peak detector on the bases, amplifier
+       on the tail's reference), k of 0.44, and rce under the pair (design review C8).
+     - vco bench: startup_gain 2.23 at ss 125 C (tank alone), tail_vce_max at most 1.34 V, met.
+       The pair's own Vce reaches 0.188 V at ff 125 C, code 0, 0.95 V, because every table run
+       starts at code 8's rest (``fumarole:spec:vco_vce_min``, doc/notes/vco-pair-vce.md).
    * - L7
      - Unselected outputs fed through the select: 3.7 ps p-p at the pins.
      - medium
@@ -333,26 +331,26 @@ The corners and the model
        at ss 125 C, code 15, 0.25 V, where the tank alone gives 1.58.
      - medium
      - The tank's loss from a second .ac with the core removed, and gain = 1 - Re Y / G_tank.
-     - vco bench on 8519e4d: 1.580 at ss 125 C (tank alone 222.0 ohm), 2.916 at tt -40 C, still
-       under 2 at ss (``fumarole:spec:vco_startup_gain``). A pytest case of known answer checks
-       the measure (doc/vco.md, doc/notes/vco-startup-gain.md).
+     - vco bench on 8519e4d (the cell before C8): 1.580 at ss 125 C (tank alone 222.0 ohm). On
+       the cell with the amplitude loop: 2.23 at ss 125 C, 3.64 at ff 125 C, met. A pytest case
+       of known answer checks the measure (doc/vco.md, doc/notes/vco-startup-gain.md).
    * - C8
      - L5 and L6 were mended apart, and each attempt worsened the other.
      - medium
      - One fix: bank switches off at vdd/2 and on at about 0.1 V, base coupling for k of about
-       0.44, and a tail of 16 units set by an amplitude loop at about 1.7 Vppd, with vbb low
-       enough to keep the tail node under the npn13G2's 1.6 V. Not built yet.
-     - Comes with the oscillator within its ratings and the feedback chain's power
-       (``review-C8``, ``fumarole:spec:vco_switch_v``, ``fumarole:spec:vco_vce_min``,
-       ``fumarole:spec:vco_startup_gain``).
+       0.44, and a tail of 16 units set by an amplitude loop, with rce keeping the tail's Vce
+       under the npn13G2's 1.6 V.
+     - vco bench at every corner, -40 and 125 C: switch_v_max, startup_gain, tail_vce_max and
+       the band rows met; vce_min missed at ff 125 C (see L6). vco-amp: 1.50 Vppd within 1% at
+       245 ns after en at tt, about 73 degrees of margin (doc/vco.md).
    * - C9
      - The varactor's slope tilts with vcc: Kvco below 0.6 V over Kvco above it is 1.40 at ss
        -40 C and 0.73 at ff 125 C, against R3's +-10%. The Kvco at the lock voltage hides it.
      - high
-     - The varactor's tap ladder fed from the bias reference. The vco bench prints Kvco at 0.30
-       and 0.90 V, and the model checks bandwidth and margin at the vwin edges. Not built yet.
-     - Comes with the oscillator within its ratings and the feedback chain's power
-       (``review-C9``).
+     - The varactor's tap ladder fed from the bias cell's itap leg, with a diode of the slices'
+       own type at its foot. The model's bandwidth and margin at the vwin edges are not built.
+     - vco bench: kvco_ratio (Kvco at 0.30 V over 0.90 V) 0.935 at ss 125 C and 0.994 at ff
+       125 C, met (goal 0.82-1.22; ``review-C9`` for the model's part).
    * - C10
      - drift_ppm_per_k is taken at -50 and 135 C, outside the model's range.
      - low
@@ -371,10 +369,11 @@ The corners and the model
      - Stages 2-4 of the feedback chain run at a full unit, 11.1 mW of the chain's 16.9 mW at
        tt.
      - medium
-     - Tails of 1/2, 1/4 and 1/8 unit from an extra replica leg of the bias cell (54.0 to
-       46.4 mW), and a third of a unit for cml_div2 #5. Not built yet.
-     - Comes with the oscillator within its ratings and the feedback chain's power
-       (``review-C12``).
+     - Stages 2-4 of 4, 2 and 1 slices of an eighth of a unit on vbn_div, and cml_div2 #5 of
+       three slices of a ninth on vbn_div6, from two replica loops of the bias cell.
+     - divider bench at ss, tt and ff: fmax 14 GHz, 517-629 mVppd at every stage, the chain 9.14
+       mW at tt against 16.97 (branch wt/chain, doc/dividers.md). The IP's power is the loop
+       bench's (goal 47 mW at tt).
    * - C13
      - Duty is measured nowhere at the ADC's pins. outbuf's single-instance pairs add about
        0.3% sigma, and a duty error of the oscillator buffer reaches /3 as a third of itself.
