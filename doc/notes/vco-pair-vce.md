@@ -13,3 +13,14 @@ emitter.
 **Fix.** The bench now reads v(tank) − v(ep). A rest found for each code (or for the ends of the
 band) would make the row that of settled oscillation, at a run or two a point more; it is not
 built, so the row stands with the figure the bench prints.
+
+**Attempts at the row so far.** Each with the least Vce of the pair at ff:
+- Ten tail units, k 0.40, no amplitude control: 0.176–0.183 V at ff (vco bench on 89501b1,
+  doc/notes/vco-startup-gain.md).
+- Six tail units: 0.492 V at ff −40 °C, but a start-up gain far under 2 at ss (same note).
+- Sixteen units under the amplitude loop, k 0.44, rce 100 Ω: 0.188 V at ff 125 °C in the bench,
+  0.249 V settled from en (this note).
+- vbb at 0.82·vcc under the amplitude loop: every transient stopped at its first step at ss
+  −40 °C, because the buffer's level saturated the dividers' input (doc/notes/vco-amplitude-loop.md).
+
+The next attempt is the buffer's own base network, so that the pair's bases can sit lower.
