@@ -203,8 +203,8 @@ The first loop
      - A 16-unit tail whose base an amplitude loop sets (peak detector on the bases, amplifier
        on the tail's reference), k of 0.44, and rce under the pair (design review C8).
      - vco bench: startup_gain 2.23 at ss 125 C (tank alone), tail_vce_max at most 1.34 V, met.
-       The pair's own Vce reaches 0.188 V at ff 125 C, code 0, 0.95 V, because every table run
-       starts at code 8's rest (``fumarole:spec:vco_vce_min``, doc/notes/vco-pair-vce.md).
+       The pair's own Vce reaches 0.188, 0.243 and 0.306 V at ff, tt and ss 125 C, code 0,
+       0.95 V (CI rehearsal of 5e028f2; ``fumarole:spec:vco_vce_min``, doc/notes/vco-pair-vce.md).
    * - L7
      - Unselected outputs fed through the select: 3.7 ps p-p at the pins.
      - medium
@@ -341,7 +341,7 @@ The corners and the model
        0.44, and a tail of 16 units set by an amplitude loop, with rce keeping the tail's Vce
        under the npn13G2's 1.6 V.
      - vco bench at every corner, -40 and 125 C: switch_v_max, startup_gain, tail_vce_max and
-       the band rows met; vce_min missed at ff 125 C (see L6). vco-amp: 1.50 Vppd within 1% at
+       the band rows met; vce_min missed at 125 C (see L6). vco-amp: 1.50 Vppd within 1% at
        245 ns after en at tt, about 73 degrees of margin (doc/vco.md).
    * - C9
      - The varactor's slope tilts with vcc: Kvco below 0.6 V over Kvco above it is 1.40 at ss

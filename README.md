@@ -21,7 +21,7 @@ each.
 ref ─┬─► tspc_div2 ► tspc_div2 ─► clk_q (ref/4) ──────────────► logic (rtl/)
      ├─► retime (releases the dividers' reset on a reference edge; the chain starts 12 counts on)
      ▼
-    pfd ─up/dn─► cp (+ replica amp) ─► lpf (R, C1, C2) ─vctrl─┬─► vco ◄─► coil (pi model, Q 10)
+    pfd ─up/dn─► cp (+ replica amp) ─► lpf (R, C1, C2) ─vctrl─┬─► vco (+ amplitude loop) ◄─► coil (pi model, Q 10)
      ▲                                                         └─► vwin (0.29 / 0.91 V) ─► lo, hi
      │                                        vco buffer ─► 7.84–8.16 GHz
      │                             ┌──────────────┴───────────────┐
@@ -31,8 +31,8 @@ ref ─┬─► tspc_div2 ► tspc_div2 ─► clk_q (ref/4) ──────
      │                             ▼                       and driver ─► outp/outn (150 fF per side)
      └── fb (250 MHz, strong qb) ◄─ tspc_div2 ◄─ cml2cmos
                           fb ─► tspc_div2 ► tspc_div2 ─► fbh, fbq (fb/2, fb/4: the count's bits)
-bias: beta multiplier + HBT Vbe/ΔVbe reference ─► vbn_cml (replica swing), icp_ref = Vref/R,
-      vset, vlo, vhi
+bias: beta multiplier + HBT Vbe/ΔVbe reference ─► vbn_cml, vbn_div, vbn_div6 (replica swing of the
+      unit and of the chain's scaled slices), icp_ref = Vref/R, itap (the varactor's taps), vset, vlo, vhi
 ```
 
 Cells (one subcircuit a file, every size with its reason): `cells/`. Levels the benches include:
@@ -50,67 +50,72 @@ four cases, L1–L14, C1–C17) is `doc/design_review.rst`.
 
 ## Results
 
-Each figure names the run that made it. "The CI rehearsal of 972015c" is `.ci/run` on a clean
-clone of that commit with an empty HOME on this session's host (Intel Xeon at 2.0 GHz, 8 cores),
-2026-12-21, sixteen signoff slots; its figures were read from its run folder. "Bench, C" is
-`signoff sim signoff/fumarole.toml BENCH --corner C`. The cells of this commit are those of that
-rehearsal. "The CI rehearsal of 3aaa49f" is the same on this commit's benches, 2026-12-22, on the
-same host; the lock rows quote it.
+Each figure names the run that made it. "The CI rehearsal of 5e028f2" is `.ci/run` on a clean
+clone of that commit with an empty HOME on this session's host (Intel(R) Xeon(R) Processor @
+2.00GHz, 8 cores), 2026-12-22, sixteen signoff slots; its figures were read from its run folder.
+"Bench, C" is `signoff sim signoff/fumarole.toml BENCH --corner C`. The cells and benches of this
+commit are those of that rehearsal; the commits after it change only text.
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
-| 1 band coverage | band_low (vco.f_low_ghz) | ≤ 7.84 GHz | 7.062–7.691 GHz; worst 7.691 at ff −40 °C | met (vco bench, each corner at −40 and 125 °C, CI rehearsal of 972015c) |
-| 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.307–8.975 GHz; worst 8.307 at ss 125 °C | met (same run) |
-| 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.565–0.778; worst 0.565 at ss −40 °C | met (same run) |
-| margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 455–921 mVppd; worst 455 at ss 125 °C | met (same run) |
-| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 7.85 ppm over the last 0.5 µs, from the oscillator runs' lock voltage (find_lock at the loop deck's step, 0.57625 V) and the offset deck's shift; the CI rehearsal of 972015c, which started from run 1's measured vctrl (0.57274 V), read 11.47 ppm | met (loop bench, tt, CI rehearsal of 3aaa49f) |
-| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 2.08 ps over the last 100 ns (phase offset −3.00 ps) | met (same run) |
-| 7 power | power (loop.power_mw) | ≤ 90 mW | 54.0 mW: vco 18.4, feedback chain 16.9, div3 13.0, outbuf 3.9, bias 1.04, cp 0.54, pfd 0.16, ref/4 0.011, vwin 0.011, retime 0.005, cml_div2 #5 (/6, gated) 0.000003 | met (loop bench, tt, CI rehearsal of 972015c) |
-| lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.069 ppm and 0.14 ps at tt, 0.070 and 0.16 at ss, 0.021 and 0.065 at ff (doc/settle.md) | met (settle bench, CI rehearsal of 972015c) |
-| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.042 (tt), 1.091 (ss), 0.986 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench, same run) |
-| 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 1.82–2.22 MHz (1.87/1.90/2.00 at tt, 1.82/1.94/2.22 at ss, 2.14/1.98/2.22 at ff for 7.84/8.0/8.16 GHz); phase margin 60.5–62.6° (fitted model, pump scale over the pump's DC current, doc/model.md) | met (model bench, same run) |
-| 3 | jitter (noise.jitter_ps) | ≤ 1.2 ps at ss | 0.574 ps at ss, an estimate: pump 0.424, oscillator 0.131, filter 0.057, with the dividers and PFD (0.3) and the /2 and outbuf (0.2) at their allocations; 0.509 ps at tt (doc/noise.md) | met (noise bench at ss and tt, branch wt/budget at e67ad51) |
-| 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −88.6 dBc at tt, −85.0 at ss, −89.7 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench, same run) |
+| 1 band coverage | band_low (vco.f_low_ghz) | ≤ 7.84 GHz | 7.039–7.681 GHz; worst 7.681 at ff −40 °C | met (vco bench, each corner at −40 and 125 °C, the CI rehearsal of 5e028f2) |
+| 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.232–8.970 GHz; worst 8.232 at ss 125 °C | met (same run) |
+| 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.531–1.045; worst 0.531 at ss 125 °C | met (same run) |
+| margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 575–774 mVppd; worst 575 at ss −40 °C | met (same run) |
+| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 1.08 ppm over the last 0.5 µs, started at the oscillator runs' lock voltage (0.72852 V, band 6) with the amplitude loop at its rest and the offset deck's shift | met (loop bench, tt, the CI rehearsal of 5e028f2) |
+| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 2.94 ps over the last 100 ns (phase offset −3.96 ps) | met (same run) |
+| 7 power | power (loop.power_mw) | ≤ 90 mW | 45.06 mW: vco 16.78, div3 12.99, feedback chain 9.09, outbuf 3.92, bias 1.55, cp 0.53, pfd 0.16, ref/4 0.011, vwin 0.010, retime 0.005, cml_div2 #5 (/6, gated) 0.000003 | met (loop bench, tt, the CI rehearsal of 5e028f2) |
+| lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.117 ppm and 0.15 ps at tt, 0.031 and 0.13 at ss, 0.023 and 0.063 at ff (doc/settle.md) | met (settle bench, the CI rehearsal of 5e028f2) |
+| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.083 (tt), 0.983 (ss), 1.104 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench, same run) |
+| 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 1.88–2.32 MHz (2.06/2.12/2.23 at tt, 1.88/1.98/2.01 at ss, 2.06/2.32/2.15 at ff for 7.84/8.0/8.16 GHz); phase margin 60.8–62.6° (fitted model, doc/model.md) | met (model bench, same run) |
+| 3 | jitter (noise.jitter_ps) | ≤ 1.2 ps at ss | 0.572 ps at ss, an estimate: pump 0.425, oscillator 0.113, filter 0.058, with the dividers and PFD (0.3) and the /2 and outbuf (0.2) at their allocations (doc/noise.md) | met (noise bench, ss, the CI rehearsal of 5e028f2) |
+| 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −86.4 dBc at tt, −84.2 at ss, −89.3 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench, same run) |
 | 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: σ 0.47/0.73/0.27 % at tt/ss/ff with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
-| 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.252 ps at tt, 0.269 at ss, 0.255 at ff, 3.0–3.5 µs after a wake from 1 ms of standby (droop 9.5, 7.1 and 15.3 mV), each the worse of two starts: fb's first edge where the chain's own restart puts it (fitted: +42.5, +445.5 and −270.7 ps) and one oscillator period further out (fitted model, doc/model.md) | met (model bench, same run) |
-| stretch | coldstart (model.coldstart_us) | ≤ 15 µs (stretch, gates nothing) | 12.64 µs at tt, 13.36 at ss, 10.39 at ff, the largest of fref 245, 250 and 255 MHz, with the logic co-simulated; the lock pin rises at 29.42, 29.42 and 27.22 µs (coldstart_lock_us, printed) | printed (model bench, same run) |
+| 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.254 ps at tt, 0.272 at ss, 0.255 at ff, 3.0–3.5 µs after a wake from 1 ms of standby (droop 9.5, 7.1 and 15.3 mV), each the worse of two starts: fb's first edge where the chain's own restart puts it (fitted: +55.6, +507.8 and −290.5 ps) and one oscillator period further out (fitted model, doc/model.md) | met (model bench, same run) |
+| stretch | coldstart (model.coldstart_us) | ≤ 15 µs (stretch, gates nothing) | 12.46 µs at tt, 13.03 at ss, 12.11 at ff, the largest of fref 245, 250 and 255 MHz, with the logic co-simulated; the lock pin rises at 28.83, 28.28 and 28.28 µs (coldstart_lock_us, printed) | printed (model bench, same run) |
 | 8 | standby_power | | not built (standby bench) | pending |
-| 9 | model_agreement (phase_step.diff_pct) | ≤ 20 % | 11.07 % at tt, 15.44 % at ss, 9.24 % at ff: the model bench's own fit, made again in the bench's run, against the settle deck's transistors (at a 12.5 ps step) for a 100 ps reference step; natural frequency 0.793/0.779 MHz and damping 0.917/0.820 (transistors/model) at tt, 0.696/0.732 MHz and 1.000/0.906 at ss, 0.867/0.860 MHz and 0.808/0.745 at ff (doc/phase_step.md) | met (phase_step bench, same run) |
-| margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; the chain starts from reset at every point (doc/dividers.md) | met (divider bench, same run) |
-| margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 467–628 mVppd into 150 fF, each output at its highest frequency; worst 467 at ss, /2 (doc/outbuf.md) | met (outbuf bench, same run) |
-| logic | logic_bench (logic.failures) | 0 | 0 failures, 159 checks in the bench and 7 in the reset test (doc/logic.md) | met (logic bench, same run) |
+| 9 | model_agreement (phase_step.diff_pct) | ≤ 20 % | 7.45 % at tt, 15.96 % at ss, 9.36 % at ff: the model bench's own fit, made again in the bench's run, against the settle deck's transistors for a 100 ps reference step; natural frequency 0.836/0.838 MHz and damping 0.930/0.861 (transistors/model) at tt, 0.759/0.738 MHz and 1.028/0.907 at ss, 0.890/0.967 MHz and 0.832/0.818 at ff (doc/phase_step.md) | met (phase_step bench, same run) |
+| margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; every stage swings 526–629 mVppd at its own input frequency, and the chain draws 9.14 mW at tt (doc/dividers.md) | met (divider bench, same run) |
+| margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–628 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss, /2 (doc/outbuf.md) | met (outbuf bench, same run) |
+| logic | logic_bench (logic.failures) | 0 | 0 failures (doc/logic.md) | met (logic bench, same run) |
 | logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
 
 The project's own rows and goals, beside the specification's:
 
 | row (figure) | bound | result | status |
 |---|---|---|---|
-| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 7.85 ppm (CI rehearsal of 3aaa49f), the best of four starts; the oscillator needs about 2 mV more vctrl 300–400 ns after the loop closes than in its first 100 ns, whatever the start (doc/notes/loop-rest-offset.md) | **not met** (pending, with the attempts) |
-| pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −4.12 ps at tt, −1.58 at ss, +2.13 at ff | met (pfdcp bench, CI rehearsal of 972015c) |
-| pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.019 at tt, 1.087 at ss, 1.075 at ff: the charge slope over ±20 ps about the zero that a coarse pass finds, over the pump's DC current (1.049, 1.105 and 1.102 over the slope at ±300 ps; doc/pfd.md) | met (same run) |
+| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 1.08 ppm | met (loop bench, tt, the CI rehearsal of 5e028f2) |
+| power goal (loop.power_mw) | ≤ 47 mW at tt | 45.06 mW | met (same run) |
+| pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −1.77 ps at tt, −3.11 at ss, +2.15 at ff | met (pfdcp bench, the CI rehearsal of 5e028f2) |
+| pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.036 at tt, 1.026 at ss, 1.075 at ff: the charge slope over ±20 ps about the zero that a coarse pass finds, over the pump's DC current (doc/pfd.md) | met (same run) |
 | cp_enable_kick (cp.en_kick_fc) | ≤ 2 fC | 0.68 fC at tt, 1.27 at ss, 0.36 at ff | met (cp bench, same run) |
 | cp_current (cp.icp_units) | 9.5–10.5 units | 9.96 at tt, 9.92 at ss, 10.10 at ff (up and down current over icp_ref, nominal trim) | met (cp bench, same run) |
 | cp_replica_overshoot (cp.replica_overshoot_pct) | ≤ 13 % | 0.03 % at tt, 0.11 % at ss, 8.2 % at ff, worst of 0.25, 0.6 and 0.95 V | met (cp bench, same run) |
-| out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.005–0.078 ps at the pins for each output | met (outbuf bench, same run) |
-| wake_skew (wake.skew_ps) | ±150 ps | −28.7…+110.9 ps at tt, +345.5…+480.1 at ss, −313.0…−138.2 at ff, over 7.84 and 8.16 GHz and four input phases at the release (doc/wake.md) | **not met** at ss and ff (pending; wake bench, same run) |
-| relock_lock (model.relock_lock_us) | ≤ 1.5 µs | 1.434 µs at tt, 1.846 at ss, 1.431 at ff after the wake | **not met** at ss (pending; model bench, same run) |
-| relock_window (model.relock_window_mv) | ≥ 0 mV | 123.5 mV at tt, 57.0 at ss, 106.6 at ff inside vwin's vlo–vhi | met (model bench, same run) |
-| vco_switch_v (vco.switch_v_max) | ≤ 1.32 V | 1.569–1.926 V; worst at ff −40 °C, the off bit-3 switch at code 0 (doc/vco.md) | **not met** (design review L5; pending; vco bench, same run) |
-| vco_vce_min (vco.vce_min) | ≥ 0.4 V | 0.263–0.274 V at tt, 0.412–0.424 at ss, 0.176–0.183 at ff, at code 0 and 0.95 V | **not met** at tt and ff (design review L6; pending; same run) |
-| vco_startup_gain (vco.startup_gain) | ≥ 2 | 1.346–1.856; worst at ss 125 °C (code 15, 0.25 V) | **not met** (design review L6; pending; same run) |
+| out_edge_err (outbuf.edge_err_ps) | ≤ 0.5 ps | 0.005–0.083 ps at the pins for each output | met (outbuf bench, same run) |
+| wake_skew (wake.skew_ps) | ±150 ps | −18.1…+126.2 ps at tt, +405.6…+575.4 at ss, −335.2…−155.6 at ff, over 7.84 and 8.16 GHz and four input phases at the release (doc/wake.md) | **not met** at ss and ff (pending; wake bench, same run) |
+| relock_lock (model.relock_lock_us) | ≤ 1.5 µs | 1.395 µs at tt, 1.835 at ss, 1.320 at ff after the wake | **not met** at ss (pending; model bench, same run) |
+| relock_window (model.relock_window_mv) | ≥ 0 mV | 234.8 mV at tt, 137.5 at ss, 112.1 at ff inside vwin's vlo–vhi | met (model bench, same run) |
+| vco_switch_v (vco.switch_v_max) | ≤ 1.32 V | 1.14–1.26 V; worst at ff, the on bit's gate against its bulk (doc/vco.md) | met (design review L5; vco bench, same run) |
+| vco_vce_min (vco.vce_min) | ≥ 0.4 V | the pair's own Vce: 0.445–0.469 V at −40 °C, 0.188 (ff), 0.243 (tt), 0.306 (ss) at 125 °C, at code 0 and 0.95 V | **not met** at 125 °C (design review L6; pending; same run) |
+| vco_startup_gain (vco.startup_gain) | ≥ 2 | 2.23–5.13 against the tank alone; worst at ss 125 °C (code 15, 0.25 V) | met (design review C7; same run) |
+| vco_tail_vce (vco.tail_vce_max) | ≤ 1.6 V | 0.73–1.30 V; worst at ff −40 °C | met (same run) |
+| vco_kvco_ratio (vco.kvco_ratio) | 0.82–1.22 | 0.935–1.092 (Kvco at 0.30 V over 0.90 V on the 8 GHz band) | met (design review C9; same run) |
 
 Planted faults, each rerun at every corner by signoff: the pump's trim groups wired with binary
 weights (tests/faults/cp_trim_weights.patch, caught by cp_current), a shift-in word applied
 whatever its length (tests/faults/logic_partial_word.patch, caught by logic_bench), and the
 filter's resistor drawn at half its width (tests/faults/lpf_resistor_width.patch, caught by the
-model's bandwidth row at tt, ss and ff). The CI rehearsal of 972015c caught all three (its faults
-check, 3 of 3, 1,434 s).
+model's bandwidth row at tt, ss and ff). The CI rehearsal of 5e028f2 caught all three (its faults
+check, 3 of 3, 632 s): logic_bench read 5 failures, cp_current 13.68–14.03 units, and the
+bandwidth 3.27–4.24 MHz at all nine points.
 
-Other figures: Kvco 192–217 MHz/V at 8.0 GHz over the corners and temperatures (vco bench); hold
-leakage into vctrl at 125 °C 0.63, 0.52 and 0.91 nA at tt, ss and ff (model bench, bias off), and
-17.5 pA more from the vctrl test point (make vctrl-mon); the largest band step 0.375–0.539 V of
-vctrl against the vwin window of 0.62 V (design review case 3, vco bench in the CI rehearsal of
-25a8658); 10·Icp·R_filter 1.259–1.304 V over every corner and −40…125 °C (bias hand sweeps).
+Other figures: Kvco 208–224 MHz/V at 8.0 GHz over the corners and temperatures and a drift of
+−7.5 to −15.7 ppm/K between the −40 and 125 °C tables (vco bench, the CI rehearsal of 5e028f2); hold
+leakage into vctrl at 125 °C 0.63, 0.52 and 0.91 nA at tt, ss and ff (model bench, bias off, same
+run), and 17.5 pA more from the vctrl test point (make vctrl-mon); the largest band step
+0.339–0.466 V of vctrl against the vwin window of 0.62 V (design review case 3, vco bench, same
+run); the oscillator's amplitude loop settles within 1% 245 ns after en at tt (make vco-amp,
+doc/vco.md); 10·Icp·R_filter 1.259–1.304 V over every corner and −40…125 °C (bias hand sweeps).
 
 Plots: doc/plots/lock_tt.png (vctrl and the phase error of the loop bench's closed deck at tt,
 the CI rehearsal of 25a8658; doc/plots/plot_lock.py), doc/plots/settle_ff.png (the settle bench
@@ -147,43 +152,40 @@ thread a run.
   the same points and iterations and 0.83 ppm of frequency (doc/notes/loop-klu.md). The IP now
   holds 510 MOS (545 before): the shared cml_div2 reset shift, outbuf_sel and tspc_div2q cost
   0.90 (0.87–0.93) a point on the same window (paired runs, doc/notes/loop-runtime.md).
-- **The loop bench** measures its own start (four short oscillator runs at the deck's step for
-  band and voltage, then run 1 beside the offset deck), then runs its closed deck of 0.523 µs
-  once, and raises its own priority (nice −10). In the CI rehearsal of 972015c it took 79.7 CPU
-  minutes (11.4 for the start, 68.3 for the closed run) against the target of 65 on this host
-  (35 on a 2.6 GHz host), and in the CI rehearsal of 3aaa49f 76.1 (9.6 and 66.5); before these
-  changes its closed run alone took 94.5. Two loop bench runs at tt on branch wt/loophold (the
-  same cells, another start) took 65.0 and 61.4 CPU minutes beside two to seven other runs, 57.6
-  and 51.6 of them the closed run.
-- **Bench times at one corner**, CPU minutes of one core from `signoff sim` runs on a loaded
-  machine: vco 12–14 for each temperature; model 21–25 (the cold start about 5.5, the chain's
-  restart 1.3); phase_step about 46 (ff); settle about 25; cycles 16–22; spur 12–23; wake about
-  11; divider and outbuf 5–8; pfdcp 7.5–9.5; cp 1.4–1.6; logic under 1.
-- **A whole `signoff run`**: `.ci/run` on a clean clone of 972015c with an empty HOME, sixteen
+- **The loop bench** measures its own start (the amplitude loop's rest and four short
+  oscillator runs at the deck's step for band and voltage, then run 1 beside the offset deck),
+  then runs its closed deck of 0.523 µs once, and raises its own priority (nice −10). In the CI
+  rehearsal of 5e028f2 it took 33.7 CPU minutes (5.3 for the start, 28.4 for the closed run)
+  against the target of 65 on this host (35 on a 2.6 GHz host). In the CI rehearsal of 3aaa49f,
+  before the oscillator's amplitude loop and the scaled chain, it took 76.1 (9.6 and 66.5). We have
+  not traced which part of the change made the closed run cheaper.
+- **Bench times at one corner**, minutes of wall in the CI rehearsal of 5e028f2 (sixteen runs on
+  eight cores, so about twice their CPU time): phase_step 37; settle 23–24; model 22–23; cycles
+  16–20 (7.5–10.0 CPU minutes, printed); spur 14; vco 9–11 for each temperature; wake 7–8;
+  divider, outbuf and pfdcp 5–8; noise 5 (ss only); cp 1; logic under 1.
+- **A whole `signoff run`**: `.ci/run` on a clean clone of 5e028f2 with an empty HOME, sixteen
   slots (twice the host's cores, so the loop bench, the sixteenth run in the rows' order, starts
-  at once), took 6,452 s (107.5 minutes) of wall time, installs and pytest included: 5,001 s for
-  the benches and 1,434 s for the three faults, which signoff runs after them (the model's fault
-  reruns the model bench at three corners). Two to five hand runs of the loop's closed deck ran
-  beside its last 28 minutes. Its processes used 41,121 CPU seconds, 11.4 core-hours. The benches'
-  critical path was phase_step at ss (it ended after the loop bench). CI on 165a391 passed in
-  6,007 s. The CI rehearsal of 3aaa49f (this commit's cells and benches, same host, empty HOME)
-  ended SIGNOFF OPEN in 6,216 s (103.6 minutes: 4,794 s of benches, 1,405 s of faults) with
-  40,001 CPU seconds, 11.1 core-hours.
-- **Does the plan hold?** No. In the CI rehearsal of 3aaa49f the loop bench took 76.1 CPU minutes
-  against 65 on this host, and the whole run 103.6 minutes against 90 here (48 on a 2.6 GHz host)
-  and 11.1 core-hours against 5, though inside CI's 120 minutes (pending row `run-time`, with the attempts). The levers left are the pump and
-  PFD's MOS, the benches' repeated oscillator runs, and the model bench's cost, which the fault
-  now triples.
+  at once), took 2,911 s (48.5 minutes) of wall time, installs and pytest included: 2,269 s for
+  the benches and 632 s for the three faults, which signoff runs after them (the model's fault
+  reruns the model bench at three corners). Its processes used 19,191 CPU seconds, 5.33
+  core-hours, with nothing else running on the host. The benches' critical path was phase_step
+  (37 minutes at each corner). It ended SIGNOFF FAIL on one item alone, the pending row of the
+  lock_freq goal under which nothing failed any more; this commit removes that row. The CI
+  rehearsal of 3aaa49f took 6,216 s and 11.1 core-hours.
+- **Does the plan hold?** In part. The loop bench's 33.7 CPU minutes are within 65 on this host,
+  and the whole run's 48.5 minutes within 90 here (48 on a 2.6 GHz host). The 5.33 core-hours
+  miss 5 by 7% (pending row `run-time`). The levers left are the phase_step bench, which fits
+  the model again at each corner, and the model's fault, which reruns the model bench at three
+  corners.
 
 ## What was run and what was not
 
-- Run through signoff: `.ci/run` on a clean clone of 972015c (the cells of this commit), every
-  bench at its corners and the three faults, with the figures above. It ended SIGNOFF FAIL on one
-  item, lock_freq (11.47 ppm against 10), which had read 9.07 and 8.96 ppm in the two runs before;
-  every other failure stands on the pending list. The loop bench's start now follows the oscillator runs' lock voltage (find_lock at the loop deck's step, 0.57625 V): its closed deck, with the start
-  values that the rehearsal's own runs gave, was run by hand on the rehearsal's netlists and read
-  lock_freq 7.85 ppm. The CI rehearsal of 3aaa49f ran every bench and the three faults and ended
-  SIGNOFF OPEN, every failure on the pending list, lock_freq 7.85 ppm.
+- Run through signoff: `.ci/run` on a clean clone of 5e028f2 (the cells and benches of this
+  commit), every bench at its corners and the three faults, with the figures above. It ended
+  SIGNOFF FAIL on one item, the stale pending row of the lock_freq goal (1.08 ppm, met), which
+  this commit removes; every other failure stands on the pending list. Before it, each block of
+  the oscillator and chain work ran its benches through `signoff sim` on its own branch
+  (doc/vco.md, doc/dividers.md, doc/noise.md).
 - Loop starts tried at tt, each a whole loop bench or its closed deck: vctrl and C1 held through
   0.1 ohm (15.93 ppm) and through 100 ohm with the pump's pull (9.21 ppm), both on branch
   wt/loophold, not merged (doc/notes/loop-rest-offset.md).

@@ -18,8 +18,9 @@ built, so the row stands with the figure the bench prints.
 - Ten tail units, k 0.40, no amplitude control: 0.176–0.183 V at ff (vco bench on 89501b1,
   doc/notes/vco-startup-gain.md).
 - Six tail units: 0.492 V at ff −40 °C, but a start-up gain far under 2 at ss (same note).
-- Sixteen units under the amplitude loop, k 0.44, rce 100 Ω: 0.188 V at ff 125 °C in the bench,
-  0.249 V settled from en (this note).
+- Sixteen units under the amplitude loop, k 0.44, rce 100 Ω: 0.188, 0.243 and 0.306 V at ff, tt
+  and ss 125 °C and 0.445–0.469 V at −40 °C in the bench (CI rehearsal of 5e028f2), 0.249 V at
+  ff 125 °C settled from en (this note).
 - vbb at 0.82·vcc under the amplitude loop: every transient stopped at its first step at ss
   −40 °C, because the buffer's level saturated the dividers' input (doc/notes/vco-amplitude-loop.md).
 
