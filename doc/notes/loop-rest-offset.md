@@ -134,3 +134,9 @@ the pump's enable settling through the bias cell (the pump moves the oscillator 
 run 1) and the oscillator's own bias. A start can not land on a rest that moves by 2 mV over
 the run, so lock_freq reads the drift: 7.85 ppm from the oscillator runs' lock voltage is the best
 of the starts tried, and the bench keeps that start.
+
+**Since.** With the oscillator under its amplitude loop, whose output the closed deck starts at
+the rest that the bench's oscillator runs find, and with the scaled chain, the same start (the
+oscillator runs' lock voltage and the offset deck's shift) reads 1.08 ppm and 2.94 ps (loop
+bench in the CI rehearsal of 5e028f2), within the 3 ppm goal. Which of the two changes removed
+the old cell's 2 mV drift was not traced.
