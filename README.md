@@ -191,12 +191,15 @@ thread a run.
   wt/loophold, not merged (doc/notes/loop-rest-offset.md).
 - Run by hand: the pump's hold leakage at 125 °C (doc/cp.md), the pfd+cp steps of
   doc/notes/pfd-gain.md and pfd-static-offset.md, the oscillator's attempts of
-  doc/notes/vco-switch-rating.md and vco-startup-gain.md, the offset decks of
+  doc/notes/vco-switch-rating.md, vco-startup-gain.md and vco-amplitude-loop.md, the amplitude
+  loop's settling after en (make vco-amp, doc/vco.md), the offset decks of
   doc/notes/loop-rest-offset.md, the count gate's freeze and the vctrl test point (make
   count-gate, make vctrl-mon), the logic's slips on scratch copies (doc/logic.md), and each cell's
   own benches of the first stage (doc/notes/).
 - Not run: the transistor loop at ss and ff beyond the cycles bench's ten cycles; mismatch of any
-  cell but div3 (first stage, by hand); the dividers' and output path's phase noise; the standby bench; the crossings of the
+  cell but div3 (first stage, by hand); the dividers' and output path's phase noise (allocations
+  in the jitter budget); the amplitude loop's rest for each band code (every table run starts at
+  code 8's rest, doc/notes/vco-pair-vce.md); the standby bench; the crossings of the
   specification's ranges (pending `crossings`); the model's cases with the reference removed and
   with drift (design review R6, R9). No cell is drawn; every schematic carries estimated wire
   capacitance, written as such.
