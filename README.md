@@ -170,8 +170,10 @@ thread a run.
   reruns the model bench at three corners). Its processes used 19,191 CPU seconds, 5.33
   core-hours, with nothing else running on the host. The benches' critical path was phase_step
   (37 minutes at each corner). It ended SIGNOFF FAIL on one item alone, the pending row of the
-  lock_freq goal under which nothing failed any more; this commit removes that row. The CI
-  rehearsal of 3aaa49f took 6,216 s and 11.1 core-hours.
+  lock_freq goal under which nothing failed any more; d804397 removed that row. The CI rehearsal
+  of d804397 (the same cells and benches, with a helper's one or two ngspice runs beside it)
+  ended SIGNOFF OPEN in 3,577 s (59.6 minutes: 2,920 s of benches, 649 s of faults) with 20,817
+  CPU seconds, 5.78 core-hours. The CI rehearsal of 3aaa49f took 6,216 s and 11.1 core-hours.
 - **Does the plan hold?** In part. The loop bench's 33.7 CPU minutes are within 65 on this host,
   and the whole run's 48.5 minutes within 90 here (48 on a 2.6 GHz host). The 5.33 core-hours
   miss 5 by 7% (pending row `run-time`). The levers left are the phase_step bench, which fits
@@ -183,7 +185,8 @@ thread a run.
 - Run through signoff: `.ci/run` on a clean clone of 5e028f2 (the cells and benches of this
   commit), every bench at its corners and the three faults, with the figures above. It ended
   SIGNOFF FAIL on one item, the stale pending row of the lock_freq goal (1.08 ppm, met), which
-  this commit removes; every other failure stands on the pending list. Before it, each block of
+  d804397 removed; every other failure stands on the pending list. The same on d804397 ended
+  SIGNOFF OPEN with the same figures. Before it, each block of
   the oscillator and chain work ran its benches through `signoff sim` on its own branch
   (doc/vco.md, doc/dividers.md, doc/noise.md).
 - Loop starts tried at tt, each a whole loop bench or its closed deck: vctrl and C1 held through
