@@ -51,8 +51,8 @@ four cases, L1–L14, C1–C17) is `doc/design_review.rst`.
 ## Results
 
 Each figure names the run that made it. "The CI rehearsal of 5e028f2" is `.ci/run` on a clean
-clone of that commit with an empty HOME on this session's host (Intel(R) Xeon(R) Processor @
-2.00GHz, 8 cores), 2026-12-22, sixteen signoff slots; its figures were read from its run folder.
+clone of that commit with an empty HOME on this session's host (AMD EPYC, 2.45 GHz as
+/proc/cpuinfo reports it, 8 cores under KVM), 2026-12-22, sixteen signoff slots; its figures were read from its run folder.
 "Bench, C" is `signoff sim signoff/fumarole.toml BENCH --corner C`. The cells and benches of this
 commit are those of that rehearsal; the commits after it change only text.
 
@@ -142,10 +142,11 @@ pending rows, since those parts are not built yet.
 
 ## Run time (design review R7, L12, C17)
 
-Measured on this session's host (Intel(R) Xeon(R) Processor @ 2.00GHz, 8 cores), one ngspice
-thread a run.
+One ngspice thread a run. Two hosts appear below: the Intel Xeon at 2.0 GHz (8 cores) of the
+earlier sessions, and this session's AMD EPYC at 2.45 GHz (8 cores under KVM). The architecture
+saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz one.
 
-- **The whole transistor loop** costs about 41 ms a time point on one core with nothing else
+- **The whole transistor loop** (on the Xeon, before the amplitude loop) costs about 41 ms a time point on one core with nothing else
   running (doc/notes/loop-runtime.md), about 205 points a ns at the 5 ps step; eight runs at once
   make each about 1.4 times slower. PSP, the MOS model, takes about half of it. KLU with abstol
   1e-10 and vntol 1e-5 costs 0.81 of the default solver on the closed deck's first 27 ns, with
@@ -156,9 +157,10 @@ thread a run.
   oscillator runs at the deck's step for band and voltage, then run 1 beside the offset deck),
   then runs its closed deck of 0.523 µs once, and raises its own priority (nice −10). In the CI
   rehearsal of 5e028f2 it took 33.7 CPU minutes (5.3 for the start, 28.4 for the closed run)
-  against the target of 65 on this host (35 on a 2.6 GHz host). In the CI rehearsal of 3aaa49f,
-  before the oscillator's amplitude loop and the scaled chain, it took 76.1 (9.6 and 66.5). We have
-  not traced which part of the change made the closed run cheaper.
+  on the EPYC, within the target of 35 on a 2.6 GHz host. In the CI rehearsal of 3aaa49f on the
+  Xeon, before the oscillator's amplitude loop and the scaled chain, it took 76.1 (9.6 and 66.5).
+  The two figures come from different hosts, so how much of the change is the host's and how much
+  the cells' was not measured.
 - **Bench times at one corner**, minutes of wall in the CI rehearsal of 5e028f2 (sixteen runs on
   eight cores, so about twice their CPU time): phase_step 37; settle 23–24; model 22–23; cycles
   16–20 (7.5–10.0 CPU minutes, printed); spur 14; vco 9–11 for each temperature; wake 7–8;
@@ -173,10 +175,13 @@ thread a run.
   lock_freq goal under which nothing failed any more; d804397 removed that row. The CI rehearsal
   of d804397 (the same cells and benches, with a helper's one or two ngspice runs beside it)
   ended SIGNOFF OPEN in 3,577 s (59.6 minutes: 2,920 s of benches, 649 s of faults) with 20,817
-  CPU seconds, 5.78 core-hours. The CI rehearsal of 3aaa49f took 6,216 s and 11.1 core-hours.
-- **Does the plan hold?** In part. The loop bench's 33.7 CPU minutes are within 65 on this host,
-  and the whole run's 48.5 minutes within 90 here (48 on a 2.6 GHz host). The 5.33 core-hours
-  miss 5 by 7% (pending row `run-time`). The levers left are the phase_step bench, which fits
+  CPU seconds, 5.78 core-hours. The CI rehearsal of 3aaa49f (on the Xeon) took 6,216 s and 11.1
+  core-hours.
+- **Does the plan hold?** In part, and not shown for the slow host. On the 2.45 GHz EPYC the loop
+  bench's 33.7 CPU minutes and the whole run's 48.5 minutes scale by clock to about 31.8 and 45.7
+  minutes on a 2.6 GHz host, within 35 and 48. No 2.0 GHz host was run this session. By the
+  architecture's ratio of 1.9 between its two hosts the whole run would take about 92 minutes on
+  one, against 90. The 5.33 core-hours miss 5 by 7% (pending row `run-time`). The levers left are the phase_step bench, which fits
   the model again at each corner, and the model's fault, which reruns the model bench at three
   corners.
 
