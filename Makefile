@@ -5,14 +5,19 @@ CONFIG  := signoff/fumarole.toml
 CORNER  ?= tt
 BLOCK   ?=
 MISMATCH ?= 0
-PYTHON  ?= python3
 BUILD   := build
+# Debian's python3 refuses packages outside a virtual environment (PEP 668), so every recipe runs
+# with .venv first on PATH: the benches that signoff starts as `python3 ...` get it too.
+VENV    := .venv
+PACKAGES := numpy pytest matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON  ?= python3
 # A recipe's pipe fails when signoff does (make loop pipes it through tee). Each bench and corner
 # runs in a folder of its own, so two makes of one clone do not collide.
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: help check test signoff pending loop bench corners model phase_step noise layout datasheet \
+.PHONY: venv help check test signoff pending loop bench corners model phase_step noise layout datasheet \
         loop-behavioural count-gate vco-amp vwin-trip vctrl-mon lock-plot vco-plot logic
 
 help:
@@ -32,7 +37,14 @@ help:
 # The test command that .ci/run calls.
 check: test pending signoff
 
-test:
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PACKAGES)
+	@touch $@
+
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # signoff gives each bench run one slot in the order of the rows, and the loop bench, the longest,
@@ -42,40 +54,41 @@ test:
 # fewer cores starts it later rather than running sixteen simulations on too few cores.
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
-signoff:
+signoff: venv
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-loop:
+loop: venv
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop_$(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
 
-logic:
+logic: venv
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) logic --corner tt | tee $(BUILD)/logic.txt
 
 bench:
 	@test -n "$(BLOCK)" || { echo "make bench: name the bench, e.g. BLOCK=vco"; exit 2; }
 	@grep -q '^name = "$(BLOCK)"' $(CONFIG) || { echo "make bench: no bench named '$(BLOCK)' in $(CONFIG); not built yet benches are listed in signoff/pending"; exit 2; }
+	@$(MAKE) --no-print-directory venv
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) --out $(BUILD)/signoff/$(BLOCK)_$(CORNER) $(if $(filter 1,$(MISMATCH)),--samples 20,)
 
-corners:
+corners: venv
 	signoff run $(CONFIG)
 
 # The fit, cold start and standby relock, then the phase step against the transistors.
-model:
+model: venv
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_$(CORNER) | tee $(BUILD)/model_$(CORNER).txt
 	$(MAKE) --no-print-directory phase_step CORNER=$(CORNER)
 
-phase_step:
+phase_step: venv
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) phase_step --corner $(CORNER) --out $(BUILD)/signoff/phase_step_$(CORNER) | tee $(BUILD)/phase_step_$(CORNER).txt
 
-noise:
+noise: venv
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) noise --corner $(CORNER) -j 1 --out $(BUILD)/signoff/noise_$(CORNER) | tee $(BUILD)/noise_$(CORNER).txt
 
@@ -109,7 +122,7 @@ define corner_folder
 endef
 
 SWAP ?= 0
-loop-behavioural:
+loop-behavioural: venv
 	$(call corner_folder,$(BUILD)/loop_behavioural_$(SWAP),cells/bias.sp cells/pfd.sp cells/cp.sp cells/lpf.sp,tt)
 	sed 's/^.param swap=0/.param swap=$(SWAP)/' benches/loop_behavioural.sp > $(BUILD)/loop_behavioural_$(SWAP)/deck.sp
 	cd $(BUILD)/loop_behavioural_$(SWAP) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1
@@ -136,5 +149,5 @@ vctrl-mon:
 	cd $(BUILD)/vctrl_mon_$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/vctrl_mon.sp > run.log 2>&1
 	@grep -E "^(leak|on)" $(BUILD)/vctrl_mon_$(CORNER)/run.log
 
-lock-plot:
+lock-plot: venv
 	$(PYTHON) doc/plots/plot_lock.py $(RUN) doc/plots/lock_tt.png

@@ -132,7 +132,10 @@ make check              # the test command that .ci/run calls: pytest, the pendi
 `signoff` (the project's sign-off command, on this machine's PATH; `signoff help`) is a tool the
 project needs: `make check` ends with `signoff run signoff/fumarole.toml`, whose last line is the
 verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the
-pending list, signoff/pending, which CI prints. The other make targets: `make bench BLOCK=vco
+pending list, signoff/pending, which CI prints. make builds a virtual environment (.venv, from the system's python3 with numpy, pytest and
+matplotlib, the packages the project imports) before its first Python step and puts it first on
+PATH, so the benches that signoff starts run in it; `.ci/run` installs apt's python3-venv where
+the system's python3 lacks it. The other make targets: `make bench BLOCK=vco
 CORNER=ss [MISMATCH=1]` runs one bench; `make corners` runs every bench at every corner;
 `make loop-behavioural SWAP=0..3` runs the behavioural loop and its swaps (a design aid);
 `make logic` runs the logic's bench and reset test in Icarus;
