@@ -12,8 +12,8 @@ XCvb   vbl gnd cap_cmim w=10u l=10u                        ; keeps the clock's c
 
 * COUNTER
 XmA vcc gnd inn inp nor_p nor_n ma_p ma_n vbl div3_latch   ; masters track while the clock is low (ckp = inn)
-XsA vcc gnd inp inn ma_p ma_n qa_p qa_n vbl div3_latch     ; slaves track while it is high
-XmB vcc gnd inn inp qa_p qa_n mb_p mb_n vbl div3_latch     ; mb is QA half an input period late
+XsA vcc gnd inp inn ma_p ma_n qa_p qa_n vbl div3_edge_latch  ; slaves track while it is high; sets the rising edge
+XmB vcc gnd inn inp qa_p qa_n mb_p mb_n vbl div3_edge_latch  ; mb is QA half an input period late; sets the falling edge
 XsB vcc gnd inp inn mb_p mb_n qb_p qb_n vbl div3_latch
 Xnor vcc gnd qa_p qb_p vref nor_n nor_p vbl div3_gate      ; D_A = NOR(QA, QB)
 
@@ -30,8 +30,10 @@ XR4 mb_n vref gnd rppd w=0.5u l=38u
 XCref vcc vref cap_cmim w=14u l=14u                         ; 0.3 pF to vcc: 1.5 ns, far below the 2.6 GHz ripple
 
 * OUTPUT FOLLOWERS
-XQfp vcc or_p outp gnd npn13G2 Nx=1                         ; one unit each
-XQfn vcc or_n outn gnd npn13G2 Nx=1
+XQfp1 vcc or_p outp gnd npn13G2 Nx=1                        ; two instances a side: the offset after the OR counts twice
+XQfp2 vcc or_p outp gnd npn13G2 Nx=1
+XQfn1 vcc or_n outn gnd npn13G2 Nx=1
+XQfn2 vcc or_n outn gnd npn13G2 Nx=1
 XQtp outp vbl etp gnd npn13G2 Nx=1
 XRtp etp gnd gnd rppd w=1u l=0.5u
 XQtn outn vbl etn gnd npn13G2 Nx=1
@@ -78,6 +80,27 @@ XRp vcc qp gnd rppd w=1u l=2u
 XRn vcc qn gnd rppd w=1u l=2u
 .ends div3_latch
 
+* The latch of slave A and master B, whose clock pairs set the output's edges. Each clock device
+* is two separate instances, because the kit draws HBT mismatch once per instance whatever Nx.
+.subckt div3_edge_latch vcc gnd ckp ckn dp dn qp qn vbl
+* TAIL AND CLOCK PAIR
+XQt   tl  vbl te  gnd npn13G2 Nx=1
+XRe   te  gnd gnd rppd w=1u l=0.5u
+XQc1a trk ckp tl  gnd npn13G2 Nx=1
+XQc1b trk ckp tl  gnd npn13G2 Nx=1
+XQc2a hld ckn tl  gnd npn13G2 Nx=1
+XQc2b hld ckn tl  gnd npn13G2 Nx=1
+* TRACK PAIR
+XQd1 qn dp trk gnd npn13G2 Nx=1
+XQd2 qp dn trk gnd npn13G2 Nx=1
+* HOLD PAIR
+XQh1 qn qp hld gnd npn13G2 Nx=1
+XQh2 qp qn hld gnd npn13G2 Nx=1
+* UNIT LOADS
+XRp vcc qp gnd rppd w=1u l=2u
+XRn vcc qn gnd rppd w=1u l=2u
+.ends div3_edge_latch
+
 * Emitter-coupled gate of one unit against the mid-swing reference vref.
 .subckt div3_gate vcc gnd a b vref yp yn vbl
 XQt  tl  vbl te  gnd npn13G2 Nx=1
@@ -93,17 +116,27 @@ XRn vcc yn gnd rppd w=1u l=2u
 * crosses zero exactly where one of its input pairs does, so the duty needs no single-ended threshold.
 .subckt div3_or vcc gnd ap an dp dn yp yn vbl
 * INPUT PAIRS
-XQta ta  vbl tea gnd npn13G2 Nx=1
-XRta tea gnd gnd rppd w=1u l=0.5u
-XQa1 yn  ap  ta  gnd npn13G2 Nx=1
-XQa2 yp  an  ta  gnd npn13G2 Nx=1
-XQtd td  vbl ted gnd npn13G2 Nx=1
-XRtd ted gnd gnd rppd w=1u l=0.5u
-XQd1 yn  dp  td  gnd npn13G2 Nx=1
-XQd2 yp  dn  td  gnd npn13G2 Nx=1
+XQta1 ta  vbl tea1 gnd npn13G2 Nx=1                ; split tails: half a unit each
+XRta1 tea1 gnd gnd rppd w=1u l=1.66u               ; own emitter resistor, so the pair still carries one unit
+XQta2 ta  vbl tea2 gnd npn13G2 Nx=1
+XRta2 tea2 gnd gnd rppd w=1u l=1.66u
+XQa1a yn  ap  ta  gnd npn13G2 Nx=1                 ; every pair device two instances
+XQa1b yn  ap  ta  gnd npn13G2 Nx=1
+XQa2a yp  an  ta  gnd npn13G2 Nx=1
+XQa2b yp  an  ta  gnd npn13G2 Nx=1
+XQtd1 td  vbl ted1 gnd npn13G2 Nx=1
+XRtd1 ted1 gnd gnd rppd w=1u l=1.66u
+XQtd2 td  vbl ted2 gnd npn13G2 Nx=1
+XRtd2 ted2 gnd gnd rppd w=1u l=1.66u
+XQd1a yn  dp  td  gnd npn13G2 Nx=1
+XQd1b yn  dp  td  gnd npn13G2 Nx=1
+XQd2a yp  dn  td  gnd npn13G2 Nx=1
+XQd2b yp  dn  td  gnd npn13G2 Nx=1
 * OFFSET
-XQo  yn  vbl teo gnd npn13G2 Nx=1                  ; one unit always into yn
-XRto teo gnd gnd rppd w=1u l=0.5u
+XQo1 yn  vbl teo1 gnd npn13G2 Nx=1                 ; one unit always into yn, in two halves
+XRto1 teo1 gnd gnd rppd w=1u l=1.66u
+XQo2 yn  vbl teo2 gnd npn13G2 Nx=1
+XRto2 teo2 gnd gnd rppd w=1u l=1.66u
 * HALF-UNIT LOADS
 XRp vcc yp gnd rppd w=1u l=2u m=2                  ; 292 Ohm
 XRn vcc yn gnd rppd w=1u l=2u m=2
