@@ -19,8 +19,8 @@ Xnor vcc gnd qa_p qb_p vref nor_n nor_p vbl div3_gate      ; D_A = NOR(QA, QB)
 
 * 50% OR
 Xor vcc gnd qa_p qa_n mb_p mb_n or_p or_n vbl div3_or      ; OR(QA, mb): high for 1.5 input periods of 3
-XCtp mb_p gnd cap_cmim w=1.14u l=1.14u                      ; smallest MIM: delays mb by the 1 ps that the NOR adds to QA
-XCtn mb_n gnd cap_cmim w=1.14u l=1.14u
+XCtp mb_p gnd cap_cmim w=1.16u l=1.16u                      ; near the least MIM area (1.3 um2): delays mb by the 1 ps that the NOR adds to QA
+XCtn mb_n gnd cap_cmim w=1.16u l=1.16u
 
 * MID-SWING REFERENCE
 XR1 qa_p vref gnd rppd w=0.5u l=38u                         ; 20 kOhm: 1.5% of a side's current
@@ -38,26 +38,6 @@ XQtp outp vbl etp gnd npn13G2 Nx=1
 XRtp etp gnd gnd rppd w=1u l=0.5u
 XQtn outn vbl etn gnd npn13G2 Nx=1
 XRtn etn gnd gnd rppd w=1u l=0.5u
-
-* ESTIMATED WIRE LOADS
-Cw_inp  inp  gnd 12f ; estimated wire load, 60 um at 2 fF/10 um (clock to four latches)
-Cw_inn  inn  gnd 12f ; estimated wire load, 60 um at 2 fF/10 um
-Cw_qa_p qa_p gnd 8f  ; estimated wire load, 40 um at 2 fF/10 um (to mB, NOR, OR, vref)
-Cw_qa_n qa_n gnd 8f  ; estimated wire load, 40 um at 2 fF/10 um
-Cw_qb_p qb_p gnd 4f  ; estimated wire load, 20 um at 2 fF/10 um
-Cw_qb_n qb_n gnd 4f  ; estimated wire load, 20 um at 2 fF/10 um
-Cw_ma_p ma_p gnd 4f  ; estimated wire load, 20 um at 2 fF/10 um
-Cw_ma_n ma_n gnd 4f  ; estimated wire load, 20 um at 2 fF/10 um
-Cw_mb_p mb_p gnd 8f  ; estimated wire load, 40 um at 2 fF/10 um (to sB, OR, vref)
-Cw_mb_n mb_n gnd 8f  ; estimated wire load, 40 um at 2 fF/10 um
-Cw_nor_p nor_p gnd 4f ; estimated wire load, 20 um at 2 fF/10 um
-Cw_nor_n nor_n gnd 4f ; estimated wire load, 20 um at 2 fF/10 um
-Cw_or_p or_p gnd 4f  ; estimated wire load, 20 um at 2 fF/10 um
-Cw_or_n or_n gnd 4f  ; estimated wire load, 20 um at 2 fF/10 um
-Cw_vref vref gnd 8f  ; estimated wire load, 40 um at 2 fF/10 um
-Cw_outp outp gnd 6f  ; estimated wire load, 30 um at 2 fF/10 um (to the block's edge)
-Cw_outn outn gnd 6f  ; estimated wire load, 30 um at 2 fF/10 um
-Cw_vbl  vbl  gnd 16f ; estimated wire load, 80 um at 2 fF/10 um (tail bases)
 
 .ends div3
 
