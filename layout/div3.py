@@ -77,6 +77,7 @@ REFS = ["xr1", "xr2", "xr3", "xr4"]       # the long vref resistors, turned and 
 GAP = 0.6
 X0 = 2.0
 CELLS = {}
+NPN_SHARE = float(os.environ.get("NPN_SHARE", "0.35"))   # side by side HBTs: rings 0.3 um apart
 
 
 # NETLIST
@@ -281,8 +282,9 @@ def tap(block, cell, x, y, net):
 
 def place(block, devices, row, x, y):
     """One row from x along the centre line y; returns the row's outline."""
-    outline, boxes = pya.DBox(), []
+    outline, boxes, previous = pya.DBox(), [], None
     for name, opts in row:
+        before, previous = previous, devices[name][0] if name in devices else None
         if name == "gap":
             x += opts["width"]
             boxes.append(pya.DBox())
@@ -304,6 +306,8 @@ def place(block, devices, row, x, y):
             continue
         model, nets, params = devices[name]
         if model == "npn13G2":
+            if before == "npn13G2":
+                x -= NPN_SHARE
             box = npn(block, x + 3.35, y - 0.225, nets[:3], opts)
         elif model == "rppd":
             box = rppd(block, x + 0.2, y - um(params["l"]) / 2, nets[:2], params, opts)
