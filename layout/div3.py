@@ -31,53 +31,62 @@ TRACK_W, TRACK_GAP = 0.3, 0.5
 ROW_CLEAR = 1.0
 
 # Extra track length in um for the lighter side of a matched net, set from the extraction.
-TRIM = {}
+TRIM = {(2, "qa_n"): 58.5, (2, "qa_p"): 19.0, (4, "mb_p"): 34.0, (4, "mb_n"): 7.0, (5, "or_p"): 37.0, (1, "inn"): 27.0}
 
 # PLACEMENT
 # One list a row, bottom up. An entry is a flat instance name (an m=2 resistor is NAME#1 and NAME#2)
-# or a tuple of the name and its options: c, b, e = "up" or "down" for an HBT's terminal, flip to
-# swap a resistor's ends, gap to leave room.
+# with its options: c, b, e = "up" or "down" for an HBT's terminal, flip to swap a resistor's ends.
+# Slave A, the OR and master B are stacked so that QA lies in channels 2 and 3 and mb in 3 and 4,
+# with the vref resistors and mb's MIMs on channel 3, where both are. The tails of those three
+# stages return to ground on channel 2 alone (master B's emitter resistor sits in the OR's row).
 UP = {"e": "up"}
 HOLD = {"e": "up", "b": "up"}
+DOWN_OUT = {"e": "up", "c": "down"}
+FLIP = {"flip": True}
 
 
-def latch(prefix, edge):
+def latch(prefix, edge, outputs_down=False, tail_resistor=True):
     clocks = ["xqc1a", "xqc2a", "xqc2b", "xqc1b"] if edge else ["xqc1", "xqc2"]
-    return ([(prefix + "xqt", {}), (prefix + "xre", {"flip": False})]
+    out = DOWN_OUT if outputs_down else UP
+    hold = DOWN_OUT if outputs_down else HOLD
+    loads = FLIP if outputs_down else {}
+    return ([(prefix + "xqt", {})] + ([(prefix + "xre", {})] if tail_resistor else [])
             + [(prefix + q, UP) for q in clocks]
-            + [(prefix + "xqd1", UP), (prefix + "xqd2", UP), (prefix + "xqh1", HOLD), (prefix + "xqh2", HOLD),
-               (prefix + "xrp", {}), (prefix + "xrn", {})])
+            + [(prefix + "xqd1", out), (prefix + "xqd2", out), (prefix + "xqh1", hold), (prefix + "xqh2", hold),
+               (prefix + "xrp", loads), (prefix + "xrn", loads)])
 
 
-def or_half(side, offset):
-    t1, t2, r1, r2 = f"xor.xqt{side}1", f"xor.xqt{side}2", f"xor.xrt{side}1", f"xor.xrt{side}2"
-    pair = [f"xor.xq{side}1a", f"xor.xq{side}2a", f"xor.xq{side}2b", f"xor.xq{side}1b"]
-    load = "xor.xrp" if side == "a" else "xor.xrn"
-    return ([(t1, {}), (r1, {}), (t2, {}), (r2, {})] + [(q, UP) for q in pair]
-            + [(f"xor.xqo{offset}", {}), (f"xor.xrto{offset}", {}), (load + "#1", {}), (load + "#2", {})])
+def or_stage():
+    row = []
+    for side, offset, load in (("a", 1, "xor.xrp"), ("d", 2, "xor.xrn")):
+        pair = UP if side == "a" else HOLD
+        row += [(f"xor.xqt{side}1", UP), (f"xor.xrt{side}1", FLIP),
+                (f"xor.xq{side}1a", pair), (f"xor.xq{side}2a", pair),
+                (f"xor.xq{side}2b", pair), (f"xor.xq{side}1b", pair),
+                (f"xor.xqt{side}2", UP), (f"xor.xrt{side}2", FLIP),
+                (f"xor.xqo{offset}", UP), (f"xor.xrto{offset}", FLIP), (load + "#1", {}), (load + "#2", {})]
+    return row
 
 
 ROWS = [
     [("ptap", {})] + latch("xma.", False),
     latch("xsa.", True),
-    or_half("a", 1),
-    or_half("d", 2),
-    latch("xmb.", True),
-    latch("xsb.", False),
-    [("xnor.xqt", {}), ("xnor.xre", {}), ("xnor.xqa", UP), ("xnor.xqb", UP), ("xnor.xqr", UP),
-     ("xnor.xrp", {}), ("xnor.xrn", {}),
-     ("xqfp1", UP), ("xqfp2", UP), ("xqtp", {}), ("xrtp", {}), ("xqtn", {}), ("xrtn", {}),
-     ("xqfn2", UP), ("xqfn1", UP)],
-    [("xmen", {}), ("xminn", {}), ("xmpd", {}), ("xmpass", {}), ("gap", {"width": 2.0}),
-     ("xmpu", {}), ("ntap", {}), ("xminp", {}), ("xmpasp", {}), ("gap", {"width": 2.0}), ("xctp", {}), ("xctn", {}),
-     ("refs", {})],
+    or_stage() + [("xmb.xre", FLIP)],
+    latch("xmb.", True, outputs_down=True, tail_resistor=False) + [("xctp", {}), ("refs", {}), ("xctn", {})],
+    latch("xsb.", False)
+    + [("xnor.xqt", {}), ("xnor.xre", {}), ("xnor.xqa", UP), ("xnor.xqb", UP), ("xnor.xqr", UP),
+       ("xnor.xrp", {}), ("xnor.xrn", {})],
+    [("xqfp1", UP), ("xqfp2", UP), ("xqtp", {}), ("xrtp", {}), ("xqtn", {}), ("xrtn", {}), ("xqfn2", UP),
+     ("xqfn1", UP), ("gap", {"width": 2.0}),
+     ("xmen", {}), ("xminn", {}), ("xmpd", {}), ("xmpass", {}), ("gap", {"width": 2.0}),
+     ("xmpu", {}), ("ntap", {}), ("xminp", {}), ("xmpasp", {})],
     [("xcvb", {}), ("xcref", {})],
 ]
-REFS = ["xr1", "xr2", "xr3", "xr4"]       # the long vref resistors, turned and stacked in one place
+REFS = ["xr1", "xr2", "xr3", "xr4"]       # the long vref resistors, turned and stacked, ends down
 GAP = 0.6
 X0 = 2.0
 CELLS = {}
-NPN_SHARE = float(os.environ.get("NPN_SHARE", "0.35"))   # side by side HBTs: rings 0.3 um apart
+NPN_SHARE = 0.6                           # side by side HBTs: their pSD merges, rings 0.4 um apart
 
 
 # NETLIST
@@ -172,8 +181,10 @@ def npn(block, x, y, nets, opts):
     box = block.pcell("npn13G2", {"Nx": 1}, x, y)
     c, b, e = nets
     if opts.get("c") == "down":
-        block.square(METAL[1], x - 0.6, y + 1.13, 0.2)
-        block.term(c, x - 0.6, y + 1.13, "down", 1)
+        block.box(METAL[1], x - 0.75, y + 0.98, x - 0.45, y + 1.28)
+        block.square(VIA[1], x - 0.6, y + 1.13, 0.095)
+        block.box(METAL[2], x - 0.8, y + 1.03, x - 0.4, y + 1.43)
+        block.term(c, x - 0.6, y + 1.13, "down", 2)
     else:
         # the landing keeps 0.26 um from the emitter's Metal2
         block.box(METAL[1], x - 0.2, y + 0.98, x + 0.2, y + 1.28)
@@ -213,12 +224,12 @@ def rppd(block, x, y, nets, params, opts):
 
 
 def rppd_turned(block, x, y, nets, params):
-    """rppd turned to run along x from (x, y); both ends go up."""
+    """rppd turned to run along x from (x, y); both ends go down."""
     w, length = um(params["w"]), um(params["l"])
     box = block.pcell("rppd", {"w": params["w"], "l": params["l"], "b": 0}, x, y, rot=270)
     for net, tx in ((nets[0], x - 0.28), (nets[1], x + length + 0.28)):
         block.square(METAL[1], tx, y - w / 2, 0.15)
-        block.term(net, tx, y - w / 2, "up", 1)
+        block.term(net, tx, y - w / 2, "down", 1)
     return box
 
 
@@ -293,10 +304,12 @@ def place(block, devices, row, x, y):
             params = devices[REFS[0]][2]
             pitch = um(params["w"]) + 1.4
             top = y + 2 * pitch
+            group = pya.DBox()
             for k, ref in enumerate(REFS):
-                box = rppd_turned(block, x + 0.4 + 1.2 * k, top - k * pitch, devices[ref][1], params)
-                outline += box
-            boxes.append(outline)
+                group += rppd_turned(block, x + 0.4 + 1.2 * k, top - k * pitch, devices[ref][1], params)
+            outline += group
+            boxes.append(group)
+            x = group.right + GAP
             continue
         if name in ("ptap", "ntap"):
             box = tap(block, name + "1", x + 0.3, y - 0.5, "gnd" if name == "ptap" else "vcc")
@@ -452,7 +465,11 @@ def draw(path):
                 spans[(c, a)] = spans[(c, b)] = (lo, hi)
     for (c, net), (lo, hi) in spans.items():
         ty, width = track_y[c][net]
-        hi += TRIM.get((c, net), 0.0)
+        if os.environ.get("DIV3_SPANS") and net in os.environ["DIV3_SPANS"].split(","):
+            print(f"channel {c} {net}: {lo:.1f} to {hi:.1f}")
+        extra = TRIM.get((c, net), 0.0)
+        left = min(extra, max(0.0, lo - 1.0))
+        lo, hi = lo - left, hi + extra - left
         block.box(METAL[3], lo - 0.3, ty - width / 2, hi + 0.3, ty + width / 2)
 
     # PORTS
