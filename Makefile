@@ -6,13 +6,17 @@ CORNER  ?= tt
 BLOCK   ?=
 MISMATCH ?= 0
 PYTHON  ?= python3
+# KLayout's Python module draws the layouts
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD   := build
+# Every configuration in signoff/ (not the locked limits they include), the drawn block first.
+CONFIGS := signoff/div3.toml $(CONFIG)
 # A recipe's pipe fails when signoff does (make loop pipes it through tee). Each bench and corner
 # runs in a folder of its own, so two makes of one clone do not collide.
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: help check test signoff pending loop bench corners model phase_step noise layout datasheet \
+.PHONY: help check test signoff pending loop bench corners model phase_step noise layout draw datasheet \
         loop-behavioural count-gate vco-amp vwin-trip vctrl-mon lock-plot vco-plot logic
 
 help:
@@ -20,6 +24,7 @@ help:
 	@echo "make bench BLOCK=vco CORNER=tt [MISMATCH=1]   one bench"
 	@echo "make corners                 every bench at every corner (signoff run)"
 	@echo "make check                   the test command of CI: pytest, signoff run, the pending list"
+	@echo "make layout                  draw div3, sign it off alone and write build/extracted/div3.spice"
 	@echo "make model CORNER=tt         the fitted loop model: bandwidth, phase margin, relock, phase step"
 	@echo "make phase_step CORNER=tt    the model against the settle deck, 100 ps reference step"
 	@echo "make noise CORNER=ss         the jitter budget (an estimate) by source"
@@ -42,14 +47,15 @@ test:
 # fewer cores starts it later rather than running sixteen simulations on too few cores.
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
-signoff:
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+# The drawn divide-by-3 comes first: every bench that instances div3 simulates its extraction.
+signoff: draw
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-loop:
+loop: draw
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop_$(CORNER) | tee $(BUILD)/loop_$(CORNER).txt
 
@@ -57,30 +63,34 @@ logic:
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) logic --corner tt | tee $(BUILD)/logic.txt
 
-bench:
+bench: draw
 	@test -n "$(BLOCK)" || { echo "make bench: name the bench, e.g. BLOCK=vco"; exit 2; }
 	@grep -q '^name = "$(BLOCK)"' $(CONFIG) || { echo "make bench: no bench named '$(BLOCK)' in $(CONFIG); not built yet benches are listed in signoff/pending"; exit 2; }
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) --out $(BUILD)/signoff/$(BLOCK)_$(CORNER) $(if $(filter 1,$(MISMATCH)),--samples 20,)
 
-corners:
+corners: draw
 	signoff run $(CONFIG)
 
 # The fit, cold start and standby relock, then the phase step against the transistors.
-model:
+model: draw
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_$(CORNER) | tee $(BUILD)/model_$(CORNER).txt
 	$(MAKE) --no-print-directory phase_step CORNER=$(CORNER)
 
-phase_step:
+phase_step: draw
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) phase_step --corner $(CORNER) --out $(BUILD)/signoff/phase_step_$(CORNER) | tee $(BUILD)/phase_step_$(CORNER).txt
 
-noise:
+noise: draw
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) noise --corner $(CORNER) -j 1 --out $(BUILD)/signoff/noise_$(CORNER) | tee $(BUILD)/noise_$(CORNER).txt
 
-layout:
-	@echo "make layout: the drawn divide-by-3 is not built yet (pending: fumarole:spec:duty3, layout)"; exit 2
+draw:
+	$(KLAYOUT_PYTHON) layout/div3.py
+
+layout: draw
+	signoff run signoff/div3.toml --out $(BUILD)/signoff/div3
+	signoff extract signoff/div3.toml div3
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet (pending: datasheet)"; exit 2

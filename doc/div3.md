@@ -59,7 +59,7 @@ resistors, and QA also drives the NOR on qa_p. That input device delays QA by ab
 duty at every corner. The smallest MIM capacitor (about 2 fF) on each side of mb delays mb by the
 same amount.
 
-The wire loads are estimates, since the cell is not drawn yet.
+The cell carries no wire loads of its own. Every bench simulates the extraction of its layout.
 
 ## Measured figures
 
