@@ -76,14 +76,16 @@ def divides(header, netlist, rundir, frequency):
     name = f"f{frequency / 1e6:.0f}"
     simulate.ngspice(rundir, name, deck(header, netlist, frequency).replace("run.txt", name + ".txt"))
     wave = measure.read_wrdata(os.path.join(rundir, name + ".txt"))
-    t = wave["time"]
-    clock, out = wave["inp"] - wave["inn"], wave["d3p"] - wave["d3n"]
-    t0 = SETTLE
-    late = t >= t0
+    return judge(wave["time"], wave["inp"] - wave["inn"], wave["d3p"] - wave["d3n"], frequency)
+
+
+def judge(t, clock, out, frequency):
+    """(passed, note): every whole output period after SETTLE spans exactly three clock cycles."""
+    late = t >= SETTLE
     if np.ptp(out[late]) < LEAST_SWING:
         return False, "no swing"
-    in_edges = measure.window(measure.crossings(t, clock, 0.0, "rise"), t0 - 2 / frequency)
-    out_edges = measure.window(measure.crossings(t, out, 0.0, "rise"), t0)
+    in_edges = measure.window(measure.crossings(t, clock, 0.0, "rise"), SETTLE - 2 / frequency)
+    out_edges = measure.window(measure.crossings(t, out, 0.0, "rise"), SETTLE)
     if len(out_edges) < 6:
         return False, f"{len(out_edges)} output edges"
     counts, stray = measure.edge_counts(in_edges, out_edges[:-1])

@@ -11,9 +11,10 @@ with a fitted oscillator and by ten reference cycles on the whole transistor loo
 SystemVerilog logic (rtl/) and the fitted ngspice loop model (model/) are built. After a wake
 the feedback chain restarts in step with the reference, so that fb's first edge lands near a
 reference edge, and the model relocks from that start. The jitter budget (model/budget.py) gives
-an estimate from the pump's, filter's and oscillator's simulated noise. The drawn divide-by-3,
-the standby bench, the logic's flow and the datasheet are not built yet, and signoff/pending lists
-each.
+an estimate from the pump's, filter's and oscillator's simulated noise. The divide-by-3 is drawn
+(layout/div3.py) and signed off alone (signoff/div3.toml), and every bench that instances it
+simulates its extraction. The standby bench, the logic's flow and the datasheet are not built
+yet, and signoff/pending lists each.
 
 ## Block diagram
 
@@ -54,7 +55,9 @@ Each figure names the run that made it. "The CI rehearsal of 5e028f2" is `.ci/ru
 clone of that commit with an empty HOME on this session's host (AMD EPYC, 2.45 GHz as
 /proc/cpuinfo reports it, 8 cores under KVM), 2026-12-22, sixteen signoff slots; its figures were read from its run folder.
 "Bench, C" is `signoff sim signoff/fumarole.toml BENCH --corner C`. The cells and benches of this
-commit are those of that rehearsal; the commits after it change only text.
+commit are those of that rehearsal but for div3: its benches ran on the schematic with single
+instances and estimated wire loads, and they now simulate the drawn cell's extraction, which no
+whole run has used yet (doc/div3.md).
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
@@ -127,18 +130,20 @@ at ff), doc/plots/spur_tt.png (vctrl's ripple, spur bench at tt), doc/plots/vco_
 ```
 make loop CORNER=tt     # the whole transistor loop at tt: lock, power (by block) and spur
 make check              # the test command that .ci/run calls: pytest, the pending list, signoff run
+make layout             # draw div3, sign it off alone, write build/extracted/div3.spice
 ```
 
 `signoff` (the project's sign-off command, on this machine's PATH; `signoff help`) is a tool the
-project needs: `make check` ends with `signoff run signoff/fumarole.toml`, whose last line is the
-verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the
+project needs: `make check` draws div3 (layout/div3.py, with KLayout's Python module, $PYTHON_EXE)
+and ends with `signoff run` on signoff/div3.toml and then signoff/fumarole.toml, whose last lines
+are the verdicts. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the
 pending list, signoff/pending, which CI prints. The other make targets: `make bench BLOCK=vco
 CORNER=ss [MISMATCH=1]` runs one bench; `make corners` runs every bench at every corner;
 `make loop-behavioural SWAP=0..3` runs the behavioural loop and its swaps (a design aid);
 `make logic` runs the logic's bench and reset test in Icarus;
 `make model CORNER=tt` runs the fitted loop model (doc/model.md), and `make noise CORNER=ss` the
-jitter budget (doc/noise.md). `make layout` and `make datasheet` stop with a message naming the
-pending rows, since those parts are not built yet.
+jitter budget (doc/noise.md). `make datasheet` stops with a message naming its pending row, since
+the datasheet is not built yet.
 
 ## Run time (design review R7, L12, C17)
 
@@ -177,6 +182,11 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   ended SIGNOFF OPEN in 3,577 s (59.6 minutes: 2,920 s of benches, 649 s of faults) with 20,817
   CPU seconds, 5.78 core-hours. The CI rehearsal of 3aaa49f (on the Xeon) took 6,216 s and 11.1
   core-hours.
+- **The drawn divide-by-3's own run**: `signoff run -j 1 signoff/div3.toml` (DRC, LVS, pex, the
+  div3_range bench at three corners and two temperatures, and the LVS fault) took 8.7 CPU minutes
+  and 8 min 46 s of wall time on the EPYC; DRC and LVS take seconds, and the bench's five short
+  transients a corner and temperature take the rest (doc/div3.md). No whole run with both
+  configurations has been timed.
 - **Does the plan hold?** In part, and not shown for the slow host. On the 2.45 GHz EPYC the loop
   bench's 33.7 CPU minutes and the whole run's 48.5 minutes scale by clock to about 31.8 and 45.7
   minutes on a 2.6 GHz host, within 35 and 48. No 2.0 GHz host was run this session. By the
@@ -186,6 +196,11 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   corners.
 
 ## What was run and what was not
+
+- The drawn divide-by-3: `signoff run -j 1 signoff/div3.toml` on a4f28c8 ended SIGNOFF PASS (no
+  DRC violation, LVS match, 627.3 fF of wiring, div3_fmax 9.75 GHz at ss 125 °C and more
+  elsewhere, the LVS fault caught). The outbuf bench ran at tt on the extraction (doc/outbuf.md).
+  No other bench of signoff/fumarole.toml has run on the extraction yet.
 
 - Run through signoff: `.ci/run` on a clean clone of 5e028f2 (the cells and benches of this
   commit), every bench at its corners and the three faults, with the figures above. It ended

@@ -61,11 +61,82 @@ same amount.
 
 The cell carries no wire loads of its own. Every bench simulates the extraction of its layout.
 
+## Layout
+
+layout/div3.py draws the cell from the kit's own PCells (npn13G2, rppd, cmim, nmosHV, pmosHV,
+ptap1, ntap1) into build/gds/div3.gds, with every wire placed by the script. `make layout` draws
+it, runs `signoff run signoff/div3.toml` and writes the extraction to build/extracted/div3.spice.
+The script reads the flat device list from cells/div3.sp and stops if a device has no place.
+
+The devices stand in seven rows. Between two rows runs a channel of Metal3 tracks, one track a
+net. A terminal reaches its track on Metal2 when it goes up and on Metal4 when it goes down, and a
+net that uses more than one channel is joined by one vertical Metal5 strap. vcc and gnd have 2 µm
+tracks and straps.
+
+| row, bottom up | devices |
+|---|---|
+| 0 | master A, the substrate tap |
+| 1 | slave A |
+| 2 | the OR, master B's emitter resistor |
+| 3 | master B, the four vref resistors (turned along x), the two MIMs on mb |
+| 4 | slave B, the NOR |
+| 5 | the output followers, the enable and tail-base switches |
+| 6 | the MIMs on vbl and vref |
+
+Slave A, the OR and master B are stacked so that QA and mb each take two channels and one strap,
+with the vref resistors and mb's MIMs on channel 3, which both reach. Every HBT is its own
+instance, so the extraction keeps parallel devices apart. The tails of slave A, the OR and
+master B return on the single ground track of channel 2, which meets the block's ground strap at
+one place, and the substrate has one tap.
+
+The lighter side of each matched net gets extra track length (TRIM in the script), set from the
+extraction. Each net's capacitance to ground and to every other net, from build/extracted/div3.spice
+by `python3 layout/caps.py`:
+
+| net | p side (fF) | n side (fF) |
+|---|---|---|
+| qa | 35.26 | 35.04 |
+| mb | 35.16 | 35.14 |
+| or | 49.91 | 49.82 |
+| out | 10.87 | 10.77 |
+| in | 28.10 | 28.06 |
+
+QA and mb lie within 0.22 fF of each other, inside the 0.5 fF that design review C11 allows.
+
+The two MIMs on mb are 1.16 µm squares, because the kit's least MIM area is 1.3 µm² (rule MIM.f)
+and the schematic's former 1.14 µm square has 1.2996 µm².
+
+From `signoff run -j 1 signoff/div3.toml` on the cell, script and configuration of commit a4f28c8
+(8.7 CPU minutes, 8 min 46 s of wall time, SIGNOFF PASS):
+
+| figure | value |
+|---|---|
+| size | 121.5 × 158.4 µm |
+| area (div3.area_um2) | 19,245 µm² |
+| wiring capacitance (div3.wiring_fF) | 627.3 fF, against 134 fF of estimated wire loads in the schematic before |
+| DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
+| LVS | 96 devices (parallel ones merged) and 8 ports match |
+| fault div3_or_via (one OR collector's via left out) | caught by LVS |
+
+The div3_range bench finds the highest input frequency that the extraction divides by exactly 3.
+It drives a 300 mVppd sine through 50 Ω and 20 fF a side, with the bias cell live and the output
+buffer's /3 input (selected) and cml_div2 #5 as loads. It tries 9 GHz, then 15 GHz, then halves
+the interval three times, so the figure is the last frequency that passed (0.375 GHz resolution).
+
+| div3_fmax (GHz) | tt | ss | ff |
+|---|---|---|---|
+| −40 °C | 12.75 | 11.25 | 15.0 (the search's top) |
+| 125 °C | 11.25 | 9.75 | 13.5 |
+
+The row needs at least 9 GHz at every corner. Above the range the counter slips, and periods of
+2, 4 or 5 input cycles were seen.
+
 ## Measured figures
 
 The duty was measured on the hand bench of doc/notes/div3-duty.md (not the signoff bench), which
-also records the two earlier versions of the OR and the delay latch. The cell is unchanged since
-those figures were written down with it (commit db1a565).
+also records the two earlier versions of the OR and the delay latch. These figures belong to the
+schematic of commit db1a565, with single instances and estimated wire loads, not to the cell as
+drawn.
 
 | condition | tt | ss | ff |
 |---|---|---|---|
