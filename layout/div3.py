@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join("build", "gds", "div3.gds")
 
 # LAYERS
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
@@ -30,8 +30,10 @@ WIDE = {"vcc": 2.0, "gnd": 2.0}
 TRACK_W, TRACK_GAP = 0.3, 0.5
 ROW_CLEAR = 1.0
 
-# Extra track length in um for the lighter side of a matched net, set from the extraction.
-TRIM = {(2, "qa_n"): 58.5, (2, "qa_p"): 19.0, (4, "mb_p"): 34.0, (4, "mb_n"): 7.0, (5, "or_p"): 37.0, (1, "inn"): 27.0}
+# Extra track length (um) by channel and net for the lighter side of a matched net, set from the
+# extraction (layout/caps.py). It goes to the left first, as far as the block's edge allows.
+TRIM = {(2, "qa_n"): 58.5, (2, "qa_p"): 19.0, (4, "mb_p"): 34.0, (4, "mb_n"): 7.0,
+        (5, "or_p"): 37.0, (1, "inn"): 27.0}
 
 # PLACEMENT
 # One list a row, bottom up. An entry is a flat instance name (an m=2 resistor is NAME#1 and NAME#2)
@@ -337,7 +339,7 @@ def place(block, devices, row, x, y):
     return outline, boxes
 
 
-def nwell_over(block, devices, row, boxes):
+def nwell_over(block, row, boxes):
     """One n-well over the row's pmos and the ntap between them."""
     names = [name for name, _ in row]
     first, last = names.index("xmpu"), names.index("xmpasp")
@@ -391,7 +393,7 @@ def draw(path):
     for r, row in enumerate(ROWS):
         _, boxes = place(block, devices, row, X0, rows_y[r])
         if any(name == "ntap" for name, _ in row):
-            nwell_over(block, devices, row, boxes)
+            nwell_over(block, row, boxes)
 
     # STUBS
     spans = {}
@@ -465,8 +467,6 @@ def draw(path):
                 spans[(c, a)] = spans[(c, b)] = (lo, hi)
     for (c, net), (lo, hi) in spans.items():
         ty, width = track_y[c][net]
-        if os.environ.get("DIV3_SPANS") and net in os.environ["DIV3_SPANS"].split(","):
-            print(f"channel {c} {net}: {lo:.1f} to {hi:.1f}")
         extra = TRIM.get((c, net), 0.0)
         left = min(extra, max(0.0, lo - 1.0))
         lo, hi = lo - left, hi + extra - left
