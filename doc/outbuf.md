@@ -75,6 +75,18 @@ The bench at tt on dbc7a1e (branch wt/records), whose cells are those of the CI 
 | /3, 2.72 GHz | 579.5 | 0.050 | 1.565 |
 | /6, 1.36 GHz | 614.5 | 0.048 | 1.567 |
 
+The same bench at tt with div3 as drawn (its extraction, the e2 netlist of two instances per
+edge-setting device) on ac8b6b9 took 3.0 minutes of one core:
+
+| output | swing (mVppd) | edge error (ps) | buffer current (mA) |
+|---|---|---|---|
+| /2, 4.08 GHz | 506.2 | 0.006 | 1.568 |
+| /3, 2.72 GHz | 574.8 | 0.011 | 1.566 |
+| /6, 1.36 GHz | 613.0 | 0.061 | 1.568 |
+
+The /3 swing is 4.7 mV lower than on the schematic, and the edge errors stay far below 0.5 ps.
+The other corners were not run on the extraction.
+
 In the CI rehearsal of 25a8658 the bench gave 468-628 mVppd and edge errors of 0.004-0.079 ps
 over tt, ss and ff, the worst swing at ss on /2. Only those ranges are recorded from that run.
 
