@@ -79,6 +79,7 @@ whole run has used yet (doc/div3.md).
 | 8 | standby_power | | not built (standby bench) | pending |
 | 9 | model_agreement (phase_step.diff_pct) | ≤ 20 % | 7.45 % at tt, 15.96 % at ss, 9.36 % at ff: the model bench's own fit, made again in the bench's run, against the settle deck's transistors for a 100 ps reference step; natural frequency 0.836/0.838 MHz and damping 0.930/0.861 (transistors/model) at tt, 0.759/0.738 MHz and 1.028/0.907 at ss, 0.890/0.967 MHz and 0.832/0.818 at ff (doc/phase_step.md) | met (phase_step bench, same run) |
 | margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; every stage swings 526–629 mVppd at its own input frequency, and the chain draws 9.14 mW at tt (doc/dividers.md) | met (divider bench, same run) |
+| margin | div3_fmax (div3_range.fmax_ghz), signoff/div3.toml | ≥ 9 GHz at −40 and 125 °C | 9.75 GHz at ss 125 °C, 11.25 at ss −40, 11.25 and 12.75 at tt, 13.5 and 15.0 (the search's top) at ff, on the extraction of the drawn cell (doc/div3.md) | met (div3_range bench, `signoff run -j 1 signoff/div3.toml` on a4f28c8) |
 | margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–628 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss, /2 (doc/outbuf.md) | met (outbuf bench, same run) |
 | logic | logic_bench (logic.failures) | 0 | 0 failures (doc/logic.md) | met (logic bench, same run) |
 | logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
