@@ -29,6 +29,11 @@ SWING_LEAST, SWING_MOST = 0.5, 0.7  # Vppd at div3: outside, the drive is not th
 FIRST, SETTLE, MEASURE = 0.6e-9, 0.4e-9, 1.2e-9
 T_STEP, T_MAX = 2e-12, 4e-12
 
+# KLU's operating point of the duty run (thermal nodes held by .ic) failed in 2 of 37 samples at
+# ss with the default gmin and converged with 1e-10, which moves the duty by under 0.001%; the
+# heating run's converged with the default where 1e-10 failed.
+GMIN_MARK, GMIN = "{gmin}", " gmin=1e-10"
+
 # Self-heating: the operating point leaves every HBT at the temperature of the balanced state,
 # and at the pins the duty then drifts by 0.25% with an 11 ns time constant. A coarse run first
 # finds each device's settled rise, and the duty run starts from those rises.
@@ -78,28 +83,49 @@ echo vbn6_op = $&v(vbn_div6)
 """
 
 
-def deck(header, netlist, frequencies, spans, vbn, vbn6, t_step=T_STEP, t_max=T_MAX, rises=None):
-    """The transient deck to the end of the last window. With rises (thermal node: kelvin) every
-    HBT starts at its own temperature rise; without, the deck writes every node for rises_from()."""
-    t_stop = spans[-1][1]
+def logical_lines(text):
+    """The lines of a netlist with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def thermal_nodes(top_text, netlist_text):
+    """The thermal node t of every npn13G2 below the top level's instances, as ngspice names it."""
+    cells, body = {}, None
+    for line in logical_lines(netlist_text):
+        words = line.split()
+        if words[0] == ".subckt":
+            body = cells.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None and words[0].startswith("x"):
+            body.append(words)
+
+    def below(prefix, words, depth=0):
+        if depth > 8:
+            raise BenchError(f"{prefix}: subcircuits nested too deep")
+        cell = [w for w in words[1:] if "=" not in w and w != "params:"][-1]
+        if cell == "npn13g2":
+            return [prefix + ".t"]
+        return [node for inner in cells.get(cell, []) for node in below(f"{prefix}.{inner[0]}", inner, depth + 1)]
+
+    return sorted(node for words in (line.split() for line in logical_lines(top_text))
+                  if words[0].startswith("x") for node in below(words[0], words))
+
+
+def circuit(frequencies, spans, vbn, vbn6):
+    """The sources and instances of the transient deck."""
     phase = clock_phase(frequencies, spans)
     amplitude = BASE_VPPD / 4
-    if rises is None:
-        saved = written = "all"
-        start = ""
-    else:
-        written = "v(ckp) v(ckn) v(d3p) v(d3n) v(outp) v(outn)"
-        saved = written + " i(vcc3)"
-        start = "".join(f".ic v({node})={rise:.5f}\n" for node, rise in sorted(rises.items()))
-    return f"""* duty bench: div3 with its loads at {', '.join(f'{f / 1e9:g}' for f in frequencies)} GHz
-.include {header}
-.include {netlist}
-{simulate.TOLERANCES} trtol=20
-* The kit's VBIC temperature limiter receives NaN in the first Newton steps of some samples'
-* operating points (both solvers). A shunt on every node lets them converge.
-.options rshunt=1e12
-
-vcc vcc 0 {{vcc}}
+    return f"""vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 vcc3 vcc vcc3 0
 ven en 0 {{vdd}}
@@ -134,7 +160,34 @@ xdiv6 vcc 0 d3p d3n 0 d6p d6n vbn6 cml_div2 nt=3 lt=7 wl=3 ll=20 lef=1
 xout vcc 0 d2p d2n d3p d3n d6p d6n sel2 sel3 sel6 en outp outn vbn_cml outbuf
 cpinp outp 0 150f
 cpinn outn 0 150f
+"""
 
+
+def deck(header, netlist, frequencies, spans, vbn, vbn6, t_step=T_STEP, t_max=T_MAX, rises=None):
+    """The transient deck to the end of the last window. With rises (thermal node: kelvin) every
+    HBT starts at its own temperature rise. Without, the deck writes every node for rises_from(),
+    and its operating point holds the thermal nodes at zero in its first steps only."""
+    body = circuit(frequencies, spans, vbn, vbn6)
+    t_stop = spans[-1][1]
+    if rises is None:
+        saved = written = "all"
+        with open(netlist) as stream:
+            nodes = thermal_nodes(body, stream.read())
+        start = "".join(f".nodeset v({node})=0\n" for node in nodes)
+    else:
+        written = "v(ckp) v(ckn) v(d3p) v(d3n) v(outp) v(outn)"
+        saved = written + " i(vcc3)"
+        start = "".join(f".ic v({node})={rise:.5f}\n" for node, rise in sorted(rises.items()))
+    return f"""* duty bench: div3 with its loads at {', '.join(f'{f / 1e9:g}' for f in frequencies)} GHz
+.include {header}
+.include {netlist}
+{simulate.TOLERANCES} trtol=20
+* The kit's VBIC temperature limiter receives NaN in the first Newton steps of some samples'
+* operating points, with either solver. A shunt on every node and the thermal nodes held at zero
+* in the first steps let them converge.
+.options rshunt=1e12{GMIN_MARK}
+
+{body}
 {start}.save {saved}
 .control
 set num_threads=1
@@ -146,6 +199,30 @@ wrdata duty.txt {written}
 .endc
 .end
 """
+
+
+def start(folder, name, text, gmin_first=False):
+    """Runs a transient deck and returns its log. Its operating point is tried with KLU and the
+    default gmin, with KLU and a larger gmin (first where gmin_first), and then with the default
+    solver; each failed log is kept."""
+    attempts = [text.replace(GMIN_MARK, ""), text.replace(GMIN_MARK, GMIN)]
+    if gmin_first:
+        attempts.reverse()
+    attempts.append(text.replace(GMIN_MARK, "").replace(simulate.KLU, ""))
+    for number, attempt in enumerate(attempts):
+        try:
+            log_text = simulate.ngspice(folder, name, attempt)
+        except BenchError:
+            log_text = open(os.path.join(folder, name + ".log")).read()
+            if number == len(attempts) - 1 or not simulate.START_FAILED.search(log_text):
+                raise
+            os.replace(os.path.join(folder, name + ".log"), os.path.join(folder, f"{name}_{number}.log"))
+            print(f"{name}: the operating point failed ({name}_{number}.log); run again", file=sys.stderr)
+            continue
+        if simulate.KLU in attempt and "Using KLU" not in log_text:
+            raise BenchError(f"{name}: the deck asks for KLU and the log does not show it")
+        return log_text
+    raise BenchError(f"{name}: no attempt ran")
 
 
 def bias(header, netlist, rundir):
@@ -183,9 +260,13 @@ def heating(header, netlist, rundir, vbn, vbn6):
     folder = os.path.join(rundir, "heat")
     os.makedirs(folder, exist_ok=True)
     text = deck(header, netlist, (HEAT_F,), [(HEAT_FIRST, HEAT_STOP)], vbn, vbn6, HEAT_STEP, HEAT_MAX)
-    simulate.ngspice_start(folder, "heat", text)
+    start(folder, "heat", text)
     wave = measure.read_wrdata(os.path.join(folder, "duty.txt"))
-    return rises_from(wave, HEAT_F, HEAT_FIRST)
+    rises = rises_from(wave, HEAT_F, HEAT_FIRST)
+    held = set(re.findall(r"^\.nodeset v\((\S+)\)=0$", text, re.M))
+    if held != set(rises):
+        raise BenchError(f"heat: {len(held)} thermal nodes held, {len(rises)} written by ngspice")
+    return rises
 
 
 def duties(wave, frequency, t_start, t_stop):
@@ -212,7 +293,7 @@ def run(header, netlist, rundir, rises, vbn, vbn6, frequencies=FREQUENCIES, span
     os.makedirs(folder, exist_ok=True)
     spans = spans or windows(frequencies)
     text = deck(header, netlist, frequencies, spans, vbn, vbn6, rises=rises, **steps)
-    log_text = simulate.ngspice_start(folder, "duty", text)
+    log_text = start(folder, "duty", text, gmin_first=True)
     icc = simulate.value(log_text, "icc3", "duty")
     wave = measure.read_wrdata(os.path.join(folder, "duty.txt"))
     return [duties(wave, f, *span) for f, span in zip(frequencies, spans)], icc
