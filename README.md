@@ -202,7 +202,7 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   DRC violation, LVS match, 627.3 fF of wiring, div3_fmax 9.75 GHz at ss 125 °C and more
   elsewhere, the LVS fault caught). The outbuf bench ran at tt on the extraction (doc/outbuf.md).
   The loop bench ran at tt on the extraction (`signoff sim -j 1 signoff/fumarole.toml loop
-  --corner tt` on eb791b5, beside other ngspice runs on the host): lock at 0.7466 V on band 6 (0.7285 V
+  --corner tt` on d6f25c9, beside other ngspice runs on the host): lock at 0.7466 V on band 6 (0.7285 V
   on the schematic), lock_freq 2.02 ppm, lock_phase 3.15 ps, power 45.03 mW with div3 12.95 mW,
   spur −82.4 dBc, 37.9 CPU minutes (5.2 for the start, 32.7 for the closed run). No other bench
   of signoff/fumarole.toml and no other corner has run on the extraction yet.
