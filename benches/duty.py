@@ -29,8 +29,8 @@ SWING_LEAST, SWING_MOST = 0.5, 0.7  # Vppd at div3: outside, the drive is not th
 FIRST, SETTLE, MEASURE = 0.6e-9, 0.4e-9, 1.2e-9
 T_STEP, T_MAX = 2e-12, 4e-12
 
-# KLU's operating point of the duty run (thermal nodes held by .ic) failed in 2 of 37 samples at
-# ss with the default gmin and converged with 1e-10, which moves the duty by under 0.001%; the
+# KLU's operating point of the duty run (thermal nodes held by .ic) failed in some samples at ss
+# 125 C with the default gmin and converged with 1e-10, which moves the duty by under 0.001%. The
 # heating run's converged with the default where 1e-10 failed.
 GMIN_MARK, GMIN = "{gmin}", " gmin=1e-10"
 
@@ -183,9 +183,9 @@ def deck(header, netlist, frequencies, spans, vbn, vbn6, t_step=T_STEP, t_max=T_
 .include {netlist}
 {simulate.TOLERANCES} trtol=20
 * The kit's VBIC temperature limiter receives NaN in the first Newton steps of some samples'
-* operating points, with either solver. A shunt on every node and the thermal nodes held at zero
-* in the first steps let them converge.
-.options rshunt=1e12{GMIN_MARK}
+* operating points, with either solver. A 1 GOhm shunt on every node and the thermal nodes held
+* at zero in the first steps let them converge (1 TOhm left samples at ss and tt 125 C failing).
+.options rshunt=1e9{GMIN_MARK}
 
 {body}
 {start}.save {saved}
