@@ -20,7 +20,8 @@ latch. OR(QA, mb) is then high for 1.5 input periods of 3.
 
 ## Design
 
-Every tail is one CML unit, an npn13G2 Nx=1 with an rppd w=1u l=0.5u emitter resistor. With the
+Every tail is one CML unit, an npn13G2 Nx=1 with an rppd w=1u l=0.5u emitter resistor (the OR's
+pair tails and offset unit are split, see below). With the
 bias cell's vbn_cml it carries 0.51 mA and drops 300 mV across a unit load (rppd w=1u l=2u) at
 every corner. The four latches and the NOR take five units, the OR three and the two output
 followers two, so the cell draws ten units, 4.9 mA at tt.
@@ -59,13 +60,139 @@ resistors, and QA also drives the NOR on qa_p. That input device delays QA by ab
 duty at every corner. The smallest MIM capacitor (about 2 fF) on each side of mb delays mb by the
 same amount.
 
-The wire loads are estimates, since the cell is not drawn yet.
+### Mismatch repairs
+
+The duty is set by slave A (the rising edge, through QA), master B (the falling edge, through mb)
+and the OR with its output followers, so an offset in any of them moves one edge against the
+other. The kit draws an npn13G2's mismatch once per instance, whatever its Nx, so these devices
+are built as two separate Nx=1 instances in parallel:
+
+- the clock pairs of slave A and master B, which use their own latch (div3_edge_latch);
+- the OR's four pair devices and its offset unit;
+- the OR's two pair tails, each split into two half-unit instances with their own emitter resistor
+  (rppd w=1u l=1.66u), so that a split tail still carries one unit;
+- the two output followers.
+
+This adds 13 HBTs and puts two more clock-pair bases on each clock line, which the oscillator's
+buffer must drive. The repair's other half is the clock: the oscillator's buffer gives div3
+575–774 mVppd (row vco_swing), and the duty bench drives div3 at that swing. The split tails
+carry 1.018 units at ss 125 °C and 0.987 at ff −40 °C, which moves the OR's swing and not its
+balance. The repairs tried and the choice among them are in the note "div3: mismatch repairs tried
+on copies of the cell".
+
+The wire loads are estimates, since the cell is not drawn yet. The drawing must keep the parallel
+HBTs separate instances in the extraction, match qa_p/qa_n to mb_p/mb_n within 0.5 fF (2 fF is
+0.27% of duty), load the inp/inn taps at slave A and master B equally, balance or_p/or_n and
+outp/outn, and give the OR's and the edge latches' tails one ground contact.
+
+## Duty bench
+
+The duty bench (benches/duty.py, bench duty of the sign-off configuration) runs div3 as it runs in
+the IP in /3 mode, one mismatch sample a run:
+
+- the clock comes through a copy of the oscillator's buffer (npn13G2 Nx=1 followers with 1 mA
+  Nx=2 tails from vbn_cml), whose bases take a 640 mVppd sine at 0.92·vcc, so div3 sees the
+  followers' source impedance and their slower falling edge, with 20 fF of wire a side;
+- cml_div2 #1 runs on the same clock lines and feeds outbuf's /2 input;
+- div3 drives cml_div2 #5 (its tail off, as in /3 mode) and outbuf with sel3 high, 150 fF a pin;
+- vbn_cml and vbn_div6 come from an operating point of the bias cell in the same sample;
+- signoff's header gives the corner's mismatch libraries and the seed, so every device of the
+  deck draws its own offsets, the buffer copy, cml_div2 and outbuf included.
+
+One run steps the clock from 7.84 to 8.0 and 8.16 GHz, phase continuous. Each frequency is
+measured over a 1.2 ns window (two or three whole output periods) that starts 0.4 ns after its step.
+A short coarse run comes first and gives each HBT's settled self-heating, and the duty run starts
+from it, because from the plain operating point the pins' duty drifts by 0.25% over tens of ns
+(note "div3: the duty bench's start").
+
+| figure | meaning |
+|---|---|
+| duty.duty_pct | duty of d3p − d3n at div3's output, the one of the three frequencies farthest from 50% (row duty3) |
+| duty.pin_duty_pct | the same at outbuf's pins (row pin_duty, a goal of the design, design review C13) |
+| duty.clock_mvppd | the least clock swing at div3's input over the three windows |
+| duty.div3_ma | div3's supply current |
+
+The run length and step were chosen against long fine runs on one sample (tt, 125 °C, sample 1):
+single-frequency runs of 12 ns at 0.25 ps steps, read from 3 to 12 ns (at 8.16 GHz a 20 ns run
+read from 10 to 20 ns), all from the same settled self-heating. These were hand runs of the
+bench's own functions (commit e532fb1, with rshunt=1e12). The chosen setting (2 ps step, 4 ps
+largest step, 1.2 ns windows) stays within 0.013% of them, against the 0.05% allowed.
+
+| setting | 7.84 GHz div3 / pins | 8.0 GHz div3 / pins | 8.16 GHz div3 / pins |
+|---|---|---|---|
+| long fine runs | 49.2753 / 48.7084% | 49.2740 / 48.6920% | 49.2729 / 48.6763% |
+| 1 ps step, 2 ps largest, 1.55 ns windows | 49.2740 / 48.7065% | 49.2720 / 48.6909% | 49.2722 / 48.6752% |
+| 2 ps, 4 ps, 1.55 ns windows | 49.2708 / 48.7065% | 49.2675 / 48.6929% | 49.2679 / 48.6685% |
+| 3 ps, 6 ps, 1.55 ns windows | 49.2689 / 48.7090% | 49.2595 / 48.6917% | 49.2576 / 48.6683% |
+| 2 ps, 4 ps, 1.2 ns windows (chosen) | 49.2691 / 48.7082% | 49.2740 / 48.6900% | 49.2603 / 48.6727% |
+
+The heating run starts its operating point with KLU, then with KLU and gmin=1e-10, then with the
+default solver, and the duty run tries gmin=1e-10 first. A sample's decks (the bias cell's
+operating point, the heating run and the duty run) took the CPU times below, summed by the bench
+over its ngspice runs, in the runs of the next section. The host was shared with other sessions'
+simulations (load average about 9 on 8 cores). At 125 °C some operating points need a second or
+third start, each failed start costs about 10 s, and those samples exceed the 30 CPU seconds that
+the architecture allows a sample.
+
+| corner | mean | median | largest | samples with a second start | samples over 30 s |
+|---|---|---|---|---|---|
+| tt −40 °C | 12.4 s | 12.1 s | 17.4 s | 0 | 0 |
+| tt 125 °C | 30.0 s | 20.3 s | 66.0 s | 9 | 8 |
+| ss −40 °C | 11.0 s | 11.1 s | 12.2 s | 0 | 0 |
+| ss 125 °C | 18.5 s | 15.9 s | 32.7 s | 3 | 2 |
+| ff −40 °C | 14.3 s | 13.1 s | 24.1 s | 1 | 0 |
+| ff 125 °C | 30.6 s | 17.7 s | 87.1 s | 7 | 7 |
+
+The 120 runs of one sign-off (20 samples at three corners and two temperatures) took 2,336 CPU
+seconds of ngspice in all, 0.65 core-hours on this loaded host.
 
 ## Measured figures
 
-The duty was measured on the hand bench of doc/notes/div3-duty.md (not the signoff bench), which
-also records the two earlier versions of the OR and the delay latch. The cell is unchanged since
-those figures were written down with it (commit db1a565).
+### Duty under mismatch
+
+We ran `signoff sim signoff/fumarole.toml duty --corner ss --samples 20 -j 2 --out
+build/signoff/duty_ss`, and the same for tt and ff, on commit db6c34d (the e2 cell on its
+schematic, with its estimated wire loads). Each run covers the rows' two temperatures. σ is the
+samples' standard deviation, as signoff takes it, and with 20 samples it is known only to about
+−24% and +46%. Each figure is the one of the three frequencies farthest from 50%.
+
+| corner | runs | div3 mean | σ | min–max | mean ± 3σ | pins mean | σ | min–max | mean ± 3σ | clock (mVppd) | div3 current |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt −40 °C | 20/20 | 49.94% | 0.42% | 49.20–50.67% | 48.70–51.19% | 49.91% | 0.60% | 48.72–50.89% | 48.10–51.72% | 618–626 | 5.13 mA |
+| tt 125 °C | 20/20 | 49.99% | 0.58% | 48.89–51.04% | 48.23–51.74% | 50.00% | 0.92% | 48.23–51.47% | 47.24–52.76% | 602–617 | 5.26 mA |
+| ss −40 °C | 20/20 | 49.88% | 0.50% | 48.95–50.73% | 48.39–51.38% | 49.82% | 0.73% | 48.39–51.04% | 47.63–52.02% | 604–618 | 4.59 mA |
+| ss 125 °C | 20/20 | 49.95% | 0.68% | 48.64–51.20% | 47.90–52.00% | 49.96% | 1.13% | 47.78–51.79% | 46.56–53.37% | 586–605 | 4.67 mA |
+| ff −40 °C | 20/20 | 49.99% | 0.34% | 49.39–50.56% | 48.98–51.00% | 49.97% | 0.49% | 48.98–50.74% | 48.51–51.43% | 626–630 | 5.77 mA |
+| ff 125 °C | 20/20 | 50.03% | 0.49% | 49.13–50.92% | 48.57–51.49% | 50.05% | 0.74% | 48.63–51.23% | 47.84–52.27% | 617–624 | 5.98 mA |
+
+Row duty3 (mean ± 3σ at div3 within 48.5–51.5%) is met at tt −40 °C, ff −40 °C and ff 125 °C,
+and missed at ss −40 °C (48.39% low), tt 125 °C (48.23%) and ss 125 °C (47.90–52.00%). Every
+single sample lies within 48.64–51.20%. The architecture's target of 50 ± 0.5% at 3σ is met
+nowhere. The pins, which the ADC sees, meet 50 ± 1.5% at 3σ only at ff −40 °C.
+
+The clock sets a large share of it. Mismatch moves the clock's own duty at div3's input, by σ
+0.60% (ff −40 °C) to 1.01% (ss 125 °C), and div3's duty follows it with a slope of 0.45–0.49
+(correlation 0.74–0.81, at 8.0 GHz). The devices on those lines are the buffer copy's followers
+and tails and the input pairs of cml_div2 #1 and div3; which of them dominates was not separated.
+With that share taken out, div3 and its loads give σ 0.20% (ff −40 °C) to 0.47% (ss 125 °C). The
+hand bench of the note "div3: mismatch repairs tried on copies of the cell" drove e2 from ideal
+sources and found σ 0.36% at ss 125 °C, which agrees with this within 20 samples' uncertainty.
+The buffer and the dividers' inputs are the same devices in the IP, so the row must be met with
+them. outbuf adds σ 0.19% (ff −40 °C) to 0.51% (ss 125 °C) between div3's output and the pins.
+
+Next steps, not yet tried:
+
+- find which devices on the clock lines move the clock's duty, then build the buffer's followers
+  and tails as parallel instances (the oscillator's cell);
+- the data pairs of slave A and master B as two instances each;
+- outbuf's select and driver pairs as parallel instances (design review C13);
+- a start for the duty run's operating point that needs no retry at 125 °C.
+
+### Before the repairs
+
+These figures are for the cell before the mismatch repairs (commit db1a565), measured on the hand
+bench of the note "div3: duty cycle of the 50% divide-by-3" with ideal sine sources, which also
+records the two earlier versions of the OR and the delay latch.
 
 | condition | tt | ss | ff |
 |---|---|---|---|
@@ -73,4 +200,4 @@ those figures were written down with it (commit db1a565).
 | trimmed, no mismatch, 7.84–8.16 GHz, 300 and 600 mVppd | 49.98–50.00% | 50.03–50.06% | 49.99–50.01% |
 | trimmed, the kit's mismatch models, 8 GHz, 300 mVppd (σ) | 0.47% | 0.73% | 0.27% |
 
-The mismatch runs and their open question are in doc/notes/div3-mismatch.md.
+The mismatch runs of that cell are in the note "div3: duty cycle under mismatch".

@@ -118,3 +118,10 @@ ff, which moves the OR's swing and not its balance), 13 more HBTs and two more c
 each clock line. Before it is built, the vco bench must run with the copy's load on the buffer, and the duty bench
 must drive div3 with the buffer's swing. The ±0.5% target needs a further step on the devices that
 were not split, starting with the data pairs of slave A and master B.
+
+## Built
+
+e2 is the cell since commit 8b81201. The signoff duty bench with the buffer's own followers as the
+clock source gives a larger σ at ss 125 °C than this hand bench's ideal sources (section "Duty
+under mismatch" of the divide-by-3's datasheet), because the followers' own mismatch moves the
+clock's duty.

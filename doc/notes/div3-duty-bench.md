@@ -1,0 +1,45 @@
+# div3: the duty bench's start
+
+The duty bench (section "Duty bench" of the divide-by-3's datasheet) starts every run from an
+operating point. Two failures of its first version, and their fixes.
+
+## Failure 1: the pins' duty drifts for tens of ns (0.25%)
+
+The first version measured from 1.5 to 4.5 ns after the operating point. At tt, 125 °C (sample 1,
+8.16 GHz, 0.25 ps steps) div3's duty was settled at once (49.270% over 1.5–3 ns, 49.272% over
+10–20 ns), but the duty at the pins rose from 48.40% to 48.63% over 20 ns and was still moving.
+
+Cause: self-heating. The kit's npn13G2 has a thermal node (selft=1), and the operating point
+leaves each HBT at the temperature rise of the balanced state, where every differential pair
+splits its current. Running, the three-level OR output and outbuf's select and driver pairs hold
+other mean powers. The thermal nodes then settle with about 11 ns (Nx=1) and 6 ns (Nx=2) at
+125 °C, and outbuf's offset follows them. Rises of up to 5.4 K move by up to 1.7 K.
+
+Fix: a heating run first (8.0 GHz, 2/4 ps steps, 3.5 ns). Three means over six input periods each,
+from 1.2 ns on, give every thermal node's settled rise as a geometric series. These agreed with
+the rises extrapolated at the end of the 20 ns run within 0.03 K. The duty run then holds the
+thermal nodes at those rises with .ic for its operating point. The pins then read 48.674% over
+1.5–3 ns and 48.676% over 10–20 ns, and every period after the first is within 0.005% of the end.
+
+## Failure 2: operating points that do not converge
+
+At tt 125 °C (sample 1) and in 9 of 20 samples at ss 125 °C the operating point failed with KLU,
+and in 3 of those also with the default solver. The VBIC temperature limiter received NaN in
+the first Newton steps, and the runs stopped with "Transient op failed". With `rshunt=1e12`, the
+thermal nodes of the heating run held at zero by .nodeset for the first steps and a second KLU
+start with gmin=1e-10, every ss sample ran, but one at tt 125 °C (sample 11) still failed all three
+starts of its heating run, and the samples that fell back to the default solver took up to 75 CPU
+seconds. Fix: `rshunt=1e9` (1 GΩ on every node). It starts that sample with KLU at once, and an
+ss sample that had needed the default solver ran without a single retry (17 s against 46 s). It
+moved the duty by at most 0.0004% at tt 125 °C (sample 1) and 0.003% at ss 125 °C (sample 5), and
+gmin=1e-10 by at most 0.0003%.
+
+## Cost
+
+The operating point with .ic on the 122 thermal nodes costs about four times one without, at a
+similar count of iterations (6.2 against 1.3 s with KLU, 12.0 against 2.2 s without). A .nodeset of
+every node from the heating run's operating point made it worse (true gmin stepping, 16 s). So
+the three frequencies share one run and one operating point: the clock steps from 7.84 to 8.0 and
+8.16 GHz, phase continuous, and each window starts 0.4 ns after its step. A start from zero with
+ramped supplies and `uic`, which skips the operating point, was tried and dropped: div3's enable
+level shifter (its weak, long pull-up) holds the counter for about 6 ns.
