@@ -70,7 +70,7 @@ commit are those of that rehearsal; the commits after it change only text.
 | 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 1.88–2.32 MHz (2.06/2.12/2.23 at tt, 1.88/1.98/2.01 at ss, 2.06/2.32/2.15 at ff for 7.84/8.0/8.16 GHz); phase margin 60.8–62.6° (fitted model, doc/model.md) | met (model bench, same run) |
 | 3 | jitter (noise.jitter_ps) | ≤ 1.2 ps at ss | 0.572 ps at ss, an estimate: pump 0.425, oscillator 0.113, filter 0.058, with the dividers and PFD (0.3) and the /2 and outbuf (0.2) at their allocations (doc/noise.md) | met (noise bench, ss, the CI rehearsal of 5e028f2) |
 | 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −86.4 dBc at tt, −84.2 at ss, −89.3 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench, same run) |
-| 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: σ 0.47/0.73/0.27 % at tt/ss/ff with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
+| 5 | duty3 | 50 ± 1.5 % | duty bench on the schematic (e2 repairs, estimated wire loads), mean ± 3σ of 20 samples: met at tt −40 °C, ff −40 °C and ff 125 °C, missed at tt 125 °C (48.23 %), ss −40 °C (48.39 %) and ss 125 °C (47.90–52.00 %); the pins miss 50 ± 1.5 % except at ff −40 °C (signoff sim ... duty --samples 20 on commit db6c34d) | pending |
 | 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.254 ps at tt, 0.272 at ss, 0.255 at ff, 3.0–3.5 µs after a wake from 1 ms of standby (droop 9.5, 7.1 and 15.3 mV), each the worse of two starts: fb's first edge where the chain's own restart puts it (fitted: +55.6, +507.8 and −290.5 ps) and one oscillator period further out (fitted model, doc/model.md) | met (model bench, same run) |
 | stretch | coldstart (model.coldstart_us) | ≤ 15 µs (stretch, gates nothing) | 12.46 µs at tt, 13.03 at ss, 12.11 at ff, the largest of fref 245, 250 and 255 MHz, with the logic co-simulated; the lock pin rises at 28.83, 28.28 and 28.28 µs (coldstart_lock_us, printed) | printed (model bench, same run) |
 | 8 | standby_power | | not built (standby bench) | pending |

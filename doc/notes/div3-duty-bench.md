@@ -43,3 +43,12 @@ the three frequencies share one run and one operating point: the clock steps fro
 8.16 GHz, phase continuous, and each window starts 0.4 ns after its step. A start from zero with
 ramped supplies and `uic`, which skips the operating point, was tried and dropped: div3's enable
 level shifter (its weak, long pull-up) holds the counter for about 6 ns.
+
+## Open: retries at 125 °C
+
+In the runs on commit db6c34d, the duty run's first KLU start (rshunt=1e9, gmin=1e-10) failed in
+16 of 60 samples at 125 °C, most at tt and ff, and the retries lift those samples to 30–87 CPU
+seconds. On those 16 decks (operating point only) rshunt=1e12 started 10 and rshunt=1e12 with
+gmin=1e-10 started 8, and a failed start cost 5–37 s, so neither is a cure. The default solver
+starts every one, at 12–20 s for the operating point with .ic. Not yet tried: a start that needs
+no .ic (the duty run continuing from the heating run's own state).
