@@ -11,9 +11,10 @@ with a fitted oscillator and by ten reference cycles on the whole transistor loo
 SystemVerilog logic (rtl/) and the fitted ngspice loop model (model/) are built. After a wake
 the feedback chain restarts in step with the reference, so that fb's first edge lands near a
 reference edge, and the model relocks from that start. The jitter budget (model/budget.py) gives
-an estimate from the pump's, filter's and oscillator's simulated noise. The drawn divide-by-3,
-the standby bench, the logic's flow and the datasheet are not built yet, and signoff/pending lists
-each.
+an estimate from the pump's, filter's and oscillator's simulated noise. The divide-by-3 is drawn
+(layout/div3.py) and signed off alone (signoff/div3.toml), and every bench that instances it
+simulates its extraction. The standby bench, the logic's flow and the datasheet are not built
+yet, and signoff/pending lists each.
 
 ## Block diagram
 
@@ -54,7 +55,9 @@ Each figure names the run that made it. "The CI rehearsal of 5e028f2" is `.ci/ru
 clone of that commit with an empty HOME on this session's host (AMD EPYC, 2.45 GHz as
 /proc/cpuinfo reports it, 8 cores under KVM), 2026-12-22, sixteen signoff slots; its figures were read from its run folder.
 "Bench, C" is `signoff sim signoff/fumarole.toml BENCH --corner C`. The cells and benches of this
-commit are those of that rehearsal; the commits after it change only text.
+commit are those of that rehearsal but for div3: its benches ran on the schematic with single
+instances and estimated wire loads, and they now simulate the drawn cell's extraction, which no
+whole run has used yet (doc/div3.md).
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
@@ -70,12 +73,13 @@ commit are those of that rehearsal; the commits after it change only text.
 | 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 1.88–2.32 MHz (2.06/2.12/2.23 at tt, 1.88/1.98/2.01 at ss, 2.06/2.32/2.15 at ff for 7.84/8.0/8.16 GHz); phase margin 60.8–62.6° (fitted model, doc/model.md) | met (model bench, same run) |
 | 3 | jitter (noise.jitter_ps) | ≤ 1.2 ps at ss | 0.572 ps at ss, an estimate: pump 0.425, oscillator 0.113, filter 0.058, with the dividers and PFD (0.3) and the /2 and outbuf (0.2) at their allocations (doc/noise.md) | met (noise bench, ss, the CI rehearsal of 5e028f2) |
 | 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −86.4 dBc at tt, −84.2 at ss, −89.3 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench, same run) |
-| 5 | duty3 | 50 ± 1.5 % | duty bench not built; div3 hand benches: σ 0.47/0.73/0.27 % at tt/ss/ff with the kit's mismatch models (worst ss sample 48.07 %): at risk | pending |
+| 5 | duty3 | 50 ± 1.5 % | duty bench on the schematic (e2 repairs, estimated wire loads), mean ± 3σ of 20 samples: met at tt −40 °C, ff −40 °C and ff 125 °C, missed at tt 125 °C (48.23 %), ss −40 °C (48.39 %) and ss 125 °C (47.90–52.00 %); the pins miss 50 ± 1.5 % except at ff −40 °C (signoff sim ... duty --samples 20 on commit db6c34d) | pending |
 | 6 | relock (model.relock_err_ps) | ≤ 10 ps | 0.254 ps at tt, 0.272 at ss, 0.255 at ff, 3.0–3.5 µs after a wake from 1 ms of standby (droop 9.5, 7.1 and 15.3 mV), each the worse of two starts: fb's first edge where the chain's own restart puts it (fitted: +55.6, +507.8 and −290.5 ps) and one oscillator period further out (fitted model, doc/model.md) | met (model bench, same run) |
 | stretch | coldstart (model.coldstart_us) | ≤ 15 µs (stretch, gates nothing) | 12.46 µs at tt, 13.03 at ss, 12.11 at ff, the largest of fref 245, 250 and 255 MHz, with the logic co-simulated; the lock pin rises at 28.83, 28.28 and 28.28 µs (coldstart_lock_us, printed) | printed (model bench, same run) |
 | 8 | standby_power | | not built (standby bench) | pending |
 | 9 | model_agreement (phase_step.diff_pct) | ≤ 20 % | 7.45 % at tt, 15.96 % at ss, 9.36 % at ff: the model bench's own fit, made again in the bench's run, against the settle deck's transistors for a 100 ps reference step; natural frequency 0.836/0.838 MHz and damping 0.930/0.861 (transistors/model) at tt, 0.759/0.738 MHz and 1.028/0.907 at ss, 0.890/0.967 MHz and 0.832/0.818 at ff (doc/phase_step.md) | met (phase_step bench, same run) |
 | margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; every stage swings 526–629 mVppd at its own input frequency, and the chain draws 9.14 mW at tt (doc/dividers.md) | met (divider bench, same run) |
+| margin | div3_fmax (div3_range.fmax_ghz), signoff/div3.toml | ≥ 9 GHz at −40 and 125 °C | 9.75 GHz at ss 125 °C, 11.25 at ss −40, 11.25 and 12.75 at tt, 13.5 and 15.0 (the search's top) at ff, on the extraction of the drawn cell (doc/div3.md) | met (div3_range bench, `signoff run -j 1 signoff/div3.toml` on a4f28c8) |
 | margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 468–628 mVppd into 150 fF, each output at its highest frequency; worst 468 at ss, /2 (doc/outbuf.md) | met (outbuf bench, same run) |
 | logic | logic_bench (logic.failures) | 0 | 0 failures (doc/logic.md) | met (logic bench, same run) |
 | logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
@@ -127,21 +131,23 @@ at ff), doc/plots/spur_tt.png (vctrl's ripple, spur bench at tt), doc/plots/vco_
 ```
 make loop CORNER=tt     # the whole transistor loop at tt: lock, power (by block) and spur
 make check              # the test command that .ci/run calls: pytest, the pending list, signoff run
+make layout             # draw div3, sign it off alone, write build/extracted/div3.spice
 ```
 
 `signoff` (the project's sign-off command, on this machine's PATH; `signoff help`) is a tool the
-project needs: `make check` ends with `signoff run signoff/fumarole.toml`, whose last line is the
-verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the
-pending list, signoff/pending, which CI prints. make builds a virtual environment (.venv, from the system's python3 with numpy, pytest and
-matplotlib, the packages the project imports) before its first Python step and puts it first on
-PATH, so the benches that signoff starts run in it; `.ci/run` installs apt's python3-venv where
-the system's python3 lacks it. The other make targets: `make bench BLOCK=vco
+project needs: `make check` draws div3 (layout/div3.py, with KLayout's Python module, $PYTHON_EXE)
+and ends with `signoff run` on signoff/div3.toml and then signoff/fumarole.toml, whose last lines
+are the verdicts. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the
+pending list, signoff/pending, which CI prints. make builds a virtual environment (.venv, from the
+system's python3 with numpy, pytest and matplotlib, the packages the project imports) before its
+first Python step and puts it first on PATH, so the benches that signoff starts run in it;
+`.ci/run` installs apt's python3-venv where the system's python3 lacks it. The other make targets: `make bench BLOCK=vco
 CORNER=ss [MISMATCH=1]` runs one bench; `make corners` runs every bench at every corner;
 `make loop-behavioural SWAP=0..3` runs the behavioural loop and its swaps (a design aid);
 `make logic` runs the logic's bench and reset test in Icarus;
 `make model CORNER=tt` runs the fitted loop model (doc/model.md), and `make noise CORNER=ss` the
-jitter budget (doc/noise.md). `make layout` and `make datasheet` stop with a message naming the
-pending rows, since those parts are not built yet.
+jitter budget (doc/noise.md). `make datasheet` stops with a message naming its pending row, since
+the datasheet is not built yet.
 
 ## Run time (design review R7, L12, C17)
 
@@ -180,6 +186,11 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   ended SIGNOFF OPEN in 3,577 s (59.6 minutes: 2,920 s of benches, 649 s of faults) with 20,817
   CPU seconds, 5.78 core-hours. The CI rehearsal of 3aaa49f (on the Xeon) took 6,216 s and 11.1
   core-hours.
+- **The drawn divide-by-3's own run**: `signoff run -j 1 signoff/div3.toml` (DRC, LVS, pex, the
+  div3_range bench at three corners and two temperatures, and the LVS fault) took 8.7 CPU minutes
+  and 8 min 46 s of wall time on the EPYC; DRC and LVS take seconds, and the bench's five short
+  transients a corner and temperature take the rest (doc/div3.md). No whole run with both
+  configurations has been timed.
 - **Does the plan hold?** In part, and not shown for the slow host. On the 2.45 GHz EPYC the loop
   bench's 33.7 CPU minutes and the whole run's 48.5 minutes scale by clock to about 31.8 and 45.7
   minutes on a 2.6 GHz host, within 35 and 48. No 2.0 GHz host was run this session. By the
@@ -189,6 +200,15 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   corners.
 
 ## What was run and what was not
+
+- The drawn divide-by-3: `signoff run -j 1 signoff/div3.toml` on a4f28c8 ended SIGNOFF PASS (no
+  DRC violation, LVS match, 627.3 fF of wiring, div3_fmax 9.75 GHz at ss 125 °C and more
+  elsewhere, the LVS fault caught). The outbuf bench ran at tt on the extraction (doc/outbuf.md).
+  The loop bench ran at tt on the extraction (`signoff sim -j 1 signoff/fumarole.toml loop
+  --corner tt` on d6f25c9, beside other ngspice runs on the host): lock at 0.7466 V on band 6 (0.7285 V
+  on the schematic), lock_freq 2.02 ppm, lock_phase 3.15 ps, power 45.03 mW with div3 12.95 mW,
+  spur −82.4 dBc, 37.9 CPU minutes (5.2 for the start, 32.7 for the closed run). No other bench
+  of signoff/fumarole.toml and no other corner has run on the extraction yet.
 
 - Run through signoff: `.ci/run` on a clean clone of 5e028f2 (the cells and benches of this
   commit), every bench at its corners and the three faults, with the figures above. It ended
