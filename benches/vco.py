@@ -157,42 +157,76 @@ def load_lines(temp):
 
 
 # The amplitude loop settles in about 0.3 us, far longer than a run, so every transient starts its
-# output (xvco.oo) at the rest found here once a temperature: secant steps on the detector's mean
-# error (v(xvco.vpd) - v(xvco.er), zero at rest) over a table run's window at code 8, 0.60 V.
+# output (xvco.oo) at a rest: the oo at which the detector's mean error (v(xvco.vpd) - v(xvco.er),
+# zero at rest) over a table run's window is within REST_ERROR_V. settle() finds it by secant steps
+# from a guess. The table's own runs are those steps, so a point whose guess lands within the bound
+# costs one run.
 REST_CODE, REST_VCTRL = 8, 0.60
 REST_FIRST = (1.05, 1.10)
 REST_ERROR_V, REST_TRIES = 2e-3, 5
+REST_RANGE = (0.5, 1.8)
+DETECTOR = ["v(xvco.vpd)", "v(xvco.er)"]
 OO_AT_TEMP = {}
 
 
-def rest_error(name, temp, rest):
-    """The detector's mean error over a table run's window with oo started at rest."""
-    path = os.path.join(RUNDIR, name)
-    waves = ["v(xvco.vpd)", "v(xvco.er)"]
-    ngspice(name, deck(name, REST_CODE, REST_VCTRL, temp, stop=TABLE_STOP, window=TABLE_WINDOW,
-                       rest=rest, extra=waves), temp)
-    data = measure.read_wrdata(path + ".dat")
-    late = data["time"] >= TABLE_STOP - TABLE_WINDOW
-    error = column(data, waves[0])[late] - column(data, waves[1])[late]
+def detector_error(data, start):
+    """The amplitude detector's mean error, v(xvco.vpd) - v(xvco.er), from start on."""
+    late = data["time"] >= start
+    error = column(data, DETECTOR[0])[late] - column(data, DETECTOR[1])[late]
     if error.size == 0 or not np.all(np.isfinite(error)):
-        raise measure.MeasureError(f"{name}: the detector's error is not finite")
+        raise measure.MeasureError("the detector's error is not finite")
     return float(error.mean())
 
 
+def next_rest(points, slope):
+    """The next oo to try from the runs so far, [(oo, error), ...]: the secant through the last two,
+    or a step along slope (the error's change with oo, negative) from a single run; held within
+    REST_RANGE."""
+    values = np.asarray(points, dtype=float)
+    if values.ndim != 2 or values.shape[1] != 2 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"no runs to step from: {points}")
+    (x1, e1) = values[-1]
+    if len(values) >= 2:
+        x0, e0 = values[-2]
+        if x1 != x0 and (e1 - e0) / (x1 - x0) < 0:
+            slope = (e1 - e0) / (x1 - x0)
+    if slope is None or not np.isfinite(slope) or not slope < 0:
+        raise ValueError(f"no falling slope to step along: {points}, {slope}")
+    return float(min(max(x1 - e1 / slope, REST_RANGE[0]), REST_RANGE[1]))
+
+
+def rest_slope(points):
+    """The error's change with oo through the last two runs, or None."""
+    if len(points) < 2 or points[-1][0] == points[-2][0]:
+        return None
+    (x0, e0), (x1, e1) = points[-2:]
+    slope = (e1 - e0) / (x1 - x0)
+    return slope if slope < 0 else None
+
+
+def settle(name, code, vctrl, temp, guesses, slope, stop=TABLE_STOP, window=TABLE_WINDOW):
+    """Runs code at vctrl with oo started at each of guesses, then at secant steps, until the
+    detector's error is within REST_ERROR_V. Returns run()'s figures, the ratings of that run and
+    the runs' (oo, error) points; the last point is the rest."""
+    points, pending = [], list(guesses)
+    while True:
+        oo = pending.pop(0) if pending else next_rest(points, slope)
+        label = name if not points else f"{name}_r{len(points)}"
+        ratings = {}
+        figures = run(label, code, vctrl, temp, stop=stop, window=window, ratings=ratings, rest=oo)
+        points.append((oo, ratings["error"]))
+        if abs(ratings["error"]) <= REST_ERROR_V and not pending:
+            return figures, ratings, points
+        if len(points) >= REST_TRIES:
+            raise RuntimeError(f"{name}: oo's rest not found in {REST_TRIES} runs: {points}")
+
+
 def oo_rest(temp):
-    """xvco.oo at the amplitude loop's rest at temp (cached)."""
+    """xvco.oo at the amplitude loop's rest at temp, code 8, 0.60 V (cached; the loop benches)."""
     if temp in OO_AT_TEMP:
         return OO_AT_TEMP[temp]
     tag = f"{temp:g}".replace("-", "m")
-    points = [(x, rest_error(f"rest_{tag}_{i}", temp, x)) for i, x in enumerate(REST_FIRST)]
-    while abs(points[-1][1]) > REST_ERROR_V:
-        if len(points) >= REST_TRIES:
-            raise RuntimeError(f"oo's rest at {temp:g} C not found: {points}")
-        (x0, e0), (x1, e1) = points[-2:]
-        if e1 == e0:
-            raise RuntimeError(f"oo's rest at {temp:g} C: no slope between {x0} and {x1} V")
-        x2 = min(max(x1 - e1 * (x1 - x0) / (e1 - e0), 0.5), 1.8)
-        points.append((x2, rest_error(f"rest_{tag}_{len(points)}", temp, x2)))
+    points = settle(f"rest_{tag}", REST_CODE, REST_VCTRL, temp, REST_FIRST, None)[2]
     OO_AT_TEMP[temp] = points[-1][0]
     print(f"# xvco.oo at rest, {temp:g} C: {points[-1][0]:.5f} V (detector error "
           f"{points[-1][1] * 1e3:.2f} mV, {len(points)} runs)", file=sys.stderr)
@@ -228,18 +262,18 @@ def circuit_lines(title, code, vctrl, temp, rest=None, transient=True):
     ]
 
 
-# The pair's tail node, the first tail's emitter, both nodes of every bank switch and the bits on
-# their gates: the table runs write these beside the tank and the buffer for the switches' rating,
-# the pair's Vce and the tail's Vce.
-PROBES = ["v(xvco.ep)", "v(xvco.ec)", "v(xvco.et1)"] + [f"v(xvco.s{bit}{side})" for bit in range(4) for side in "pn"] + \
+# The pair's tail node and bases, the first tail's emitter, the detector's two inputs, both nodes
+# of every bank switch and the bits on their gates: the table runs write these beside the tank and
+# the buffer for the switches' rating, the pair's Vce and Vbc, the tail's Vce and the loop's error.
+PROBES = ["v(xvco.ep)", "v(xvco.ec)", "v(xvco.et1)", "v(xvco.bp)", "v(xvco.bn)"] + DETECTOR + [f"v(xvco.s{bit}{side})" for bit in range(4) for side in "pn"] + \
          [f"v(b{bit})" for bit in range(4)]
 WAVES = ["v(tankp)", "v(tankn)", "v(outp)", "v(outn)"]
 
 
 def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=None, options="",
-         probes=False, rest=None, extra=()):
+         probes=False, rest=None):
     start = measured_from(stop) if window is None else stop - window
-    waves = WAVES + (PROBES if probes else []) + list(extra)
+    waves = WAVES + (PROBES if probes else [])
     lines = [
         *circuit_lines(f"run {name}", code, vctrl, temp, rest),
         "* kick: 2 mA for 40 ps across the tank, so that the oscillation starts at once",
@@ -247,7 +281,7 @@ def deck(name, code, vctrl, temp, step=T_STEP, max_step=T_STEP, stop=T_STOP, win
         *load_lines(temp),
         simulate.TOLERANCES,
         *([options] if options else []),
-        *([f".save {' '.join(waves)} i(vccvco)"] if probes or extra else []),
+        *([f".save {' '.join(waves)} i(vccvco)"] if probes else []),
         f".tran {step:g} {stop:g} 0 {max_step:g}",
         ".control",
         simulate.KLU + "run",
@@ -297,16 +331,17 @@ def ngspice(name, text, temp):
 
 
 def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP, window=None, options="",
-        steps=None, ratings=None):
-    """One ngspice run; returns (frequency in Hz, buffer swing in Vppd, tank swing in Vppd, and the
-    oscillator's own current from vcc), measured over the run's last window seconds (by default
-    T_MEAS, or from T_SETTLE on in a shortened run); steps, a list, receives the time steps of the
-    measured window; ratings, a dict, receives switch_voltage(), least_vce() and largest_tail_vce()
-    of that window."""
+        steps=None, ratings=None, rest=None):
+    """One ngspice run with oo started at rest (oo_rest() at temp unless given); returns (frequency
+    in Hz, buffer swing in Vppd, tank swing in Vppd, and the oscillator's own current from vcc),
+    measured over the run's last window seconds (by default T_MEAS, or from T_SETTLE on in a
+    shortened run); steps, a list, receives the time steps of the measured window; ratings, a dict,
+    receives the switch voltage, the pair's least and largest Vce and largest Vbc, the tail's
+    largest Vce and the detector's error over that window."""
     start = measured_from(stop) if window is None else stop - window
     path = os.path.join(RUNDIR, name)
     text = ngspice(name, deck(name, code, vctrl, temp, step, max_step, stop, window, options,
-                              probes=ratings is not None), temp)
+                              probes=ratings is not None, rest=rest), temp)
     icc = re.search(r"^icc\s*=\s*(\S+)", text, re.M)
     if not icc:
         raise RuntimeError(f"{name}: no supply current measured")
@@ -322,6 +357,9 @@ def run(name, code, vctrl, temp=TEMP, step=T_STEP, max_step=T_STEP, stop=T_STOP,
         ratings["switch"] = switch_voltage(data, start)
         ratings["vce"] = least_vce(data, start)
         ratings["tail_vce"] = largest_tail_vce(data, start)
+        ratings["vce_max"] = largest_vce(data, start)
+        ratings["vbc_max"] = largest_vbc(data, start)
+        ratings["error"] = detector_error(data, start)
     return f, float(np.ptp(out[late])), float(np.ptp(tank[late])), -float(icc.group(1))
 
 
@@ -475,6 +513,27 @@ def least_vce(data, start):
     return float(vce.min())
 
 
+def largest_vce(data, start):
+    """The cross-coupled pair's largest collector-emitter voltage from start on (both devices)."""
+    late = data["time"] >= start
+    ep = column(data, "v(xvco.ep)")[late]
+    vce = np.maximum(column(data, "v(tankp)")[late] - ep, column(data, "v(tankn)")[late] - ep)
+    if vce.size == 0 or not np.all(np.isfinite(vce)):
+        raise measure.MeasureError("the pair's Vce is not finite")
+    return float(vce.max())
+
+
+def largest_vbc(data, start):
+    """The cross-coupled pair's largest base-collector voltage from start on (both devices):
+    positive is forward bias."""
+    late = data["time"] >= start
+    vbc = np.maximum(column(data, "v(xvco.bp)")[late] - column(data, "v(tankp)")[late],
+                     column(data, "v(xvco.bn)")[late] - column(data, "v(tankn)")[late])
+    if vbc.size == 0 or not np.all(np.isfinite(vbc)):
+        raise measure.MeasureError("the pair's Vbc is not finite")
+    return float(vbc.max())
+
+
 def largest_tail_vce(data, start):
     """The first tail device's largest collector-emitter voltage, v(ec) - v(et1), from start on."""
     late = data["time"] >= start
@@ -619,54 +678,93 @@ def gain_at(code, v_fit, frequency_at):
     return kvco, v8
 
 
+# Each code's middle point first: its rest guides the guesses at the ends of its range.
+TABLE_ORDER = (REST_VCTRL,) + tuple(v for v in VCTRL if v != REST_VCTRL)
+
+
+def rest_guess(rests, code, vctrl):
+    """A first oo for (code, vctrl) from the rests found so far ({(code, vctrl): oo}): at
+    REST_VCTRL the previous two codes' rests carried on in a line (or the previous code's alone);
+    elsewhere the code's own rest at REST_VCTRL moved as the previous code's moved between the two
+    voltages. None where nothing guides a guess."""
+    if vctrl == REST_VCTRL:
+        before = [rests.get((code - back, REST_VCTRL)) for back in (1, 2)]
+        if before[0] is None:
+            return None
+        return before[0] if before[1] is None else 2 * before[0] - before[1]
+    middle = rests.get((code, REST_VCTRL))
+    if middle is None:
+        return None
+    if (code - 1, vctrl) in rests and (code - 1, REST_VCTRL) in rests:
+        return middle + rests[code - 1, vctrl] - rests[code - 1, REST_VCTRL]
+    return middle
+
+
 def worst_picks(table, ratings, overlaps, steps_v):
     """The bench's worst figures over every (code, vctrl): the least band overlap and buffer swing,
-    the largest band step, and the points of the largest switch voltage, the least Vce of the pair
-    and the largest Vce of the tail."""
+    the largest band step, the points of the largest switch voltage, the pair's least and largest
+    Vce and largest Vbc, the tail's largest Vce, and the largest detector error."""
     return {"overlap_steps": min(overlaps), "swing": min(table[k][1] for k in table),
             "band_step_v_max": max(steps_v),
             "switch_at": max(ratings, key=lambda key: ratings[key]["switch"][0]),
             "vce_at": min(ratings, key=lambda key: ratings[key]["vce"]),
-            "tail_vce_at": max(ratings, key=lambda key: ratings[key]["tail_vce"])}
+            "tail_vce_at": max(ratings, key=lambda key: ratings[key]["tail_vce"]),
+            "vce_max_at": max(ratings, key=lambda key: ratings[key]["vce_max"]),
+            "vbc_max_at": max(ratings, key=lambda key: ratings[key]["vbc_max"]),
+            "error_at": max(ratings, key=lambda key: abs(ratings[key]["error"]))}
 
 
 def main():
     os.makedirs(RUNDIR, exist_ok=True)
     print(f"# vco bench: loads {LOADS}, vbn_cml {VBN}, temp {TEMP:g} C, header {HEADER}", file=sys.stderr)
-    table, ratings = {}, {}
+    table, ratings, rests = {}, {}, {}
+    slope, runs = None, 0
     try:
         for code in CODES:
-            for v in VCTRL:
-                ratings[code, v] = {}
-                table[code, v] = run(f"c{code:02d}_v{int(round(v * 100)):03d}", code, v,
-                                     stop=TABLE_STOP, window=TABLE_WINDOW, ratings=ratings[code, v])
+            for v in TABLE_ORDER:
+                guess = rest_guess(rests, code, v)
+                table[code, v], ratings[code, v], points = settle(
+                    f"c{code:02d}_v{int(round(v * 100)):03d}", code, v, TEMP,
+                    REST_FIRST if guess is None else [guess], slope)
+                rests[code, v] = points[-1][0]
+                slope = rest_slope(points) or slope
+                runs += len(points)
                 f, sw, tk, icc = table[code, v]
-                switch_v, bit, pair = ratings[code, v]["switch"]
+                rating = ratings[code, v]
+                switch_v, bit, pair = rating["switch"]
                 print(f"# code {code:2d} vctrl {v:.2f}: {f / 1e9:.4f} GHz, buffer {sw * 1e3:.0f} "
                       f"mVppd, tank {tk * 1e3:.0f} mVppd, Icc {icc * 1e3:.2f} mA, switch {bit} "
-                      f"{pair} {switch_v:.3f} V, pair's Vce {ratings[code, v]['vce']:.3f} V, tail's "
-                      f"Vce {ratings[code, v]['tail_vce']:.3f} V",
+                      f"{pair} {switch_v:.3f} V, pair's Vce {rating['vce']:.3f}-{rating['vce_max']:.3f} V "
+                      f"and Vbc {rating['vbc_max']:.3f} V, tail's Vce {rating['tail_vce']:.3f} V, oo "
+                      f"{rests[code, v]:.4f} V (error {rating['error'] * 1e3:+.2f} mV, {len(points)} runs)",
                       file=sys.stderr)
+        print(f"# {runs} table runs for {len(table)} points", file=sys.stderr)
 
         freq = {code: np.array([table[code, v][0] for v in VCTRL]) for code in CODES}
         f_low, f_high, overlaps, steps_v = band_figures(freq)
 
         band8g, v8 = band_for(freq)
-        kvco, v8 = gain_at(band8g, v8, lambda name, code, v: run(name, code, v, stop=TABLE_STOP,
-                                                                  window=TABLE_WINDOW)[0])
+        kvco, v8 = gain_at(band8g, v8, lambda name, code, v: settle(
+            name, code, v, TEMP, [float(np.interp(v, VCTRL, [rests[code, x] for x in VCTRL]))], slope)[0][0])
         kvco_030, kvco_090 = (kvco_at(freq[band8g], v) for v in KVCO_AT)
 
         # Each temperature runs the other end's three table decks of its 8 GHz band, since signoff
         # runs the two temperatures apart and neither may wait for the other's folder.
-        at_end = {}
+        at_end, fs_at = {}, {}
         for temp in TEMP_ENDS:
             if temp == TEMP:
                 fs = freq[band8g]
             else:
                 tag = f"{temp:g}C".replace("-", "m")
-                fs = np.array([run(f"drift_c{band8g:02d}_v{int(round(v * 100)):03d}_{tag}", band8g, v,
-                                   temp=temp, stop=TABLE_STOP, window=TABLE_WINDOW, ratings={})[0]
-                               for v in VCTRL])
+                there = {}
+                for v in TABLE_ORDER:
+                    guess = rests[band8g, v] + there.get(REST_VCTRL, rests[band8g, REST_VCTRL]) - \
+                        rests[band8g, REST_VCTRL]
+                    figures, _, points = settle(f"drift_c{band8g:02d}_v{int(round(v * 100)):03d}_{tag}",
+                                                band8g, v, temp, [guess], slope)
+                    there[v] = points[-1][0]
+                    fs_at[v] = figures[0]
+                fs = np.array([fs_at[v] for v in VCTRL])
             at_end[temp] = frequency_at(fs, v8)
         drift = drift_ppm_per_k(at_end[TEMP_ENDS[0]], at_end[TEMP_ENDS[1]], *TEMP_ENDS)
         print(f"# code {band8g} at {v8:.4f} V: " + ", ".join(
@@ -691,14 +789,20 @@ def main():
           f"{vce_at[0]}, vctrl {vce_at[1]:.2f} V; largest Vce of the tail "
           f"{ratings[tail_at]['tail_vce']:.3f} V at code {tail_at[0]}, vctrl {tail_at[1]:.2f} V",
           file=sys.stderr)
+    for label, key, at in (("largest Vce of the pair", "vce_max", worst["vce_max_at"]),
+                           ("largest Vbc of the pair", "vbc_max", worst["vbc_max_at"]),
+                           ("largest detector error", "error", worst["error_at"])):
+        print(f"# {label} {ratings[at][key]:.4f} V at code {at[0]}, vctrl {at[1]:.2f} V", file=sys.stderr)
 
     with open(os.path.join(RUNDIR, "vco_table.csv"), "w", newline="") as stream:
         out = csv.writer(stream)
         out.writerow(["code", "vctrl_v", "f_ghz", "swing_mvppd", "tank_mvppd", "icc_vco_ma",
-                      "corner", "temp_c", "vdd_v", "vcc_v", "loads", "vbn"])
+                      "oo_v", "error_mv", "corner", "temp_c", "vdd_v", "vcc_v", "loads", "vbn"])
         for (code, v), (f, sw, tk, icc) in sorted(table.items()):
             out.writerow([code, f"{v:.2f}", f"{f / 1e9:.5f}", f"{sw * 1e3:.1f}", f"{tk * 1e3:.1f}",
-                          f"{icc * 1e3:.3f}", CORNER, f"{TEMP:g}", VDD, VCC, LOADS, VBN])
+                          f"{icc * 1e3:.3f}", f"{rests[code, v]:.5f}",
+                          f"{ratings[code, v]['error'] * 1e3:.3f}", CORNER, f"{TEMP:g}", VDD, VCC,
+                          LOADS, VBN])
 
     figures = {
         "f_low_ghz": f_low / 1e9,
@@ -718,6 +822,10 @@ def main():
         "vce_min_code": vce_at[0],
         "vce_min_vctrl_v": vce_at[1],
         "tail_vce_max": ratings[tail_at]["tail_vce"],
+        "vce_max": ratings[worst["vce_max_at"]]["vce_max"],
+        "vbc_max": ratings[worst["vbc_max_at"]]["vbc_max"],
+        "rest_error_mv": abs(ratings[worst["error_at"]]["error"]) * 1e3,
+        "tank_rest_mvppd": table[REST_CODE, REST_VCTRL][2] * 1e3,
         "startup_gain": gain,
     }
     for name, value in figures.items():

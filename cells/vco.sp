@@ -9,22 +9,25 @@ XMpass vbf enb vbn_cml vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; buffer tails and 
 XMoff vbf enb gnd gnd sg13_lv_nmos w=1u l=0.13u              ; en low: every sink off
 Xcvbf vbf gnd cap_cmim w=10u l=10u
 
-* PAIR BASE BIAS
-Xrbb_t vcc vbb gnd rppd w=1u l=7.5u                           ; 2.0 kohm: vbb = 0.92 vcc, which the buffer's level and the dividers need
-Xrbb_b vbb vbb_sw gnd rppd w=1u l=88u                         ; 23 kohm
-XMbb_sw vbb_sw en gnd gnd sg13_hv_nmos w=2u l=0.45u           ; hv: sees vcc when off; divider off in standby
+* BASE BIAS
+* One ladder sets both base levels. The pair's bases sit at vbb, low enough that the collector's
+* trough stays 0.4 V above the emitter hot; the buffer's followers sit at vbo, which the
+* dividers' input level needs.
+Xrbb_t vcc vbo gnd rppd w=1u l=3.7u                           ; 1.0 kohm: vbo = 0.92 vcc
+Xrbb_m vbo vbb gnd rppd w=1u l=3.7u                           ; 1.0 kohm: vbb = 0.84 vcc
+Xrbb_b vbb vbb_sw gnd rppd w=1u l=40u                         ; 10.5 kohm: 0.2 mA, 1.7 kohm at vbb against the pair's base current
+XMbb_sw vbb_sw en gnd gnd sg13_hv_nmos w=4u l=0.45u           ; hv: sees vcc when off; ladder off in standby
 Xcvbb vbb gnd cap_cmim w=20u l=20u                            ; 0.6 pF: AC ground for the base resistors
+Xcvbo vbo gnd cap_cmim w=14u l=14u                            ; 0.3 pF
 
 * CORE
 * The bases are coupled through capacitors (k about 0.44) and biased at vbb, so each base swings
-* less than its collector. The pair's own Vce still falls to 0.25 V at ff, 125 C, code 0
-* (doc/notes/vco-amplitude-loop.md). The tail collects at ec through
-* rce, whose drop holds the tail's Vce under 1.6 V with vbb as high as the buffer needs.
+* less than its collector and the pair stays out of saturation at the loop's settled swing.
 XQ1 tankp bp ep gnd npn13G2 Nx=4
 XQ2 tankn bn ep gnd npn13G2 Nx=4
 Xcc1 tankn bp cap_cmim w=5.8u l=5.8u                          ; k about 0.44 against Cpi + Cmu of the pair (5u gave 0.40)
 Xcc2 tankp bn cap_cmim w=5.8u l=5.8u
-Xrce ep ec gnd rppd w=4u l=1.5u                               ; 100 ohm: 0.2-0.3 V at the settled tail current
+Xrce ep ec gnd rppd w=8u l=1.5u                               ; 50 ohm: holds the tail's Vce under 1.6 V at ff, 125 C
 Xrb1 bp vbb gnd rppd w=1u l=19u                               ; 5 kohm: DC path only
 Xrb2 bn vbb gnd rppd w=1u l=19u
 XQt1 ec vbt et1 gnd npn13G2 Nx=8                              ; 16 units in two devices: about 7.5 mA at start, 2-4 mA settled
@@ -38,9 +41,20 @@ Xret2 et2 gnd gnd rppd w=1u l=0.5u m=8
 XQd1 vcc bp vpk gnd npn13G2 Nx=1 selft=0                      ; followers on both bases charge vpk to the upper peak
 XQd2 vcc bn vpk gnd npn13G2 Nx=1 selft=0
 Xcpk vpk gnd cap_cmim w=10u l=10u
-Xrpk vpk vpd gnd rppd w=1u l=14u                              ; sets the swing: at rest vpk sits this drop (0.15 V) above er
-XQpk vpd vbf epk gnd npn13G2 Nx=1 selft=0                     ; about 40 uA bleed
-Xrepk epk gnd gnd rppd w=1u l=16u
+Xrpk vpk vpd gnd rppd w=1u l=16.5u                              ; sets the swing: at rest vpk sits this drop (0.15 V at 27 C) above er
+XQpk vpd vbf epk gnd npn13G2 Nx=1 selft=0                     ; flat part of the bleed, about 11 uA
+Xrepk epk gnd gnd rppd w=1u l=59u
+
+* SET POINT
+* The detector's gain from swing to drop falls as it warms, so with a flat drop the swing rose 25%
+* from -40 to 125 C. Most of the bleed is half a Vbe over a resistor, so the drop falls with
+* temperature (about -0.22 mV/K) and holds the swing.
+XPq vq smax vcc vcc sg13_hv_pmos w=3u l=1u                    ; about 30 uA from the tail reference, off in standby
+Xrm1 vq qb gnd rppd w=0.5u l=38u                              ; 20 kohm over 40 kohm: vq = 1.5 Vbe
+Xrm2 qb gnd gnd rppd w=0.5u l=76u
+XQm vq qb gnd gnd npn13G2 Nx=1 selft=0
+XQvb vpd vq evb gnd npn13G2 Nx=1 selft=0                      ; about 30 uA at 27 C, falling with Vbe
+Xrevb evb gnd gnd rppd w=1u l=51u                             ; 13 kohm under half a Vbe
 Xrcm1 bp bcm gnd rppd w=0.5u l=40u                            ; 21 kohm a side: the bases' mean, which falls as the swing grows
 Xrcm2 bn bcm gnd rppd w=0.5u l=40u
 Xccm bcm gnd cap_cmim w=8u l=8u
@@ -51,7 +65,7 @@ Xrers ers gnd gnd rppd w=1u l=16u
 * AMPLITUDE AMPLIFIER
 XMa1 a1 vpd atail gnd sg13_hv_nmos w=10u l=2u                ; hv: the inputs sit near vcc/2
 XMa2 oo er atail gnd sg13_hv_nmos w=10u l=2u
-Xrat atail asw gnd rppd w=1u l=40u                            ; about 30 uA: oo slews 1 V in about 0.1 us
+Xrat atail asw gnd rppd w=1u l=20u                            ; 5 kohm, 30 uA at ss, -40 C: oo slews 1 V in about 0.1 us
 XMa_sw asw en gnd gnd sg13_hv_nmos w=2u l=0.45u
 XMa3 a1 a1 vcc vcc sg13_hv_pmos w=4u l=2u
 XMa4 oo a1 vcc vcc sg13_hv_pmos w=4u l=2u
@@ -75,8 +89,13 @@ XMvbt vbt enb gnd gnd sg13_lv_nmos w=1u l=0.13u
 Xcvbt vbt gnd cap_cmim w=15u l=15u
 
 * BUFFER
-XQe1 vcc bn outp gnd npn13G2 Nx=1                             ; bn follows tankp, so it drives outp
-XQe2 vcc bp outn gnd npn13G2 Nx=1
+* The followers' bases are coupled from the pair's bases and biased at vbo of their own.
+Xcf1 bn fbn cap_cmim w=10u l=10u                              ; 0.15 pF against about 15 fF at the follower's base
+Xcf2 bp fbp cap_cmim w=10u l=10u
+Xrf1 fbn vbo gnd rppd w=1u l=19u                              ; 5 kohm: corner near 0.2 GHz
+Xrf2 fbp vbo gnd rppd w=1u l=19u
+XQe1 vcc fbn outp gnd npn13G2 Nx=1                            ; bn follows tankp, so it drives outp
+XQe2 vcc fbp outn gnd npn13G2 Nx=1
 XQbt1 outp vbf ebt1 gnd npn13G2 Nx=2                          ; 2 units: 1.0 mA, slews 60 fF at 16 V/ns
 Xrebt1 ebt1 gnd gnd rppd w=1u l=0.5u m=2
 XQbt2 outn vbf ebt2 gnd npn13G2 Nx=2
@@ -165,6 +184,8 @@ Cw_tankp tankp gnd 40f   ; estimated wire load, 200 um at 2 fF/10 um
 Cw_tankn tankn gnd 40f   ; estimated wire load, 200 um at 2 fF/10 um
 Cw_bp bp gnd 6f          ; estimated wire load, 30 um at 2 fF/10 um
 Cw_bn bn gnd 6f          ; estimated wire load, 30 um at 2 fF/10 um
+Cw_fbp fbp gnd 4f        ; estimated wire load, 20 um at 2 fF/10 um
+Cw_fbn fbn gnd 4f        ; estimated wire load, 20 um at 2 fF/10 um
 Cw_outp outp gnd 20f     ; estimated wire load, 100 um at 2 fF/10 um
 Cw_outn outn gnd 20f     ; estimated wire load, 100 um at 2 fF/10 um
 Cw_ec ec gnd 6f          ; estimated wire load, 30 um at 2 fF/10 um

@@ -203,25 +203,39 @@ def test_worst_picks(vco, order):
     switch = {(0, 0.25): 1.41, (0, 0.95): 1.93, (15, 0.25): 1.22, (15, 0.95): 1.57}
     vce = {(0, 0.25): 0.31, (0, 0.95): 0.18, (15, 0.25): 0.52, (15, 0.95): 0.27}
     tail = {(0, 0.25): 1.52, (0, 0.95): 1.38, (15, 0.25): 1.21, (15, 0.95): 1.66}
+    vce_max = {(0, 0.25): 1.41, (0, 0.95): 1.52, (15, 0.25): 1.33, (15, 0.95): 1.47}
+    vbc = {(0, 0.25): 0.21, (0, 0.95): 0.18, (15, 0.25): 0.29, (15, 0.95): 0.24}
+    error = {(0, 0.25): 0.4e-3, (0, 0.95): -1.7e-3, (15, 0.25): 1.1e-3, (15, 0.95): -0.2e-3}
     table = {key: (8e9, swings[key], 1.0, 0.01) for key in keys}
-    ratings = {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key], "tail_vce": tail[key]}
-               for key in keys}
+
+    def rated():
+        return {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key], "tail_vce": tail[key],
+                      "vce_max": vce_max[key], "vbc_max": vbc[key], "error": error[key]}
+                for key in keys}
+
     overlaps, steps = [0.71, 0.56, 0.78][::order], [0.41, 0.54, 0.38][::order]
-    worst = vco.worst_picks(table, ratings, overlaps, steps)
+    worst = vco.worst_picks(table, rated(), overlaps, steps)
     assert worst["overlap_steps"] == 0.56
     assert worst["swing"] == 0.47
     assert worst["band_step_v_max"] == 0.54
     assert worst["switch_at"] == (0, 0.95)
     assert worst["vce_at"] == (0, 0.95)
     assert worst["tail_vce_at"] == (15, 0.95)
+    assert worst["vce_max_at"] == (0, 0.95)
+    assert worst["vbc_max_at"] == (15, 0.25)
+    assert worst["error_at"] == (0, 0.95)        # by size, whatever its sign
     # The largest switch voltage and the least Vce at different points.
     vce[(15, 0.95)] = 0.11
     tail[(0, 0.25)] = 1.71
-    ratings = {key: {"switch": (switch[key], 3, "vdg"), "vce": vce[key], "tail_vce": tail[key]}
-               for key in keys}
-    worst = vco.worst_picks(table, ratings, overlaps, steps)
+    vce_max[(15, 0.25)] = 1.58
+    vbc[(0, 0.25)] = 0.35
+    error[(15, 0.25)] = -2.4e-3
+    worst = vco.worst_picks(table, rated(), overlaps, steps)
     assert worst["vce_at"] == (15, 0.95)
     assert worst["tail_vce_at"] == (0, 0.25)
+    assert worst["vce_max_at"] == (15, 0.25)
+    assert worst["vbc_max_at"] == (0, 0.25)
+    assert worst["error_at"] == (15, 0.25)
 
 
 def start_stub(vco, tmp_path, monkeypatch, runs_that_stop):
