@@ -93,6 +93,9 @@ MODELS_ff := mos_ff res_bcs cap_bcs hbt_bcs dio_ff
 VDD_tt := 1.2
 VDD_ss := 1.14
 VDD_ff := 1.26
+VCC_tt := 2.5
+VCC_ss := 2.375
+VCC_ff := 2.625
 define corner_folder
 	@test -n "$(MODELS_$(3))" || { echo "make $@: no corner '$(3)' (tt, ss or ff)"; exit 2; }
 	@mkdir -p $(1)
@@ -103,7 +106,7 @@ define corner_folder
 	  echo ".lib $$M/cornerMOSlv.lib $$1"; echo ".lib $$M/cornerMOShv.lib $$1"; \
 	  echo ".lib $$M/cornerRES.lib $$2"; echo ".lib $$M/cornerCAP.lib $$3"; \
 	  echo ".lib $$M/cornerHBT.lib $$4"; echo ".lib $$M/cornerDIO.lib $$5"; \
-	  echo ".option method=trap"; echo ".temp $(or $(4),27)"; echo ".param vdd=$(VDD_$(3))"; \
+	  echo ".option method=trap"; echo ".temp $(or $(4),27)"; echo ".param vdd=$(VDD_$(3)) vcc=$(VCC_$(3))"; \
 	  for f in $(2); do echo ".include $(CURDIR)/$$f"; done; \
 	  } > $(1)/header.sp
 endef
@@ -122,9 +125,9 @@ count-gate:
 	@grep -E "^(fb edge|fb_gated|t )" $(BUILD)/count_gate_$(CORNER)_$(TEMP)/run.log
 
 vco-amp:
-	$(call corner_folder,$(BUILD)/vco_amp_$(CORNER)_$(TEMP),cells/vco.sp cells/cml_div2.sp cells/div3.sp top/coil.sp,$(CORNER),$(TEMP))
+	$(call corner_folder,$(BUILD)/vco_amp_$(CORNER)_$(TEMP),cells/vco.sp cells/cml_div2.sp cells/div3.sp cells/bias.sp top/coil.sp,$(CORNER),$(TEMP))
 	cd $(BUILD)/vco_amp_$(CORNER)_$(TEMP) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/vco_amp.sp > run.log 2>&1
-	@grep -E "^(t |step |oo_)" $(BUILD)/vco_amp_$(CORNER)_$(TEMP)/run.log
+	@grep -E "^(vbn_cml |t |settled_|step |oo_)" $(BUILD)/vco_amp_$(CORNER)_$(TEMP)/run.log
 
 vwin-trip:
 	$(call corner_folder,$(BUILD)/vwin_trip_$(CORNER)_$(TEMP),cells/vwin.sp,$(CORNER),$(TEMP))

@@ -25,8 +25,8 @@ Xcvbo vbo gnd cap_cmim w=14u l=14u                            ; 0.3 pF
 * less than its collector and the pair stays out of saturation at the loop's settled swing.
 XQ1 tankp bp ep gnd npn13G2 Nx=4
 XQ2 tankn bn ep gnd npn13G2 Nx=4
-Xcc1 tankn bp cap_cmim w=5.8u l=5.8u                          ; k about 0.44 against Cpi + Cmu of the pair (5u gave 0.40)
-Xcc2 tankp bn cap_cmim w=5.8u l=5.8u
+Xcc1 tankn bp cap_cmim w=6.1u l=6.1u                          ; k 0.44 at ss, 125 C against the pair and the followers' coupling (5.8u gave 0.42)
+Xcc2 tankp bn cap_cmim w=6.1u l=6.1u
 Xrce ep ec gnd rppd w=8u l=1.5u                               ; 50 ohm: holds the tail's Vce under 1.6 V at ff, 125 C
 Xrb1 bp vbb gnd rppd w=1u l=19u                               ; 5 kohm: DC path only
 Xrb2 bn vbb gnd rppd w=1u l=19u
