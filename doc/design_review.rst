@@ -201,10 +201,13 @@ The first loop
      - The oscillator's amplitude is unregulated: loop gain 1.57 at ss, hard saturation at ff.
      - medium
      - A 16-unit tail whose base an amplitude loop sets (peak detector on the bases, amplifier
-       on the tail's reference), k of 0.44, and rce under the pair (design review C8).
-     - vco bench: startup_gain 2.23 at ss 125 C (tank alone), tail_vce_max at most 1.34 V, met.
-       The pair's own Vce reaches 0.188, 0.243 and 0.306 V at ff, tt and ss 125 C, code 0,
-       0.95 V (CI rehearsal of 5e028f2; ``fumarole:spec:vco_vce_min``, doc/notes/vco-pair-vce.md).
+       on the tail's reference), k of 0.44, and rce of 50 ohm under the pair (design review C8).
+       The pair's bases sit at 0.84 vcc, the buffer's followers are coupled from them and biased
+       at 0.92 vcc, and the set point falls with temperature (design review D1, D2).
+     - vco bench, every point at its own rest (design review D3): vce_min 0.465-0.639 V (least
+       at ff 125 C, code 0, 0.25 V), startup_gain 2.30 at ss 125 C, tail_vce_max at most
+       1.435 V, met at tt, ss and ff, -40 and 125 C (``signoff sim ... vco --corner C --at
+       temp=T`` on 8201cb3; doc/notes/vco-pair-vce.md).
    * - L7
      - Unselected outputs fed through the select: 3.7 ps p-p at the pins.
      - medium

@@ -10,32 +10,37 @@ at vcc.
 | vcc, vdd, gnd | 2.5 V, 1.2 V, 0 V | supplies. vdd feeds CMOS inverters only and carries no static current |
 | vctrl | 0.25–0.95 V | a higher vctrl gives less varactor capacitance and a higher frequency (Kvco > 0). Its load is the varactors' source and drain (junctions and channel), with no DC current but leakage |
 | b3..b0 | CMOS, b3 the most significant | band code. A higher code adds bank capacitance and lowers the frequency by about 1% a code at 8 GHz |
-| en | CMOS, active high | low turns off every tail, the base divider, the bank's level ladder and the varactor's tap ladder, and holds the amplitude loop's output oo at vdd |
+| en | CMOS, active high | low turns off every tail, the base ladder, the bank's level ladder and the varactor's tap ladder, and holds the amplitude loop's output oo at vdd |
 | tankp, tankn | tank | to the coil |
-| outp, outn | CML at emitter-follower level | buffer from the pair's base nodes, in phase with tankp and tankn. Common mode vbb − Vbe, about 1.42 V at tt (vcc − 1.08 V). The swing grows with frequency, since the coil's Rp goes as f² |
+| outp, outn | CML at emitter-follower level | buffer coupled from the pair's base nodes, in phase with tankp and tankn. Common mode vbo − Vbe, about 1.42 V at tt (vcc − 1.08 V). The swing follows the base swing, which the amplitude loop holds |
 | vbn_cml | bias | CML unit tail bias from the bias cell, about 0.94–0.95 V at tt, 27 °C. It biases the buffer's tails and the amplitude loop's current sinks |
 | itap | bias, current in | the varactor's tap ladder current from the bias cell's reference (leg XPt, 2.5 I), 44–56 µA over the corners run. The top tap sits at this port |
 
 ## Design
 
-- **Core.** The pair's bases are coupled from the opposite collectors through 5.8 µm cap_cmim
-  (k of 0.43–0.44 in the gain deck) and biased at vbb = 0.92·vcc. The pair's emitters (ep) join
-  the tail's collectors (ec) through rce, 100 Ω, whose 0.2–0.3 V drop at the settled current keeps
-  the tail's Vce under 1.6 V. vbb itself cannot come down, because the buffer's level vbb − Vbe
-  is the dividers' input level (doc/notes/vco-amplitude-loop.md).
+- **Core.** The pair's bases are coupled from the opposite collectors through 6.1 µm cap_cmim
+  (k of 0.44 at ss 125 °C in the gain deck) and biased at vbb = 0.84·vcc from an rppd ladder
+  (1.0, 1.0 and 10.5 kΩ, 0.2 mA, cut by en) that also gives the buffer's level vbo = 0.92·vcc.
+  With the bases 0.2 V under the buffer's level the collector's trough stays at least 0.4 V above
+  the emitters at the settled swing. The pair's emitters (ep) join the tail's collectors (ec)
+  through rce, 50 Ω, which holds the tail's Vce under 1.6 V at ff, 125 °C.
 - **Tail.** Sixteen CML units in two devices of eight. A pmos mirror feeds a fixed current (about
   0.3 mA) to the diode-connected reference at vbt, and mdiv, driven by the amplitude loop's output
   oo, takes part of it away. The tail therefore runs at its full 7.5 mA (tt, 27 °C) while the
   swing builds and can never exceed that current.
 - **Amplitude loop.** Two followers on the bases charge vpk to the upper peak. A replica follower
-  sits at the bases' mean (bcm, two 21 kΩ from bp and bn), and an 8 kΩ-tailed hv nmos amplifier
-  compares vpk less a fixed drop (rpk, 0.15 V at 40 µA) with it. Its output oo carries 1.9 pF,
-  the loop's dominant pole, and drives mdiv. The loop holds the tank at 1.35–2.3 Vppd over every
-  code and corner run (table below). oo rests at 0.93–1.07 V. In standby oo is held at vdd, so
-  that each start begins with a small tail and a large error and the amplifier slews oo down.
-- **Buffer.** Emitter followers from the base nodes give the k-scaled tank swing at the DC level
-  vbb − Vbe. bn follows tankp, so bn drives outp. Each follower has a tail of two units (1.0 mA)
-  on the gated copy of vbn_cml (vbf).
+  sits at the bases' mean (bcm, two 21 kΩ from bp and bn), and a 5 kΩ-tailed hv nmos amplifier
+  compares vpk less a drop across rpk (4.3 kΩ) with it. Its output oo carries 1.9 pF, the loop's
+  dominant pole, and drives mdiv. In standby oo is held at vdd, so that each start begins with a
+  small tail and a large error and the amplifier slews oo down.
+- **Set point.** The drop falls with temperature, about −0.22 mV/K from 0.15 V at 27 °C, because
+  the detector's gain from swing to drop falls as it warms. About 30 µA of the bleed is half a
+  Vbe over 13 kΩ (Qvb, its base at 1.5·Vbe from the multiplier Qm) and 11 µA comes from vbf (Qpk).
+  The settled tank swing then holds within a few percent from −40 to 125 °C at every corner
+  (doc/notes/vco-set-point.md).
+- **Buffer.** Emitter followers, their bases coupled from bp and bn through 0.15 pF and biased at
+  vbo through 5 kΩ, give the base swing at the DC level vbo − Vbe. bn follows tankp, so bn drives
+  outp. Each follower has a tail of two units (1.0 mA) on the gated copy of vbn_cml (vbf).
 - **Band bank.** For each bit a cap_cmim runs from each tank node to a switch node, a differential
   lv nmos switch sits between the two switch nodes, and rppd pull both to the bit's complement.
   The complement inverters run between voff and von, an rppd ladder off vdd (21 kΩ, 17.5 kΩ and
@@ -102,18 +107,21 @@ figures are in the README (Results).
 ## Ratings, start-up gain and Kvco slope
 
 The vco bench prints these figures at every corner and temperature it runs (design review L5, L6
-and C9). The ratings come from the table runs, which also write the pair's tail node ec, the
-first tail's emitter et1, both nodes of every bank switch and the four bits, over the same last
-2 ns as the frequency.
+and C9). The ratings come from the table runs, which also write the pair's emitters ep and bases,
+the tail node ec, the first tail's emitter et1, the detector's vpd and er, both nodes of every bank
+switch and the four bits, over the same last 2 ns as the frequency.
 
 | figure | what it is | bound |
 |---|---|---|
 | switch_v_max | largest voltage between any two terminals of any bank switch (drain and source at its two switch nodes, gate at its bit, bulk at gnd), every code at vctrl 0.25, 0.60 and 0.95 V | ≤ 1.32 V |
 | vce_min | least v(tankp) − v(ep) or v(tankn) − v(ep) of the pair (ep its emitters, above rce) over the same runs, with the code and vctrl where it falls (vce_min_code, vce_min_vctrl_v) | ≥ 0.4 V |
+| vce_max, vbc_max | the pair's largest v(tank) − v(ep) and largest v(bp) − v(tankp) or v(bn) − v(tankn) (forward positive) over the same runs | none (printed) |
 | tail_vce_max | largest v(ec) − v(et1) of the tail over the same runs | ≤ 1.6 V |
 | startup_gain | small-signal loop gain at the operating point, code 15, vctrl 0.25 V, against the tank's own loss | ≥ 2 |
 | kvco_030, kvco_090 | Kvco in MHz/V at vctrl 0.30 and 0.90 V on the band that holds 8.0 GHz | none |
 | kvco_ratio | kvco_030 / kvco_090 | 0.82–1.22 |
+| rest_error_mv | the largest detector error of the table's runs, each at its own rest | ≤ 2 mV by the search |
+| tank_rest_mvppd | tank swing at code 8, 0.60 V, to compare the set point over temperature | none (printed) |
 
 The lv MOS devices are the thin-oxide devices for 1.2 V logic (the kit's README, "SG13G2 Process
 Node"). We hold every terminal pair to 1.32 V, the 1.2 V supply plus 10%, which is also the
@@ -152,66 +160,47 @@ alone gives 1.580 (design review C7, doc/notes/vco-startup-gain.md).
 
 ## Results of the vco bench
 
-The bench (benches/vco.py) starts every transient with oo at the loop's rest, which it finds once
-a temperature by secant steps on the detector's mean error at code 8, 0.60 V, and prints to its
-log. The loop and cycles benches start xip.xvco.oo at the same rest. The rows below come from
-`signoff sim signoff/fumarole.toml vco --corner C --at temp=T -j 1` on branch wt/vcocell, at
-commit 670c673 for ss 125 °C and ff −40 °C and 7ba58db for the others. The two differ only in
-oo's standby level, which no bench run sees. Every band, swing, switch and Vce row is met at all
-six points, and the run times are those of one ngspice at a time.
+The bench (benches/vco.py) reads every table point at its own amplitude loop's rest. Each point's
+transient starts oo at a guess carried on from the codes before it, and a point whose detector
+error (v(vpd) − v(er), its mean over the measured window) exceeds 2 mV is run again at a secant
+step, so that its swing lies within about 1% of the settled one. The Kvco runs and the other
+temperature's drift runs are settled the same way. The loop and cycles benches still start oo at
+the rest of code 8, 0.60 V. The rows below come from `signoff sim signoff/fumarole.toml vco
+--corner C --at temp=T` on commit 8201cb3, three runs at a time beside other work on the host.
+Every row of the bench is met at all six points.
 
 | figure | tt −40 °C | tt 125 °C | ss −40 °C | ss 125 °C | ff −40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|
-| band_low (f_low_ghz) | 7.339 GHz | 7.337 GHz | 7.039 GHz | 7.039 GHz | 7.681 GHz | 7.679 GHz |
-| band_high (f_high_ghz) | 8.596 GHz | 8.565 GHz | 8.262 GHz | 8.232 GHz | 8.970 GHz | 8.937 GHz |
-| band_overlap (overlap_steps) | 0.892 | 0.718 | 0.695 | 0.531 | 1.045 | 0.880 |
-| vco_swing (swing_mvppd) | 611 mVppd | 707 mVppd | 575 mVppd | 659 mVppd | 669 mVppd | 774 mVppd |
+| band_low (f_low_ghz) | 7.352 GHz | 7.350 GHz | 7.051 GHz | 7.050 GHz | 7.695 GHz | 7.694 GHz |
+| band_high (f_high_ghz) | 8.605 GHz | 8.588 GHz | 8.272 GHz | 8.251 GHz | 8.978 GHz | 8.965 GHz |
+| band_overlap (overlap_steps) | 0.900 | 0.831 | 0.702 | 0.620 | 1.002 | 0.971 |
+| vco_swing (swing_mvppd) | 745 mVppd | 702 mVppd | 737 mVppd | 680 mVppd | 765 mVppd | 722 mVppd |
 | switch_v_max | 1.200 V | 1.200 V | 1.140 V | 1.140 V | 1.260 V | 1.260 V |
-| vce_min | 0.942 V | 0.864 V | 1.024 V | 1.037 V | 0.855 V | 0.727 V |
-| startup_gain (old measure) | 1.504 | 1.703 | 1.386 | 1.503 | 1.685 | 1.986 |
-| kvco_mhz_per_v (band8g) | 218 (6) | 214 (6) | 224 (2) | 213 (2) | 208 (11) | 211 (11) |
-| Kvco(0.25–0.60)/Kvco(0.60–0.95), codes 0–15 | 1.017–1.073 | 0.976–1.041 | 1.035–1.079 | 0.957–1.032 | 0.994–1.046 | 0.972–1.014 |
-| tank swing, table runs | 1242–1745 mVppd | 1518–2282 mVppd | 1176–1781 mVppd | 1435–2306 mVppd | 1351–1764 mVppd | 1652–2350 mVppd |
-| largest v(ec) | 1.149 V | 1.101 V | 0.935 V | 0.800 V | 1.340 V | 1.333 V |
-| oo at rest | 1.07843 V | 1.02661 V | 1.07433 V | 0.94148 V | 1.07101 V | 1.06385 V |
-| run time (one ngspice) | 5.7 min | 4.1 min | 5.8 min | 5.0 min | 5.6 min | 4.5 min |
+| vce_min (code 0, 0.25 V at every point) | 0.621 V | 0.517 V | 0.639 V | 0.551 V | 0.565 V | 0.465 V |
+| vce_max, the pair's largest | 1.535 V | 1.414 V | 1.502 V | 1.453 V | 1.559 V | 1.415 V |
+| vbc_max, the pair's largest | 0.316 V | 0.289 V | 0.313 V | 0.274 V | 0.358 V | 0.327 V |
+| tail_vce_max | 1.153 V | 1.300 V | 1.043 V | 1.152 V | 1.280 V | 1.435 V |
+| startup_gain | 4.00 | 3.00 | 3.09 | 2.30 | 5.27 | 3.86 |
+| k at code 15, 0.25 V | 0.453 | 0.432 | 0.468 | 0.446 | 0.434 | 0.416 |
+| kvco_mhz_per_v (band8g) | 232 (6) | 221 (6) | 233 (2) | 217 (2) | 227 (11) | 219 (11) |
+| kvco_ratio | 1.046 | 1.032 | 1.076 | 1.018 | 0.974 | 0.995 |
+| drift_ppm_per_k | −6.19 | −6.52 | −10.32 | −10.95 | −3.05 | −3.14 |
+| tank swing, code 8, 0.60 V (tank_rest_mvppd) | 1596 mVppd | 1567 mVppd | 1559 mVppd | 1543 mVppd | 1700 mVppd | 1657 mVppd |
+| tank swing, every point | 1578–1793 mVppd | 1554–1702 mVppd | 1554–1639 mVppd | 1524–1599 mVppd | 1628–1966 mVppd | 1598–1858 mVppd |
+| oo at rest, every point | 1.035–1.100 V | 1.012–1.124 V | 1.003–1.104 V | 0.892–1.090 V | 1.035–1.085 V | 1.057–1.137 V |
+| largest detector error (rest_error_mv) | 1.98 mV | 1.99 mV | 1.93 mV | 1.98 mV | 1.98 mV | 2.00 mV |
+| runs for the 48 table points | 68 | 66 | 59 | 60 | 68 | 61 |
 
-The largest switch voltage at every point is the on bit's gate against its bulk, that is vdd
-itself. The tank range, the max of v(ec) and the Kvco ratios come from the bench's table runs
-(vco_table.csv and the c*_v*.dat files of each run). Kvco(0.25–0.60)/Kvco(0.60–0.95) is taken
-from each code's three frequencies.
+The least Vce falls at code 0, vctrl 0.25 V everywhere, where the swing is largest. The pair's
+largest Vce (1.559 V at ff −40 °C, code 15) stays under the npn13G2's 1.6 V without a row of its
+own. From −40 to 125 °C each point's tank swing changes by −6.4% to −1.0% of its mean at ff,
+−5.2% to −0.4% at tt and −3.1% to +0.4% at ss, so every point lies within ±3.2% of the mean of
+its two ends (vco_table.csv of each run). The middle of the range was run by hand only, before
+rpk took its final length (doc/notes/vco-set-point.md).
 
-The vce_min row of the table above was read as v(tank) − v(ec), across rce as well as the pair.
-The bench now reads the pair's own Vce, v(tank) − v(ep). In hand runs of the table deck at code 0,
-vctrl 0.95 V with oo at the bench's rest it is 0.445 V at ff −40 °C and 0.187 V at ff 125 °C,
-where the tank swings 2.35 Vppd. The bench starts every code at code 8's rest, and a run is far
-shorter than the amplitude loop's settling, so the high codes run with more swing than the loop
-would settle to (doc/notes/vco-pair-vce.md). Run from en for 300 ns at ff 125 °C, code 0, vctrl
-0.95 V, the loop settles at 2.04 Vppd with the detector 15 mV off its zero (the amplifier's own
-offset), and the pair's own Vce is still 0.249 V while vce_min reads 0.726 V there. The same
-run at ff −40 °C settles at 1.46 Vppd with the pair's own Vce at 0.554 V and the tail's at
-most 1.33 V. The pair
-therefore saturates softly at ff 125 °C, which the row does not show. The cause is vbb at
-0.92·vcc, which the buffer's level needs (doc/notes/vco-amplitude-loop.md). Biasing the buffer's
-followers from a base network of their own would let the pair's bases come down by about 0.25 V.
-This has not been tried.
-
-The startup_gain row of the table above is the first measure, from the runs on wt/vcocell. The
-bench now prints the gain against the tank alone (1 − Re Y / G_tank), 2.23 at ss 125 °C on the
-merged cell (vco bench at ss 125 °C on branch wt/int). Hand decks of the same two .ac runs on this
-cell at code 15, vctrl 0.25 V, full tail at the operating point:
-
-| corner | resonance | tank alone | Re Y with the pair | k | gain |
-|---|---|---|---|---|---|
-| ss, 125 °C | 7.077 GHz | 213.7 Ω | −5.72 mS | 0.434 | 2.22 |
-| ss, −40 °C | 7.066 GHz | 220.8 Ω | −9.00 mS | 0.459 | 2.99 |
-| tt, 27 °C | 7.384 GHz | 242.2 Ω | −10.14 mS | 0.433 | 3.46 |
-| ff, −40 °C | 7.754 GHz | 269.4 Ω | −15.06 mS | 0.427 | 5.06 |
-
-The whole loop still starts and locks with this cell. The cycles bench at tt (`signoff sim
-signoff/fumarole.toml cycles --corner tt -j 1`, commit 7ba58db) found oo's rest at 1.065 V,
-band 6 at 0.651 V, Kvco 209 MHz/V, and met cycles_ratio (32) and cycles_correction (0.996) in
-6.7 CPU minutes.
+The settled table costs 59–68 runs for 48 points, and a whole temperature 71–80 decks against
+about 59 before (bias, table, Kvco, drift and the two gain decks). Each run took 6.2–6.6 minutes of
+wall at 125 °C with three at a time on a loaded host.
 
 ## Amplitude loop settling
 
