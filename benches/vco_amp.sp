@@ -2,8 +2,9 @@
 * en rises at 5 ns on the bias cell and the oscillator together, both from standby (oo at vdd),
 * code 15 at vctrl 0.25 V, where the full tail gives the least excess over the set swing. The
 * supplies are the corner's own and vbn_cml and itap come from the bias cell as it starts. At
-* 350 ns a 2 uA step into vpd lowers the set swing by about 4%, so oo rises, and its overshoot
-* gives the loop's damping.
+* 650 ns a 2 uA step into vpd lowers the set swing by about 4%, so oo rises, and its overshoot
+* gives the loop's damping. The swing still creeps by about 0.3% in 25 ns at 350 ns (ss, 125 C),
+* so the settled swing is read just before the step.
 * Run: make vco-amp CORNER=ss TEMP=125 (writes build/vco_amp_ss_125/; doc/vco.md).
 
 .include header.sp
@@ -35,30 +36,32 @@ cd3p d3p 0 5f
 cd3n d3n 0 5f
 
 * SET-POINT STEP
-istep 0 xvco.vpd pwl(0 0 350n 0 351n 2u)
+istep 0 xvco.vpd pwl(0 0 650n 0 651n 2u)
 
 .options abstol=1e-10 vntol=1e-5
-.save v(tankp) v(tankn) v(xvco.oo) v(vbn_cml)
+.save v(tankp) v(tankn) v(xvco.oo) v(vbn_cml) v(xvco.vpd) v(xvco.er)
 
 .control
-tran 4p 500n 0 4p
+tran 4p 800n 0 4p
 let vd = v(tankp) - v(tankn)
-meas tran vbn_end avg v(vbn_cml) from=300n to=350n
+let detector = v(xvco.vpd) - v(xvco.er)
+meas tran vbn_end avg v(vbn_cml) from=600n to=650n
 meas tran vbn_late when v(vbn_cml)=vbn_end*0.99 rise=1
 echo "vbn_cml $&vbn_end V, within 1% from $&vbn_late s"
-meas tran final pp vd from=333n to=335n
+meas tran final pp vd from=646n to=648n
 let t = 25n
-while t < 500n
+while t < 800n
   let t0 = t - 2n
   meas tran swing pp vd from=$&t0 to=$&t
   meas tran oo avg v(xvco.oo) from=$&t0 to=$&t
-  echo "t $&t swing $&swing oo $&oo"
+  meas tran error avg detector from=$&t0 to=$&t
+  echo "t $&t swing $&swing oo $&oo error $&error"
   let t = t + 25n
 end
-* The last time a 2 ns window's swing lay 1% or more from its value at 335 ns.
+* The last time a 2 ns window's swing lay 1% or more from its value at 648 ns.
 let t = 35n
 let settled = 0
-while t < 336n
+while t < 649n
   let t0 = t - 2n
   meas tran swing pp vd from=$&t0 to=$&t
   if abs(swing - final) >= 0.01 * final
@@ -68,15 +71,15 @@ while t < 336n
 end
 let after_en = settled - 5n
 echo "settled_1pct_after_en $&after_en s (final $&final Vppd)"
-let t = 352n
-while t < 450n
+let t = 652n
+while t < 750n
   meas tran oo find v(xvco.oo) at=$&t
   echo "step $&t oo $&oo"
   let t = t + 4n
 end
-meas tran oo_before avg v(xvco.oo) from=340n to=350n
-meas tran oo_peak max v(xvco.oo) from=350n to=500n
-meas tran oo_after avg v(xvco.oo) from=480n to=500n
+meas tran oo_before avg v(xvco.oo) from=640n to=650n
+meas tran oo_peak max v(xvco.oo) from=650n to=800n
+meas tran oo_after avg v(xvco.oo) from=780n to=800n
 let overshoot = (oo_peak - oo_after) / (oo_after - oo_before)
 echo "oo_overshoot $&overshoot"
 .endc
