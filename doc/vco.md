@@ -204,23 +204,34 @@ wall at 125 °C with three at a time on a loaded host.
 
 ## Amplitude loop settling
 
-benches/vco_amp.sp (`make vco-amp CORNER=tt TEMP=27`) raises en at 5 ns with oo at its standby
-level, code 7, vctrl 0.60 V, and steps the set swing by about 4% at 350 ns.
+benches/vco_amp.sp (`make vco-amp CORNER=ss TEMP=125`) raises en at 5 ns on the bias cell and the
+oscillator together, both from standby, at the corner's own supplies, code 15, vctrl 0.25 V, and
+steps the set swing by about 4% at 650 ns. The figures below are from that run at ss, 125 °C
+(deck of 58c09ee, cell of 8201cb3, 800 ns in about 15 minutes of one ngspice).
 
-| time after en | 20 ns | 45 ns | 95 ns | 145 ns | 195 ns | 245 ns | 345 ns |
-|---|---|---|---|---|---|---|---|
-| tank swing | 1.150 Vppd | 1.605 Vppd | 1.707 Vppd | 1.606 Vppd | 1.519 Vppd | 1.497 Vppd | 1.498 Vppd |
-| oo | 1.094 V | 1.044 V | 1.031 V | 1.046 V | 1.059 V | 1.061 V | 1.062 V |
+| time after en | 95 ns | 120 ns | 145 ns | 195 ns | 245 ns | 295 ns | 345 ns | 495 ns | 645 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tank swing | 0 | 1.523 Vppd | 1.461 Vppd | 1.469 Vppd | 1.491 Vppd | 1.504 Vppd | 1.512 Vppd | 1.519 Vppd | 1.519 Vppd |
+| oo | 0.973 V | 0.954 V | 0.944 V | 0.926 V | 0.914 V | 0.909 V | 0.905 V | 0.903 V | 0.902 V |
+| detector error | 216 mV | −2.0 mV | −9.0 mV | −6.6 mV | −3.6 mV | −1.8 mV | −0.8 mV | +0.05 mV | +0.15 mV |
 
-The swing is within 1% of its final 1.50 Vppd from 245 ns after en at tt, 27 °C, code 7. It first
-passes 1.7 Vppd near 95 ns and then falls by 12% over 150 ns, a slow part that the amplifier
-follows and that we have not traced. A hand run of the same deck at ss, 125 °C, code 15,
-vctrl 0.25 V gave 1.709 Vppd at 295 ns after en, still closing its last 10 mV of error.
+- vbn_cml reaches 1% of its final 0.867 V 99 ns after en, and the tail has no current before, so
+  the oscillation starts only then.
+- The swing lies within 1% of its settled 1.519 Vppd from 294 ns after en, 6 ns inside the
+  0.3 µs that the wake allows. The first 25 ns overshoot to 1.52 Vppd, and the last 3% closes
+  slowly, with an error of a few mV, because at this corner oo rests near mdiv's threshold and
+  the error moves only 0.27 mV per mV of oo (about 0.9 at ff, 125 °C, code 0).
+- After the step oo rises and overshoots by 2.0% (oo_overshoot 0.0199), which reads as a damping
+  of about 0.8.
 
-After the step oo rises with a time constant of 11 ns, which puts the loop's crossover near
-14 MHz, and overshoots by 0.16% (oo_overshoot 0.0016), the resolution of the run. Read as a
-second-order loop that is a damping of 0.9 and a phase margin of about 73°, so at least 60°.
-We estimate the amplifier's mirror pole near 100 MHz and the oscillator's envelope higher still.
+The settled 1.519 Vppd lies 2.2% under what the vco bench's 4.5 ns run gives at the same oo
+(1.553 Vppd at 0.9025 V, hand run of the bench's deck), and the bench's rest at this point reads
+1.579 Vppd at oo 0.892 V. The detector's reading therefore moves by about 6 mV between the first
+nanoseconds and the settled state, which the bench does not see (doc/notes/vco-wake-amplitude.md).
+
+The first version of the deck (code 7, vctrl 0.60 V, vbn_cml and itap held at their tt values)
+gave 1.50 Vppd within 1% 245 ns after en at tt, 27 °C, on the cell before the pair's bases came
+down.
 
 ## Tap ladder
 
@@ -274,19 +285,18 @@ of vctrl, well under one band step.
 
 ## Short of the design targets
 
-- Kvco at the 8 GHz band is 208–224 MHz/V against 230 MHz/V (vco bench, six points above).
+- Kvco at the 8 GHz band is 217–233 MHz/V against 230 MHz/V (vco bench, six points above).
   Slices of about 19 µm are estimated to close it, which has not been run
   (doc/notes/vco-varactor.md).
-- The printed startup_gain is under 2 until the bench measures the tank alone (design review C7).
-- The pair's own Vce falls to 0.25 V at ff 125 °C, code 0 (above), against the 0.4 V that
-  vce_min stands for.
-- The settled swing spans 1.50 Vppd (tt, 27 °C, code 7) to 2.04 Vppd (ff, 125 °C, code 0) rather
-  than 1.7 Vppd everywhere. We have not separated the causes. At ff, 125 °C the amplifier sits
-  15 mV off its zero.
-- The loop settles within 0.3 µs at ss, 125 °C, code 15 only just (hand run, 1.709 Vppd at
-  295 ns after en), because the full tail gives little more than the set swing there and the last
-  10 mV of error closes slowly.
+- The settled swing spans 1.52 Vppd (ss, 125 °C) to 1.97 Vppd (ff, −40 °C, code 0) over every
+  code and corner rather than 1.7 Vppd everywhere. It is largest at code 0, where the coil's Rp
+  is highest, although the detector's error is within 2 mV at every point. We have not separated
+  the causes.
+- With the bias cell started from en, the amplitude settles within 1% 294 ns after en at ss,
+  125 °C, code 15, against 0.3 µs. No other corner has been run from en with the bias cell.
+- The vco bench's short runs read the swing about 2% above the settled one at ss 125 °C, code 15
+  (above). Its rows are read there.
 - The loop's phase margin is inferred from its step response, not from a broken-loop .ac, since
   the loop runs through the oscillation.
-- Not run: phase noise with the loop, mismatch of the detector against its replica, and the
-  pair's Vbc at its peaks.
+- Not run: phase noise with the loop, mismatch of the detector against its replica, and the set
+  point between −40 and 125 °C in the bench (a hand run at 27 °C only).
