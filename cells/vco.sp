@@ -41,9 +41,15 @@ Xret2 et2 gnd gnd rppd w=1u l=0.5u m=8
 XQd1 vcc bp vpk gnd npn13G2 Nx=1 selft=0                      ; followers on both bases charge vpk to the upper peak
 XQd2 vcc bn vpk gnd npn13G2 Nx=1 selft=0
 Xcpk vpk gnd cap_cmim w=10u l=10u
-Xrpk vpk vpd gnd rppd w=1u l=16.5u                              ; sets the swing: at rest vpk sits this drop (0.15 V at 27 C) above er
+Xrpk vpk vpd gnd rppd w=1u l=16.5u                            ; sets the swing: at rest vpk sits this drop (0.15 V at 27 C) above er
 XQpk vpd vbf epk gnd npn13G2 Nx=1 selft=0                     ; flat part of the bleed, about 11 uA
 Xrepk epk gnd gnd rppd w=1u l=59u
+Xrcm1 bp bcm gnd rppd w=0.5u l=40u                            ; 21 kohm a side: the bases' mean, which falls as the swing grows
+Xrcm2 bn bcm gnd rppd w=0.5u l=40u
+Xccm bcm gnd cap_cmim w=8u l=8u
+XQr vcc bcm er gnd npn13G2 Nx=1 selft=0                       ; replica follower at the bases' mean
+XQrs er vbf ers gnd npn13G2 Nx=1 selft=0
+Xrers ers gnd gnd rppd w=1u l=16u
 
 * SET POINT
 * The detector's gain from swing to drop falls as it warms, so with a flat drop the swing rose 25%
@@ -55,12 +61,6 @@ Xrm2 qb gnd gnd rppd w=0.5u l=76u
 XQm vq qb gnd gnd npn13G2 Nx=1 selft=0
 XQvb vpd vq evb gnd npn13G2 Nx=1 selft=0                      ; about 30 uA at 27 C, falling with Vbe
 Xrevb evb gnd gnd rppd w=1u l=51u                             ; 13 kohm under half a Vbe
-Xrcm1 bp bcm gnd rppd w=0.5u l=40u                            ; 21 kohm a side: the bases' mean, which falls as the swing grows
-Xrcm2 bn bcm gnd rppd w=0.5u l=40u
-Xccm bcm gnd cap_cmim w=8u l=8u
-XQr vcc bcm er gnd npn13G2 Nx=1 selft=0                       ; replica follower at the bases' mean
-XQrs er vbf ers gnd npn13G2 Nx=1 selft=0
-Xrers ers gnd gnd rppd w=1u l=16u
 
 * AMPLITUDE AMPLIFIER
 XMa1 a1 vpd atail gnd sg13_hv_nmos w=10u l=2u                ; hv: the inputs sit near vcc/2

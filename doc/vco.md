@@ -198,6 +198,11 @@ own. From −40 to 125 °C each point's tank swing changes by −6.4% to −1.0%
 its two ends (vco_table.csv of each run). The middle of the range was run by hand only, before
 rpk took its final length (doc/notes/vco-set-point.md).
 
+The whole loop still counts 32 with this cell. The cycles bench at tt (`signoff sim
+signoff/fumarole.toml cycles --corner tt`, commit 8201cb3) found oo's rest at 1.063 V (code 8,
+0.60 V), band 6 at 0.603 V and Kvco 217 MHz/V, and met cycles_ratio (32) and cycles_correction
+(1.107) in 7.3 CPU minutes.
+
 The settled table costs 59–68 runs for 48 points, and a whole temperature 71–80 decks against
 about 59 before (bias, table, Kvco, drift and the two gain decks). Each run took 6.2–6.6 minutes of
 wall at 125 °C with three at a time on a loaded host.
