@@ -201,7 +201,10 @@ rpk took its final length (doc/notes/vco-set-point.md).
 The whole loop still counts 32 with this cell. The cycles bench at tt (`signoff sim
 signoff/fumarole.toml cycles --corner tt`, commit 8201cb3) found oo's rest at 1.063 V (code 8,
 0.60 V), band 6 at 0.603 V and Kvco 217 MHz/V, and met cycles_ratio (32) and cycles_correction
-(1.107) in 7.3 CPU minutes.
+(1.107) in 7.3 CPU minutes. The loop bench at tt (`signoff sim signoff/fumarole.toml loop
+--corner tt`, commit 8201cb3, 36.6 CPU minutes) locked band 6 at 0.683 V and met power
+(45.72 mW, the oscillator 17.42 mW of it), lock_freq (0.634 ppm) and lock_phase (2.864 ps).
+Both benches still start the amplitude loop at code 8's rest.
 
 The settled table costs 59–68 runs for 48 points, and a whole temperature 71–80 decks against
 about 59 before (bias, table, Kvco, drift and the two gain decks). Each run took 6.2–6.6 minutes of
