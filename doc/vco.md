@@ -195,8 +195,10 @@ The least Vce falls at code 0, vctrl 0.25 V everywhere, where the swing is large
 largest Vce (1.559 V at ff −40 °C, code 15) stays under the npn13G2's 1.6 V without a row of its
 own. From −40 to 125 °C each point's tank swing changes by −6.4% to −1.0% of its mean at ff,
 −5.2% to −0.4% at tt and −3.1% to +0.4% at ss, so every point lies within ±3.2% of the mean of
-its two ends (vco_table.csv of each run). The middle of the range was run by hand only, before
-rpk took its final length (doc/notes/vco-set-point.md).
+its two ends (vco_table.csv of each run). The same bench at 27 °C (`--at temp=27` on caa7938,
+the cell of 8201cb3 with its lines reordered) puts every point within ±2.6% of the middle of its
+three temperatures at tt and ±3.2% at ff, with tank_rest_mvppd 1584 and 1680 mVppd, vce_min 0.579
+and 0.528 V and startup_gain 3.58 and 4.67. ss was not run at 27 °C.
 
 The whole loop still counts 32 with this cell. The cycles bench at tt (`signoff sim
 signoff/fumarole.toml cycles --corner tt`, commit 8201cb3) found oo's rest at 1.063 V (code 8,
@@ -307,4 +309,4 @@ of vctrl, well under one band step.
 - The loop's phase margin is inferred from its step response, not from a broken-loop .ac, since
   the loop runs through the oscillation.
 - Not run: phase noise with the loop, mismatch of the detector against its replica, and the set
-  point between −40 and 125 °C in the bench (a hand run at 27 °C only).
+  point at ss, 27 °C.
