@@ -197,8 +197,9 @@ own. From −40 to 125 °C each point's tank swing changes by −6.4% to −1.0%
 −5.2% to −0.4% at tt and −3.1% to +0.4% at ss, so every point lies within ±3.2% of the mean of
 its two ends (vco_table.csv of each run). The same bench at 27 °C (`--at temp=27` on caa7938,
 the cell of 8201cb3 with its lines reordered) puts every point within ±2.6% of the middle of its
-three temperatures at tt and ±3.2% at ff, with tank_rest_mvppd 1584 and 1680 mVppd, vce_min 0.579
-and 0.528 V and startup_gain 3.58 and 4.67. ss was not run at 27 °C.
+three temperatures at tt, ±3.2% at ff and ±1.6% at ss, with tank_rest_mvppd 1584, 1680 and
+1555 mVppd, vce_min 0.579, 0.528 and 0.597 V and startup_gain 3.58, 4.67 and 2.77 (ss on
+4532eca, the same cell).
 
 The whole loop still counts 32 with this cell. The cycles bench at tt (`signoff sim
 signoff/fumarole.toml cycles --corner tt`, commit 8201cb3) found oo's rest at 1.063 V (code 8,
@@ -308,5 +309,4 @@ of vctrl, well under one band step.
   (above). Its rows are read there.
 - The loop's phase margin is inferred from its step response, not from a broken-loop .ac, since
   the loop runs through the oscillation.
-- Not run: phase noise with the loop, mismatch of the detector against its replica, and the set
-  point at ss, 27 °C.
+- Not run: phase noise with the loop, and mismatch of the detector against its replica.
