@@ -234,11 +234,15 @@ steps the set swing by about 4% at 650 ns. The figures below are from that run a
   the error moves only 0.27 mV per mV of oo (about 0.9 at ff, 125 °C, code 0).
 - After the step oo rises and overshoots by 2.0% (oo_overshoot 0.0199), which reads as a damping
   of about 0.8.
+- The same deck at tt, 27 °C (`make vco-amp CORNER=tt TEMP=27`, same commits) has vbn_cml within
+  1% 64 ns after en and the swing within 1% of its settled 1.566 Vppd 158 ns after en, with an
+  overshoot of 0.12% after the step.
 
 The settled 1.519 Vppd lies 2.2% under what the vco bench's 4.5 ns run gives at the same oo
 (1.553 Vppd at 0.9025 V, hand run of the bench's deck), and the bench's rest at this point reads
 1.579 Vppd at oo 0.892 V. The detector's reading therefore moves by about 6 mV between the first
-nanoseconds and the settled state, which the bench does not see (doc/notes/vco-wake-amplitude.md).
+nanoseconds and the settled state, which the bench does not see. It is not the pair's or the
+tail's self-heating, and its node has not been found (doc/notes/vco-wake-amplitude.md).
 
 The first version of the deck (code 7, vctrl 0.60 V, vbn_cml and itap held at their tt values)
 gave 1.50 Vppd within 1% 245 ns after en at tt, 27 °C, on the cell before the pair's bases came

@@ -14,7 +14,10 @@ ss 125 °C leaves no margin for a slower bias start.
 
 **Also seen.** The settled 1.519 Vppd lies 2.2% under what a 4.5 ns run of the vco bench's deck
 gives at the same oo (1.553 Vppd at oo 0.9025 V), and the detector's error there reads −2.4 mV
-against +0.15 mV settled. Something in the detector's path moves over hundreds of nanoseconds,
-which the bench's short runs do not reach. The pair's and the tail's self-heating (selft is on for
-them) would do it, but this has not been checked. The bench's rows are read in the short runs, so
-its swing figures may be about 2% high and its least Vce slightly low.
+against +0.15 mV settled. At a fixed swing the detector's reading drifts over the first tens of
+nanoseconds: a 16 ns run of the same deck holds 1.558 Vppd while its error, read over 6–16 ns,
+is +4.4 mV. The bench reads its rows in the 2.5–4.5 ns window, so its swing figures may be about
+2% high and its least Vce slightly low. Self-heating is not the cause: with selft=0 on the pair
+and the tail the wake deck settles at 1.522 Vppd (oo 0.9205 V) and the 4.5 ns run at that oo
+still gives 1.558 Vppd at −1.9 mV (hand runs on copies of the cell). The slow node has not been
+found.
