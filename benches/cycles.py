@@ -22,6 +22,9 @@ VCO_STOP, VCO_WINDOW = 10e-9, 7e-9
 MID = 0.60
 START_CODE = 6                            # tt's band; the search moves from it
 
+# The whole IP open: 28 ns for the frequency, 16.5 ns for the amplitude loop's rest alone
+OPEN_STOP, REST_STOP = 28e-9, 16.5e-9
+
 LAG = 50e-12
 CYCLES = 10
 TSW = 13e-9                               # the reference moves to its place, the PFD still held
@@ -73,32 +76,38 @@ def band_and_gain():
 
 # ---- Decks on the whole loop ----
 
-def open_deck(header, netlist, band, vlock):
+def open_deck(header, netlist, band, vlock, rest=None, stop=OPEN_STOP):
+    """The loop open with oo at rest: the amplitude detector's mean error over 8-16 ns and, in the
+    whole run (stop OPEN_STOP), the oscillator's frequency and fb's first edge after 15 ns."""
+    rest = vco.oo_rest(vco.TEMP) if rest is None else rest
+    whole = stop >= OPEN_STOP
+    frequency = f"""{loop.frequency_lines("f1")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
+echo "f1_hz = $&f1"
+echo "tfb_s = $&tfb"
+""" if whole else ""
     return f"""* fumarole-clock cycles bench: the loop open at {vlock:.4f} V, band {band}
 {loop.includes(header, netlist)}.control
 alterparam band={band}
 alterparam vlock={vlock:.6f}
-alterparam oorest={vco.oo_rest(vco.TEMP):.5f}
+alterparam oorest={rest:.5f}
 alterparam tclose=1
 reset
 {simulate.KLU}{loop.SAVE}
-tran {STEP:g} 28n 0 {MAX_STEP:g}
-{loop.frequency_lines("f1")}meas tran tfb when v(fb)=$&vddv/2 rise=1 td=15n
-echo "f1_hz = $&f1"
-echo "tfb_s = $&tfb"
-echo "fref_hz = $&fref"
+tran {STEP:g} {stop:.6g} 0 {MAX_STEP:g}
+{loop.amplitude_lines(*loop.REST_WINDOW)}{frequency}echo "fref_hz = $&fref"
 echo "tedge_s = $&tedge"
 .endc
 .end
 """
 
 
-def closed_deck(header, netlist, band, vlock, shift, tclose, stop):
+def closed_deck(header, netlist, band, vlock, shift, tclose, stop, rest=None):
+    rest = vco.oo_rest(vco.TEMP) if rest is None else rest
     return f"""* fumarole-clock cycles bench: the loop closed at tclose, fb {LAG * 1e12:g} ps behind the reference
 {loop.includes(header, netlist)}.control
 alterparam band={band}
 alterparam vlock={vlock:.6f}
-alterparam oorest={vco.oo_rest(vco.TEMP):.5f}
+alterparam oorest={rest:.5f}
 alterparam tshift={shift:.6e}
 alterparam tsw={TSW:.6e}
 alterparam tclose={tclose:.6e}
@@ -166,8 +175,21 @@ def main():
         band, vlock0, kvco = band_and_gain()
         figures.update(band=band, kvco_mhz_per_v=kvco / 1e6)
 
-        # Run 1: the whole loop open, at the oscillator's own 8.0 GHz voltage.
-        opened = simulate.ngspice_start(rundir, "cycles_open", open_deck(header, netlist, band, vlock0))
+        # Run 1: the whole loop open, at the oscillator's own 8.0 GHz voltage and the amplitude
+        # loop's rest in the IP, which short runs of the same deck find first.
+        names = iter(["cycles_open"] + [f"cycles_open_{k}" for k in range(2, loop.REST_TRIES + 1)])
+        rests = iter([f"cycles_rest{k}" for k in range(1, loop.REST_TRIES + 1)])
+
+        def run(rest, whole):
+            name = next(names if whole else rests)
+            text = open_deck(header, netlist, band, vlock0, rest, OPEN_STOP if whole else REST_STOP)
+            log = simulate.ngspice_start(rundir, name, text)
+            return simulate.value(log, "amp_error_v", name), log
+
+        rest_vco = vco.oo_rest(vco.TEMP)
+        rest, rest_error, opened, rest_runs = loop.amplitude_rest(run, rest_vco)
+        figures.update(oo_rest_v=rest, oo_rest_vco_v=rest_vco, amp_error_open_mv=rest_error * 1e3,
+                       rest_runs=rest_runs)
         f_open = simulate.value(opened, "f1_hz", "cycles_open")
         tfb = simulate.value(opened, "tfb_s", "cycles_open")
         fref = simulate.value(opened, "fref_hz", "cycles_open")
@@ -182,7 +204,7 @@ def main():
         tclose = edge - 1e-9
         stop = tclose + CYCLES * period + 1.5e-9
         before = cpu_seconds()
-        simulate.ngspice_start(rundir, "cycles_closed", closed_deck(header, netlist, band, vlock, shift, tclose, stop))
+        simulate.ngspice_start(rundir, "cycles_closed", closed_deck(header, netlist, band, vlock, shift, tclose, stop, rest))
         figures["cpu_closed_min"] = (cpu_seconds() - before) / 60
         wave = measure.read_wrdata(os.path.join(rundir, "cycles_wave.txt"))
         if wave["time"][-1] < stop * (1 - 1e-6):

@@ -19,9 +19,15 @@ BLOCKS = {
     "vco": ("vvco_cc", "vvco_dd"), "fbdiv": ("vdiv_cc", "vdiv_dd"), "div3": ("vdiv3_cc",),
     "div6": ("vdiv6_cc",), "outbuf": ("vout_cc",), "retime": ("vret_dd",), "refdiv": ("vrefq_dd",),
 }
-SAVE = "save ref fb vctrl v(xip.vcop) v(xip.vcon)"
+SAVE = "save ref fb vctrl v(xip.vcop) v(xip.vcon) v(xip.xvco.vpd) v(xip.xvco.er)"
 MAX_STEP = 5e-12   # 25 a cycle at 8 GHz (benches/loop.sp)
 OPTIONS = ".options trtol=20 reltol=2e-3"   # benches/loop.sp's own, for the oscillator alone
+
+# AMPLITUDE LOOP REST IN THE IP
+REST_WINDOW = ("8n", "16n")
+REST_ERROR_V = 1e-3
+REST_STEP_V = 0.04
+REST_TRIES = 6
 
 
 def includes(header, netlist):
@@ -40,12 +46,52 @@ let {name} = {cycles}/(tb-ta)
 """
 
 
-def open_deck(name, header, netlist, band, vlock, kick=True):
-    """The loop held open with C1 and C2 at vlock: the oscillator's frequency and the mean of vctrl
-    over 64 cycles (two of fb's) from 8 ns, fb's first rising edge after 11 ns and, with kick, both
-    again after qkick has raised vctrl at 16.5 ns, and a third time with the pump on from 26.5 ns,
-    fb as its reference."""
-    at = f"alterparam band={band}\nalterparam vlock={vlock:.6f}\nalterparam oorest={vco.oo_rest(vco.TEMP):.5f}\n"
+def amplitude_lines(start="8n", stop="16n"):
+    """Control lines: the amplitude detector's mean error (v(vpd) - v(er), zero at rest) over
+    [start, stop], echoed as amp_error_v."""
+    return f"""let ve = v(xip.xvco.vpd) - v(xip.xvco.er)
+meas tran amp_err avg ve from={start} to={stop}
+echo "amp_error_v = $&amp_err"
+"""
+
+
+def amplitude_rest(run, first):
+    """xip.xvco.oo at the amplitude loop's rest in the whole IP, by secant steps on the detector's
+    mean error from first (the oscillator runs' rest). run(oorest, whole) runs a deck with oo
+    started at oorest and returns (error in volts, log): a short deck for the first two points and
+    the whole deck after them, so the search usually ends on the whole deck it needs anyway. A
+    short run within REST_ERROR_V is followed by the whole deck at the same start.
+    Returns (oorest, error, log of the whole deck, runs)."""
+    points, rest, whole = [], first, False
+    for runs in range(1, REST_TRIES + 1):
+        error, log = run(rest, whole)
+        if abs(error) <= REST_ERROR_V:
+            if whole:
+                return rest, error, log, runs
+            whole = True
+            continue
+        points.append((rest, error))
+        # A positive error is too much swing: oo must rise, which takes current from the tail.
+        if len(points) == 1:
+            rest += math.copysign(REST_STEP_V, error)
+        else:
+            (x0, e0), (x1, e1) = points[-2:]
+            if e1 == e0:
+                raise simulate.BenchError(f"the detector's error does not move between oo {x0:.5f} and {x1:.5f} V")
+            rest = x1 - e1 * (x1 - x0) / (e1 - e0)
+        rest = min(max(rest, 0.5), 1.8)
+        whole = len(points) >= 2
+    found = ", ".join(f"{x:.5f} V: {e * 1e3:.2f} mV" for x, e in points)
+    raise simulate.BenchError(f"no rest of the amplitude loop within {REST_ERROR_V * 1e3:g} mV in {REST_TRIES} runs ({found})")
+
+
+def open_deck(name, header, netlist, band, vlock, kick=True, rest=None):
+    """The loop held open with C1 and C2 at vlock and oo at rest: the oscillator's frequency, the
+    mean of vctrl and the amplitude detector's mean error over 64 cycles (two of fb's) from 8 ns,
+    fb's first rising edge after 11 ns and, with kick, the first two again after qkick has raised
+    vctrl at 16.5 ns, and a third time with the pump on from 26.5 ns, fb as its reference."""
+    rest = vco.oo_rest(vco.TEMP) if rest is None else rest
+    at = f"alterparam band={band}\nalterparam vlock={vlock:.6f}\nalterparam oorest={rest:.5f}\n"
     if kick:
         at += "alterparam qkick=1.65p\nalterparam tclose=26.5n\nalterparam tfbref=26.5n\n"
         stop = "36.5n"
@@ -72,7 +118,7 @@ echo "pump_on_hz = $&pump_on"
 tran 2.5p {stop} 0 {MAX_STEP:g}
 {frequency_lines("f_open", 64, "8n")}meas tran va avg v(vctrl) from=$&ta to=$&tb
 meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
-{gain}echo "f_open_hz = $&f_open"
+{amplitude_lines(*REST_WINDOW)}{gain}echo "f_open_hz = $&f_open"
 echo "tfb_s = $&tfb"
 echo "vctrl_open_v = $&va"
 echo "fref_hz = $&fref"
@@ -82,7 +128,8 @@ echo "tedge_s = $&tedge"
 """
 
 
-def closed_deck(header, netlist, band, vlock, shift):
+def closed_deck(header, netlist, band, vlock, shift, rest=None):
+    rest = vco.oo_rest(vco.TEMP) if rest is None else rest
     power = []
     for block, sources in BLOCKS.items():
         terms = []
@@ -94,11 +141,11 @@ def closed_deck(header, netlist, band, vlock, shift):
         power.append(f'echo "p_{block}_mw = $&p_{block}_mw"')
     saves = " ".join(f"v.xip.{s}#branch" for sources in BLOCKS.values() for s in sources)
     power_lines = "\n".join(power)
-    return f"""* fumarole-clock loop bench: run 3, the loop closed at its own steady state
+    return f"""* fumarole-clock loop bench: the loop closed at its own steady state
 {includes(header, netlist)}.control
 alterparam band={band}
 alterparam vlock={vlock:.6f}
-alterparam oorest={vco.oo_rest(vco.TEMP):.5f}
+alterparam oorest={rest:.5f}
 alterparam tshift={shift:.6e}
 reset
 {simulate.KLU}{SAVE} outp outn vcc#branch vdd#branch
@@ -112,6 +159,9 @@ meas tran ivdd avg vdd#branch from=$&t0 to=$&tend
 let power_mw = -1000*(ivcc*$&vccv + ivdd*$&vddv)
 echo "power_mw = $&power_mw"
 {power_lines}
+{amplitude_lines(*REST_WINDOW)}let tlate = tend - 100n
+meas tran amp_late avg ve from=$&tlate to=$&tend
+echo "amp_error_late_v = $&amp_late"
 set wr_singlescale
 set wr_vecnames
 let vcop = v(xip.vcop)
@@ -132,18 +182,26 @@ def first_point(process):
 
 
 def measured_start(rundir, header, netlist, vdd, band, vlock0):
-    """Run 1 beside the offset deck at vlock0, and run 2 where run 1 missed: the lock voltage, the
-    reference's shift, the gain and the figures of the start."""
+    """The amplitude loop's rest in the whole IP and run 1 there, beside the offset deck at vlock0,
+    and run 2 where run 1 missed: the lock voltage, oo's rest, the reference's shift, the gain and
+    the figures of the start."""
     result = {}
+    names = iter([f"loop_rest{k}" for k in range(1, REST_TRIES + 1)])
+    wholes = iter(["loop_run1"] + [f"loop_run1_{k}" for k in range(2, REST_TRIES + 1)])
 
-    def run1():
+    def run(rest, whole):
+        name = next(wholes if whole else names)
+        text = open_deck("run 1" if whole else "oo's rest", header, netlist, band, vlock0, whole, rest)
+        log = simulate.ngspice_start(rundir, name, text)
+        return simulate.value(log, "amp_error_v", name), log
+
+    def start():
         try:
-            result["run1"] = simulate.ngspice_start(rundir, "loop_run1", open_deck("run 1", header, netlist,
-                                                                                     band, vlock0))
-        except simulate.BenchError as error:
+            result["rest"] = amplitude_rest(run, vco.oo_rest(vco.TEMP))
+        except (RuntimeError, OSError) as error:
             result["error"] = error
 
-    worker = threading.Thread(target=run1)
+    worker = threading.Thread(target=start)
     worker.start()
     try:
         offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, vlock0, vdd)
@@ -151,31 +209,31 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
         worker.join()
     if "error" in result:
         raise result["error"]
-    one = {name: simulate.value(result["run1"], name, "loop_run1")
+    rest, rest_error, log, rest_runs = result["rest"]
+    one = {name: simulate.value(log, name, "loop_run1")
            for name in ("f_open_hz", "tfb_s", "vctrl_open_v", "kvco_run", "pump_on_hz", "fref_hz", "tedge_s")}
     f_lock = 32 * one["fref_hz"]
     f_open, tfb_open, kvco = one["f_open_hz"], one["tfb_s"], one["kvco_run"]
     if not kvco > 0:
         raise simulate.BenchError(f"run 1: the oscillator's gain is {kvco:g} Hz/V")
 
-    # The closed run starts at the oscillator runs' lock voltage (vlock0). Run 1's first window
-    # reads the whole IP's oscillator before the pump acts on it, and the closed loop rests about
-    # 4 mV above run 1's figure at tt (doc/notes/loop-rest-offset.md); run 1's own figure is printed.
+    # Lock voltage from run 1's own frequency at the IP's amplitude rest: the mean of vctrl over
+    # the window (it leaves its .ic as the oscillation grows) and the pump's enable step, which
+    # the closed loop must make up for (doc/notes/loop-rest-offset.md).
     step = one["pump_on_hz"]
-    vlock_run1 = one["vctrl_open_v"] + (f_lock - f_open - step) / kvco
-    vlock = vlock0
+    vlock = one["vctrl_open_v"] + (f_lock - f_open - step) / kvco
     miss_ppm = (f_open / f_lock - 1) * 1e6
     runs = 1
 
     # A second open run where the first missed by more than 200 ppm: the secant of the two sets
     # the lock voltage, since the gain may bend over that distance.
     if abs(miss_ppm) > 200:
-        two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, band, vlock_run1, False))
+        two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, band, vlock, False, rest))
         f_two, v_two = (simulate.value(two, name, "loop_run2") for name in ("f_open_hz", "vctrl_open_v"))
         kvco = (f_two - f_open) / (v_two - one["vctrl_open_v"])
         if not kvco > 0:
             raise simulate.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
-        vlock_run1 = v_two + (f_lock - f_two - step) / kvco
+        vlock = v_two + (f_lock - f_two - step) / kvco
         f_open, tfb_open, runs = f_two, simulate.value(two, "tfb_s", "loop_run2"), 2
 
     # fb's edge at the lock voltage: every time up to it scales with the oscillator's period,
@@ -185,11 +243,12 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     instep = tfb - period * (math.floor(tfb / period) + 0.5) - one["tedge_s"] / 2
     shift = instep - offset_ps * 1e-12
     figures = dict(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
-                   vlock_run1_v=vlock_run1,
                    vctrl_open_v=one["vctrl_open_v"], pump_on_ppm=step / f_lock * 1e6,
                    kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f_open / 1e9,
-                   run1_miss_ppm=miss_ppm, open_runs=runs)
-    return vlock, shift, kvco, f_lock, figures
+                   run1_miss_ppm=miss_ppm, open_runs=runs, oo_rest_v=rest,
+                   oo_rest_vco_v=vco.oo_rest(vco.TEMP), amp_error_run1_mv=rest_error * 1e3,
+                   rest_runs=rest_runs)
+    return vlock, shift, kvco, f_lock, rest, figures
 
 
 def cpu_minutes():
@@ -212,23 +271,26 @@ def main():
     try:
         band, vlock0, kvco0 = first_point(os.environ.get("SIGNOFF_PROCESS", "tt"))
         figures.update(band=band, vlock_vco_v=vlock0, kvco_vco_mhz_per_v=kvco0 / 1e6)
-        vlock, shift, kvco, f_lock, start = measured_start(rundir, header, netlist, vdd, band, vlock0)
+        vlock, shift, kvco, f_lock, rest, start = measured_start(rundir, header, netlist, vdd, band, vlock0)
         figures.update(start)
         figures["cpu_start_min"] = cpu_minutes()
 
-        closed = simulate.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, band, vlock, shift))
+        closed = simulate.ngspice_start(rundir, "loop_closed", closed_deck(header, netlist, band, vlock, shift, rest))
         figures["cpu_closed_min"] = cpu_minutes() - figures["cpu_start_min"]
         with open(os.path.join(rundir, "loop_times.txt"), "a") as stream:
             stream.write(f"kvco_hz_per_v = {kvco:.6e}\n")
         figures["power_mw"] = simulate.value(closed, "power_mw", "loop_closed")
         for block in BLOCKS:
             figures[f"p_{block}_mw"] = simulate.value(closed, f"p_{block}_mw", "loop_closed")
+        figures["amp_error_first_mv"] = simulate.value(closed, "amp_error_v", "loop_closed") * 1e3
+        figures["amp_error_late_mv"] = simulate.value(closed, "amp_error_late_v", "loop_closed") * 1e3
 
         wave = loop_post.read_wave(os.path.join(rundir, "loop_wave.txt"))
         times = loop_post.read_times(os.path.join(rundir, "loop_times.txt"), extra=True)
         ppm, pp, offset, lock = loop_post.figures(wave, times, vdd)
         spur, ripple = loop_post.spur(wave, times, vdd)
         figures.update(freq_err_ppm=ppm, phase_pp_ps=pp, phase_offset_ps=offset, lock_time_ns=lock,
+                       phase_excursion_ps=loop_post.excursion(wave, times, vdd),
                        ripple_mv=ripple * 1e3, spur_dbc=spur)
     except (simulate.BenchError, measure.MeasureError, RuntimeError, OSError) as error:
         return simulate.report("loop.py", figures, error)

@@ -66,6 +66,13 @@ def figures(wave, times, vdd, freq_window=0.5e-6, phase_window=100e-9, bound=10e
     return abs(ppm), pp * 1e12, offset * 1e12, lock * 1e9
 
 
+def excursion(wave, times, vdd, window=100e-9):
+    """The phase error's largest excursion (ps) after the close from its mean over the last window."""
+    t_close, t_stop = times["t_close"], times["t_stop"]
+    t_ref, error = measure.phase_error(wave["time"], wave["ref"], wave["fb"], vdd / 2)
+    return measure.phase_excursion(t_ref, error, t_close, t_stop, t_stop - window) * 1e12
+
+
 def spur(wave, times, vdd, window=100e-9):
     """The reference spur (dBc) from vctrl's ripple at fref over the last whole reference periods
     of the run, with the oscillator gain the deck states (kvco_hz_per_v in loop_times.txt)."""
@@ -102,6 +109,7 @@ def main(argv=None):
         times = read_times(os.path.join(run_dir, "loop_times.txt"), extra=True)
         ppm, pp, offset, lock = figures(wave, times, vdd, args.freq_window, args.phase_window, args.bound, args.ratio)
         spur_dbc, ripple = spur(wave, times, vdd, args.spur_window)
+        swing = excursion(wave, times, vdd, args.phase_window)
     except (measure.MeasureError, OSError) as error:
         print(f"loop_post: cannot measure: {error}", file=sys.stderr)
         return 1
@@ -109,6 +117,7 @@ def main(argv=None):
     print(f"phase_pp_ps = {pp:.4f}")
     print(f"phase_offset_ps = {offset:.4f}")
     print(f"lock_time_ns = {lock:.3f}")
+    print(f"phase_excursion_ps = {swing:.4f}")
     print(f"ripple_mv = {ripple * 1e3:.4f}")
     print(f"spur_dbc = {spur_dbc:.2f}")
     return 0

@@ -223,6 +223,15 @@ def phase_offset(t_ref, error, t0=None, t1=None, least=2):
     return float(_errors_in(t_ref, error, t0, t1, least).mean())
 
 
+def phase_excursion(t_ref, error, t0, t1, mean_from):
+    """The largest |phase error - its final mean| (seconds) over the ref edges within [t0, t1],
+    the final mean taken over [mean_from, t1]."""
+    if not t0 <= mean_from <= t1:
+        raise MeasureError(f"the mean's window from {mean_from:g} s lies outside [{t0:g}, {t1:g}] s")
+    mean = _errors_in(t_ref, error, mean_from, t1, 2).mean()
+    return float(np.max(np.abs(_errors_in(t_ref, error, t0, t1, 2) - mean)))
+
+
 def lock_time(t_ref, error, bound, t0=None):
     """The time of the last ref edge at or after t0 whose |phase error| is above bound (seconds).
 

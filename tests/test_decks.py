@@ -41,3 +41,49 @@ def test_loop_decks(benches):
     # KLU before the transient, after the reset that would drop it
     for deck in (opened, again, closed):
         assert deck.index("reset") < deck.index("option klu\n") < deck.index("tran ")
+
+
+def test_loop_decks_read_the_amplitude_loop(benches):
+    loop, cycles = benches
+    opened = loop.open_deck("run 1", "h.spice", "n.spice", 6, 0.43, True, 1.12345)
+    assert "alterparam oorest=1.12345" in opened
+    assert "let ve = v(xip.xvco.vpd) - v(xip.xvco.er)" in opened and "meas tran amp_err avg ve from=8n to=16n" in opened
+    assert "alterparam oorest=1.00000" in loop.open_deck("run 2", "h.spice", "n.spice", 6, 0.43, False)
+    closed = loop.closed_deck("h.spice", "n.spice", 6, 0.57, 1e-9, 1.2)
+    assert "alterparam oorest=1.20000" in closed and "amp_error_late_v" in closed
+    short = cycles.open_deck("h.spice", "n.spice", 6, 0.43, 1.1, 16.5e-9)
+    assert "alterparam oorest=1.10000" in short and "amp_err" in short and "f1" not in short
+    assert "tran 2e-12 1.65e-08 0 4e-12" in short
+
+
+def search(loop, law, first):
+    """amplitude_rest on a detector error given by law(oo); the runs as (oo, whole)."""
+    runs = []
+
+    def run(rest, whole):
+        runs.append((round(rest, 6), whole))
+        return law(rest), f"log {len(runs)}"
+
+    return loop.amplitude_rest(run, first), runs
+
+
+def test_amplitude_rest_ends_on_the_whole_deck(benches):
+    loop, _ = benches
+    # 300 mV of error a volt of oo, falling, with its rest at 1.1 V: the secant lands on it at once.
+    (rest, error, log, count), runs = search(loop, lambda oo: -0.3 * (oo - 1.1), 1.05)
+    assert rest == pytest.approx(1.1, abs=1e-9) and abs(error) < 1e-9
+    assert runs == [(1.05, False), (1.09, False), (1.1, True)] and log == "log 3" and count == 3
+
+
+def test_amplitude_rest_runs_the_whole_deck_after_a_short_one_at_rest(benches):
+    loop, _ = benches
+    (rest, _, log, count), runs = search(loop, lambda oo: -0.3 * (oo - 1.1), 1.1)
+    assert runs == [(1.1, False), (1.1, True)] and rest == 1.1 and count == 2
+
+
+def test_amplitude_rest_fails_without_a_rest(benches):
+    loop, _ = benches
+    with pytest.raises(loop.simulate.BenchError):
+        search(loop, lambda oo: 0.01, 1.05)                 # no slope
+    with pytest.raises(loop.simulate.BenchError):
+        search(loop, lambda oo: 0.01 + 0.002 * abs(oo - 1.0) ** 0.2, 1.05)   # never within 1 mV

@@ -253,6 +253,31 @@ def test_lock_time():
         M.lock_time(t_ref, err, 0.0)
 
 
+def test_phase_excursion():
+    # -2 ps at the close, a dip to -11 ps, back to a final mean of -3 ps over the last three edges
+    t_ref = np.arange(10) * 4e-9
+    error_ps = np.array([0.0, 0.0, -2.0, -6.0, -11.0, -7.0, -4.0, -3.5, -3.0, -2.5])
+    got = M.phase_excursion(t_ref, error_ps * 1e-12, 7e-9, 37e-9, 27e-9)
+    assert got * 1e12 == pytest.approx(8.0, abs=1e-9)
+    # the same excursion above the mean reads the same; edges before the close are left out
+    mirrored = M.phase_excursion(t_ref, -error_ps * 1e-12, 7e-9, 37e-9, 27e-9)
+    assert mirrored * 1e12 == pytest.approx(8.0, abs=1e-9)
+    error_ps[0] = 40.0
+    assert M.phase_excursion(t_ref, error_ps * 1e-12, 7e-9, 37e-9, 27e-9) * 1e12 == pytest.approx(8.0, abs=1e-9)
+
+
+def test_phase_excursion_refuses():
+    t_ref = np.arange(10) * 4e-9
+    error = np.full(10, -3e-12)
+    error[5] = np.nan                                  # a ref edge without its fb edge
+    with pytest.raises(MeasureError):
+        M.phase_excursion(t_ref, error, 7e-9, 37e-9, 27e-9)
+    with pytest.raises(MeasureError):                  # the mean's window after the end
+        M.phase_excursion(t_ref, np.zeros(10), 7e-9, 37e-9, 40e-9)
+    with pytest.raises(MeasureError):                  # one edge is no mean
+        M.phase_excursion(t_ref, np.zeros(10), 7e-9, 37e-9, 37e-9)
+
+
 # ---- Spur from the vctrl ripple ----
 # Linear interpolation between uneven 5-35 ps steps lowers a 250 MHz sine's amplitude by about
 # (w h)**2 / 12 ~ 1.3e-4 here: tolerance 5e-4 relative, 0.005 dB.
@@ -582,7 +607,8 @@ def test_loop_post_figures():
                    "--phase-window", str(C.LOOP_PHASE_WINDOW), "--spur-window", "40e-9")
     assert run.returncode == 0, run.stderr
     got = printed(run.stdout)
-    assert set(got) == {"freq_err_ppm", "phase_pp_ps", "phase_offset_ps", "lock_time_ns", "ripple_mv", "spur_dbc"}
+    assert set(got) == {"freq_err_ppm", "phase_pp_ps", "phase_offset_ps", "lock_time_ns", "phase_excursion_ps",
+                        "ripple_mv", "spur_dbc"}
     edges = C.loop_ref_edges()
     err = C.loop_error(edges, np.arange(len(edges)))
     last = edges >= C.LOOP_STOP - C.LOOP_PHASE_WINDOW
@@ -591,6 +617,8 @@ def test_loop_post_figures():
     assert got["phase_offset_ps"] == pytest.approx(err[last].mean() * 1e12, abs=1e-3)
     above = (edges >= C.LOOP_CLOSE) & (np.abs(err - err[last].mean()) > 10e-12)
     assert got["lock_time_ns"] == pytest.approx((edges[above][-1] - C.LOOP_CLOSE) * 1e9, abs=1e-3)
+    after = edges >= C.LOOP_CLOSE
+    assert got["phase_excursion_ps"] == pytest.approx(np.abs(err[after] - err[last].mean()).max() * 1e12, abs=1e-3)
     # The ripple over the last 10 reference periods: the fref term, plus what the settling tail
     # (0.02 exp(-5) at the window's start) leaks into the DFT, well under 1%.
     assert got["ripple_mv"] == pytest.approx(C.LOOP_RIPPLE * 1e3, rel=0.01)
