@@ -183,8 +183,8 @@ def first_point(process):
 
 def measured_start(rundir, header, netlist, vdd, band, vlock0):
     """The amplitude loop's rest in the whole IP and run 1 there, beside the offset deck at vlock0,
-    and run 2 where run 1 missed: the lock voltage, oo's rest, the reference's shift, the gain and
-    the figures of the start."""
+    then run 2 at run 1's lock voltage: the lock voltage, oo's rest, the reference's shift, the
+    gain and the figures of the start."""
     result = {}
     names = iter([f"loop_rest{k}" for k in range(1, REST_TRIES + 1)])
     wholes = iter(["loop_run1"] + [f"loop_run1_{k}" for k in range(2, REST_TRIES + 1)])
@@ -223,18 +223,18 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     step = one["pump_on_hz"]
     vlock = one["vctrl_open_v"] + (f_lock - f_open - step) / kvco
     miss_ppm = (f_open / f_lock - 1) * 1e6
-    runs = 1
 
-    # A second open run where the first missed by more than 200 ppm: the secant of the two sets
-    # the lock voltage, since the gain may bend over that distance.
-    if abs(miss_ppm) > 200:
-        two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, band, vlock, False, rest))
-        f_two, v_two = (simulate.value(two, name, "loop_run2") for name in ("f_open_hz", "vctrl_open_v"))
-        kvco = (f_two - f_open) / (v_two - one["vctrl_open_v"])
-        if not kvco > 0:
-            raise simulate.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
-        vlock = v_two + (f_lock - f_two - step) / kvco
-        f_open, tfb_open, runs = f_two, simulate.value(two, "tfb_s", "loop_run2"), 2
+    # Run 2 at that voltage, and the secant of runs 1 and 2 sets the lock voltage. The kick's
+    # gain is read above run 1 and before the amplitude loop follows it: at tt it missed the slope
+    # down to the lock voltage by 15%, 40 ppm at the start (doc/notes/loop-start.md).
+    two = simulate.ngspice_start(rundir, "loop_run2", open_deck("run 2", header, netlist, band, vlock, False, rest))
+    f_two, v_two, error_two = (simulate.value(two, name, "loop_run2")
+                               for name in ("f_open_hz", "vctrl_open_v", "amp_error_v"))
+    kvco = (f_two - f_open) / (v_two - one["vctrl_open_v"])
+    if not kvco > 0:
+        raise simulate.BenchError(f"runs 1 and 2: the oscillator's gain is {kvco:g} Hz/V")
+    vlock = v_two + (f_lock - f_two - step) / kvco
+    f_open, tfb_open = f_two, simulate.value(two, "tfb_s", "loop_run2")
 
     # fb's edge at the lock voltage: every time up to it scales with the oscillator's period,
     # its fixed delays move by under 0.1 ps.
@@ -245,8 +245,9 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     figures = dict(offset_ps=offset_ps, gain_ratio=gain_ratio, icp_ua=icp * 1e6, vlock_v=vlock,
                    vctrl_open_v=one["vctrl_open_v"], pump_on_ppm=step / f_lock * 1e6,
                    kvco_mhz_per_v=kvco / 1e6, ref_shift_ps=shift * 1e12, f_open_ghz=f_open / 1e9,
-                   run1_miss_ppm=miss_ppm, open_runs=runs, oo_rest_v=rest,
-                   oo_rest_vco_v=vco.oo_rest(vco.TEMP), amp_error_run1_mv=rest_error * 1e3,
+                   kvco_kick_mhz_per_v=one["kvco_run"] / 1e6, run1_miss_ppm=miss_ppm,
+                   run2_miss_ppm=(f_two / f_lock - 1) * 1e6, oo_rest_v=rest,
+                   oo_rest_vco_v=vco.oo_rest(vco.TEMP), amp_error_run1_mv=rest_error * 1e3, amp_error_run2_mv=error_two * 1e3,
                    rest_runs=rest_runs)
     return vlock, shift, kvco, f_lock, rest, figures
 

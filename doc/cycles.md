@@ -26,8 +26,13 @@ runs then holds the closed run's own shift.
    +-0.05 V give Kvco and refine the voltage.
 2. **Loop open** (`cycles_open`), 28 ns with the pump held: the frequency over 96 oscillator
    cycles from 14 ns and fb's first rising edge after 15 ns. The lock voltage is
-   vlock = v + (32 fref - f_open) / Kvco.
-3. **Loop closed** (`cycles_closed`): C1 and C2 at vlock by `.ic`. The reference moves to its
+   vlock = v + (32 fref - f_open) / Kvco. The amplitude loop's output (xip.xvco.oo) starts at its
+   rest in the whole IP, where the detector's mean error (v(xip.xvco.vpd) - v(xip.xvco.er)) over
+   8-16 ns is within 1 mV. The rest that the oscillator runs find is only the first guess, because
+   the buffer's real loads and the bias cell's own vbn move it. Two short runs of the same deck
+   (16.5 ns, `cycles_rest1` and `cycles_rest2`) give a secant, and the open run starts where it
+   points; it is run again from the next secant point if its own error is still above 1 mV.
+3. **Loop closed** (`cycles_closed`): C1 and C2 at vlock and oo at the open run's rest by `.ic`. The reference moves to its
    place at 13 ns while the PFD and pump are still held. The pump's enable (en_cp) rises 1 ns
    before the first reference edge of the ten cycles, and the run ends 1.5 ns after the tenth
    period.
@@ -59,7 +64,9 @@ the whole IP must not use KLU (design review L10), and ngspice takes the transie
 point with the transient's solver. The bench checks each log for the sparse solver. The cost is
 about 25% more than KLU in the transient (doc/notes/loop-runtime.md).
 
-The bench also prints band, vlock_v, kvco_mhz_per_v, f_open_ghz, lag_ps, the first and last
+The bench also prints band, vlock_v, kvco_mhz_per_v, f_open_ghz, lag_ps, oo's rest in the IP and
+in the oscillator runs (oo_rest_v, oo_rest_vco_v), the open run's detector error
+(amp_error_open_mv) and the runs the rest took (rest_runs), the first and last
 cycle's charge (q_first_fc, q_last_fc), and its CPU time (cpu_closed_min for the closed run,
 cpu_min for the whole bench). It prints its figures whether or not the loop holds lock, and
 exits non-zero when a run fails, a record ends early or a figure cannot be measured.
@@ -78,6 +85,18 @@ at commit ea9617f (the bench at a 4 ps step, with the repaired pump and PFD inpu
 After the merge of the bias cell's self-heating change (commit 2852b5f) tt was run again: band
 6, vlock 0.5022 V, lag 50.3 ps, ratio 32, correction 1.148, 18.8 minutes. ss and ff were not
 run again on that tree.
+
+With the amplitude loop started at its own rest in the IP (design review D15, commit f453ac8,
+`signoff sim signoff/fumarole.toml cycles --corner tt --out build/signoff/cycles_tt`, beside the
+loop bench's closed run) tt gave:
+
+| band | oo rest, IP (V) | oo rest, oscillator runs (V) | detector error (mV) | vlock (V) | f_open (GHz) | lag (ps) | ratio | correction | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| 6 | 1.0839 | 1.0653 | 0.044 | 0.6496 | 8.0011 | 50.06 | 32 | 1.086 | 9.1 (3.7 closed) |
+
+At the oscillator runs' rest the detector read +10.3 mV in the IP, and 40 mV higher −11.8 mV, so
+the IP's rest lies 18.6 mV above it. The rest took three runs (two of 16.5 ns and the open run).
+ss and ff were not run on this tree. The first and last charges were 9.01 and 11.04 fC.
 
 At tt the filter takes 10.7 to 12.1 fC in each of the ten periods, and the lag shrinks from
 50.8 ps at the first pair to 39.8 ps at the eleventh: the loop pulls fb back from the start. At
