@@ -54,7 +54,9 @@ Each figure names the run that made it. "The CI rehearsal of 5e028f2" is `.ci/ru
 clone of that commit with an empty HOME on this session's host (AMD EPYC, 2.45 GHz as
 /proc/cpuinfo reports it, 8 cores under KVM), 2026-12-22, sixteen signoff slots; its figures were read from its run folder.
 "Bench, C" is `signoff sim signoff/fumarole.toml BENCH --corner C`. The cells and benches of this
-commit are those of that rehearsal; the commits after it change only text.
+commit are those of that rehearsal, but for the start of the loop and cycles benches (design
+review D15): their rows come from their own runs at tt, the loop bench at a904910 and the cycles
+bench at f453ac8 (its code unchanged since).
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
@@ -62,11 +64,11 @@ commit are those of that rehearsal; the commits after it change only text.
 | 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.232–8.970 GHz; worst 8.232 at ss 125 °C | met (same run) |
 | 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.531–1.045; worst 0.531 at ss 125 °C | met (same run) |
 | margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 575–774 mVppd; worst 575 at ss −40 °C | met (same run) |
-| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 1.08 ppm over the last 0.5 µs, started at the oscillator runs' lock voltage (0.72852 V, band 6) with the amplitude loop at its rest and the offset deck's shift | met (loop bench, tt, the CI rehearsal of 5e028f2) |
-| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 2.94 ps over the last 100 ns (phase offset −3.96 ps) | met (same run) |
-| 7 power | power (loop.power_mw) | ≤ 90 mW | 45.06 mW: vco 16.78, div3 12.99, feedback chain 9.09, outbuf 3.92, bias 1.55, cp 0.53, pfd 0.16, ref/4 0.011, vwin 0.010, retime 0.005, cml_div2 #5 (/6, gated) 0.000003 | met (loop bench, tt, the CI rehearsal of 5e028f2) |
+| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 8.04 ppm over the last 0.5 µs, started with the amplitude loop at its rest in the IP (oo 1.0851 V), at the lock voltage of runs 1 and 2 (0.72250 V, band 6) and with the offset deck's shift; the phase walks 4.3 ps to the IP's own offset (doc/notes/loop-start.md) | met (loop bench, tt, a904910) |
+| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 0.23 ps over the last 100 ns (phase offset 4.34 ps) | met (same run) |
+| 7 power | power (loop.power_mw) | ≤ 90 mW | 45.06 mW: vco 16.78, div3 12.99, feedback chain 9.09, outbuf 3.92, bias 1.55, cp 0.53, pfd 0.16, ref/4 0.011, vwin 0.010, retime 0.005, cml_div2 #5 (/6, gated) 0.000003 | met (loop bench, tt, a904910; the same in the CI rehearsal of 5e028f2) |
 | lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.117 ppm and 0.15 ps at tt, 0.031 and 0.13 at ss, 0.023 and 0.063 at ff (doc/settle.md) | met (settle bench, the CI rehearsal of 5e028f2) |
-| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.083 (tt), 0.983 (ss), 1.104 (ff), with fb 50 ps late at the first pair (doc/cycles.md) | met (cycles bench, same run) |
+| lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.083 (tt), 0.983 (ss), 1.104 (ff), with fb 50 ps late at the first pair (doc/cycles.md); started at its own amplitude rest in the IP, ratio 32 and correction 1.086 at tt (cycles bench, tt, f453ac8; ss and ff not run) | met (cycles bench, the CI rehearsal of 5e028f2) |
 | 2 | bandwidth, phase_margin (model.bw_mhz, model.pm_deg) | 1.5–3 MHz, ≥ 50° | bandwidth 1.88–2.32 MHz (2.06/2.12/2.23 at tt, 1.88/1.98/2.01 at ss, 2.06/2.32/2.15 at ff for 7.84/8.0/8.16 GHz); phase margin 60.8–62.6° (fitted model, doc/model.md) | met (model bench, same run) |
 | 3 | jitter (noise.jitter_ps) | ≤ 1.2 ps at ss | 0.572 ps at ss, an estimate: pump 0.425, oscillator 0.113, filter 0.058, with the dividers and PFD (0.3) and the /2 and outbuf (0.2) at their allocations (doc/noise.md) | met (noise bench, ss, the CI rehearsal of 5e028f2) |
 | 4 | ref_spur (spur.ref_spur_dbc) | ≤ −42 dBc | −86.4 dBc at tt, −84.2 at ss, −89.3 at ff; the larger of the sidebands at fref and fref/2 (doc/spur.md) | met (spur bench, same run) |
@@ -84,7 +86,8 @@ The project's own rows and goals, beside the specification's:
 
 | row (figure) | bound | result | status |
 |---|---|---|---|
-| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 1.08 ppm | met (loop bench, tt, the CI rehearsal of 5e028f2) |
+| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 8.04 ppm (1.08 in the CI rehearsal of 5e028f2, read on the amplitude loop's transient) | **not met** (design review D15; pending; loop bench, tt, a904910) |
+| lock_excursion (loop.phase_excursion_ps) | ≤ 3 ps | 4.62 ps: the phase error's largest excursion after the close from its mean over the last 100 ns | **not met** (design review D15; pending; same run) |
 | power goal (loop.power_mw) | ≤ 47 mW at tt | 45.06 mW | met (same run) |
 | pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −1.77 ps at tt, −3.11 at ss, +2.15 at ff | met (pfdcp bench, the CI rehearsal of 5e028f2) |
 | pfdcp_gain (pfdcp.gain_ratio) | 1.0–1.2 | 1.036 at tt, 1.026 at ss, 1.075 at ff: the charge slope over ±20 ps about the zero that a coarse pass finds, over the pump's DC current (doc/pfd.md) | met (same run) |
@@ -153,11 +156,14 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   the same points and iterations and 0.83 ppm of frequency (doc/notes/loop-klu.md). The IP now
   holds 510 MOS (545 before): the shared cml_div2 reset shift, outbuf_sel and tspc_div2q cost
   0.90 (0.87–0.93) a point on the same window (paired runs, doc/notes/loop-runtime.md).
-- **The loop bench** measures its own start (the amplitude loop's rest and four short
-  oscillator runs at the deck's step for band and voltage, then run 1 beside the offset deck),
-  then runs its closed deck of 0.523 µs once, and raises its own priority (nice −10). In the CI
-  rehearsal of 5e028f2 it took 33.7 CPU minutes (5.3 for the start, 28.4 for the closed run)
-  on the EPYC, within the target of 35 on a 2.6 GHz host. In the CI rehearsal of 3aaa49f on the
+- **The loop bench** measures its own start (four short oscillator runs at the deck's step for
+  band and voltage, the amplitude loop's rest in the IP by two short runs and run 1 beside the
+  offset deck, then run 2 at run 1's lock voltage), then runs its closed deck of 0.523 µs once,
+  and raises its own priority (nice −10). At a904910, alone on the EPYC, it took 40.3 CPU minutes
+  (8.5 for the start, 31.7 for the closed run; 37:46 of wall, `/usr/bin/time -v`), about 38 scaled
+  by clock to a 2.6 GHz host, over the target of 35 (pending row `run-time`). In the CI
+  rehearsal of 5e028f2, with the start at the vco bench's amplitude rest, it took 33.7 (5.3 and
+  28.4). In the CI rehearsal of 3aaa49f on the
   Xeon, before the oscillator's amplitude loop and the scaled chain, it took 76.1 (9.6 and 66.5).
   The two figures come from different hosts, so how much of the change is the host's and how much
   the cells' was not measured.
@@ -194,6 +200,11 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   SIGNOFF OPEN with the same figures. Before it, each block of
   the oscillator and chain work ran its benches through `signoff sim` on its own branch
   (doc/vco.md, doc/dividers.md, doc/noise.md).
+- The start at the amplitude loop's rest in the IP (design review D15), through `signoff sim` at
+  tt: the loop bench at f453ac8 (run 1's lock voltage alone: lock_freq 9.54 ppm, excursion
+  5.72 ps) and at a904910 (with run 2: the figures above), the cycles bench at f453ac8, and one
+  copy of run 2's deck by hand (doc/notes/loop-start.md). The loop bench was not run at ss or ff,
+  and the whole `signoff run` was not run on these commits.
 - Loop starts tried at tt, each a whole loop bench or its closed deck: vctrl and C1 held through
   0.1 ohm (15.93 ppm) and through 100 ohm with the pump's pull (9.21 ppm), both on branch
   wt/loophold, not merged (doc/notes/loop-rest-offset.md).

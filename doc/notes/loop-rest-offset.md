@@ -139,4 +139,8 @@ of the starts tried, and the bench keeps that start.
 the rest that the bench's oscillator runs find, and with the scaled chain, the same start (the
 oscillator runs' lock voltage and the offset deck's shift) reads 1.08 ppm and 2.94 ps (loop
 bench in the CI rehearsal of 5e028f2), within the 3 ppm goal. Which of the two changes removed
-the old cell's 2 mV drift was not traced.
+the old cell's 2 mV drift was not traced. Those figures were read on a transient: the amplitude loop
+started at the vco bench's rest, not the IP's, and the phase came back near its start by chance
+(design review D15). With the IP's own amplitude rest and run 2's secant the start is on frequency,
+and the phase walks 4.3 ps from the offset deck's zero towards the IP's own static offset, so
+lock_freq reads 8.04 ppm (doc/notes/loop-start.md).
