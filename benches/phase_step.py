@@ -34,6 +34,7 @@ T_MAX = 12.5e-12
 # Where fb's first edge is put: the static offset less the fb driver's delay, as the settle runs
 # showed them at each corner (doc/settle.md). A miss only adds to the settling before the step.
 START_SKEW = {"ss": -117e-12, "tt": -90e-12, "ff": -65e-12}
+WINDOW_LINE = "xvwin vdd 0 vdd vctrl vlo vhi lo hi vwin\n"
 
 # MODEL SIDE
 T_FIRST = 2e-9
@@ -80,6 +81,19 @@ def oscillator(corner, figures):
     return coef, vlock
 
 
+def without_window(text):
+    """The settle deck without its window comparators, which nothing in the step reads (a fifth
+    of the deck's devices), writing the step's own waves."""
+    for line, kept in ((WINDOW_LINE, ""),
+                       ("save ref fb vctrl ph lo hi vset i(vicp)", "save ref fb vctrl ph i(vicp)"),
+                       ("wrdata settle_wave.txt ref fb vctrl ph lo hi vset icpm",
+                        "wrdata transistor_wave.txt ref fb vctrl ph icpm")):
+        if text.count(line) != 1:
+            raise StepError(f"the settle deck holds {text.count(line)} lines '{line.strip()}', not one")
+        text = text.replace(line, kept)
+    return text
+
+
 def transistor(header, netlist, rundir, vdd, corner, temp, coef, vlock, figures):
     # C1 and C2 at the lock voltage, fb's first edge where the loop rests.
     t_ref0 = 0.5 / FREF + EDGE
@@ -89,8 +103,7 @@ def transistor(header, netlist, rundir, vdd, corner, temp, coef, vlock, figures)
     text = settle.settle_deck(header, netlist, temp, coef, ph0, vlock, stop=stop, step=T_MAX,
                               tstep=tstep, dstep=DSTEP)
     text = text.replace("* settle bench:", "* phase_step bench, transistor side:", 1)
-    text = text.replace("wrdata settle_wave.txt ref fb vctrl ph lo hi vset icpm",
-                        "wrdata transistor_wave.txt ref fb vctrl ph icpm", 1)
+    text = without_window(text)
     simulate.ngspice(rundir, "transistor", text)
     vco.check_temp("transistor", open(os.path.join(rundir, "transistor.log")).read(), temp)
 
@@ -122,10 +135,11 @@ def transistor(header, netlist, rundir, vdd, corner, temp, coef, vlock, figures)
 # ---- MODEL SIDE ----
 
 def model_parameters(header, netlist, rundir, vdd):
-    """The model bench's own fit at this corner (model/fit.py, run again here, since benches share
-    no results), and the parameters of its 8.0 GHz band that the step takes."""
-    params = fit.fit(rundir, header, netlist, vdd)
-    band = params["bands"][1]
+    """The model bench's fit of the 8.0 GHz band, pump, filter and reset pulse at this corner
+    (model/fit.py, made again here, since benches share no results), and the parameters that the
+    step takes."""
+    params = fit.middle_fit(rundir, header, netlist, vdd)
+    band = params["bands"][0]
     if abs(band["target_hz"] - F_TARGET) > 1:
         raise StepError(f"the fit's middle band is for {band['target_hz']:g} Hz, not {F_TARGET:g} Hz")
     step = {"points": band["points"], "vstart_v": band["vlock_v"], "kvco_hz_per_v": band["kvco_hz_per_v"],

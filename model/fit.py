@@ -282,17 +282,11 @@ def chain_restart(rundir, header, netlist, vdd):
     return skew, latency
 
 
-def fit(rundir, header, netlist, vdd):
-    cache = {}
-    bands = oscillator(cache)
-    middle = bands[1]
-    # The cold start's band search can visit any code: the ends complete the table at vset.
-    for code in (0, 15):
-        vco_point(cache, code, VSET)
-    code_hz = {code: f for (code, v), f in sorted(cache.items()) if v == round(VSET, 4)}
-    vset, vlo, vhi = levels(rundir, header, netlist)
+def loop_parts(rundir, header, netlist, vdd, bands):
+    """The pump's DC currents, the filter, the PFD's reset pulse and the pump's gain near zero
+    error, each at the 8.0 GHz band's lock voltage; sets each band's pump gain."""
+    middle = next(band for band in bands if band["target_hz"] == TARGETS[1])
     iup, idn = pump_currents(rundir, header, netlist)
-    leak, leak_on, leak_off = hold_leakage(rundir, header, netlist)
     r, c1, c2 = filter_values(rundir, header, netlist)
     width = reset_width(rundir, header, netlist, middle["vlock_v"])
     # The offset decks run with gmin 1e-15: at the default the operating point of cml2cmos
@@ -305,19 +299,42 @@ def fit(rundir, header, netlist, vdd):
     except (simulate.BenchError, measure.MeasureError) as error:
         raise FitError(f"pfdcp: {error}") from None
     pump_gains(bands, SWEEP, iup, idn, pump["gain_ratio"])
-    skew, latency = chain_restart(rundir, header, netlist, vdd)
     return {
-        "corner": os.environ.get("SIGNOFF_CORNER", ""), "fref_hz": FREF, "ratio": RATIO,
-        "bands": bands, "r_ohm": r, "c1_f": c1, "c2_f": c2,
-        "leak_a": leak, "leak_bias_on_a": leak_on, "leak_bias_off_a": leak_off, "hold_s": HOLD,
+        "r_ohm": r, "c1_f": c1, "c2_f": c2,
         "reset_width_s": width, "offset_ps": pump["offset_ps"], "gain_ratio": pump["gain_ratio"],
         "far_ratio": pump["far_ratio"], "slope_a": pump["slope_ua"] * 1e-6,
         "icp_far_a": pump["icp_far_ua"] * 1e-6, "icp_dc_a": pump["icp_dc_ua"] * 1e-6,
         "pump_scale": pump["gain_ratio"],
         "sweep_v": SWEEP.tolist(), "iup_a": iup.tolist(), "idn_a": idn.tolist(),
+    }
+
+
+def fit(rundir, header, netlist, vdd):
+    cache = {}
+    bands = oscillator(cache)
+    # The cold start's band search can visit any code: the ends complete the table at vset.
+    for code in (0, 15):
+        vco_point(cache, code, VSET)
+    code_hz = {code: f for (code, v), f in sorted(cache.items()) if v == round(VSET, 4)}
+    vset, vlo, vhi = levels(rundir, header, netlist)
+    leak, leak_on, leak_off = hold_leakage(rundir, header, netlist)
+    parts = loop_parts(rundir, header, netlist, vdd, bands)
+    skew, latency = chain_restart(rundir, header, netlist, vdd)
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "fref_hz": FREF, "ratio": RATIO,
+        "bands": bands, **parts,
+        "leak_a": leak, "leak_bias_on_a": leak_on, "leak_bias_off_a": leak_off, "hold_s": HOLD,
         "table_v": VSET, "code_hz": code_hz, "vset_v": vset, "vlo_v": vlo, "vhi_v": vhi,
         "wake_skew_s": skew, "wake_latency_s": latency,
     }
+
+
+def middle_fit(rundir, header, netlist, vdd):
+    """The fit's 8.0 GHz band with the pump, filter and reset pulse, as fit() makes them, and
+    nothing else."""
+    bands = oscillator({}, targets=TARGETS[1:2])
+    return {"corner": os.environ.get("SIGNOFF_CORNER", ""), "fref_hz": FREF, "ratio": RATIO,
+            "bands": bands, **loop_parts(rundir, header, netlist, vdd, bands)}
 
 
 def worst_relock(relocks):

@@ -100,3 +100,26 @@ def test_largest_leak(fit, flip):
     signed, largest_on, largest_off = fit.largest_leak(on, off)
     assert signed == (0.9e-9 if flip else -0.9e-9)        # the sign of the largest is kept
     assert (largest_on, largest_off) == ((0.9e-9, 0.3e-9) if flip else (0.3e-9, 0.9e-9))
+
+
+# ---- THE PHASE STEP'S SHARE ----
+
+def test_middle_fit_is_the_whole_fits_8ghz_band(fit, monkeypatch, tmp_path):
+    sweep = fit.SWEEP
+    monkeypatch.setattr(fit, "pump_currents", lambda *_: (200e-6 + 20e-6 * (sweep - 0.6),
+                                                          190e-6 - 10e-6 * (sweep - 0.6)))
+    monkeypatch.setattr(fit, "filter_values", lambda *_: (6.4e3, 62e-12, 3.9e-12))
+    monkeypatch.setattr(fit, "reset_width", lambda rundir, header, netlist, vhold: 150e-12 + 10e-12 * vhold)
+    pump = {"offset_ps": 2.1, "gain_ratio": 1.09, "far_ratio": 1.01, "slope_ua": 210.0,
+            "icp_far_ua": 195.0, "icp_dc_ua": 197.0}
+    monkeypatch.setattr(fit.pfdcp, "measure_pump", lambda *_: dict(pump))
+    monkeypatch.setattr(fit, "levels", lambda *_: (0.6, 0.25, 0.95))
+    monkeypatch.setattr(fit, "hold_leakage", lambda *_: (-0.6e-9, 0.6e-9, 0.1e-9))
+    monkeypatch.setattr(fit, "chain_restart", lambda *_: (-20e-12, 1.3e-9))
+    whole = fit.fit(str(tmp_path), "", "", 1.2)
+    part = fit.middle_fit(str(tmp_path), "", "", 1.2)
+    assert part["bands"] == [whole["bands"][1]]
+    for key, value in part.items():
+        if key != "bands":
+            assert value == whole[key], key
+    assert "wake_skew_s" not in part and "code_hz" not in part
