@@ -2,8 +2,8 @@
 
 `benches/phase_step.py` gives the same 100 ps reference step to two loops at one corner and
 compares their phase errors at the PFD. One loop is the settle deck (`benches/settle.py`): the
-transistor bias cell, PFD, pump, filter and window comparators from the corner's netlist, with the
-oscillator and /32 a phase integrator fitted to the corner's oscillator runs. The other is the
+transistor bias cell, PFD, pump and filter from the corner's netlist (the window comparators,
+which the step does not use, are left out), with the oscillator and /32 a phase integrator fitted to the corner's oscillator runs. The other is the
 fitted ngspice model (`model/loop.sp`, `model/vco.va`, `model/lpf.va`, `model/pfdcp.sp`). The
 bench prints the row model_agreement (diff_pct, at most 20%).
 
@@ -11,10 +11,11 @@ bench prints the row model_agreement (diff_pct, at most 20%).
 
 ## The two loops
 
-The model side is the model bench's own fit. The bench calls the same fit function as the model
-bench (`fit.fit` in `model/fit.py`) at the corner and steps its 8.0 GHz band, so the row checks the
-parameter set behind the bandwidth, phase margin and relock rows. Since benches share no results,
-the fit is made again in the bench's own folder. The transistor side keeps the settle deck's
+The model side is the model bench's own fit. The bench fits the 8.0 GHz band, the pump, the filter
+and the reset pulse with the model bench's own functions (`fit.middle_fit` in `model/fit.py`, the
+part of `fit.fit` that the step uses, with the same values) and steps that band, so the row checks
+the parameter set behind the bandwidth, phase margin and relock rows. Since benches share no
+results, the fit is made again in the bench's own folder. The transistor side keeps the settle deck's
 oscillator: a cubic through three points of the band that holds 8.0 GHz and two 50 mV either
 side of its lock voltage (`settle.choose_band` and `settle.fit_oscillator`, with the vco bench's
 4.5 ns table runs). The two oscillator fits are made from different runs, so an error in the
@@ -176,6 +177,13 @@ points to the end and shows no such move.
 | ff, 25 ps | 1.2 | 3.5 | 2.2 | 21.0 | 27.9 | 28.8 |
 | ff, 12.5 ps | 1.2 | 3.2 | 2.1 | 31.2 | 37.8 | 38.2 |
 | tt, 12.5 ps, the model bench's fit (b959cc6) | 1.1 | 12.7 | 2.0 | 30.1 | 45.9 | 46.2 |
+| tt, 12.5 ps, the model bench's fit (ce11c53, AMD EPYC 2.45 GHz) | 0.7 | 5.0 | 1.0 | 12.5 | 19.3 | 19.4 |
+| tt, 12.5 ps, the 8.0 GHz part of the fit, no window comparators (26dcd0f) | 0.8 | 3.3 | 0.9 | 10.6 | 15.7 | 16.3 |
+
+On 26dcd0f the fitted parameters at tt agreed with ce11c53's to every printed digit. Without the
+window comparators the transistor response moved by 0.04 ps RMS (0.2 ps at most) and diff_pct
+went from 7.45% to 7.64%. The last two rows ran with other simulations on the host, so their CPU
+times can differ by some 10% from an idle host's.
 
 The bench is over its 12 minute target. The transistor deck is most of it: at ff its 2.2 µs at
 12.5 ps took about 189,000 time points, and a longer step changes the loop's response
