@@ -17,16 +17,6 @@ T_FIRST = 2e-9                   # ref's first rising crossing after the release
 T_WAKE = 0.5e-6                  # release and enable this long after wake (the wake target)
 WINDOW = (3.0e-6, 3.5e-6)        # after wake
 T_STEP = 0.5e-12
-# STEP
-# Breakpoints every MARK_GAP from MARKED before each ref crossing to MARKED after it keep the steps
-# there at 1 ps or less, where the PFD reads ref's and fb's crossings; elsewhere a step may grow to
-# T_LONG. One mark must fall on each ref crossing: marks between them let the PFD read ref late and
-# left a 0.6-1.2 ps wander in lock (doc/notes/model-relock-step.md). A run whose phase error leaves
-# the marks fails.
-MARKED = 300e-12
-MARK_GAP = 2e-12
-MARK_MARGIN = 20e-12
-T_LONG = 20e-12
 T_GATE = 5e-12
 GATES = 4                        # and, or, the flop's reset and its output: the pulse's fixed part
 PUMP_MARGIN = 0.25               # V beyond the fitted range over which the pump's current falls to zero
@@ -44,18 +34,8 @@ blow 0 vlow i=1m*min(v(vctrl)-v(vlow),0)
 clow vlow 0 1p
 babove 0 tabove i=1m*(abs(v(error))>{bound:g} ? 1e6*time-v(tabove) : 0)
 cabove tabove 0 1p
-bpeak 0 epeak i=1m*max(abs(v(error))-v(epeak),0)
-cpeak epeak 0 1p
-.ic v(vhigh)={{vwake}} v(vlow)={{vwake}} v(tabove)=0 v(epeak)=0
+.ic v(vhigh)={{vwake}} v(vlow)={{vwake}} v(tabove)=0
 """
-
-
-def mark_lines(fref, first, marked=MARKED, gap=MARK_GAP):
-    """Pulse sources whose corners fall every gap from marked before each ref crossing (first +
-    k / fref) to marked after it, one on the crossing itself; each source gives four."""
-    count = int(2 * marked / (4 * gap)) + 1
-    return [f"vmark{k} mark{k} 0 pulse(0 1 {first - marked + 4 * gap * k:.6e} {gap:g} {gap:g} {gap:g} "
-            f"{1 / fref:.6e})" for k in range(count)]
 
 
 class ModelError(RuntimeError):
@@ -111,18 +91,16 @@ def deck(params, name, skew):
     lines += [f".param {key}={value:.9g}" for key, value in values.items()]
     lines += [f".include {os.path.join(HERE, 'pfdcp.sp')}", f".include {os.path.join(HERE, 'loop.sp')}"]
     lines += DETECTORS.format(bound=BOUND * 1e12, fref=fref, phase=phase0 + fref * T_FIRST).splitlines()
-    lines += ["* STEP MARKS"] + mark_lines(fref, T_FIRST)
     lines += [".control", "pre_osdi vco.osdi", "pre_osdi lpf.osdi", "set num_threads=1",
               "option method=trap reltol=1e-5",
-              "save ref fb xph vctrl xpfdcp.upa xpfdcp.dna vhigh vlow tabove epeak",
-              f"tran {T_STEP:g} {stop:.6e} {start:.6e} {T_LONG:g} uic",
+              "save ref fb xph vctrl xpfdcp.upa xpfdcp.dna vhigh vlow tabove",
+              f"tran {T_STEP:g} {stop:.6e} {start:.6e} {T_STEP:g} uic",
               f"meas tran wup trig v(xpfdcp.upa) val=0.5 rise=1 td={late:.6e} "
               f"targ v(xpfdcp.upa) val=0.5 fall=1 td={late:.6e}",
               f"meas tran vend avg v(vctrl) from={late:.6e} to={stop:.6e}",
               f"meas tran vhigh find v(vhigh) at={stop:.6e}",
               f"meas tran vlow find v(vlow) at={stop:.6e}",
               f"meas tran tabove find v(tabove) at={stop:.6e}",
-              f"meas tran epeak find v(epeak) at={stop:.6e}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt ref fb xph",
               ".endc", ".end"]
@@ -146,12 +124,6 @@ def relock(params, rundir, skew, name):
         log_text = simulate.ngspice(rundir, name, text)
     except simulate.BenchError as error:
         raise ModelError(str(error)) from None
-
-    # fb's crossings must have stayed among the step marks.
-    peak = value(log_text, "epeak", name) * 1e-12
-    if peak > MARKED - MARK_MARGIN:
-        raise ModelError(f"{name}: the phase error reached {peak * 1e12:.1f} ps, beyond the step marks' "
-                         f"{(MARKED - MARK_MARGIN) * 1e12:g} ps")
 
     # The PFD's pulse and the locked voltage must be the fitted ones.
     width = value(log_text, "wup", name)

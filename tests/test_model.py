@@ -90,18 +90,3 @@ def test_filter_from_impedance():
 def test_filter_of_wrong_shape_is_refused():
     with pytest.raises(measure.MeasureError):
         measure.filter_from_impedance(0.4e6, 1000 + 0j, 100e6, 1000 + 0j)
-
-
-def test_step_marks_cover_each_ref_crossing():
-    fref, first = 250e6, 2e-9
-    corners = []
-    for line in relock.mark_lines(fref, first, marked=300e-12, gap=2e-12):
-        words = line.split("(")[1].rstrip(")").split()
-        delay, rise, width, fall, period = (float(w) for w in words[2:7])
-        assert period == pytest.approx(1 / fref, rel=1e-9)
-        corners += [delay, delay + rise, delay + rise + width, delay + rise + width + fall]
-    corners = np.sort(corners)
-    assert corners[0] == pytest.approx(first - 300e-12, abs=1e-16)
-    assert corners[-1] >= first + 300e-12 - 1e-16
-    np.testing.assert_allclose(np.diff(corners), 2e-12, rtol=0, atol=1e-16)
-    assert np.min(np.abs(corners - first)) < 1e-16                 # one on the crossing

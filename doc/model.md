@@ -99,9 +99,7 @@ runs the wake bench's deck once (`benches/wake.py`, 8.0 GHz, the input at phase 
 falls) and takes the skew of fb's first edge from the nearest reference edge (wake_skew_ps) and
 the latency from the release edge (wake_latency_ns). The relock runs from two skews: that one,
 and that one plus one oscillator period further from zero, which bounds every other phase of
-the oscillator at the release. Each runs 3.0 µs from release. Breakpoints every 2 ps within
-300 ps of each ref crossing, one on the crossing, hold the steps there to 1 ps or less, and
-elsewhere a step may reach 20 ps (doc/notes/model-relock-step.md).
+the oscillator at the release. Each runs 3.0 µs from release with a 0.5 ps maximum step.
 
 relock_err_ps is the largest |t_fb - t_ref| over the ref edges 3.0-3.5 µs after wake, from
 interpolated crossings of ref and fb at 0.5. Each run also checks that vctrl ends within 2 mV of
