@@ -181,9 +181,31 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   bench's 33.7 CPU minutes and the whole run's 48.5 minutes scale by clock to about 31.8 and 45.7
   minutes on a 2.6 GHz host, within 35 and 48. No 2.0 GHz host was run this session. By the
   architecture's ratio of 1.9 between its two hosts the whole run would take about 92 minutes on
-  one, against 90. The 5.33 core-hours miss 5 by 7% (pending row `run-time`). The levers left are the phase_step bench, which fits
-  the model again at each corner, and the model's fault, which reruns the model bench at three
-  corners.
+  one, against 90. The 5.33 core-hours miss 5 by 7% (pending row `run-time`), and the duty bench
+  (120 runs of at most 30 CPU seconds) and the drawn block's configuration are still to come.
+- **The phase_step bench** fits only what its model side steps: the 8.0 GHz band, the pump's DC
+  currents and gain near zero error, the filter and the PFD's reset pulse (`fit.middle_fit`, the
+  model bench's own functions). Its transistor deck leaves out the window comparators, which the
+  step does not read (40 of the deck's some 210 devices). `signoff sim signoff/fumarole.toml
+  phase_step --corner tt` under `/usr/bin/time -v` took 19.3 CPU minutes on ce11c53 and 15.7 on
+  26dcd0f (the fit 5.0 and 3.3, the transistor deck 12.5 and 10.6), with other simulations on the
+  host. Every fitted parameter the bench prints agreed to the last printed digit. The transistor
+  response moved by 0.04 ps RMS and diff_pct went from 7.45% to 7.64% (doc/phase_step.md).
+- **The model bench** is unchanged: 10.2 CPU minutes at tt on ce11c53 (by its files' times, the fit
+  5.2 minutes, the two relock runs 3.1, the three cold starts 1.9). A step that is fine only near the ref crossings cut the
+  relock runs to under a minute, but moved relock_err_ps at ss from 0.27 to 0.64-0.84 ps, so it
+  was not kept (doc/notes/model-relock-step.md). The cold start keeps its three reference
+  frequencies, because the slowest of them differs by corner.
+- **The model's fault** still reruns the whole model bench at three corners, about 31 CPU
+  minutes. A fault's rerun gets the same environment as a bench run (corner, supplies, header,
+  netlist and folder) and names no row, as a scratch configuration with a command bench that
+  wrote its environment showed, and the locked figures model.relock_err_ps and model.coldstart_us
+  keep the relock and the cold start in the bench named model. We found no lever for it that
+  does not judge the row itself.
+- **What this leaves.** The phase_step change saves about 3.6 CPU minutes at tt and some more at
+  ss and ff, where its transistor deck is slower: about 0.2 core-hours of the 1.5 that must come out
+  of the existing benches to make room for the duty bench and the drawn block's configuration. The
+  settle and spur benches were not changed or run, and no whole run was made.
 
 ## What was run and what was not
 
