@@ -192,9 +192,9 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   host. Every fitted parameter the bench prints agreed to the last printed digit. The transistor
   response moved by 0.04 ps RMS and diff_pct went from 7.45% to 7.64% (doc/phase_step.md).
 - **The model bench** is unchanged: 10.2 CPU minutes at tt on ce11c53 (by its files' times, the fit
-  5.2 minutes, the two relock runs 3.1, the three cold starts 1.9). A step that is fine only near the ref crossings cut the
-  relock runs to under a minute, but moved relock_err_ps at ss from 0.27 to 0.64-0.84 ps, so it
-  was not kept (doc/notes/model-relock-step.md). The cold start keeps its three reference
+  5.2 minutes, the two relock runs 3.1, the three cold starts 1.9). A step that is fine only near
+  the ref crossings cut the relock runs to under a minute, but moved relock_err_ps at ss from 0.27
+  to 0.64-0.84 ps, so it was not kept (doc/notes/model-relock-step.md). The cold start keeps its three reference
   frequencies, because the slowest of them differs by corner.
 - **The model's fault** still reruns the whole model bench at three corners, about 31 CPU
   minutes. A fault's rerun gets the same environment as a bench run (corner, supplies, header,
