@@ -190,7 +190,9 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   phase_step --corner tt` under `/usr/bin/time -v` took 19.3 CPU minutes on ce11c53 and 15.7 on
   26dcd0f (the fit 5.0 and 3.3, the transistor deck 12.5 and 10.6), with other simulations on the
   host. Every fitted parameter the bench prints agreed to the last printed digit. The transistor
-  response moved by 0.04 ps RMS and diff_pct went from 7.45% to 7.64% (doc/phase_step.md).
+  response moved by 0.04 ps RMS and diff_pct went from 7.45% to 7.64% (doc/phase_step.md). On the
+  tree of ddffe32 the bench took 17.3 CPU minutes at ss and 16.7 at ff, and its parameters equalled
+  the model bench's at both.
 - **The model bench** is unchanged: 10.2 CPU minutes at tt on ce11c53 (by its files' times, the fit
   5.2 minutes, the two relock runs 3.1, the three cold starts 1.9). A step that is fine only near
   the ref crossings cut the relock runs to under a minute, but moved relock_err_ps at ss from 0.27
@@ -202,8 +204,8 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
   wrote its environment showed, and the locked figures model.relock_err_ps and model.coldstart_us
   keep the relock and the cold start in the bench named model. We found no lever for it that
   does not judge the row itself.
-- **What this leaves.** The phase_step change saves about 3.6 CPU minutes at tt and some more at
-  ss and ff, where its transistor deck is slower: about 0.2 core-hours of the 1.5 that must come out
+- **What this leaves.** The phase_step change saves about 3.6 CPU minutes at tt, and likely as
+  much at ss and ff, whose before was not run: about 0.2 core-hours of the 1.5 that must come out
   of the existing benches to make room for the duty bench and the drawn block's configuration. The
   settle and spur benches were not changed or run, and no whole run was made.
 

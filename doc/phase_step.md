@@ -179,8 +179,11 @@ points to the end and shows no such move.
 | tt, 12.5 ps, the model bench's fit (b959cc6) | 1.1 | 12.7 | 2.0 | 30.1 | 45.9 | 46.2 |
 | tt, 12.5 ps, the model bench's fit (ce11c53, AMD EPYC 2.45 GHz) | 0.7 | 5.0 | 1.0 | 12.5 | 19.3 | 19.4 |
 | tt, 12.5 ps, the 8.0 GHz part of the fit, no window comparators (26dcd0f) | 0.8 | 3.3 | 0.9 | 10.6 | 15.7 | 16.3 |
+| ss, the same (26dcd0f's bench, tree of ddffe32) | 0.9 | 3.5 | 1.2 | 11.6 | 17.3 | 17.4 |
+| ff, the same (26dcd0f's bench, tree of ddffe32) | 0.7 | 3.8 | 1.2 | 10.9 | 16.7 | 16.8 |
 
-On 26dcd0f the fitted parameters at tt agreed with ce11c53's to every printed digit. Without the
+On 26dcd0f the fitted parameters at tt agreed with ce11c53's to every printed digit, and at ss and
+ff with the model bench's whole fit on the same tree (diff_pct 16.14% at ss, 9.37% at ff). Without the
 window comparators the transistor response moved by 0.04 ps RMS (0.2 ps at most) and diff_pct
 went from 7.45% to 7.64%. The last two rows ran with other simulations on the host, so their CPU
 times can differ by some 10% from an idle host's.
