@@ -183,7 +183,8 @@ points to the end and shows no such move.
 | ff, the same (26dcd0f's bench, tree of ddffe32) | 0.7 | 3.8 | 1.2 | 10.9 | 16.7 | 16.8 |
 
 On 26dcd0f the fitted parameters at tt agreed with ce11c53's to every printed digit, and at ss and
-ff with the model bench's whole fit on the same tree (diff_pct 16.14% at ss, 9.37% at ff). Without the
+ff with the whole fit of model bench runs with the same fit code (diff_pct 16.14% at ss, 9.37% at
+ff). Without the
 window comparators the transistor response moved by 0.04 ps RMS (0.2 ps at most) and diff_pct
 went from 7.45% to 7.64%. The last two rows ran with other simulations on the host, so their CPU
 times can differ by some 10% from an idle host's.

@@ -13,7 +13,8 @@ loop overshot to 30.7 ps early after a start 55.6 ps late). The two runs cost 40
 at tt, and the model bench 8.5 CPU minutes (0772eaa and its follow-up, not kept).
 
 Standalone runs of `model/relock.py` on the model.json of each corner (tt from ce11c53's bench,
-ss from the bench on the tree of 0772eaa, whose fit is ce11c53's), own skew / one period further:
+ss from the model bench on 0772eaa with the marks widened as above, not committed, whose fit is
+26dcd0f's), own skew / one period further:
 
 | corner | step | relock_err_ps | within 10 ps from (µs) | CPU (s) |
 |---|---|---|---|---|
