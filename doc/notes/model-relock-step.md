@@ -20,7 +20,7 @@ ss from the model bench on 0772eaa with the marks widened as above, not committe
 |---|---|---|---|---|
 | tt | 0.5 ps everywhere (the bench) | 0.252 / 0.254 | 1.213 / 1.395 | about 185 (wall) |
 | tt | 0.25 ps everywhere | 0.181 / 0.181 | 1.214 / 1.397 | 596 |
-| tt | marks every 2 ps, 20 ps elsewhere | 0.153 / 0.137 | 1.220 / 1.404 | 40 |
+| tt | marks every 2 ps, 20 ps elsewhere (in the bench) | 0.153 / 0.137 | 1.220 / 1.404 | about 45 (wall) |
 | tt | marks every 0.5 ps, 5 ps elsewhere | 0.133 / 0.140 | 1.221 / 1.402 | 68 |
 | tt | marks every 2 ps, 1 ps off the crossing (own only) | 1.199 | 1.200 | 26 |
 | ss | 0.5 ps everywhere (the bench) | 0.272 / 0.266 | 1.773 / 1.835 | 195 |
