@@ -2,7 +2,8 @@ fumarole-clock: design review table
 ===================================
 
 Each row is a failing case found by a review of the plan (R1-R12, and cases 1-4 of its second
-reading), of the first transistor loop (L1-L14) or of the corners and the model (C1-C17). The
+reading), of the first transistor loop (L1-L14), of the corners and the model (C1-C17) or of the
+oscillator, the chain and the restart (D1-D15). The
 fix is what the design now does, or the reason there is none yet; the test or run is where the
 case is checked, with its figure. Rows that are not closed stand in ``signoff/pending`` under
 the key given. Severity: *high* breaks a binding row or lock, *medium* a margin, goal or the CI
@@ -426,3 +427,113 @@ The corners and the model
        point on the closed deck's first 27 ns); 35 MOS fewer (0.90 a point); the loop bench
        measures its own start and runs its closed deck once; `make signoff` takes twice the
        host's cores. Run time in the README (``run-time`` while the budget is missed).
+
+The oscillator, the chain and the restart
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - D1
+     - The pair saturates hot: its least Vce is 0.188 V at ff 125 C, code 0, 0.95 V, because
+       the buffer's followers pin the pair's base bias at 0.92 vcc.
+     - high
+     - The pair's bases at 0.84 vcc, the followers coupled from bp and bn through 0.15 pF and
+       biased at 0.92 vcc through 5 kohm, rce 50 ohm, k back to 0.446, the amplitude
+       amplifier's tail resized.
+     - vco bench at tt, ss and ff, -40 and 125 C, every point at its own rest: vce_min
+       0.465-0.639 V, tail_vce_max at most 1.435 V, startup_gain at least 2.30, met
+       (``signoff sim ... vco --corner C --at temp=T`` on 8201cb3; doc/vco.md).
+   * - D2
+     - The settled swing rises 25% from -40 to 125 C.
+     - medium
+     - Most of the detector's bleed is half a Vbe over 13 kohm, so the set point falls about
+       0.22 mV/K.
+     - vco bench at -40, 27 and 125 C: every point within 2.6% (tt), 1.6% (ss) and 3.2% (ff)
+       of the middle of its three temperatures (doc/notes/vco-set-point.md).
+   * - D3
+     - The oscillator's rows are read before the amplitude loop settles.
+     - high
+     - Every table point starts oo at its own rest, found by secant steps on the detector's
+       error (within 2 mV); the bench prints the pair's largest Vce and Vbc.
+     - vco bench, tests/test_vco_rest.py. Open: a 650 ns run from en settles 2.2% under the
+       short run's swing at the same oo (``vco-short-runs``).
+   * - D4
+     - The wake's amplitude settling is shown with the typical corner's bias.
+     - medium
+     - benches/vco_amp.sp at the corner's own supplies, the bias cell and the oscillator both
+       started from en.
+     - make vco-amp CORNER=ss TEMP=125 at code 15, 0.25 V: within 1% of its settled 1.519 Vppd
+       294 ns after en, against 0.3 us (doc/vco.md).
+   * - D5
+     - A fixed restart count cannot hold fb's first edge within 150 ps over the corners.
+     - high
+     - A restart calibrated on the circuit (a 5-bit preset and the arb cell). Not built.
+     - ``review-D5``, ``fumarole:spec:wake_skew``, ``fumarole:spec:relock_lock``.
+   * - D6
+     - A word that releases the band override in standby leaves the dividers in reset.
+     - high
+     - The released-override branch only where the dividers run. Not built.
+     - ``review-D6``.
+   * - D7
+     - A reference gap seen in CLOSE leaves preset high while lock rises.
+     - high
+     - The gap restarts CLOSE; a monitor that lock and preset are never both high. Not built.
+     - ``review-D7``.
+   * - D8
+     - A standby during the acquisition after a wake holds a transient vctrl.
+     - medium
+     - Finish that lock window before going down. Not built.
+     - ``review-D8``.
+   * - D9
+     - The logic bench misses twelve of 35 planted slips.
+     - medium
+     - The cases listed in the review and a structural check of the synthesised netlist. Not
+       built.
+     - ``review-D9``.
+   * - D10
+     - Tests cannot see errors under 1 ps in figures kept in seconds.
+     - low
+     - abs=0 or comparisons in ps. Not built for the existing tests; the new duty, vco rest and
+       excursion tests compare in % and ps.
+     - ``review-D10``.
+   * - D11
+     - The benches' worst-picks and main paths are untested.
+     - low
+     - Each pick as a function tested in both orders, main paths with ngspice stubbed. Not
+       built.
+     - ``review-D11``.
+   * - D12
+     - The agreement row compares the model with the settle deck, another fitted model.
+     - medium
+     - The row's text says so, and the model is compared with the whole transistor loop. Not
+       built.
+     - ``review-D12``.
+   * - D13
+     - CI stops on a system Python ("externally-managed-environment").
+     - high
+     - make builds .venv from the system's python3 and puts it first on PATH; .ci/run installs
+       python3-venv where it is missing.
+     - make venv and make test on a clean clone with PATH=/usr/bin:/bin and an empty HOME, 198
+       cases passed; .ci/run on a clean clone (README, Run time).
+   * - D14
+     - Records cite other runs than the README, and the jitter holds two shares as allocations.
+     - low
+     - Each record brought to its run; the shares simulated or named. Not built.
+     - ``review-D14``, ``noise``.
+   * - D15
+     - The whole-IP decks start the amplitude loop away from its rest in the IP, and the lock
+       rows read its transient.
+     - medium
+     - Run 1 finds the amplitude loop's rest in the whole IP (detector error within 1 mV), the
+       lock voltage comes from runs 1 and 2 at that rest, and the closed run starts there; the
+       loop bench prints the phase error's largest excursion after the close (goal 3 ps); the
+       cycles bench starts the same way.
+     - loop bench at tt (lock_excursion, doc/notes/loop-start.md); ``fumarole:spec:lock_excursion``
+       while the goal is missed.
