@@ -137,10 +137,14 @@ bbp basep 0 v={{{BASE_LEVEL:g}*vcc}}+{amplitude:g}*sin(2*pi*({phase}))
 bbn basen 0 v={{{BASE_LEVEL:g}*vcc}}-{amplitude:g}*sin(2*pi*({phase}))
 xqep vcc basep ckp 0 npn13G2 Nx=1
 xqen vcc basen ckn 0 npn13G2 Nx=1
-xqtp ckp vbn_cml etp 0 npn13G2 Nx=2
-xrtp etp 0 0 rppd w=1u l=0.5u m=2
-xqtn ckn vbn_cml etn 0 npn13G2 Nx=2
-xrtn etn 0 0 rppd w=1u l=0.5u m=2
+xqtp1 ckp vbn_cml etp1 0 npn13G2 Nx=1
+xrtp1 etp1 0 0 rppd w=1u l=0.5u
+xqtp2 ckp vbn_cml etp2 0 npn13G2 Nx=1
+xrtp2 etp2 0 0 rppd w=1u l=0.5u
+xqtn1 ckn vbn_cml etn1 0 npn13G2 Nx=1
+xrtn1 etn1 0 0 rppd w=1u l=0.5u
+xqtn2 ckn vbn_cml etn2 0 npn13G2 Nx=1
+xrtn2 etn2 0 0 rppd w=1u l=0.5u
 cwp ckp 0 {WIRE_F:g}
 cwn ckn 0 {WIRE_F:g}
 

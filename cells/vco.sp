@@ -96,10 +96,16 @@ Xrf1 fbn vbo gnd rppd w=1u l=19u                              ; 5 kohm: corner n
 Xrf2 fbp vbo gnd rppd w=1u l=19u
 XQe1 vcc fbn outp gnd npn13G2 Nx=1                            ; bn follows tankp, so it drives outp
 XQe2 vcc fbp outn gnd npn13G2 Nx=1
-XQbt1 outp vbf ebt1 gnd npn13G2 Nx=2                          ; 2 units: 1.0 mA, slews 60 fF at 16 V/ns
-Xrebt1 ebt1 gnd gnd rppd w=1u l=0.5u m=2
-XQbt2 outn vbf ebt2 gnd npn13G2 Nx=2
-Xrebt2 ebt2 gnd gnd rppd w=1u l=0.5u m=2
+* Each tail is two separate units: the kit draws an HBT's mismatch once an instance, and the
+* tails' current mismatch sets the falling edges at div3's clock (duty bench, doc/div3.md).
+XQbt1a outp vbf ebt1a gnd npn13G2 Nx=1                        ; 2 units a side: 1.0 mA, slews 60 fF at 16 V/ns
+Xrebt1a ebt1a gnd gnd rppd w=1u l=0.5u
+XQbt1b outp vbf ebt1b gnd npn13G2 Nx=1
+Xrebt1b ebt1b gnd gnd rppd w=1u l=0.5u
+XQbt2a outn vbf ebt2a gnd npn13G2 Nx=1
+Xrebt2a ebt2a gnd gnd rppd w=1u l=0.5u
+XQbt2b outn vbf ebt2b gnd npn13G2 Nx=1
+Xrebt2b ebt2b gnd gnd rppd w=1u l=0.5u
 
 * BANK LEVELS
 Xrlv_t vdd voff gnd rppd w=1u l=82u                           ; 21 kohm: voff = vdd/2
