@@ -21,19 +21,30 @@ M3PIN, M3TEXT = (30, 2), (30, 25)
 PORTS = ["vcc", "gnd", "inp", "inn", "en", "outp", "outn", "vbn_cml"]
 
 # TRACKS
-# Order in every channel, bottom up; local nets come first. Pairs lie side by side on one span.
+# Every net that leaves its channel has a track of its own; local nets share tracks where their spans
+# leave room. A channel's tracks are sorted so that the stubs are short, the edge-setting nets' stubs
+# counting more, with NET_ORDER breaking ties. Pairs lie side by side on one span.
 NET_ORDER = ["gnd", "vbl", "inp", "inn", "qa_p", "qa_n", "mb_p", "mb_n", "or_p", "or_n", "outp", "outn",
              "ma_p", "ma_n", "qb_p", "qb_n", "nor_p", "nor_n", "vref", "en", "enb_h", "en_h", "vbn_cml", "vcc"]
 PAIRS = [("inp", "inn"), ("qa_p", "qa_n"), ("mb_p", "mb_n"), ("or_p", "or_n"), ("outp", "outn"),
          ("ma_p", "ma_n"), ("qb_p", "qb_n"), ("nor_p", "nor_n")]
 WIDE = {"vcc": 2.0, "gnd": 2.0}
-TRACK_W, TRACK_GAP = 0.3, 0.5
+EDGE = {"inp", "inn", "qa_p", "qa_n", "mb_p", "mb_n", "or_p", "or_n", "outp", "outn"}
+EDGE_WEIGHT = 4
+TRACK_W, TRACK_GAP = 0.2, 0.5
+PAIR_GAP = 1.5                            # between a pair's two sides
+SIGNAL_GAP = 1.0                          # between a pair and its other neighbours
 ROW_CLEAR = 1.0
+LANE_GAP = 2.0                            # between two local nets on one track
+LINK_GAP = 2.0                            # between two straps
+
+# Pairs whose n side takes the lower track, by channel and p side, to even out their neighbours.
+TWIST = {(2, "qa_p"), (3, "mb_p"), (3, "or_p")}
 
 # Extra track length (um) by channel and net for the lighter side of a matched net, set from the
-# extraction (layout/caps.py). It goes to the left first, as far as the block's edge allows.
-TRIM = {(2, "qa_n"): 58.5, (2, "qa_p"): 19.0, (4, "mb_p"): 34.0, (4, "mb_n"): 7.0,
-        (5, "or_p"): 37.0, (1, "inn"): 27.0}
+# extraction (layout/caps.py). It goes to the left first, as far as the block's edge allows. qa_n
+# needs the most, because qa_p alone reaches the NOR in channel 4.
+TRIM = {(2, "qa_n"): 48.5, (3, "mb_p"): 1.8, (3, "or_p"): 8.2, (6, "outp"): 2.3}
 
 # PLACEMENT
 # One list a row, bottom up. An entry is a flat instance name (an m=2 resistor is NAME#1 and NAME#2)
@@ -41,45 +52,51 @@ TRIM = {(2, "qa_n"): 58.5, (2, "qa_p"): 19.0, (4, "mb_p"): 34.0, (4, "mb_n"): 7.
 # Slave A, the OR and master B are stacked so that QA lies in channels 2 and 3 and mb in 3 and 4,
 # with the vref resistors and mb's MIMs on channel 3, where both are. The tails of those three
 # stages return to ground on channel 2 alone (master B's emitter resistor sits in the OR's row).
+# The masters' clock bases go up and the slaves' down, so the clock keeps to channels 1 and 4.
 UP = {"e": "up"}
 HOLD = {"e": "up", "b": "up"}
 DOWN_OUT = {"e": "up", "c": "down"}
 FLIP = {"flip": True}
 
 
-def latch(prefix, edge, outputs_down=False, tail_resistor=True):
+def latch(prefix, edge, outputs_down=False, tail_resistor=True, clock_up=False):
     clocks = ["xqc1a", "xqc2a", "xqc2b", "xqc1b"] if edge else ["xqc1", "xqc2"]
+    clock = HOLD if clock_up else UP
     out = DOWN_OUT if outputs_down else UP
     hold = DOWN_OUT if outputs_down else HOLD
     loads = FLIP if outputs_down else {}
     return ([(prefix + "xqt", {})] + ([(prefix + "xre", {})] if tail_resistor else [])
-            + [(prefix + q, UP) for q in clocks]
+            + [(prefix + q, clock) for q in clocks]
             + [(prefix + "xqd1", out), (prefix + "xqd2", out), (prefix + "xqh1", hold), (prefix + "xqh2", hold),
                (prefix + "xrp", loads), (prefix + "xrn", loads)])
 
 
 def or_stage():
-    row = []
-    for side, offset, load in (("a", 1, "xor.xrp"), ("d", 2, "xor.xrn")):
-        pair = UP if side == "a" else HOLD
-        row += [(f"xor.xqt{side}1", UP), (f"xor.xrt{side}1", FLIP),
-                (f"xor.xq{side}1a", pair), (f"xor.xq{side}2a", pair),
-                (f"xor.xq{side}2b", pair), (f"xor.xq{side}1b", pair),
-                (f"xor.xqt{side}2", UP), (f"xor.xrt{side}2", FLIP),
-                (f"xor.xqo{offset}", UP), (f"xor.xrto{offset}", FLIP), (load + "#1", {}), (load + "#2", {})]
-    return row
+    """Pairs A, the loads and the offset, pairs D, so that or_p and or_n stay short; the tails outside."""
+    def tails(side):
+        names = [f"xqt{side}1", f"xrt{side}1", f"xqt{side}2", f"xrt{side}2"]
+        return [("xor." + n, UP if n.startswith("xq") else FLIP) for n in names]
+
+    def pairs(side, opts):
+        return [(f"xor.xq{side}{k}", opts) for k in ("1a", "2a", "2b", "1b")]
+
+    middle = [("xor.xrp#1", {}), ("xor.xrp#2", {}), ("xor.xqo1", UP), ("xor.xrto1", FLIP),
+              ("xor.xqo2", UP), ("xor.xrto2", FLIP), ("xor.xrn#1", {}), ("xor.xrn#2", {})]
+    return [("xmb.xre", FLIP)] + tails("a") + pairs("a", UP) + middle + pairs("d", HOLD) + tails("d")
 
 
+FOLLOWER_SHIFT = 16.0                     # the followers under the OR's straps
 ROWS = [
-    [("ptap", {})] + latch("xma.", False),
+    [("ptap", {})] + latch("xma.", False, clock_up=True),
     latch("xsa.", True),
-    or_stage() + [("xmb.xre", FLIP)],
-    latch("xmb.", True, outputs_down=True, tail_resistor=False) + [("xctp", {}), ("refs", {}), ("xctn", {})],
+    or_stage(),
+    latch("xmb.", True, outputs_down=True, tail_resistor=False, clock_up=True)
+    + [("xctp", {}), ("xctn", {}), ("refs", {})],
     latch("xsb.", False)
     + [("xnor.xqt", {}), ("xnor.xre", {}), ("xnor.xqa", UP), ("xnor.xqb", UP), ("xnor.xqr", UP),
        ("xnor.xrp", {}), ("xnor.xrn", {})],
-    [("xqfp1", UP), ("xqfp2", UP), ("xqtp", {}), ("xrtp", {}), ("xqtn", {}), ("xrtn", {}), ("xqfn2", UP),
-     ("xqfn1", UP), ("gap", {"width": 2.0}),
+    [("gap", {"width": FOLLOWER_SHIFT}), ("xqtp", {}), ("xrtp", {}), ("xqfp1", UP), ("xqfn1", UP),
+     ("xqfp2", UP), ("xqfn2", UP), ("xqtn", {}), ("xrtn", {}), ("gap", {"width": 2.0}),
      ("xmen", {}), ("xminn", {}), ("xmpd", {}), ("xmpass", {}), ("gap", {"width": 2.0}),
      ("xmpu", {}), ("ntap", {}), ("xminp", {}), ("xmpasp", {})],
     [("xcvb", {}), ("xcref", {})],
@@ -361,27 +378,69 @@ def draw(path):
     layout.dbu = 0.001
     layout.create_cell("div3")
     dry = Block(layout, draw=False)
-    heights, channels = [], [set() for _ in range(len(ROWS) + 1)]
+    heights, channels, extent, pull = [], [set() for _ in range(len(ROWS) + 1)], {}, {}
     for r, row in enumerate(ROWS):
         start = len(dry.terminals)
         outline, _ = place(dry, devices, row, X0, 0.0)
         heights.append((outline.bottom, outline.top))
-        for net, _, _, direction, _ in dry.terminals[start:]:
-            channels[r + (direction == "up")].add(net)
+        for net, x, _, direction, _ in dry.terminals[start:]:
+            c = r + (direction == "up")
+            channels[c].add(net)
+            lo, hi = extent.get((c, net), (x, x))
+            extent[(c, net)] = (min(lo, x), max(hi, x))
+            pull[(c, net)] = pull.get((c, net), 0) + (1 if direction == "up" else -1)
 
     def ordered(nets):
         local = sorted(n for n in nets if n not in NET_ORDER)
         return local + [n for n in NET_ORDER if n in nets]
+
+    def lanes(c):
+        """Local nets share a track where their spans leave room; every other net has its own."""
+        nets = ordered(channels[c])
+        local = sorted((n for n in nets if n not in NET_ORDER), key=lambda n: extent[(c, n)])
+        packed = []
+        for net in local:
+            lo = extent[(c, net)][0]
+            lane = next((k for k in packed if extent[(c, k[-1])][1] + LANE_GAP < lo), None)
+            if lane is None:
+                packed.append([net])
+            else:
+                lane.append(net)
+        units = [[lane] for lane in packed]
+        for net in (n for n in nets if n in NET_ORDER):
+            partner = next((b for a, b in PAIRS if a == net), None)
+            if partner in nets:
+                units.append([[partner], [net]] if (c, net) in TWIST else [[net], [partner]])
+            elif not any(b == net and a in nets for a, b in PAIRS):
+                units.append([[net]])
+
+        def weight(unit):
+            members = [n for lane in unit for n in lane]
+            height = sum(max(WIDE.get(n, TRACK_W) for n in lane) + TRACK_GAP for lane in unit)
+            return -sum(pull_of(c, n) * (EDGE_WEIGHT if n in EDGE else 1) for n in members) / height
+
+        return [lane for unit in sorted(units, key=weight) for lane in unit]
+
+    def pull_of(c, net):
+        """Terminals that reach the track from below less those from above, a strap counted as one."""
+        chans = [k for k in range(len(channels)) if net in channels[k]]
+        return pull.get((c, net), 0) + (c > chans[0]) - (c < chans[-1])
+
+    SIDES = [set(pair) for pair in PAIRS]
+    PAIRED = {net for pair in PAIRS for net in pair}
 
     # CHANNELS
     track_y, rows_y = [], []
     y = 0.0
     for c in range(len(ROWS) + 1):
         tracks, cursor = {}, y + ROW_CLEAR
-        for net in ordered(channels[c]):
-            width = WIDE.get(net, TRACK_W)
-            tracks[net] = (cursor + width / 2, width)
-            cursor += width + TRACK_GAP
+        order = lanes(c)
+        for lane, above in zip(order, order[1:] + [[None]]):
+            width = max(WIDE.get(net, TRACK_W) for net in lane)
+            for net in lane:
+                tracks[net] = (cursor + width / 2, width)
+            cursor += width + (PAIR_GAP if {lane[0], above[0]} in SIDES
+                               else SIGNAL_GAP if {lane[0], above[0]} & PAIRED else TRACK_GAP)
         track_y.append(tracks)
         y = cursor - TRACK_GAP + ROW_CLEAR
         if c < len(ROWS):
@@ -439,7 +498,7 @@ def draw(path):
             if any(abs(sx - lx) < clear and min(ty, sy) - 0.3 <= yc <= max(ty, sy) + 0.3
                    for c in chans for (sx, ty, sy) in stubs.get(c, []) for yc in [track_y[c][net][0]]):
                 continue
-            if any(abs(ox - lx) < (ow + width) / 2 + 0.5 and not (max(ys) < olo - 0.5 or min(ys) > ohi + 0.5)
+            if any(abs(ox - lx) < (ow + width) / 2 + LINK_GAP and not (max(ys) < olo - 0.5 or min(ys) > ohi + 0.5)
                    for ox, ow, olo, ohi in links):
                 continue
             if any(k.left - 0.5 < lx + width / 2 and lx - width / 2 < k.right + 0.5
