@@ -35,6 +35,7 @@ TRACK_W, TRACK_GAP = 0.2, 0.5
 PAIR_GAP = 1.5                            # between a pair's two sides
 SIGNAL_GAP = 1.0                          # between a pair and its other neighbours
 ROW_CLEAR = 1.0
+STUB_W = 0.2                              # Metal2 and Metal4 from a terminal to its track
 LANE_GAP = 2.0                            # between two local nets on one track
 LINK_GAP = 2.0                            # between two straps
 
@@ -42,16 +43,16 @@ LINK_GAP = 2.0                            # between two straps
 TWIST = {(2, "qa_p"), (3, "mb_p"), (3, "or_p")}
 
 # Extra track length (um) by channel and net for the lighter side of a matched net, set from the
-# extraction (layout/caps.py). It goes to the left first, as far as the block's edge allows. qa_n
-# needs the most, because qa_p alone reaches the NOR in channel 4.
-TRIM = {(2, "qa_n"): 48.5, (3, "mb_p"): 1.8, (3, "or_p"): 8.2, (6, "outp"): 2.3}
+# extraction (layout/caps.py). It goes to the left first, as far as the block's edge allows.
+TRIM = {(3, "mb_p"): 4.6, (3, "or_p"): 2.0, (6, "outp"): 2.1}
 
 # PLACEMENT
 # One list a row, bottom up. An entry is a flat instance name (an m=2 resistor is NAME#1 and NAME#2)
 # with its options: c, b, e = "up" or "down" for an HBT's terminal, flip to swap a resistor's ends.
-# Slave A, the OR and master B are stacked so that QA lies in channels 2 and 3 and mb in 3 and 4,
-# with the vref resistors and mb's MIMs on channel 3, where both are. The tails of those three
-# stages return to ground on channel 2 alone (master B's emitter resistor sits in the OR's row).
+# Slave A, the OR and master B are stacked so that QA lies in channels 2 to 4 and mb in 3 and 4.
+# The NOR sits beside master B, so that qa_p reaches it on channel 3, and the vref resistors beside
+# slave B, so that both sides of QA and mb reach them on channel 4. The tails of slave A, the OR and
+# master B return to ground on channel 2 alone (master B's emitter resistor sits in the OR's row).
 # The masters' clock bases go up and the slaves' down, so the clock keeps to channels 1 and 4.
 UP = {"e": "up"}
 HOLD = {"e": "up", "b": "up"}
@@ -91,10 +92,10 @@ ROWS = [
     latch("xsa.", True),
     or_stage(),
     latch("xmb.", True, outputs_down=True, tail_resistor=False, clock_up=True)
-    + [("xctp", {}), ("xctn", {}), ("refs", {})],
-    latch("xsb.", False)
-    + [("xnor.xqt", {}), ("xnor.xre", {}), ("xnor.xqa", UP), ("xnor.xqb", UP), ("xnor.xqr", UP),
+    + [("xctp", {}), ("xctn", {})]
+    + [("xnor.xqt", UP), ("xnor.xre", FLIP), ("xnor.xqa", UP), ("xnor.xqb", UP), ("xnor.xqr", UP),
        ("xnor.xrp", {}), ("xnor.xrn", {})],
+    latch("xsb.", False) + [("refs", {})],
     [("gap", {"width": FOLLOWER_SHIFT}), ("xqtp", {}), ("xrtp", {}), ("xqfp1", UP), ("xqfn1", UP),
      ("xqfp2", UP), ("xqfn2", UP), ("xqtn", {}), ("xrtn", {}), ("gap", {"width": 2.0}),
      ("xmen", {}), ("xminn", {}), ("xmpd", {}), ("xmpass", {}), ("gap", {"width": 2.0}),
@@ -464,12 +465,12 @@ def draw(path):
         if direction == "up":
             if level == 1:
                 block.via(1, x, y)
-            block.box(METAL[2], x - 0.15, y, x + 0.15, ty)
+            block.box(METAL[2], x - STUB_W / 2, y, x + STUB_W / 2, ty)
             block.via(2, x, ty)
         else:
             for lv in range(level, 4):
                 block.via(lv, x, y, lower=(lv == 1))
-            block.box(METAL[4], x - 0.15, y, x + 0.15, ty)
+            block.box(METAL[4], x - STUB_W / 2, y, x + STUB_W / 2, ty)
             block.via(3, x, ty)
         lo, hi = spans.get((c, net), (x, x))
         spans[(c, net)] = (min(lo, x), max(hi, x))
