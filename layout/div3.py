@@ -43,8 +43,9 @@ LINK_GAP = 2.0                            # between two straps
 TWIST = {(2, "qa_p"), (3, "mb_p"), (3, "or_p")}
 
 # Extra track length (um) by channel and net for the lighter side of a matched net, set from the
-# extraction (layout/caps.py). It goes to the left first, as far as the block's edge allows.
-TRIM = {(3, "mb_p"): 4.6, (3, "or_p"): 2.0, (6, "outp"): 2.1}
+# extraction (layout/caps.py). It goes to the left first, as far as the block's edge allows. Both
+# sides of mb carry some, to bring mb within 0.5 fF of QA, whose edges it balances.
+TRIM = {(3, "mb_n"): 6.0, (3, "mb_p"): 10.6, (3, "or_p"): 2.0, (6, "outp"): 2.1}
 
 # PLACEMENT
 # One list a row, bottom up. An entry is a flat instance name (an m=2 resistor is NAME#1 and NAME#2)
