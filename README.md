@@ -231,10 +231,12 @@ saw the same whole run take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz 
 
 ## What was run and what was not
 
-- The drawn divide-by-3: `signoff run -j 1 signoff/div3.toml` on a4f28c8 ended SIGNOFF PASS (no
-  DRC violation, LVS match, 627.3 fF of wiring, div3_fmax 9.75 GHz at ss 125 °C and more
-  elsewhere, the LVS fault caught). The outbuf bench ran at tt on the extraction (doc/outbuf.md).
-  The loop bench ran at tt on the extraction (`signoff sim -j 1 signoff/fumarole.toml loop
+- The drawn divide-by-3: `signoff run -j 1 signoff/div3.toml` on 112b7c9 ended SIGNOFF PASS (no
+  DRC violation, LVS match, 500.9 fF of wiring, div3_fmax 13.5 GHz at ss 125 °C and more
+  elsewhere, the LVS fault caught), and the duty bench ran on its extraction at ss 125 °C only
+  (Divide-by-3, "Duty at ss 125 °C on the extraction"). The outbuf bench ran at tt on the
+  extraction of the former drawing (doc/outbuf.md). The loop bench ran at tt on that extraction
+  too (`signoff sim -j 1 signoff/fumarole.toml loop
   --corner tt` on d6f25c9, beside other ngspice runs on the host): lock at 0.7466 V on band 6 (0.7285 V
   on the schematic), lock_freq 2.02 ppm, lock_phase 3.15 ps, power 45.03 mW with div3 12.95 mW,
   spur −82.4 dBc, 37.9 CPU minutes (5.2 for the start, 32.7 for the closed run). No other bench

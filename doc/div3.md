@@ -89,52 +89,74 @@ ptap1, ntap1) into build/gds/div3.gds, with every wire placed by the script. `ma
 it, runs `signoff run signoff/div3.toml` and writes the extraction to build/extracted/div3.spice.
 The script reads the flat device list from cells/div3.sp and stops if a device has no place.
 
-The devices stand in seven rows. Between two rows runs a channel of Metal3 tracks, one track a
-net. A terminal reaches its track on Metal2 when it goes up and on Metal4 when it goes down, and a
-net that uses more than one channel is joined by one vertical Metal5 strap. vcc and gnd have 2 µm
-tracks and straps.
+The devices stand in seven rows. Between two rows runs a channel of Metal3 tracks. A terminal
+reaches its track on Metal2 when it goes up and on Metal4 when it goes down, and a net that uses
+more than one channel is joined by one vertical Metal5 strap. vcc and gnd have 2 µm tracks and
+straps.
 
 | row, bottom up | devices |
 |---|---|
 | 0 | master A, the substrate tap |
 | 1 | slave A |
-| 2 | the OR, master B's emitter resistor |
-| 3 | master B, the four vref resistors (turned along x), the two MIMs on mb |
-| 4 | slave B, the NOR |
+| 2 | the OR (tails, pairs A, loads and offset, pairs D, tails), master B's emitter resistor |
+| 3 | master B, the two MIMs on mb, the NOR |
+| 4 | slave B, the four vref resistors (turned along x) |
 | 5 | the output followers, the enable and tail-base switches |
 | 6 | the MIMs on vbl and vref |
 
-Slave A, the OR and master B are stacked so that QA and mb each take two channels and one strap,
-with the vref resistors and mb's MIMs on channel 3, which both reach. Every HBT is its own
-instance, so the extraction keeps parallel devices apart. The tails of slave A, the OR and
-master B return on the single ground track of channel 2, which meets the block's ground strap at
-one place, and the substrate has one tap.
+Slave A, the OR and master B are stacked, so QA takes channels 2 to 4 and mb channels 3 and 4. The
+NOR sits beside master B, where qa_p reaches it on channel 3, and the vref resistors sit beside
+slave B, where both sides of QA and of mb reach them on channel 4. Both sides of every matched net
+therefore use the same channels and straps. The OR's collectors are grouped in the middle of its
+row and the followers stand under the OR's straps. The masters' clock bases go up and the
+slaves' down, so the clock keeps to channels 1 and 4. Every HBT is its own instance, so the
+extraction keeps parallel devices apart. The tails of slave A, the OR and master B return on the
+single ground track of channel 2, which meets the block's ground strap at one place, and the
+substrate has one tap.
 
-The lighter side of each matched net gets extra track length (TRIM in the script), set from the
-extraction. Each net's capacitance to ground and to every other net, from build/extracted/div3.spice
-by `python3 layout/caps.py`:
+Most of the wiring capacitance is sidewall and fringe capacitance of long tracks and stubs, so the
+tracks are spaced by what runs beside them:
 
-| net | p side (fF) | n side (fF) |
-|---|---|---|
-| qa | 35.26 | 35.04 |
-| mb | 35.16 | 35.14 |
-| or | 49.91 | 49.82 |
-| out | 10.87 | 10.77 |
-| in | 28.10 | 28.06 |
+| spacing | value |
+|---|---|
+| track and stub width | 0.2 µm |
+| between a pair's two sides | 1.5 µm |
+| between a pair and any other track | 1.0 µm |
+| between other tracks | 0.5 µm |
+| between two straps | 2.0 µm |
 
-QA and mb lie within 0.22 fF of each other, inside the 0.5 fF that design review C11 allows.
+Local nets share a track where their spans leave 2 µm. The tracks of a channel are sorted by the
+terminals that reach them from below and from above, so the stubs are short, with the stubs of
+the matched nets and the clock weighted four times. A pair's two sides are swapped in some
+channels (TWIST in the script) so that each side has the same neighbours. What remains is
+trimmed with 2 to 11 µm of extra track (TRIM), set from the extraction, and both sides of mb
+carry some, so that mb lies within 0.5 fF of QA. Each net's capacitance to ground and to every
+other net, from build/extracted/div3.spice by `python3 layout/caps.py`:
+
+| net | p side (fF) | n side (fF) | before (fF) | schematic estimate (fF) |
+|---|---|---|---|---|
+| qa | 22.08 | 22.18 | 35.26 / 35.04 | 8 |
+| mb | 21.95 | 22.08 | 35.16 / 35.14 | 8 |
+| or | 19.28 | 19.35 | 49.91 / 49.82 | 4 |
+| out | 5.99 | 6.09 | 10.87 / 10.77 | 6 |
+| in | 14.80 | 14.84 | 28.10 / 28.06 | 12 |
+
+"Before" is the drawing of commit a4f28c8, with 0.3 µm tracks 0.5 µm apart in a fixed order, the
+NOR beside slave B, the vref resistors beside master B, and up to 58 µm of extra track to
+balance qa_n against qa_p. Every pair's sides now lie within 0.13 fF, and QA and mb within
+0.23 fF of each other, inside the 0.5 fF that design review C11 allows.
 
 The two MIMs on mb are 1.16 µm squares, because the kit's least MIM area is 1.3 µm² (rule MIM.f)
 and the schematic's former 1.14 µm square has 1.2996 µm².
 
-From `signoff run -j 1 signoff/div3.toml` on the cell, script and configuration of commit a4f28c8
-(8.7 CPU minutes, 8 min 46 s of wall time, SIGNOFF PASS):
+From `signoff run -j 1 signoff/div3.toml --out build/signoff/div3` on the cell, script and
+configuration of commit 112b7c9 (6 min 18 s of wall time, SIGNOFF PASS):
 
 | figure | value |
 |---|---|
-| size | 121.5 × 158.4 µm |
-| area (div3.area_um2) | 19,245 µm² |
-| wiring capacitance (div3.wiring_fF) | 627.3 fF, against 134 fF of estimated wire loads in the schematic before |
+| size | 119.4 × 168.6 µm |
+| area (div3.area_um2) | 20,131 µm² |
+| wiring capacitance (div3.wiring_fF) | 500.9 fF (627.3 fF on a4f28c8), against 134 fF of estimated wire loads in the schematic before |
 | DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS | 96 devices (parallel ones merged) and 8 ports match |
 | fault div3_or_via (one OR collector's via left out) | caught by LVS |
@@ -146,11 +168,35 @@ the interval three times, so the figure is the last frequency that passed (0.375
 
 | div3_fmax (GHz) | tt | ss | ff |
 |---|---|---|---|
-| −40 °C | 12.75 | 11.25 | 15.0 (the search's top) |
-| 125 °C | 11.25 | 9.75 | 13.5 |
+| −40 °C | 15.0 (the search's top) | 14.25 | 15.0 (the search's top) |
+| 125 °C | 15.0 (the search's top) | 13.5 | 15.0 (the search's top) |
 
-The row needs at least 9 GHz at every corner. Above the range the counter slips, and periods of
-2, 4 or 5 input cycles were seen.
+On a4f28c8 the same bench gave 12.75, 11.25 and 15.0 GHz at −40 °C and 11.25, 9.75 and 13.5 GHz
+at 125 °C (tt, ss, ff). The row needs at least 9 GHz at every corner. Above the range the counter
+slips, and periods of 2, 4 or 5 input cycles were seen.
+
+### Duty at ss 125 °C on the extraction
+
+We ran `make draw` and `signoff sim signoff/fumarole.toml duty --corner ss --at temp=125
+--samples 20 -j 2 --out build/signoff/duty_ss` on commit 112b7c9, and the same on a copy of the
+tree of commit e53a5d8, which holds the drawing of a4f28c8 (`--out
+build/signoff/duty_ss_base`). The schematic's figures are those of section "Duty under mismatch"
+(commit db6c34d). Each figure is the one of the three frequencies farthest from 50%. The ranges
+are the samples' least and greatest values, and σ is the samples' standard deviation.
+
+| figure | drawing of a4f28c8 | drawing of 112b7c9 | schematic |
+|---|---|---|---|
+| duty_pct, 20 samples | 47.24–52.80% | 48.37–50.72% | 48.64–51.20% |
+| σ | 1.69% | 0.65% | 0.68% |
+| mean ± 3σ (row duty3, 48.5–51.5%) | 45.38–55.53% | 47.73–51.60% | 47.90–52.00% |
+| pin_duty_pct, 20 samples | 45.78–56.13% | 47.00–51.39% | 47.78–51.79% |
+| σ | 2.65% | 1.29% | 1.13% |
+| mean ± 3σ (row pin_duty) | 43.07–58.95% | 45.70–53.43% | 46.56–53.37% |
+| clock_mvppd | 532–570 | 577–602 | 586–605 |
+
+The lighter wiring brings σ at div3 back to the schematic's and the clock to within 10 mV of it.
+Row duty3 is still missed at ss 125 °C, by 0.77% at the low end and 0.10% at the high end, as on
+the schematic. The other corners and temperatures have not run on this drawing.
 
 ## Duty bench
 
