@@ -239,8 +239,10 @@ The first loop
    * - L11
      - div3's duty is mismatch-sensitive (sigma 0.73% at ss).
      - high
-     - Comes with the drawn divide-by-3.
-     - duty3 (``fumarole:spec:duty3``).
+     - The repairs of C11, drawn by layout/div3.py and signed off alone (signoff/div3.toml).
+     - duty bench on the extraction, every corner at -40 and 125 C, in the CI rehearsal of
+       b1904a0: duty3 met at tt and ff at -40 C, missed at the four other points, worst
+       47.62-52.42% at ss 125 C (``fumarole:spec:duty3``, three attempts in doc/div3.md).
    * - L12
      - The transistor loop's cost: 20-40 ms a point; a settling run would take 5 h a corner.
      - medium
@@ -365,10 +367,12 @@ The corners and the model
      - div3's duty has a 3-sigma of 2.2% at ss against 1.5%. Each edge runs through single
        instances, and the kit draws HBT mismatch once per instance.
      - high
-     - A clock of at least 600 mVppd at div3, each edge-setting device as two or four separate
-       instances, and 2 um resistors. The drawing keeps the parallel HBTs separate and balances
-       the edge stages' nodes. Not built yet.
-     - Comes with the drawn divide-by-3 (``review-C11``, ``fumarole:spec:duty3``).
+     - Each edge-setting device as two separate instances, the clock at the oscillator buffer's
+       own swing (574-630 mVppd), and the buffer's tails as two units a side; the 2 um resistors
+       were tried and dropped. The drawing keeps the instances apart, QA and mb within 0.23 fF
+       of each other, one ground track for the edge stages' tails.
+     - signoff run on signoff/div3.toml (DRC, LVS, div3_fmax 13.5-15 GHz) and the duty bench in
+       the CI rehearsal of b1904a0: sigma 0.36-0.80% at div3 (``fumarole:spec:duty3``).
    * - C12
      - Stages 2-4 of the feedback chain run at a full unit, 11.1 mW of the chain's 16.9 mW at
        tt.
@@ -382,9 +386,11 @@ The corners and the model
      - Duty is measured nowhere at the ADC's pins. outbuf's single-instance pairs add about
        0.3% sigma, and a duty error of the oscillator buffer reaches /3 as a third of itself.
      - high
-     - The duty bench reads duty at div3's output and at the pins, under mismatch of both
-       blocks. Not built yet.
-     - Comes with the drawn divide-by-3 (``review-C13``, ``fumarole:spec:duty3``).
+     - The duty bench reads duty at div3's output and at the pins, under mismatch of div3,
+       outbuf and a copy of the oscillator's buffer; the pins carry a project row and goal
+       (pin_duty, 50 +- 1.5%).
+     - duty bench in the CI rehearsal of b1904a0: pin_duty met at ff -40 C only, worst
+       46.16-53.73% at ss 125 C (``fumarole:spec:pin_duty``).
    * - C14
      - pfdcp_gain's miss at ff (1.209) is its fit window: with the zero at +2.52 ps only two
        skew groups fall within the span, and {-5, 10, 25} on the same record gives 1.133. The

@@ -261,6 +261,32 @@ seconds of ngspice in all, 0.65 core-hours on this loaded host.
 
 ## Measured figures
 
+### Duty on the drawn block
+
+These are the duty bench's runs in the CI rehearsal of b1904a0 (`.ci/run` on a clean clone, every
+corner at −40 and 125 °C, 20 samples each): the drawing of 112b7c9 extracted, and the oscillator
+buffer's tails as two separate units a side in the bench's copy of the buffer, as in cells/vco.sp.
+Each figure is the one of the three frequencies farthest from 50%, read from each sample's log,
+and σ is the samples' standard deviation.
+
+| corner | div3 mean | σ | min–max | mean ± 3σ (duty3) | pins mean | σ | mean ± 3σ (pin_duty) | clock (mVppd) |
+|---|---|---|---|---|---|---|---|---|
+| tt −40 °C | 49.90% | 0.44% | 49.23–50.79% | 48.58–51.23%, met | 49.77% | 0.54% | 48.14–51.40% | 615–624 |
+| tt 125 °C | 50.13% | 0.65% | 49.07–51.56% | 48.17–52.08% | 50.05% | 0.97% | 47.14–52.95% | 598–614 |
+| ss −40 °C | 49.76% | 0.54% | 48.98–50.80% | 48.15–51.37% | 49.56% | 0.68% | 47.52–51.60% | 599–615 |
+| ss 125 °C | 50.02% | 0.80% | 48.74–51.68% | 47.62–52.42% | 49.94% | 1.26% | 46.16–53.73% | 574–600 |
+| ff −40 °C | 49.95% | 0.36% | 49.38–50.68% | 48.87–51.03%, met | 49.85% | 0.44% | 48.54–51.16%, met | 625–630 |
+| ff 125 °C | 50.15% | 0.54% | 49.26–51.37% | 48.54–51.76% | 50.09% | 0.75% | 47.84–52.34% | 614–623 |
+
+Row duty3 is met at tt and ff at −40 °C and missed at the four other points, by up to 0.92% at
+ss 125 °C. Every single sample lies within 48.74–51.68%. Hot, σ is 0.54–0.80% against 0.36–0.54%
+cold. Three attempts are recorded: the e2 repairs on the schematic (section "Duty under
+mismatch"), the buffer's tails split and the layout's shorter edge-setting nets (the notes
+"div3: duty on the extraction, and the clock's share" and "div3 layout"). At ss 125 °C the
+extraction with the buffer's tails split gave σ 0.93% on the first drawing, the second drawing
+0.65% with the tails as before and 0.80% with them split; 20 samples know σ only to about −24%
+and +46%, and the split tails draw new offsets, so these three do not rank the changes.
+
 ### Duty under mismatch
 
 We ran `signoff sim signoff/fumarole.toml duty --corner ss --samples 20 -j 2 --out
