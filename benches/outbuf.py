@@ -78,7 +78,7 @@ wrdata {select}.txt outp outn
 
 def run(header, netlist, rundir, select, ratio):
     """(swing in Vppd, edge error in s, buffer current in A) of one select."""
-    log_text = simulate.ngspice(rundir, select, deck(header, netlist, select))
+    log_text = simulate.ngspice_shunted(rundir, select, deck(header, netlist, select))
     found = re.findall(r"^icc\s*=\s*(\S+)", log_text, re.M)
     if not found:
         raise BenchError(f"{select}: no buffer current measured")

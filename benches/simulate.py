@@ -54,6 +54,27 @@ def ngspice_start(rundir, name, text):
     return ngspice(rundir, name, text.replace(KLU, ""))
 
 
+
+# A 1 GOhm shunt on every node starts operating points where gmin and source stepping fail (the
+# output path at ff with the drawn divide-by-3, the duty bench's samples at 125 C); it moved the
+# duty by at most 0.003%, so it is added only where a start fails.
+SHUNT = ".options rshunt=1e9\n"
+
+
+def ngspice_shunted(rundir, name, text):
+    """ngspice() for a deck whose operating point may need the shunt: a run that stops at its
+    start is run again with it, and the log says so."""
+    try:
+        return ngspice(rundir, name, text)
+    except BenchError:
+        log_text = open(os.path.join(rundir, name + ".log")).read()
+        if not START_FAILED.search(log_text) or ".control" not in text:
+            raise
+    os.replace(os.path.join(rundir, name + ".log"), os.path.join(rundir, name + "_unshunted.log"))
+    print(f"{name}: the operating point failed ({name}_unshunted.log); run again with rshunt=1e9",
+          file=sys.stderr)
+    return ngspice(rundir, name, text.replace(".control", SHUNT + ".control", 1))
+
 def value(log_text, name, where):
     found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.M)
     if not found:
