@@ -86,15 +86,26 @@ def vbn_from_bias(temp):
         ".end",
     ]
     path = os.path.join(RUNDIR, name)
-    with open(path + ".sp", "w") as stream:
-        stream.write("\n".join(lines) + "\n")
-    with open(path + ".log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = open(path + ".log").read()
-    found = re.search(r"^vbn_op = (\S+)", text, re.M)
-    tap = re.search(r"^itap_op = (\S+)", text, re.M)
-    if done.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I) or not found or not tap:
+
+    # At ff 125 C this point fails gmin and source stepping with the default gmin and solves with
+    # 1e-10, so a failed start runs again with it; the log of the first start is kept.
+    for attempt, options in enumerate(("", ".options gmin=1e-10\n")):
+        if attempt:
+            os.replace(path + ".log", path + "_default.log")
+            print(f"# {name}: operating point failed ({name}_default.log); run again with gmin=1e-10",
+                  file=sys.stderr)
+        with open(path + ".sp", "w") as stream:
+            stream.write("\n".join(lines).replace(".control", options + ".control", 1) + "\n")
+        with open(path + ".log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        text = open(path + ".log").read()
+        found = re.search(r"^vbn_op = (\S+)", text, re.M)
+        tap = re.search(r"^itap_op = (\S+)", text, re.M)
+        failed = done.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I) or not found or not tap
+        if not failed:
+            break
+    if failed:
         raise RuntimeError(f"{name}: the bias cell's operating point failed (see {path}.log)")
     check_temp(name, text, temp)
     value = float(found.group(1))
