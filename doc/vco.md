@@ -40,7 +40,9 @@ at vcc.
   (doc/notes/vco-set-point.md).
 - **Buffer.** Emitter followers, their bases coupled from bp and bn through 0.15 pF and biased at
   vbo through 5 kΩ, give the base swing at the DC level vbo − Vbe. bn follows tankp, so bn drives
-  outp. Each follower has a tail of two units (1.0 mA) on the gated copy of vbn_cml (vbf).
+  outp. Each follower has a tail of two units (1.0 mA) on the gated copy of vbn_cml (vbf),
+  drawn as two separate Nx=1 devices with their own emitter resistors, because the tails' current
+  mismatch sets div3's clock duty (doc/notes/div3-duty-extraction.md).
 - **Band bank.** For each bit a cap_cmim runs from each tank node to a switch node, a differential
   lv nmos switch sits between the two switch nodes, and rppd pull both to the bit's complement.
   The complement inverters run between voff and von, an rppd ladder off vdd (21 kΩ, 17.5 kΩ and
