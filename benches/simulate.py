@@ -54,7 +54,6 @@ def ngspice_start(rundir, name, text):
     return ngspice(rundir, name, text.replace(KLU, ""))
 
 
-
 # A 1 GOhm shunt on every node starts operating points where gmin and source stepping fail (the
 # output path at ff with the drawn divide-by-3, the duty bench's samples at 125 C); it moved the
 # duty by at most 0.003%, so it is added only where a start fails.
@@ -74,6 +73,7 @@ def ngspice_shunted(rundir, name, text):
     print(f"{name}: the operating point failed ({name}_unshunted.log); run again with rshunt=1e9",
           file=sys.stderr)
     return ngspice(rundir, name, text.replace(".control", SHUNT + ".control", 1))
+
 
 def value(log_text, name, where):
     found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.M)
