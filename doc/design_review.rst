@@ -3,7 +3,7 @@ fumarole-clock: design review table
 
 Each row is a failing case found by a review of the plan (R1-R12, and cases 1-4 of its second
 reading), of the first transistor loop (L1-L14), of the corners and the model (C1-C17) or of the
-oscillator, the chain and the restart (D1-D15). The
+oscillator, the chain and the restart (D1-D15), or after them (F1). The
 fix is what the design now does, or the reason there is none yet; the test or run is where the
 case is checked, with its figure. Rows that are not closed stand in ``signoff/pending`` under
 the key given. Severity: *high* breaks a binding row or lock, *medium* a margin, goal or the CI
@@ -543,3 +543,22 @@ The oscillator, the chain and the restart
        cycles bench starts the same way.
      - loop bench at tt (lock_excursion, doc/notes/loop-start.md); ``fumarole:spec:lock_excursion``
        while the goal is missed.
+
+After the reviews
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - F1
+     - fbgate's latch had no reset; the fb stage holds fb high in reset, so fbgate stayed unknown
+       until fb fell.
+     - low
+     - The latch is set while rst_sync_n is low.
+     - logic bench: reset test with fb high in reset.

@@ -25,11 +25,14 @@ module logic_count (
   // The count gate in the core is a plain AND, so fbgate may move only while fb is low: a latch
   // open while fb is low does that without a flop on fb. gate_open changes a flop delay after a
   // clk_q edge, which near lock is just after fb rises and the latch has closed; the flow must
-  // carry that hold check against fb's rising edge.
+  // carry that hold check against fb's rising edge. fb is the fb stage's qb, high while the
+  // dividers are in reset, so the latch is set while rst_sync_n is low (the dividers are in reset
+  // then too) and holds fbgate high until fb first falls after their release.
   logic gate_open;
 
   always_latch
-    if (!fb) fbgate = gate_open;
+    if (!rst_sync_n) fbgate = 1'b1;
+    else if (!fb)    fbgate = gate_open;
 
   // WINDOW (gclk)
   // The gate stays open between windows, so the watchdog's counter on fb_q keeps running. It

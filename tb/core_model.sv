@@ -49,18 +49,27 @@ module core_model
   assign vco_on = en_bias && en_vco;
   assign fb_run = vco_on && en_div && !divrst_q;
 
+  // fb is the fb stage's qb (top/fbdiv.sp): high while the dividers are in reset, and held
+  // while the chain is stopped. After the release it falls half a period before its first rise,
+  // which comes DIVIDER_LATENCY_NS after the release.
   always begin
-    fb = 1'b0;
-    wait (fb_run);
-    #(DIVIDER_LATENCY_NS);
-    while (fb_run) begin
+    if (fb_run !== 1'b1) begin
+      if (divrst_q) fb = 1'b1;
+      @(fb_run or posedge divrst_q);
+    end else begin
       f_hz = f_vco_hz(band, vctrl, drift_hz);
-      skipping = fb_skip > 0;
-      if (skipping) fb_skip--;
-      fb = !skipping;
-      #(16.0e9 / f_hz);
+      #(DIVIDER_LATENCY_NS - 16.0e9 / f_hz);
       fb = 1'b0;
       #(16.0e9 / f_hz);
+      while (fb_run) begin
+        f_hz = f_vco_hz(band, vctrl, drift_hz);
+        skipping = fb_skip > 0;
+        if (skipping) fb_skip--;
+        fb = !skipping;
+        #(16.0e9 / f_hz);
+        fb = 1'b0;
+        #(16.0e9 / f_hz);
+      end
     end
   end
 

@@ -46,6 +46,18 @@ module fumarole_tb;
       short_locks++;
       $display("  lock pulse of %0.1f ns at %0.3f us", $realtime - t_lock_rise, $realtime / 1000.0);
     end
+  // fbgate moves only while fb is low, but for its set in reset (rst_sync_n low).
+  int gate_moves = 0, gate_moves_fb_high = 0;
+
+  always @(fbgate)
+    if (dut.rst_sync_n === 1'b1) begin
+      gate_moves++;
+      if (fb !== 1'b0) begin
+        gate_moves_fb_high++;
+        $display("  fbgate moved to %b with fb %b at %0.3f us", fbgate, fb, $realtime / 1000.0);
+      end
+    end
+
   always @(posedge preset)  preset_rises++;
   always @(posedge dut.gclk) gclk_edges++;
   always @(negedge en_cp)   t_cp_fall = $realtime;
@@ -716,6 +728,9 @@ module fumarole_tb;
     cold_start_sweep();
     $display("case whole run");
     check(short_locks == 0, $sformatf("no lock pulse shorter than 1 us (%0d seen)", short_locks));
+    check(gate_moves > 0 && gate_moves_fb_high == 0,
+          $sformatf("fbgate moved only while fb was low out of reset (%0d moves, %0d with fb high)",
+                    gate_moves, gate_moves_fb_high));
     $display("failures = %0d", failures);
     $finish;
   end

@@ -25,16 +25,36 @@ module reset_tb;
     end
   endtask
 
+  // The core model holds fb high while its dividers are in reset, as the fb stage's qb does, so
+  // fbgate's latch, open only while fb is low, can't take a level from fb then.
+  task automatic check_gate(input string when);
+    if (core.divrst_q !== 1'b1 || fb !== 1'b1) begin
+      failures++;
+      $display("  FAIL  dividers not in reset with fb high %s (divrst_q %b, fb %b)", when,
+               core.divrst_q, fb);
+    end else if (fbgate !== 1'b1) begin
+      failures++;
+      $display("  FAIL  fbgate %b with the dividers in reset and fb high %s", fbgate, when);
+    end else begin
+      $display("  pass  fbgate high with the dividers in reset and fb high %s", when);
+    end
+  endtask
+
   initial begin
     $display("case reset");
     #10 rst_n = 1'b0;
     #5 check_outputs("with rst_n asserted");
+    check_gate("with rst_n asserted");
     #195 rst_n = 1'b1;
     #1 check_outputs("at the release");
-    #300 check_outputs("0.3 us after the release");
+    check_gate("at the release");
+    #100 check_outputs("0.1 us after the release");
+    check_gate("0.1 us after the release");
+    #200 check_outputs("0.3 us after the release");
     #5us check_outputs("5 us after the release");
     #15us rst_n = 1'b0;
     #50 check_outputs("with rst_n asserted mid-search");
+    check_gate("with rst_n asserted mid-search");
     if (en_bias || en_vco || en_cp || !divrst) begin
       failures++;
       $display("  FAIL  core not off in reset");

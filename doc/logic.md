@@ -36,7 +36,7 @@ shift-in chain. Every register but the standby controller's sits behind the kit'
 | en_bias en_vco en_div en_div3 en_div6 en_out en_cp en_vwin en_mon | out | enables; en_cp low holds vctrl |
 | preset | out | vctrl to vset |
 | divrst | out | dividers in reset; retime releases them on a reference edge |
-| fbgate | out | fb into the fb/4 divider; low only while a count is read, and it moves only while fb is low |
+| fbgate | out | fb into the fb/4 divider; high in reset, low only while a count is read, and out of reset it moves only while fb is low |
 
 fbgate and en_mon are ports of top/fumarole.sp (the count gate in top/fbdiv.sp, the vctrl test
 point). en_div6 has no port, and cal_fail and word_error are not among the IP's pins;
@@ -90,8 +90,11 @@ divider's bits are frozen then and can be read in clk_q's domain. The logic take
 of the two reads (four counts for each fb_q rise, corrected by the bits' phase), so neither needs
 a reset. Between windows fbgate stays high, so fb_q runs for the watchdog. fbgate is requested in
 clk_q's domain and passed by a latch that is open while fb is low, because the count gate in the
-core is a plain AND and the divider must see only whole fb pulses. A window of N clk_q cycles
-expects 4N edges.
+core is a plain AND and the divider must see only whole fb pulses. While rst_sync_n is low (from
+rst_n's fall to the second clk_q edge after its release) the latch is set and fbgate is high. Then
+the latch holds that level until fb first falls after the dividers' release, since fb, the fb
+stage's qb, stays high while the dividers are in reset. A window of N clk_q cycles expects 4N
+edges.
 
 **Close and lock.** 64 cycles (1 µs) after the close, a vctrl outside the window steps the band
 once towards it. Lock then needs 4 fine windows of 256 cycles in a row with the count within the
@@ -142,7 +145,7 @@ fine window; with recal set, or before the first calibration, it searches.
 |---|---|---|
 | clk_q | standby controller: 5 flops and the clock gate's latch | runs |
 | gclk (clk_q gated) | sequencer, count window, watchdog handshake, shift chain's checked registers | stopped by the clock gate |
-| fb, low phase | fbgate's latch | stopped: dividers in reset |
+| fb, low phase | fbgate's latch (set while rst_sync_n is low) | stopped: dividers in reset |
 | fbq | fb_q counter (12 bits), watchdog (2 flops cleared by clk_q's levels, its flag and 2 acknowledge flops) | stopped: dividers in reset |
 | sclk, sload | chain, bit count, shadow word | idle unless the user shifts |
 
@@ -165,7 +168,8 @@ flow and its timing come later. The flow must carry these constraints:
 It compiles the RTL with tb/fumarole_tb.sv and tb/reset_tb.sv in Icarus and prints each case's
 checks and the sum of failed checks as `failures = N`. The core is behavioural (tb/core_model.sv):
 the reference and its /4, an oscillator whose frequency follows the band code and vctrl, the
-retime flip-flop, fb from the oscillator through a 2.8 ns release latency, the fb/4 divider behind
+retime flip-flop, fb from the oscillator, high while the dividers are in reset as the fb stage's
+qb is, falling half a period before its first rise 2.8 ns after the release, the fb/4 divider behind
 fbgate, vctrl settling towards the lock voltage with a 250 ns time constant when the pump runs
 and towards vset on preset, a 3 mV/ns slew when only one PFD input toggles, and vwin with
 hysteresis. The bench can leave out fb pulses, stop the reference, and open the loop with vctrl
@@ -193,8 +197,8 @@ will replace them.
 | standby and wake, recal clear | pump held at once, power-down order, gated clock stopped, band and vctrl held, bias and oscillator ≥ 0.3 µs before the release, release on a clk_q edge, pump after it, relock without a search, lock within 5 µs of the wake |
 | standby during the search | recal set; the wake searches and locks in the right band |
 | stby for 5 µs while locked with recal set (drift, hop_ok clear), falling during the step and relock | band stepped once, en_vco and en_out never fall and divrst never rises, lock within 15 µs of the wake, recal cleared |
-| whole run | no lock pulse shorter than 1 µs |
-| reset test | every output known with rst_n asserted, at its release, 0.3 and 5 µs later, and again after a second reset mid-search; the core off in reset |
+| whole run | no lock pulse shorter than 1 µs; fbgate moves only while fb is low, but in reset |
+| reset test | every output known with rst_n asserted, at its release, 0.1, 0.3 and 5 µs later, and again after a second reset mid-search; fbgate high with the dividers in reset and fb high, with rst_n asserted, at its release, 0.1 µs later and in the second reset; the core off in reset |
 
 `signoff sim signoff/fumarole.toml logic --corner tt` on branch wt/logic at 77444f2 gave
 `failures = 0` (159 checks in the bench, 7 in the reset test; 46 s of one core). No case is a
