@@ -200,12 +200,12 @@ will replace them.
 | whole run | no lock pulse shorter than 1 µs; fbgate moves only while fb is low, but in reset |
 | reset test | every output known with rst_n asserted, at its release, 0.1, 0.3 and 5 µs later, and again after a second reset mid-search; fbgate high with the dividers in reset and fb high, with rst_n asserted, at its release, 0.1 µs later and in the second reset; the core off in reset |
 
-`signoff sim signoff/fumarole.toml logic --corner tt` on branch wt/logic at 77444f2 gave
-`failures = 0` (159 checks in the bench, 7 in the reset test; 46 s of one core). No case is a
-listed miss. At 250 MHz the loop closed 11.2 µs after rst_n and lock rose at 28.8 µs, because the
-four fine windows alone take 16.4 µs. After a wake with recal clear lock rose 4.6 µs after stby
-fell (17.3 µs with four windows). The watchdog held the pump 12 to 21 ns after the last reference
-edge.
+`signoff sim signoff/fumarole.toml logic --corner tt` on 6735a2e gave `failures = 0` (160
+checks in the bench, 12 in the reset test; 18 s of one core). No case is a listed miss. At
+250 MHz the loop closed 11.2 µs after rst_n and lock rose at 28.8 µs, because the four fine
+windows alone take 16.4 µs. After a wake with recal clear lock rose 4.6 µs after stby fell
+(17.3 µs with four windows, rtl/ of dbc7a1e below). The watchdog held the pump 19.5 and 12.1 ns
+after the last reference edge of the 60 and 100 ns gaps.
 
 The same bench with the RTL before these changes (rtl/ of dbc7a1e) gave `failures = 10`:
 
