@@ -3,7 +3,7 @@ fumarole-clock: design review table
 
 Each row is a failing case found by a review of the plan (R1-R12, and cases 1-4 of its second
 reading), of the first transistor loop (L1-L14), of the corners and the model (C1-C17) or of the
-oscillator, the chain and the restart (D1-D15), or after them (F1). The
+oscillator, the chain and the restart (D1-D15), or after them (F1-F2). The
 fix is what the design now does, or the reason there is none yet; the test or run is where the
 case is checked, with its figure. Rows that are not closed stand in ``signoff/pending`` under
 the key given. Severity: *high* breaks a binding row or lock, *medium* a margin, goal or the CI
@@ -562,3 +562,9 @@ After the reviews
      - low
      - The latch is set while rst_sync_n is low.
      - logic bench: reset test with fb high in reset.
+   * - F2
+     - The documents gave ref no edge rate and said preset takes vctrl to vset, which the
+       transistors' preset does not.
+     - low
+     - ref's edge rate among the core's ports; preset as a slow pull towards vset.
+     - Documents alone.

@@ -4,7 +4,7 @@ module logic_sequencer #(
   parameter int BIAS_WAIT       = 10,   // clk_q cycles, bias settling
   parameter int VCO_WAIT        = 20,   // oscillator amplitude
   parameter int BAND_SETTLE     = 2,    // oscillator on a new code
-  parameter int PRESET_SETTLE   = 16,   // vctrl to vset by preset
+  parameter int PRESET_SETTLE   = 16,   // cycles of preset before the first count
   parameter int CLOSE_WAIT      = 64,   // loop settling before the window check
   parameter int PUMP_DELAY      = 1,    // from the dividers' release to the pump's enable
   parameter int FINE_WINDOW     = 256,

@@ -9,7 +9,7 @@ sources' gate (vbn), so the down current equals the up current at the present vc
 |---|---|
 | up upb dn dnb | the PFD's outputs, both polarities switching together |
 | en | low: hold. Every path to vctrl opens and the sources keep running into the dummy node |
-| preset | with en: the follower's input is vset and its output drives vctrl |
+| preset | with en: the follower's input is vset and its output pulls vctrl towards it, slowly, and not from 0 V at tt and ff |
 | icp_ref | the sources' bias, 20 uA sunk by the bias cell into one pmos unit (Icp = 10 units) |
 | iamp_ref | both amplifiers' bias, 10 uA sunk by the bias cell; no switch touches this line |
 | trim2..trim0 | Icp = 200 uA x (0.6 + 0.2 trim0 + 0.2 trim1 + 0.4 trim2) |

@@ -57,7 +57,7 @@ Full swing 0 to vdd. Logic inputs fixed by a deck are tied to vdd or gnd.
 | b0..b3 (vco) | CMOS, b3 the most significant | band code; a higher code adds bank capacitance (lower frequency) |
 | sel2 sel3 sel6 (outbuf) | CMOS, one hot | output select |
 | up upb dn dnb (pfd to cp) | CMOS, complementary pairs | pump commands |
-| preset (cp) | CMOS, active high | drives vctrl to vset through the replica amplifier |
+| preset (cp) | CMOS, active high | pulls vctrl towards vset, slowly, and not from 0 V |
 | trim0..trim2 (cp) | CMOS | Icp trim: Icp = I0·(0.6 + 0.2·trim0 + 0.2·trim1 + 0.4·trim2), 0.6–1.4× in steps of 0.2; trim2 alone (code 4) is nominal, I0 = 200 µA |
 
 CMOS cells driven by CML levels (cml2cmos input) shift the level inside the cell.
@@ -90,13 +90,13 @@ supplies through its own 0 V source, so the loop bench can split the power by bl
 | port | level | function |
 |---|---|---|
 | vcc, vdd, gnd | 2.5 V, 1.2 V, 0 V | supplies |
-| ref | CMOS, 245–255 MHz | the reference |
+| ref | CMOS, 245–255 MHz; edges of 100 ps (0–100 %) or faster. ref/4 is a TSPC divider and stops on slower edges when cold. | the reference |
 | outp, outn | CML, 150 fF per side | the clock to the ADC |
 | b3..b0 | CMOS | band code |
 | sel2 sel3 sel6 | CMOS, one hot | output select |
 | trim2..trim0 | CMOS | pump trim |
 | en_bias, en_vco, en_div, en_div3, en_out, en_cp, en_vwin | CMOS, active high | enables of the bias, the oscillator, the feedback chain with the /2 tap, div3, the output buffer, the PFD and pump (low is hold), and vwin |
-| preset | CMOS, active high | drives vctrl to vset |
+| preset | CMOS, active high | pulls vctrl towards vset, slowly, and not from 0 V |
 | divrst | CMOS, active high | holds the dividers in reset. retime releases them on a reference edge |
 | lo, hi | CMOS | vwin's outputs, to the logic |
 | fb | CMOS, 250 MHz | the feedback clock, to the logic |

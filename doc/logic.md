@@ -34,7 +34,7 @@ shift-in chain. Every register but the standby controller's sits behind the kit'
 | sel2 sel3 sel6 | out | output select, one-hot |
 | trim2..trim0 | out | pump current trim |
 | en_bias en_vco en_div en_div3 en_div6 en_out en_cp en_vwin en_mon | out | enables; en_cp low holds vctrl |
-| preset | out | vctrl to vset |
+| preset | out | pulls vctrl towards vset |
 | divrst | out | dividers in reset; retime releases them on a reference edge |
 | fbgate | out | fb into the fb/4 divider; high in reset, low only while a count is read, and out of reset it moves only while fb is low |
 
@@ -70,18 +70,19 @@ en_out with bit 9. The feedback chain's /2 runs in every mode.
 
 **Cold start.** After rst_n, en_bias rises and the logic waits 10 clk_q cycles (157 ns at
 255 MHz), against the bias cell's settling to 1% in 130 ns at worst (doc/bias.md). Then the
-oscillator, dividers, vwin, output path and pump come on with preset, so vctrl goes to vset, and
-after 20 cycles (0.3 µs) the search begins.
+oscillator, dividers, vwin, output path and pump come on with preset, which pulls vctrl towards
+vset, and after 20 cycles (0.3 µs) the search begins.
 
-**Band search.** Preset holds vctrl at vset for 16 cycles (0.25 µs, about four time constants of
-the preset follower on the filter) before the first count. Four successive-approximation
-decisions from code 8 follow, over windows of 32, 64, 128 and 128 clk_q cycles (times the window
-scale). Each window opens at least 2 cycles (31 ns at 255 MHz) after its band change, since the
-vco bench reads a settled frequency from 16 ns runs at every code (doc/vco.md).
-A bit is kept while the oscillator counts fast. A redundant decision follows between the chosen
-code and its neighbour on the side the count points to, each counted over 128 cycles (the last
-trial's count is reused when it was the chosen code). The nearer one is kept. If even that one is
-more than 6 counts in 512 (1.2%) off, no band reaches the target and the logic parks in its
+**Band search.** Preset pulls vctrl towards vset for 16 cycles before the first count. It is slow
+and does not reach vset in that time. From 0 V at power-up it leaves vctrl near 0 V at tt and ff, so
+the first search counts at the vctrl it finds, and the close and the band step after it recover.
+Four successive-approximation decisions from code 8 follow, over windows of 32, 64, 128 and 128
+clk_q cycles (times the window scale). Each window opens at least 2 cycles (31 ns at 255 MHz) after
+its band change, since the vco bench reads a settled frequency from 16 ns runs at every code
+(doc/vco.md). A bit is kept while the oscillator counts fast. A redundant decision follows between
+the chosen code and its neighbour on the side the count points to, each counted over 128 cycles (the
+last trial's count is reused when it was the chosen code). The nearer one is kept. If even that one
+is more than 6 counts in 512 (1.2%) off, no band reaches the target and the logic parks in its
 failed state. Otherwise preset falls and the loop closes.
 
 **Count.** A window counts fb edges at full resolution. fbgate stops fb ahead of the fb/4
@@ -112,8 +113,8 @@ relocks, steps or searches. A vwin excursion while locked raises recal and hops 
 only with hop_ok, so an ADC burst never sees the band move without it (design review case 2).
 recal clears when the loop locks again.
 
-**Failed state.** lock low, recal and cal_fail high, vctrl held at vset by preset. A new word
-applied, or a standby and wake, starts a new search.
+**Failed state.** lock low, recal and cal_fail high, preset on (it does not hold vctrl at vset).
+A new word applied, or a standby and wake, starts a new search.
 
 **Reference watchdog.** Two flops on fb_q are cleared by clk_q's own levels, one while clk_q is
 high and one while it is low. Whichever level clk_q stops at, one flop is set by the next fb_q

@@ -50,11 +50,12 @@ than Icp alone would make it (the model bench's figures recorded in 18c4576).
 
 **IP level** (`model/ip.sp`, `model/logic_cosim.sv`). The logic of rtl/ runs in Icarus through
 d_cosim, wrapped with one input vector (rst_n clk_q fb fbh fbq lo hi) and one output vector (band
-code, enables, preset, divrst, fbgate and the status bits); the shift chain stays at its reset
-word. Around it, as XSPICE gates with 5 ps delays: ref/4 for clk_q, the retime flip-flop that
-releases the dividers on a ref edge, and the fb/4 divider behind fbgate whose two bits the count
-reads. The pump runs with en_cp and without preset, as the transistor pump's run gate does.
-Preset pulls vctrl to the bias cell's vset through 1 mS, an estimate (the pump's follower has no
+code, enables, preset, divrst, fbgate and the status bits); the shift chain stays at its reset word.
+Around it, as XSPICE gates with 5 ps delays: ref/4 for clk_q, the retime flip-flop that releases the
+dividers on a ref edge, and the fb/4 divider behind fbgate whose two bits the count reads. The pump
+runs with en_cp and without preset, as the transistor pump's run gate does. Preset pulls vctrl to
+the bias cell's vset through 1 mS, an estimate, far stronger than the transistor pump's preset, so
+the cold-start times assume a preset that the transistors do not have (the pump's follower has no
 fitted strength). The window comparators compare vctrl with the bias cell's vlo and vhi, without
 hysteresis or offset.
 
@@ -312,8 +313,8 @@ wall time a corner here, 24.9 minutes at ss and 25.8 at ff).
   their start-up times (200 ns and 0.3 µs targets) and the feedback chain's latency (2.8 ns at
   tt) are not fitted. The logic waits 1 µs and 0.3 µs before it uses them, and the phase at the
   close does not depend on the latency, because fb runs free through the search.
-- Preset's strength (1 mS) is an estimate, and the window comparators have no hysteresis or
-  offset. vctrl is held at vset long before the first count window either way.
+- Preset's strength (1 mS) is an estimate, far stronger than the transistor pump's preset
+  (IP level, above), and the window comparators have no hysteresis or offset.
 - The cold start's band table is measured at five to eight codes and interpolated in between.
 - The model's cases of design review R6 (reference stopped for 1 µs) and R9 (calibrated at
   -40 °C, run with the 125 °C tables) are not built.
