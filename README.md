@@ -61,7 +61,10 @@ Commits 2ff30f3 and 445a501 run such a start again with a 1 GΩ shunt and with g
 those two benches then ran through `signoff sim` at every corner (outbuf) and at ff (vco), where
 their figures below come from. "Bench, C" is `signoff sim signoff/fumarole.toml BENCH --corner C`.
 The cells of this commit are those of that rehearsal, and so are the benches but for those two
-starts.
+starts. The CI rehearsal of 8e41a6b (the same conditions, on those mends, the logic's fbgate
+repair and the documents' changes) ended with exit 0: SIGNOFF PASS for signoff/div3.toml and
+SIGNOFF OPEN for signoff/fumarole.toml, every failed item on the pending list, and each row's
+least and largest figure in its values.csv equal to the figures below at the digits given.
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
@@ -85,7 +88,7 @@ starts.
 | margin | divider_range (divider.fmax_ghz) | ≥ 9 GHz | 14 GHz at tt, ss and ff, the top of the bench's 8–14 GHz list; every stage swings 526–629 mVppd at its own input frequency, and the chain draws 9.14 mW at tt (doc/dividers.md) | met (divider bench, same run) |
 | margin | div3_fmax (div3_range.fmax_ghz), signoff/div3.toml | ≥ 9 GHz at −40 and 125 °C | 13.5 GHz at ss 125 °C, 14.25 at ss −40 °C, 15.0 (the search's top) at tt and ff, on the extraction of the drawn cell (doc/div3.md) | met (div3_range bench, same run) |
 | margin | out_swing (outbuf.swing_mvppd) | ≥ 400 mVppd | 467.8–629.0 mVppd into 150 fF, each output at its highest frequency; worst 467.8 at ss, /2 (doc/outbuf.md) | met (outbuf bench at tt, ss and ff on 2ff30f3) |
-| logic | logic_bench (logic.failures) | 0 | 0 failures (doc/logic.md) | met (logic bench, the CI rehearsal of b1904a0) |
+| logic | logic_bench (logic.failures) | 0 | 0 failures: 160 checks in the bench, 12 in the reset test, whose core holds fb high while its dividers are in reset (doc/logic.md) | met (logic bench, the CI rehearsal of 8e41a6b) |
 | logic | flow_setup, flow_hold, flow_drc | | the flow is not built | pending |
 
 The drawn divide-by-3's own configuration (signoff/div3.toml) ended SIGNOFF PASS in the same
@@ -166,12 +169,16 @@ One ngspice thread a run. The host of this session is an AMD EPYC at 2.45 GHz (8
 the earlier sessions' was an Intel Xeon at 2.0 GHz, and the architecture saw the same whole run
 take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz one.
 
-- **A whole run**: the CI rehearsal of b1904a0 (`.ci/run` under `/usr/bin/time -v`, nothing else
-  running) took 6,298 s (105.0 minutes) of wall time, installs and pytest included, and 29,089 CPU
-  seconds (8.08 core-hours). signoff/div3.toml took about 3 minutes, the benches of
-  signoff/fumarole.toml about 91 and its three faults 660 s. Against the budget of 48 minutes on a
-  2.6 GHz host (about 51 on this one by clock) and 5 core-hours this misses both (pending
-  `run-time`), and it comes within 15 minutes of CI's 120. The CI rehearsal of 5e028f2, before
+- **A whole run**: the CI rehearsal of 8e41a6b (`.ci/run` under `/usr/bin/time -v` on a clean
+  clone, empty HOME, PATH=/usr/local/bin:/usr/bin:/bin, nothing else running) took 6,176 s (102.9
+  minutes) of wall time, installs and pytest included, and 28,191 CPU seconds (7.83 core-hours);
+  signoff/fumarole.toml's benches 5,318 s and its three faults 693 s. The loop bench's closed run
+  began about 40 minutes in and took about 51 minutes of wall. The CI rehearsal of b1904a0 (the
+  same conditions) took 6,298 s (105.0 minutes) of wall time and 29,089 CPU seconds (8.08
+  core-hours): signoff/div3.toml about 3 minutes, the benches of signoff/fumarole.toml about 91
+  and its three faults 660 s. Against the budget of 48 minutes on a 2.6 GHz host (about 51 on this
+  one by clock) and 5 core-hours both runs miss both (pending `run-time`), and the newer comes
+  within 18 minutes of CI's 120. The CI rehearsal of 5e028f2, before
   this stage, took 48.5 minutes and 5.33 core-hours.
 - **The critical path is the loop bench**, which signoff starts after every duty sample has had
   its slot (the duty3 row stands before the power row in the rows' order), about 31 minutes into
@@ -196,8 +203,9 @@ take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz one.
 - Run through signoff: `.ci/run` on a clean clone of b1904a0, every bench at its corners, both
   configurations and the faults, with the figures above. Its two failures (the outbuf bench's /6
   start and the vco bench's bias point, both at ff) were mended in 2ff30f3 and 445a501, and those
-  benches ran again through `signoff sim` (outbuf at tt, ss and ff, vco at ff); no whole run was
-  made after them. Every other failure of that run stands on the pending list.
+  benches ran again through `signoff sim` (outbuf at tt, ss and ff, vco at ff). `.ci/run` on a
+  clean clone of 8e41a6b then ran every bench, both configurations and the faults, exit 0; every
+  failed item of that run stands on the pending list.
 - Before it, each part ran its own benches through `signoff sim` on its own branch: the
   oscillator at every corner and temperature and at 27 °C (doc/vco.md), the duty bench on the
   schematic at every corner and on two drawings at ss 125 °C (doc/div3.md), `signoff run
