@@ -46,6 +46,7 @@ module fumarole_tb;
       short_locks++;
       $display("  lock pulse of %0.1f ns at %0.3f us", $realtime - t_lock_rise, $realtime / 1000.0);
     end
+
   // fbgate moves only while fb is low, but for its set in reset (rst_sync_n low).
   int gate_moves = 0, gate_moves_fb_high = 0;
 

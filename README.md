@@ -177,13 +177,13 @@ take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz one.
   same conditions) took 6,298 s (105.0 minutes) of wall time and 29,089 CPU seconds (8.08
   core-hours): signoff/div3.toml about 3 minutes, the benches of signoff/fumarole.toml about 91
   and its three faults 660 s. Against the budget of 48 minutes on a 2.6 GHz host (about 51 on this
-  one by clock) and 5 core-hours both runs miss both (pending `run-time`), and the newer comes
-  within 18 minutes of CI's 120. The CI rehearsal of 5e028f2, before
+  one by clock) and 5 core-hours both runs miss both (pending `run-time`), and the newer ends
+  17 minutes short of CI's 120. The CI rehearsal of 5e028f2, before
   this stage, took 48.5 minutes and 5.33 core-hours.
 - **The critical path is the loop bench**, which signoff starts after every duty sample has had
   its slot (the duty3 row stands before the power row in the rows' order), about 31 minutes into
-  the run, and which then took 71.6 CPU minutes (17.7 for its start, 53.9 for the closed run;
-  40.3 at a904910 alone on the same host, 39.6 on the integration tree with the first drawing
+  the CI rehearsal of b1904a0 (33 in that of 8e41a6b), and which then took 71.6 CPU minutes
+  (17.7 for its start, 53.9 for the closed run; 40.3 at a904910 alone on the same host, 39.6 on the integration tree with the first drawing
   beside other runs). What made its decks 1.7 times as costly (the second drawing's extraction,
   the buffer's split tails or the load of sixteen runs) was not traced.
 - **The duty bench**: 120 runs, 3,146 ngspice CPU seconds in that run; 19 samples at tt and ff
