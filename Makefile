@@ -53,11 +53,13 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # signoff gives each bench run one slot in the order of the rows, and the loop bench, the longest,
-# is the sixteenth (vco, model, phase_step and spur come first). No setting of signoff starts it
-# ahead of the runs before it, so we take twice the host's cores: on 8 cores it starts at once,
-# and the bench raises its own priority, so the runs beside it share what it leaves. A host with
-# fewer cores starts it later rather than running sixteen simulations on too few cores.
-SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+# comes after the 16 runs of vco, model, phase_step, noise and spur and the 120 duty samples. Its
+# start waits for all but SIGNOFF_JOBS of those 136 runs to end. With four slots a core the short
+# duty samples pass through 16 slots beside the long runs, and the loop bench starts about 11
+# minutes in on 8 cores rather than 33 with two a core; it raises its own priority, so the runs
+# beside it share what it leaves. Each bench's time-out in signoff/fumarole.toml allows for a
+# quarter of a core while the slots are full.
+SIGNOFF_JOBS ?= $(shell echo $$((4 * $$(nproc))))
 
 # The drawn divide-by-3 comes first: every bench that instances div3 simulates its extraction.
 signoff: venv draw

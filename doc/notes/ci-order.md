@@ -47,3 +47,17 @@ start the loop bench ahead of the fifteen runs before it. A fixed sixteen slots 
 simulations on a smaller host, so `make signoff` now takes twice the host's cores (`nproc`), which
 is sixteen on this 8-core machine. The loop bench still starts at once here, with its raised
 priority. On a host with fewer than eight cores it starts once enough earlier runs have ended.
+
+**Seen after the drawn divide-by-3.** The duty3 row put 120 duty samples between the spur runs
+and the power row, so the loop bench became the 137th run. With sixteen slots the sixteen long
+runs before it (vco at three corners and two temperatures, model, phase_step, noise, spur) held
+every slot at first, the duty samples went through the few that freed, and the loop bench started
+about 33 minutes into the CI rehearsal of 8e41a6b, which took 102.9 minutes in all. CI's own run
+of e0766b3 was stopped at 120 minutes in the faults check.
+
+**Fix.** `make signoff` takes four slots a core, 32 here. The long runs take 16 and the duty
+samples pass through the other 16, so the loop bench starts once 105 runs have ended, all of them
+short samples, about 11 minutes in by the duty bench's CPU times. While the slots are full a run
+gets about a quarter of a core, so the time-outs of the divider, wake, cp, outbuf, pfdcp and noise
+benches are 60 minutes and the duty bench's 30 (the pfdcp bench takes up to 9.5 CPU minutes and a
+duty sample at 125 C up to 157 CPU seconds).
