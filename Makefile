@@ -14,8 +14,6 @@ PYTHON  ?= python3
 # KLayout's Python module draws the layouts
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD   := build
-# Every configuration in signoff/ (not the locked limits they include), the drawn block first.
-CONFIGS := signoff/div3.toml $(CONFIG)
 # A recipe's pipe fails when signoff does (make loop pipes it through tee). Each bench and corner
 # runs in a folder of its own, so two makes of one clone do not collide.
 SHELL   := /bin/bash
@@ -61,9 +59,13 @@ test: venv
 # quarter of a core while the slots are full.
 SIGNOFF_JOBS ?= $(shell echo $$((4 * $$(nproc))))
 
-# The drawn divide-by-3 comes first: every bench that instances div3 simulates its extraction.
+# The drawing comes first: every bench that instances div3 simulates its extraction. The drawn
+# block's own configuration runs beside the IP's, and its report follows the IP's.
 signoff: venv draw
-	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)
+	@signoff run -j $$(nproc) signoff/div3.toml > $(BUILD)/signoff_div3.txt 2>&1 & drawn=$$!; \
+	status=0; signoff run -j $(SIGNOFF_JOBS) $(CONFIG) || status=1; \
+	wait $$drawn || status=1; cat $(BUILD)/signoff_div3.txt; exit $$status
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -150,8 +150,8 @@ make layout             # draw div3, sign it off alone, write build/extracted/di
 
 `signoff` (the project's sign-off command, on this machine's PATH; `signoff help`) is a tool the
 project needs: `make check` draws div3 (layout/div3.py, with KLayout's Python module, $PYTHON_EXE)
-and ends with `signoff run` on signoff/div3.toml and then signoff/fumarole.toml, whose last lines
-are the verdicts. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the
+and ends with `signoff run` on signoff/fumarole.toml with signoff/div3.toml's run beside it,
+whose report is printed after the IP's; their last lines are the verdicts. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the
 pending list, signoff/pending, which CI prints. make builds a virtual environment (.venv, from the
 system's python3 with numpy, pytest and matplotlib, the packages the project imports) before its
 first Python step and puts it first on PATH, so the benches that signoff starts run in it;
