@@ -29,10 +29,14 @@ SWING_LEAST, SWING_MOST = 0.5, 0.7  # Vppd at div3: outside, the drive is not th
 FIRST, SETTLE, MEASURE = 0.6e-9, 0.4e-9, 1.2e-9
 T_STEP, T_MAX = 2e-12, 4e-12
 
-# KLU's operating point of the duty run (thermal nodes held by .ic) failed in some samples at ss
-# 125 C with the default gmin and converged with 1e-10, which moves the duty by under 0.001%. The
-# heating run's converged with the default where 1e-10 failed.
+# A larger gmin (1e-10, moving the duty by under 0.001%) is the second start of every run. It
+# once started some samples' held operating points at ss 125 C, and failed on heating runs.
 GMIN_MARK, GMIN = "{gmin}", " gmin=1e-10"
+
+# The duty run holds each thermal node at its rise in the operating point alone, through a
+# source of 1e6 W/K that turns off after time zero. .ic did the same at four times the cost an
+# iteration, and KLU's start failed on it in a quarter of the samples at 125 C.
+HOLD_W_PER_K = 1e6
 
 # Self-heating: the operating point leaves every HBT at the temperature of the balanced state,
 # and at the pins the duty then drifts by 0.25% with an 11 ns time constant. A coarse run first
@@ -167,10 +171,17 @@ cpinn outn 0 150f
 """
 
 
+def holds(rises):
+    """A source on each thermal node that holds it at its rise in the operating point alone."""
+    return "".join(f"bhold{number} {node} 0 i=(time>0)?0:{HOLD_W_PER_K:g}*(v({node})-{rise:.5f})\n"
+                   for number, (node, rise) in enumerate(sorted(rises.items())))
+
+
 def deck(header, netlist, frequencies, spans, vbn, vbn6, t_step=T_STEP, t_max=T_MAX, rises=None):
     """The transient deck to the end of the last window. With rises (thermal node: kelvin) every
-    HBT starts at its own temperature rise. Without, the deck writes every node for rises_from(),
-    and its operating point holds the thermal nodes at zero in its first steps only."""
+    HBT starts at its own temperature rise, held at it in the operating point alone. Without, the
+    deck writes every node for rises_from(), and its operating point holds the thermal nodes at
+    zero in its first steps only."""
     body = circuit(frequencies, spans, vbn, vbn6)
     t_stop = spans[-1][1]
     if rises is None:
@@ -181,7 +192,7 @@ def deck(header, netlist, frequencies, spans, vbn, vbn6, t_step=T_STEP, t_max=T_
     else:
         written = "v(ckp) v(ckn) v(d3p) v(d3n) v(outp) v(outn)"
         saved = written + " i(vcc3)"
-        start = "".join(f".ic v({node})={rise:.5f}\n" for node, rise in sorted(rises.items()))
+        start = holds(rises)
     return f"""* duty bench: div3 with its loads at {', '.join(f'{f / 1e9:g}' for f in frequencies)} GHz
 .include {header}
 .include {netlist}
@@ -205,14 +216,12 @@ wrdata duty.txt {written}
 """
 
 
-def start(folder, name, text, gmin_first=False):
+def start(folder, name, text):
     """Runs a transient deck and returns its log. Its operating point is tried with KLU and the
-    default gmin, with KLU and a larger gmin (first where gmin_first), and then with the default
-    solver; each failed log is kept."""
-    attempts = [text.replace(GMIN_MARK, ""), text.replace(GMIN_MARK, GMIN)]
-    if gmin_first:
-        attempts.reverse()
-    attempts.append(text.replace(GMIN_MARK, "").replace(simulate.KLU, ""))
+    default gmin, with KLU and a larger gmin, and then with the default solver; each failed log
+    is kept."""
+    attempts = [text.replace(GMIN_MARK, ""), text.replace(GMIN_MARK, GMIN),
+                text.replace(GMIN_MARK, "").replace(simulate.KLU, "")]
     for number, attempt in enumerate(attempts):
         try:
             log_text = simulate.ngspice(folder, name, attempt)
@@ -297,7 +306,7 @@ def run(header, netlist, rundir, rises, vbn, vbn6, frequencies=FREQUENCIES, span
     os.makedirs(folder, exist_ok=True)
     spans = spans or windows(frequencies)
     text = deck(header, netlist, frequencies, spans, vbn, vbn6, rises=rises, **steps)
-    log_text = start(folder, "duty", text, gmin_first=True)
+    log_text = start(folder, "duty", text)
     icc = simulate.value(log_text, "icc3", "duty")
     wave = measure.read_wrdata(os.path.join(folder, "duty.txt"))
     return [duties(wave, f, *span) for f, span in zip(frequencies, spans)], icc

@@ -1,9 +1,13 @@
-"""Tests of the duty measure of the duty bench (measure.duty_pct), on piecewise-linear clocks."""
+"""Tests of the duty measure of the duty bench (measure.duty_pct), on piecewise-linear clocks,
+and of the duty run's held start."""
+import re
+
 import numpy as np
 import pytest
 
 import duty
 import measure as M
+import simulate
 from measure import MeasureError
 from simulate import BenchError
 
@@ -122,3 +126,58 @@ def test_clock_steps_are_phase_continuous():
         assert abs((cycles(stop) - cycles(start)) / (stop - start) / frequency - 1) < 1e-12
     for (_, stop), (start, _) in zip(spans[:-1], spans[1:]):
         assert abs((start - stop - duty.SETTLE) * 1e12) < 1e-6
+
+
+def test_duty_deck_holds_every_thermal_node_in_its_operating_point():
+    frequencies = (7.84e9, 8.0e9, 8.16e9)
+    rises = {"xout.xqdt.t": 11.25841, "xd1.xqr.t": 2.5, "xdiv6.xqr.t": 0.0}
+    text = duty.deck("h.spice", "n.spice", frequencies, duty.windows(frequencies), 0.86, 0.77,
+                     rises=rises)
+    assert ".ic" not in text and ".nodeset" not in text
+    held = re.findall(r"^bhold\d+ (\S+) 0 i=\(time>0\)\?0:1e\+06\*\(v\((\S+)\)-(\S+)\)$", text, re.M)
+    assert len(held) == len(rises)
+    for node, probed, rise in held:
+        assert probed == node and float(rise) == pytest.approx(rises[node], abs=1e-5)
+    assert text.index("bhold") < text.index(".control")
+
+
+HEATER = """* hold test
+.subckt heater
+rth t 0 1k
+cth t 0 1p
+ipower 0 t 1m
+.ends
+x1 heater
+{holds}
+.control
+tran 5p 1n 0 5p
+meas tran start find v(x1.t) at=0
+meas tran later find v(x1.t) at=1n
+.endc
+.end
+"""
+
+
+def test_hold_sets_the_start_and_lets_go(tmp_path):
+    """In ngspice: the node inside a subcircuit starts at the held rise of 3 K and relaxes to the
+    1 K that its own power and resistance give, with their 1 ns time constant."""
+    log = simulate.ngspice(str(tmp_path), "hold", HEATER.format(holds=duty.holds({"x1.t": 3.0})))
+    assert simulate.value(log, "start", "hold") == pytest.approx(3.0, abs=1e-5)
+    assert simulate.value(log, "later", "hold") == pytest.approx(1 + 2 / np.e, abs=1e-3)
+
+
+def test_failed_starts_run_again_with_gmin_then_without_klu(monkeypatch, tmp_path):
+    failed = "Using KLU as Direct Linear Solver\nError: Transient op failed, timestep too small\n"
+    logs = [failed, failed, "icc3 = 5e-3\n"]
+    seen = []
+
+    def run(command, cwd, stdout, stderr):
+        seen.append(open(tmp_path / command[-1]).read())
+        stdout.write(logs[len(seen) - 1])
+        return simulate.subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(simulate.subprocess, "run", run)
+    text = f".options rshunt=1e9{duty.GMIN_MARK}\n.control\n{simulate.KLU}tran 2p 5n\n.endc\n"
+    assert "icc3 = 5e-3" in duty.start(str(tmp_path), "duty", text)
+    assert [duty.GMIN in deck for deck in seen] == [False, True, False]
+    assert [simulate.KLU in deck for deck in seen] == [True, True, False]
+    assert (tmp_path / "duty_0.log").exists() and (tmp_path / "duty_1.log").exists()
