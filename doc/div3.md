@@ -239,25 +239,56 @@ largest step, 1.2 ns windows) stays within 0.013% of them, against the 0.05% all
 | 3 ps, 6 ps, 1.55 ns windows | 49.2689 / 48.7090% | 49.2595 / 48.6917% | 49.2576 / 48.6683% |
 | 2 ps, 4 ps, 1.2 ns windows (chosen) | 49.2691 / 48.7082% | 49.2740 / 48.6900% | 49.2603 / 48.6727% |
 
-The heating run starts its operating point with KLU, then with KLU and gmin=1e-10, then with the
-default solver, and the duty run tries gmin=1e-10 first. A sample's decks (the bias cell's
-operating point, the heating run and the duty run) took the CPU times below, summed by the bench
-over its ngspice runs, in the runs of the next section. The host was shared with other sessions'
-simulations (load average about 9 on 8 cores). At 125 °C some operating points need a second or
-third start, each failed start costs about 10 s, and those samples exceed the 30 CPU seconds that
-the architecture allows a sample.
+Both runs start their operating points with KLU, then with KLU and gmin=1e-10, then with the
+default solver. The duty run holds every HBT's thermal node at its settled rise in its operating
+point alone, through a behavioural source of 1e6 W/K on the node that is off after time zero.
+The bench held them with .ic up to commit e0766b3. That held operating point cost about five
+times the matrix load time an iteration (4.4 against 0.9 ms in ngspice's own figures for the
+operating point alone, ss 125 °C, sample 3), and at 125 °C KLU's start failed in about a
+quarter of the samples, each failed start costing 5–60 s (note "div3: the duty bench's start").
+
+### Cost of a sample
+
+We ran the bench before and after that change on the same samples, two at a time on this 8-core
+host while other sessions shared it (load average 6–8):
+`signoff sim signoff/fumarole.toml duty -j 2 --corner tt --at temp=125 --samples 3 --out
+build/signoff/base_tt_125` (after_tt_125 after the change), and the same for ff and ss at 125 °C
+and for tt at −40 °C, on commit e0766b3 (before) and f05528b (after). The CPU times are the bench's sum over its ngspice runs,
+as each sample's log prints it, and the whole-process figures are /usr/bin/time's user seconds
+of each signoff command.
+
+| corner | before, samples 1–3 | after, samples 1–3 | failed starts, before / after | whole process, before / after |
+|---|---|---|---|---|
+| tt −40 °C | 19.2, 15.2, 12.7 s | 13.9, 14.0, 14.7 s | 0 / 0 | 49.8 / 45.2 s |
+| tt 125 °C | 87.0, 30.5, 19.5 s | 17.6, 15.4, 12.7 s | 2 / 0 | 140.2 / 48.0 s |
+| ss 125 °C | 16.4, 20.9, 15.2 s | 18.5, 20.3, 13.3 s | 0 / 0 | 55.3 / 55.0 s |
+| ff 125 °C | 120.0, 159.4, 17.6 s | 14.3, 20.6, 13.4 s | 4 / 0 | 300.3 / 51.3 s |
+
+In these 12 samples duty_pct and pin_duty_pct moved by 0.0001% at ss 125 °C and not at all in
+the printed digits elsewhere, clock_mvppd by at most 0.001 mV and div3_ma by at most 0.0001 mA. Where nothing failed before, the cost is unchanged within the
+host's noise, because the held operating point is a small part of a sample.
+
+The whole sign-off set after the change (`signoff sim signoff/fumarole.toml duty -j 2 --out
+build/signoff/full_after`, commit f05528b, 120 runs) took 1,652 CPU seconds of ngspice in all
+and 14.9 minutes of wall on two cores of the shared host, against 3,146 CPU seconds in the CI
+rehearsal of b1904a0, whose host ran nothing else. Every sample ran. Its means, σ, ranges and clock swings agree with the
+rehearsal's (section "Duty on the drawn block") to the table's last digit at all six points.
+The whole set was not run before the change on this host, and ss and ff at −40 °C were not run
+before and after on the same samples.
 
 | corner | mean | median | largest | samples with a second start | samples over 30 s |
 |---|---|---|---|---|---|
-| tt −40 °C | 12.4 s | 12.1 s | 17.4 s | 0 | 0 |
-| tt 125 °C | 30.0 s | 20.3 s | 66.0 s | 9 | 8 |
-| ss −40 °C | 11.0 s | 11.1 s | 12.2 s | 0 | 0 |
-| ss 125 °C | 18.5 s | 15.9 s | 32.7 s | 3 | 2 |
-| ff −40 °C | 14.3 s | 13.1 s | 24.1 s | 1 | 0 |
-| ff 125 °C | 30.6 s | 17.7 s | 87.1 s | 7 | 7 |
+| tt −40 °C | 11.9 s | 11.2 s | 14.7 s | 0 | 0 |
+| tt 125 °C | 14.1 s | 14.2 s | 17.3 s | 0 | 0 |
+| ss −40 °C | 13.7 s | 13.8 s | 15.9 s | 0 | 0 |
+| ss 125 °C | 12.6 s | 12.3 s | 17.0 s | 1 | 0 |
+| ff −40 °C | 13.6 s | 12.9 s | 17.6 s | 0 | 0 |
+| ff 125 °C | 16.8 s | 16.8 s | 30.6 s | 1 | 1 |
 
-The 120 runs of one sign-off (20 samples at three corners and two temperatures) took 2,336 CPU
-seconds of ngspice in all, 0.65 core-hours on this loaded host.
+Two samples needed a second start. The duty run of ss 125 °C sample 17 started with gmin=1e-10
+(15.5 s). The heating run of ff 125 °C sample 12, which the change does not touch, failed its
+first start, and that sample took 30.6 s. A heating run at twice the step was tried and dropped (note "div3:
+a coarser step for the duty bench's heating run").
 
 ## Measured figures
 

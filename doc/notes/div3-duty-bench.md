@@ -44,11 +44,28 @@ the three frequencies share one run and one operating point: the clock steps fro
 ramped supplies and `uic`, which skips the operating point, was tried and dropped: div3's enable
 level shifter (its weak, long pull-up) holds the counter for about 6 ns.
 
-## Open: retries at 125 °C
+## Failure 3: the held operating point's cost and retries at 125 °C
 
-In the runs on commit db6c34d, the duty run's first KLU start (rshunt=1e9, gmin=1e-10) failed in
-16 of 60 samples at 125 °C, most at tt and ff, and the retries lift those samples to 30–87 CPU
+In the runs on commit db6c34d, the duty run's first KLU start (rshunt=1e9, gmin=1e-10) failed in 16
+of 60 samples at 125 °C, most at tt and ff, and the retries lift those samples to 30–87 CPU
 seconds. On those 16 decks (operating point only) rshunt=1e12 started 10 and rshunt=1e12 with
 gmin=1e-10 started 8, and a failed start cost 5–37 s, so neither is a cure. The default solver
-starts every one, at 12–20 s for the operating point with .ic. Not yet tried: a start that needs
-no .ic (the duty run continuing from the heating run's own state).
+starts every one, at 12–20 s for the operating point with .ic. In the CI rehearsal of b1904a0, 19
+of 120 samples took over 30 CPU seconds, up to 157 s.
+
+Cause: .ic itself. ngspice's matrix load took 4.4 ms an iteration with .ic on the 124 thermal nodes
+against 0.9 ms with the nodes held by sources (ngspice's own figures, the operating point alone, ss
+125 °C, sample 3, the decks of commits e0766b3 and f05528b). KLU's start with .ic failed at tt
+125 °C sample 1 and ff 125 °C samples 1 and 2, and the same decks with sources in place of .ic
+started at their first start, with KLU and the default gmin.
+
+Fix (commit f05528b): each thermal node gets a behavioural current source,
+`i=(time>0)?0:1e6*(v(node)-rise)`, which holds the node at its rise in the operating point and is
+off from the first time step on, as .ic is. At tt 125 °C sample 1 the held operating point is
+within 1 µV of the one with .ic at every node. A hold of 1 W/K left 0.24 mK of error on a thermal
+node, where 1e6 W/K leaves none that the log shows. A hold of 1e3 W/K still failed KLU's start at
+tt 125 °C sample 1, and 1e6 started it. In 120 samples (the sign-off set) one duty run needed
+gmin=1e-10 and none the default solver, and no figure moved by more than 0.0001% in 12 samples run
+before and after (Divide-by-3, "Duty bench"). The heating run keeps its .nodeset, since its
+operating point must find the balanced state's rises itself, and one heating run of those 120 (ff
+125 °C sample 12) still needed its second start.
