@@ -68,4 +68,6 @@ tt 125 °C sample 1, and 1e6 started it. In 120 samples (the sign-off set) one d
 gmin=1e-10 and none the default solver, and no figure moved by more than 0.0001% in 12 samples run
 before and after (Divide-by-3, "Duty bench"). The heating run keeps its .nodeset, since its
 operating point must find the balanced state's rises itself, and one heating run of those 120 (ff
-125 °C sample 12) still needed its second start.
+125 °C sample 12) still needed its second start. Without the .nodeset, KLU's start of the heating
+run failed in 5 of 13 decks that start with it (operating points alone, each at the gmin of its
+sample's last start: the 12 samples run before and after, and ff 125 °C sample 12), so it stays.
