@@ -3,7 +3,7 @@ import math
 import os
 import resource
 import sys
-import threading
+from concurrent.futures import ThreadPoolExecutor
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -55,6 +55,12 @@ echo "amp_error_v = $&amp_err"
 """
 
 
+def first_step(rest, error):
+    """amplitude_rest's second point after a first at rest with error."""
+    # A positive error is too much swing: oo must rise, which takes current from the tail.
+    return min(max(rest + math.copysign(REST_STEP_V, error), 0.5), 1.8)
+
+
 def amplitude_rest(run, first):
     """xip.xvco.oo at the amplitude loop's rest in the whole IP, by secant steps on the detector's
     mean error from first (the oscillator runs' rest). run(oorest, whole) runs a deck with oo
@@ -71,18 +77,32 @@ def amplitude_rest(run, first):
             whole = True
             continue
         points.append((rest, error))
-        # A positive error is too much swing: oo must rise, which takes current from the tail.
         if len(points) == 1:
-            rest += math.copysign(REST_STEP_V, error)
+            rest = first_step(rest, error)
         else:
             (x0, e0), (x1, e1) = points[-2:]
             if e1 == e0:
                 raise simulate.BenchError(f"the detector's error does not move between oo {x0:.5f} and {x1:.5f} V")
-            rest = x1 - e1 * (x1 - x0) / (e1 - e0)
-        rest = min(max(rest, 0.5), 1.8)
+            rest = min(max(x1 - e1 * (x1 - x0) / (e1 - e0), 0.5), 1.8)
         whole = len(points) >= 2
     found = ", ".join(f"{x:.5f} V: {e * 1e3:.2f} mV" for x, e in points)
     raise simulate.BenchError(f"no rest of the amplitude loop within {REST_ERROR_V * 1e3:g} mV in {REST_TRIES} runs ({found})")
+
+
+def ahead(deck, first):
+    """A run(rest, whole) for amplitude_rest from first, whose first short deck runs at once beside
+    both of its possible second ones: one short run of CPU for one of wall. deck(rest, whole)
+    returns a function that runs that deck and returns (error in volts, log)."""
+    starts = [first, first_step(first, 1.0), first_step(first, -1.0)]
+    decks = [deck(rest, False) for rest in starts]
+    with ThreadPoolExecutor(len(decks)) as pool:
+        found = dict(zip(starts, pool.map(lambda go: go(), decks)))
+
+    def run(rest, whole):
+        if not whole and rest in found:
+            return found.pop(rest)
+        return deck(rest, whole)()
+    return run
 
 
 def open_deck(name, header, netlist, band, vlock, kick=True, rest=None):
@@ -177,7 +197,7 @@ echo "t_stop = $&tend" >> loop_times.txt
 def first_point(process):
     """Band, lock voltage and gain at 8.0 GHz from the oscillator's own short runs at the corner,
     with this deck's step and options."""
-    return vco.find_lock(process, step=2.5e-12, max_step=MAX_STEP, stop=vco.TABLE_STOP,
+    return vco.find_lock(process, together=True, step=2.5e-12, max_step=MAX_STEP, stop=vco.TABLE_STOP,
                          window=vco.TABLE_WINDOW, options=OPTIONS)[:3]
 
 
@@ -185,31 +205,26 @@ def measured_start(rundir, header, netlist, vdd, band, vlock0):
     """The amplitude loop's rest in the whole IP and run 1 there, beside the offset deck at vlock0,
     then run 2 at run 1's lock voltage: the lock voltage, oo's rest, the reference's shift, the
     gain and the figures of the start."""
-    result = {}
-    names = iter([f"loop_rest{k}" for k in range(1, REST_TRIES + 1)])
+    names = iter([f"loop_rest{k}" for k in range(1, REST_TRIES + 2)])
     wholes = iter(["loop_run1"] + [f"loop_run1_{k}" for k in range(2, REST_TRIES + 1)])
 
-    def run(rest, whole):
+    def deck(rest, whole):
         name = next(wholes if whole else names)
         text = open_deck("run 1" if whole else "oo's rest", header, netlist, band, vlock0, whole, rest)
-        log = simulate.ngspice_start(rundir, name, text)
-        return simulate.value(log, "amp_error_v", name), log
 
-    def start():
-        try:
-            result["rest"] = amplitude_rest(run, vco.oo_rest(vco.TEMP))
-        except (RuntimeError, OSError) as error:
-            result["error"] = error
+        def go():
+            log = simulate.ngspice_start(rundir, name, text)
+            return simulate.value(log, "amp_error_v", name), log
+        return go
 
-    worker = threading.Thread(target=start)
-    worker.start()
-    try:
-        offset_ps, gain_ratio, icp = pfdcp.measure_offset(rundir, header, netlist, vlock0, vdd)
-    finally:
-        worker.join()
-    if "error" in result:
-        raise result["error"]
-    rest, rest_error, log, rest_runs = result["rest"]
+    # The offset deck waits for the search's first three runs, so that no more than three go at
+    # once, and runs beside run 1, which is longer.
+    first = vco.oo_rest(vco.TEMP)
+    run = ahead(deck, first)
+    with ThreadPoolExecutor(1) as pool:
+        offset = pool.submit(pfdcp.measure_offset, rundir, header, netlist, vlock0, vdd)
+        rest, rest_error, log, rest_runs = amplitude_rest(run, first)
+        offset_ps, gain_ratio, icp = offset.result()
     one = {name: simulate.value(log, name, "loop_run1")
            for name in ("f_open_hz", "tfb_s", "vctrl_open_v", "kvco_run", "pump_on_hz", "fref_hz", "tedge_s")}
     f_lock = 32 * one["fref_hz"]

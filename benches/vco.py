@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -48,13 +50,21 @@ def measured_from(stop):
 
 
 VBN_AT_TEMP = {}
+# vbn_cml and oo's rest come from runs of their own, made once: runs started together wait for
+# the first to make them.
+CACHED = threading.RLock()
 
 
 def vbn_from_bias(temp):
     """vbn_cml and the itap current of the real bias cell at temp: one operating point, the
     oscillator as its load."""
-    if temp in VBN_AT_TEMP:
+    with CACHED:
+        if temp not in VBN_AT_TEMP:
+            VBN_AT_TEMP[temp] = bias_point(temp)
         return VBN_AT_TEMP[temp]
+
+
+def bias_point(temp):
     netlist = netlist_text(NETLIST)
     name = f"bias_{temp:g}C".replace("-", "m")
     lines = [
@@ -114,7 +124,6 @@ def vbn_from_bias(temp):
     current = float(tap.group(1))
     if not 10e-6 < current < 200e-6:
         raise RuntimeError(f"{name}: itap = {current * 1e6:.2f} uA, not the tap ladder's current")
-    VBN_AT_TEMP[temp] = value, current
     print(f"# vbn_cml from the bias cell at {temp:g} C: {value:.4f} V, itap {current * 1e6:.2f} uA",
           file=sys.stderr)
     return value, current
@@ -234,14 +243,14 @@ def settle(name, code, vctrl, temp, guesses, slope, stop=TABLE_STOP, window=TABL
 
 def oo_rest(temp):
     """xvco.oo at the amplitude loop's rest at temp, code 8, 0.60 V (cached; the loop benches)."""
-    if temp in OO_AT_TEMP:
+    with CACHED:
+        if temp not in OO_AT_TEMP:
+            tag = f"{temp:g}".replace("-", "m")
+            points = settle(f"rest_{tag}", REST_CODE, REST_VCTRL, temp, REST_FIRST, None)[2]
+            OO_AT_TEMP[temp] = points[-1][0]
+            print(f"# xvco.oo at rest, {temp:g} C: {points[-1][0]:.5f} V (detector error "
+                  f"{points[-1][1] * 1e3:.2f} mV, {len(points)} runs)", file=sys.stderr)
         return OO_AT_TEMP[temp]
-    tag = f"{temp:g}".replace("-", "m")
-    points = settle(f"rest_{tag}", REST_CODE, REST_VCTRL, temp, REST_FIRST, None)[2]
-    OO_AT_TEMP[temp] = points[-1][0]
-    print(f"# xvco.oo at rest, {temp:g} C: {points[-1][0]:.5f} V (detector error "
-          f"{points[-1][1] * 1e3:.2f} mV, {len(points)} runs)", file=sys.stderr)
-    return points[-1][0]
 
 
 def circuit_lines(title, code, vctrl, temp, rest=None, transient=True):
@@ -618,11 +627,13 @@ def band_figures(freq):
 FIRST_POINT = {"ss": (3, 0.74), "tt": (6, 0.43), "ff": (11, 0.60)}
 
 
-def lock_pair(code, v_lo, v_hi, tag, **settings):
-    """Runs code at v_lo and v_hi: (kvco, the vctrl at F_TARGET on their line, f_lo, f_hi);
-    settings go to run()."""
-    f_lo = run(f"lock_c{code:02d}_lo{tag}", code, v_lo, **settings)[0]
-    f_hi = run(f"lock_c{code:02d}_hi{tag}", code, v_hi, **settings)[0]
+def lock_pair(code, v_lo, v_hi, tag, together=False, **settings):
+    """Runs code at v_lo and v_hi, at once with together: (kvco, the vctrl at F_TARGET on their
+    line, f_lo, f_hi); settings go to run()."""
+    runs = [(f"lock_c{code:02d}_{side}{tag}", code, vctrl) for side, vctrl in (("lo", v_lo), ("hi", v_hi))]
+    with ThreadPoolExecutor(2 if together else 1) as pool:
+        done = [pool.submit(run, *args, **settings) for args in runs]
+        f_lo, f_hi = (future.result()[0] for future in done)
     kvco = (f_hi - f_lo) / (v_hi - v_lo)
     if not kvco > 0:
         raise RuntimeError(f"code {code}: no gain between {v_lo:.3f} and {v_hi:.3f} V")
@@ -632,27 +643,28 @@ def lock_pair(code, v_lo, v_hi, tag, **settings):
     return kvco, vlock, f_lo, f_hi
 
 
-def find_lock(process, half=0.05, v_range=(0.30, 0.90), tries=4, **settings):
+def find_lock(process, half=0.05, v_range=(0.30, 0.90), tries=4, together=False, **settings):
     """Band, gain and lock voltage at F_TARGET from short runs (the spur and pfdcp benches).
 
     Starting at the process's FIRST_POINT (tt's for another), each band is run at v_mid +- half;
     a band whose lock voltage lies outside v_range gives way to its neighbour (a higher code is
     lower in frequency), run at 0.60 V +- half. The gain is then measured at the lock voltage
-    +- half, unless the pair run already lies within 0.02 V of being centred on it. settings go
-    to run() (the loop bench's own step and options). Returns (code, vlock, kvco in Hz/V, f_low,
-    f_high)."""
+    +- half, unless the pair run already lies within 0.02 V of being centred on it. With together
+    the two runs of each pair run at once. settings go to run() (the loop bench's own step and
+    options). Returns (code, vlock, kvco in Hz/V, f_low, f_high)."""
     code, v_mid = FIRST_POINT.get(process, FIRST_POINT["tt"])
     seen = set()
     while len(seen) < tries and code in CODES and code not in seen:
         seen.add(code)
-        kvco, vlock, f_lo, f_hi = lock_pair(code, v_mid - half, v_mid + half, "", **settings)
+        kvco, vlock, f_lo, f_hi = lock_pair(code, v_mid - half, v_mid + half, "", together, **settings)
         if not v_range[0] <= vlock <= v_range[1]:
             code += 1 if vlock < v_range[0] else -1
             v_mid = 0.60
         else:
             if abs(vlock - v_mid) > 0.02:
                 centre = vlock
-                kvco, vlock, f_lo, f_hi = lock_pair(code, centre - half, centre + half, "2", **settings)
+                kvco, vlock, f_lo, f_hi = lock_pair(code, centre - half, centre + half, "2", together,
+                                                     **settings)
                 if not abs(vlock - centre) < half:
                     raise RuntimeError(f"code {code}: 8.0 GHz at {vlock:.3f} V, outside the runs "
                                        f"around {centre:.3f} V")

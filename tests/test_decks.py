@@ -87,3 +87,29 @@ def test_amplitude_rest_fails_without_a_rest(benches):
         search(loop, lambda oo: 0.01, 1.05)                 # no slope
     with pytest.raises(loop.simulate.BenchError):
         search(loop, lambda oo: 0.01 + 0.002 * abs(oo - 1.0) ** 0.2, 1.05)   # never within 1 mV
+
+
+def test_amplitude_rest_ahead_runs_the_same_decks_and_one_more(benches):
+    loop, _ = benches
+
+    def law(oo):
+        return -0.3 * (oo - 1.1)
+
+    for first in (1.05, 1.14, 1.1):
+        (plain, _, _, plain_count), plain_runs = search(loop, law, first)
+        runs = []
+
+        def deck(rest, whole):
+            def go():
+                runs.append((round(rest, 6), whole))
+                return law(rest), f"log {rest} {whole}"
+            return go
+
+        rest, error, log, count = loop.amplitude_rest(loop.ahead(deck, first), first)
+        assert rest == plain and count == plain_count and log == f"log {rest} True"
+        # the first three at once: one of the two seconds goes unused, both where the first is at rest
+        ahead = [(round(first, 6), False), (round(first + 0.04, 6), False), (round(first - 0.04, 6), False)]
+        assert sorted(runs[:3]) == sorted(ahead)
+        unused = [r for r in ahead if r not in plain_runs]
+        assert sorted(runs) == sorted(plain_runs + unused)
+        assert len(unused) == (2 if first == 1.1 else 1)

@@ -55,3 +55,18 @@ def test_band_for_without_a_band(vco):
     freq = {code: [f + 1e9 for f in fs] for code, fs in table(range(4)).items()}
     with pytest.raises(RuntimeError):
         vco.band_for(freq)
+
+
+def test_find_lock_together_gives_the_same_lock(vco, monkeypatch):
+    runs = []
+
+    def run(name, code, vctrl, temp=None):
+        runs.append(name)
+        return law(code, vctrl), 0.5, 1.2, 6e-3
+
+    monkeypatch.setattr(vco, "run", run)
+    apart = vco.find_lock("tt")
+    names = sorted(runs)
+    runs.clear()
+    assert vco.find_lock("tt", together=True) == apart
+    assert sorted(runs) == names
