@@ -22,6 +22,9 @@ BLOCKS = {
 SAVE = "save ref fb vctrl v(xip.vcop) v(xip.vcon) v(xip.xvco.vpd) v(xip.xvco.er)"
 MAX_STEP = 5e-12   # 25 a cycle at 8 GHz (benches/loop.sp)
 OPTIONS = ".options trtol=20 reltol=2e-3"   # benches/loop.sp's own, for the oscillator alone
+# The whole-IP decks take the default solver, where other 8 GHz decks take KLU: on the IP of
+# e0766b3 KLU needed 9.4 Newton iterations a point against 4.2 (doc/notes/loop-klu.md). Run 1
+# measures the oscillator on the closed run's solver, the oscillator runs of first_point keep KLU.
 
 # AMPLITUDE LOOP REST IN THE IP
 REST_WINDOW = ("8n", "16n")
@@ -134,7 +137,7 @@ echo "pump_on_hz = $&pump_on"
     return f"""* fumarole-clock loop bench: {name}, loop open
 {includes(header, netlist)}.control
 {at}reset
-{simulate.KLU}{SAVE}
+{SAVE}
 tran 2.5p {stop} 0 {MAX_STEP:g}
 {frequency_lines("f_open", 64, "8n")}meas tran va avg v(vctrl) from=$&ta to=$&tb
 meas tran tfb when v(fb)=$&vddv/2 rise=1 td=11n
@@ -168,7 +171,7 @@ alterparam vlock={vlock:.6f}
 alterparam oorest={rest:.5f}
 alterparam tshift={shift:.6e}
 reset
-{simulate.KLU}{SAVE} outp outn vcc#branch vdd#branch
+{SAVE} outp outn vcc#branch vdd#branch
 save {saves}
 let tstop3 = $&tclose + $&tloop
 tran 2.5p $&tstop3 0 {MAX_STEP:g}

@@ -67,7 +67,8 @@ cadcn outn 0 150f
 
 * trtol 20 ends the oscillator's rejected points and reltol 2e-3 saves Newton iterations: with the
 * 5 ps maximum step the deck costs 29% less than at 4 ps without them. abstol and vntol as every
-* 8 GHz deck takes them with KLU, which the bench sets in the control (doc/notes/loop-klu.md).
+* 8 GHz deck takes them. The bench's decks keep the default solver: KLU needs twice its Newton
+* iterations a point on this circuit (doc/notes/loop-klu.md).
 .options trtol=20 reltol=2e-3 abstol=1e-10 vntol=1e-5
 ikick xip.tankn xip.tankp pulse(0 2m 0 10p 10p 40p 1)
 

@@ -38,9 +38,9 @@ def test_loop_decks(benches):
     assert "alterparam tclose=1\n" in again and "tfbref" not in again
     closed = loop.closed_deck("h.spice", "n.spice", 6, 0.57, 1e-9)
     assert "alterparam tshift=1.000000e-09" in closed and "alterparam band=6" in closed
-    # KLU before the transient, after the reset that would drop it
+    # the default solver: KLU took twice its Newton iterations a point on the whole IP
     for deck in (opened, again, closed):
-        assert deck.index("reset") < deck.index("option klu\n") < deck.index("tran ")
+        assert "klu" not in deck.lower() and deck.index("reset") < deck.index("tran ")
 
 
 def test_loop_decks_read_the_amplitude_loop(benches):
