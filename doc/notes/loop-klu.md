@@ -61,3 +61,33 @@ fails, and fails a deck whose log does not show KLU where it asked for it.
 other runs on the machine) took 77.7 CPU minutes for its closed run of 0.523 us and 9.3
 for its start, 87.2 in all by `/usr/bin/time`. The same closed run on the default solver took 94.5
 CPU minutes in the CI rehearsal of 25a8658, beside fifteen other runs at first.
+
+**Back to the default solver, on the drawn divide-by-3.** The loop bench took 71.6 CPU minutes in
+the CI rehearsal of b1904a0 (53.9 for the closed run) against 40.3 at a904910, before the drawn
+divide-by-3's extraction and the buffer's split tails. Copies of the bench's closed deck at e0766b3
+(tt, band 6, vlock 0.6887 V, oo 1.063 V, tshift 55 ps, cut to 27 ns, 9 ns of it closed), one
+ngspice process each on one core, beside other runs on the host:
+
+| deck | points | iterations | iterations a point | transient (s) | CPU of the process (s) | frequency over 14-26 ns (GHz) | fb's first edge after 20 ns (ns) |
+|---|---|---|---|---|---|---|---|
+| KLU, the extraction (the bench's deck) | 5,613 | 52,873 | 9.4 | 256.9 | 264.3 | 8.00153 | 22.0618 |
+| default solver, the extraction | 5,601 | 23,708 | 4.2 | 140.1 | 148.5 | 8.00152 | 22.0619 |
+| KLU, the schematic divide-by-3 (cells/div3.sp) | 5,601 | 24,390 | 4.4 | 119.0 | 127.6 | 8.00301 | 22.0565 |
+
+**Cause.** KLU needs 2.2 times the Newton iterations a point once the divide-by-3 is its
+extraction (533 wiring capacitors and 31 resistors). With the schematic cell, and the buffer's
+split tails in place, it needs as many as the default solver. An iteration count does not depend
+on the host's load, so the rise is neither the split tails nor the other runs beside the bench.
+Why KLU's iterations grow with the extraction was not traced.
+
+**Fix.** The loop bench's whole-IP decks (the rest search's short decks, runs 1 and 2 and the
+closed run) take the default solver. Run 1 measures the oscillator on that solver, so the lock
+voltage holds its frequency, which in the cut deck agreed with KLU's within the printed digits
+(8.00152 against 8.00153 GHz). The oscillator runs of
+find_lock keep KLU, and so do the cycles bench's decks, which hold the same extraction and were
+not measured here.
+
+**The whole bench.** At tt the loop bench took 63.5 CPU minutes for its closed run at e0766b3 and
+46.6 at 19dbf9e, which has this fix and the start's runs at once; lock_freq read 8.13 and 8.34 ppm,
+the excursion 4.73 and 4.82 ps and power 45.650 mW in both (the runs in the note on the
+transistor loop's run time, "Whole runs").

@@ -93,3 +93,68 @@ resolved by two pairs, and the rows of the single changes do not multiply to the
 last row, with all 35 MOS, is the figure to quote: ×0.87–0.93 a point on this host. The base deck took 298 to 349 s of one core for the 27 ns
 (53 to 62 ms a point); fb's first edge after 11 ns is at 11.42698 ns on dbc7a1e and 11.42703 ns
 on 16bb796.
+
+**On the drawn divide-by-3 (e0766b3).** In the CI rehearsal of b1904a0 the loop bench took 71.6
+CPU minutes (17.7 for the start, 53.9 for the closed run) against 40.3 at a904910, and its closed
+run held CI's critical path for about 51 minutes of wall. The closed deck of e0766b3 at tt, cut
+to 27 ns as above (band 6, vlock 0.6887 V, oo 1.063 V, tshift 55 ps), was run with one setting
+changed at a time, as whole ngspice processes on one core beside other runs:
+
+| closed deck, 27 ns | points | iterations | CPU, ratio to the bench's deck | frequency over 14-26 ns (GHz) |
+|---|---|---|---|---|
+| as the bench wrote it (KLU, 5 ps) | 5,613 | 52,873 | 1 | 8.00153 |
+| default solver | 5,601 | 23,708 | 0.572 (0.471-0.673), two pairs in turn | 8.00152 |
+| 6.25 ps maximum step, 20 a cycle | 4,575 | 51,127 | 0.94, one run of each | 7.97823 |
+
+The same pairs on the rest search's short deck (16.5 ns open, the bench's own deck) gave 0.582
+(0.504-0.660) for the default solver. The note on the whole-loop decks' solver ("Back to the
+default solver, on the drawn divide-by-3") shows where KLU's extra iterations come from: the
+same deck with the schematic divide-by-3, and with the buffer's split tails, took 24,390 under
+KLU. The drawn divide-by-3's extraction under KLU is the rise from 40 to 72 CPU minutes.
+
+The larger step is not taken. It saves 6% of the process, the trapezoidal slowing grows from
+0.5% to 0.8% (the 27 ns deck reads 2,900 ppm slower), and at 6.25 ps run 1 stopped at the
+dividers' release until XQr in the bias cell ran without self-heating, which that replica tail
+keeps (signoff/pending, loop-start-reset). Fewer saved vectors were not tried, since the closed
+deck saves 24 vectors and the solver's load is 84% of its transient.
+
+**The start.** The oscillator runs of each lock pair now run at once, and the rest search's first
+short deck runs beside both of its possible second ones (oo 0.04 V up and down), so one short run
+is thrown away. The offset deck then runs beside run 1, which is longer, so no more than three
+runs go at once. Every deck is the one it was before, and the search takes the same points.
+
+**Whole runs.** `/usr/bin/time -v signoff sim signoff/fumarole.toml loop --corner tt --out
+build/signoff/loop_tt` at e0766b3 (before) and with `--out build/signoff/loop_tt_after` at
+19dbf9e (after), on this host (AMD EPYC, 2.45 GHz), the after run started 20 minutes into the
+before run, so that they overlapped for most of their hour beside other workers' runs. The after run was held to two processors by `taskset -c 1,2`, so that the two runs together
+used no more than three, and its start ran three decks on two processors:
+
+| figure | e0766b3 | 19dbf9e |
+|---|---|---|
+| wall of the bench (min) | 78.97 | 55.02 |
+| CPU of the bench by `time` (min) | 82.20 | 60.12 |
+| wall of the start, to the closed deck (min) | 15.2 | 8.0 |
+| wall of the closed run (min) | 63.7 | 46.9 |
+| cpu_start_min | 18.50 | 13.36 |
+| cpu_closed_min | 63.51 | 46.62 |
+| power_mw | 45.6498 | 45.6497 |
+| freq_err_ppm (lock_freq) | 8.134 | 8.336 |
+| phase_pp_ps (lock_phase) | 0.423 | 0.362 |
+| phase_offset_ps | 3.992 | 4.048 |
+| phase_excursion_ps (lock_excursion) | 4.728 | 4.818 |
+| lock_time_ns | 0 | 0 |
+| spur_dbc | -86.049 | -86.049 |
+| ripple_mv | 0.1121 | 0.1128 |
+| vlock_v | 0.68225 | 0.68236 |
+| ref_shift_ps | 54.821 | 54.874 |
+| pump_on_ppm | 9.82 | 8.39 |
+| run1_miss_ppm, run2_miss_ppm | 188.75, -17.50 | 186.25, -13.75 |
+| oo_rest_v, rest_runs | 1.0837, 3 | 1.0837, 3 |
+| amp_error_first_mv, amp_error_late_mv | -0.055, 1.089 | -0.057, 1.090 |
+
+lock_freq moves by 2.5% and the excursion by 1.9%, within a tenth of their figures, and power by
+0.0002%. The start's saving comes from both changes, which were not run apart. The closed run's
+whole-process ratio (0.73) is above the cut deck's 0.57: the two closed runs shared the host with
+each other and with other workers' runs for most of their hour, and the cut deck's open 18 ns is
+not the closed loop's mix of points. Not run: a 2.6 GHz host, the bench alone, and the cycles
+bench, whose whole-IP decks still take KLU.
