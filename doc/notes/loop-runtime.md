@@ -115,19 +115,20 @@ KLU. The drawn divide-by-3's extraction under KLU is the rise from 40 to 72 CPU 
 The larger step is not taken. It saves 6% of the process, the trapezoidal slowing grows from
 0.5% to 0.8% (the 27 ns deck reads 2,900 ppm slower), and at 6.25 ps run 1 stopped at the
 dividers' release until XQr in the bias cell ran without self-heating, which that replica tail
-keeps (signoff/pending, loop-start-reset). Fewer saved vectors were not tried, since the closed
+keeps (pending row loop-start-reset). Fewer saved vectors were not tried, since the closed
 deck saves 24 vectors and the solver's load is 84% of its transient.
 
 **The start.** The oscillator runs of each lock pair now run at once, and the rest search's first
 short deck runs beside both of its possible second ones (oo 0.04 V up and down), so one short run
 is thrown away. The offset deck then runs beside run 1, which is longer, so no more than three
-runs go at once. Every deck is the one it was before, and the search takes the same points.
+runs go at once. This changes no deck and no point of the search.
 
 **Whole runs.** `/usr/bin/time -v signoff sim signoff/fumarole.toml loop --corner tt --out
 build/signoff/loop_tt` at e0766b3 (before) and with `--out build/signoff/loop_tt_after` at
-19dbf9e (after), on this host (AMD EPYC, 2.45 GHz), the after run started 20 minutes into the
-before run, so that they overlapped for most of their hour beside other workers' runs. The after run was held to two processors by `taskset -c 1,2`, so that the two runs together
-used no more than three, and its start ran three decks on two processors:
+19dbf9e (after), on this host (AMD EPYC, 2.45 GHz). The after run started 20 minutes into the
+before run, and the two overlapped for most of their hour beside other workers' runs. The after
+run was held to two processors by `taskset -c 1,2`, so that the two runs together used no more
+than three, and its start ran three decks on two processors:
 
 | figure | e0766b3 | 19dbf9e |
 |---|---|---|
