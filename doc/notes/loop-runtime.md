@@ -155,7 +155,7 @@ than three, and its start ran three decks on two processors:
 
 lock_freq moves by 2.5% and the excursion by 1.9%, within a tenth of their figures, and power by
 0.0002%. The start's saving comes from both changes, which were not run apart. The closed run's
-whole-process ratio (0.73) is above the cut deck's 0.57: the two closed runs shared the host with
-each other and with other workers' runs for most of their hour, and the cut deck's open 18 ns is
-not the closed loop's mix of points. Not run: a 2.6 GHz host, the bench alone, and the cycles
+CPU ratio (0.73) is above the cut deck's 0.57. The cut deck is mostly the open loop's first
+18 ns, and the two closed runs shared the host with each other and with other workers' runs; which
+of the two sets the difference was not traced (the decks printed no iteration counts). Not run: a 2.6 GHz host, the bench alone, and the cycles
 bench, whose whole-IP decks still take KLU.
