@@ -58,11 +58,13 @@ enable, each period holding one PFD pair 1 ns after its start. Positive charge r
 which speeds the oscillator. Icp_nominal comes from the trim code of the deck (code 4, trim2
 high): 200 uA x (0.6 + 0.2 trim0 + 0.2 trim1 + 0.4 trim2) = 200 uA.
 
-**Solver.** Every deck of the bench runs with the sparse solver (`option sparse` after the reset
-in the control section, which overrides the `.options klu` of loop.sp). The operating point of
-the whole IP must not use KLU (design review L10), and ngspice takes the transient's operating
-point with the transient's solver. The bench checks each log for the sparse solver. The cost is
-about 25% more than KLU in the transient (doc/notes/loop-runtime.md).
+**Solver.** Every deck of the bench takes KLU (`option klu` after the reset in the control
+section) with abstol 1e-10 and vntol 1e-5, and a deck whose start fails under KLU runs again with
+the default solver (benches/simulate.py). The loop bench left KLU for its whole-IP decks, where
+KLU takes twice the Newton iterations at that bench's 5 ps maximum step. At this bench's 2 and
+4 ps both solvers take the same points and iterations and give the same edges, and KLU costs
+0.74 of the default solver on the closed deck at tt and 0.80 on the short open deck at ff
+(doc/notes/loop-klu.md, "The cycles and vco benches keep KLU").
 
 The bench also prints band, vlock_v, kvco_mhz_per_v, f_open_ghz, lag_ps, oo's rest in the IP and
 in the oscillator runs (oo_rest_v, oo_rest_vco_v), the open run's detector error
@@ -106,6 +108,16 @@ Every corner started: the operating point with the sparse solver, and the divide
 6 ns with a 2 ps first step. The band search chose code 2 at ss, whose 8.0 GHz lies at 0.42 V,
 over code 3, whose 8.0 GHz lies above 0.85 V.
 
+At ade492d, with the drawn divide-by-3's extraction in every deck (`/usr/bin/time -v signoff sim
+signoff/fumarole.toml cycles --corner CORNER`, one core, beside other runs on the host):
+
+| corner | band | oo rest, IP (V) | vlock (V) | Kvco (MHz/V) | f_open (GHz) | lag (ps) | ratio | correction | CPU (min) | wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 1.0824 | 0.6078 | 216.7 | 8.0016 | 50.46 | 32 | 1.113 | 12.9 (5.7 closed) | 13.0 |
+| ff | 11 | 1.0593 | 0.5957 | 210.8 | 8.0010 | 50.36 | 32 | 1.142 | 13.5 (5.6 closed) | 13.6 |
+
+ss was not run on this tree.
+
 Earlier runs, before the pump's repair (the enable kick of design review L2,
 doc/notes/cycles-enable-kick.md):
 
@@ -119,5 +131,6 @@ The ss run of that tree was stopped at its start, when the repaired pump arrived
 ## Running it
 
 `make bench BLOCK=cycles CORNER=ss` writes to `build/signoff/cycles_ss`, so runs at two corners
-from one tree do not share a folder. A run takes one core for 18 to 25 minutes (table above),
-most of it in the closed run; the bench's limit is 40 minutes.
+from one tree do not share a folder. A run took one core for about 13 to 14 minutes at ade492d
+(table above), over 40% of it in the closed run. The bench's time-out in signoff/fumarole.toml is 70
+minutes.

@@ -215,6 +215,11 @@ The settled table costs 59–68 runs for 48 points, and a whole temperature 71�
 about 59 before (bias, table, Kvco, drift and the two gain decks). Each run took 6.2–6.6 minutes of
 wall at 125 °C with three at a time on a loaded host.
 
+Every run takes KLU. On a table deck of ade492d (ff, 125 °C, code 0, 0.60 V, 16 ns) KLU and
+the default solver took the same 6,430 points and 23,391 iterations and gave the same frequency,
+and KLU cost 0.62 of the default solver's CPU, as a median of three pairs run in turn
+(doc/notes/loop-klu.md, "The cycles and vco benches keep KLU").
+
 ## Amplitude loop settling
 
 benches/vco_amp.sp (`make vco-amp CORNER=ss TEMP=125`) raises en at 5 ns on the bias cell and the

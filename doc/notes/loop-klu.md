@@ -61,3 +61,57 @@ fails, and fails a deck whose log does not show KLU where it asked for it.
 other runs on the machine) took 77.7 CPU minutes for its closed run of 0.523 us and 9.3
 for its start, 87.2 in all by `/usr/bin/time`. The same closed run on the default solver took 94.5
 CPU minutes in the CI rehearsal of 25a8658, beside fifteen other runs at first.
+
+**The cycles and vco benches keep KLU.** The loop bench's whole-IP decks left KLU on branch
+wt/loop (commit 19dbf9e), where its closed deck of e0766b3 took 9.4 Newton iterations a point
+under KLU against 4.2 under the default solver. The cycles bench runs the same IP with the same
+extraction of the divide-by-3, but at a 2 ps first step and a 4 ps maximum
+(doc/notes/cycles-step.md). We cut copies of the decks that `signoff sim signoff/fumarole.toml
+cycles` (tt and ff) and `signoff sim signoff/fumarole.toml vco --corner ff --at temp=125` wrote
+at ade492d to the stops below, with `rusage all` after the transient. Each pair ran one ngspice
+process at a time on one core, KLU and the default solver in turn, beside other runs on the host.
+The CPU column is the whole process's, the median over the pairs.
+
+| deck | stop | solver | points | iterations | iterations a point | transient (s) | CPU (s) | KLU over default | figures, both solvers |
+|---|---|---|---|---|---|---|---|---|---|
+| cycles_rest1, tt | 8 ns | KLU | 2,050 | 8,075 | 3.9 | 35.7–44.5 | 50.0 | 0.754 (3 pairs) | detector error 16.191 mV over 5–8 ns |
+| | | default | 2,050 | 8,075 | 3.9 | 50.4–55.8 | 61.0 | | |
+| cycles_closed, tt | 30 ns, 13 of them closed | KLU | 7,760 | 30,678 | 4.0 | 184.8 | 193.4 | 0.736 (1 pair) | fb 50.4618 ps late, 8.000469 GHz over 14–26 ns |
+| | | default | 7,760 | 30,678 | 4.0 | 246.2 | 262.9 | | |
+| cycles_closed, tt, at the loop bench's 2.5 ps first step and 5 ps maximum | 30 ns | KLU | 6,268 | 53,716 | 8.6 | 264.1 | 272.8 | 1.751 (1 pair) | fb 83.76 ps late, 7.985268 GHz |
+| | | default | 6,247 | 26,337 | 4.2 | 146.3 | 155.8 | | fb 83.90 ps late, 7.985228 GHz |
+| cycles_rest1, ff | 8 ns | KLU | 2,055 | 10,323 | 5.0 | 40.0 | 46.7 | 0.795 (2 pairs) | detector error 4.634 mV over 5–8 ns |
+| | | default | 2,055 | 10,323 | 5.0 | 51.6 | 58.7 | | |
+| vco_c06_v060 of the cycles bench, tt, at the vco bench's 2.5 ps step | 16 ns | KLU | 6,431 | 21,969 | 3.4 | 19.5–20.6 | 20.9 | 0.700 (3 pairs) | 8.013951 GHz, 7.1729 mA over 6–16 ns |
+| | | default | 6,431 | 21,969 | 3.4 | 27.8–32.6 | 29.4 | | |
+| c00_v060 of the vco bench, ff, 125 °C, oo at 1.050 V, run to the table's 16 ns (written for 4.5 ns) | 16 ns | KLU | 6,430 | 23,391 | 3.6 | 18.6–20.7 | 20.9 | 0.620 (3 pairs) | 8.867768 GHz, 8.1350 mA over 6–16 ns |
+| | | default | 6,430 | 23,391 | 3.6 | 27.3–35.0 | 33.7 | | |
+| vco_c06_v060 of the cycles bench, tt, at 2.5 ps first step and 5 ps maximum | 10 ns | KLU | 2,021 | 8,272 | 4.1 | 7.9–9.5 | 10.2 | 0.870 (3 pairs) | 7.981215 GHz over 3–10 ns |
+| | | default | 2,021 | 8,272 | 4.1 | 10.1–10.9 | 11.7 | | |
+
+At the cycles bench's steps both solvers take the same points and the same iterations and give
+the same edges to a femtosecond, and KLU costs 0.74 to 0.80 of the default solver. The same
+closed deck at the loop bench's steps takes twice the iterations under KLU, as the loop bench's
+deck did. The lag of 84 ps there is the integration shift of the larger step against a lock
+voltage found at 4 ps, not a change of the loop. The oscillator alone took no extra iterations
+under KLU at 2.5 ps or at 5 ps.
+
+**Cause.** KLU's extra Newton iterations on the whole IP follow the time step: they appear at a
+2.5 ps first step and 5 ps maximum, and not at 2 and 4 ps. Which of the two steps matters, and why
+KLU's iterations grow with it, was not traced. On the cycles bench's closed deck the default solver
+at 5 ps (155.8 s) is still cheaper than KLU at 4 ps (193.4 s) for the same 30 ns, so the loop
+bench's choice holds.
+
+**Result.** No change to benches/cycles.py or benches/vco.py. Every oscillator run and every
+whole-IP deck of the two cycles runs below started under KLU, with no run again on the default
+solver. Both met cycles_ratio (32) and cycles_correction.
+
+| run | band | Kvco (MHz/V) | oo rest, IP (V) | oo rest, oscillator runs (V) | detector error (mV) | rest runs | vlock (V) | f_open (GHz) | lag (ps) | ratio | correction | q first, last (fC) | CPU, closed run (min) | CPU, bench (min) | wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cycles, tt | 6 | 216.71 | 1.0824 | 1.0632 | 0.036 | 3 | 0.60783 | 8.0016 | 50.46 | 32 | 1.1133 | 9.246, 11.340 | 5.68 | 12.91 | 13.0 |
+| cycles, ff | 11 | 210.80 | 1.0593 | 1.0593 | 0.820 | 2 | 0.59566 | 8.0010 | 50.36 | 32 | 1.1424 | 10.067, 10.130 | 5.59 | 13.54 | 13.6 |
+
+Both are `/usr/bin/time -v signoff sim signoff/fumarole.toml cycles --corner CORNER` at ade492d,
+one core, beside other runs on the host (775.7 and 813.0 user seconds). Since the bench did not
+change, no run after a change exists. The ss corner, the settle bench's oscillator runs and
+model/budget.py's decks were not measured.
