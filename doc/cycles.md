@@ -60,11 +60,11 @@ high): 200 uA x (0.6 + 0.2 trim0 + 0.2 trim1 + 0.4 trim2) = 200 uA.
 
 **Solver.** Every deck of the bench takes KLU (`option klu` after the reset in the control
 section) with abstol 1e-10 and vntol 1e-5, and a deck whose start fails under KLU runs again with
-the default solver (benches/simulate.py). The loop bench left KLU for its whole-IP decks, where
-KLU takes twice the Newton iterations at that bench's 5 ps maximum step. At this bench's 2 and
-4 ps both solvers take the same points and iterations and give the same edges, and KLU costs
-0.74 of the default solver on the closed deck at tt and 0.80 on the short open deck at ff
-(doc/notes/loop-klu.md, "The cycles and vco benches keep KLU").
+the default solver (benches/simulate.py). On the whole IP KLU takes twice the Newton iterations
+of the default solver at the loop bench's 2.5 ps first step and 5 ps maximum. At this bench's 2
+and 4 ps both solvers take the same points and iterations and give the same edges, and KLU costs
+0.74 of the default solver on the closed deck at tt and 0.80 on the short open deck at ff (note
+"loop: the solver of the whole-loop decks", part "The cycles and vco benches keep KLU").
 
 The bench also prints band, vlock_v, kvco_mhz_per_v, f_open_ghz, lag_ps, oo's rest in the IP and
 in the oscillator runs (oo_rest_v, oo_rest_vco_v), the open run's detector error

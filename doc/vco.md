@@ -218,7 +218,7 @@ wall at 125 °C with three at a time on a loaded host.
 Every run takes KLU. On a table deck of ade492d (ff, 125 °C, code 0, 0.60 V, 16 ns) KLU and
 the default solver took the same 6,430 points and 23,391 iterations and gave the same frequency,
 and KLU cost 0.62 of the default solver's CPU, as a median of three pairs run in turn
-(doc/notes/loop-klu.md, "The cycles and vco benches keep KLU").
+(note "loop: the solver of the whole-loop decks", part "The cycles and vco benches keep KLU").
 
 ## Amplitude loop settling
 

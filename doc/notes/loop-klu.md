@@ -66,7 +66,7 @@ CPU minutes in the CI rehearsal of 25a8658, beside fifteen other runs at first.
 wt/loop (commit 19dbf9e), where its closed deck of e0766b3 took 9.4 Newton iterations a point
 under KLU against 4.2 under the default solver. The cycles bench runs the same IP with the same
 extraction of the divide-by-3, but at a 2 ps first step and a 4 ps maximum
-(doc/notes/cycles-step.md). We cut copies of the decks that `signoff sim signoff/fumarole.toml
+(note "cycles: the oscillator alone stopped at ff with a 5 ps step"). We cut copies of the decks that `signoff sim signoff/fumarole.toml
 cycles` (tt and ff) and `signoff sim signoff/fumarole.toml vco --corner ff --at temp=125` wrote
 at ade492d to the stops below, with `rusage all` after the transient. Each pair ran one ngspice
 process at a time on one core, KLU and the default solver in turn, beside other runs on the host.
