@@ -96,11 +96,23 @@ deck did. The lag of 84 ps there is the integration shift of the larger step aga
 voltage found at 4 ps, not a change of the loop. The oscillator alone took no extra iterations
 under KLU at 2.5 ps or at 5 ps.
 
-**Cause.** KLU's extra Newton iterations on the whole IP follow the time step: they appear at a
-2.5 ps first step and 5 ps maximum, and not at 2 and 4 ps. Which of the two steps matters, and why
-KLU's iterations grow with it, was not traced. On the cycles bench's closed deck the default solver
-at 5 ps (155.8 s) is still cheaper than KLU at 4 ps (193.4 s) for the same 30 ns, so the loop
-bench's choice holds.
+**Cause.** KLU's extra Newton iterations on the whole IP follow the transient's first step, not
+its maximum. Two more copies of the same closed deck under KLU, run beside each other:
+
+| first step | maximum step | points | iterations | iterations a point | transient (s) | fb late by (ps) | frequency over 14–26 ns (GHz) |
+|---|---|---|---|---|---|---|---|
+| 2 ps | 5 ps | 6,247 | 26,338 | 4.2 | 156.8 | 83.9037 | 7.9852284 |
+| 2.5 ps | 4 ps | 7,763 | 58,100 | 7.5 | 324.8 | 50.4456 | 8.0004709 |
+
+The default solver at 2 and 5 ps took the same 6,247 points and 26,338 iterations and gave the
+same edges as KLU. With a 2.5 ps first step KLU alone lands on a slightly other run, 5 ppm off
+at 5 ps and 0.24 ppm off at 4 ps, and needs about twice the iterations in all. Why the
+first step does this under KLU was not traced.
+
+**For the loop bench.** That bench's whole-IP decks start at 2.5 ps and reach 5 ps. KLU at a 2 ps
+first step and the default solver at 2.5 ps, both at 5 ps maximum, took 130.4 and 161.2 CPU
+seconds for this 30 ns deck (0.810, one pair in turn), with the same points, iterations within
+one and fb's edges within 0.2 fs. The loop bench was not changed or run here.
 
 **Result.** No change to benches/cycles.py or benches/vco.py. Every oscillator run and every
 whole-IP deck of the two cycles runs below started under KLU, with no run again on the default
