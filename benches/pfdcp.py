@@ -48,9 +48,9 @@ vhold vctrl 0 {vhold:.5f}
 """
 
 
-def bias_point(rundir, header, netlist):
+def bias_point(rundir, header, netlist, name="pfdcp_bias"):
     """The currents that icp_ref and iamp_ref sink, from the bias cell's operating point with the
-    pump on it."""
+    pump on it (run name, so that two may run at once in one folder)."""
     text = f"""* pfd and pump: the bias cell's operating point
 .include {header}
 .include {netlist}
@@ -69,11 +69,11 @@ echo "iamp_op = $&i(vmeasa)"
 .endc
 .end
 """
-    log_text = ngspice(rundir, "pfdcp_bias", text)
-    currents = value(log_text, "icp_op", "pfdcp_bias"), value(log_text, "iamp_op", "pfdcp_bias")
-    for name, current in zip(("icp_ref", "iamp_ref"), currents):
+    log_text = ngspice(rundir, name, text)
+    currents = value(log_text, "icp_op", name), value(log_text, "iamp_op", name)
+    for port, current in zip(("icp_ref", "iamp_ref"), currents):
         if not 3e-6 < current < 50e-6:
-            raise BenchError(f"pfdcp_bias: {name} sinks {current * 1e6:.2f} uA: not a working bias")
+            raise BenchError(f"{name}: {port} sinks {current * 1e6:.2f} uA: not a working bias")
     return currents
 
 

@@ -3,8 +3,15 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 import numpy as np
+
+# Each ngspice run is one process on one core, and at most WORKERS of them run at once, whichever
+# threads start them.
+WORKERS = 3
+SLOTS = threading.BoundedSemaphore(WORKERS)
 
 
 class BenchError(RuntimeError):
@@ -16,13 +23,28 @@ def ngspice(rundir, name, text):
     path = os.path.join(rundir, name)
     with open(path + ".sp", "w") as stream:
         stream.write(text)
-    with open(path + ".log", "w") as log:
+    with SLOTS, open(path + ".log", "w") as log:
         done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=log,
                               stderr=subprocess.STDOUT)
     log_text = open(path + ".log").read()
     if done.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:)", log_text, re.M | re.I):
         raise BenchError(f"{name}: ngspice failed (see {path}.log)")
     return log_text
+
+
+def concurrently(calls, workers=WORKERS):
+    """The results of calls, functions of no arguments, in their order, each call run in a thread
+    of its own and up to workers at once. Once a call has raised no other starts, and when the
+    started ones have ended, the first error in the calls' order is raised again."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(call) for call in calls]
+        wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+    for future in futures:
+        if not future.cancelled() and future.exception() is not None:
+            raise future.exception()
+    return [future.result() for future in futures]
 
 
 START_FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)

@@ -96,7 +96,7 @@ def vbn_from_bias(temp):
                   file=sys.stderr)
         with open(path + ".sp", "w") as stream:
             stream.write("\n".join(lines).replace(".control", options + ".control", 1) + "\n")
-        with open(path + ".log", "w") as log:
+        with simulate.SLOTS, open(path + ".log", "w") as log:
             done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR, stdout=log,
                                   stderr=subprocess.STDOUT)
         text = open(path + ".log").read()

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, HERE)
 import measure  # noqa: E402
 import relock  # noqa: E402
+import simulate  # noqa: E402
 
 FREFS = (245e6, 250e6, 255e6)
 T_RESET = 50e-9
@@ -47,7 +48,7 @@ def ngspice(rundir, name, text):
     path = os.path.join(rundir, name)
     with open(path + ".sp", "w") as stream:
         stream.write(text)
-    with open(path + ".log", "w") as log:
+    with simulate.SLOTS, open(path + ".log", "w") as log:
         done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
     log_text = open(path + ".log").read()
     failed = [line for line in log_text.splitlines() if re.match(r"\s*(Error|doAnalyses:)", line, re.I)
@@ -157,8 +158,10 @@ def slowest_us(runs, key):
 
 
 def figures(params, rundir):
+    """The cold start at each of FREFS, the runs at once; the models compiled first
+    (relock.compile_models)."""
     compile_logic(rundir)
-    return [cold_start(params, rundir, fref) for fref in FREFS]
+    return simulate.concurrently([lambda fref=fref: cold_start(params, rundir, fref) for fref in FREFS])
 
 
 def main():

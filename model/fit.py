@@ -118,16 +118,25 @@ def lock_voltage(points, target):
     return v
 
 
-def oscillator(cache, targets=TARGETS):
+def band_points(cache, code, volts, together):
+    """(vctrl, frequency) of the band at each of volts, run one after another or, together, at once."""
+    if not together:
+        return [(v, vco_point(cache, code, v)) for v in volts]
+    return list(zip(volts, simulate.concurrently([lambda v=v: vco_point(cache, code, v) for v in volts])))
+
+
+def oscillator(cache, targets=TARGETS, together=False):
+    """Each target's band. together runs the points of a band at once: a caller that does so runs
+    no other oscillator point meanwhile, since two runs of one point would share its files."""
     bands = []
     for target in targets:
         code = band_for(cache, target)
         f0 = vco_point(cache, code, VSET)
         guess = min(max(VSET + (target - f0) / KVCO_GUESS, 0.25 + SPAN), 0.95 - SPAN)
         volts = (guess - SPAN, guess + SPAN)
-        points = sorted([(VSET, f0)] + [(v, vco_point(cache, code, v)) for v in volts])
+        points = sorted([(VSET, f0)] + band_points(cache, code, volts, together))
         if abs(points[0][0] - points[1][0]) < 0.02 or abs(points[1][0] - points[2][0]) < 0.02:
-            points = sorted([(v, vco_point(cache, code, v)) for v in (guess - SPAN, guess, guess + SPAN)])
+            points = sorted(band_points(cache, code, (guess - SPAN, guess, guess + SPAN), together))
         vlock = lock_voltage(points, target)
         kvco = loop_design.band_gain(points, vlock)
         bands.append({"target_hz": target, "code": code, "points": points, "vlock_v": vlock,
@@ -216,7 +225,7 @@ def filter_values(rundir, header, netlist):
 
 def reset_width(rundir, header, netlist, vhold):
     """Width (s) of up's and dn's pulses with ref and fb together, the pump as load."""
-    icp, iamp = pfdcp.bias_point(rundir, header, netlist)
+    icp, iamp = pfdcp.bias_point(rundir, header, netlist, "reset_bias")
     text = f"""* model fit: the PFD's reset pulse, ref and fb together
 .include {header}
 .include {netlist}
@@ -282,22 +291,23 @@ def chain_restart(rundir, header, netlist, vdd):
     return skew, latency
 
 
-def loop_parts(rundir, header, netlist, vdd, bands):
-    """The pump's DC currents, the filter, the PFD's reset pulse and the pump's gain near zero
-    error, each at the 8.0 GHz band's lock voltage; sets each band's pump gain."""
-    middle = next(band for band in bands if band["target_hz"] == TARGETS[1])
-    iup, idn = pump_currents(rundir, header, netlist)
-    r, c1, c2 = filter_values(rundir, header, netlist)
-    width = reset_width(rundir, header, netlist, middle["vlock_v"])
+def pump_at(rundir, header, netlist, vdd, vlock):
+    """benches/pfdcp.py's figures with vctrl held at vlock."""
     # The offset decks run with gmin 1e-15: at the default the operating point of cml2cmos
     # failed at ss, 125 C (doc/notes/model-pfdcp-gmin.md).
     pfdcp_header = os.path.join(rundir, "pfdcp_header.spice")
     with open(pfdcp_header, "w") as stream:
         stream.write(f".include {header}\n.option gmin=1e-15\n")
     try:
-        pump = pfdcp.measure_pump(rundir, pfdcp_header, netlist, middle["vlock_v"], vdd)
+        return pfdcp.measure_pump(rundir, pfdcp_header, netlist, vlock, vdd)
     except (simulate.BenchError, measure.MeasureError) as error:
         raise FitError(f"pfdcp: {error}") from None
+
+
+def loop_figures(bands, currents, lpf, width, pump):
+    """loop_parts' figures from its runs' results; sets each band's pump gain."""
+    iup, idn = currents
+    r, c1, c2 = lpf
     pump_gains(bands, SWEEP, iup, idn, pump["gain_ratio"])
     return {
         "r_ohm": r, "c1_f": c1, "c2_f": c2,
@@ -309,17 +319,49 @@ def loop_parts(rundir, header, netlist, vdd, bands):
     }
 
 
+def loop_parts(rundir, header, netlist, vdd, bands):
+    """The pump's DC currents, the filter, the PFD's reset pulse and the pump's gain near zero
+    error, each at the 8.0 GHz band's lock voltage; sets each band's pump gain."""
+    vlock = next(band for band in bands if band["target_hz"] == TARGETS[1])["vlock_v"]
+    currents = pump_currents(rundir, header, netlist)
+    lpf = filter_values(rundir, header, netlist)
+    width = reset_width(rundir, header, netlist, vlock)
+    return loop_figures(bands, currents, lpf, width, pump_at(rundir, header, netlist, vdd, vlock))
+
+
 def fit(rundir, header, netlist, vdd):
+    """Every run of the fit, up to simulate.WORKERS at once. The 8.0 GHz band sets the voltage of
+    the pump's runs, the longest chain, so it runs first beside the runs that need no band; the
+    other bands fill the slots beside the pump's runs."""
     cache = {}
-    bands = oscillator(cache)
-    # The cold start's band search can visit any code: the ends complete the table at vset.
-    for code in (0, 15):
-        vco_point(cache, code, VSET)
+
+    # 8.0 GHZ BAND
+    def bandless():
+        return (levels(rundir, header, netlist), hold_leakage(rundir, header, netlist),
+                pump_currents(rundir, header, netlist), filter_values(rundir, header, netlist))
+
+    middle, (found, leaks, currents, lpf), restart = simulate.concurrently([
+        lambda: oscillator(cache, TARGETS[1:2], together=True)[0], bandless,
+        lambda: chain_restart(rundir, header, netlist, vdd)])
+
+    # PUMP AT ITS LOCK VOLTAGE
+    def other_bands():
+        low = oscillator(cache, TARGETS[:1])[0]
+        high = oscillator(cache, TARGETS[2:])[0]
+        # The cold start's band search can visit any code: the ends complete the table at vset.
+        for code in (0, 15):
+            vco_point(cache, code, VSET)
+        return low, high
+
+    pump, width, (low, high) = simulate.concurrently([
+        lambda: pump_at(rundir, header, netlist, vdd, middle["vlock_v"]),
+        lambda: reset_width(rundir, header, netlist, middle["vlock_v"]), other_bands])
+    bands = [low, middle, high]
+    parts = loop_figures(bands, currents, lpf, width, pump)
     code_hz = {code: f for (code, v), f in sorted(cache.items()) if v == round(VSET, 4)}
-    vset, vlo, vhi = levels(rundir, header, netlist)
-    leak, leak_on, leak_off = hold_leakage(rundir, header, netlist)
-    parts = loop_parts(rundir, header, netlist, vdd, bands)
-    skew, latency = chain_restart(rundir, header, netlist, vdd)
+    vset, vlo, vhi = found
+    leak, leak_on, leak_off = leaks
+    skew, latency = restart
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "fref_hz": FREF, "ratio": RATIO,
         "bands": bands, **parts,
@@ -381,11 +423,12 @@ def main():
         params = fit(rundir, header, netlist, float(vdd))
         with open(os.path.join(rundir, "model.json"), "w") as stream:
             json.dump(params, stream, indent=1)
-        out = relock.figures(params, rundir)
+        relock.compile_models(rundir)
+        out, starts = simulate.concurrently([lambda: relock.figures(params, rundir),
+                                             lambda: coldstart.figures(params, rundir)])
         figures = report(params, out) + relock.wake_figures(params, out)
         figures += [("wake_skew_ps", params["wake_skew_s"] * 1e12),
                     ("wake_latency_ns", params["wake_latency_s"] * 1e9)]
-        starts = coldstart.figures(params, rundir)
     except (FitError, relock.ModelError, coldstart.ColdStartError, measure.MeasureError, ValueError,
             OSError) as error:
         print(f"fit.py: {error}", file=sys.stderr)

@@ -165,10 +165,12 @@ def cases(params):
 
 
 def figures(params, rundir):
-    compile_models(rundir)
+    """The linear figures, the droop and the relock from each case, the runs at once; the models
+    compiled first (compile_models)."""
     out = {"linear": linear(params), "droop_v": droop(params), "relock": [], "wake": []}
-    for label, skew in cases(params):
-        worst, vend, wake = relock(params, rundir, skew, f"relock_{label}")
+    runs = simulate.concurrently([lambda label=label, skew=skew: relock(params, rundir, skew, f"relock_{label}")
+                                  for label, skew in cases(params)])
+    for (label, skew), (worst, vend, wake) in zip(cases(params), runs):
         out["relock"].append((skew, worst, vend))
         out["wake"].append(wake)
         print(f"# relock, fb's first edge {skew * 1e12:+.1f} ps ({label}): {worst * 1e12:.3f} ps, "
@@ -192,6 +194,7 @@ def main():
     with open(os.path.join(rundir, "model.json")) as stream:
         params = json.load(stream)
     try:
+        compile_models(rundir)
         out = figures(params, rundir)
     except (ModelError, measure.MeasureError, ValueError, OSError) as error:
         print(f"relock.py: {error}", file=sys.stderr)
