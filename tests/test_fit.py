@@ -104,7 +104,8 @@ def test_largest_leak(fit, flip):
 
 # ---- THE PHASE STEP'S SHARE ----
 
-def test_middle_fit_is_the_whole_fits_8ghz_band(fit, monkeypatch, tmp_path):
+def stub_runs(fit, monkeypatch):
+    """Every transistor run of the fit but the oscillator's, as a constant."""
     sweep = fit.SWEEP
     monkeypatch.setattr(fit, "pump_currents", lambda *_: (200e-6 + 20e-6 * (sweep - 0.6),
                                                           190e-6 - 10e-6 * (sweep - 0.6)))
@@ -116,6 +117,10 @@ def test_middle_fit_is_the_whole_fits_8ghz_band(fit, monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "levels", lambda *_: (0.6, 0.25, 0.95))
     monkeypatch.setattr(fit, "hold_leakage", lambda *_: (-0.6e-9, 0.6e-9, 0.1e-9))
     monkeypatch.setattr(fit, "chain_restart", lambda *_: (-20e-12, 1.3e-9))
+
+
+def test_middle_fit_is_the_whole_fits_8ghz_band(fit, monkeypatch, tmp_path):
+    stub_runs(fit, monkeypatch)
     whole = fit.fit(str(tmp_path), "", "", 1.2)
     part = fit.middle_fit(str(tmp_path), "", "", 1.2)
     assert part["bands"] == [whole["bands"][1]]
@@ -123,3 +128,32 @@ def test_middle_fit_is_the_whole_fits_8ghz_band(fit, monkeypatch, tmp_path):
         if key != "bands":
             assert value == whole[key], key
     assert "wake_skew_s" not in part and "code_hz" not in part
+
+
+def test_fit_runs_each_point_once_and_keeps_the_bands_order(fit, monkeypatch, tmp_path):
+    stub_runs(fit, monkeypatch)
+    law_run = fit.vco.run
+    names = []
+
+    def run(name, code, vctrl, **settings):
+        names.append(name)
+        return law_run(name, code, vctrl, **settings)
+    monkeypatch.setattr(fit.vco, "run", run)
+    whole = fit.fit(str(tmp_path), "", "", 1.2)
+    assert len(names) == len(set(names))
+    serial = fit.oscillator({})
+    assert [band["target_hz"] for band in whole["bands"]] == list(fit.TARGETS)
+    for band, alone in zip(whole["bands"], serial):
+        assert {key: band[key] for key in alone} == alone
+    assert {0, 15} <= set(whole["code_hz"])
+
+
+@pytest.mark.parametrize("failing", ["pump_currents", "reset_width", "chain_restart"])
+def test_a_failed_run_fails_the_fit(fit, monkeypatch, tmp_path, failing):
+    stub_runs(fit, monkeypatch)
+
+    def fails(*_):
+        raise fit.FitError(f"{failing}: ngspice failed")
+    monkeypatch.setattr(fit, failing, fails)
+    with pytest.raises(fit.FitError, match=failing):
+        fit.fit(str(tmp_path), "", "", 1.2)
