@@ -50,7 +50,7 @@ vhold vctrl 0 {vhold:.5f}
 
 def bias_point(rundir, header, netlist, name="pfdcp_bias"):
     """The currents that icp_ref and iamp_ref sink, from the bias cell's operating point with the
-    pump on it (run name, so that two may run at once in one folder)."""
+    pump on it. The run is called name, so that two can run at once in one folder."""
     text = f"""* pfd and pump: the bias cell's operating point
 .include {header}
 .include {netlist}

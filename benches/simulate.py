@@ -34,8 +34,9 @@ def ngspice(rundir, name, text):
 
 def concurrently(calls, workers=WORKERS):
     """The results of calls, functions of no arguments, in their order, each call run in a thread
-    of its own and up to workers at once. Once a call has raised no other starts, and when the
-    started ones have ended, the first error in the calls' order is raised again."""
+    of its own and up to workers at once. After a call raises, the calls not yet started are
+    cancelled, and once the started ones have ended the first error in the calls' order is raised
+    again."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(call) for call in calls]
         wait(futures, return_when=FIRST_EXCEPTION)

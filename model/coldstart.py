@@ -158,7 +158,7 @@ def slowest_us(runs, key):
 
 
 def figures(params, rundir):
-    """The cold start at each of FREFS, the runs at once; the models compiled first
+    """The cold start at each of FREFS, the runs at once. The models must be compiled first
     (relock.compile_models)."""
     compile_logic(rundir)
     return simulate.concurrently([lambda fref=fref: cold_start(params, rundir, fref) for fref in FREFS])

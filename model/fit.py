@@ -330,12 +330,12 @@ def loop_parts(rundir, header, netlist, vdd, bands):
 
 
 def fit(rundir, header, netlist, vdd):
-    """Every run of the fit, up to simulate.WORKERS at once. The 8.0 GHz band sets the voltage of
-    the pump's runs, the longest chain, so it runs first beside the runs that need no band; the
-    other bands fill the slots beside the pump's runs."""
+    """Every run of the fit, up to simulate.WORKERS at once. The pump's runs are the longest chain
+    and need the 8.0 GHz band's lock voltage, so that band runs first, beside the runs that need
+    no band. The other bands fill the slots beside the pump's runs."""
     cache = {}
 
-    # 8.0 GHZ BAND
+    # 8.0 GHZ BAND AND BANDLESS RUNS
     def bandless():
         return (levels(rundir, header, netlist), hold_leakage(rundir, header, netlist),
                 pump_currents(rundir, header, netlist), filter_values(rundir, header, netlist))
@@ -344,7 +344,7 @@ def fit(rundir, header, netlist, vdd):
         lambda: oscillator(cache, TARGETS[1:2], together=True)[0], bandless,
         lambda: chain_restart(rundir, header, netlist, vdd)])
 
-    # PUMP AT ITS LOCK VOLTAGE
+    # PUMP AND OTHER BANDS
     def other_bands():
         low = oscillator(cache, TARGETS[:1])[0]
         high = oscillator(cache, TARGETS[2:])[0]

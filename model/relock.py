@@ -165,8 +165,8 @@ def cases(params):
 
 
 def figures(params, rundir):
-    """The linear figures, the droop and the relock from each case, the runs at once; the models
-    compiled first (compile_models)."""
+    """The linear figures, the droop and the relock from each case, whose runs go at once. The
+    models must be compiled first (compile_models)."""
     out = {"linear": linear(params), "droop_v": droop(params), "relock": [], "wake": []}
     runs = simulate.concurrently([lambda label=label, skew=skew: relock(params, rundir, skew, f"relock_{label}")
                                   for label, skew in cases(params)])

@@ -61,8 +61,8 @@ hysteresis or offset.
 
 ## Fit
 
-`model/fit.py` runs these decks one after another in the bench's folder, each through the
-corner's header and netlist:
+`model/fit.py` runs these decks in the bench's folder, each through the corner's header and
+netlist, up to three at once (Run cost, below):
 
 | run | circuit | gives |
 |---|---|---|
@@ -70,7 +70,7 @@ corner's header and netlist:
 | icp_dc | bias cell and pump, up or down on, vctrl swept 0.25-0.95 V | Icp up and down against vctrl |
 | leak | bias cell (on and off), pump and window comparators in hold, filter, 125 °C | the largest leakage into vctrl over 0.25-0.95 V |
 | lpf_ac | the filter cell, .ac at 0.4 and 100 MHz | R, C1, C2 |
-| reset | PFD on the pump, ref and fb together | the reset pulse's width |
+| reset_bias, reset | PFD on the pump, ref and fb together, the bias currents from the bias cell's operating point | the reset pulse's width |
 | pfdcp_* | benches/pfdcp.py at the 8.0 GHz lock voltage | the pump's DC current, the slope over ±20 ps about the zero, the static offset |
 | vco_c00, vco_c15 | the vco runs for codes 0 and 15 at vset | the ends of the cold start's band table |
 | levels | the bias cell, on, operating point | vset, vlo and vhi |
@@ -83,6 +83,47 @@ oscillator runs slow by about (w h)^2 / 12, 0.13% at the vco runs' 2.5 ps step
 is nearest, as the band search chooses it. The cold start needs every code at vset: the codes
 that the fit ran at vset, with 0 and 15 added, are taken as measured, and 1/f² is interpolated
 straight between them (a binary bank adds capacitance linearly in the code).
+
+## Run cost
+
+Each run is one single-threaded ngspice process under its own name, and at most three run at
+once (`simulate.WORKERS`), whichever threads start them. Everything after the oscillator's search
+needs the 8.0 GHz band's lock voltage, and the model needs every fitted value, so the runs go in
+three stages of chains:
+
+| stage | chain | runs |
+|---|---|---|
+| 1 | 8.0 GHz band | bias_27C and rest_27 (the amplitude loop's rest), the band's search, its two points |
+| 1 | no band | levels, leak, icp_dc, lpf_ac |
+| 1 | chain's restart | divider_bias, wake_8g_00 |
+| 2 | pump | pfdcp_bias, pfdcp_dc, pfdcp_fb, pfdcp_skew and pfdcp_fine at the 8.0 GHz lock voltage |
+| 2 | reset pulse | reset_bias, reset |
+| 2 | other bands | the 7.84 and 8.16 GHz bands, then codes 0 and 15 at vset |
+| 3 | relock | relock_own, relock_worst |
+| 3 | cold start | coldstart_245, coldstart_250, coldstart_255 |
+
+A chain's runs go one after another, except the 8.0 GHz band's two points and the five runs of
+stage 3, which take slots as they free. The pump's chain (pfdcp_skew and pfdcp_fine alone take
+about 2.4 minutes at tt) and a relock run (about 1.7 minutes) set the wall time. The 7.84 and
+8.16 GHz bands share one chain, so that no oscillator point runs twice at once, and they end well
+before the pump's chain. The reset pulse's bias point is the pfdcp chain's circuit without its
+gmin option, so it stays a run of its own. At tt and ss both printed the same currents.
+
+The bench's cost by `/usr/bin/time -v signoff sim signoff/fumarole.toml model --corner C --out
+build/signoff/model_C`, on a machine shared with other benches' runs (load average 4 to 7 on 8
+cores). The runs are the same decks in both, so their CPU time differs only with the machine's
+load.
+
+| corner | commit | runs | wall (min) | CPU, user and system (min) |
+|---|---|---|---|---|
+| tt | e0766b3 | one after another | 12.18 | 12.22 |
+| tt | 277b7f6 | up to three at once | 5.48 | 11.12 |
+| ss | e0766b3, a scratch copy | one after another | 12.13 | 12.01 |
+| ss | 36ded78 | up to three at once | 5.58 | 11.02 |
+
+At each corner every figure that the two runs printed, and every value of their model.json, were
+identical to the last digit. The wall time fell to 45% and 46%. At ss the bench exits 1, since
+relock_lock misses its row there (1.826 µs in both runs). ff was not run on this change.
 
 ## Figures
 
