@@ -157,11 +157,10 @@ def slowest_us(runs, key):
     return max(run[key] for run in runs) * 1e6
 
 
-def figures(params, rundir):
-    """The cold start at each of FREFS, the runs at once. The models must be compiled first
-    (relock.compile_models)."""
-    compile_logic(rundir)
-    return simulate.concurrently([lambda fref=fref: cold_start(params, rundir, fref) for fref in FREFS])
+def runs(params, rundir):
+    """A call for the cold start (cold_start()) at each of FREFS. The models and the logic must be
+    compiled first (relock.compile_models, compile_logic)."""
+    return [lambda fref=fref: cold_start(params, rundir, fref) for fref in FREFS]
 
 
 def main():
@@ -170,14 +169,15 @@ def main():
         params = json.load(stream)
     try:
         relock.compile_models(rundir)
-        runs = figures(params, rundir)
+        compile_logic(rundir)
+        starts = simulate.concurrently(runs(params, rundir))
     except (ColdStartError, relock.ModelError, measure.MeasureError, ValueError, OSError) as error:
         print(f"coldstart.py: {error}", file=sys.stderr)
         return 1
-    for run in runs:
+    for run in starts:
         print(f"coldstart_{run['fref_hz'] / 1e6:.0f}mhz_us = {run['coldstart_s'] * 1e6:.4g}")
-    print(f"coldstart_us = {slowest_us(runs, 'coldstart_s'):.4g}")
-    print(f"coldstart_lock_us = {slowest_us(runs, 'lock_s'):.4g}")
+    print(f"coldstart_us = {slowest_us(starts, 'coldstart_s'):.4g}")
+    print(f"coldstart_lock_us = {slowest_us(starts, 'lock_s'):.4g}")
     return 0
 
 

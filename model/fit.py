@@ -424,8 +424,12 @@ def main():
         with open(os.path.join(rundir, "model.json"), "w") as stream:
             json.dump(params, stream, indent=1)
         relock.compile_models(rundir)
-        out, starts = simulate.concurrently([lambda: relock.figures(params, rundir),
-                                             lambda: coldstart.figures(params, rundir)])
+        coldstart.compile_logic(rundir)
+        # The relock runs are the longest, so they take the first slots.
+        relocks = relock.runs(params, rundir)
+        results = simulate.concurrently(relocks + coldstart.runs(params, rundir))
+        out = relock.figures(params, results[:len(relocks)])
+        starts = results[len(relocks):]
         figures = report(params, out) + relock.wake_figures(params, out)
         figures += [("wake_skew_ps", params["wake_skew_s"] * 1e12),
                     ("wake_latency_ns", params["wake_latency_s"] * 1e9)]

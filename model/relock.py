@@ -164,13 +164,17 @@ def cases(params):
     return (("own", own), ("worst", own + np.copysign(period, own)))
 
 
-def figures(params, rundir):
-    """The linear figures, the droop and the relock from each case, whose runs go at once. The
-    models must be compiled first (compile_models)."""
+def runs(params, rundir):
+    """A call for each case's relock run (relock()), in the order of cases()."""
+    return [lambda label=label, skew=skew: relock(params, rundir, skew, f"relock_{label}")
+            for label, skew in cases(params)]
+
+
+def figures(params, results):
+    """The linear figures, the droop, and the relock of each case from results, the values of the
+    calls of runs() in their order."""
     out = {"linear": linear(params), "droop_v": droop(params), "relock": [], "wake": []}
-    runs = simulate.concurrently([lambda label=label, skew=skew: relock(params, rundir, skew, f"relock_{label}")
-                                  for label, skew in cases(params)])
-    for (label, skew), (worst, vend, wake) in zip(cases(params), runs):
+    for (label, skew), (worst, vend, wake) in zip(cases(params), results):
         out["relock"].append((skew, worst, vend))
         out["wake"].append(wake)
         print(f"# relock, fb's first edge {skew * 1e12:+.1f} ps ({label}): {worst * 1e12:.3f} ps, "
@@ -195,7 +199,7 @@ def main():
         params = json.load(stream)
     try:
         compile_models(rundir)
-        out = figures(params, rundir)
+        out = figures(params, simulate.concurrently(runs(params, rundir)))
     except (ModelError, measure.MeasureError, ValueError, OSError) as error:
         print(f"relock.py: {error}", file=sys.stderr)
         return 1

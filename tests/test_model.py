@@ -90,3 +90,17 @@ def test_filter_from_impedance():
 def test_filter_of_wrong_shape_is_refused():
     with pytest.raises(measure.MeasureError):
         measure.filter_from_impedance(0.4e6, 1000 + 0j, 100e6, 1000 + 0j)
+
+
+def test_relock_runs_pair_with_their_cases(monkeypatch):
+    # Each case's run gives its own skew back, and the figures keep the cases' order.
+    def run(params, rundir, skew, name):
+        return skew * 1e-3, 0.5, {"lock_s": 1e-6, "vlow_v": 0.4, "vhigh_v": 0.6, "name": name}
+    monkeypatch.setattr(relock, "relock", run)
+    case = dict(params(200e-6), wake_skew_s=-40e-12, fref_hz=250e6)
+    results = relock.simulate.concurrently(relock.runs(case, "unused"))
+    out = relock.figures(case, results)
+    skews = [skew for _, skew in relock.cases(case)]
+    assert [skew for skew, _, _ in out["relock"]] == skews
+    assert [worst for _, worst, _ in out["relock"]] == [skew * 1e-3 for skew in skews]
+    assert [wake["name"] for wake in out["wake"]] == ["relock_own", "relock_worst"]

@@ -102,11 +102,12 @@ three stages of chains:
 | 3 | relock | relock_own, relock_worst |
 | 3 | cold start | coldstart_245, coldstart_250, coldstart_255 |
 
-A chain's runs go one after another, except the 8.0 GHz band's two points and the five runs of
-stage 3, which take slots as they free. The pump's chain (pfdcp_skew and pfdcp_fine alone take
-about 2.4 minutes at tt) and a relock run (about 1.7 minutes) set the wall time. The 7.84 and
-8.16 GHz bands share one chain, so that no oscillator point runs twice at once, and they end well
-before the pump's chain. The reset pulse's bias point is the pfdcp chain's circuit without its
+A chain's runs go one after another, except the 8.0 GHz band's two points, which go at once, and
+stage 3, where the two relock runs (the longest) take the first slots and the cold starts follow
+one by one as slots free. The pump's chain (pfdcp_skew and pfdcp_fine alone take about 2.4
+minutes at tt) and a relock run (about 1.7 minutes) set the wall time. The 7.84 and 8.16 GHz
+bands share one chain, so that no oscillator point runs twice at once, and they end well before
+the pump's chain. The reset pulse's bias point is the pfdcp chain's circuit without its
 gmin option, so it stays a run of its own. At tt and ss both printed the same currents.
 
 The bench's cost by `/usr/bin/time -v signoff sim signoff/fumarole.toml model --corner C --out
@@ -124,6 +125,12 @@ load.
 At each corner every figure that the two runs printed, and every value of their model.json, were
 identical to the last digit. The wall time fell to 45% and 46%. At ss the bench exits 1, since
 relock_lock misses its row there (1.826 µs in both runs). ff was not run on this change.
+
+The phase_step bench fits the 8.0 GHz band, pump, filter and reset pulse through the same code
+(`fit.middle_fit`), one run after another as before. On 36ded78 at tt (`signoff sim
+signoff/fumarole.toml phase_step --corner tt`, 18.9 minutes of wall on one core) it exited 0 with
+diff_pct 10.157%, and its fitted code, lock voltage, gain_ratio, far_ratio, R, C1, C2 and reset
+pulse equal the model bench's at tt.
 
 ## Figures
 
