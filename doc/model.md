@@ -112,19 +112,28 @@ gmin option, so it stays a run of its own. At tt and ss both printed the same cu
 
 The bench's cost by `/usr/bin/time -v signoff sim signoff/fumarole.toml model --corner C --out
 build/signoff/model_C`, on a machine shared with other benches' runs (load average 4 to 7 on 8
-cores). The runs are the same decks in both, so their CPU time differs only with the machine's
-load.
+cores). The runs before the change ran from a scratch copy of e0766b3 at ss and ff. The decks
+are the same in every run of a corner, so the CPU time moves only with the machine's load.
 
 | corner | commit | runs | wall (min) | CPU, user and system (min) |
 |---|---|---|---|---|
 | tt | e0766b3 | one after another | 12.18 | 12.22 |
 | tt | 277b7f6 | up to three at once | 5.48 | 11.12 |
-| ss | e0766b3, a scratch copy | one after another | 12.13 | 12.01 |
+| tt | f7848ec | up to three at once, relocks first | 6.89 | 13.68 |
+| ss | e0766b3 | one after another | 12.13 | 12.01 |
 | ss | 36ded78 | up to three at once | 5.58 | 11.02 |
+| ff | e0766b3 | one after another | 12.48 | 12.53 |
+| ff | 79515cd | up to three at once | 7.10 | 13.54 |
+| ff | f7848ec | up to three at once, relocks first | 6.19 | 12.68 |
 
-At each corner every figure that the two runs printed, and every value of their model.json, were
-identical to the last digit. The wall time fell to 45% and 46%. At ss the bench exits 1, since
-relock_lock misses its row there (1.826 µs in both runs). ff was not run on this change.
+At each corner every figure that the runs printed, and every value of their model.json, were
+identical to the last digit. At ss the bench exits 1, since relock_lock misses its row there
+(1.826 µs in every run). The second tt run found the machine busier: its pfdcp_fine took 93 s
+where the first took 64 s, and its relock runs 111 s against 100 s. In stage 3 the three cold
+starts (36 to 50 s each) follow one another in the third slot, which is the shortest order while
+two of them take less than a relock run. At ff on 79515cd the cold starts had taken the three
+slots before the relock runs, and stage 3 took 136 s. With the relock runs first (f7848ec) it
+took 123 s.
 
 The phase_step bench fits the 8.0 GHz band, pump, filter and reset pulse through the same code
 (`fit.middle_fit`), one run after another as before. On 36ded78 at tt (`signoff sim
