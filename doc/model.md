@@ -111,9 +111,10 @@ the pump's chain. The reset pulse's bias point is the pfdcp chain's circuit with
 gmin option, so it stays a run of its own. At tt and ss both printed the same currents.
 
 The bench's cost by `/usr/bin/time -v signoff sim signoff/fumarole.toml model --corner C --out
-build/signoff/model_C`, on a machine shared with other benches' runs (load average 4 to 7 on 8
-cores). The runs before the change ran from a scratch copy of e0766b3 at ss and ff. The decks
-are the same in every run of a corner, so the CPU time moves only with the machine's load.
+build/signoff/FOLDER`, a folder a run, on a machine shared with other benches' runs (load
+average 4 to 7 on 8 cores). The runs before the change ran from a scratch copy of e0766b3 at ss
+and ff. The decks are the same in every run of a corner, so the CPU time moves only with the
+machine's load.
 
 | corner | commit | runs | wall (min) | CPU, user and system (min) |
 |---|---|---|---|---|
