@@ -53,10 +53,9 @@ test: venv
 # signoff gives each bench run one slot in the order of the rows, and the loop bench, the longest,
 # comes after the 16 runs of vco, model, phase_step, noise and spur and the 120 duty samples. Its
 # start waits for all but SIGNOFF_JOBS of those 136 runs to end. With four slots a core the short
-# duty samples pass through 16 slots beside the long runs, and the loop bench starts about 11
-# minutes in on 8 cores rather than 33 with two a core; it raises its own priority, so the runs
-# beside it share what it leaves. Each bench's time-out in signoff/fumarole.toml allows for a
-# quarter of a core while the slots are full.
+# duty samples pass through 16 slots beside the long runs, and the loop bench started 10 minutes
+# into signoff on 8 cores (33 with two a core); it raises its own priority, so the runs beside it
+# share what it leaves. The benches' time-outs in signoff/fumarole.toml allow for the sharing.
 SIGNOFF_JOBS ?= $(shell echo $$((4 * $$(nproc))))
 
 # The drawing comes first: every bench that instances div3 simulates its extraction. The drawn

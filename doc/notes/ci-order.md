@@ -57,7 +57,11 @@ of e0766b3 was stopped at 120 minutes in the faults check.
 
 **Fix.** `make signoff` takes four slots a core, 32 here. The long runs take 16 and the duty
 samples pass through the other 16, so the loop bench starts once 105 runs have ended, all of them
-short samples, about 11 minutes in by the duty bench's CPU times. While the slots are full a run
-gets about a quarter of a core, so the time-outs of the divider, wake, cp, outbuf, pfdcp and noise
-benches are 60 minutes and the duty bench's 30 (the pfdcp bench takes up to 9.5 CPU minutes and a
-duty sample at 125 C up to 157 CPU seconds).
+short samples. In the CI rehearsal of dfb4863 (with the duty bench's held start and the loop
+bench's default solver) it started 10 minutes into signoff, and the whole run took 78.4 minutes.
+While the slots are full a run gets a quarter of a core or less: the cycles bench at ss took 58
+minutes of wall there, against its time-out of 70. The time-outs of the vco, cycles, settle, spur
+and phase_step benches are now 110 minutes, the model bench's 90, those of the divider, wake, cp,
+outbuf, pfdcp and noise benches 60 and the duty bench's 30. The CPU time grows with the sharing:
+31,338 CPU seconds in that rehearsal against 28,191 in that of 8e41a6b, although the duty and loop
+benches had become cheaper.
