@@ -568,3 +568,9 @@ After the reviews
      - low
      - ref's edge rate among the core's ports; preset as a slow pull towards vset.
      - Documents alone.
+   * - F3
+     - CI stopped at 120 minutes: the loop bench waited for the duty samples, and KLU doubled its
+       Newton iterations on the drawn divide-by-3's extraction.
+     - high
+     - Four slots a core, the loop decks on the default solver, cheaper duty and model runs.
+     - CI rehearsal of dfb4863: 78.4 minutes; pending run-time.

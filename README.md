@@ -63,8 +63,12 @@ their figures below come from. "Bench, C" is `signoff sim signoff/fumarole.toml 
 The cells of this commit are those of that rehearsal, and so are the benches but for those two
 starts. The CI rehearsal of 8e41a6b (the same conditions, on those mends, the logic's fbgate
 repair and the documents' changes) ended with exit 0: SIGNOFF PASS for signoff/div3.toml and
-SIGNOFF OPEN for signoff/fumarole.toml, every failed item on the pending list, and each row's
-least and largest figure in its values.csv equal to the figures below at the digits given.
+SIGNOFF OPEN for signoff/fumarole.toml, every failed item on the pending list. The CI rehearsal
+of dfb4863 (the same conditions, with 32 signoff slots, the loop bench's whole-IP decks on the
+default solver, the duty bench's held start and the model bench's runs at once) also ended with
+exit 0, SIGNOFF PASS and SIGNOFF OPEN. Its loop bench gives the lock rows below (8.13 ppm, 0.42 ps
+and 4.73 ps under KLU in that of b1904a0, power unchanged), and every other row's least and
+largest figure in its values.csv equals the figures below at the digits given.
 
 | requirement | row (figure) | limit | result | status |
 |---|---|---|---|---|
@@ -72,8 +76,8 @@ least and largest figure in its values.csv equal to the figures below at the dig
 | 1 band coverage | band_high (vco.f_high_ghz) | ≥ 8.16 GHz | 8.250–8.976 GHz; worst 8.250 at ss 125 °C | met (same runs) |
 | 1 band overlap | band_overlap (vco.overlap_steps) | ≥ 0.333 step | 0.621–1.002; worst 0.621 at ss 125 °C | met (same runs) |
 | margin | vco_swing (vco.swing_mvppd) | ≥ 400 mVppd | 659–757 mVppd at div3's input, every point at its own amplitude rest; worst 659 at ss 125 °C | met (same runs) |
-| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 8.13 ppm over the last 0.5 µs, started with the amplitude loop at its rest in the IP, at the lock voltage of runs 1 and 2 (0.6823 V, band 6) and with the offset deck's shift (doc/notes/loop-start.md) | met (loop bench, tt, the CI rehearsal of b1904a0) |
-| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 0.42 ps over the last 100 ns | met (same run) |
+| lock at tt | lock_freq (loop.freq_err_ppm) | ≤ 10 ppm | 8.34 ppm over the last 0.5 µs, started with the amplitude loop at its rest in the IP, at the lock voltage of runs 1 and 2 (0.6824 V, band 6) and with the offset deck's shift (doc/notes/loop-start.md) | met (loop bench, tt, the CI rehearsal of dfb4863) |
+| lock at tt | lock_phase (loop.phase_pp_ps) | ≤ 10 ps | 0.36 ps over the last 100 ns | met (same run) |
 | 7 power | power (loop.power_mw) | ≤ 90 mW | 45.65 mW: vco 17.40, div3 12.95, feedback chain 9.10, outbuf 3.92, bias 1.55, cp 0.54, pfd 0.16, ref/4 0.011, vwin 0.010, retime 0.005, cml_div2 #5 (/6, gated) 0.000002 | met (same run) |
 | lock at every corner | settle_freq, settle_phase (settle.freq_err_ppm, settle.phase_pp_ps) | ≤ 10 ppm, ≤ 10 ps | 0.119 ppm and 0.154 ps at tt, 0.307 and 0.122 at ss, 0.122 and 0.088 at ff, with a behavioural oscillator and /32 fitted at the corner (doc/settle.md) | met (settle bench, the CI rehearsal of b1904a0) |
 | lock at every corner | cycles_ratio, cycles_correction (cycles.ratio, cycles.correction) | 32, ≥ 0.5 | ratio 32 at tt, ss and ff; correction 1.113 (tt), 1.040 (ss), 1.142 (ff), with fb 50 ps late at the first pair and the amplitude loop at its rest in the IP (doc/cycles.md) | met (cycles bench, same run) |
@@ -99,8 +103,8 @@ The project's own rows and goals, beside the specification's:
 
 | row (figure) | bound | result | status |
 |---|---|---|---|
-| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 8.13 ppm: started on frequency at the IP's own amplitude rest, the phase walks from the offset deck's zero to the IP's own static offset inside the window (doc/notes/loop-start.md) | **not met** (design review D15; pending; loop bench, tt, the CI rehearsal of b1904a0) |
-| lock_excursion (loop.phase_excursion_ps) | ≤ 3 ps | 4.73 ps: the phase error's largest excursion after the close from its mean over the last 100 ns | **not met** (design review D15; pending; same run) |
+| lock_freq goal (loop.freq_err_ppm) | ≤ 3 ppm | 8.34 ppm: started on frequency at the IP's own amplitude rest, the phase walks from the offset deck's zero to the IP's own static offset inside the window (doc/notes/loop-start.md) | **not met** (design review D15; pending; loop bench, tt, the CI rehearsal of dfb4863) |
+| lock_excursion (loop.phase_excursion_ps) | ≤ 3 ps | 4.82 ps: the phase error's largest excursion after the close from its mean over the last 100 ns | **not met** (design review D15; pending; same run) |
 | power goal (loop.power_mw) | ≤ 47 mW at tt | 45.65 mW | met (same run) |
 | pin_duty (duty.pin_duty_pct) | 50 ± 1.5 %, mean ± 3σ of 20 samples | 48.54–51.16 % at ff −40 °C (met); 48.14–51.40 % at tt −40 °C, 47.14–52.95 % at tt 125 °C, 47.52–51.60 % at ss −40 °C, 46.16–53.73 % at ss 125 °C, 47.84–52.34 % at ff 125 °C | **not met** (design review C13; pending; duty bench, the CI rehearsal of b1904a0) |
 | pfdcp_offset (pfdcp.offset_ps) | ±5 ps | −2.60 ps at tt, −3.62 at ss, +1.84 at ff | met (pfdcp bench, same run) |
@@ -123,7 +127,7 @@ weights (tests/faults/cp_trim_weights.patch, caught by cp_current), a shift-in w
 whatever its length (tests/faults/logic_partial_word.patch, caught by logic_bench), the filter's
 resistor drawn at half its width (tests/faults/lpf_resistor_width.patch, caught by the model's
 bandwidth row), and one OR collector's via left out of the divide-by-3's drawing
-(tests/faults/div3_or_via.patch, caught by LVS in signoff/div3.toml). The CI rehearsal of b1904a0 caught all four (fumarole.toml's three in 660 s, div3.toml's one by LVS).
+(tests/faults/div3_or_via.patch, caught by LVS in signoff/div3.toml). The CI rehearsal of b1904a0 caught all four (fumarole.toml's three in 660 s, div3.toml's one by LVS), and so did that of dfb4863 (427 s).
 
 Other figures: Kvco 215.7–231.4 MHz/V at 8.0 GHz over the corners and temperatures and a drift of
 −3.3 to −11.3 ppm/K between the −40 and 125 °C tables; the settled swing within 2.6% (tt), 1.6%
@@ -169,34 +173,38 @@ One ngspice thread a run. The host of this session is an AMD EPYC at 2.45 GHz (8
 the earlier sessions' was an Intel Xeon at 2.0 GHz, and the architecture saw the same whole run
 take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz one.
 
-- **A whole run**: the CI rehearsal of 8e41a6b (`.ci/run` under `/usr/bin/time -v` on a clean
-  clone, empty HOME, PATH=/usr/local/bin:/usr/bin:/bin, nothing else running) took 6,176 s (102.9
-  minutes) of wall time, installs and pytest included, and 28,191 CPU seconds (7.83 core-hours);
-  signoff/fumarole.toml's benches 5,318 s and its three faults 693 s. The loop bench's closed run
-  began about 40 minutes in and took about 51 minutes of wall. The CI rehearsal of b1904a0 (the
-  same conditions) took 6,298 s (105.0 minutes) of wall time and 29,089 CPU seconds (8.08
-  core-hours): signoff/div3.toml about 3 minutes, the benches of signoff/fumarole.toml about 91
-  and its three faults 660 s. Against the budget of 48 minutes on a 2.6 GHz host (about 51 on this
-  one by clock) and 5 core-hours both runs miss both (pending `run-time`), and the newer ends
-  17 minutes short of CI's 120. The CI rehearsal of 5e028f2, before
-  this stage, took 48.5 minutes and 5.33 core-hours.
-- **The critical path is the loop bench**, which signoff starts after every duty sample has had
-  its slot (the duty3 row stands before the power row in the rows' order), about 31 minutes into
-  the CI rehearsal of b1904a0 (33 in that of 8e41a6b), and which then took 71.6 CPU minutes
-  (17.7 for its start, 53.9 for the closed run; 40.3 at a904910 alone on the same host, 39.6 on the integration tree with the first drawing
-  beside other runs). What made its decks 1.7 times as costly (the second drawing's extraction,
-  the buffer's split tails or the load of sixteen runs) was not traced.
-- **The duty bench**: 120 runs, 3,146 ngspice CPU seconds in that run; 19 samples at tt and ff
-  125 °C exceed the 30 s a sample (pending `duty-cost`).
+- **A whole run**: the CI rehearsal of dfb4863 (`.ci/run` under `/usr/bin/time -v` on a clean
+  clone, empty HOME, PATH=/usr/local/bin:/usr/bin:/bin, nothing else running) took 4,703 s (78.4
+  minutes) of wall time, installs and pytest included, and 31,338 CPU seconds (8.70 core-hours).
+  signoff/fumarole.toml's benches took 71 minutes and its three faults 427 s; signoff/div3.toml
+  ran beside them and ended 17 minutes in. The CI rehearsal of 8e41a6b took 6,176 s (102.9
+  minutes) and 28,191 CPU seconds (7.83 core-hours), and CI's own run of e0766b3 was stopped at
+  120 minutes in the faults check. Against the budget of 48 minutes on a 2.6 GHz host (about 51 on
+  this one by clock) and 5 core-hours, the run still misses both (pending `run-time`). The CI
+  rehearsal of 5e028f2, before the drawn divide-by-3, took 48.5 minutes and 5.33 core-hours.
+- **Slots**: `make signoff` gives signoff four slots a core, so that the 120 duty samples, which
+  stand before the loop bench in the rows' order, pass beside the 16 long runs ahead of them. The
+  loop bench started 10 minutes into signoff (33 with two slots a core). The sharing costs CPU
+  time, since each run gets a quarter of a core or less while the slots are full, and it stretches
+  the long benches' wall (the cycles bench at ss took 58 minutes), so their time-outs were raised
+  after that run (doc/notes/ci-order.md).
+- **The critical path is the loop bench**: its start took 8.7 minutes of wall (15.2 CPU minutes,
+  its independent runs three at a time) and its closed run about 52 minutes (52.3 CPU), and every
+  other bench had ended two minutes before it. Its whole-IP decks left KLU, which needed 9.4
+  Newton iterations a point on the IP with the drawn divide-by-3's extraction against the default
+  solver's 4.2: at tt the bench took 82.2 CPU minutes at e0766b3 and 60.1 after, beside other
+  runs, with lock_freq 8.13 and 8.34 ppm, the excursion 4.73 and 4.82 ps and power 45.650 mW in
+  both (doc/notes/loop-runtime.md, loop-klu.md). KLU with a 2 ps first step cost 0.81 of the
+  default solver on a 30 ns cut of the closed deck and has not been through a whole run.
+- **The duty bench** holds the thermal nodes with sources that stop after time zero in place of
+  .ic: 1,652 CPU seconds for its 120 samples on f05528b against 3,146 in the CI rehearsal of
+  b1904a0, every figure within 0.0001 % (pending `duty-cost`, Divide-by-3, "Duty bench").
+- **The model bench** runs its independent runs three at a time: 5.5 to 6.9 minutes of wall at
+  tt, ss and ff against 12.2 to 12.5, every printed figure identical (doc/model.md). The model's
+  fault reruns it at three corners, so the faults check fell from 693 s to 427 s.
 - **The phase_step bench** fits only what its model side steps: `signoff sim ... phase_step
-  --corner tt` took 19.3 CPU minutes on ce11c53 and 15.7 on 26dcd0f, every fitted parameter
-  equal to its printed digits, diff_pct 7.45 to 7.64% (doc/phase_step.md).
-- **The model's fault** still reruns the whole model bench at three corners (about 31 CPU
-  minutes): a fault's rerun gets the same environment as a bench run and names no row, and the
-  locked figures keep the relock and the cold start in the bench named model. A relock step fine
-  only near the ref crossings was tried and dropped, because it moved relock_err_ps at ss
-  (doc/notes/model-relock-step.md).
-- **Not run this stage**: a 2.0 GHz or 2.6 GHz host.
+  --corner tt` took 19.3 CPU minutes on ce11c53 and 15.7 on 26dcd0f (doc/phase_step.md).
+- **Not run this stage**: a 2.0 GHz or 2.6 GHz host, and a whole run after the time-outs were raised.
 
 ## What was run and what was not
 
@@ -205,7 +213,8 @@ take 1.9 times as long on a 2.0 GHz host as on a 2.6 GHz one.
   start and the vco bench's bias point, both at ff) were mended in 2ff30f3 and 445a501, and those
   benches ran again through `signoff sim` (outbuf at tt, ss and ff, vco at ff). `.ci/run` on a
   clean clone of 8e41a6b then ran every bench, both configurations and the faults, exit 0; every
-  failed item of that run stands on the pending list.
+  failed item of that run stands on the pending list. So did `.ci/run` on a clean clone of
+  dfb4863, with the run-time changes; the commits after it change only time-outs and text.
 - Before it, each part ran its own benches through `signoff sim` on its own branch: the
   oscillator at every corner and temperature and at 27 °C (doc/vco.md), the duty bench on the
   schematic at every corner and on two drawings at ss 125 °C (doc/div3.md), `signoff run
